@@ -1,0 +1,41 @@
+# hull-chime build, tests and sign-off
+
+PYTHON ?= python3
+VENV := build/venv
+BIN := $(abspath $(VENV))/bin
+export PATH := $(BIN):$(PATH)
+
+.PHONY: all setup logic tables test loop locked signoff pending clean
+
+all: setup logic
+
+setup: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet -r requirements.txt
+	touch $@
+
+include logic/Makefile.inc
+
+tables: setup
+	$(BIN)/python -m hull_chime.tables --out build/tables
+
+test: setup logic
+	$(BIN)/python -m pytest -q tests
+
+# the main job: the settling run of the closed loop on transistors at tt
+loop: setup logic
+	signoff sim signoff/hull_chime.toml loop --corner tt
+
+locked: setup logic
+	signoff sim signoff/hull_chime.toml locked --corner tt
+
+signoff: setup logic
+	signoff run signoff/hull_chime.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec
