@@ -1,0 +1,197 @@
+* hull-chime DCO bench: every band at both ends of the fine code, loaded by the CML-to-CMOS stage
+
+* supplies
+vcml VCML 0 {vcml}
+vcmld VCML_DCO 0 {vcml}
+vdd VDD 0 {vdd}
+
+* bias
+ven ven 0 {vdd}
+ren ven EN 200
+xbias VCML VDD 0 EN IB_DCO VSW IB_CML IB_OTA bias
+* receiving diode of pump_ref, copied for IB_OTA
+xmota IB_OTA IB_OTA 0 0 sg13_lv_nmos w=1u l=1u
+
+* band and fine codes, at CMOS levels through the logic's output resistance
+vb0 cb0 0 0
+vb1 cb1 0 0
+vb2 cb2 0 0
+vb3 cb3 0 0
+vb4 cb4 0 0
+rb0 cb0 BAND0 200
+rb1 cb1 BAND1 200
+rb2 cb2 BAND2 200
+rb3 cb3 BAND3 200
+rb4 cb4 BAND4 200
+vf0 cf0 0 0
+vf1 cf1 0 0
+vf2 cf2 0 0
+vf3 cf3 0 0
+vf4 cf4 0 0
+vf5 cf5 0 0
+vf6 cf6 0 0
+vf7 cf7 0 0
+rf0 cf0 FINE0 200
+rf1 cf1 FINE1 200
+rf2 cf2 FINE2 200
+rf3 cf3 FINE3 200
+rf4 cf4 FINE4 200
+rf5 cf5 FINE5 200
+rf6 cf6 FINE6 200
+rf7 cf7 FINE7 200
+
+* oscillator and its load
+xdco VCML_DCO VDD 0 IB_DCO VSW BAND0 BAND1 BAND2 BAND3 BAND4
++ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 OUTP OUTN dco
+xc2c VCML VDD 0 OUTP OUTN IB_CML CKV CKV_BUF cml2cmos
+* inputs of div2 with the pulse gate, and of the clock buffer
+cckv CKV 0 10f
+cbuf CKV_BUF 0 8f
+
+* wire, from the logic's output bridges and to cml2cmos
+cw_outp OUTP 0 3f
+cw_outn OUTN 0 3f
+cw_band0 BAND0 0 5f
+cw_band1 BAND1 0 5f
+cw_band2 BAND2 0 5f
+cw_band3 BAND3 0 5f
+cw_band4 BAND4 0 5f
+cw_fine0 FINE0 0 5f
+cw_fine1 FINE1 0 5f
+cw_fine2 FINE2 0 5f
+cw_fine3 FINE3 0 5f
+cw_fine4 FINE4 0 5f
+cw_fine5 FINE5 0 5f
+cw_fine6 FINE6 0 5f
+cw_fine7 FINE7 0 5f
+
+* start-up kick
+* The balanced ring is an equilibrium of the operating point, so a 100 ps pulse
+* into OUTP starts it. It is over long before the saved window begins.
+ikick 0 OUTP pulse(0 200u 10p 20p 20p 100p)
+
+* operating-point guess
+* Without it most operating points fall back to gmin stepping, which costs as
+* much as the transient itself. The values follow the corner's supplies, fitted
+* to the operating points at tt, slow and fast, and are only a starting guess.
+.nodeset v(xdco.vg)={1.14+1.8*(vcml-1.8)} v(xdco.nd)={0.816-0.69*(vcml-1.8)}
++ v(xdco.sum)={0.91+1.08*(vcml-1.8)} v(xdco.fsum)={1.44+1.0*(vcml-1.8)}
++ v(xdco.t1)=0.806 v(xdco.t2)=0.806 v(xdco.t3)=0.806
++ v(xdco.xr)={vcml-0.3} v(xdco.er)={1.05+0.17*(vcml-1.8)}
++ v(xdco.p1)={vcml-0.18} v(xdco.n1)={vcml-0.18} v(xdco.p2)={vcml-0.18} v(xdco.n2)={vcml-0.18}
++ v(OUTP)={vcml-0.18} v(OUTN)={vcml-0.18}
++ v(xdco.ot)={0.583+1.4*(vcml-1.8)} v(xdco.o1)={1.111+1.7*(vcml-1.8)}
++ v(IB_DCO)={0.921-0.27*(vcml-1.8)} v(VSW)={vcml*5/6}
++ v(xbias.vp)={0.583+2.0*(vdd-1.2)} v(xbias.vn)={0.467-0.96*(vdd-1.2)}
++ v(xbias.dhv)={0.80+1.43*(vcml-1.8)} v(xbias.src)={0.119-0.3*(vdd-1.2)}
++ v(IB_CML)={0.536-1.05*(vdd-1.2)} v(IB_OTA)={0.421-0.7*(vdd-1.2)}
++ v(xc2c.gp)={0.617+0.59*(vdd-1.2)} v(xc2c.s1p)={0.617+0.59*(vdd-1.2)}
++ v(xc2c.gn)={0.617+0.59*(vdd-1.2)} v(xc2c.s1n)={0.617+0.59*(vdd-1.2)}
++ v(xc2c.s2p)={0.617+0.59*(vdd-1.2)} v(xc2c.s2n)={0.617+0.59*(vdd-1.2)}
++ v(xc2c.s3p)={0.617+0.59*(vdd-1.2)} v(xc2c.s3n)={0.617+0.59*(vdd-1.2)}
+
+* HBT self-heating nodes, in kelvin above ambient
+* At 105 C the first Newton step otherwise sends the kit's temperature limiting a NaN.
+.nodeset v(xdco.xq1a.t)=2 v(xdco.xq1b.t)=2 v(xdco.xq2a.t)=2 v(xdco.xq2b.t)=2
++ v(xdco.xq3a.t)=2 v(xdco.xq3b.t)=2 v(xdco.xqr.t)=2
+
+.control
+set num_threads=1
+option method=trap
+set wr_singlescale
+set wr_vecnames
+
+* Loop counters are shell variables because each analysis starts a new plot
+* and vectors made by let stay behind in the old one.
+op
+set high = $&v(vdd)
+
+* Every run of a band, the fine sweep included, steps at 1/50 of the period at
+* fine code 255 of the band below plus 5 %, so every corner gets 50 points a
+* cycle. One step for the whole band matters because the trapezoidal error of
+* about 0.1 % at 50 points a cycle moves with the step and would bend K_DCO.
+* The first guess is above band 0 at the fast corner.
+* The swing servo is still settling from the operating point in the window, so
+* the frequencies read about 1.4 % above a 40 ns run (band 16, fine 128, tt).
+* The period for the band choice is taken over about 85 % of the window, the
+* same span as the figures, because its first nanoseconds read up to 2 % fast.
+set start = 0.5e-9
+set stop = 4.5e-9
+set guess = 2.4e9
+set center = 0
+set distance = 1e12
+
+set b = 0
+while $b < 32
+  set bit = 0
+  while $bit < 5
+    let level = $high * (floor($b / 2^$bit) % 2)
+    alter vb{$bit} dc = $&level
+    let next = $bit + 1
+    set bit = $&next
+  end
+  let step = 1 / (50 * $guess)
+  set step = $&step
+  set sum = 0
+  set fc = 0
+  while $fc < 256
+    let level = $high * ($fc gt 0)
+    alter vf0 dc = $&level
+    alter vf1 dc = $&level
+    alter vf2 dc = $&level
+    alter vf3 dc = $&level
+    alter vf4 dc = $&level
+    alter vf5 dc = $&level
+    alter vf6 dc = $&level
+    alter vf7 dc = $&level
+    tran $step $stop $start $step
+    wrdata dco_b{$b}_f{$fc}.txt v(outp) v(outn) i(vcmld) v(vcml_dco)
+    meas tran tfirst when v(outp)=v(outn) rise=1
+    meas tran tearly when v(outp)=v(outn) rise=3
+    let count = floor(1.7 * ($stop - $start) / (tearly - tfirst))
+    set count = $&count
+    meas tran tlast when v(outp)=v(outn) rise=$count
+    let found = ($count - 1) / (tlast - tfirst)
+    let guess = 1.05 * found
+    set guess = $&guess
+    let sum = $sum + 0.5 * found
+    set sum = $&sum
+    let next = $fc + 255
+    set fc = $&next
+  end
+
+  * nearest band so far for the fine sweep
+  let gap = abs($sum - 3.2e9)
+  if gap < $distance
+    set distance = $&gap
+    set center = $b
+    set sweepstep = $step
+  end
+  let next = $b + 1
+  set b = $&next
+end
+
+* fine sweep in the band whose mid-code frequency is nearest 3.2 GHz
+set bit = 0
+while $bit < 5
+  let level = $high * (floor($center / 2^$bit) % 2)
+  alter vb{$bit} dc = $&level
+  let next = $bit + 1
+  set bit = $&next
+end
+set fc = 64
+while $fc < 255
+  set bit = 0
+  while $bit < 8
+    let level = $high * (floor($fc / 2^$bit) % 2)
+    alter vf{$bit} dc = $&level
+    let next = $bit + 1
+    set bit = $&next
+  end
+  tran $sweepstep $stop $start $sweepstep
+  wrdata dco_b{$center}_f{$fc}.txt v(outp) v(outn) i(vcmld) v(vcml_dco)
+  let next = $fc + 64
+  set fc = $&next
+end
+.endc
+.end

@@ -1,0 +1,185 @@
+* pulse_gate: REF pulse, CKV edge gate, staggered count capture, CONV and RST
+* Delays from the inverter delay and TSPC tables, sg13_lv at tt (0.3/0.6 inverter 27 ps FO1,
+* 80 ps FO4; TSPC clock to Q 66 ps). MOS junction areas are left to the kit model.
+.subckt pulse_gate VDD VSS REF CKV DIV2 Q0 Q1 Q2 Q3 Q4 PULSE CONV RST COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5
+
+* REF inverted and buffered
+* REFB fans out to about 4 um of gate, FO4 at 1.0/2.0 (table, 79 ps)
+XPrefb REFB REF VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNrefb REFB REF VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPrefi REFI REFB VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XNrefi REFI REFB VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+
+* ARM latch: set while REF is high, CKV low and DONE low, held until DONE or REF low
+* One complex gate, so ARM is up one gate after CKV falls, well inside the low phase
+* (96 ps at 5.2 GHz) and never while CKV is high: the next CKV rising edge is whole.
+* REFB sits next to ARM so that the stack above it is charged when REF rises.
+XPar1 ar_p1 DONE VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XPar2 ar_p2 CKV ar_p1 VDD sg13_lv_pmos w=1.6u l=0.13u
+XPar3 ar_p2 ARMB ar_p1 VDD sg13_lv_pmos w=0.8u l=0.13u
+XPar4 ARM REFB ar_p2 VDD sg13_lv_pmos w=1.6u l=0.13u
+XNar1 ARM REFB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNar2 ARM DONE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNar3 ARM CKV ar_n VSS sg13_lv_nmos w=0.3u l=0.13u
+XNar4 ar_n ARMB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XParb ARMB ARM VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNarb ARMB ARM VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* gated edge, active low: CKGB = NAND(CKV, ARM)
+XPcg1 CKGB CKV VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPcg2 CKGB ARM VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XNcg1 CKGB CKV cg_n VSS sg13_lv_nmos w=0.8u l=0.13u
+XNcg2 cg_n ARM VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+
+* DONE latch (NAND pair): set by CKGB, cleared while REF is low
+* DONE rises through one pMOS one gate after CKGB falls. DONEB falls one gate later,
+* ahead of CKGB's return (DONE, ARM, CKGB), so the latch holds.
+XPdo1 DONE CKGB VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XPdo2 DONE DONEB VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XNdo1 DONE CKGB do_n VSS sg13_lv_nmos w=0.6u l=0.13u
+XNdo2 do_n DONEB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPdb1 DONEB DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPdb2 DONEB REFI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNdb1 DONEB DONE db_n VSS sg13_lv_nmos w=0.4u l=0.13u
+XNdb2 db_n REFI VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+
+* PULSE = REF and not DONE
+XPpu1 pu_p DONE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XPpu2 PULSE REFB pu_p VDD sg13_lv_pmos w=1.2u l=0.13u
+XNpu1 PULSE REFB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XNpu2 PULSE DONE VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+
+* CONV, DONE buffered
+XPcv1 CONVB DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNcv1 CONVB DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPcv2 CONV CONVB VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XNcv2 CONV CONVB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+
+* capture clocks: DONE rising edge down a tap chain
+* Tap 0 (two pairs, about 140 ps) lands near the middle of the DIV2 window after the gated
+* edge, which is one CKV period long (192 ps at 5.2 GHz). Each later pair stands in for one
+* counter stage, so tap k+1 follows Q(k) and tracks it over corners. Only the rising edge is
+* timed, and it is a level held until REF falls.
+XPt0a T0A DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNt0a T0A DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPt0b T0B T0A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNt0b T0B T0A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPt0c T0C T0B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNt0c T0C T0B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPt0d T0 T0C VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNt0d T0 T0C VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+* replica pairs: 0.15/0.3 at about FO7 into 1.0/2.0 at about FO1, near the counter stage
+* delay (93 to 127 ps at tt) from the table's FO4 80 ps and FO1 27 ps
+XPt1a T1B T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNt1a T1B T0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPt1b T1 T1B VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNt1b T1 T1B VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPt2a T2B T1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNt2a T2B T1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPt2b T2 T2B VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNt2b T2 T2B VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPt3a T3B T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNt3a T3B T2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPt3b T3 T3B VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNt3b T3 T3B VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPt4a T4B T3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNt4a T4B T3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPt4b T4 T4B VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNt4b T4 T4B VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPt5a T5B T4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNt5a T5B T4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPt5b T5 T5B VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNt5b T5 T5B VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+
+* COUNT0: TSPC flip-flop on T0, DIV2 kept as it is
+* counter stage sizes (TSPC table 0.3/0.6 row, 66 ps clock to Q), input latch at 0.3u so
+* that it settles within the tap's margin after DIV2 toggles
+XP1_0 a0  DIV2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XP2_0 x1_0 T0 a0 VDD sg13_lv_pmos w=0.3u l=0.13u
+XN1_0 x1_0 DIV2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XP3_0 x2_0 T0 VDD VDD sg13_lv_pmos w=0.22u l=0.13u
+XN3_0 x2_0 T0 b0 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN2_0 b0 x1_0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP4_0 qb0 x2_0 VDD VDD sg13_lv_pmos w=0.7u l=0.13u
+XN4_0 qb0 T0 c0 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN5_0 c0 x2_0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP6_0 COUNT0 qb0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XN6_0 COUNT0 qb0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* COUNT1..COUNT5: Q0..Q4 inverted, so the count runs up
+* The flip-flop drives COUNT from its inverting output stage, which is static while the tap
+* is high and holds dynamically while REF is low (about 5 ns). The logic reads COUNT on
+* the falling REF edge, before the taps fall.
+XP1_1 a1  Q0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XP2_1 x1_1 T1 a1 VDD sg13_lv_pmos w=0.3u l=0.13u
+XN1_1 x1_1 Q0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XP3_1 x2_1 T1 VDD VDD sg13_lv_pmos w=0.22u l=0.13u
+XN3_1 x2_1 T1 b1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN2_1 b1 x1_1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP4_1 COUNT1 x2_1 VDD VDD sg13_lv_pmos w=0.7u l=0.13u
+XN4_1 COUNT1 T1 c1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN5_1 c1 x2_1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+XP1_2 a2  Q1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XP2_2 x1_2 T2 a2 VDD sg13_lv_pmos w=0.3u l=0.13u
+XN1_2 x1_2 Q1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XP3_2 x2_2 T2 VDD VDD sg13_lv_pmos w=0.22u l=0.13u
+XN3_2 x2_2 T2 b2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN2_2 b2 x1_2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP4_2 COUNT2 x2_2 VDD VDD sg13_lv_pmos w=0.7u l=0.13u
+XN4_2 COUNT2 T2 c2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN5_2 c2 x2_2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+XP1_3 a3  Q2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XP2_3 x1_3 T3 a3 VDD sg13_lv_pmos w=0.3u l=0.13u
+XN1_3 x1_3 Q2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XP3_3 x2_3 T3 VDD VDD sg13_lv_pmos w=0.22u l=0.13u
+XN3_3 x2_3 T3 b3 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN2_3 b3 x1_3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP4_3 COUNT3 x2_3 VDD VDD sg13_lv_pmos w=0.7u l=0.13u
+XN4_3 COUNT3 T3 c3 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN5_3 c3 x2_3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+XP1_4 a4  Q3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XP2_4 x1_4 T4 a4 VDD sg13_lv_pmos w=0.3u l=0.13u
+XN1_4 x1_4 Q3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XP3_4 x2_4 T4 VDD VDD sg13_lv_pmos w=0.22u l=0.13u
+XN3_4 x2_4 T4 b4 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN2_4 b4 x1_4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP4_4 COUNT4 x2_4 VDD VDD sg13_lv_pmos w=0.7u l=0.13u
+XN4_4 COUNT4 T4 c4 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN5_4 c4 x2_4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+XP1_5 a5  Q4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XP2_5 x1_5 T5 a5 VDD sg13_lv_pmos w=0.3u l=0.13u
+XN1_5 x1_5 Q4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XP3_5 x2_5 T5 VDD VDD sg13_lv_pmos w=0.22u l=0.13u
+XN3_5 x2_5 T5 b5 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN2_5 b5 x1_5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP4_5 COUNT5 x2_5 VDD VDD sg13_lv_pmos w=0.7u l=0.13u
+XN4_5 COUNT5 T5 c5 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN5_5 c5 x2_5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* RST = REF low and REF low for about 0.5 ns
+* REF goes to the NOR directly, so RST releases one gate after REF rises.
+XRrd REFB RCN VSS rppd w=0.5u l=20u b=0  $ about 10 kohm
+XCrd RCN VSS cap_cmim w=4.0u l=4.0u  $ 24 fF
+XPrx RX RCN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNrx RX RCN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* 20 fF of reset switches: release edge on the nMOS, 1.0u is FO4 at 20 fF (table 0.5/1.0 row)
+XPrs1 rs_p RX VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XPrs2 RST REF rs_p VDD sg13_lv_pmos w=1.6u l=0.13u
+XNrs1 RST REF VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNrs2 RST RX VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+
+* wire
+CwPULSE PULSE VSS 2f
+CwCONV CONV VSS 2f
+CwRST RST VSS 2f
+CwCOUNT0 COUNT0 VSS 2f
+CwCOUNT1 COUNT1 VSS 2f
+CwCOUNT2 COUNT2 VSS 2f
+CwCOUNT3 COUNT3 VSS 2f
+CwCOUNT4 COUNT4 VSS 2f
+CwCOUNT5 COUNT5 VSS 2f
+.ends pulse_gate

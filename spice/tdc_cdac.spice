@@ -1,0 +1,318 @@
+* hull-chime TDC sampling array: two 7-bit binary cap_cmim arrays, bottom-plate drivers
+
+.subckt tdc_cdac VDD VSS TOPP TOPN SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13
+
+* Each bit is made of unit capacitors (1.14u square, 2.13 fF with its edge), so the
+* binary ratios hold at every corner. SWk low raises bottom plate k to VDD. SW0..SW6
+* drive the TOPP array (weights 1..64), SW7..SW13 the TOPN array.
+* The SAR only raises plates while it converts, so the pull-ups are sized for a
+* 25 ps time constant and the pull-downs only have to finish within the reset.
+
+* TOPP array
+xdp0p bp0 SW0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xdp0n bp0 SW0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcp0_0 TOPP bp0 cap_cmim w=1.14u l=1.14u
+xdp1p bp1 SW1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xdp1n bp1 SW1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcp1_0 TOPP bp1 cap_cmim w=1.14u l=1.14u
+xcp1_1 TOPP bp1 cap_cmim w=1.14u l=1.14u
+xdp2p bp2 SW2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xdp2n bp2 SW2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcp2_0 TOPP bp2 cap_cmim w=1.14u l=1.14u
+xcp2_1 TOPP bp2 cap_cmim w=1.14u l=1.14u
+xcp2_2 TOPP bp2 cap_cmim w=1.14u l=1.14u
+xcp2_3 TOPP bp2 cap_cmim w=1.14u l=1.14u
+xdp3p bp3 SW3 VDD VDD sg13_lv_pmos w=2u l=0.13u
+xdp3n bp3 SW3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcp3_0 TOPP bp3 cap_cmim w=1.14u l=1.14u
+xcp3_1 TOPP bp3 cap_cmim w=1.14u l=1.14u
+xcp3_2 TOPP bp3 cap_cmim w=1.14u l=1.14u
+xcp3_3 TOPP bp3 cap_cmim w=1.14u l=1.14u
+xcp3_4 TOPP bp3 cap_cmim w=1.14u l=1.14u
+xcp3_5 TOPP bp3 cap_cmim w=1.14u l=1.14u
+xcp3_6 TOPP bp3 cap_cmim w=1.14u l=1.14u
+xcp3_7 TOPP bp3 cap_cmim w=1.14u l=1.14u
+xdp4p bp4 SW4 VDD VDD sg13_lv_pmos w=4u l=0.13u
+xdp4n bp4 SW4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcp4_0 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_1 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_2 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_3 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_4 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_5 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_6 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_7 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_8 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_9 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_10 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_11 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_12 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_13 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_14 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xcp4_15 TOPP bp4 cap_cmim w=1.14u l=1.14u
+xdp5p bp5 SW5 VDD VDD sg13_lv_pmos w=8u l=0.13u
+xdp5n bp5 SW5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcp5_0 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_1 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_2 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_3 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_4 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_5 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_6 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_7 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_8 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_9 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_10 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_11 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_12 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_13 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_14 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_15 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_16 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_17 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_18 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_19 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_20 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_21 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_22 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_23 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_24 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_25 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_26 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_27 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_28 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_29 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_30 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xcp5_31 TOPP bp5 cap_cmim w=1.14u l=1.14u
+xdp6p bp6 SW6 VDD VDD sg13_lv_pmos w=2u l=0.13u   ; 64: set at reset release, never during conversion
+xdp6n bp6 SW6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcp6_0 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_1 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_2 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_3 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_4 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_5 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_6 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_7 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_8 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_9 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_10 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_11 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_12 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_13 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_14 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_15 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_16 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_17 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_18 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_19 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_20 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_21 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_22 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_23 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_24 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_25 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_26 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_27 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_28 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_29 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_30 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_31 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_32 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_33 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_34 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_35 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_36 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_37 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_38 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_39 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_40 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_41 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_42 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_43 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_44 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_45 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_46 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_47 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_48 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_49 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_50 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_51 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_52 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_53 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_54 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_55 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_56 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_57 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_58 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_59 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_60 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_61 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_62 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_63 TOPP bp6 cap_cmim w=1.14u l=1.14u
+
+* TOPN array
+xdn0p bn0 SW7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xdn0n bn0 SW7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcn0_0 TOPN bn0 cap_cmim w=1.14u l=1.14u
+xdn1p bn1 SW8 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xdn1n bn1 SW8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcn1_0 TOPN bn1 cap_cmim w=1.14u l=1.14u
+xcn1_1 TOPN bn1 cap_cmim w=1.14u l=1.14u
+xdn2p bn2 SW9 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xdn2n bn2 SW9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcn2_0 TOPN bn2 cap_cmim w=1.14u l=1.14u
+xcn2_1 TOPN bn2 cap_cmim w=1.14u l=1.14u
+xcn2_2 TOPN bn2 cap_cmim w=1.14u l=1.14u
+xcn2_3 TOPN bn2 cap_cmim w=1.14u l=1.14u
+xdn3p bn3 SW10 VDD VDD sg13_lv_pmos w=2u l=0.13u
+xdn3n bn3 SW10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcn3_0 TOPN bn3 cap_cmim w=1.14u l=1.14u
+xcn3_1 TOPN bn3 cap_cmim w=1.14u l=1.14u
+xcn3_2 TOPN bn3 cap_cmim w=1.14u l=1.14u
+xcn3_3 TOPN bn3 cap_cmim w=1.14u l=1.14u
+xcn3_4 TOPN bn3 cap_cmim w=1.14u l=1.14u
+xcn3_5 TOPN bn3 cap_cmim w=1.14u l=1.14u
+xcn3_6 TOPN bn3 cap_cmim w=1.14u l=1.14u
+xcn3_7 TOPN bn3 cap_cmim w=1.14u l=1.14u
+xdn4p bn4 SW11 VDD VDD sg13_lv_pmos w=4u l=0.13u
+xdn4n bn4 SW11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcn4_0 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_1 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_2 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_3 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_4 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_5 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_6 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_7 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_8 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_9 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_10 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_11 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_12 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_13 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_14 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xcn4_15 TOPN bn4 cap_cmim w=1.14u l=1.14u
+xdn5p bn5 SW12 VDD VDD sg13_lv_pmos w=8u l=0.13u
+xdn5n bn5 SW12 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcn5_0 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_1 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_2 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_3 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_4 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_5 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_6 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_7 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_8 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_9 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_10 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_11 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_12 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_13 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_14 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_15 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_16 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_17 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_18 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_19 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_20 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_21 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_22 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_23 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_24 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_25 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_26 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_27 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_28 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_29 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_30 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xcn5_31 TOPN bn5 cap_cmim w=1.14u l=1.14u
+xdn6p bn6 SW13 VDD VDD sg13_lv_pmos w=2u l=0.13u   ; 64: set at reset release, never during conversion
+xdn6n bn6 SW13 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcn6_0 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_1 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_2 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_3 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_4 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_5 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_6 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_7 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_8 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_9 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_10 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_11 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_12 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_13 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_14 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_15 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_16 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_17 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_18 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_19 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_20 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_21 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_22 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_23 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_24 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_25 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_26 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_27 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_28 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_29 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_30 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_31 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_32 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_33 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_34 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_35 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_36 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_37 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_38 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_39 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_40 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_41 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_42 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_43 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_44 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_45 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_46 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_47 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_48 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_49 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_50 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_51 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_52 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_53 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_54 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_55 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_56 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_57 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_58 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_59 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_60 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_61 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_62 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_63 TOPN bn6 cap_cmim w=1.14u l=1.14u
+
+* attenuation
+* 0.52 pF on each top plate brings it to 0.82 pF, so 600 ps of pump current moves a
+* plate by 0.2 V and one LSB is 3.1 mV differential. It does not set the step.
+xcap TOPP VSS cap_cmim w=18.6u l=18.6u
+xcan TOPN VSS cap_cmim w=18.6u l=18.6u
+
+* wire
+cwp0 bp0 VSS 1f
+cwp1 bp1 VSS 1.5f
+cwp2 bp2 VSS 2f
+cwp3 bp3 VSS 2.5f
+cwp4 bp4 VSS 3f
+cwp5 bp5 VSS 3.5f
+cwp6 bp6 VSS 4f
+cwn0 bn0 VSS 1f
+cwn1 bn1 VSS 1.5f
+cwn2 bn2 VSS 2f
+cwn3 bn3 VSS 2.5f
+cwn4 bn4 VSS 3f
+cwn5 bn5 VSS 3.5f
+cwn6 bn6 VSS 4f
+.ends tdc_cdac

@@ -1,0 +1,52 @@
+* hull-chime TDC pump: pseudo-differential current steering into the sampling top plates
+
+.subckt tdc_pump VDD VSS PULSE RST VB_PUMP TOPP TOPN
+
+* Both sources copy the 25.6 uA unit of pump_ref (nMOS 1.5u/1u) by 12, so 307 uA
+* flows into TOPP and out of TOPN for the length of PULSE. With unit capacitor Cu and
+* single-sided SAR switching one code is Cu * VDD / (2 * 307 uA) = 4.2 ps. The step
+* measured at tt is 4.9 ps, because the top plates take less charge than the copy ratio
+* gives. The loss has not been split yet between the mirror drain voltages and the
+* turn-on of xp and yn.
+* Sizes from the gm/ID table, sg13_lv_nmos and sg13_lv_pmos, at tt.
+
+* steering drive
+* pulb turns the pMOS side on one gate delay before puld turns the nMOS side on, and
+* both sides go off with the same skew, so each side sees the full pulse width.
+xi1n pulb PULSE VSS VSS sg13_lv_nmos w=1u l=0.13u
+xi1p pulb PULSE VDD VDD sg13_lv_pmos w=2u l=0.13u
+xi2n puld pulb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xi2p puld pulb VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* TOPP side, sourcing
+xmnb vbp VB_PUMP VSS VSS sg13_lv_nmos w=3u l=1u ng=2      ; 2 units, 51 uA
+xmpd vbp vbp VDD VDD sg13_lv_pmos w=20u l=1u ng=4         ; 2.6 uA/um, gm/ID 8, vdsat 0.22
+xmps xp vbp VDD VDD sg13_lv_pmos w=120u l=1u ng=24        ; x6, 307 uA, leaves 0.1 V over vdsat at slow
+xspa TOPP pulb xp VDD sg13_lv_pmos w=6u l=0.13u           ; about 0.1 V at 307 uA
+xspb VSS puld xp VDD sg13_lv_pmos w=6u l=0.13u            ; dump; xp idles near |VTP|, close to its pumping level
+
+* TOPN side, sinking
+xmns yn VB_PUMP VSS VSS sg13_lv_nmos w=18u l=1u ng=12     ; 12 units, 307 uA
+xsna TOPN puld yn VSS sg13_lv_nmos w=3u l=0.13u
+xsnb VDD pulb yn VSS sg13_lv_nmos w=3u l=0.13u            ; dump; yn idles near VDD - VTN
+
+* bias decoupling
+xcvb VB_PUMP VSS cap_cmim w=11u l=11u                   ; 0.18 pF against gate kicks
+xcvp VDD vbp cap_cmim w=18u l=18u                       ; 0.49 pF
+
+* top-plate reset to VCM = VDD/2
+* TOPP then climbs at most 0.2 V while pumping, which leaves the pMOS source 0.27 V
+* at the slow corner. TOPN starts 0.2 V higher (the half-scale offset) and falls.
+* Reset settles 0.2 V to 0.1 LSB in under 3 ns through about 600 ohms and 0.82 pF.
+xrc1 VDD vcm VSS rppd w=0.5u l=120u b=0                 ; 62 k
+xrc2 vcm VSS VSS rppd w=0.5u l=120u b=0                 ; 62 k, 9.6 uA in all
+xccm vcm VSS cap_cmim w=25.8u l=25.8u                   ; 1 pF
+xrsp TOPP RST vcm VSS sg13_lv_nmos w=4u l=0.13u
+xrsn TOPN RST vcm VSS sg13_lv_nmos w=4u l=0.13u
+
+* wire
+cw1 TOPP VSS 3f
+cw2 TOPN VSS 3f
+cw3 xp VSS 2f
+cw4 yn VSS 2f
+.ends tdc_pump

@@ -1,0 +1,218 @@
+import io
+import math
+
+import numpy as np
+import pytest
+
+from hull_chime import bench_dco
+
+
+def ring(f, cycles=12, points=50, amplitude=0.15, phase=0.0, common=1.65):
+    t = np.arange(cycles * points + 1) / (points * f)
+    wave = amplitude * np.sin(2 * math.pi * f * t + phase)
+    return t, common + wave, common - wave
+
+
+# frequency and edges
+
+def test_frequency_of_a_known_sine():
+    t, outp, outn = ring(3.2e9)
+    assert bench_dco.frequency(t, outp, outn) == pytest.approx(3.2e9, rel=1e-4)
+
+
+def test_frequency_at_low_sampling_and_odd_phase():
+    t, outp, outn = ring(1.8e9, points=23, phase=1.0)
+    assert bench_dco.frequency(t, outp, outn) == pytest.approx(1.8e9, rel=1e-3)
+
+
+def test_rising_edges_are_not_falling_edges():
+    f = 2.5e9
+    t, outp, outn = ring(f, cycles=6, phase=0.3)
+    edges = bench_dco.differential_edges(t, outp, outn)
+    # OUTP - OUTN rises through zero where the phase is a whole turn
+    expected = (np.arange(1, 7) - 0.3 / (2 * math.pi)) / f
+    assert edges == pytest.approx(expected, abs=1e-13)
+    swapped = bench_dco.differential_edges(t, outn, outp)
+    assert swapped == pytest.approx(expected - 0.5 / f, abs=1e-13)
+
+
+def test_a_stopped_ring_fails():
+    t = np.linspace(0, 5e-9, 1000)
+    flat = np.full_like(t, 1.65)
+    with pytest.raises(ValueError):
+        bench_dco.frequency(t, flat, flat)
+
+
+def test_too_few_cycles_fail():
+    t, outp, outn = ring(3e9, cycles=3)
+    with pytest.raises(ValueError):
+        bench_dco.frequency(t, outp, outn)
+
+
+def test_nan_in_a_waveform_fails():
+    t, outp, outn = ring(3e9)
+    outp[40] = np.nan
+    with pytest.raises(ValueError):
+        bench_dco.frequency(t, outp, outn)
+
+
+# swing and power
+
+def test_swing_is_single_ended_peak_to_peak():
+    t, outp, outn = ring(3e9, amplitude=0.15)
+    assert bench_dco.swing(t, outp, outn) == pytest.approx(0.30, abs=1e-3)
+
+
+def test_power_is_positive_for_current_drawn():
+    t, outp, outn = ring(3e9)
+    current = np.full_like(t, -1.0e-3)
+    voltage = np.full_like(t, 1.8)
+    assert bench_dco.supply_power(t, current, voltage, outp, outn) == pytest.approx(1.8e-3, rel=1e-9)
+
+
+# band overlap
+
+def test_overlap_of_a_known_pair():
+    ranges = {0: (2.0e9, 2.1e9), 1: (2.08e9, 2.2e9)}
+    # 20 MHz shared, narrower span 100 MHz
+    assert bench_dco.smallest_overlap(ranges) == (0, pytest.approx(20.0))
+
+
+@pytest.mark.parametrize("ranges, expected", [
+    ({0: (2.00e9, 2.10e9), 1: (2.09e9, 2.19e9), 2: (2.15e9, 2.25e9)}, (0, 10.0)),
+    ({0: (2.00e9, 2.10e9), 1: (2.06e9, 2.16e9), 2: (2.15e9, 2.25e9)}, (1, 10.0)),
+])
+def test_smallest_overlap_is_picked_in_either_order(ranges, expected):
+    band, overlap = bench_dco.smallest_overlap(ranges)
+    assert band == expected[0]
+    assert overlap == pytest.approx(expected[1])
+
+
+def test_overlap_uses_the_narrower_span_in_either_order():
+    wide_first = {0: (2.0e9, 2.2e9), 1: (2.15e9, 2.25e9)}
+    narrow_first = {0: (2.0e9, 2.1e9), 1: (2.05e9, 2.25e9)}
+    assert bench_dco.smallest_overlap(wide_first)[1] == pytest.approx(50.0)
+    assert bench_dco.smallest_overlap(narrow_first)[1] == pytest.approx(50.0)
+
+
+def test_a_gap_gives_a_negative_overlap():
+    ranges = {0: (2.0e9, 2.1e9), 1: (2.11e9, 2.21e9)}
+    assert bench_dco.smallest_overlap(ranges)[1] == pytest.approx(-10.0)
+
+
+def test_missing_band_or_end_code_fails():
+    runs = {(0, 0): 2.0e9, (0, 255): 2.1e9, (2, 0): 2.2e9, (2, 255): 2.3e9}
+    with pytest.raises(ValueError):
+        bench_dco.band_ranges(runs)
+    with pytest.raises(ValueError):
+        bench_dco.band_ranges({(0, 0): 2.0e9, (0, 128): 2.05e9})
+    with pytest.raises(ValueError):
+        bench_dco.band_ranges({})
+
+
+def test_a_falling_fine_span_fails():
+    with pytest.raises(ValueError):
+        bench_dco.band_ranges({(0, 0): 2.1e9, (0, 255): 2.0e9})
+
+
+def test_one_band_has_no_overlap():
+    with pytest.raises(ValueError):
+        bench_dco.smallest_overlap({0: (2.0e9, 2.1e9)})
+
+
+# lock point and gain
+
+def test_lock_code_and_gain_on_a_line():
+    codes = np.array([0, 64, 128, 192, 255], dtype=float)
+    frequencies = 3.1e9 + 0.5e6 * codes
+    code = bench_dco.lock_code(codes, frequencies)
+    assert code == 200
+    assert bench_dco.kdco_at(codes, frequencies, code) == pytest.approx(0.5e6)
+
+
+def test_gain_is_local_on_a_bent_curve():
+    codes = np.array([0, 64, 128, 192, 255], dtype=float)
+    frequencies = 3.0e9 + np.array([0, 40e6, 100e6, 180e6, 280e6])
+    # codes 48 to 112 reach into the first two segments
+    expected = (85e6 - 30e6) / 64
+    assert bench_dco.kdco_at(codes, frequencies, 80) == pytest.approx(expected)
+
+
+def test_a_falling_fine_curve_fails():
+    runs = {(3, 0): 3.2e9, (3, 64): 3.19e9, (3, 128): 3.18e9}
+    with pytest.raises(ValueError):
+        bench_dco.fine_curve(runs, 3)
+
+
+# run folder
+
+def write_run(folder, band, fine, f, amplitude=0.15, current=-1.7e-3):
+    t, outp, outn = ring(f, cycles=14)
+    lines = [" time v(outp) v(outn) i(vcmld) v(vcml_dco)"]
+    for row in zip(t, outp, outn, np.full_like(t, current), np.full_like(t, 1.8)):
+        lines.append(" ".join(f"{x:.12e}" for x in row))
+    (folder / f"dco_b{band}_f{fine}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_report_on_synthetic_runs(tmp_path):
+    for band in range(4):
+        for fine in (0, 255):
+            write_run(tmp_path, band, fine, 3.0e9 + band * 80e6 + fine * 0.5e6)
+    for fine in (64, 128, 192):
+        write_run(tmp_path, 2, fine, 3.16e9 + fine * 0.5e6)
+    out = io.StringIO()
+    figures = bench_dco.report(tmp_path, out)
+    assert figures["fmin_ghz"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["fmax_ghz"] == pytest.approx(3.24 + 0.1275, rel=1e-4)
+    # spans 127.5 MHz, steps 80 MHz
+    assert figures["band_overlap_pct"] == pytest.approx(100 * 47.5 / 127.5, rel=1e-3)
+    assert figures["lock_band"] == 2
+    assert figures["lock_fine"] == 80
+    assert figures["kdco_mhz_per_code"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(3.06, rel=1e-6)
+    assert figures["swing_v"] == pytest.approx(0.30, abs=1e-3)
+    assert "kdco_mhz_per_code = " in out.getvalue()
+
+
+def test_garbled_run_file_fails(tmp_path):
+    write_run(tmp_path, 0, 0, 3.0e9)
+    path = tmp_path / "dco_b0_f0.txt"
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30].rsplit(" ", 2)[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        bench_dco.read_runs(tmp_path)
+
+
+def test_missing_runs_fail(tmp_path):
+    with pytest.raises(ValueError):
+        bench_dco.read_runs(tmp_path)
+    with pytest.raises(SystemExit):
+        import os
+        saved = os.environ.pop("SIGNOFF_DIR", None)
+        try:
+            bench_dco.main()
+        finally:
+            if saved is not None:
+                os.environ["SIGNOFF_DIR"] = saved
+
+
+def test_exactly_one_swept_band():
+    runs = {(b, f): 3.0e9 + b * 80e6 + f * 0.5e6 for b in range(3) for f in (0, 255)}
+    with pytest.raises(ValueError):
+        bench_dco.swept_band(runs)
+    runs.update({(1, 64): 3.11e9, (1, 128): 3.14e9})
+    assert bench_dco.swept_band(runs) == 1
+    runs.update({(2, 64): 3.19e9, (2, 128): 3.22e9})
+    with pytest.raises(ValueError):
+        bench_dco.swept_band(runs)
+
+
+def test_a_sweep_far_from_the_lock_band_fails(tmp_path):
+    for band in range(6):
+        for fine in (0, 255):
+            write_run(tmp_path, band, fine, 3.0e9 + band * 80e6 + fine * 0.5e6)
+    for fine in (64, 128, 192):
+        write_run(tmp_path, 5, fine, 3.4e9 + fine * 0.5e6)
+    with pytest.raises(ValueError):
+        bench_dco.report(tmp_path, io.StringIO())
