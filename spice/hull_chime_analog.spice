@@ -2,7 +2,7 @@
 .subckt hull_chime_analog VCML VDD VSS EN REF
 + BAND0 BAND1 BAND2 BAND3 BAND4 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 DONE
-+ COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 CLK_OUT
++ COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 CLK_OUT CKV
 
 * bias and references
 xbias VCML VDD VSS EN IB_DCO VSW IB_CML IB_OTA bias
