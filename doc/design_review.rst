@@ -49,8 +49,8 @@ it. A run named here that belongs to a part not yet built is listed in signoff/p
      - high
      - Load the reference phase accumulator from the measured phase when the loop closes, and freeze the
        integrator while FINE sits at a rail.
-     - Both are in the loop filter and its Icarus test. Random start phases around the model come with the
-       cocotb bench (pending).
+     - Both are in the loop filter and its Icarus test (24 start phases, both rails). Random start phases
+       around the model come with the cocotb bench (pending).
    * - DR-6
      - A wrong or unreachable band has no way out, and no error bit is ever set.
      - high
@@ -91,7 +91,8 @@ it. A run named here that belongs to a part not yet built is listed in signoff/p
      - high
      - The accumulator is loaded so that e = 0 puts PULSE at mid-window (blanking plus half a DCO period). The
        logic, the model and the transistor runs share that target.
-     - Loop filter target input and its Icarus test; loop and locked benches start around that target.
+     - Loop filter target input and its Icarus test. At tt the TDC passes PULSE of about 125 to 437 ps (codes
+       about 14 to 87), and the loop and locked benches set the target at code 51, the middle of that window.
    * - R2-2
      - Drift out of a band and back sets a permanent band error, because the saturation history is never
        cleared.

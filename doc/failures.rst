@@ -111,6 +111,12 @@ Wrong single decisions (open)
    tt. The comparator is clocked again while the switched bottom plate is still moving. Re-arming only after the
    plate has moved is the planned fix.
 
+Reworked SAR not taken (open)
+   A reworked control of 127 MOSFETs (one set cell a bit, comparator clock NOR(DECP, DECN, stop), equalisers in
+   the comparator) was monotonic over the sweep at tt and fast, with DONE at 4.65 ns at tt. In the closed-loop
+   deck its operating point failed, and there was no time left in this cut to find why, so the first control
+   stays in.
+
 Pump charge below the copy ratio (open)
    The top plates take about 15 % less charge than the mirror ratio gives, so the step is 5.0 ps and not the
    4.2 ps of the formula. The loss is not located yet.
