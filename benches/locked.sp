@@ -29,7 +29,6 @@ save v(ckv) v(ref) v(vcml) v(vdd) i(vcml) i(vdd) v(fine0) v(fine1) v(fine2) v(fi
 + v(fine4) v(fine5) v(fine6) v(fine7) v(count0) v(count1) v(count2) v(count3) v(count4)
 + v(count5) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 run
-rusage cputime
 set wr_singlescale
 set wr_vecnames
 wrdata locked_edges.txt v(ckv) v(ref)
