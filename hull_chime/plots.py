@@ -43,14 +43,14 @@ def lock(folder, out):
     time = waves["time"]
     dco = measure.rising_edges(time, waves["v(ckv)"], 0.6)
     ref = measure.rising_edges(time, waves["v(ref)"], 0.6)
-    ref = ref[ref < dco[-1]]
-    after = np.array([dco[dco > edge][0] for edge in ref])
-    delay = (after - ref) * 1e12
+    ref = ref[(ref > dco[0]) & (ref < dco[-1])]
+    nearest = np.array([dco[np.argmin(np.abs(dco - edge))] for edge in ref])
+    offset = (nearest - ref) * 1e12
 
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    axis.plot(ref * 1e6, delay, ".-", markersize=3)
+    axis.plot(ref * 1e6, offset, ".-", markersize=3)
     axis.set_xlabel("time (us)")
-    axis.set_ylabel("REF to next DCO edge (ps)")
+    axis.set_ylabel("nearest DCO edge after REF (ps)")
     figure.tight_layout()
     figure.savefig(out)
 
