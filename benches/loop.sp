@@ -4,8 +4,8 @@
 .include benches/closed_loop.inc
 
 * REF falls at ref_fall and rises 5 ns later. The logic leaves reset at close_at and loads
-* its accumulator from the 40 ns measurement, which ref_fall puts 0.2 DCO cycle late of the
-* target (found by an open-loop run of this deck with close_at beyond the end).
+* its accumulator from the 40 ns measurement, which ref_fall puts about 0.2 DCO cycle late of the
+* target (0.18 as the logic measured it; found by an open-loop run with close_at beyond the end).
 .param ref_fall=4.80n close_at=42n
 
 * preset codes, band 17 and fine code 211, the same as the logic's presets below
