@@ -139,9 +139,8 @@ def learn_gain(counts, codes, gain_start, gear_cycles=LMS_CYCLES // 2):
     return np.array(history, dtype=float) / 2 ** GAIN_FRACTION_BITS
 
 
-def gain_error_pct(transfer, period_s, drift_cycles, gain_start, cycles=LMS_CYCLES, shortest_s=None,
-                   start_cycles=0.3):
-    """Error of the learnt g against the transfer's step over one period, in %.
+def trim(transfer, period_s, drift_cycles, gain_start, cycles=LMS_CYCLES, shortest_s=None, start_cycles=0.3):
+    """(learnt g, reference g) in DCO periods after an LMS run over the transfer.
 
     The reference is the least-squares step of the transfer from the
     shortest pulse to one DCO period past it, which is the span that the
@@ -151,4 +150,10 @@ def gain_error_pct(transfer, period_s, drift_cycles, gain_start, cycles=LMS_CYCL
     counts, codes = sweep(transfer, period_s, drift_cycles, cycles, shortest_s, start_cycles)
     learnt = learn_gain(counts, codes, gain_start)[-1]
     reference = transfer.step_s(shortest_s, shortest_s + period_s) / period_s
+    return float(learnt), reference
+
+
+def gain_error_pct(transfer, period_s, drift_cycles, gain_start, **options):
+    """Error of the learnt g against the transfer's step over one period, in %."""
+    learnt, reference = trim(transfer, period_s, drift_cycles, gain_start, **options)
     return 100.0 * (learnt - reference) / reference

@@ -1,0 +1,347 @@
+"""Model bench: K_DCO and the TDC measured on transistors at the corner, then the loop model."""
+
+import importlib
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hull_chime import bench_dco, bench_tdc, lms, loop_model, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+LOOP_FILTER_RTL = ROOT / "rtl" / "loop_filter.sv"
+
+LOCK_HZ = 3.2e9
+REFERENCE_HZ = 100e6
+BANDS = 32
+FINE_CODES = 256
+MID_CODE = 128
+GAIN_SPAN = 64
+LOCAL_SPAN = 16
+LOCK_SEARCH_STEPS = 4
+LATENCY_CYCLES = 2
+START_STEP_CYCLES = 0.2
+JUDGED_CYCLES = 32
+
+# LMS of g: the logic starts from the TDC's design step and holds the DCO
+# this many fine codes above the lock code
+NOMINAL_STEP_S = 4.7e-12
+LMS_OFFSET_CODES = 32
+STEP_SPREAD = (0.9, 1.0, 1.1)
+
+# Figures that other parts of the project compute from this bench's measurements.
+# Each is "module:function", called with (measured, model, folder).
+LOCK_TIME_HOOK = "hull_chime.cold_start:lock_time_us"
+JITTER_HOOK = "hull_chime.jitter:integrated_jitter_ps"
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation interrupted", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# simulation
+
+class Simulator:
+    """Runs the bench's decks with the corner's header and cells, one folder a run."""
+
+    def __init__(self, folder, header, netlist, program="ngspice"):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.program = program
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file")
+
+    def deck_text(self, deck, parameters=None, includes=()):
+        deck = Path(deck)
+        if not deck.is_file():
+            raise BenchError(f"{deck}: no such deck")
+        lines = deck.read_text().splitlines()
+        if not lines or not lines[0].startswith("*"):
+            raise BenchError(f"{deck}: no title line")
+        text = [lines[0], f".include {self.header}", f".include {self.netlist}"]
+        text += [f".include {Path(path).resolve()}" for path in includes]
+        if parameters:
+            text.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
+        return "\n".join(text + lines[1:]) + "\n"
+
+    def run(self, name, deck, parameters=None, includes=()):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "run.sp"
+        path.write_text(self.deck_text(deck, parameters, includes))
+        log = folder / "run.log"
+        try:
+            with log.open("w") as out:
+                result = subprocess.run([self.program, "-b", str(path)], cwd=folder, stdout=out,
+                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        except OSError as error:
+            raise BenchError(f"{name}: {self.program} did not start ({error})") from None
+        text = log.read_text(errors="replace")
+        errors = [line for line in text.splitlines() if ERROR_LINE.search(line)]
+        if result.returncode != 0 or errors:
+            detail = errors[0].strip() if errors else f"exit status {result.returncode}"
+            raise BenchError(f"{name}: the simulation failed: {detail} (see {log})")
+        return folder
+
+
+# DCO
+
+def code_bits(prefix, code, width):
+    return {f"{prefix}{bit}": (code >> bit) & 1 for bit in range(width)}
+
+
+class Dco:
+    """Frequencies of the DCO at its codes, each from one transient."""
+
+    def __init__(self, simulator):
+        self.simulator = simulator
+        self.measured = {}
+
+    def frequency_hz(self, band, fine):
+        if not (0 <= band < BANDS and 0 <= fine < FINE_CODES):
+            raise BenchError(f"code band {band} fine {fine} is out of range")
+        key = (int(band), int(fine))
+        if key not in self.measured:
+            parameters = {**code_bits("band", key[0], 5), **code_bits("fine", key[1], 8)}
+            folder = self.simulator.run(f"dco_b{key[0]}_f{key[1]}", DECKS / "dco.sp", parameters)
+            data = measure.read_wrdata(folder / "dco_run.txt", ["v(outp)", "v(outn)"])
+            self.measured[key] = bench_dco.frequency(data["time"], data["v(outp)"], data["v(outn)"])
+        return self.measured[key]
+
+
+def find_band(frequency_at, target_hz=LOCK_HZ):
+    """Band whose mid-code frequency is nearest the target, by binary search.
+
+    frequency_at(band) must rise with the band. The search finds the highest
+    band at or below the target, then takes the next one up if that is nearer.
+    """
+    low, high = 0, BANDS - 1
+    while low < high:
+        middle = (low + high + 1) // 2
+        if frequency_at(middle) <= target_hz:
+            low = middle
+        else:
+            high = middle - 1
+    candidates = [low] + ([low + 1] if low + 1 < BANDS else [])
+    return min(candidates, key=lambda band: abs(frequency_at(band) - target_hz))
+
+
+def find_lock_code(frequency_at, target_hz=LOCK_HZ, margin=GAIN_SPAN // 2):
+    """Fine code nearest the target by secant steps, kept margin codes inside the range.
+
+    frequency_at(code) must rise with the code. A target outside the codes
+    reached from the margin fails, because no code of the band locks there.
+    """
+    low_code, high_code = margin, FINE_CODES - 1 - margin
+    first = MID_CODE
+    second = MID_CODE + GAIN_SPAN if frequency_at(first) < target_hz else MID_CODE - GAIN_SPAN
+    points = {first: frequency_at(first), second: frequency_at(second)}
+    for _ in range(LOCK_SEARCH_STEPS):
+        (code_a, f_a), (code_b, f_b) = sorted(points.items(), key=lambda item: abs(item[1] - target_hz))[:2]
+        if f_b == f_a:
+            raise BenchError(f"fine codes {code_a} and {code_b} give the same frequency")
+        estimate = code_a + (target_hz - f_a) * (code_b - code_a) / (f_b - f_a)
+        code = int(np.clip(round(estimate), low_code, high_code))
+        if code in points:
+            break
+        points[code] = frequency_at(code)
+    best = min(points, key=lambda code: abs(points[code] - target_hz))
+    codes = sorted(points)
+    frequencies = [points[code] for code in codes]
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError("the frequency does not rise with the fine code")
+    if best in (low_code, high_code) and not frequencies[0] <= target_hz <= frequencies[-1]:
+        raise BenchError(f"{target_hz / 1e9:.3f} GHz lies beyond fine code {best} of the band")
+    return best
+
+
+def secant_gain(frequency_at, code, span):
+    low, high = code - span // 2, code + span // 2
+    return (frequency_at(high) - frequency_at(low)) / (high - low)
+
+
+def measure_dco(dco, target_hz=LOCK_HZ):
+    band = find_band(lambda b: dco.frequency_hz(b, MID_CODE), target_hz)
+    fine = find_lock_code(lambda code: dco.frequency_hz(band, code), target_hz)
+
+    def at(code):
+        return dco.frequency_hz(band, code)
+
+    kdco = secant_gain(at, fine, GAIN_SPAN)
+    local = secant_gain(at, fine, LOCAL_SPAN)
+    if not (kdco > 0 and local > 0):
+        raise BenchError(f"K_DCO at fine code {fine} is not positive")
+    return {
+        "lock_band": band,
+        "lock_fine": fine,
+        "lock_ghz": at(fine) / 1e9,
+        "kdco_mhz_per_code": kdco / 1e6,
+        "kdco_local_mhz_per_code": local / 1e6,
+        "dco_runs": len(dco.measured),
+    }
+
+
+# TDC
+
+def measure_tdc(simulator):
+    folder = simulator.run("tdc", DECKS / "tdc.sp", includes=[ROOT / "spice" / "tdc.spice"])
+    setup = bench_tdc.read_setup(folder / bench_tdc.SETUP_FILE)
+    data = measure.read_wrdata(folder / bench_tdc.CODES_FILE)
+    missing = [name for name in bench_tdc.CODE_NAMES if name not in data]
+    if missing or "time" not in data:
+        raise BenchError(f"{bench_tdc.CODES_FILE}: missing {', '.join(missing) or 'time'}")
+    bits = [data[f"v(code{k})"] for k in range(bench_tdc.BITS)]
+    intervals, codes, _, levels = bench_tdc.cycles(
+        data["time"], data["v(ref)"], data["v(ckv)"], data["v(pulse)"], data["v(done)"], bits,
+        data["v(vb_pump)"], setup["vdd_v"], setup["settle_cycles"])
+    drift = bench_tdc.drift(levels)
+    if abs(drift) > bench_tdc.MAX_DRIFT_V:
+        raise BenchError(f"VB_PUMP moved {drift * 1e3:.2f} mV during the sweep, the reference has not settled")
+    transfer = bench_tdc.transfer(intervals, codes)
+    return intervals, codes, transfer
+
+
+# loop
+
+def rtl_fraction_bits(path=LOOP_FILTER_RTL):
+    """ALPHA_FRAC and RHO_FRAC, the fractional bits of the loop filter's gains."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    text = path.read_text()
+    bits = []
+    for name in ("ALPHA_FRAC", "RHO_FRAC"):
+        found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if len(found) != 1:
+            raise BenchError(f"{path}: expected one parameter {name}, found {len(found)}")
+        bits.append(int(found[0]))
+    return tuple(bits)
+
+
+def loop_figures(dco, tdc_step_s, fraction_bits, tdc_gain_cycles=None):
+    """Figures of the calibrated loop from the measured blocks.
+
+    The gains are scaled by the K_DCO that the gain calibration measures (two
+    codes 64 apart around the lock code) and rounded to the RTL's fractional
+    bits, and the loop runs on the local gain at the lock code. The logic
+    measures phase with the g that the LMS learnt off frequency
+    (tdc_gain_cycles), against the TDC's fitted step at the lock frequency.
+    """
+    lock_hz = dco["lock_ghz"] * 1e9
+    alpha_bits, rho_bits = fraction_bits
+    model = loop_model.design_model(
+        dco["kdco_local_mhz_per_code"] * 1e6, tdc_step_s * lock_hz, LATENCY_CYCLES, REFERENCE_HZ,
+        measured_kdco_hz_per_code=dco["kdco_mhz_per_code"] * 1e6,
+        alpha_fraction_bits=alpha_bits, rho_fraction_bits=rho_bits, tdc_gain_cycles=tdc_gain_cycles)
+    settling = model.settling_time_s(0.02, START_STEP_CYCLES)
+    figures = {
+        "alpha": model.alpha,
+        "rho": model.rho,
+        "bandwidth_mhz": model.bandwidth_hz() / 1e6,
+        "peaking_db": model.peaking_db(),
+        "detector_gain": model.detector_gain,
+        "settling_us": settling * 1e6,
+        "settling_5pct_us": model.settling_time_s(0.05, START_STEP_CYCLES) * 1e6,
+        "settling_run_ns": (settling + JUDGED_CYCLES / REFERENCE_HZ) * 1e9,
+    }
+    return model, figures
+
+
+def lms_period(dco):
+    """DCO period and drift per reference cycle while the LMS holds the DCO off frequency."""
+    lock_hz = dco["lock_ghz"] * 1e9
+    kdco = dco["kdco_mhz_per_code"] * 1e6
+    return 1 / (lock_hz + LMS_OFFSET_CODES * kdco), LMS_OFFSET_CODES * kdco / REFERENCE_HZ
+
+
+def trimmed_gain(intervals, codes, dco):
+    """g that the LMS learns from the measured transfer, in DCO periods while it runs."""
+    period, drift = lms_period(dco)
+    learnt, _ = lms.trim(lms.TdcTransfer(intervals, codes), period, drift, NOMINAL_STEP_S * LOCK_HZ)
+    return learnt
+
+
+def trimmed_gain_error_pct(intervals, codes, dco):
+    """Largest |g error| after the LMS over the step spread allowed before trim."""
+    period, drift = lms_period(dco)
+    transfer = lms.TdcTransfer(intervals, codes)
+    errors = [lms.gain_error_pct(transfer.scaled(factor), period, drift, NOMINAL_STEP_S * LOCK_HZ)
+              for factor in STEP_SPREAD]
+    return max(abs(error) for error in errors), errors
+
+
+def hooked_figure(hook, measured, model, folder):
+    """A figure from another part of the project, or None while that part is not built."""
+    module_name, _, function_name = hook.partition(":")
+    try:
+        module = importlib.import_module(module_name)
+    except ModuleNotFoundError as error:
+        if error.name == module_name:
+            return None
+        raise
+    function = getattr(module, function_name, None)
+    if function is None:
+        return None
+    value = float(function(measured, model, folder))
+    if not math.isfinite(value):
+        raise BenchError(f"{hook} gave {value}")
+    return value
+
+
+# bench
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    return [os.environ[name] for name in names]
+
+
+def run(folder, header, netlist, out=sys.stdout):
+    simulator = Simulator(folder, header, netlist)
+    fraction_bits = rtl_fraction_bits()
+    dco = measure_dco(Dco(simulator))
+    intervals, codes, tdc = measure_tdc(simulator)
+    learnt = trimmed_gain(intervals, codes, dco)
+    model, figures = loop_figures(dco, tdc["step_ps"] * 1e-12, fraction_bits, learnt)
+    largest, errors = trimmed_gain_error_pct(intervals, codes, dco)
+
+    measured = {**dco, "tdc_step_ps": tdc["step_ps"], "tdc_offset_lsb": tdc["offset_lsb"],
+                "tdc_dnl_lsb": tdc["dnl_lsb"], "tdc_points": len(codes), "tdc_gain_learnt": learnt}
+    figures = {**measured, **figures, "tdc_gain_error_pct": largest}
+    for factor, error in zip(STEP_SPREAD, errors):
+        print(f"LMS residual with the step at {factor:.2f} of the measured one: {error:+.3f} %", file=out)
+
+    for name, hook in (("lock_time_us", LOCK_TIME_HOOK), ("jitter_ps", JITTER_HOOK)):
+        value = hooked_figure(hook, measured, model, Path(folder))
+        if value is None:
+            print(f"note: {name} is not printed, {hook} is not built yet", file=out)
+        else:
+            figures[name] = value
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", file=out)
+    return figures
+
+
+def main():
+    try:
+        run(*environment())
+    except (BenchError, ValueError, loop_model.LoopError, lms.LmsError) as error:
+        print(f"bench_model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,247 @@
+import sys
+import types
+
+import numpy as np
+import pytest
+
+from hull_chime import bench_model, lms
+from hull_chime.bench_model import BenchError
+
+KDCO = 0.461e6
+
+
+def counted(function):
+    calls = []
+
+    def wrapper(value):
+        calls.append(value)
+        return function(value)
+
+    return wrapper, calls
+
+
+# band and fine code search
+
+def band_frequency(band):
+    return 1.8e9 * 1.028 ** band
+
+
+def test_band_search_finds_the_nearest_band():
+    at, calls = counted(band_frequency)
+    expected = min(range(32), key=lambda band: abs(band_frequency(band) - 3.2e9))
+    assert bench_model.find_band(at) == expected == 21
+    assert len(set(calls)) <= 7
+
+
+def test_band_search_takes_the_lower_band_when_it_is_nearer():
+    assert bench_model.find_band(lambda band: 3.0e9 + 0.081e9 * band) == 2
+    assert bench_model.find_band(lambda band: 3.0e9 + 0.12e9 * band) == 2
+    assert bench_model.find_band(lambda band: 3.0e9 + 0.14e9 * band) == 1
+
+
+def test_band_search_at_the_ends():
+    assert bench_model.find_band(lambda band: 3.5e9 + 1e6 * band) == 0
+    assert bench_model.find_band(lambda band: 1.0e9 + 1e6 * band) == 31
+
+
+def curved(code):
+    return 3.14e9 + KDCO * code * (1 + 0.3 * (code - 128) / 256)
+
+
+def test_lock_code_is_found_by_secant_steps():
+    at, calls = counted(curved)
+    expected = min(range(32, 224), key=lambda code: abs(curved(code) - 3.2e9))
+    assert bench_model.find_lock_code(at) == expected
+    assert len(set(calls)) <= 6
+
+
+@pytest.mark.parametrize("offset", [-20e6, 20e6])
+def test_lock_code_from_either_side_of_mid_code(offset):
+    def at(code):
+        return 3.2e9 + offset + KDCO * (code - 128)
+
+    expected = int(round(128 - offset / KDCO))
+    assert bench_model.find_lock_code(at) == expected
+
+
+def test_lock_code_beyond_the_band_fails():
+    with pytest.raises(BenchError):
+        bench_model.find_lock_code(lambda code: 2.9e9 + KDCO * code)
+    with pytest.raises(BenchError):
+        bench_model.find_lock_code(lambda code: 3.5e9 + KDCO * code)
+
+
+def test_a_falling_fine_code_fails():
+    with pytest.raises(BenchError):
+        bench_model.find_lock_code(lambda code: 3.3e9 - KDCO * code)
+
+
+def test_secant_gain_of_a_known_curve():
+    assert bench_model.secant_gain(lambda code: 1e6 * code ** 2, 100, 64) == pytest.approx(200e6)
+    assert bench_model.secant_gain(lambda code: 3e9 + KDCO * code, 100, 16) == pytest.approx(KDCO)
+
+
+def test_code_bits_are_lsb_first():
+    assert bench_model.code_bits("band", 17, 5) == {"band0": 1, "band1": 0, "band2": 0, "band3": 0, "band4": 1}
+
+
+# loop figures
+
+def dco_figures(secant=KDCO, local=KDCO):
+    return {"lock_ghz": 3.2, "kdco_mhz_per_code": secant / 1e6, "kdco_local_mhz_per_code": local / 1e6}
+
+
+def test_loop_figures_at_the_design_gain():
+    _, figures = bench_model.loop_figures(dco_figures(), 5e-12, (8, 8))
+    assert figures["bandwidth_mhz"] == pytest.approx(1.91, abs=0.01)
+    assert figures["peaking_db"] == pytest.approx(1.07, abs=0.01)
+    assert figures["alpha"] * 256 == round(figures["alpha"] * 256)
+    assert figures["settling_run_ns"] == pytest.approx(figures["settling_us"] * 1e3 + 320)
+
+
+def test_a_local_gain_above_the_measured_one_widens_the_loop():
+    _, steep = bench_model.loop_figures(dco_figures(local=1.14 * KDCO), 5e-12, (8, 8))
+    _, flat = bench_model.loop_figures(dco_figures(secant=1.14 * KDCO), 5e-12, (8, 8))
+    assert steep["bandwidth_mhz"] == pytest.approx(2.24, abs=0.01)
+    assert flat["bandwidth_mhz"] < 1.7
+
+
+def test_a_learnt_tdc_gain_scales_the_loop():
+    _, short = bench_model.loop_figures(dco_figures(), 5e-12, (8, 8), tdc_gain_cycles=0.88 * 5e-12 * 3.2e9)
+    assert short["detector_gain"] == pytest.approx(0.88)
+    assert short["bandwidth_mhz"] == pytest.approx(1.65, abs=0.01)
+
+
+def test_trimmed_gain_of_a_linear_tdc_is_its_step():
+    learnt = bench_model.trimmed_gain(*linear_transfer(), dco_figures())
+    period, drift = bench_model.lms_period(dco_figures())
+    assert drift == pytest.approx(32 * KDCO / 100e6)
+    assert learnt == pytest.approx(5e-12 / period, rel=0.015)
+
+
+def test_rtl_fraction_bits(tmp_path):
+    rtl = tmp_path / "loop_filter.sv"
+    rtl.write_text("module m #(\n  parameter int ALPHA_FRAC = 8,\n  parameter int RHO_FRAC = 6\n);\nendmodule\n")
+    assert bench_model.rtl_fraction_bits(rtl) == (8, 6)
+    rtl.write_text("module m #(parameter int ALPHA_FRAC = 8);\nendmodule\n")
+    with pytest.raises(BenchError):
+        bench_model.rtl_fraction_bits(rtl)
+    with pytest.raises(BenchError):
+        bench_model.rtl_fraction_bits(tmp_path / "missing.sv")
+
+
+def test_project_rtl_has_its_fraction_bits():
+    alpha_bits, rho_bits = bench_model.rtl_fraction_bits()
+    assert alpha_bits >= 5 and rho_bits >= 5
+
+
+# trimmed TDC gain
+
+def linear_transfer(step=5e-12):
+    intervals = np.linspace(230e-12, 690e-12, 24)
+    codes = np.clip(np.floor((intervals - 210e-12) / step), 0, 127)
+    return intervals, codes
+
+
+def test_trimmed_gain_error_is_small_for_a_linear_tdc():
+    largest, errors = bench_model.trimmed_gain_error_pct(*linear_transfer(), dco_figures())
+    assert len(errors) == 3
+    assert largest == max(abs(error) for error in errors)
+    assert largest < 1.5
+
+
+def test_trimmed_gain_error_fails_on_a_short_sweep():
+    intervals, codes = linear_transfer()
+    with pytest.raises(lms.LmsError):
+        bench_model.trimmed_gain_error_pct(intervals[:10], codes[:10], dco_figures())
+
+
+# hooks
+
+def test_a_missing_hook_gives_no_figure():
+    assert bench_model.hooked_figure("hull_chime.no_such_part:figure", {}, None, None) is None
+
+
+def test_a_hook_gives_its_figure(monkeypatch):
+    module = types.ModuleType("hull_chime_test_hook")
+    module.figure = lambda measured, model, folder: measured["value"] * 2
+    module.broken = lambda measured, model, folder: float("nan")
+    monkeypatch.setitem(sys.modules, "hull_chime_test_hook", module)
+    assert bench_model.hooked_figure("hull_chime_test_hook:figure", {"value": 3.5}, None, None) == 7.0
+    assert bench_model.hooked_figure("hull_chime_test_hook:absent", {}, None, None) is None
+    with pytest.raises(BenchError):
+        bench_model.hooked_figure("hull_chime_test_hook:broken", {}, None, None)
+
+
+# simulator
+
+@pytest.fixture
+def corner_files(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist.write_text("* cells\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title of the deck\nvdd VDD 0 {vdd}\n.end\n")
+    return header, netlist, deck
+
+
+def fake_program(tmp_path, body):
+    program = tmp_path / "fake_ngspice"
+    program.write_text("#!/bin/sh\n" + body)
+    program.chmod(0o755)
+    return str(program)
+
+
+def test_deck_text_puts_the_corner_after_the_title(tmp_path, corner_files):
+    header, netlist, deck = corner_files
+    simulator = bench_model.Simulator(tmp_path / "runs", header, netlist)
+    lines = simulator.deck_text(deck, {"band0": 1, "fine7": 0}, [netlist]).splitlines()
+    assert lines[0] == "* title of the deck"
+    assert lines[1] == f".include {header}"
+    assert lines[2] == f".include {netlist}"
+    assert lines[4] == ".param band0=1 fine7=0"
+    assert lines[-1] == ".end"
+
+
+def test_a_clean_run_returns_its_folder(tmp_path, corner_files):
+    header, netlist, deck = corner_files
+    program = fake_program(tmp_path, "echo 'Warning: redefinition of .subckt'\necho done > out.txt\n")
+    simulator = bench_model.Simulator(tmp_path / "runs", header, netlist, program)
+    folder = simulator.run("first", deck)
+    assert (folder / "out.txt").read_text() == "done\n"
+    assert (folder / "run.sp").is_file()
+
+
+@pytest.mark.parametrize("body", [
+    "exit 1\n",
+    "echo 'Error: unknown subckt: xdco'\n",
+    "echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-09'\n",
+    "echo 'Simulation interrupted due to error!'\n",
+])
+def test_a_failed_simulation_fails(tmp_path, corner_files, body):
+    header, netlist, deck = corner_files
+    simulator = bench_model.Simulator(tmp_path / "runs", header, netlist, fake_program(tmp_path, body))
+    with pytest.raises(BenchError):
+        simulator.run("bad", deck)
+
+
+def test_missing_inputs_fail(tmp_path, corner_files):
+    header, netlist, deck = corner_files
+    with pytest.raises(BenchError):
+        bench_model.Simulator(tmp_path, tmp_path / "none.spice", netlist)
+    simulator = bench_model.Simulator(tmp_path / "runs", header, netlist, str(tmp_path / "no_program"))
+    with pytest.raises(BenchError):
+        simulator.run("missing", deck)
+    untitled = tmp_path / "untitled.sp"
+    untitled.write_text("vdd VDD 0 1.2\n")
+    with pytest.raises(BenchError):
+        simulator.deck_text(untitled)
+
+
+def test_environment_must_be_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(BenchError):
+        bench_model.environment()
+    monkeypatch.setenv("SIGNOFF_DIR", "")
+    assert bench_model.main() == 1
