@@ -135,3 +135,24 @@ DCO still settling when the loop closed
    give code 0 while the operating point is solved, and IB_DCO (about 7 pF of gates) recovered slowly from the
    step to the preset code. The deck now holds BAND and FINE at the preset code in the operating point, and the
    ring settles within 10 ns.
+
+Loop model and its bench
+------------------------
+
+Marginal pole in a proportional-only loop
+   With rho = 0 the model reported an unstable loop (a pole of radius 1.0000). The integrator's pole at z = 1
+   cancels against the proportional zero there, and the transfer function kept both. The closed loop and the
+   DCO noise transfer are now reduced to their minimal form before the poles are read.
+
+LMS pulled g down
+   With the update shifted right by 10 and no rounding, g fell by one LSB on most cycles between wraps, because
+   a small negative product of error and code change shifts to -1 while a small positive one shifts to 0. The
+   update is rounded before the shift, and a second gear (shift 13) for the last 200 cycles averages the
+   residual over about 15 wraps.
+
+Trimmed TDC gain over 2 % at tt (open)
+   On the short sweep at tt the LMS lands 3.2 % under the TDC's least-squares step over one DCO period, against
+   the specification's 2 %. The transfer has a DNL of 3.2 LSB and is not monotonic at its lower end (code 38 at
+   224 ps, 36 at 244 ps), so the number of codes that one period spans changes with where the fraction wraps.
+   The residual is set by the TDC's single wrong decisions, and should come down with the SAR that re-arms the
+   comparator only after the plate has settled.

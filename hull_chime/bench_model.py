@@ -200,9 +200,12 @@ def measure_tdc(simulator):
     if missing or "time" not in data:
         raise BenchError(f"{bench_tdc.CODES_FILE}: missing {', '.join(missing) or 'time'}")
     bits = [data[f"v(code{k})"] for k in range(bench_tdc.BITS)]
-    intervals, codes, _, levels = bench_tdc.cycles(
+    intervals, codes, delays, levels = bench_tdc.cycles(
         data["time"], data["v(ref)"], data["v(ckv)"], data["v(pulse)"], data["v(done)"], bits,
         data["v(vb_pump)"], setup["vdd_v"], setup["settle_cycles"])
+    unfinished = int(np.sum(~np.isfinite(delays)))
+    if unfinished:
+        raise BenchError(f"DONE missing in {unfinished} of {len(delays)} cycles, the SAR did not finish")
     drift = bench_tdc.drift(levels)
     if abs(drift) > bench_tdc.MAX_DRIFT_V:
         raise BenchError(f"VB_PUMP moved {drift * 1e3:.2f} mV during the sweep, the reference has not settled")
@@ -242,15 +245,17 @@ def loop_figures(dco, tdc_step_s, fraction_bits, tdc_gain_cycles=None):
         dco["kdco_local_mhz_per_code"] * 1e6, tdc_step_s * lock_hz, LATENCY_CYCLES, REFERENCE_HZ,
         measured_kdco_hz_per_code=dco["kdco_mhz_per_code"] * 1e6,
         alpha_fraction_bits=alpha_bits, rho_fraction_bits=rho_bits, tdc_gain_cycles=tdc_gain_cycles)
-    settling = model.settling_time_s(0.02, START_STEP_CYCLES)
+    # The settling run needs the 5 % time and the cycles that the lock row judges,
+    # because 5 % of a 0.2-cycle step is about 3 ps, well inside the lock row's 10 ps.
+    settling = model.settling_time_s(0.05, START_STEP_CYCLES)
     figures = {
         "alpha": model.alpha,
         "rho": model.rho,
         "bandwidth_mhz": model.bandwidth_hz() / 1e6,
         "peaking_db": model.peaking_db(),
         "detector_gain": model.detector_gain,
-        "settling_us": settling * 1e6,
-        "settling_5pct_us": model.settling_time_s(0.05, START_STEP_CYCLES) * 1e6,
+        "settling_us": model.settling_time_s(0.02, START_STEP_CYCLES) * 1e6,
+        "settling_5pct_us": settling * 1e6,
         "settling_run_ns": (settling + JUDGED_CYCLES / REFERENCE_HZ) * 1e9,
     }
     return model, figures

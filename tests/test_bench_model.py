@@ -1,5 +1,7 @@
+import io
 import sys
 import types
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -96,7 +98,8 @@ def test_loop_figures_at_the_design_gain():
     assert figures["bandwidth_mhz"] == pytest.approx(1.91, abs=0.01)
     assert figures["peaking_db"] == pytest.approx(1.07, abs=0.01)
     assert figures["alpha"] * 256 == round(figures["alpha"] * 256)
-    assert figures["settling_run_ns"] == pytest.approx(figures["settling_us"] * 1e3 + 320)
+    assert figures["settling_us"] == pytest.approx(1.64, abs=0.02)
+    assert figures["settling_run_ns"] == pytest.approx(figures["settling_5pct_us"] * 1e3 + 320)
 
 
 def test_a_local_gain_above_the_measured_one_widens_the_loop():
@@ -245,3 +248,118 @@ def test_environment_must_be_set(monkeypatch):
         bench_model.environment()
     monkeypatch.setenv("SIGNOFF_DIR", "")
     assert bench_model.main() == 1
+
+
+# whole bench on stand-in simulations
+
+VDD = 1.2
+PERIOD = 10e-9
+
+
+def pwl(times, events, edge=20e-12):
+    level = np.zeros(times.size)
+    for time, value in sorted(events):
+        ramp = np.clip((times - time) / edge, 0, 1)
+        level = level + (value * VDD - level) * ramp * (times >= time)
+    return level
+
+
+def write_tdc_run(folder, intervals, codes, settle=8, done_ns=3.0, vb_slope=0.0):
+    """REF, CKV, PULSE, DONE, code bits and VB_PUMP as the TDC deck writes them."""
+    cycles = settle + len(intervals)
+    events = {name: [] for name in ["ref", "ckv", "pulse", "done"] + [f"b{k}" for k in range(7)]}
+    for c in range(cycles):
+        start = (c + 1) * PERIOD
+        width = intervals[c - settle] if c >= settle else 700e-12
+        code = int(codes[c - settle]) if c >= settle else 0
+        events["ref"] += [(start, 1), (start + 5e-9, 0)]
+        events["ckv"] += [(start + width, 1), (start + width + 280e-12, 0)]
+        events["pulse"] += [(start + 60e-12, 1), (start + width + 90e-12, 0)]
+        events["done"] += [(start + done_ns * 1e-9, 1), (start + 5.4e-9, 0)]
+        for k in range(7):
+            events[f"b{k}"] += [(start + done_ns * 1e-9, (code >> k) & 1), (start + 5.4e-9, 0)]
+    stop = (cycles + 1) * PERIOD
+    times = np.unique(np.concatenate([[0.0, stop]] + [
+        [time + shift for time, _ in changes for shift in (0.0, 20e-12)] for changes in events.values()]))
+    columns = [times] + [pwl(times, events[name]) for name in ("ref", "ckv", "pulse", "done")]
+    columns += [pwl(times, events[f"b{k}"]) for k in range(7)]
+    columns.append(0.55 + vb_slope * times)
+    names = ["time"] + bench_model.bench_tdc.CODE_NAMES
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    (folder / "tdc_codes.txt").write_text("\n".join(lines) + "\n")
+    (folder / "tdc_setup.txt").write_text(f"settle_cycles = {settle}\nvdd_v = {VDD}\n")
+
+
+def write_dco_run(folder, frequency):
+    t = np.arange(0, 10e-9, 1 / (50 * 3.2e9))
+    outp = 1.6 + 0.15 * np.sin(2 * np.pi * frequency * t)
+    outn = 1.6 - 0.15 * np.sin(2 * np.pi * frequency * t)
+    lines = ["time v(outp) v(outn)"] + [f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, outp, outn)]
+    (folder / "dco_run.txt").write_text("\n".join(lines) + "\n")
+
+
+TDC_INTERVALS = 690e-12 - 20e-12 * np.arange(24)
+
+
+class StandIn:
+    """Writes what the decks would write, for a linear DCO and TDC."""
+
+    def __init__(self, folder, kdco=KDCO, step=4.75e-12, done_ns=3.0, vb_slope=0.0):
+        self.folder = folder
+        self.kdco = kdco
+        self.step = step
+        self.done_ns = done_ns
+        self.vb_slope = vb_slope
+        self.runs = []
+
+    def run(self, name, deck, parameters=None, includes=()):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        self.runs.append(name)
+        if deck.name == "dco.sp":
+            band = sum(parameters[f"band{bit}"] << bit for bit in range(5))
+            fine = sum(parameters[f"fine{bit}"] << bit for bit in range(8))
+            write_dco_run(folder, 1.8e9 * 1.028 ** band + self.kdco * (fine - 128))
+        else:
+            codes = np.clip(np.floor((TDC_INTERVALS - 160e-12) / self.step), 0, 127)
+            write_tdc_run(folder, TDC_INTERVALS, codes, done_ns=self.done_ns, vb_slope=self.vb_slope)
+        return folder
+
+
+def test_tdc_sweep_is_read_with_the_tdc_measurements(tmp_path):
+    intervals, codes, figures = bench_model.measure_tdc(StandIn(tmp_path))
+    assert len(codes) == 24
+    assert intervals == pytest.approx(TDC_INTERVALS, abs=1e-13)
+    assert figures["step_ps"] == pytest.approx(4.75, rel=0.03)
+
+
+def test_a_tdc_that_does_not_finish_fails(tmp_path):
+    with pytest.raises(BenchError):
+        bench_model.measure_tdc(StandIn(tmp_path, done_ns=5.2))
+
+
+def test_a_moving_pump_reference_fails(tmp_path):
+    with pytest.raises(BenchError):
+        bench_model.measure_tdc(StandIn(tmp_path, vb_slope=0.03 / 330e-9))
+
+
+def test_dco_measurement_finds_the_lock_point(tmp_path):
+    stand_in = StandIn(tmp_path)
+    dco = bench_model.measure_dco(bench_model.Dco(stand_in))
+    assert dco["lock_band"] == 21
+    assert abs(dco["lock_ghz"] - 3.2) < KDCO / 1e9
+    assert dco["kdco_mhz_per_code"] == pytest.approx(0.461, rel=1e-3)
+    assert dco["kdco_local_mhz_per_code"] == pytest.approx(0.461, rel=5e-3)
+    assert len(stand_in.runs) == len(set(stand_in.runs)) <= 16
+
+
+def test_whole_bench_on_stand_ins(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench_model, "Simulator", lambda folder, header, netlist: StandIn(Path(folder)))
+    out = io.StringIO()
+    figures = bench_model.run(tmp_path, "header.spice", "cells.spice", out)
+    printed = out.getvalue()
+    assert figures["bandwidth_mhz"] == pytest.approx(1.9, abs=0.05)
+    assert figures["peaking_db"] < 1.2
+    assert figures["tdc_gain_error_pct"] < 2
+    assert "bandwidth_mhz = " in printed and "tdc_gain_error_pct = " in printed
+    assert "lock_time_us = " not in printed and "note: lock_time_us is not printed" in printed

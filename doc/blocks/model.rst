@@ -1,0 +1,198 @@
+Loop model
+==========
+
+The loop model describes the loop at the reference edges, one step per REF cycle, with the
+logic's arithmetic and latency. The model bench feeds it with K_DCO and the TDC transfer that it
+measures on transistors at each corner, and prints the loop rows from it. The jitter estimate and
+the logic bench use the same model (``hull_chime/loop_model.py``). The LMS of the TDC gain is in
+``hull_chime/lms.py``.
+
+Equations
+---------
+
+We count phase in DCO cycles. With phi[k] the DCO phase at reference edge k,
+
+.. code-block:: text
+
+   measured phase   phi_m[k] = C[k] - g * CODE[k]
+   phase error      e[k]     = R[k] - phi_m[k]            R[k+1] = R[k] + N
+   integrator       I[k]     = I[k-1] + rho * e[k]
+   fine code        FINE[k]  = I[k] + alpha * e[k]
+   DCO              phi[k+1] = phi[k] + K_DCO * T_ref * FINE[k - L]
+
+L is the latency. A code computed from the phase at edge k first moves the DCO at edge k + L.
+When CODE is sampled on the rising edge after DONE and FINE is registered on the edge after that,
+L is 2. The first loop, which samples on the falling edge, has L = 1. The logic uses its own g,
+which can differ from the TDC's true step (both in DCO periods), so the detector gain is
+g / step and it multiplies the loop gain. The open loop is
+
+.. code-block:: text
+
+   G(z) = (g / step) * K_DCO * T_ref * ((alpha + rho) z - alpha) / ((z - 1)^2 z^L)
+
+and the model gives G/(1 + G) from reference or TDC phase to output phase, and the high-pass
+1/(1 + G) from DCO phase to output phase. A closed loop with a pole on or outside the unit circle
+is reported as unstable and gives no bandwidth, peaking or settling time.
+
+Gains
+-----
+
+alpha is in fine codes per cycle of error and rho in codes per cycle per reference period. We take
+them from the continuous limit of the loop:
+
+.. code-block:: text
+
+   2 * zeta * omega_n = K_DCO * alpha
+   omega_n^2          = K_DCO * rho * f_ref
+
+The latency does not enter this mapping, but it widens the sampled loop, so the natural frequency
+is chosen for the latency the logic really has: 0.60 MHz at one cycle and 0.53 MHz at two, both
+at a damping of 1.2. For K_DCO = 0.461 MHz per code and L = 2 this gives alpha = 17.34 and
+rho = 0.2406, which the logic stores with eight fractional bits as 17.336 and 0.2422.
+
+The sampled model gives these design figures (``tests/test_loop_model.py``, source model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latency, natural frequency
+     - Loop-gain factor
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Settling to 5 % and 2 % of a phase step (us)
+   * - 1 cycle, 0.60 MHz
+     - 1.00
+     - 1.98
+     - 1.02
+     - 0.99, 1.46
+   * - 2 cycles, 0.60 MHz
+     - 1.00 and 1.14
+     - 2.25 and 2.67
+     - 1.09 and 1.00
+     - 0.98, 1.45
+   * - 2 cycles, 0.53 MHz
+     - 0.88
+     - 1.65
+     - 1.17
+     - 1.23, 1.73
+   * - 2 cycles, 0.53 MHz
+     - 1.00
+     - 1.91
+     - 1.07
+     - 1.11, 1.64
+   * - 2 cycles, 0.53 MHz
+     - 1.14
+     - 2.24
+     - 0.97
+     - 1.00, 1.55
+
+The budget's loop-gain factors of 0.88 to 1.14 therefore stay inside 1.6 to 2.4 MHz at two cycles
+of latency. Note that the nominal bandwidth at two cycles is 1.91 MHz, and that a phase step
+settles to 2 % in 1.64 us rather than the 1.4 us that holds at one cycle and 0.60 MHz.
+
+Logic arithmetic
+----------------
+
+``phase_step_response`` runs the recursion above exactly, or with ``quantised=True`` in the
+logic's arithmetic: the measured phase moves in whole TDC steps, the filter's error is rounded
+down to ten fractional bits and limited to plus or minus 8 cycles, the integrator keeps sixteen
+fractional bits and FINE four, and a first-order sigma-delta turns FINE into whole codes. With
+those steps a 0.2-cycle phase step ends in a limit cycle of about one TDC step, which is what
+the settling run on transistors is compared with.
+
+LMS of the TDC gain
+-------------------
+
+The logic learns g while the DCO is held a fixed number of fine codes above its lock code, so the
+DCO edge moves through whole periods against REF. The true phase then advances by the same amount
+every cycle and its second difference is zero. The logic's measured phase has a second
+difference of
+
+.. code-block:: text
+
+   eps[k] = (C[k] - 2 C[k-1] + C[k-2]) - g * (CODE[k] - 2 CODE[k-1] + CODE[k-2])
+
+which is nonzero mostly where the fraction wraps and CODE jumps by a period's worth of codes.
+Each cycle g moves by eps times the second difference of CODE. g is held in sixteen fractional
+bits (UQ0.16) and the phase in twelve, the update is rounded and shifted right by 10 for the
+first 200 cycles and by 13 for the last 200. Rounding matters here, because a plain shift would
+pull g down by one LSB on every small negative product.
+
+The error after trim is the learnt g against the least-squares step of the transfer from the
+shortest pulse to one DCO period past it, the span that the loop's phase measurement uses. With
+a linear TDC of 5 ps the residual is under 1 % for a starting error of plus or minus 15 %
+(``tests/test_lms.py``). The DCO offset must give enough wraps in the 400 cycles. At 32 codes
+the edge moves 0.15 cycle a reference period, which gives about 60 wraps, while 1.2 codes
+(0.017 cycle) leaves a residual over 3 %.
+
+Model bench
+-----------
+
+``python3 -m hull_chime.bench_model`` is a command bench with every block in its cells. At its
+corner it runs the decks in ``benches/model/`` with the corner's header and cells, each in a folder
+of its own, and fails when a simulation fails or a figure cannot be read. The decks use the block
+ports only, except for the start point of the pump reference (see below).
+
+1. The DCO is run at fine code 128 in a binary search over the bands, and the band whose
+   mid-code frequency is nearest 3.2 GHz is kept. Each run is 16 ns at 50 points a cycle of
+   3.2 GHz and reads the frequency over its last 10 ns.
+2. Secant steps find the fine code nearest 3.2 GHz (the lock code), kept 32 codes inside the
+   range.
+3. K_DCO is measured as the gain calibration measures it, from two codes 64 apart around the lock
+   code, and the local gain from two codes 16 apart.
+4. A short TDC sweep (24 points from 690 to 230 ps, 20 ps apart, after eight settling cycles)
+   gives the step, the offset and the transfer, read with the tdc bench's own measurements.
+5. The LMS runs on the measured transfer, with its step scaled to 0.9, 1.0 and 1.1 of the
+   measured one, the spread that the specification allows before trim.
+6. The model runs on the local gain with alpha and rho scaled by the measured K_DCO, rounded to
+   the fractional bits that ``rtl/loop_filter.sv`` declares (ALPHA_FRAC, RHO_FRAC), and with the
+   g learnt at 1.0 against the fitted step at the lock frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - lock_band, lock_fine, lock_ghz
+     - the code nearest 3.2 GHz and its frequency
+   * - kdco_mhz_per_code
+     - K_DCO from the two codes 64 apart around the lock code
+   * - kdco_local_mhz_per_code
+     - K_DCO from the two codes 16 apart around the lock code
+   * - tdc_step_ps, tdc_offset_lsb, tdc_dnl_lsb
+     - fitted step, code at zero interval and DNL of the short sweep
+   * - tdc_gain_learnt
+     - g after the LMS on the measured transfer, in DCO periods while it runs
+   * - alpha, rho, detector_gain
+     - the calibrated gains and g / step
+   * - bandwidth_mhz, peaking_db
+     - the calibrated loop (rows loop_bandwidth and loop_peaking)
+   * - settling_us, settling_5pct_us
+     - time for a 0.2-cycle phase step to settle within 2 % and 5 %
+   * - settling_run_ns
+     - settling_5pct_us plus the 32 cycles that the lock row judges, the length of the settling run
+       (5 % of the step is about 3 ps at 3.2 GHz, well inside the lock row's 10 ps)
+   * - tdc_gain_error_pct
+     - largest error of g after trim over the three steps (row tdc_gain_trimmed)
+
+The rows lock_time and jitter are filled by other parts of the project through two hooks,
+``hull_chime.cold_start:lock_time_us`` and ``hull_chime.jitter:integrated_jitter_ps``, each
+called with the measured figures, the model and the run folder. While a hook's module is not
+there the bench prints a note and no figure, so the row reads as not measured.
+
+The pump reference rings for a few hundred nanoseconds from its operating point, so the TDC deck
+starts three of its inner nodes at their settled values, as the tdc bench does. A reference that
+has not settled moves VB_PUMP by more than 2 mV during the sweep and fails the bench.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+   * - lock band and fine code
+     -
+     - see below
