@@ -156,3 +156,10 @@ Trimmed TDC gain over 2 % at tt (open)
    224 ps, 36 at 244 ps), so the number of codes that one period spans changes with where the fraction wraps.
    The residual is set by the TDC's single wrong decisions, and should come down with the SAR that re-arms the
    comparator only after the plate has settled.
+
+Operating point of the DCO deck at fast
+   At fast the DCO deck's operating point failed at band 13, fine 119 (gmin and source stepping, then "timestep
+   too small"), after a NaN from the HBT temperature limiting. The deck had set only OUTP, OUTN and VSW, because
+   the DCO's inner nodes change with its design, and that partial guess was worse than none. Without it dynamic
+   gmin stepping converges at that code, in about the same time and to the same frequency (3.2219 GHz at band
+   13, fine 128, both ways).

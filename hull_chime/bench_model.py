@@ -33,6 +33,7 @@ JUDGED_CYCLES = 32
 NOMINAL_STEP_S = 4.7e-12
 LMS_OFFSET_CODES = 32
 STEP_SPREAD = (0.9, 1.0, 1.1)
+START_PHASES = (0.1, 0.3, 0.5, 0.7)
 
 # Figures that other parts of the project compute from this bench's measurements.
 # Each is "module:function", called with (measured, model, folder).
@@ -276,11 +277,19 @@ def trimmed_gain(intervals, codes, dco):
 
 
 def trimmed_gain_error_pct(intervals, codes, dco):
-    """Largest |g error| after the LMS over the step spread allowed before trim."""
+    """Largest |g error| after the LMS, and the largest error at each step of the spread.
+
+    The LMS starts at a random phase of the DCO edge against REF, and the wraps
+    that it sees depend on it, so every step of the spread is run from
+    several start phases.
+    """
     period, drift = lms_period(dco)
     transfer = lms.TdcTransfer(intervals, codes)
-    errors = [lms.gain_error_pct(transfer.scaled(factor), period, drift, NOMINAL_STEP_S * LOCK_HZ)
-              for factor in STEP_SPREAD]
+    errors = []
+    for factor in STEP_SPREAD:
+        results = [lms.gain_error_pct(transfer.scaled(factor), period, drift, NOMINAL_STEP_S * LOCK_HZ,
+                                      start_cycles=start) for start in START_PHASES]
+        errors.append(max(results, key=abs))
     return max(abs(error) for error in errors), errors
 
 
@@ -325,7 +334,7 @@ def run(folder, header, netlist, out=sys.stdout):
                 "tdc_dnl_lsb": tdc["dnl_lsb"], "tdc_points": len(codes), "tdc_gain_learnt": learnt}
     figures = {**measured, **figures, "tdc_gain_error_pct": largest}
     for factor, error in zip(STEP_SPREAD, errors):
-        print(f"LMS residual with the step at {factor:.2f} of the measured one: {error:+.3f} %", file=out)
+        print(f"largest LMS residual with the step at {factor:.2f} of the measured one: {error:+.3f} %", file=out)
 
     for name, hook in (("lock_time_us", LOCK_TIME_HOOK), ("jitter_ps", JITTER_HOOK)):
         value = hooked_figure(hook, measured, model, Path(folder))

@@ -153,6 +153,24 @@ def test_trimmed_gain_error_is_small_for_a_linear_tdc():
     assert largest < 1.5
 
 
+@pytest.mark.parametrize("worst", [(0.9, 0.1, -2.5), (1.1, 0.7, 2.5)])
+def test_the_worst_residual_is_picked_wherever_it_lies(monkeypatch, worst):
+    factor, start, value = worst
+    step = 5e-12
+
+    def residual(transfer, period, drift, gain_start, start_cycles):
+        scale = transfer.step_s(230e-12, 690e-12) / step
+        if abs(scale - factor) < 0.02 and start_cycles == start:
+            return value
+        return 0.5 if start_cycles < 0.4 else -0.7
+
+    monkeypatch.setattr(lms, "gain_error_pct", residual)
+    largest, errors = bench_model.trimmed_gain_error_pct(*linear_transfer(step), dco_figures())
+    assert largest == 2.5
+    assert errors[bench_model.STEP_SPREAD.index(factor)] == value
+    assert errors[1] == -0.7
+
+
 def test_trimmed_gain_error_fails_on_a_short_sweep():
     intervals, codes = linear_transfer()
     with pytest.raises(lms.LmsError):

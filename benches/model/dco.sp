@@ -73,8 +73,8 @@ cw_fine7 FINE7 0 5f
 * pulse into OUTP starts it.
 ikick 0 OUTP pulse(0 200u 10p 20p 20p 100p)
 
-* Only the ports are preset, because the DCO's inner nodes change with its design.
-.nodeset v(OUTP)={vcml - 0.18} v(OUTN)={vcml - 0.18} v(VSW)={vcml * 5 / 6}
+* No node set: the operating point comes from gmin stepping. A node set on the
+* ports alone made it fail at fast (band 13, fine 119) and saved no time.
 
 .control
 set num_threads=1
