@@ -325,6 +325,9 @@ def run(folder, header, netlist, out=sys.stdout):
     simulator = Simulator(folder, header, netlist)
     fraction_bits = rtl_fraction_bits()
     dco = measure_dco(Dco(simulator))
+    print(f"DCO locks at band {dco['lock_band']}, fine {dco['lock_fine']} ({dco['lock_ghz']:.4f} GHz), "
+          f"K_DCO {dco['kdco_mhz_per_code']:.4f} MHz per code over 64 codes, "
+          f"{dco['kdco_local_mhz_per_code']:.4f} over 16", file=out, flush=True)
     intervals, codes, tdc = measure_tdc(simulator)
     learnt = trimmed_gain(intervals, codes, dco)
     model, figures = loop_figures(dco, tdc["step_ps"] * 1e-12, fraction_bits, learnt)
