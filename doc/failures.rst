@@ -150,12 +150,13 @@ LMS pulled g down
    update is rounded before the shift, and a second gear (shift 13) for the last 200 cycles averages the
    residual over about 15 wraps.
 
-Trimmed TDC gain over 2 % at tt (open)
-   On the short sweep at tt the LMS lands 3.2 % under the TDC's least-squares step over one DCO period, against
-   the specification's 2 %. The transfer has a DNL of 3.2 LSB and is not monotonic at its lower end (code 38 at
-   224 ps, 36 at 244 ps), so the number of codes that one period spans changes with where the fraction wraps.
+Trimmed TDC gain over 2 % (open)
+   The LMS lands up to 5.5 % (tt) and 4.4 % (fast) away from the TDC's least-squares step over one DCO period,
+   against the specification's 2 %, over the three steps of the spread and four start phases. The transfer has a
+   DNL of 3.2 LSB at tt and is not monotonic at its lower end (code 38 at 224 ps, 36 at 244 ps), so the number of
+   codes that one period spans changes with where the fraction wraps, and the LMS sees the transfer only there.
    The residual is set by the TDC's single wrong decisions, and should come down with the SAR that re-arms the
-   comparator only after the plate has settled.
+   comparator only after the plate has settled. With a linear transfer it is under 1.5 %.
 
 Operating point of the DCO deck at fast
    At fast the DCO deck's operating point failed at band 13, fine 119 (gmin and source stepping, then "timestep

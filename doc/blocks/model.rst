@@ -143,7 +143,9 @@ ports only, except for the start point of the pump reference (see below).
 4. A short TDC sweep (24 points from 690 to 230 ps, 20 ps apart, after eight settling cycles)
    gives the step, the offset and the transfer, read with the tdc bench's own measurements.
 5. The LMS runs on the measured transfer, with its step scaled to 0.9, 1.0 and 1.1 of the
-   measured one, the spread that the specification allows before trim.
+   measured one, the spread that the specification allows before trim, each from four start
+   phases of the DCO edge (0.1, 0.3, 0.5 and 0.7 cycle), because the wraps that it sees depend
+   on where it starts.
 6. The model runs on the local gain with alpha and rho scaled by the measured K_DCO, rounded to
    the fractional bits that ``rtl/loop_filter.sv`` declares (ALPHA_FRAC, RHO_FRAC), and with the
    g learnt at 1.0 against the fitted step at the lock frequency.
@@ -173,7 +175,8 @@ ports only, except for the start point of the pump reference (see below).
      - settling_5pct_us plus the 32 cycles that the lock row judges, the length of the settling run
        (5 % of the step is about 3 ps at 3.2 GHz, well inside the lock row's 10 ps)
    * - tdc_gain_error_pct
-     - largest error of g after trim over the three steps (row tdc_gain_trimmed)
+     - largest error of g after trim over the three steps and four start phases (row
+       tdc_gain_trimmed)
 
 The rows lock_time and jitter are filled by other parts of the project through two hooks,
 ``hull_chime.cold_start:lock_time_us`` and ``hull_chime.jitter:integrated_jitter_ps``, each
@@ -184,8 +187,14 @@ The pump reference rings for a few hundred nanoseconds from its operating point,
 starts three of its inner nodes at their settled values, as the tdc bench does. A reference that
 has not settled moves VB_PUMP by more than 2 mV during the sweep and fails the bench.
 
+
 Results
 -------
+
+The figures come from the model, fed with block figures measured on the schematic, in the runs
+``signoff sim signoff/hull_chime.toml model --corner CORNER`` made with the DCO and TDC of the
+first loop. Each run took about 5 to 6 minutes of one core. Both blocks are being reworked, so
+these figures will move when the new ones land.
 
 .. list-table::
    :header-rows: 1
@@ -193,6 +202,66 @@ Results
    * - Figure
      - Limit
      - tt
-   * - lock band and fine code
+     - fast
+   * - lock point (band, fine code, GHz)
      -
-     - see below
+     - 18, 54, 3.2002
+     - 13, 87, 3.1999
+   * - K_DCO over 64 codes (MHz per code)
+     -
+     - 0.4532
+     - 0.5366
+   * - K_DCO over 16 codes (MHz per code)
+     -
+     - 0.4537
+     - 0.5345
+   * - TDC step (ps), offset (LSB), DNL (LSB)
+     -
+     - 4.75, -13.2, 3.2
+     - 4.72, -4.6, 1.1
+   * - alpha, rho (codes per cycle)
+     -
+     - 17.637, 0.2461
+     - 14.895, 0.2070
+   * - g learnt / fitted step at lock
+     -
+     - 0.975
+     - 0.962
+   * - bandwidth (MHz)
+     - 1.6 to 2.4
+     - 1.859
+     - 1.819
+   * - peaking (dB)
+     - at most 1.5
+     - 1.09
+     - 1.10
+   * - settling of a 0.2-cycle step to 5 % and 2 % (us)
+     -
+     - 1.13, 1.65
+     - 1.15, 1.67
+   * - settling run length (ns)
+     -
+     - 1450
+     - 1470
+   * - TDC gain error after trim (%)
+     - at most 2
+     - 5.5
+     - 4.4
+
+The trimmed TDC gain misses its row at both corners. The LMS sees the transfer only where the
+fraction wraps, at the two ends of the span of one period, and the first TDC has single wrong
+decisions of several LSB there. With a linear transfer the same bench gives under 1.5 %
+(``tests/test_bench_model.py``). The bandwidth is under its 1.91 MHz design value mainly because
+the learnt g is 2.5 to 4 % short of the fitted step, which lowers the loop gain by as much.
+
+At slow the bench fails in the TDC sweep, because the first SAR does not finish before REF falls
+and VB_PUMP drifts by 7.5 mV from its start point.
+
+What the bench does not cover yet:
+
+* The 20 mismatch samples of the TDC. The row on the trimmed gain has no samples, so the bench
+  runs once a corner and covers the spread by scaling the measured step to the ends of the
+  plus or minus 10 % allowed before trim. Each sample's own DNL is not seen.
+* The latency is taken as two cycles, the value of the planned logic. The loop filter in
+  ``rtl/`` still samples on the falling edge and has one.
+* Lock time and jitter wait for their hooks.
