@@ -254,8 +254,10 @@ decisions of several LSB there. With a linear transfer the same bench gives unde
 (``tests/test_bench_model.py``). The bandwidth is under its 1.91 MHz design value mainly because
 the learnt g is 2.5 to 4 % short of the fitted step, which lowers the loop gain by as much.
 
-At slow the bench fails in the TDC sweep, because the first SAR does not finish before REF falls
-and VB_PUMP drifts by 7.5 mV from its start point.
+At slow the DCO locks at band 23, fine code 93 (3.1999 GHz) with K_DCO of 0.3711 MHz per code
+over 64 codes and 0.3709 over 16, and the bench then fails in the TDC sweep, because the first SAR
+gives no DONE before REF falls in any of the 24 cycles. An earlier run of the same deck also saw
+VB_PUMP drift by 7.5 mV from its start point there.
 
 What the bench does not cover yet:
 
