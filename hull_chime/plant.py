@@ -1,0 +1,231 @@
+"""The analog core as the logic sees it, one reference cycle at a time."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+BANDS = 32
+FINE_CODES = 256
+COUNT_MODULUS = 64
+CODE_MAX = 127
+
+# The architecture's TDC step section keeps 11 LSB over a 3-sigma offset of 10.7 LSB below the
+# shortest pulse, so we place code 0 that far below it until the tdc bench measures the offset plate.
+SHORTEST_PULSE_CODE = 22
+
+# DR-2: local K_DCO at fine codes 0, 127.5 and 255, relative to mid-code
+NONLINEAR_GAIN = (0.73, 1.0, 1.34)
+LINEAR_GAIN = (1.0, 1.0, 1.0)
+
+
+def _finite(name, value, low=None, high=None):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name}: not finite")
+    if low is not None and number <= low:
+        raise ValueError(f"{name}: {number} must be above {low}")
+    if high is not None and number >= high:
+        raise ValueError(f"{name}: {number} must be below {high}")
+    return number
+
+
+def _code(name, value, size):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name}: not an integer code: {value!r}")
+    if not 0 <= value < size:
+        raise ValueError(f"{name}: {value} outside 0 to {size - 1}")
+    return int(value)
+
+
+@dataclass(frozen=True)
+class CornerParameters:
+    name: str
+    f_min_hz: float
+    f_max_hz: float
+    fine_range_steps: float
+    fine_gain: tuple
+    blanking_s: float
+    tdc_step_s: float
+    tdc_zero_s: float
+    tdc_offset_lsb: float
+    tdc_noise_lsb: float
+    ref_period_s: float = 10e-9
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not self.name:
+            raise ValueError("name: empty")
+        f_min = _finite("f_min_hz", self.f_min_hz, low=0)
+        f_max = _finite("f_max_hz", self.f_max_hz, low=0)
+        if f_max <= f_min:
+            raise ValueError(f"f_max_hz {f_max} is not above f_min_hz {f_min}")
+
+        # bands must overlap, or some frequencies cannot be reached
+        _finite("fine_range_steps", self.fine_range_steps, low=1.0, high=BANDS)
+
+        if len(self.fine_gain) != 3:
+            raise ValueError("fine_gain: needs the gain at codes 0, 127.5 and 255")
+        for value in self.fine_gain:
+            _finite("fine_gain", value, low=0)
+        a0, a1, a2 = _gain_polynomial(self.fine_gain)
+        if a2 > 0 and 0 < -a1 / (2 * a2) < 1 and a0 - a1 * a1 / (4 * a2) <= 0:
+            raise ValueError("fine_gain: the DCO gain would turn negative inside the fine range")
+
+        _finite("blanking_s", self.blanking_s, low=0, high=self.ref_period_s / 2)
+        _finite("tdc_step_s", self.tdc_step_s, low=0, high=100e-12)
+        _finite("tdc_zero_s", self.tdc_zero_s)
+        _finite("tdc_offset_lsb", self.tdc_offset_lsb, low=-64, high=64)
+        if not 0 <= _finite("tdc_noise_lsb", self.tdc_noise_lsb) < 16:
+            raise ValueError(f"tdc_noise_lsb: {self.tdc_noise_lsb} outside 0 to 16")
+        _finite("ref_period_s", self.ref_period_s, low=0)
+
+    @property
+    def band_step_hz(self):
+        return (self.f_max_hz - self.f_min_hz) / (BANDS - 1 + self.fine_range_steps)
+
+    @property
+    def fine_range_hz(self):
+        return self.fine_range_steps * self.band_step_hz
+
+    # Sources: dco, capture and tdc benches on the schematic, signoff sim at each corner,
+    # as the README's results table gives them. The fine-code curve is DR-2's.
+
+    @classmethod
+    def tt(cls, fine_gain=NONLINEAR_GAIN):
+        step = 5.00e-12                        # tdc, tt
+        blanking = 125e-12                     # capture, tt, shortest PULSE
+        return cls(name="tt",
+                   f_min_hz=1.831e9,           # dco, tt
+                   f_max_hz=4.227e9,           # dco, tt
+                   fine_range_steps=1.51,      # dco, tt
+                   fine_gain=tuple(fine_gain),
+                   blanking_s=blanking,
+                   tdc_step_s=step,
+                   tdc_zero_s=blanking - SHORTEST_PULSE_CODE * step,
+                   tdc_offset_lsb=-10.1,       # tdc, tt, untrimmed
+                   tdc_noise_lsb=0.1)          # jitter budget, TDC thermal 0.5 ps
+
+    @classmethod
+    def slow(cls, fine_gain=NONLINEAR_GAIN):
+        # The tdc bench gives no figure at slow yet, so step and offset are tt's.
+        step = 5.00e-12
+        blanking = 174e-12                     # capture, slow, shortest PULSE
+        return cls(name="slow",
+                   f_min_hz=1.648e9,           # dco, slow
+                   f_max_hz=3.752e9,           # dco, slow
+                   fine_range_steps=1.47,      # dco, slow
+                   fine_gain=tuple(fine_gain),
+                   blanking_s=blanking,
+                   tdc_step_s=step,
+                   tdc_zero_s=blanking - SHORTEST_PULSE_CODE * step,
+                   tdc_offset_lsb=-10.1,
+                   tdc_noise_lsb=0.1)
+
+    @classmethod
+    def fast(cls, fine_gain=NONLINEAR_GAIN):
+        step = 4.63e-12                        # tdc, fast
+        blanking = 95e-12                      # capture, fast, shortest PULSE
+        return cls(name="fast",
+                   f_min_hz=2.114e9,           # dco, fast
+                   f_max_hz=4.817e9,           # dco, fast
+                   fine_range_steps=1.49,      # dco, fast
+                   fine_gain=tuple(fine_gain),
+                   blanking_s=blanking,
+                   tdc_step_s=step,
+                   tdc_zero_s=blanking - SHORTEST_PULSE_CODE * step,
+                   tdc_offset_lsb=-5.3,        # tdc, fast, untrimmed
+                   tdc_noise_lsb=0.1)
+
+    @classmethod
+    def corner(cls, name, **options):
+        if name not in ("tt", "slow", "fast"):
+            raise ValueError(f"unknown corner {name!r}")
+        return getattr(cls, name)(**options)
+
+
+def _gain_polynomial(gain):
+    """Coefficients of the relative K_DCO, a0 + a1 x + a2 x^2 over x = fine / 255."""
+    g0, g1, g2 = (float(value) for value in gain)
+    a2 = 2 * (g0 - 2 * g1 + g2)
+    a1 = g2 - g0 - a2
+    return g0, a1, a2
+
+
+def fine_shape(gain, fine):
+    """Share of the fine range reached at a fine code, 0 at code 0 and 1 at code 255."""
+    a0, a1, a2 = _gain_polynomial(gain)
+    x = fine / (FINE_CODES - 1)
+    whole = a0 + a1 / 2 + a2 / 3
+    return (a0 * x + a1 * x ** 2 / 2 + a2 * x ** 3 / 3) / whole
+
+
+def count_word(count):
+    """Six-bit word of the capture for a count C: bit 0 is D, bits 5:1 are R, C = 2R - D."""
+    count %= COUNT_MODULUS
+    divided = count & 1
+    ripple = ((count + divided) >> 1) % (COUNT_MODULUS // 2)
+    return (ripple << 1) | divided
+
+
+def count_from_word(word):
+    return (2 * (word >> 1) - (word & 1)) % COUNT_MODULUS
+
+
+class Plant:
+    def __init__(self, parameters, seed=0, start_phase_cycles=0.0):
+        if not isinstance(parameters, CornerParameters):
+            raise ValueError("parameters: expected CornerParameters")
+        self.parameters = parameters
+        self.random = np.random.default_rng(seed)
+        self.phase_cycles = _finite("start_phase_cycles", start_phase_cycles)
+        self.drift_hz = 0.0
+        self.cycle = 0
+        self.last_pulse_s = None
+
+    def frequency_hz(self, band, fine):
+        p = self.parameters
+        band = _code("band", band, BANDS)
+        fine = _code("fine", fine, FINE_CODES)
+        base = p.f_min_hz + band * p.band_step_hz
+        return base + p.fine_range_hz * fine_shape(p.fine_gain, fine) + self.drift_hz
+
+    def gain_hz_per_code(self, band, fine):
+        """Local K_DCO, the slope of the fine curve at this code."""
+        p = self.parameters
+        fine = _code("fine", fine, FINE_CODES)
+        _code("band", band, BANDS)
+        a0, a1, a2 = _gain_polynomial(p.fine_gain)
+        x = fine / (FINE_CODES - 1)
+        whole = a0 + a1 / 2 + a2 / 3
+        return p.fine_range_hz * (a0 + a1 * x + a2 * x * x) / whole / (FINE_CODES - 1)
+
+    def pulse_s(self, frequency):
+        """PULSE at the present REF edge: the blanking, then the wait for the next DCO edge."""
+        p = self.parameters
+        opening = self.phase_cycles + frequency * p.blanking_s
+        gated_edge = math.floor(opening) + 1
+        return p.blanking_s + (gated_edge - opening) / frequency, gated_edge
+
+    def tdc_code(self, pulse):
+        p = self.parameters
+        noise = p.tdc_noise_lsb * self.random.standard_normal() if p.tdc_noise_lsb else 0.0
+        value = math.floor((pulse - p.tdc_zero_s) / p.tdc_step_s + p.tdc_offset_lsb + noise)
+        return min(max(value, 0), CODE_MAX)
+
+    def observe(self, frequency):
+        """Count word and TDC code that the present REF edge gives."""
+        pulse, gated_edge = self.pulse_s(frequency)
+        self.last_pulse_s = pulse
+        return count_word(gated_edge), self.tdc_code(pulse)
+
+    def step(self, band, fine):
+        """One reference period with these codes; returns (count_word, code) of the next REF edge."""
+        frequency = self.frequency_hz(band, fine)
+        if frequency <= 0:
+            raise ValueError(f"drift leaves the DCO at {frequency} Hz")
+        self.phase_cycles += frequency * self.parameters.ref_period_s
+        self.cycle += 1
+        return self.observe(frequency)
