@@ -14,6 +14,10 @@ CODE_MAX = 127
 # shortest pulse, so we place code 0 that far below it until the tdc bench measures the offset plate.
 SHORTEST_PULSE_CODE = 22
 
+# COUNT settles once the last capture tap has fired: CONV at 0.76 ns at the latest (capture, slow)
+# and five more taps of about 0.1 ns. We round up and use one time at every corner.
+COUNT_VALID_S = 1.5e-9
+
 # DR-2: local K_DCO at fine codes 0, 127.5 and 255, relative to mid-code
 NONLINEAR_GAIN = (0.73, 1.0, 1.34)
 LINEAR_GAIN = (1.0, 1.0, 1.0)
@@ -53,6 +57,8 @@ class CornerParameters:
     tdc_zero_s: float
     tdc_offset_lsb: float
     tdc_noise_lsb: float
+    count_valid_s: float
+    code_valid_s: float
     ref_period_s: float = 10e-9
 
     def __post_init__(self):
@@ -81,6 +87,8 @@ class CornerParameters:
         if not 0 <= _finite("tdc_noise_lsb", self.tdc_noise_lsb) < 16:
             raise ValueError(f"tdc_noise_lsb: {self.tdc_noise_lsb} outside 0 to 16")
         _finite("ref_period_s", self.ref_period_s, low=0)
+        _finite("count_valid_s", self.count_valid_s, low=self.blanking_s, high=self.ref_period_s)
+        _finite("code_valid_s", self.code_valid_s, low=self.count_valid_s, high=self.ref_period_s)
 
     @property
     def band_step_hz(self):
@@ -106,11 +114,14 @@ class CornerParameters:
                    tdc_step_s=step,
                    tdc_zero_s=blanking - SHORTEST_PULSE_CODE * step,
                    tdc_offset_lsb=-10.1,       # tdc, tt, untrimmed
-                   tdc_noise_lsb=0.1)          # jitter budget, TDC thermal 0.5 ps
+                   tdc_noise_lsb=0.1,          # jitter budget, TDC thermal 0.5 ps
+                   count_valid_s=COUNT_VALID_S,
+                   code_valid_s=4.45e-9)       # tdc, tt, DONE
 
     @classmethod
     def slow(cls, fine_gain=NONLINEAR_GAIN):
-        # The tdc bench gives no figure at slow yet, so step and offset are tt's.
+        # The tdc bench gives no figure at slow yet, so step and offset are tt's, and DONE
+        # is put at the 9 ns that the SAR must meet there.
         step = 5.00e-12
         blanking = 174e-12                     # capture, slow, shortest PULSE
         return cls(name="slow",
@@ -122,7 +133,9 @@ class CornerParameters:
                    tdc_step_s=step,
                    tdc_zero_s=blanking - SHORTEST_PULSE_CODE * step,
                    tdc_offset_lsb=-10.1,
-                   tdc_noise_lsb=0.1)
+                   tdc_noise_lsb=0.1,
+                   count_valid_s=COUNT_VALID_S,
+                   code_valid_s=9.0e-9)
 
     @classmethod
     def fast(cls, fine_gain=NONLINEAR_GAIN):
@@ -137,7 +150,9 @@ class CornerParameters:
                    tdc_step_s=step,
                    tdc_zero_s=blanking - SHORTEST_PULSE_CODE * step,
                    tdc_offset_lsb=-5.3,        # tdc, fast, untrimmed
-                   tdc_noise_lsb=0.1)
+                   tdc_noise_lsb=0.1,
+                   count_valid_s=COUNT_VALID_S,
+                   code_valid_s=3.26e-9)       # tdc, fast, DONE
 
     @classmethod
     def corner(cls, name, **options):

@@ -1,0 +1,436 @@
+"""Cases of the logic bench: hull_chime_logic in a closed loop around the plant."""
+
+import dataclasses
+import os
+import random
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+import harness as h
+from hull_chime.logic_bench import output_ports
+from hull_chime.plant import CornerParameters, LINEAR_GAIN
+
+F_REF = 100e6
+LOCK_LIMIT_CYCLES = 1000
+HOLD_CYCLES = 256
+TOP_RTL = os.path.join(os.environ.get("LOGIC_BENCH_ROOT", "."), "rtl", "hull_chime_logic.sv")
+
+
+# cold start
+
+async def cold_start(dut, loop, n, checks, limit=LOCK_LIMIT_CYCLES, label=""):
+    """Enable from reset and wait for lock; returns the cycle of the enable write and the lock sample."""
+    await h.write_register(dut, h.DIVIDE_RATIO, n)
+    await h.write_register(dut, h.CONTROL, h.ENABLE | h.WIDE_GEAR)
+    enabled = loop.cycle
+    locked = await h.wait_for(loop, lambda s: s.locked == 1 or s.error == 1, limit)
+    if locked is None or locked.locked != 1:
+        state = loop.history[-1].status
+        checks.check(f"{label}lock within {limit} cycles", False,
+                     f"N {n}: no lock, state {state.state if state else 'unknown'}, "
+                     f"error {loop.history[-1].error}")
+        return enabled, None
+    cycles = locked.cycle - enabled
+    checks.check(f"{label}lock within {limit} cycles", cycles <= limit, f"N {n}: {cycles} cycles")
+    checks.figure(f"lock_cycles_n{n}", cycles)
+    return enabled, locked
+
+
+async def check_locked_loop(dut, loop, n, checks, label=""):
+    """Hold lock for a while, then compare what the logic measured with the plant."""
+    first = len(loop.history)
+    await h.run_cycles(loop, HOLD_CYCLES)
+    held = loop.history[first:]
+    drops = [s.cycle for s in held if s.locked != 1]
+    checks.check(f"{label}lock holds for {HOLD_CYCLES} cycles", not drops,
+                 f"lock dropped at cycles {drops[:5]}" if drops else "")
+    reported_errors = [s.cycle for s in held if s.locked == 1 and s.error != 0]
+    checks.check(f"{label}no error while locked", not reported_errors,
+                 f"error and lock together at {reported_errors[:5]}" if reported_errors else "")
+
+    advance = (held[-1].phase_cycles - held[0].phase_cycles) / (len(held) - 1)
+    checks.check(f"{label}DCO at N times f_ref", abs(advance - n) < 0.25 / len(held),
+                 f"{advance:.5f} cycles a reference period against {n}")
+    errors = [s.phase_error for s in held[-64:] if s.phase_error is not None]
+    worst = max((abs(e) for e in errors), default=None)
+    checks.check(f"{label}phase error under 1/8 cycle in lock",
+                 worst is not None and len(errors) == 64 and worst < 0.125,
+                 f"largest {worst} cycle over the last 64 cycles")
+
+    values = await h.read_registers(dut, [h.MEASURED_KDCO, h.MEASURED_TDC_GAIN, h.MEASURED_ALPHA,
+                                          h.MEASURED_RHO, h.MEASURED_CODE])
+    if any(value is None for value in values.values()):
+        checks.check(f"{label}measured registers readable", False, f"{values}")
+        return
+    plant = loop.plant
+    band = values[h.MEASURED_CODE] >> 8
+    locked_fine = values[h.MEASURED_CODE] & 0xFF
+    target = n * F_REF
+    reachable = plant.frequency_hz(band, 0) <= target <= plant.frequency_hz(band, 255)
+    checks.check(f"{label}band found reaches N f_ref", reachable,
+                 f"band {band}: {plant.frequency_hz(band, 0) / 1e9:.4f} to "
+                 f"{plant.frequency_hz(band, 255) / 1e9:.4f} GHz, target {target / 1e9:.3f} GHz")
+
+    # K_DCO: the secant over 64 codes around the frequency-locked code (DR-2, DR-3)
+    low = min(max(locked_fine - 32, 0), 191)
+    secant = (plant.frequency_hz(band, low + 64) - plant.frequency_hz(band, low)) / 64
+    measured_kdco = values[h.MEASURED_KDCO] / 2 ** 22 * F_REF
+    kdco_error = measured_kdco / secant - 1
+    checks.check(f"{label}K_DCO measured within 3 %", abs(kdco_error) < 0.03,
+                 f"{measured_kdco / 1e6:.4f} MHz per code against {secant / 1e6:.4f} "
+                 f"({100 * kdco_error:+.1f} %)")
+
+    true_g = loop.parameters.tdc_step_s * target
+    measured_g = values[h.MEASURED_TDC_GAIN] / 65536
+    g_error = measured_g / true_g - 1
+    checks.check(f"{label}TDC gain learnt within 2 %", abs(g_error) < 0.02,
+                 f"g {measured_g:.5f} against {true_g:.5f} ({100 * g_error:+.1f} %)")
+
+    # loop gain where the loop really sits (DR-9 budget 0.88 to 1.14)
+    fines = [s.fine for s in held[-64:] if s.fine is not None and s.band == band]
+    if len(fines) < 64:
+        checks.check(f"{label}loop-gain factor within 0.88 to 1.14", False,
+                     "the live band differs from the measured band")
+        return
+    mean_fine = round(sum(fines) / len(fines))
+    local = plant.gain_hz_per_code(band, mean_fine)
+    factor = local / measured_kdco * (measured_g / true_g) if measured_kdco > 0 else float("inf")
+    checks.check(f"{label}loop-gain factor within 0.88 to 1.14", 0.88 <= factor <= 1.14,
+                 f"{factor:.3f} at fine code {mean_fine}")
+    kp = values[h.MEASURED_ALPHA] / 256 * measured_kdco / F_REF
+    ki = values[h.MEASURED_RHO] / 256 * measured_kdco / F_REF
+    checks.check(f"{label}alpha and rho scaled to the measured K_DCO",
+                 abs(kp / h.DESIGN_KP - 1) < 0.03 and abs(ki / h.DESIGN_KI - 1) < 0.03,
+                 f"Kp {kp:.4f} against {h.DESIGN_KP:.4f}, Ki {ki:.5f} against {h.DESIGN_KI:.5f}")
+
+
+async def cold_start_case(dut, corner, n, seed):
+    checks = h.Checks(dut, f"cold_start_{corner}")
+    try:
+        h.start_clock(dut)
+        await h.reset(dut)
+        rng = random.Random(seed)
+        loop = h.Loop(dut, CornerParameters.corner(corner), seed=seed,
+                      start_phase_cycles=rng.random())
+        loop.start()
+        _, locked = await cold_start(dut, loop, n, checks)
+        if locked is not None:
+            await check_locked_loop(dut, loop, n, checks)
+    finally:
+        checks.finish()
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def cold_start_tt(dut):
+    await cold_start_case(dut, "tt", 32, seed=1)
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def cold_start_slow(dut):
+    await cold_start_case(dut, "slow", 32, seed=2)
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def cold_start_fast(dut):
+    await cold_start_case(dut, "fast", 24, seed=3)
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def random_starts(dut):
+    """DR-5: random start phases, divide ratios and corners must all lock in time."""
+    checks = h.Checks(dut, "random_starts")
+    rng = random.Random(2026)
+    try:
+        h.start_clock(dut)
+        for run in range(6):
+            corner = rng.choice(["tt", "slow", "fast"])
+            n = rng.randint(24, 32)
+            await h.reset(dut)
+            loop = h.Loop(dut, CornerParameters.corner(corner), seed=100 + run,
+                          start_phase_cycles=rng.random() * 64)
+            loop.start()
+            await cold_start(dut, loop, n, checks, label=f"run {run} ({corner}, N {n}): ")
+            loop.stop()
+    finally:
+        checks.finish()
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def gear_change(dut):
+    """DR-8: the phase error stays under 1/8 cycle across the change from wide to nominal gear."""
+    checks = h.Checks(dut, "gear_change")
+    try:
+        h.start_clock(dut)
+        await h.reset(dut)
+        loop = h.Loop(dut, CornerParameters.tt(), seed=11, start_phase_cycles=0.61)
+        loop.start()
+        _, locked = await cold_start(dut, loop, 29, checks)
+        await h.run_cycles(loop, 128)
+        wide = [s for s in loop.history if s.status is not None and s.status.wide_gear_active]
+        changes = [b.cycle for a, b in zip(loop.history, loop.history[1:])
+                   if a.status is not None and b.status is not None
+                   and a.status.wide_gear_active and not b.status.wide_gear_active]
+        checks.check("wide gear used during acquisition", bool(wide))
+        checks.check("one change to the nominal gear", len(changes) == 1, f"at cycles {changes}")
+        if changes:
+            window = loop.history[max(changes[0] - 8, 0):changes[0] + 100]
+            errors = [s.phase_error for s in window]
+            known = [abs(e) for e in errors if e is not None]
+            worst = max(known, default=None)
+            checks.check("phase error under 1/8 cycle across the gear change",
+                         len(known) == len(errors) and worst is not None and worst < 0.125,
+                         f"largest {worst} cycle from 8 before to 100 after cycle {changes[0]}")
+    finally:
+        checks.finish()
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def nonlinear_kdco(dut):
+    """DR-2: with K_DCO running 0.73 to 1.34 of mid-code, targets that lock near either end."""
+    checks = h.Checks(dut, "nonlinear_kdco")
+    try:
+        h.start_clock(dut)
+        base = CornerParameters.tt()
+        for run, (n, share) in enumerate([(27, 0.12), (30, 0.5), (31, 0.88)]):
+            await h.reset(dut)
+            loop = h.Loop(dut, base, seed=200 + run, start_phase_cycles=0.3 * run)
+            # shift the DCO so that N f_ref sits at this share of one band's fine range
+            band = max(b for b in range(32) if loop.plant.frequency_hz(b, 0) <= n * F_REF)
+            low, high = loop.plant.frequency_hz(band, 0), loop.plant.frequency_hz(band, 255)
+            loop.plant.drift_hz = n * F_REF - (low + share * (high - low))
+            loop.start()
+            _, locked = await cold_start(dut, loop, n, checks)
+            if locked is not None:
+                await check_locked_loop(dut, loop, n, checks, label=f"N {n}, share {share}: ")
+            loop.stop()
+
+        # the same DCO with a linear curve, for comparison in the log
+        await h.reset(dut)
+        linear = dataclasses.replace(base, fine_gain=LINEAR_GAIN)
+        loop = h.Loop(dut, linear, seed=210, start_phase_cycles=0.5)
+        loop.start()
+        _, locked = await cold_start(dut, loop, 30, checks)
+        if locked is not None:
+            await check_locked_loop(dut, loop, 30, checks, label="linear DCO: ")
+        loop.stop()
+    finally:
+        checks.finish()
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def band_drift(dut):
+    """R2-2: drift out of a band and back must not leave a band error."""
+    checks = h.Checks(dut, "band_drift")
+    rate_hz = 8e3
+    try:
+        h.start_clock(dut)
+        await h.reset(dut)
+        loop = h.Loop(dut, CornerParameters.tt(), seed=31, start_phase_cycles=0.2)
+        loop.start()
+        n = 30
+        _, locked = await cold_start(dut, loop, n, checks)
+        if locked is None:
+            return
+        await h.run_cycles(loop, 128)
+        home = loop.history[-1].band
+        direction = {"sign": 1.0}
+
+        def ramp(loop_, sample):
+            loop_.plant.drift_hz += direction["sign"] * rate_hz
+
+        loop.on_cycle.append(ramp)
+        upper = await h.wait_for(loop, lambda s: s.band is not None and s.band != home, 20000)
+        checks.check("drift up moves to the next band", upper is not None and upper.band == home + 1,
+                     f"band {upper.band if upper else None} from {home}")
+        direction["sign"] = 0.0
+        relock = await h.wait_for(loop, lambda s: s.locked == 1 or s.error == 1, 2000)
+        checks.check("lock again in the upper band", relock is not None and relock.locked == 1)
+
+        direction["sign"] = -1.0
+        back = await h.wait_for(loop, lambda s: s.band is not None and s.band < home + 1, 30000)
+        checks.check("drift back returns to the home band", back is not None and back.band == home,
+                     f"band {back.band if back else None}")
+        direction["sign"] = 0.0
+        relock = await h.wait_for(loop, lambda s: s.locked == 1 or s.error == 1, 2000)
+        checks.check("lock again in the home band", relock is not None and relock.locked == 1)
+        await h.run_cycles(loop, 64)
+        final = loop.history[-1].status
+        checks.check("no band error after the drift", final is not None and not final.band_error
+                     and not final.error, f"STATUS 0x{final.raw:04x}" if final else "unknown")
+        checks.figure("drift_cycles", loop.cycle)
+    finally:
+        checks.finish()
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def band_beyond_top(dut):
+    """DR-6: a target above the top band ends in the band error and never reports lock."""
+    checks = h.Checks(dut, "band_beyond_top")
+    try:
+        h.start_clock(dut)
+        await h.reset(dut)
+        # the slow corner's DCO scaled so that its top band ends at 3.1 GHz
+        slow = CornerParameters.slow()
+        scale = 3.1e9 / slow.f_max_hz
+        low_dco = dataclasses.replace(slow, f_min_hz=slow.f_min_hz * scale, f_max_hz=3.1e9)
+        loop = h.Loop(dut, low_dco, seed=41, start_phase_cycles=0.4)
+        loop.start()
+        await h.write_register(dut, h.DIVIDE_RATIO, 32)
+        await h.write_register(dut, h.CONTROL, h.ENABLE | h.WIDE_GEAR)
+        ended = await h.wait_for(loop, lambda s: s.status is not None and s.status.band_error, 4000)
+        checks.check("band error set", ended is not None,
+                     f"at cycle {ended.cycle}" if ended else "not within 4000 cycles")
+        await h.run_cycles(loop, 64)
+        reported = [s.cycle for s in loop.history if s.locked != 0]
+        checks.check("lock never reported", not reported, f"at cycles {reported[:5]}")
+        last = loop.history[-1]
+        checks.check("error output and error state", last.error == 1 and last.status is not None
+                     and last.status.state == 7,
+                     f"error {last.error}, STATUS {last.status.raw if last.status else None}")
+    finally:
+        checks.finish()
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def register_writes(dut):
+    """A divide ratio outside 24 to 32 is refused and changes nothing, in lock too."""
+    checks = h.Checks(dut, "register_writes")
+    try:
+        h.start_clock(dut)
+        await h.reset(dut)
+        loop = h.Loop(dut, CornerParameters.tt(), seed=51, running=True, start_phase_cycles=0.1)
+        loop.start()
+        await h.close_from_presets(dut, loop, 28)
+        locked = await h.wait_for(loop, lambda s: s.locked == 1, 600)
+        checks.check("preset loop locks", locked is not None)
+
+        before = await h.read_registers(dut, range(16))
+        for value in (23, 33, 0, 63):
+            await h.write_register(dut, h.DIVIDE_RATIO, value)
+            await h.run_cycles(loop, 4)
+            after = await h.read_registers(dut, range(16))
+            status = h.Status(after[h.STATUS]) if after[h.STATUS] is not None else None
+            checks.check(f"divide ratio {value} refused", status is not None
+                         and status.divide_ratio_refused and after[h.DIVIDE_RATIO] == 28,
+                         f"DIVIDE_RATIO {after[h.DIVIDE_RATIO]}, STATUS "
+                         f"{after[h.STATUS]}")
+            same = [address for address in range(16)
+                    if address not in (h.STATUS, h.PHASE_ERROR, h.LIVE_CODE)
+                    and after[address] != before[address]]
+            checks.check(f"divide ratio {value} changes nothing else", not same,
+                         f"changed registers {same}")
+            checks.check(f"lock held after the refused write of {value}",
+                         all(s.locked == 1 for s in loop.history[-4:]))
+
+        for address in range(h.STATUS, 16):
+            await h.write_register(dut, address, 0xFFFF)
+        await h.run_cycles(loop, 4)
+        after = await h.read_registers(dut, range(16))
+        same = [address for address in range(h.MEASURED_KDCO, h.PHASE_ERROR)
+                if after[address] != before[address]]
+        checks.check("read-only registers ignore writes", not same, f"changed {same}")
+
+        await h.write_register(dut, h.DIVIDE_RATIO, 26)
+        await h.run_cycles(loop, 4)
+        after = await h.read_registers(dut, [h.STATUS, h.DIVIDE_RATIO])
+        status = h.Status(after[h.STATUS]) if after[h.STATUS] is not None else None
+        checks.check("accepted write clears the refusal", status is not None
+                     and not status.divide_ratio_refused and after[h.DIVIDE_RATIO] == 26)
+    finally:
+        checks.finish()
+
+
+async def preset_run(dut, step_cycle=None, cycles=260):
+    await h.reset(dut)
+    loop = h.Loop(dut, CornerParameters.tt(), seed=61, running=True, start_phase_cycles=0.25)
+    if step_cycle is not None:
+        loop.phase_step(step_cycle, -0.1)
+    loop.start()
+    await h.close_from_presets(dut, loop, 30)
+    await h.run_cycles(loop, cycles)
+    loop.stop()
+    return loop.history
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def latency(dut):
+    """CP-5: cycles from the REF edge that measures a phase step to the first FINE that moves."""
+    checks = h.Checks(dut, "latency")
+    try:
+        h.start_clock(dut)
+        step_cycle = 200
+        reference = await preset_run(dut)
+        stepped = await preset_run(dut, step_cycle)
+        before = [a.fine == b.fine for a, b in zip(reference[:step_cycle], stepped[:step_cycle])]
+        checks.check("runs agree before the step", all(before))
+        moved = [b.cycle for a, b in zip(reference, stepped)
+                 if a.cycle >= step_cycle and a.fine != b.fine]
+        latency_cycles = moved[0] - step_cycle if moved else None
+        checks.figure("latency_cycles", latency_cycles)
+        checks.check(f"latency is the model's {h.MODEL_LATENCY_CYCLES} cycles",
+                     latency_cycles == h.MODEL_LATENCY_CYCLES, f"{latency_cycles} cycles")
+        rose = [b.cycle for a, b in zip(reference, stepped) if a.cycle >= step_cycle
+                and a.fine is not None and b.fine is not None and b.fine > a.fine]
+        checks.check("a late DCO raises FINE", bool(moved) and rose and rose[0] == moved[0])
+    finally:
+        checks.finish()
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def reset_unknowns(dut):
+    """Output bits that are ever unknown after reset, register_read_data at every address."""
+    checks = h.Checks(dut, "reset_unknowns")
+    unknown = set()
+
+    def sample(label):
+        for port in outputs:
+            text = h.bits(getattr(dut, port))
+            for position, bit in enumerate(reversed(text)):
+                if bit not in "01":
+                    unknown.add(f"{port}[{position}]{label}")
+
+    async def sample_all():
+        sample("")
+        address = dut.register_address.value
+        for register in range(16):
+            dut.register_address.value = register
+            await Timer(1, unit="ps")
+            text = h.bits(dut.register_read_data)
+            for position, bit in enumerate(reversed(text)):
+                if bit not in "01":
+                    unknown.add(f"register {register:x}[{position}]")
+        dut.register_address.value = address
+
+    try:
+        outputs = [port for port in output_ports(TOP_RTL) if port != "register_read_data"]
+        dut.reset_n.value = 0
+        dut.register_write.value = 0
+        dut.register_address.value = 0
+        dut.register_write_data.value = 0
+        dut.code.value = 0
+        dut.count.value = 0
+        await Timer(1, unit="ns")
+        await sample_all()
+        h.start_clock(dut)
+        for _ in range(4):
+            await FallingEdge(dut.ref_clock)
+            await sample_all()
+        dut.reset_n.value = 1
+
+        loop = h.Loop(dut, CornerParameters.tt(), seed=71, start_phase_cycles=0.3)
+        loop.start()
+        for _ in range(16):
+            await FallingEdge(dut.ref_clock)
+            await sample_all()
+        await h.write_register(dut, h.CONTROL, h.ENABLE | h.WIDE_GEAR)
+        for _ in range(400):
+            await RisingEdge(dut.ref_clock)
+            await Timer(500, unit="ps")
+            sample("")
+            await FallingEdge(dut.ref_clock)
+            await sample_all()
+        checks.figure("unknown_bits", len(unknown))
+        checks.figure("unknown_names", sorted(unknown)[:40])
+    finally:
+        checks.write()
