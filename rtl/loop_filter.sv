@@ -1,13 +1,12 @@
 `timescale 1ps / 1ps
 
-// Phase detector, PI filter and fine-code sigma-delta of the loop, clocked by REF.
-// CODE and COUNT are sampled on the falling REF edge, after the SAR has finished, and the
-// phase error they give sets FINE on the next rising edge, so the loop has one reference
-// cycle of latency. The reference accumulator is loaded from the first measured phase after
-// reset plus the target offset, so the first error is a fraction of a cycle.
-// Until that load the outputs show the presets, and the integrator starts at the preset code.
+// Phase detector, PI filter and fine-code sigma-delta of the loop. The samples of cycle k
+// belong to the reference edge before, and FINE is registered at the end of cycle k, so the
+// loop has two reference cycles of latency. When run rises, the reference accumulator is loaded
+// from the measured phase less the target, so the first error is g * CODE - target, a fraction
+// of a cycle, and the integrator starts from initial_fine.
 module loop_filter #(
-    parameter int TDC_STEP_FRAC = 16,
+    parameter int TDC_GAIN_FRAC = 16,
     parameter int PHASE_FRAC = 12,
     parameter int ALPHA_WIDTH = 15,
     parameter int ALPHA_FRAC = 8,
@@ -18,18 +17,20 @@ module loop_filter #(
 ) (
     input  logic                          ref_clock,
     input  logic                          reset_n,
-    input  logic [6:0]                    code,
-    input  logic [5:0]                    count,
+    input  logic                          run,
+    input  logic                          wide_gear,
+    input  logic [6:0]                    code_sample,
+    input  logic [5:0]                    cycles_sample,
     input  logic [5:0]                    divide_ratio,
-    input  logic [TDC_STEP_FRAC-1:0]      tdc_step,
+    input  logic [TDC_GAIN_FRAC-1:0]      tdc_gain,
     input  logic [ALPHA_WIDTH-1:0]        alpha,
     input  logic [RHO_WIDTH-1:0]          rho,
     input  logic [PHASE_FRAC-1:0]         target_fraction,
-    input  logic [4:0]                    preset_band,
-    input  logic [7:0]                    preset_fine,
-    output logic [4:0]                    band,
+    input  logic [7:0]                    initial_fine,
     output logic [7:0]                    fine,
-    output logic signed [PHASE_WIDTH-1:0] phase_error
+    output logic signed [PHASE_WIDTH-1:0] phase_error,
+    output logic                          saturated_high,
+    output logic                          saturated_low
 );
 
     localparam int FINE_FRAC = 4;
@@ -42,37 +43,15 @@ module loop_filter #(
 
     localparam logic signed [SUM_WIDTH-1:0] FINE_MAX = SUM_WIDTH'(255) <<< INTEGRATOR_FRAC;
 
-    // Count in DCO cycles from the captured DIV2 state and ripple bits
-    function automatic logic [5:0] count_cycles(input logic [5:0] captured);
-        return {captured[5:1], 1'b0} - 6'(captured[0]);
-    endfunction
-
-    // Samples on the falling edge
-    logic [6:0] code_sample;
-    logic [5:0] count_sample;
-    logic       sample_valid;
-
-    always_ff @(negedge ref_clock or negedge reset_n) begin
-        if (!reset_n) begin
-            code_sample  <= '0;
-            count_sample <= '0;
-            sample_valid <= 1'b0;
-        end else begin
-            code_sample  <= code;
-            count_sample <= count;
-            sample_valid <= 1'b1;
-        end
-    end
-
     // Measured phase, modulo 64 cycles
-    logic [TDC_STEP_FRAC+6:0] tdc_product;
+    logic [TDC_GAIN_FRAC+6:0] tdc_product;
     logic [PHASE_WIDTH-1:0]   tdc_phase;
     logic [PHASE_WIDTH-1:0]   count_phase;
     logic [PHASE_WIDTH-1:0]   measured_phase;
 
-    assign tdc_product    = tdc_step * code_sample;
-    assign tdc_phase      = PHASE_WIDTH'(tdc_product >> (TDC_STEP_FRAC - PHASE_FRAC));
-    assign count_phase    = {count_cycles(count_sample), {PHASE_FRAC{1'b0}}};
+    assign tdc_product    = tdc_gain * code_sample;
+    assign tdc_phase      = PHASE_WIDTH'(tdc_product >> (TDC_GAIN_FRAC - PHASE_FRAC));
+    assign count_phase    = {cycles_sample, {PHASE_FRAC{1'b0}}};
     assign measured_phase = count_phase - tdc_phase;
 
     // Reference phase and error
@@ -81,14 +60,12 @@ module loop_filter #(
     logic [PHASE_WIDTH-1:0]        reference_now;
     logic signed [PHASE_WIDTH-1:0] error_now;
 
-    // The first reference is the count less the target, so the error starts at
-    // g * CODE - target, which is a fraction of a cycle wherever the count was.
     assign reference_now = closed ? reference_phase
                                   : count_phase - PHASE_WIDTH'(target_fraction);
     assign error_now     = $signed(reference_now - measured_phase);
 
-    // The filter sees the error limited to +-8 cycles and rounded down to 10 fractional bits,
-    // because a larger error drives the code to a rail anyway and the products stay small.
+    // The filter sees the error limited to +-8 cycles with 10 fractional bits, because a larger
+    // error drives the code to a rail anyway and the products stay small.
     logic signed [PHASE_WIDTH-1:0]  error_scaled;
     logic signed [FILTER_WIDTH-1:0] filter_error;
 
@@ -103,14 +80,21 @@ module loop_filter #(
             filter_error = FILTER_WIDTH'(error_scaled);
     end
 
-    // PI terms in fine-code units
-    logic signed [FILTER_WIDTH+ALPHA_WIDTH:0] proportional_product;
-    logic signed [FILTER_WIDTH+RHO_WIDTH:0]   increment_product;
-    logic signed [SUM_WIDTH-1:0]              proportional;
-    logic signed [SUM_WIDTH-1:0]              increment;
+    // Wide gear: alpha times 2 and rho times 4 keep the damping and double the natural frequency
+    logic [ALPHA_WIDTH:0] alpha_geared;
+    logic [RHO_WIDTH+1:0] rho_geared;
 
-    assign proportional_product = filter_error * $signed({1'b0, alpha});
-    assign increment_product    = filter_error * $signed({1'b0, rho});
+    assign alpha_geared = wide_gear ? {alpha, 1'b0} : {1'b0, alpha};
+    assign rho_geared   = wide_gear ? {rho, 2'b00} : {2'b00, rho};
+
+    // PI terms in fine-code units
+    logic signed [FILTER_WIDTH+ALPHA_WIDTH+1:0] proportional_product;
+    logic signed [FILTER_WIDTH+RHO_WIDTH+2:0]   increment_product;
+    logic signed [SUM_WIDTH-1:0]                proportional;
+    logic signed [SUM_WIDTH-1:0]                increment;
+
+    assign proportional_product = filter_error * $signed({1'b0, alpha_geared});
+    assign increment_product    = filter_error * $signed({1'b0, rho_geared});
     assign proportional = SUM_WIDTH'(proportional_product >>> PROPORTIONAL_SHIFT);
     assign increment    = SUM_WIDTH'(increment_product >>> INCREMENT_SHIFT);
 
@@ -124,13 +108,12 @@ module loop_filter #(
     logic                               freeze;
 
     assign integrator_previous  = closed ? SUM_WIDTH'(integrator)
-                                         : SUM_WIDTH'({preset_fine, {INTEGRATOR_FRAC{1'b0}}});
+                                         : SUM_WIDTH'({initial_fine, {INTEGRATOR_FRAC{1'b0}}});
     assign integrator_candidate = integrator_previous + increment;
     assign unfrozen_sum         = integrator_candidate + proportional;
 
-    // The integrator holds while the code sits at a rail and the error pushes it further,
-    // so it never winds up past what the DAC can reach and leaves the rail as soon as
-    // the error turns.
+    // The integrator holds while the code sits at a rail and the error pushes it further, so it
+    // never winds up past what the DAC can reach and leaves the rail as soon as the error turns.
     assign freeze = (unfrozen_sum > FINE_MAX && increment > 0)
                  || (unfrozen_sum < 0 && increment < 0);
 
@@ -145,14 +128,18 @@ module loop_filter #(
     // Fine code with four fractional bits, clamped to the DAC range
     logic [7+FINE_FRAC:0] fine_fraction;
     logic [7+FINE_FRAC:0] fine_in_range;
+    logic                 over_range;
+    logic                 under_range;
 
     assign fine_sum      = integrator_next + proportional;
     assign fine_in_range = fine_sum[INTEGRATOR_FRAC+7 -: 8+FINE_FRAC];
+    assign over_range    = fine_sum > FINE_MAX;
+    assign under_range   = fine_sum < 0;
 
     always_comb begin
-        if (fine_sum > FINE_MAX)
+        if (over_range)
             fine_fraction = {8'd255, {FINE_FRAC{1'b0}}};
-        else if (fine_sum < 0)
+        else if (under_range)
             fine_fraction = '0;
         else
             fine_fraction = fine_in_range;
@@ -161,8 +148,6 @@ module loop_filter #(
     // First-order sigma-delta on the fractional bits
     logic [FINE_FRAC-1:0] residue;
     logic [FINE_FRAC:0]   residue_sum;
-    logic [7:0]           fine_register;
-    logic [4:0]           band_register;
 
     assign residue_sum = residue + fine_fraction[FINE_FRAC-1:0];
 
@@ -172,23 +157,27 @@ module loop_filter #(
             reference_phase <= '0;
             integrator      <= '0;
             residue         <= '0;
-            fine_register   <= '0;
-            band_register   <= '0;
+            fine            <= '0;
             phase_error     <= '0;
-        end else if (sample_valid) begin
+            saturated_high  <= 1'b0;
+            saturated_low   <= 1'b0;
+        end else if (!run) begin
+            closed          <= 1'b0;
+            residue         <= '0;
+            fine            <= initial_fine;
+            phase_error     <= '0;
+            saturated_high  <= 1'b0;
+            saturated_low   <= 1'b0;
+        end else begin
             closed          <= 1'b1;
             reference_phase <= reference_now + {divide_ratio, {PHASE_FRAC{1'b0}}};
             integrator      <= INTEGRATOR_WIDTH'(integrator_next);
             residue         <= residue_sum[FINE_FRAC-1:0];
-            fine_register   <= fine_fraction[7+FINE_FRAC:FINE_FRAC] + 8'(residue_sum[FINE_FRAC]);
-            if (!closed)
-                band_register <= preset_band;
+            fine            <= fine_fraction[7+FINE_FRAC:FINE_FRAC] + 8'(residue_sum[FINE_FRAC]);
             phase_error     <= error_now;
+            saturated_high  <= over_range;
+            saturated_low   <= under_range;
         end
     end
-
-    // Presets drive the DCO from reset until the loop closes
-    assign band = closed ? band_register : preset_band;
-    assign fine = closed ? fine_register : preset_fine;
 
 endmodule

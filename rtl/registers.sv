@@ -82,7 +82,7 @@ module registers (
             preset_band          <= 5'd16;
             preset_fine          <= 8'd128;
             preset_tdc_gain      <= 16'd986;
-            preset_alpha         <= 15'd4757;
+            preset_alpha         <= 15'd4758;
             preset_rho           <= 11'd66;
             target_fraction      <= 12'd2703;
             nominal_step         <= 10'd493;

@@ -1,50 +1,57 @@
 """Icarus testbench of the loop filter, and the sampled-loop design figures."""
 
-import pathlib
-import subprocess
-
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "loop_filter.sv", ROOT / "tests" / "rtl" / "loop_filter_tb.sv"]
+from rtl_runner import ROOT, run_testbench
 
 REF_PERIOD = 10e-9
 K_DCO = 0.43e6
-ALPHA = 5388 / 256
-RHO = 85 / 256
+ALPHA = 4758 / 256
+RHO = 66 / 256
 
 
 def test_loop_filter_testbench(tmp_path):
-    image = tmp_path / "loop_filter_tb.vvp"
-    build = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", "loop_filter_tb", "-o", str(image)]
-        + [str(source) for source in SOURCES],
-        capture_output=True, text=True, timeout=120)
-    assert build.returncode == 0, build.stdout + build.stderr
-
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                         timeout=300, cwd=tmp_path)
-    output = run.stdout + run.stderr
+    output = run_testbench(ROOT / "tests" / "rtl" / "loop_filter_tb.sv", tmp_path)
     print(output)
-    assert run.returncode == 0, output
-    assert "FAIL" not in output, output
-    assert "PASS loop_filter_tb" in output, output
-    assert "0 failures" in output, output
+
+
+def closed_loop(kp, ki, latency, frequency):
+    """Phase transfer of the sampled loop; latency counts the DCO's own integration cycle too."""
+    z = np.exp(2j * np.pi * frequency * REF_PERIOD)
+    open_loop = (kp + ki / (1 - 1 / z)) * z ** -latency / (1 - 1 / z)
+    return 20 * np.log10(np.abs(open_loop / (1 + open_loop)))
+
+
+def bandwidth_and_peaking(kp, ki, latency):
+    frequency = np.logspace(4, 7.6, 8000)
+    magnitude = closed_loop(kp, ki, latency, frequency)
+    return frequency[np.nonzero(magnitude > -3)[0][-1]], magnitude.max()
 
 
 def test_sampled_loop_design():
-    """Nominal alpha and rho at 0.43 MHz per code, with one cycle of latency."""
+    """Nominal alpha and rho at 0.43 MHz per code, with the RTL's two cycles of latency."""
     kp = ALPHA * K_DCO * REF_PERIOD
     ki = RHO * K_DCO * REF_PERIOD
-    assert abs(kp / 0.0905 - 1) < 0.01
-    assert abs(ki / 0.00142 - 1) < 0.01
+    assert abs(kp / 0.0799 - 1) < 0.01
+    assert abs(ki / 0.00111 - 1) < 0.01
 
-    frequency = np.logspace(4, 7.6, 4000)
-    z = np.exp(2j * np.pi * frequency * REF_PERIOD)
-    open_loop = (kp + ki / (1 - 1 / z)) * z ** -2 / (1 - 1 / z)
-    magnitude = 20 * np.log10(np.abs(open_loop / (1 + open_loop)))
-    bandwidth = frequency[np.nonzero(magnitude > -3)[0][-1]]
-    peaking = magnitude.max()
+    bandwidth, peaking = bandwidth_and_peaking(kp, ki, 3)
     print(f"bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB")
-    assert 1.9e6 < bandwidth < 2.05e6
-    assert 0.9 < peaking < 1.1
+    assert 1.85e6 < bandwidth < 1.95e6
+    assert 1.0 < peaking < 1.1
+
+    # the budget's loop-gain factors
+    low, _ = bandwidth_and_peaking(0.88 * kp, 0.88 * ki, 3)
+    high, worst = bandwidth_and_peaking(1.14 * kp, 1.14 * ki, 3)
+    print(f"{low / 1e6:.3f} to {high / 1e6:.3f} MHz, peaking up to {worst:.3f} dB")
+    assert 1.6e6 < low and high < 2.4e6
+    assert worst < 1.5
+
+
+def test_latency_matters():
+    """The same gains with one cycle less latency would give a clearly narrower loop."""
+    kp = ALPHA * K_DCO * REF_PERIOD
+    ki = RHO * K_DCO * REF_PERIOD
+    two, _ = bandwidth_and_peaking(kp, ki, 3)
+    one, _ = bandwidth_and_peaking(kp, ki, 2)
+    assert two / one > 1.08

@@ -106,7 +106,7 @@ and n fractional bits).
    * - 0x4
      - PRESET_ALPHA
      - [14:0] alpha, codes per cycle, UQ7.8
-     - 4757
+     - 4758
      - read/write
    * - 0x5
      - PRESET_RHO
@@ -157,7 +157,7 @@ and n fractional bits).
      - read only
    * - 0xE
      - PHASE_ERROR
-     - [15:0] last phase error e, signed Q5.10 cycles, saturated
+     - [15:0] last phase error e, signed Q5.10 cycles
      - 0
      - read only
    * - 0xF

@@ -1,6 +1,7 @@
 `timescale 1ps / 1ps
 
-// Self-checking testbench of loop_filter around a sampled DCO, counter and TDC model.
+// Self-checking testbench of loop_filter and its input registers around a sampled DCO, counter
+// and TDC model.
 module loop_filter_tb;
 
     localparam real REF_PERIOD = 10.0e-9;
@@ -9,10 +10,10 @@ module loop_filter_tb;
     localparam real K_DCO = 0.43e6;
     localparam int  FINE_CENTRE = 128;
 
-    // Nominal settings: g = 4.7 ps * 3.2 GHz, Kp = 0.0905 and Ki = 0.00142 at 0.43 MHz per code
+    // Nominal settings: g = 4.7 ps * 3.2 GHz, Kp = 0.0799 and Ki = 0.00111 at 0.43 MHz per code
     localparam int G_CODE = 986;
-    localparam int ALPHA_CODE = 5388;
-    localparam int RHO_CODE = 85;
+    localparam int ALPHA_CODE = 4758;
+    localparam int RHO_CODE = 66;
     localparam int TARGET_CODE = 2703;
 
     logic        ref_clock = 1'b0;
@@ -24,13 +25,27 @@ module loop_filter_tb;
     logic [14:0] alpha = 15'(ALPHA_CODE);
     logic [10:0] rho = 11'(RHO_CODE);
     logic [11:0] target_fraction = 12'(TARGET_CODE);
-    logic [4:0]  preset_band = 5'd19;
     logic [7:0]  preset_fine = 8'(FINE_CENTRE);
-    logic [4:0]  band;
     logic [7:0]  fine;
     logic signed [17:0] phase_error;
+    logic        saturated_high;
+    logic        saturated_low;
+    logic [6:0]  code_sample;
+    logic [5:0]  cycles_sample;
+    logic        sample_valid;
+    logic [6:0]  loaded_code;
 
-    loop_filter dut (.*);
+    phase_sampler sampler (.ref_clock, .reset_n, .code, .count, .code_sample, .cycles_sample,
+                           .sample_valid);
+
+    loop_filter dut (
+        .ref_clock, .reset_n,
+        .run (sample_valid), .wide_gear (1'b0),
+        .code_sample, .cycles_sample, .divide_ratio,
+        .tdc_gain (tdc_step), .alpha, .rho, .target_fraction,
+        .initial_fine (preset_fine),
+        .fine, .phase_error, .saturated_high, .saturated_low
+    );
 
     always #5000 ref_clock = ~ref_clock;
 
@@ -69,7 +84,9 @@ module loop_filter_tb;
     int  wraps = 0;
 
     function automatic real closed_frequency();
-        return divide_ratio / REF_PERIOD + K_DCO * (real'(fine) - FINE_CENTRE);
+        // the sequencer drives the preset code until the filter closes
+        return divide_ratio / REF_PERIOD
+             + K_DCO * (real'(dut.closed ? fine : preset_fine) - FINE_CENTRE);
     endfunction
 
     always @(posedge ref_clock) begin
@@ -78,8 +95,6 @@ module loop_filter_tb;
         int  code_value;
         int  cycles;
 
-        code  = 'x;
-        count = 'x;
         #1;
         frequency  = open_loop ? open_frequency : closed_frequency();
         gated_edge = $ceil(dco_phase + frequency * BLANKING);
@@ -109,7 +124,10 @@ module loop_filter_tb;
         @(posedge ref_clock);
         #2000;
         reset_n = 1'b1;
-        wait (dut.closed);
+        @(posedge ref_clock);
+        #2;
+        loaded_code = code_sample;
+        @(posedge ref_clock);
         #2;
     endtask
 
@@ -135,15 +153,15 @@ module loop_filter_tb;
         int  settle_2;
 
         #20000;
-        x_seen = $isunknown({band, fine, phase_error});
-        check(!x_seen && band == preset_band && fine == preset_fine && phase_error == 0,
-              "reset", $sformatf("band %0d fine %0d error %0d", band, fine, phase_error));
+        x_seen = $isunknown({fine, phase_error, saturated_high, saturated_low});
+        check(!x_seen && fine == 0 && phase_error == 0, "reset",
+              $sformatf("fine %0d error %0d", fine, phase_error));
 
         // Accumulator load: the first error is g * CODE - target wherever the count starts
         worst = 0.0;
         for (trial = 0; trial < 24; trial++) begin
             restart(trial * 2.67 + 0.13 * trial);
-            expected = (G_CODE * real'(dut.code_sample) / 65536.0) - TARGET_CODE / 4096.0;
+            expected = (G_CODE * real'(loaded_code) / 65536.0) - TARGET_CODE / 4096.0;
             if ($abs(error_cycles() - expected) > worst)
                 worst = $abs(error_cycles() - expected);
             if ($abs(error_cycles()) > 0.55)
@@ -166,7 +184,7 @@ module loop_filter_tb;
         check(start_error < -0.1 && fine < preset_fine, "sign_early",
               $sformatf("error %.4f cycle, FINE %0d from %0d", start_error, fine, preset_fine));
 
-        // Closed loop against the sampled model with one cycle of latency
+        // Closed loop against the sampled model with two cycles of latency
         restart(0.14);
         rtl_error[0] = error_cycles();
         for (int k = 1; k < 200; k++) begin
@@ -180,7 +198,7 @@ module loop_filter_tb;
             model_integrator = model_integrator + (RHO_CODE / 256.0) * model_error[k];
             model_drive[k] = model_integrator + (ALPHA_CODE / 256.0) * model_error[k] - FINE_CENTRE;
             model_error[k + 1] = model_error[k]
-                               - (k > 0 ? K_DCO * REF_PERIOD * model_drive[k - 1] : 0.0);
+                               - (k > 1 ? K_DCO * REF_PERIOD * model_drive[k - 2] : 0.0);
         end
         worst = 0.0;
         for (int k = 0; k < 200; k++)
@@ -196,7 +214,7 @@ module loop_filter_tb;
             if ($abs(model_error[k]) >= 0.02 * $abs(model_error[0]))
                 settle_2 = k + 1;
         end
-        check(settle_5 <= 100 && settle_2 <= 150, "model_settling",
+        check(settle_5 <= 115 && settle_2 <= 170, "model_settling",
               $sformatf("model settles within 5 %% after %0d cycles and 2 %% after %0d cycles",
                         settle_5, settle_2));
         rms = 0.0;

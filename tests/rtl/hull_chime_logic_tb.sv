@@ -1,0 +1,315 @@
+`timescale 1ps / 1ps
+
+// Self-checking testbench of hull_chime_logic around the sampled DCO, counter and TDC.
+module hull_chime_logic_tb;
+
+    localparam real REF_PERIOD = 10.0e-9;
+    localparam real TDC_STEP = 4.7e-12;
+
+    localparam logic [3:0] CONTROL           = 4'h0;
+    localparam logic [3:0] DIVIDE_RATIO      = 4'h1;
+    localparam logic [3:0] PRESET_CODE       = 4'h2;
+    localparam logic [3:0] PRESET_TDC_GAIN   = 4'h3;
+    localparam logic [3:0] PRESET_ALPHA      = 4'h4;
+    localparam logic [3:0] PRESET_RHO        = 4'h5;
+    localparam logic [3:0] TARGET            = 4'h6;
+    localparam logic [3:0] STATUS            = 4'h8;
+    localparam logic [3:0] MEASURED_KDCO     = 4'h9;
+    localparam logic [3:0] MEASURED_TDC_GAIN = 4'hA;
+    localparam logic [3:0] MEASURED_ALPHA    = 4'hB;
+    localparam logic [3:0] MEASURED_RHO      = 4'hC;
+    localparam logic [3:0] MEASURED_CODE     = 4'hD;
+
+    localparam int STATE_LMS = 4;
+    localparam int STATE_TRACK = 6;
+
+    // Design loop gains at fn = 0.53 MHz, zeta = 1.2 and T = 10 ns
+    localparam real KP = 0.0799221;
+    localparam real KI = 0.00110895;
+
+    logic        ref_clock = 1'b0;
+    logic        reset_n = 1'b0;
+    logic [6:0]  code;
+    logic [5:0]  count;
+    logic [6:0]  plant_code;
+    logic [5:0]  plant_count;
+    logic [6:0]  forced_code = '0;
+    logic [5:0]  forced_count = '0;
+    bit          synthetic = 1'b0;
+    logic [4:0]  band;
+    logic [7:0]  fine;
+    logic        analog_enable;
+    logic        register_write = 1'b0;
+    logic [3:0]  register_address = '0;
+    logic [15:0] register_write_data = '0;
+    logic [15:0] register_read_data;
+    logic        locked;
+    logic        error;
+
+    assign code  = synthetic ? forced_code : plant_code;
+    assign count = synthetic ? forced_count : plant_count;
+
+    hull_chime_logic dut (.*);
+
+    dco_plant plant (
+        .ref_clock, .enable (analog_enable), .band, .fine,
+        .code (plant_code), .count (plant_count)
+    );
+
+    always #5000 ref_clock = ~ref_clock;
+
+    // Checks
+    int failures = 0;
+
+    task automatic check(input bit condition, input string name, input string detail);
+        if (condition)
+            $display("PASS %s %s", name, detail);
+        else begin
+            $display("FAIL %s %s", name, detail);
+            failures++;
+        end
+    endtask
+
+    // Register access, one write per rising edge
+    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+        @(negedge ref_clock);
+        register_write      = 1'b1;
+        register_address    = address;
+        register_write_data = data;
+        @(negedge ref_clock);
+        register_write = 1'b0;
+    endtask
+
+    function automatic logic [15:0] peek(input logic [3:0] address);
+        return dut.register_block.register_read_data;
+    endfunction
+
+    task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+        @(negedge ref_clock);
+        register_address = address;
+        #1;
+        data = register_read_data;
+    endtask
+
+    task automatic restart_design();
+        @(negedge ref_clock);
+        reset_n = 1'b0;
+        synthetic = 1'b0;
+        plant.scale = 1.0;
+        plant.curvature = 0.0;
+        plant.phase_noise = 0.0;
+        repeat (2) @(negedge ref_clock);
+        reset_n = 1'b1;
+    endtask
+
+    // Cycles until lock, or the limit
+    task automatic wait_lock(input int limit, output int cycles);
+        cycles = 0;
+        while (!locked && !error && cycles < limit) begin
+            @(posedge ref_clock);
+            cycles++;
+        end
+    endtask
+
+    int  cycles;
+    int  moves;
+    int  step_edge;
+    int  lost_cycles;
+    bit  lock_seen;
+    bit  lms_seen;
+    bit  band_changed;
+    real expected_kdco;
+    real expected_gain;
+    real measured;
+    real worst;
+    real error_cycles;
+    logic [15:0] data;
+    logic [15:0] status;
+    logic [7:0]  fine_before;
+    logic [7:0]  fine_after_one;
+    logic [4:0]  band_before;
+
+    initial begin
+        #20000;
+        reset_n = 1'b1;
+
+        // Cold start at N = 32
+        write_register(CONTROL, 16'h0005);
+        wait_lock(1500, cycles);
+        check(locked && !error, "cold_start_lock",
+              $sformatf("lock after %0d cycles (%.2f us) in band %0d at fine %0d",
+                        cycles, cycles * 0.01, band, fine));
+        check(cycles <= 1000, "cold_start_time", $sformatf("%0d cycles, 1000 allowed", cycles));
+        expected_kdco = plant.gain_at(dut.control.band_current, dut.gain_locked_fine)
+                      * REF_PERIOD * 4194304.0;
+        read_register(MEASURED_KDCO, data);
+        measured = real'(data);
+        check($abs(measured / expected_kdco - 1.0) < 0.03, "kdco",
+              $sformatf("measured %0d, plant %.0f at the frequency-locked code", data,
+                        expected_kdco));
+        read_register(MEASURED_ALPHA, data);
+        check($abs(real'(data) - KP * 256.0 * 4194304.0 / measured) <= 1.0, "alpha",
+              $sformatf("%0d for K %.0f", data, measured));
+        read_register(MEASURED_RHO, data);
+        check($abs(real'(data) - KI * 256.0 * 4194304.0 / measured) <= 1.0, "rho",
+              $sformatf("%0d for K %.0f", data, measured));
+        expected_gain = TDC_STEP * 32.0 / REF_PERIOD * 65536.0;
+        read_register(MEASURED_TDC_GAIN, data);
+        check($abs(real'(data) / expected_gain - 1.0) < 0.02, "tdc_gain",
+              $sformatf("LMS %0d, true %.1f", data, expected_gain));
+
+        // Lock holds, and the phase error stays small
+        worst = 0.0;
+        repeat (200) begin
+            @(posedge ref_clock);
+            #2;
+            error_cycles = real'(dut.phase_error) / 4096.0;
+            if ($abs(error_cycles) > worst)
+                worst = $abs(error_cycles);
+            if (!locked)
+                lost_cycles++;
+        end
+        check(locked && lost_cycles == 0 && worst < 0.125, "tracking",
+              $sformatf("worst error %.4f cycle over 200 cycles", worst));
+
+        // Refused divide ratios change nothing
+        band_before = band;
+        write_register(DIVIDE_RATIO, 16'd33);
+        read_register(STATUS, status);
+        read_register(DIVIDE_RATIO, data);
+        check(status[6] && data == 16'd32 && locked && status[11:8] == 4'(STATE_TRACK),
+              "divide_ratio_high", $sformatf("status %h ratio %0d", status, data));
+        write_register(DIVIDE_RATIO, 16'd23);
+        read_register(STATUS, status);
+        read_register(DIVIDE_RATIO, data);
+        check(status[6] && data == 16'd32 && locked && band == band_before,
+              "divide_ratio_low", $sformatf("status %h ratio %0d", status, data));
+
+        // An accepted write restarts the band search and clears the refusal
+        write_register(DIVIDE_RATIO, 16'd27);
+        repeat (2) @(posedge ref_clock);
+        read_register(STATUS, status);
+        check(!status[6] && status[11:8] == 4'd2 && !locked, "divide_ratio_restart",
+              $sformatf("status %h", status));
+        wait_lock(1000, cycles);
+        check(locked && !error, "divide_ratio_relock",
+              $sformatf("N = 27 locked after %0d cycles in band %0d", cycles, band));
+
+        // Drift of one band step downward, twice, with lock in between (R2-2)
+        write_register(DIVIDE_RATIO, 16'd32);
+        repeat (2) @(posedge ref_clock);
+        wait_lock(1000, cycles);
+        for (int drift = 0; drift < 2; drift++) begin
+            band_before = band;
+            plant.scale = plant.scale * 1.028;
+            lock_seen = 1'b0;
+            band_changed = 1'b0;
+            for (int k = 0; k < 1500 && !lock_seen && !error; k++) begin
+                @(posedge ref_clock);
+                if (band != band_before && dut.control.state == 4'd3)
+                    band_changed = 1'b1;
+                if (band_changed && locked)
+                    lock_seen = 1'b1;
+            end
+            read_register(STATUS, status);
+            check(lock_seen && !error && dut.control.band_current == band_before - 5'd1,
+                  "band_drift",
+                  $sformatf("drift %0d: band %0d to %0d, status %h", drift, band_before,
+                            dut.control.band_current, status));
+        end
+
+        // A phase slip loses lock and reruns the LMS
+        plant.phase_kick = 0.45;
+        lms_seen = 1'b0;
+        for (int k = 0; k < 1500 && !(lms_seen && locked); k++) begin
+            @(posedge ref_clock);
+            if (dut.control.state == 4'(STATE_LMS))
+                lms_seen = 1'b1;
+        end
+        check(lms_seen && locked && !error, "loss_of_lock",
+              $sformatf("LMS rerun %0d, locked again %0d", lms_seen, locked));
+
+        // Target beyond the top band ends in the band error, never in lock
+        restart_design();
+        plant.scale = 0.6;
+        write_register(CONTROL, 16'h0005);
+        lock_seen = 1'b0;
+        for (int k = 0; k < 3000; k++) begin
+            @(posedge ref_clock);
+            if (locked)
+                lock_seen = 1'b1;
+        end
+        read_register(STATUS, status);
+        check(!lock_seen && error && status[2] && status[1] && !status[0], "band_error",
+              $sformatf("status %h", status));
+
+        // Preset mode locks without calibration
+        restart_design();
+        write_register(PRESET_CODE, {3'd0, 5'd17, 8'd170});
+        write_register(PRESET_TDC_GAIN, 16'(int'(expected_gain + 0.5)));
+        write_register(PRESET_ALPHA, 16'(int'(KP * 256.0 / (plant.gain_at(17, 170) * REF_PERIOD) + 0.5)));
+        write_register(PRESET_RHO, 16'(int'(KI * 256.0 / (plant.gain_at(17, 170) * REF_PERIOD) + 0.5)));
+        write_register(CONTROL, 16'h0003);
+        wait_lock(400, cycles);
+        check(locked && !error && cycles < 250, "preset_lock",
+              $sformatf("lock after %0d cycles from preset band 17, fine 170", cycles));
+
+        // Latency: a code step measured at edge k moves FINE at edge k + 2
+        restart_design();
+        synthetic = 1'b1;
+        forced_code = 7'd40;
+        forced_count = '0;
+        write_register(PRESET_TDC_GAIN, 16'd1024);
+        write_register(TARGET, 16'd2560);
+        write_register(PRESET_CODE, {3'd0, 5'd17, 8'd100});
+        write_register(CONTROL, 16'h0003);
+        fork
+            forever begin
+                @(posedge ref_clock);
+                #400;
+                forced_count = {5'(((int'(forced_count[5:1]) * 2 - int'(forced_count[0])
+                                     + 32) % 64 + 1) / 2 % 32), 1'b0};
+            end
+        join_none
+        repeat (30) @(posedge ref_clock);
+        #2;
+        fine_before = fine;
+        moves = 0;
+        repeat (20) begin
+            @(posedge ref_clock);
+            #2;
+            if (fine != fine_before)
+                moves++;
+        end
+        check(moves == 0 && fine_before == 8'd100, "latency_steady",
+              $sformatf("FINE %0d with zero error, %0d moves", fine_before, moves));
+        // the measurement of the next edge carries the step
+        @(posedge ref_clock);
+        #5000;
+        forced_code = 7'd50;
+        @(posedge ref_clock);
+        #2;
+        fine_after_one = fine;
+        @(posedge ref_clock);
+        #2;
+        check(fine_after_one == fine_before && fine > fine_before, "latency_two_cycles",
+              $sformatf("FINE %0d one edge after the sample, %0d two edges after", fine_after_one,
+                        fine));
+        disable fork;
+
+        $display("%0d failures", failures);
+        if (failures == 0)
+            $display("PASS hull_chime_logic_tb");
+        else
+            $display("FAIL hull_chime_logic_tb");
+        $finish;
+    end
+
+    // Watchdog
+    initial begin
+        #200_000_000;
+        $display("FAIL watchdog");
+        $finish;
+    end
+
+endmodule
