@@ -19,6 +19,7 @@ CASES = (
     "cold_start_slow",
     "cold_start_fast",
     "random_starts",
+    "band_sweep",
     "gear_change",
     "nonlinear_kdco",
     "band_drift",

@@ -64,13 +64,21 @@ async def check_locked_loop(dut, loop, n, checks, label=""):
         checks.check(f"{label}measured registers readable", False, f"{values}")
         return
     plant = loop.plant
-    band = values[h.MEASURED_CODE] >> 8
+    searched = values[h.MEASURED_CODE] >> 8
     locked_fine = values[h.MEASURED_CODE] & 0xFF
     target = n * F_REF
-    reachable = plant.frequency_hz(band, 0) <= target <= plant.frequency_hz(band, 255)
+    reachable = plant.frequency_hz(searched, 0) <= target <= plant.frequency_hz(searched, 255)
     checks.check(f"{label}band found reaches N f_ref", reachable,
-                 f"band {band}: {plant.frequency_hz(band, 0) / 1e9:.4f} to "
-                 f"{plant.frequency_hz(band, 255) / 1e9:.4f} GHz, target {target / 1e9:.3f} GHz")
+                 f"band {searched}: {plant.frequency_hz(searched, 0) / 1e9:.4f} to "
+                 f"{plant.frequency_hz(searched, 255) / 1e9:.4f} GHz, target {target / 1e9:.3f} GHz")
+
+    # A saturated code may have stepped the band since the search, so K_DCO and the loop
+    # gain are judged in the band that the loop runs in.
+    bands = [s.band for s in held[-64:]]
+    band = max(set(bands), key=bands.count) if None not in bands else None
+    if band is None or bands.count(band) < 64:
+        checks.check(f"{label}one band in lock", False, f"bands {sorted(set(bands), key=str)}")
+        return
 
     # K_DCO: the secant over 64 codes around the frequency-locked code (DR-2, DR-3)
     low = min(max(locked_fine - 32, 0), 191)
@@ -88,10 +96,9 @@ async def check_locked_loop(dut, loop, n, checks, label=""):
                  f"g {measured_g:.5f} against {true_g:.5f} ({100 * g_error:+.1f} %)")
 
     # loop gain where the loop really sits (DR-9 budget 0.88 to 1.14)
-    fines = [s.fine for s in held[-64:] if s.fine is not None and s.band == band]
+    fines = [s.fine for s in held[-64:] if s.fine is not None]
     if len(fines) < 64:
-        checks.check(f"{label}loop-gain factor within 0.88 to 1.14", False,
-                     "the live band differs from the measured band")
+        checks.check(f"{label}loop-gain factor within 0.88 to 1.14", False, "unknown FINE in lock")
         return
     mean_fine = round(sum(fines) / len(fines))
     local = plant.gain_hz_per_code(band, mean_fine)
@@ -152,6 +159,27 @@ async def random_starts(dut):
             loop.start()
             await cold_start(dut, loop, n, checks, label=f"run {run} ({corner}, N {n}): ")
             loop.stop()
+    finally:
+        checks.finish()
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def band_sweep(dut):
+    """DR-3: band choice, K_DCO and g over every divide ratio at every corner."""
+    checks = h.Checks(dut, "band_sweep")
+    try:
+        h.start_clock(dut)
+        for corner in ("tt", "slow", "fast"):
+            for n in range(24, 33):
+                await h.reset(dut)
+                loop = h.Loop(dut, CornerParameters.corner(corner), seed=300 + n,
+                              start_phase_cycles=0.37 * n)
+                loop.start()
+                label = f"{corner}, N {n}: "
+                _, locked = await cold_start(dut, loop, n, checks, label=label)
+                if locked is not None:
+                    await check_locked_loop(dut, loop, n, checks, label=label)
+                loop.stop()
     finally:
         checks.finish()
 
@@ -236,19 +264,20 @@ async def band_drift(dut):
         home = loop.history[-1].band
         direction = {"sign": 1.0}
 
+        # a DCO drifting fast pushes FINE down to 0, so the loop must step one band down
         def ramp(loop_, sample):
             loop_.plant.drift_hz += direction["sign"] * rate_hz
 
         loop.on_cycle.append(ramp)
-        upper = await h.wait_for(loop, lambda s: s.band is not None and s.band != home, 20000)
-        checks.check("drift up moves to the next band", upper is not None and upper.band == home + 1,
-                     f"band {upper.band if upper else None} from {home}")
+        lower = await h.wait_for(loop, lambda s: s.band is not None and s.band != home, 20000)
+        checks.check("fast drift moves one band down", lower is not None and lower.band == home - 1,
+                     f"band {lower.band if lower else None} from {home}")
         direction["sign"] = 0.0
         relock = await h.wait_for(loop, lambda s: s.locked == 1 or s.error == 1, 2000)
-        checks.check("lock again in the upper band", relock is not None and relock.locked == 1)
+        checks.check("lock again in the lower band", relock is not None and relock.locked == 1)
 
         direction["sign"] = -1.0
-        back = await h.wait_for(loop, lambda s: s.band is not None and s.band < home + 1, 30000)
+        back = await h.wait_for(loop, lambda s: s.band is not None and s.band > home - 1, 30000)
         checks.check("drift back returns to the home band", back is not None and back.band == home,
                      f"band {back.band if back else None}")
         direction["sign"] = 0.0
