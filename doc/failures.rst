@@ -135,3 +135,29 @@ DCO still settling when the loop closed
    give code 0 while the operating point is solved, and IB_DCO (about 7 pF of gates) recovered slowly from the
    step to the preset code. The deck now holds BAND and FINE at the preset code in the operating point, and the
    ring settles within 10 ns.
+
+Logic bench
+-----------
+
+Cases module not found
+   The first run stopped before any case with "No module named 'logic_cases'". cocotb's runner hands the
+   simulator its own ``sys.path`` as PYTHONPATH and drops one given in the environment. The runner now puts the
+   bench folder and the project root at the front of ``sys.path`` for the run and restores it afterwards.
+
+Drift case expected the wrong band
+   The drift case raised the DCO frequency and waited for the band above. A DCO that runs fast drives FINE down
+   to 0, so the logic correctly stepped one band down, and the case called that a miss. The case now expects the
+   band below, then the home band when the drift is taken back.
+
+Band search keeps a band that cannot reach the target (open)
+   At slow with N = 32 the search ends on band 24, whose lowest frequency is 3.203 GHz, above the 3.2 GHz
+   target. The search keeps a trial band while it is at most ``HALF_STEP`` (1.4 % of N f_ref, half of a 2.8 %
+   step) above the target, but the DCO bench measured bands about 2.0 % apart at slow and 2.3 % at tt near
+   3.2 GHz, and under the fine-code curve of DR-2 mid-code sits at 42 % of the fine range. The fix belongs in the
+   band search: set the threshold from the measured band step, or keep the band whose mid-code frequency is
+   nearest the target. The sequencer recovers by a band step, which leads to the next entry.
+
+LMS skipped after an early band step (open)
+   When FINE saturates in the first gain measurement, ``step_band`` in the sequencer clears ``lms_after_gain``,
+   so the loop closes without ever running the LMS. It runs on the nominal g (4.7 ps) against a true 5.0 ps, and
+   MEASURED_TDC_GAIN reads 0. A band step should clear that flag only once g has been learnt.

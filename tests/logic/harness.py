@@ -141,6 +141,7 @@ class Sample:
     code: int
     phase_cycles: float
     frequency_hz: float
+    pulse_s: float
 
 
 class Loop:
@@ -161,6 +162,7 @@ class Loop:
         self.phase_steps = {}
         self.on_cycle = []
         self.pending = (0, CODE_MAX)
+        self.pending_pulse = None
         self.task = None
 
     def start(self):
@@ -199,6 +201,7 @@ class Loop:
         while True:
             await RisingEdge(dut.ref_clock)
             word, code = self.pending
+            pulse = self.pending_pulse
             elapsed = 0
 
             await Timer(min(blanking_ps, 100), unit="ps")
@@ -221,18 +224,21 @@ class Loop:
             if running and band is not None and fine is not None:
                 frequency = self.plant.frequency_hz(band, fine)
                 self.pending = self.plant.step(band, fine)
+                self.pending_pulse = self.plant.last_pulse_s
             elif running:
                 # unknown codes: the DCO is anywhere, so the next sample is unknown too
                 self.pending = (None, None)
+                self.pending_pulse = None
             else:
                 self.pending = (word, CODE_MAX)
+                self.pending_pulse = None
 
             status = registers[STATUS]
             error_value = signed(registers[PHASE_ERROR], 16)
             sample = Sample(self.cycle, band, fine, enable, locked, error,
                             Status(status) if status is not None else None,
                             error_value / 1024 if error_value is not None else None,
-                            word, code, phase, frequency)
+                            word, code, phase, frequency, pulse)
             self.history.append(sample)
             for hook in self.on_cycle:
                 hook(self, sample)

@@ -58,6 +58,15 @@ async def check_locked_loop(dut, loop, n, checks, label=""):
                  worst is not None and len(errors) == 64 and worst < 0.125,
                  f"largest {worst} cycle over the last 64 cycles")
 
+    # R2-1: e = 0 puts the gated DCO edge in the middle of the gate's window
+    waits = [(s.pulse_s - loop.parameters.blanking_s) * n * F_REF for s in held[-64:]
+             if s.pulse_s is not None]
+    middle = sum(waits) / len(waits) if waits else None
+    checks.check(f"{label}gated edge at mid-window in lock",
+                 middle is not None and 0.25 <= middle <= 0.75,
+                 f"DCO edge {middle:.3f} of a period after the gate opens" if middle is not None
+                 else "no pulse")
+
     values = await h.read_registers(dut, [h.MEASURED_KDCO, h.MEASURED_TDC_GAIN, h.MEASURED_ALPHA,
                                           h.MEASURED_RHO, h.MEASURED_CODE])
     if any(value is None for value in values.values()):

@@ -1,0 +1,189 @@
+Logic bench
+===========
+
+The logic bench runs ``hull_chime_logic`` in Icarus under cocotb and closes its loop around the plant, a
+per-cycle model of the analog core as the logic sees it (``hull_chime/plant.py``). Every case checks itself
+against the plant, and the runner (``hull_chime/logic_bench.py``) prints two figures for sign-off:
+``failures``, the number of failed checks, and ``reset_unknowns``, the number of output bits that are ever
+unknown after reset. Both are rows at one corner (logic_bench and logic_reset), because no process, supply or
+temperature corner bears on a digital simulation.
+
+Plant
+-----
+
+At every rising REF edge the bench reads BAND and FINE, which the logic has just set, and runs the plant for
+one reference period with them. A code therefore takes effect at the edge that the logic updates it on. With
+phi the DCO phase in cycles at a REF edge,
+
+.. code-block:: text
+
+   f      = f_min + band * df + fine_range * S(fine / 255) + drift
+   phi   += f * T_ref
+   edge   = floor(phi + f * t_blank) + 1          first whole DCO edge after the blanking
+   PULSE  = t_blank + (edge - phi - f * t_blank) / f
+   C      = edge mod 64,  D = C mod 2,  R = (C + D) / 2 mod 32,  COUNT = {R, D}
+   CODE   = clamp(floor((PULSE - t_zero) / step + offset + noise), 0, 127)
+
+The bands are linear in frequency, as the DCO bench measured them, with df = (f_max - f_min) / (31 + r) for a
+fine range of r band steps. S is the integral of a quadratic local gain that runs 0.73, 1.0 and 1.34 at codes
+0, 127.5 and 255 (DR-2), normalised so that S(1) = 1. The noise is Gaussian, seeded, and 0.1 LSB rms, the TDC
+thermal line of the jitter budget at a 4.7 ps step. For example, at tt a DCO at exactly 3.2 GHz advances the
+count by 32 every cycle and gives the same code every cycle, and a DCO that is half a step later gives a
+PULSE 2.5 ps longer.
+
+Parameters come from the schematic benches in the README's results, each typed in with the run it came from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Source
+   * - f_min, f_max (GHz)
+     - 1.831, 4.227
+     - 1.648, 3.752
+     - 2.114, 4.817
+     - dco bench
+   * - fine range (band steps)
+     - 1.51
+     - 1.47
+     - 1.49
+     - dco bench
+   * - blanking, shortest PULSE (ps)
+     - 125
+     - 174
+     - 95
+     - capture bench
+   * - TDC step (ps)
+     - 5.00
+     - 5.00 (tt's, no slow figure)
+     - 4.63
+     - tdc bench
+   * - comparator offset (LSB)
+     - -10.1
+     - -10.1 (tt's)
+     - -5.3
+     - tdc bench, untrimmed
+   * - t_zero
+     - shortest PULSE less 22 steps
+     - same
+     - same
+     - planned offset plate (11 LSB over a 10.7 LSB 3-sigma offset)
+   * - CODE valid after REF (ns)
+     - 4.45
+     - 9.0 (the SAR's bound)
+     - 3.26
+     - tdc bench, DONE
+
+With these figures K_DCO at mid-code is 0.43 MHz per code at tt against 0.461 MHz measured at the lock code,
+inside the 15 % scatter that the DCO note gives for single 64-code segments.
+
+Timing at the logic's inputs
+----------------------------
+
+COUNT is driven as X from the blanking until 1.5 ns after REF, while the capture taps fire, and then holds its
+new value for the rest of the cycle. CODE is driven as X for the 200 ps before DONE and then holds until the next
+DONE, as the SAR latches it. A logic that samples either input inside its window reads X, which the reset test
+counts and the loop cases see as unknown codes. The DCO has no edges until EN (``analog_enable``) has been high
+for 30 reference cycles, inside the 50 that the cold-start budget gives bias and DCO start-up, and the TDC then
+reads 127. Cases that start from presets run the DCO from the first cycle.
+
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Run
+     - Checked
+   * - cold_start_tt, _slow, _fast
+     - cold start from reset, N = 32, 32 and 24
+     - lock within 1000 cycles (10 us); lock held 256 cycles with no error; DCO at N f_ref; abs(e) under 1/8
+       cycle; the gated edge at 0.25 to 0.75 of a period after the gate opens (R2-1); the band found reaches
+       N f_ref; K_DCO within 3 % of the secant over 64 codes around the frequency-locked code; g within 2 %; the
+       loop-gain factor within 0.88 to 1.14 (DR-9); alpha and rho within 3 % of the design at 0.53 MHz and a
+       damping of 1.2
+   * - random_starts
+     - six cold starts at random corners, N and start phases (DR-5)
+     - lock within 1000 cycles
+   * - band_sweep
+     - cold start at every N from 24 to 32 at every corner (DR-3)
+     - as cold_start
+   * - gear_change
+     - cold start at tt, N = 29 (DR-8)
+     - the wide gear is used; one change to the nominal gear; abs(e) under 1/8 cycle from 8 cycles before the
+       change to 100 after it
+   * - nonlinear_kdco
+     - targets at 12, 50 and 88 % of a band's fine range, then a linear DCO for comparison (DR-2)
+     - as cold_start
+   * - band_drift
+     - lock at N = 30, drift the DCO up at 8 kHz a cycle until the band changes, then back (R2-2)
+     - one band down, lock again, back to the home band, lock again, no band error
+   * - band_beyond_top
+     - the slow DCO scaled to end at 3.1 GHz, N = 32 (DR-6)
+     - band error within 4000 cycles, lock never reported, the error output and state
+   * - register_writes
+     - lock from presets at N = 28, then divide ratios 23, 33, 0 and 63, writes to the read-only registers, and
+       26
+     - each bad ratio refused with its status bit, nothing else changed and lock held; read-only registers
+       unchanged; an accepted write clears the refusal
+   * - latency
+     - two preset runs, one with a 0.1-cycle late DCO at cycle 200 (CP-5)
+     - the first FINE that differs comes 2 cycles after the REF edge that sees the step, the latency that the
+       loop model assumes, and a late DCO raises FINE
+   * - reset_unknowns
+     - reset with every input known, 16 idle cycles, then a cold start for 400 cycles
+     - counts every output bit that is ever X or Z, register_read_data at all 16 addresses
+
+A failed check counts one. A case that stops without a failing check (an exception or cocotb's time limit of
+3 ms of simulated time a case) also counts one. A case that did not run or was skipped, a reset test without its
+count, an unreadable results file, or a missing Icarus or cocotb stops the runner with a non-zero exit and no
+figure. A failing case stays in the bench and is listed under its case as a miss.
+
+Running
+-------
+
+.. code-block:: sh
+
+   signoff sim signoff/hull_chime.toml logic --corner tt
+   python3 -m hull_chime.logic_bench --case latency --case reset_unknowns   # a few cases while working
+
+The runner builds every file in ``rtl/`` and works in ``$SIGNOFF_DIR/logic`` (``build/logic_bench/logic``
+by hand), where cocotb leaves ``results.xml`` and the cases leave ``records.jsonl``.
+
+Results
+-------
+
+Behavioural: the product RTL in Icarus against the plant, from
+``signoff sim signoff/hull_chime.toml logic --corner tt``, which took 34 s of one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failures
+     - 6 (row logic_bench missed)
+   * - reset_unknowns
+     - 0 (row logic_reset met)
+   * - cold start to lock
+     - 825 cycles (8.25 us) at every corner and N, 499 cycles where the LMS was skipped
+   * - measured latency
+     - 2 cycles
+   * - K_DCO error at tt, N = 32
+     - -0.1 %
+   * - g error at tt, N = 32, and at fast, N = 24
+     - +0.4 %, +0.9 %
+   * - loop-gain factor at tt, N = 32
+     - 1.000
+   * - largest abs(e) across the gear change
+     - 0.026 cycle
+   * - drift case length
+     - 15,522 cycles
+
+The six failed checks are three checks of one run, slow at N = 32, which both cold_start_slow and band_sweep
+contain: the band found cannot reach 3.2 GHz, g is not learnt, and the loop-gain factor reads 0 from that g.
+Both causes are in the logic and are described in the design failures. Every other case passes.
