@@ -148,6 +148,7 @@ module loop_filter #(
     // First-order sigma-delta on the fractional bits
     logic [FINE_FRAC-1:0] residue;
     logic [FINE_FRAC:0]   residue_sum;
+    logic [7:0]           fine_register;
 
     assign residue_sum = residue + fine_fraction[FINE_FRAC-1:0];
 
@@ -157,14 +158,13 @@ module loop_filter #(
             reference_phase <= '0;
             integrator      <= '0;
             residue         <= '0;
-            fine            <= '0;
+            fine_register   <= '0;
             phase_error     <= '0;
             saturated_high  <= 1'b0;
             saturated_low   <= 1'b0;
         end else if (!run) begin
             closed          <= 1'b0;
             residue         <= '0;
-            fine            <= initial_fine;
             phase_error     <= '0;
             saturated_high  <= 1'b0;
             saturated_low   <= 1'b0;
@@ -173,11 +173,14 @@ module loop_filter #(
             reference_phase <= reference_now + {divide_ratio, {PHASE_FRAC{1'b0}}};
             integrator      <= INTEGRATOR_WIDTH'(integrator_next);
             residue         <= residue_sum[FINE_FRAC-1:0];
-            fine            <= fine_fraction[7+FINE_FRAC:FINE_FRAC] + 8'(residue_sum[FINE_FRAC]);
+            fine_register   <= fine_fraction[7+FINE_FRAC:FINE_FRAC] + 8'(residue_sum[FINE_FRAC]);
             phase_error     <= error_now;
             saturated_high  <= over_range;
             saturated_low   <= under_range;
         end
     end
+
+    // The initial code is driven until the first update, so the DCO sees no stale code
+    assign fine = closed ? fine_register : initial_fine;
 
 endmodule

@@ -2,9 +2,116 @@ Loop logic
 ==========
 
 The loop logic is synthesisable SystemVerilog on sg13g2_stdcell, clocked by REF at 100 MHz
-(``ref_clock``). The top module ``hull_chime_logic`` holds the register block, the start-up
-sequencer, the band search, the gain calibration, the LMS calibration of the TDC gain, the loop
-filter and the lock detector. The loop filter is described in its own note.
+(``ref_clock``) and by nothing else. The top module ``hull_chime_logic`` holds the register
+block, the start-up sequencer, the band search, the gain calibration, the LMS calibration of the
+TDC gain, the loop filter and the lock detector. The loop filter has a note of its own.
+
+CODE and COUNT are sampled together on the rising REF edge after the SAR's DONE
+(``phase_sampler``), so every module sees in cycle k the measurement of the reference edge before.
+The count is turned into DCO cycles there (C = 2R - D mod 64), and every later module works with
+the phase C - g * CODE in cycles, with 12 fractional bits and modulo 64.
+
+Cold start
+----------
+
+A cold start runs when CONTROL is written with enable set and preset_mode clear. The sequencer
+raises ``analog_enable`` and then steps through the states below. The cycle counts are those of
+the Icarus testbench at N = 32, where the whole start took 825 reference cycles (8.25 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - What happens
+     - Cycles
+   * - bias wait
+     - bias and DCO start-up, FINE at the preset code
+     - 50
+   * - band search
+     - five trials and a check, each 8 periods counted after 2 settling
+     - 80
+   * - gain calibration
+     - frequency lock of FINE, two codes counted over 16 periods, two divisions
+     - 159
+   * - LMS
+     - g learnt with FINE held 32 codes off the locked code
+     - 406
+   * - acquisition
+     - loop closed, 64 cycles in the wide gear, then 64 locked cycles to qualify
+     - 129
+
+Every frequency measurement counts phase, not whole cycles. The ``frequency_counter`` sums the
+increments of C - g_nom * CODE over 8 or 16 periods and gives the deviation from N cycles a
+period. g_nom is N times the NOMINAL_STEP register (4.7 ps times f_ref by default), so one count
+resolves about g_nom / 8 of a cycle a period, about 0.2 MHz, where a whole-cycle count would be
+uncertain by 12.5 MHz.
+
+The band search is a binary search with FINE at 128. A trial band is kept when its frequency is at
+most half a band step above N * f_ref (0.014 * N * 8 cycles over the count, ``HALF_STEP``), so the
+result lies within half a step of the target. A last count of the result sets the band error when
+it is more than a whole step away, which happens only at band 0 or 31, when no band brackets the
+target.
+
+The gain calibration first locks the frequency with a binary search on bits 7 to 2 of FINE and
+takes the code 2 above the result as the locked code. It then counts 16 periods at the two codes
+32 below and 32 above it, clamped into 0 to 255. The difference of the two counts, in 2^-12
+cycles, is K_DCO * T_ref in UQ0.22 with no scaling, because the two codes are 64 apart and the
+counts 16 periods long. A difference under 2620 (K_DCO of about 0.06 MHz per code, where alpha
+would overflow) or over 65535 is the gain error, and so is a K_DCO of the wrong sign. The gains
+then come from a restoring divider, rounded to the nearest LSB:
+
+.. code-block:: text
+
+   alpha = round(Kp * 2^30 / K)     Kp = 2 * zeta * wn * T = 0.079922
+   rho   = round(Ki * 2^30 / K)     Ki = (wn * T)^2        = 0.0011089
+
+with fn = 0.53 MHz, zeta = 1.2 and T = 10 ns. At 0.43 MHz per code (K = 18036) this gives
+alpha = 4758 (18.59 codes per cycle) and rho = 66 (0.258). A frequency lock that ends at code 0
+or 252 is a saturation, which the sequencer handles as described below.
+
+The LMS holds FINE 32 codes above the locked code (below it, if that would pass 255), which puts
+the DCO about 0.14 cycle a period off N * f_ref, so the fraction sweeps a whole period about every
+seven cycles. With the loop open every increment of C - g * CODE should be equal. Where g is
+wrong, an increment differs from the running mean by (g_true - g) times the step of CODE, which is
+large at each wrap of the fraction. The update is
+
+.. code-block:: text
+
+   d[k]  = (C[k] - C[k-1]) - g * (CODE[k] - CODE[k-1]) - mean
+   g    += 2^-15 * d[k] * (CODE[k] - CODE[k-1])
+   mean += d[k] / 8
+
+over 400 cycles, with g kept to 24 fractional bits. A result outside 0.75 to 1.375 times g_nom
+is the LMS error.
+
+Closing the loop and tracking
+-----------------------------
+
+The loop closes with the integrator at the locked code and the reference accumulator loaded from
+the measured phase at the target, so the first error is a fraction of a cycle. With wide_gear set
+it runs 64 cycles with alpha doubled and rho quadrupled, which doubles the natural frequency at
+the same damping, and then drops to the nominal gear. The integrator holds rho * e in code units,
+so the gear change alters only later increments. ``lock_detect`` counts only in the nominal gear
+and reports lock after 64 cycles in a row with abs(e) under 1/8 cycle. Lock is lost when 4 of the
+last 8 errors exceed 1/4 cycle or FINE sits at a rail.
+
+A lock that is lost without saturation reruns the LMS at the present code, with the present g as
+its start, and closes the loop again. Acquisition has a time-out of 512 cycles, after which the
+acquisition error is set.
+
+Saturation and errors
+---------------------
+
+A fine code that sits at a rail for 16 cycles during acquisition, a frequency lock that ends at
+a rail, or a loss of lock with FINE at a rail, is a saturation. The sequencer steps BAND one
+toward that rail and repeats only the gain measurement, because g depends on the frequency and
+not on the band. The saturation history is cleared whenever lock is reported, so a slow drift
+across several bands steps through them. The band error is set only when a second saturation
+comes without lock in between, or when no band is left in that direction.
+
+Every error state holds BAND and FINE, keeps the analog blocks enabled and never reports lock.
+The error bits stay readable in STATUS until a new sequence starts (start, a fresh enable or an
+accepted divide-ratio write).
 
 Ports
 -----
@@ -170,7 +277,8 @@ The state field of STATUS reads 0 idle, 1 bias wait, 2 band search, 3 gain calib
 5 acquisition, 6 tracking and 7 error.
 
 A cold calibration starts when CONTROL is written with enable set and preset_mode clear, or with
-start set while enabled. With preset_mode set, the sequencer skips the bias wait and every
+start set while enabled. Writing enable clear returns the sequencer to idle with the analog blocks
+off. With preset_mode set, the sequencer skips the bias wait and every
 calibration and closes the loop at once from PRESET_CODE, PRESET_TDC_GAIN, PRESET_ALPHA,
 PRESET_RHO and TARGET, so the analog blocks must already be running. A deck that starts in lock
 writes those registers and then CONTROL = 0x0003 (preset mode, nominal gear only).
@@ -178,3 +286,111 @@ writes those registers and then CONTROL = 0x0003 (preset mode, nominal gear only
 A write to DIVIDE_RATIO outside 24 to 32 is refused. It sets divide_ratio_refused and changes
 nothing else. The bit clears on the next accepted write or on start. An accepted write while
 enabled restarts the band search.
+
+Co-simulation
+-------------
+
+ngspice runs the logic through d_cosim and Icarus (``simulation="ivlng"``) with the top
+``hull_chime_cosim``, whose image ``make logic`` builds into ``build/logic/hull_chime_cosim.vvp``.
+It has one input vector [REF RESETN CODE0..CODE6 COUNT0..COUNT5] and one output vector
+[BAND0..BAND4 FINE0..FINE7 EN LOCKED ERROR]. The settings come as plusargs in sim_args, each with
+a compile-time default:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Register
+     - Default
+   * - +divide_ratio
+     - DIVIDE_RATIO
+     - 32
+   * - +tdc_step
+     - PRESET_TDC_GAIN
+     - 986
+   * - +alpha
+     - PRESET_ALPHA
+     - 4758
+   * - +rho
+     - PRESET_RHO
+     - 66
+   * - +target_fraction
+     - TARGET
+     - 2703
+   * - +preset_band, +preset_fine
+     - PRESET_CODE
+     - 16, 128
+   * - +nominal_step
+     - NOMINAL_STEP
+     - 493
+   * - +calibrate
+     - CONTROL preset_mode clear
+     - preset mode
+   * - +wide_gear
+     - CONTROL wide_gear
+     - nominal gear only
+   * - +phase_log
+     -
+     - writes loop_phase.txt in the run folder
+
+The top forces these values onto the registers while RESETN is low and releases them with it,
+which stands for writes made before reset is released and costs the transistor run no bus
+cycles. The outputs show the preset codes during reset, and in preset mode the loop closes two
+reference edges after RESETN rises, from the measurement of the edge before. The phase log has
+one line a rising edge: time, RESETN, e (Q6.12), FINE, the filter's FINE with four fractional bits
+and the sequencer state. The earlier top ``loop_cosim`` with the 13-bit output vector now runs
+the same logic and takes the same plusargs.
+
+Tests
+-----
+
+``make test`` runs the Icarus testbenches through pytest (``tests/test_logic_rtl.py`` and
+``tests/test_loop_filter_rtl.py``). A testbench passes only when it builds, runs to its verdict
+line and reports no failed check. The RTL is also read back through Yosys (``read_slang`` and
+``synth``) with no latch allowed, and ``make logic-synth`` does the same by hand.
+
+``tests/rtl/hull_chime_logic_tb.sv`` closes the logic around a sampled DCO, counter and TDC
+(``tests/rtl/dco_plant.sv``, bands 2.8 % apart, 0.43 MHz per code at 3.2 GHz, a 4.7 ps TDC step
+behind 50 ps of blanking). The results below are from that testbench (behavioural plant, RTL in
+Icarus 13).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - cold start at N = 32
+     - lock after 825 cycles (8.25 us) in band 17
+   * - K_DCO at the locked code
+     - 17862 measured against 17876 in the plant (0.1 % low)
+   * - alpha, rho from the measured K_DCO
+     - 4804 and 67, each within one LSB of the formula
+   * - g from the LMS
+     - 990 against 985.7 (0.4 % high)
+   * - phase error across the gear change
+     - at most 0.011 cycle
+   * - divide ratio 33 and 23
+     - refused, divide_ratio_refused set, lock kept
+   * - divide ratio 27
+     - band search restarted, lock after 775 cycles in band 11
+   * - two drifts of one band step, lock in between
+     - band stepped down twice, no error
+   * - phase slip of 0.45 cycle in lock
+     - lock lost, LMS rerun, locked again
+   * - DCO 40 % slow (target beyond the top band)
+     - band error, no lock over 3000 cycles
+   * - K_DCO bent to 0.7 to 1.3 of mid-scale across FINE
+     - lock, K_DCO within 0.3 % of the local value at the locked code
+   * - preset mode from band 17, fine 170
+     - lock after 192 cycles
+   * - code step with zero phase error
+     - FINE unchanged one edge after the sample, moved two edges after
+
+``tests/rtl/reset_tb.sv`` holds every input unknown before and during reset and checks every
+output, with each register read back, for x or z during reset, for 20 cycles after it and over a
+1000-cycle cold start. ``tests/rtl/cosim_tb.sv`` checks that the co-simulation top shows the
+presets during reset, keeps them in its registers and locks in preset mode.
+
+The logic fault ``tests/faults/gain_sign.patch`` swaps the sign of the two-code difference. The
+gain calibration then ends in the gain error, no cold start locks, and 13 checks of the top
+testbench fail.

@@ -111,6 +111,26 @@ module hull_chime_logic_tb;
         end
     endtask
 
+    // Phase error across each change from the wide to the nominal gear
+    logic previous_wide = 1'b0;
+    int   gear_window = 0;
+    int   gear_changes = 0;
+    real  gear_worst = 0.0;
+
+    always @(posedge ref_clock) begin
+        #2;
+        if (gear_window > 0) begin
+            gear_window--;
+            if ($abs(real'(dut.phase_error) / 4096.0) > gear_worst)
+                gear_worst = $abs(real'(dut.phase_error) / 4096.0);
+        end
+        if (previous_wide && !dut.loop_wide_gear && dut.control.state == 4'd5) begin
+            gear_window = 32;
+            gear_changes++;
+        end
+        previous_wide = dut.loop_wide_gear;
+    end
+
     int  cycles;
     int  moves;
     int  step_edge;
@@ -157,6 +177,10 @@ module hull_chime_logic_tb;
         read_register(MEASURED_TDC_GAIN, data);
         check($abs(real'(data) / expected_gain - 1.0) < 0.02, "tdc_gain",
               $sformatf("LMS %0d, true %.1f", data, expected_gain));
+
+        check(gear_changes == 1 && gear_worst < 0.125, "gear_change",
+              $sformatf("worst error %.4f cycle over 32 cycles after the gear change",
+                        gear_worst));
 
         // Lock holds, and the phase error stays small
         worst = 0.0;
@@ -242,6 +266,20 @@ module hull_chime_logic_tb;
         read_register(STATUS, status);
         check(!lock_seen && error && status[2] && status[1] && !status[0], "band_error",
               $sformatf("status %h", status));
+
+        // K_DCO bent by 0.7 to 1.3 across the fine range is measured where the loop locks
+        restart_design();
+        plant.curvature = 0.3;
+        write_register(CONTROL, 16'h0005);
+        wait_lock(1500, cycles);
+        expected_kdco = plant.gain_at(dut.control.band_current, dut.gain_locked_fine)
+                      * REF_PERIOD * 4194304.0;
+        read_register(MEASURED_KDCO, data);
+        check(locked && !error && $abs(real'(data) / expected_kdco - 1.0) < 0.03, "kdco_bent",
+              $sformatf("lock after %0d cycles at fine %0d, K measured %0d, local %.0f (%.2f of mid-scale)",
+                        cycles, dut.gain_locked_fine, data, expected_kdco,
+                        plant.gain_at(dut.control.band_current, dut.gain_locked_fine)
+                        / plant.gain_at(dut.control.band_current, 128)));
 
         // Preset mode locks without calibration
         restart_design();

@@ -84,9 +84,7 @@ module loop_filter_tb;
     int  wraps = 0;
 
     function automatic real closed_frequency();
-        // the sequencer drives the preset code until the filter closes
-        return divide_ratio / REF_PERIOD
-             + K_DCO * (real'(dut.closed ? fine : preset_fine) - FINE_CENTRE);
+        return divide_ratio / REF_PERIOD + K_DCO * (real'(fine) - FINE_CENTRE);
     endfunction
 
     always @(posedge ref_clock) begin
@@ -154,7 +152,7 @@ module loop_filter_tb;
 
         #20000;
         x_seen = $isunknown({fine, phase_error, saturated_high, saturated_low});
-        check(!x_seen && fine == 0 && phase_error == 0, "reset",
+        check(!x_seen && fine == preset_fine && phase_error == 0, "reset",
               $sformatf("fine %0d error %0d", fine, phase_error));
 
         // Accumulator load: the first error is g * CODE - target wherever the count starts
