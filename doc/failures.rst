@@ -3,8 +3,8 @@ Design failures
 
 Each entry gives what failed, its cause and the fix. They are kept in the order they were met.
 
-Loop filter
------------
+Loop logic
+----------
 
 Plusarg carrying a path
    The co-simulation model failed with "Undefined parameter". ngspice evaluates any text after '=' in a
@@ -22,6 +22,23 @@ Phase drift in the first nanosecond
 Testbench read a combinational sum
    The filter testbench read the sum after the rising edge, where it is no longer valid. It now keeps the value
    each edge registers.
+
+CODE unknown at the sampling edge
+   When the samples moved to the rising REF edge, the filter testbench's TDC model still set CODE and COUNT
+   unknown at every rising edge and then gave the new values, so the logic sampled x. The model now holds both
+   from one update to the next, as the SAR holds CODE from DONE to DONE. The real inputs must likewise hold
+   across the rising edge, which the flow constrains as a timed crossing.
+
+Presets lost with RESETN low from the start
+   The co-simulation top forced its settings onto the registers on a falling RESETN, which never comes when
+   RESETN is low from time zero, and the outputs showed the reset codes (band 16, fine 128). The settings are
+   now also forced at time zero whenever RESETN is not high.
+
+Stale fine code when the loop closes
+   In the behavioural loop the first phase error of 0.2 cycle grew to 0.7 cycle. On the edge that entered
+   acquisition the sequencer switched FINE over to the filter, whose register still held its reset value, so
+   the DCO ran one period at code 0. The filter now drives its initial code until the first update is
+   registered.
 
 Bias, CML-to-CMOS converter and clock buffer
 --------------------------------------------
