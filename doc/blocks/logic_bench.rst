@@ -158,7 +158,7 @@ Results
 -------
 
 Behavioural: the product RTL in Icarus against the plant, from
-``signoff sim signoff/hull_chime.toml logic --corner tt``, which took 34 s of one core.
+``signoff sim signoff/hull_chime.toml logic --corner tt``, which took 37 s of one core.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,8 @@ Behavioural: the product RTL in Icarus against the plant, from
 The six failed checks are three checks of one run, slow at N = 32, which both cold_start_slow and band_sweep
 contain: the band found cannot reach 3.2 GHz, g is not learnt, and the loop-gain factor reads 0 from that g.
 Both causes are in the logic and are described in the design failures. Every other case passes.
+
+Note that the plant follows the DCO that the dco bench measured, whose bands are linear in frequency and
+about 2.0 % (slow) to 2.3 % (tt) apart near 3.2 GHz. The logic's own testbench plant has bands 2.8 % apart,
+as planned, which is why the band search passes there. When the dco bench measures the rebuilt DCO, its
+figures replace the ones above, with a geometric band law if that is what it shows.
