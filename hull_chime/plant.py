@@ -1,5 +1,6 @@
 """The analog core as the logic sees it, one reference cycle at a time."""
 
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -21,6 +22,20 @@ COUNT_VALID_S = 1.5e-9
 # DR-2: local K_DCO at fine codes 0, 127.5 and 255, relative to mid-code
 NONLINEAR_GAIN = (0.73, 1.0, 1.34)
 LINEAR_GAIN = (1.0, 1.0, 1.0)
+
+# dco bench at tt on the schematic (signoff sim signoff/hull_chime.toml dco --corner tt):
+# every band at fine codes 0 and 255 (GHz), and K_DCO in MHz per code over codes 0-64,
+# 64-128, 128-192 and 192-255 of band 17
+DCO_BANDS_TT = tuple((low * 1e9, high * 1e9) for low, high in (
+    (1.8310, 1.9544), (1.9101, 2.0342), (1.9874, 2.1146), (2.0680, 2.1923),
+    (2.1474, 2.2717), (2.2251, 2.3523), (2.3055, 2.4291), (2.3828, 2.5091),
+    (2.4615, 2.5871), (2.5413, 2.6630), (2.6171, 2.7411), (2.6959, 2.8160),
+    (2.7727, 2.8919), (2.8473, 2.9686), (2.9240, 3.0414), (3.0004, 3.1162),
+    (3.0720, 3.1896), (3.1465, 3.2611), (3.2208, 3.3344), (3.2919, 3.4075),
+    (3.3640, 3.4760), (3.4368, 3.5479), (3.5060, 3.6189), (3.5777, 3.6872),
+    (3.6476, 3.7561), (3.7156, 3.8259), (3.7853, 3.8924), (3.8548, 3.9610),
+    (3.9201, 4.0279), (3.9886, 4.0956), (4.0562, 4.1602), (4.1214, 4.2268)))
+DCO_FINE_SEGMENTS_TT = (0.4638, 0.4612, 0.4597, 0.4122)
 
 
 def _finite(name, value, low=None, high=None):
@@ -60,6 +75,8 @@ class CornerParameters:
     count_valid_s: float
     code_valid_s: float
     ref_period_s: float = 10e-9
+    band_table: tuple = ()
+    fine_segments: tuple = ()
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not self.name:
@@ -90,6 +107,20 @@ class CornerParameters:
         _finite("count_valid_s", self.count_valid_s, low=self.blanking_s, high=self.ref_period_s)
         _finite("code_valid_s", self.code_valid_s, low=self.count_valid_s, high=self.ref_period_s)
 
+        # measured DCO: both ends of every band, and K_DCO over equal stretches of the fine range
+        if self.band_table:
+            if len(self.band_table) != BANDS:
+                raise ValueError(f"band_table: needs {BANDS} bands, has {len(self.band_table)}")
+            for band, ends in enumerate(self.band_table):
+                if len(ends) != 2:
+                    raise ValueError(f"band_table: band {band} needs its two ends")
+                low = _finite("band_table", ends[0], low=0)
+                high = _finite("band_table", ends[1], low=low)
+                if band and not self.band_table[band - 1][0] < low < self.band_table[band - 1][1]:
+                    raise ValueError(f"band_table: band {band} does not overlap the band below")
+        for value in self.fine_segments:
+            _finite("fine_segments", value, low=0)
+
     @property
     def band_step_hz(self):
         return (self.f_max_hz - self.f_min_hz) / (BANDS - 1 + self.fine_range_steps)
@@ -97,6 +128,31 @@ class CornerParameters:
     @property
     def fine_range_hz(self):
         return self.fine_range_steps * self.band_step_hz
+
+    def band_ends_hz(self, band):
+        """Frequency of a band at fine codes 0 and 255."""
+        if self.band_table:
+            low, high = self.band_table[band]
+            return float(low), float(high)
+        low = self.f_min_hz + band * self.band_step_hz
+        return low, low + self.fine_range_hz
+
+    def fine_share(self, fine):
+        """Share of the fine range reached at a fine code, 0 at code 0 and 1 at code 255."""
+        if self.fine_segments:
+            return _segment_share(self.fine_segments, fine)
+        return fine_shape(self.fine_gain, fine)
+
+    def fine_slope(self, fine):
+        """Derivative of the share over the code, per code."""
+        if self.fine_segments:
+            index = min(int(fine / (FINE_CODES - 1) * len(self.fine_segments)),
+                        len(self.fine_segments) - 1)
+            return self.fine_segments[index] / sum(self.fine_segments) * len(self.fine_segments) \
+                / (FINE_CODES - 1)
+        a0, a1, a2 = _gain_polynomial(self.fine_gain)
+        x = fine / (FINE_CODES - 1)
+        return (a0 + a1 * x + a2 * x * x) / (a0 + a1 / 2 + a2 / 3) / (FINE_CODES - 1)
 
     # Sources: dco, capture and tdc benches on the schematic, signoff sim at each corner,
     # as the README's results table gives them. The fine-code curve is DR-2's.
@@ -117,6 +173,12 @@ class CornerParameters:
                    tdc_noise_lsb=0.1,          # jitter budget, TDC thermal 0.5 ps
                    count_valid_s=COUNT_VALID_S,
                    code_valid_s=4.45e-9)       # tdc, tt, DONE
+
+    @classmethod
+    def tt_measured(cls):
+        """tt with the DCO as the dco bench measured it: every band's ends and K_DCO across band 17."""
+        return dataclasses.replace(cls.tt(), name="tt_measured", band_table=DCO_BANDS_TT,
+                                   fine_segments=DCO_FINE_SEGMENTS_TT)
 
     @classmethod
     def slow(cls, fine_gain=NONLINEAR_GAIN):
@@ -156,7 +218,7 @@ class CornerParameters:
 
     @classmethod
     def corner(cls, name, **options):
-        if name not in ("tt", "slow", "fast"):
+        if name not in ("tt", "slow", "fast", "tt_measured"):
             raise ValueError(f"unknown corner {name!r}")
         return getattr(cls, name)(**options)
 
@@ -167,6 +229,14 @@ def _gain_polynomial(gain):
     a2 = 2 * (g0 - 2 * g1 + g2)
     a1 = g2 - g0 - a2
     return g0, a1, a2
+
+
+def _segment_share(segments, fine):
+    """Share of the fine range with a constant K_DCO over each equal stretch of codes."""
+    x = fine / (FINE_CODES - 1) * len(segments)
+    whole = int(min(x, len(segments) - 1))
+    reached = sum(segments[:whole]) + segments[whole] * (x - whole)
+    return reached / sum(segments)
 
 
 def fine_shape(gain, fine):
@@ -201,21 +271,17 @@ class Plant:
         self.last_pulse_s = None
 
     def frequency_hz(self, band, fine):
-        p = self.parameters
         band = _code("band", band, BANDS)
         fine = _code("fine", fine, FINE_CODES)
-        base = p.f_min_hz + band * p.band_step_hz
-        return base + p.fine_range_hz * fine_shape(p.fine_gain, fine) + self.drift_hz
+        low, high = self.parameters.band_ends_hz(band)
+        return low + (high - low) * self.parameters.fine_share(fine) + self.drift_hz
 
     def gain_hz_per_code(self, band, fine):
         """Local K_DCO, the slope of the fine curve at this code."""
-        p = self.parameters
+        band = _code("band", band, BANDS)
         fine = _code("fine", fine, FINE_CODES)
-        _code("band", band, BANDS)
-        a0, a1, a2 = _gain_polynomial(p.fine_gain)
-        x = fine / (FINE_CODES - 1)
-        whole = a0 + a1 / 2 + a2 / 3
-        return p.fine_range_hz * (a0 + a1 * x + a2 * x * x) / whole / (FINE_CODES - 1)
+        low, high = self.parameters.band_ends_hz(band)
+        return (high - low) * self.parameters.fine_slope(fine)
 
     def pulse_s(self, frequency):
         """PULSE at the present REF edge: the blanking, then the wait for the next DCO edge."""

@@ -215,3 +215,45 @@ def test_unknown_corner_and_bad_codes_fail():
         Plant({"name": "tt"})
     with pytest.raises(ValueError):
         Plant(CornerParameters.tt(), start_phase_cycles=float("inf"))
+
+
+# measured DCO
+
+def test_measured_dco_reproduces_the_dco_bench():
+    parameters = CornerParameters.tt_measured()
+    plant = Plant(parameters)
+    assert plant.frequency_hz(0, 0) == pytest.approx(1.8310e9)
+    assert plant.frequency_hz(17, 255) == pytest.approx(3.2611e9)
+    assert plant.frequency_hz(31, 255) == pytest.approx(4.2268e9)
+    # secants over the four stretches of band 17, MHz per code
+    ends = [0, 64, 128, 192, 255]
+    measured = [0.4638, 0.4612, 0.4597, 0.4122]
+    for (low, high), kdco in zip(zip(ends, ends[1:]), measured):
+        secant = (plant.frequency_hz(17, high) - plant.frequency_hz(17, low)) / (high - low)
+        assert secant == pytest.approx(kdco * 1e6, rel=0.01)
+    assert plant.gain_hz_per_code(17, 230) == pytest.approx(0.4122e6, rel=0.01)
+    assert plant.gain_hz_per_code(17, 10) == pytest.approx(0.4638e6, rel=0.01)
+
+
+def test_measured_dco_covers_the_range_with_overlap():
+    plant = Plant(CornerParameters.tt_measured())
+    for band in range(31):
+        high = plant.frequency_hz(band, 255)
+        next_low = plant.frequency_hz(band + 1, 0)
+        assert (high - next_low) / (high - plant.frequency_hz(band, 0)) > 0.10
+    frequencies = [plant.frequency_hz(17, code) for code in range(256)]
+    assert all(b > a for a, b in zip(frequencies, frequencies[1:]))
+
+
+@pytest.mark.parametrize("changes", [
+    {"band_table": CornerParameters.tt_measured().band_table[:31]},
+    {"band_table": ((2.0e9, 1.9e9),) + CornerParameters.tt_measured().band_table[1:]},
+    {"band_table": CornerParameters.tt_measured().band_table[:5] + ((2.5e9, 2.6e9),)
+     + CornerParameters.tt_measured().band_table[6:]},
+    {"band_table": ((1.8e9,),) + CornerParameters.tt_measured().band_table[1:]},
+    {"fine_segments": (0.46, -0.1, 0.46)},
+    {"fine_segments": (0.46, float("nan"))},
+])
+def test_garbled_measured_dco_fails(changes):
+    with pytest.raises(ValueError):
+        dataclasses.replace(CornerParameters.tt_measured(), **changes)

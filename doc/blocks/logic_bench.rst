@@ -80,6 +80,12 @@ Parameters come from the schematic benches in the README's results, each typed i
 With these figures K_DCO at mid-code is 0.43 MHz per code at tt against 0.461 MHz measured at the lock code,
 inside the 15 % scatter that the DCO note gives for single 64-code segments.
 
+A fourth set, ``tt_measured``, takes the DCO straight from the dco bench at tt: the ends of all 32 bands (so
+band steps run from 79 MHz at the bottom to 65 MHz at the top) and K_DCO over the four quarters of band 17's
+fine range (0.4638, 0.4612, 0.4597 and 0.4122 MHz per code), which every band shares. The curve is linear
+within each quarter. This is the measured nonlinear K_DCO, much flatter than the DR-2 curve except for the
+drop to 0.89 of mid-code in the top quarter.
+
 Timing at the logic's inputs
 ----------------------------
 
@@ -110,14 +116,15 @@ Cases
      - six cold starts at random corners, N and start phases (DR-5)
      - lock within 1000 cycles
    * - band_sweep
-     - cold start at every N from 24 to 32 at every corner (DR-3)
+     - cold start at every N from 24 to 32 at every corner and with the measured DCO (DR-3)
      - as cold_start
    * - gear_change
      - cold start at tt, N = 29 (DR-8)
      - the wide gear is used; one change to the nominal gear; abs(e) under 1/8 cycle from 8 cycles before the
        change to 100 after it
    * - nonlinear_kdco
-     - targets at 12, 50 and 88 % of a band's fine range, then a linear DCO for comparison (DR-2)
+     - targets at 12, 50 and 88 % of a band's fine range, the measured DCO at N = 26, 31 and 32, then a
+       linear DCO for comparison (DR-2)
      - as cold_start
    * - band_drift
      - lock at N = 30, drift the DCO up at 8 kHz a cycle until the band changes, then back (R2-2)
@@ -158,7 +165,7 @@ Results
 -------
 
 Behavioural: the product RTL in Icarus against the plant, from
-``signoff sim signoff/hull_chime.toml logic --corner tt``, which took 37 s of one core.
+``signoff sim signoff/hull_chime.toml logic --corner tt``, which took 41 s of one core.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +186,8 @@ Behavioural: the product RTL in Icarus against the plant, from
      - +0.4 %, +0.9 %
    * - loop-gain factor at tt, N = 32
      - 1.000
+   * - measured DCO, N = 26, 31 and 32: K_DCO error, loop-gain factor
+     - +1.2 %, -0.2 %, -0.9 %; 0.994, 1.009, 1.014
    * - largest abs(e) across the gear change
      - 0.026 cycle
    * - drift case length

@@ -174,11 +174,11 @@ async def random_starts(dut):
 
 @cocotb.test(timeout_time=3000, timeout_unit="us")
 async def band_sweep(dut):
-    """DR-3: band choice, K_DCO and g over every divide ratio at every corner."""
+    """DR-3: band choice, K_DCO and g over every divide ratio at every corner and the measured DCO."""
     checks = h.Checks(dut, "band_sweep")
     try:
         h.start_clock(dut)
-        for corner in ("tt", "slow", "fast"):
+        for corner in ("tt", "slow", "fast", "tt_measured"):
             for n in range(24, 33):
                 await h.reset(dut)
                 loop = h.Loop(dut, CornerParameters.corner(corner), seed=300 + n,
@@ -224,7 +224,7 @@ async def gear_change(dut):
 
 @cocotb.test(timeout_time=3000, timeout_unit="us")
 async def nonlinear_kdco(dut):
-    """DR-2: with K_DCO running 0.73 to 1.34 of mid-code, targets that lock near either end."""
+    """DR-2: K_DCO running 0.73 to 1.34 of mid-code with targets near either end, and the measured DCO."""
     checks = h.Checks(dut, "nonlinear_kdco")
     try:
         h.start_clock(dut)
@@ -240,6 +240,18 @@ async def nonlinear_kdco(dut):
             _, locked = await cold_start(dut, loop, n, checks)
             if locked is not None:
                 await check_locked_loop(dut, loop, n, checks, label=f"N {n}, share {share}: ")
+            loop.stop()
+
+        # the DCO as the dco bench measured it at tt, whose K_DCO falls to 0.89 of mid-code in
+        # the top quarter of the fine range
+        measured = CornerParameters.tt_measured()
+        for run, n in enumerate((26, 31, 32)):
+            await h.reset(dut)
+            loop = h.Loop(dut, measured, seed=220 + run, start_phase_cycles=0.45 * run)
+            loop.start()
+            _, locked = await cold_start(dut, loop, n, checks)
+            if locked is not None:
+                await check_locked_loop(dut, loop, n, checks, label=f"measured DCO, N {n}: ")
             loop.stop()
 
         # the same DCO with a linear curve, for comparison in the log
