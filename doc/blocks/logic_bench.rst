@@ -191,7 +191,7 @@ Behavioural: the product RTL in Icarus against the plant, from
    * - largest abs(e) across the gear change
      - 0.026 cycle
    * - drift case length
-     - 15,522 cycles
+     - 15,505 cycles
 
 The six failed checks are three checks of one run, slow at N = 32, which both cold_start_slow and band_sweep
 contain: the band found cannot reach 3.2 GHz, g is not learnt, and the loop-gain factor reads 0 from that g.
