@@ -107,10 +107,10 @@ Cases
      - Checked
    * - cold_start_tt, _slow, _fast
      - cold start from reset, N = 32, 32 and 24
-     - lock within 1000 cycles (10 us); lock held 256 cycles with no error; DCO at N f_ref; abs(e) under 1/8
-       cycle; the gated edge at 0.25 to 0.75 of a period after the gate opens (R2-1); the band found reaches
-       N f_ref; K_DCO within 3 % of the secant over 64 codes around the frequency-locked code; g within 2 %; the
-       loop-gain factor within 0.88 to 1.14 (DR-9); alpha and rho within 3 % of the design at 0.53 MHz and a
+     - lock within 1000 cycles (10 us), lock held 256 cycles with no error, DCO at N f_ref, abs(e) under 1/8
+       cycle, the gated edge at 0.25 to 0.75 of a period after the gate opens (R2-1), the band found reaches
+       N f_ref, K_DCO within 3 % of the secant over 64 codes around the frequency-locked code, g within 2 %, the
+       loop-gain factor within 0.88 to 1.14 (DR-9), alpha and rho within 3 % of the design at 0.53 MHz and a
        damping of 1.2
    * - random_starts
      - six cold starts at random corners, N and start phases (DR-5)
@@ -120,7 +120,7 @@ Cases
      - as cold_start
    * - gear_change
      - cold start at tt, N = 29 (DR-8)
-     - the wide gear is used; one change to the nominal gear; abs(e) under 1/8 cycle from 8 cycles before the
+     - the wide gear is used, one change to the nominal gear, abs(e) under 1/8 cycle from 8 cycles before the
        change to 100 after it
    * - nonlinear_kdco
      - targets at 12, 50 and 88 % of a band's fine range, the measured DCO at N = 26, 31 and 32, then a
@@ -135,8 +135,8 @@ Cases
    * - register_writes
      - lock from presets at N = 28, then divide ratios 23, 33, 0 and 63, writes to the read-only registers, and
        26
-     - each bad ratio refused with its status bit, nothing else changed and lock held; read-only registers
-       unchanged; an accepted write clears the refusal
+     - each bad ratio refused with its status bit, nothing else changed and lock held, read-only registers
+       unchanged, an accepted write clears the refusal
    * - latency
      - two preset runs, one with a 0.1-cycle late DCO at cycle 200 (CP-5)
      - the first FINE that differs comes 2 cycles after the REF edge that sees the step, the latency that the
@@ -148,7 +148,8 @@ Cases
 A failed check counts one. A case that stops without a failing check (an exception or cocotb's time limit of
 3 ms of simulated time a case) also counts one. A case that did not run or was skipped, a reset test without its
 count, an unreadable results file, or a missing Icarus or cocotb stops the runner with a non-zero exit and no
-figure. A failing case stays in the bench and is listed under its case as a miss.
+figure. A failing case stays in the bench and is listed under its case as a miss. Every case has its own
+fixed seeds for the plant's noise and start phase, so a run repeats exactly.
 
 Running
 -------
@@ -187,7 +188,7 @@ Behavioural: the product RTL in Icarus against the plant, from
    * - loop-gain factor at tt, N = 32
      - 1.000
    * - measured DCO, N = 26, 31 and 32: K_DCO error, loop-gain factor
-     - +1.2 %, -0.2 %, -0.9 %; 0.994, 1.009, 1.014
+     - +1.2, -0.2 and -0.9 %, factors 0.994, 1.009 and 1.014
    * - largest abs(e) across the gear change
      - 0.026 cycle
    * - drift case length
