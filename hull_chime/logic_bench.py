@@ -65,6 +65,45 @@ def output_ports(path):
     return ports
 
 
+# measurements of the cases
+
+def secant_hz_per_code(plant, band, fine, span=64):
+    """K_DCO as the gain calibration sees it: the secant over `span` codes around a code."""
+    low = min(max(fine - span // 2, 0), 255 - span)
+    return (plant.frequency_hz(band, low + span) - plant.frequency_hz(band, low)) / span
+
+
+def loop_gain_factor(local_kdco, measured_kdco, measured_g, true_g):
+    """Loop gain against its design: alpha and rho follow 1 / measured K_DCO, and the phase
+    detector scales the TDC's fraction by measured g over the true g."""
+    if measured_kdco <= 0 or true_g <= 0:
+        return float("inf")
+    return (local_kdco / measured_kdco) * (measured_g / true_g)
+
+
+def gate_position(pulses, blanking_s, frequency_hz):
+    """Mean time from the gate opening to the gated DCO edge, in DCO periods."""
+    waits = [(pulse - blanking_s) * frequency_hz for pulse in pulses if pulse is not None]
+    if not waits:
+        return None
+    return sum(waits) / len(waits)
+
+
+def latency_cycles(reference, stepped, step_cycle):
+    """REF edges from the one that first sees a phase step to the first code that differs.
+
+    Raises when the two runs differ before the step, because then they were not the same run.
+    """
+    if len(reference) != len(stepped):
+        raise BenchError("the two runs differ in length")
+    for cycle, (first, second) in enumerate(zip(reference, stepped)):
+        if first != second:
+            if cycle < step_cycle:
+                raise BenchError(f"the runs differ at cycle {cycle}, before the step")
+            return cycle - step_cycle
+    return None
+
+
 def read_results(path):
     """Pass or fail of every test case in cocotb's xUnit file."""
     try:

@@ -153,3 +153,55 @@ def test_bench_fails_when_a_case_crashes(monkeypatch, tmp_path, capsys):
     output = capsys.readouterr()
     assert code != 0
     assert "reset_unknowns =" not in output.out
+
+
+# measurements of the cases
+
+class LinearPlant:
+    """Band b, code c: 3 GHz + b * 50 MHz + c * 0.5 MHz, with a slope of 1 MHz above code 200."""
+
+    def frequency_hz(self, band, fine):
+        return 3e9 + band * 50e6 + min(fine, 200) * 0.5e6 + max(fine - 200, 0) * 1e6
+
+
+def test_secant_over_64_codes():
+    plant = LinearPlant()
+    assert logic_bench.secant_hz_per_code(plant, 3, 100) == pytest.approx(0.5e6)
+    # kept inside the code range at both ends
+    assert logic_bench.secant_hz_per_code(plant, 3, 10) == pytest.approx(0.5e6)
+    # codes 191 to 255: 9 codes at 0.5 MHz and 55 at 1 MHz
+    assert logic_bench.secant_hz_per_code(plant, 3, 250) == pytest.approx(59.5e6 / 64)
+
+
+def test_loop_gain_factor_in_both_directions():
+    assert logic_bench.loop_gain_factor(0.46e6, 0.46e6, 0.016, 0.016) == pytest.approx(1.0)
+    # a K_DCO read twice too high halves the loop gain, twice too low doubles it
+    assert logic_bench.loop_gain_factor(0.46e6, 0.92e6, 0.016, 0.016) == pytest.approx(0.5)
+    assert logic_bench.loop_gain_factor(0.92e6, 0.46e6, 0.016, 0.016) == pytest.approx(2.0)
+    # a g learnt too high raises the detector gain
+    assert logic_bench.loop_gain_factor(0.46e6, 0.46e6, 0.032, 0.016) == pytest.approx(2.0)
+    assert logic_bench.loop_gain_factor(0.46e6, 0.46e6, 0.0, 0.016) == 0.0
+    assert logic_bench.loop_gain_factor(0.46e6, 0.0, 0.016, 0.016) == float("inf")
+    assert logic_bench.loop_gain_factor(0.46e6, -0.46e6, 0.016, 0.016) == float("inf")
+
+
+def test_gate_position():
+    frequency = 3.2e9
+    blanking = 125e-12
+    pulses = [blanking + 0.25 / frequency, blanking + 0.75 / frequency, None]
+    assert logic_bench.gate_position(pulses, blanking, frequency) == pytest.approx(0.5)
+    assert logic_bench.gate_position([blanking + 0.9 / frequency], blanking, frequency) == \
+        pytest.approx(0.9)
+    assert logic_bench.gate_position([None], blanking, frequency) is None
+
+
+def test_latency_from_two_runs():
+    reference = [100, 101, 101, 102, 102, 102, 103, 103]
+    later = [100, 101, 101, 102, 102, 104, 105, 105]
+    assert logic_bench.latency_cycles(reference, later, 3) == 2
+    assert logic_bench.latency_cycles(reference, later, 4) == 1
+    assert logic_bench.latency_cycles(reference, list(reference), 3) is None
+    with pytest.raises(BenchError, match="before the step"):
+        logic_bench.latency_cycles(reference, later, 6)
+    with pytest.raises(BenchError, match="length"):
+        logic_bench.latency_cycles(reference, later[:-1], 3)

@@ -8,7 +8,8 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 import harness as h
-from hull_chime.logic_bench import output_ports
+from hull_chime.logic_bench import (BenchError, gate_position, latency_cycles, loop_gain_factor,
+                                    output_ports, secant_hz_per_code)
 from hull_chime.plant import CornerParameters, LINEAR_GAIN
 
 F_REF = 100e6
@@ -59,9 +60,7 @@ async def check_locked_loop(dut, loop, n, checks, label=""):
                  f"largest {worst} cycle over the last 64 cycles")
 
     # R2-1: e = 0 puts the gated DCO edge in the middle of the gate's window
-    waits = [(s.pulse_s - loop.parameters.blanking_s) * n * F_REF for s in held[-64:]
-             if s.pulse_s is not None]
-    middle = sum(waits) / len(waits) if waits else None
+    middle = gate_position([s.pulse_s for s in held[-64:]], loop.parameters.blanking_s, n * F_REF)
     checks.check(f"{label}gated edge at mid-window in lock",
                  middle is not None and 0.25 <= middle <= 0.75,
                  f"DCO edge {middle:.3f} of a period after the gate opens" if middle is not None
@@ -90,8 +89,7 @@ async def check_locked_loop(dut, loop, n, checks, label=""):
         return
 
     # K_DCO: the secant over 64 codes around the frequency-locked code (DR-2, DR-3)
-    low = min(max(locked_fine - 32, 0), 191)
-    secant = (plant.frequency_hz(band, low + 64) - plant.frequency_hz(band, low)) / 64
+    secant = secant_hz_per_code(plant, band, locked_fine)
     measured_kdco = values[h.MEASURED_KDCO] / 2 ** 22 * F_REF
     kdco_error = measured_kdco / secant - 1
     checks.check(f"{label}K_DCO measured within 3 %", abs(kdco_error) < 0.03,
@@ -111,7 +109,7 @@ async def check_locked_loop(dut, loop, n, checks, label=""):
         return
     mean_fine = round(sum(fines) / len(fines))
     local = plant.gain_hz_per_code(band, mean_fine)
-    factor = local / measured_kdco * (measured_g / true_g) if measured_kdco > 0 else float("inf")
+    factor = loop_gain_factor(local, measured_kdco, measured_g, true_g)
     checks.check(f"{label}loop-gain factor within 0.88 to 1.14", 0.88 <= factor <= 1.14,
                  f"{factor:.3f} at fine code {mean_fine}")
     kp = values[h.MEASURED_ALPHA] / 256 * measured_kdco / F_REF
@@ -412,14 +410,19 @@ async def latency(dut):
         step_cycle = 200
         reference = await preset_run(dut)
         stepped = await preset_run(dut, step_cycle)
-        before = [a.fine == b.fine for a, b in zip(reference[:step_cycle], stepped[:step_cycle])]
-        checks.check("runs agree before the step", all(before))
+        length = min(len(reference), len(stepped))
+        try:
+            measured = latency_cycles([s.fine for s in reference[:length]],
+                                      [s.fine for s in stepped[:length]], step_cycle)
+            checks.check("runs agree before the step", True)
+        except BenchError as error:
+            measured = None
+            checks.check("runs agree before the step", False, str(error))
+        checks.figure("latency_cycles", measured)
+        checks.check(f"latency is the model's {h.MODEL_LATENCY_CYCLES} cycles",
+                     measured == h.MODEL_LATENCY_CYCLES, f"{measured} cycles")
         moved = [b.cycle for a, b in zip(reference, stepped)
                  if a.cycle >= step_cycle and a.fine != b.fine]
-        latency_cycles = moved[0] - step_cycle if moved else None
-        checks.figure("latency_cycles", latency_cycles)
-        checks.check(f"latency is the model's {h.MODEL_LATENCY_CYCLES} cycles",
-                     latency_cycles == h.MODEL_LATENCY_CYCLES, f"{latency_cycles} cycles")
         rose = [b.cycle for a, b in zip(reference, stepped) if a.cycle >= step_cycle
                 and a.fine is not None and b.fine is not None and b.fine > a.fine]
         checks.check("a late DCO raises FINE", bool(moved) and rose and rose[0] == moved[0])
