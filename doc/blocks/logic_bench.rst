@@ -166,7 +166,7 @@ Results
 -------
 
 Behavioural: the product RTL in Icarus against the plant, from
-``signoff sim signoff/hull_chime.toml logic --corner tt``, which took 41 s of one core.
+``signoff sim signoff/hull_chime.toml logic --corner tt``, which took 37 to 41 s of one core in the runs made.
 
 .. list-table::
    :header-rows: 1
