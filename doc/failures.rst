@@ -3,8 +3,8 @@ Design failures
 
 Each entry gives what failed, its cause and the fix. They are kept in the order they were met.
 
-Loop filter
------------
+Loop logic
+----------
 
 Plusarg carrying a path
    The co-simulation model failed with "Undefined parameter". ngspice evaluates any text after '=' in a
@@ -22,6 +22,23 @@ Phase drift in the first nanosecond
 Testbench read a combinational sum
    The filter testbench read the sum after the rising edge, where it is no longer valid. It now keeps the value
    each edge registers.
+
+CODE unknown at the sampling edge
+   When the samples moved to the rising REF edge, the filter testbench's TDC model still set CODE and COUNT
+   unknown at every rising edge and then gave the new values, so the logic sampled x. The model now holds both
+   from one update to the next, as the SAR holds CODE from DONE to DONE. The real inputs must likewise hold
+   across the rising edge, which the flow constrains as a timed crossing.
+
+Presets lost with RESETN low from the start
+   The co-simulation top forced its settings onto the registers on a falling RESETN, which never comes when
+   RESETN is low from time zero, and the outputs showed the reset codes (band 16, fine 128). The settings are
+   now also forced at time zero whenever RESETN is not high.
+
+Stale fine code when the loop closes
+   In the behavioural loop the first phase error of 0.2 cycle grew to 0.7 cycle. On the edge that entered
+   acquisition the sequencer switched FINE over to the filter, whose register still held its reset value, so
+   the DCO ran one period at code 0. The filter now drives its initial code until the first update is
+   registered.
 
 Bias, CML-to-CMOS converter and clock buffer
 --------------------------------------------
@@ -164,3 +181,29 @@ Operating point of the DCO deck at fast
    the DCO's inner nodes change with its design, and that partial guess was worse than none. Without it dynamic
    gmin stepping converges at that code, in about the same time and to the same frequency (3.2219 GHz at band
    13, fine 128, both ways).
+
+Logic bench
+-----------
+
+Cases module not found
+   The first run stopped before any case with "No module named 'logic_cases'". cocotb's runner hands the
+   simulator its own ``sys.path`` as PYTHONPATH and drops one given in the environment. The runner now puts the
+   bench folder and the project root at the front of ``sys.path`` for the run and restores it afterwards.
+
+Drift case expected the wrong band
+   The drift case raised the DCO frequency and waited for the band above. A DCO that runs fast drives FINE down
+   to 0, so the logic correctly stepped one band down, and the case called that a miss. The case now expects the
+   band below, then the home band when the drift is taken back.
+
+Band search keeps a band that cannot reach the target (open)
+   At slow with N = 32 the search ends on band 24, whose lowest frequency is 3.203 GHz, above the 3.2 GHz
+   target. The search keeps a trial band while it is at most ``HALF_STEP`` (1.4 % of N f_ref, half of a 2.8 %
+   step) above the target, but the DCO bench measured bands about 2.0 % apart at slow and 2.3 % at tt near
+   3.2 GHz, and under the fine-code curve of DR-2 mid-code sits at 42 % of the fine range. The fix belongs in the
+   band search: set the threshold from the measured band step, or keep the band whose mid-code frequency is
+   nearest the target. The sequencer recovers by a band step, which leads to the next entry.
+
+LMS skipped after an early band step (open)
+   When FINE saturates in the first gain measurement, ``step_band`` in the sequencer clears ``lms_after_gain``,
+   so the loop closes without ever running the LMS. It runs on the nominal g (4.7 ps) against a true 5.0 ps, and
+   MEASURED_TDC_GAIN reads 0. A band step should clear that flag only once g has been learnt.
