@@ -9,8 +9,9 @@ module loop_filter #(
     parameter int TDC_GAIN_FRAC = 16,
     parameter int PHASE_FRAC = 12,
     parameter int ALPHA_WIDTH = 15,
+    parameter int ALPHA_FRAC = 8,
     parameter int RHO_WIDTH = 11,
-    parameter int GAIN_FRAC = 8,
+    parameter int RHO_FRAC = 8,
     parameter int INTEGRATOR_FRAC = 16,
     localparam int PHASE_WIDTH = 6 + PHASE_FRAC
 ) (
@@ -37,7 +38,8 @@ module loop_filter #(
     localparam int SUM_WIDTH = INTEGRATOR_WIDTH + 8;
     localparam int FILTER_FRAC = 10;
     localparam int FILTER_WIDTH = 4 + FILTER_FRAC;
-    localparam int PRODUCT_SHIFT = FILTER_FRAC + GAIN_FRAC - INTEGRATOR_FRAC;
+    localparam int PROPORTIONAL_SHIFT = FILTER_FRAC + ALPHA_FRAC - INTEGRATOR_FRAC;
+    localparam int INCREMENT_SHIFT = FILTER_FRAC + RHO_FRAC - INTEGRATOR_FRAC;
 
     localparam logic signed [SUM_WIDTH-1:0] FINE_MAX = SUM_WIDTH'(255) <<< INTEGRATOR_FRAC;
 
@@ -85,36 +87,35 @@ module loop_filter #(
     assign alpha_geared = wide_gear ? {alpha, 1'b0} : {1'b0, alpha};
     assign rho_geared   = wide_gear ? {rho, 2'b00} : {2'b00, rho};
 
-    // PI terms in fine-code units. FINE takes (alpha + rho) * e onto the last integrator value,
-    // which keeps the integrator update off the path to FINE.
-    logic [ALPHA_WIDTH+1:0]                     fine_gain;
-    logic signed [FILTER_WIDTH+ALPHA_WIDTH+2:0] drive_product;
+    // PI terms in fine-code units
+    logic signed [FILTER_WIDTH+ALPHA_WIDTH+1:0] proportional_product;
     logic signed [FILTER_WIDTH+RHO_WIDTH+2:0]   increment_product;
-    logic signed [SUM_WIDTH-1:0]                drive;
+    logic signed [SUM_WIDTH-1:0]                proportional;
     logic signed [SUM_WIDTH-1:0]                increment;
 
-    assign fine_gain         = alpha_geared + (ALPHA_WIDTH+2)'(rho_geared);
-    assign drive_product     = filter_error * $signed({1'b0, fine_gain});
-    assign increment_product = filter_error * $signed({1'b0, rho_geared});
-    assign drive     = SUM_WIDTH'(drive_product >>> PRODUCT_SHIFT);
-    assign increment = SUM_WIDTH'(increment_product >>> PRODUCT_SHIFT);
+    assign proportional_product = filter_error * $signed({1'b0, alpha_geared});
+    assign increment_product    = filter_error * $signed({1'b0, rho_geared});
+    assign proportional = SUM_WIDTH'(proportional_product >>> PROPORTIONAL_SHIFT);
+    assign increment    = SUM_WIDTH'(increment_product >>> INCREMENT_SHIFT);
 
     // Integrator with anti-windup
     logic signed [INTEGRATOR_WIDTH-1:0] integrator;
     logic signed [SUM_WIDTH-1:0]        integrator_previous;
     logic signed [SUM_WIDTH-1:0]        integrator_candidate;
     logic signed [SUM_WIDTH-1:0]        integrator_next;
+    logic signed [SUM_WIDTH-1:0]        unfrozen_sum;
     logic signed [SUM_WIDTH-1:0]        fine_sum;
     logic                               freeze;
 
     assign integrator_previous  = closed ? SUM_WIDTH'(integrator)
                                          : SUM_WIDTH'({initial_fine, {INTEGRATOR_FRAC{1'b0}}});
     assign integrator_candidate = integrator_previous + increment;
-    assign fine_sum             = integrator_previous + drive;
+    assign unfrozen_sum         = integrator_candidate + proportional;
 
     // The integrator holds while the code sits at a rail and the error pushes it further, so it
     // never winds up past what the DAC can reach and leaves the rail as soon as the error turns.
-    assign freeze = (fine_sum > FINE_MAX && increment > 0) || (fine_sum < 0 && increment < 0);
+    assign freeze = (unfrozen_sum > FINE_MAX && increment > 0)
+                 || (unfrozen_sum < 0 && increment < 0);
 
     always_comb begin
         integrator_next = freeze ? integrator_previous : integrator_candidate;
@@ -130,6 +131,7 @@ module loop_filter #(
     logic                 over_range;
     logic                 under_range;
 
+    assign fine_sum      = integrator_next + proportional;
     assign fine_in_range = fine_sum[INTEGRATOR_FRAC+7 -: 8+FINE_FRAC];
     assign over_range    = fine_sum > FINE_MAX;
     assign under_range   = fine_sum < 0;

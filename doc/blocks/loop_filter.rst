@@ -59,15 +59,12 @@ The PI filter works in fine-code units:
 .. code-block:: text
 
    I[k]      = I[k-1] + rho * e[k]
-   FINE_F[k] = I[k-1] + (alpha + rho) * e[k]     (four fractional bits, clamped to 0 .. 255)
-
-FINE_F equals I[k] + alpha * e[k], but it is formed from the last integrator value, so the
-integrator's update and its anti-windup are not on the path to FINE.
+   FINE_F[k] = I[k] + alpha * e[k]     (four fractional bits, clamped to 0 .. 255)
 
 The integrator stores rho * e in code units, so a change of rho, as at the gear change, alters
 only later increments. The wide gear doubles alpha and quadruples rho. The integrator holds while
-FINE_F lies beyond a rail and the error pushes it further, and it is itself clamped to the code
-range, so it never winds up. FINE then stays at the rail until the error turns. A first-order sigma-delta at the reference rate adds the carry of
+the code sits at a rail and the error pushes it further, and it is itself clamped to the code
+range, so it never winds up. A first-order sigma-delta at the reference rate adds the carry of
 the four fractional bits to the 8-bit FINE, so the mean of FINE equals FINE_F.
 
 The filter sees the error limited to plus or minus 8 cycles with 10 fractional bits. A larger
@@ -149,8 +146,8 @@ Ports
      - the last update was clamped at 255 or 0
 
 The widths of tdc_gain, the phase, alpha, rho and the integrator's fraction are parameters
-(``TDC_GAIN_FRAC``, ``PHASE_FRAC``, ``ALPHA_WIDTH``, ``RHO_WIDTH``, ``INTEGRATOR_FRAC``). alpha and
-rho share their fraction (``GAIN_FRAC``) because FINE uses their sum.
+(``TDC_GAIN_FRAC``, ``PHASE_FRAC``, ``ALPHA_WIDTH``, ``ALPHA_FRAC``, ``RHO_WIDTH``, ``RHO_FRAC``,
+``INTEGRATOR_FRAC``).
 
 Registers
 ---------
