@@ -21,10 +21,11 @@ module divider #(
     logic [5:0]       bit_index;
     logic             running;
 
+    assign trial = WIDTH'(denominator) << bit_index;
+
     always_ff @(posedge ref_clock or negedge reset_n) begin
         if (!reset_n) begin
             remainder <= '0;
-            trial     <= '0;
             quotient  <= '0;
             bit_index <= '0;
             running   <= 1'b0;
@@ -33,15 +34,14 @@ module divider #(
             done <= 1'b0;
             if (start) begin
                 remainder <= WIDTH'(numerator) + WIDTH'(denominator >> 1);
-                trial     <= WIDTH'(denominator) << (QUOTIENT_WIDTH - 1);
                 quotient  <= '0;
                 bit_index <= 6'(QUOTIENT_WIDTH - 1);
                 running   <= 1'b1;
             end else if (running) begin
-                if (remainder >= trial)
-                    remainder <= remainder - trial;
-                quotient <= {quotient[QUOTIENT_WIDTH-2:0], remainder >= trial};
-                trial    <= trial >> 1;
+                if (remainder >= trial) begin
+                    remainder           <= remainder - trial;
+                    quotient[bit_index] <= 1'b1;
+                end
                 if (bit_index == '0) begin
                     running <= 1'b0;
                     done    <= 1'b1;
