@@ -40,6 +40,11 @@ Stale fine code when the loop closes
    the DCO ran one period at code 0. The filter now drives its initial code until the first update is
    registered.
 
+Mapping stalled by a summed gain
+   To shorten the path to FINE, the filter formed FINE as the last integrator value plus (alpha + rho) * e.
+   Every testbench passed, but ABC's mapping onto sg13g2_stdcell then ran over six minutes of CPU on the filter
+   alone without finishing, against 34 s before. The change was withdrawn. The timing of the filter stays open.
+
 Bias, CML-to-CMOS converter and clock buffer
 --------------------------------------------
 

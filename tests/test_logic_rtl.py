@@ -1,7 +1,5 @@
 """Icarus testbenches of the loop logic, its reset test and its read-back through Yosys."""
 
-import os
-import pathlib
 import re
 import shutil
 import subprocess
@@ -62,3 +60,17 @@ def test_yosys_reads_and_synthesises(tmp_path):
     clocks = set(re.findall(r"always_ff @\((?:posedge|negedge) (\w+)", "".join(
         source.read_text() for source in RTL)))
     assert clocks == {"ref_clock"}, clocks
+
+
+def test_logic_fault_is_caught(tmp_path):
+    """The planted gain-sign fault applies to a copy and fails the top testbench."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "gain_sign.patch")],
+                           cwd=copy, capture_output=True, text=True, timeout=60)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    sources = [copy / "rtl" / source.name for source in RTL]
+    sources += [path for path in (ROOT / "benches" / "cosim").glob("*.sv")]
+    sources += [ROOT / "tests" / "rtl" / "dco_plant.sv"]
+    with pytest.raises(BenchFailure, match="FAIL cold_start_lock"):
+        run_testbench(ROOT / "tests" / "rtl" / "hull_chime_logic_tb.sv", tmp_path, sources=sources)

@@ -341,6 +341,36 @@ one line a rising edge: time, RESETN, e (Q6.12), FINE, the filter's FINE with fo
 and the sequencer state. The earlier top ``loop_cosim`` with the 13-bit output vector now runs
 the same logic and takes the same plusargs.
 
+Synthesis estimate
+------------------
+
+Before the flow is built, we map the logic with Yosys alone (``read_slang``, ``synth -booth``,
+``dfflibmap`` and ``abc`` onto the slow sg13g2_stdcell Liberty at 1.08 V and 125 C) and time the
+netlist in OpenSTA with an ideal 10 ns clock. The figures are estimates with no placement or
+wires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area, flattened
+     - about 131,000 um2 (loop filter 40,000, LMS 30,000, frequency counter 13,000)
+   * - flip-flops
+     - 648
+   * - worst path, loop filter (sample, g * CODE, error, gain product, sum, clamp, FINE)
+     - about 27.6 ns
+   * - worst path, LMS
+     - about 19 ns
+
+The worst path is more than twice the reference period and the area five times the
+architecture's budget of 25,000 um2. ABC maps the adders as ripple chains, which sets most of the
+delay, so the flow must give faster adders or the filter must be split further. One such split
+(the error's two parts multiplied in parallel) gave about 24.5 ns for 35 % more area and was not
+kept. Forming FINE as the last integrator value plus (alpha + rho) * e, which takes the
+integrator's update off the path, made ABC run for over six minutes on the filter alone (34 s
+before) without finishing, so that change was withdrawn too.
+
 Tests
 -----
 
@@ -392,5 +422,5 @@ output, with each register read back, for x or z during reset, for 20 cycles aft
 presets during reset, keeps them in its registers and locks in preset mode.
 
 The logic fault ``tests/faults/gain_sign.patch`` swaps the sign of the two-code difference. The
-gain calibration then ends in the gain error, no cold start locks, and 13 checks of the top
+gain calibration then ends in the gain error, no cold start locks, and 14 of the 20 checks of the top
 testbench fail.
