@@ -122,7 +122,8 @@ module hull_chime_cosim (
 
     // The settings stand in for register writes made before reset is released: they are
     // forced while reset is low and released with it, and the registers keep them. Bus
-    // writes would cost a reference cycle each of the transistor run.
+    // writes would cost a reference cycle each of the transistor run. Icarus warns that a
+    // forced value is evaluated only once, which is what is meant here.
     task automatic apply_settings();
         force logic_top.register_block.enable          = 1'b1;
         force logic_top.register_block.preset_mode     = !calibrate;
