@@ -34,6 +34,8 @@ module hull_chime_logic (
     logic [3:0]  error_bits;
     logic [3:0]  state_code;
     logic        saturation_seen;
+    logic [4:0]  calibrated_band;
+    logic [7:0]  calibrated_fine;
 
     // Samples
     logic [6:0]  code_sample;
@@ -45,6 +47,7 @@ module hull_chime_logic (
     logic               search_start;
     logic               search_done;
     logic [4:0]         search_band;
+    logic [7:0]         search_fine;
     logic               search_error;
     logic               search_count_start;
     logic               gain_start;
@@ -100,8 +103,8 @@ module hull_chime_logic (
         .measured_tdc_gain (lms_gain),
         .measured_alpha    (gain_alpha),
         .measured_rho      (gain_rho),
-        .measured_band     (search_band),
-        .measured_fine     (gain_locked_fine),
+        .measured_band     (calibrated_band),
+        .measured_fine     (calibrated_fine),
         .phase_error       (phase_error_read),
         .band, .fine
     );
@@ -127,8 +130,8 @@ module hull_chime_logic (
     band_search search (
         .ref_clock, .reset_n,
         .start       (search_start),
-        .divide_ratio,
         .band        (search_band),
+        .fine        (search_fine),
         .done        (search_done),
         .band_error  (search_error),
         .count_start (search_count_start),
@@ -199,7 +202,7 @@ module hull_chime_logic (
         .enable, .preset_mode, .wide_gear, .start, .divide_ratio_changed,
         .preset_band, .preset_fine, .preset_tdc_gain, .preset_alpha, .preset_rho,
         .nominal_gain,
-        .search_start, .search_done, .search_band, .search_error,
+        .search_start, .search_done, .search_band, .search_fine, .search_error,
         .gain_start, .gain_done, .gain_fine, .gain_saturated_high, .gain_saturated_low,
         .gain_error, .gain_locked_fine, .gain_alpha, .gain_rho,
         .lms_start, .lms_initial_gain, .lms_done, .lms_gain, .lms_error,
@@ -208,7 +211,7 @@ module hull_chime_logic (
         .lock_enable, .lock_qualify, .lock_locked, .lock_lost,
         .lock_saturated_high, .lock_saturated_low,
         .band, .fine, .analog_enable, .locked, .error, .error_bits, .state_code,
-        .saturation_seen
+        .saturation_seen, .calibrated_band, .calibrated_fine
     );
 
     // Phase error for reading, Q5.10

@@ -31,6 +31,7 @@ module sequencer #(
     output logic        search_start,
     input  logic        search_done,
     input  logic [4:0]  search_band,
+    input  logic [7:0]  search_fine,
     input  logic        search_error,
 
     // gain calibration
@@ -76,7 +77,9 @@ module sequencer #(
     output logic        error,
     output logic [3:0]  error_bits,
     output logic [3:0]  state_code,
-    output logic        saturation_seen
+    output logic        saturation_seen,
+    output logic [4:0]  calibrated_band,
+    output logic [7:0]  calibrated_fine
 );
 
     typedef enum logic [3:0] {
@@ -118,7 +121,7 @@ module sequencer #(
         case (state)
             BAND_SEARCH: begin
                 band = search_band;
-                fine = 8'd128;
+                fine = search_fine;
             end
             GAIN_CAL: begin
                 band = band_current;
@@ -156,6 +159,8 @@ module sequencer #(
             lms_calibration_error  <= 1'b0;
             acquisition_error      <= 1'b0;
             saturation_seen        <= 1'b0;
+            calibrated_band        <= '0;
+            calibrated_fine        <= '0;
             search_start           <= 1'b0;
             gain_start             <= 1'b0;
             lms_start              <= 1'b0;
@@ -180,6 +185,7 @@ module sequencer #(
                 lms_calibration_error  <= 1'b0;
                 acquisition_error      <= 1'b0;
                 saturation_seen        <= 1'b0;
+                lms_after_gain         <= 1'b0;
                 cycle_count            <= '0;
                 if (preset_mode) begin
                     state             <= ACQUIRE;
@@ -236,9 +242,12 @@ module sequencer #(
                                 alpha             <= gain_alpha;
                                 rho               <= gain_rho;
                                 loop_initial_fine <= gain_locked_fine;
+                                calibrated_band   <= band_current;
+                                calibrated_fine   <= gain_locked_fine;
                                 cycle_count       <= '0;
                                 if (lms_after_gain) begin
                                     state            <= LMS;
+                                    lms_after_gain   <= 1'b0;
                                     held_fine        <= offset_code(gain_locked_fine);
                                     lms_initial_gain <= nominal_gain;
                                     lms_start        <= 1'b1;
@@ -292,7 +301,8 @@ module sequencer #(
         end
     end
 
-    // One band toward the rail where the code saturated, then the gain measurement again
+    // One band toward the rail where the code saturated, then the gain measurement again. The
+    // LMS still follows if it has not run since the band search, because g is not learnt yet.
     task automatic step_band(input logic upward);
         if (saturation_seen || (upward && band_current == 5'd31)
                             || (!upward && band_current == 5'd0)) begin
@@ -304,7 +314,6 @@ module sequencer #(
             band_current    <= upward ? band_current + 5'd1 : band_current - 5'd1;
             saturation_seen <= 1'b1;
             gain_start      <= 1'b1;
-            lms_after_gain  <= 1'b0;
         end
     endtask
 

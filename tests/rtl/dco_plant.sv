@@ -28,9 +28,22 @@ module dco_plant #(
     real phase_kick = 0.0;
     int  seed = 7;
 
+    // Bands evenly spaced in Hz when band_spacing is set, as with switched load segments
+    real band_spacing = 0.0;
+    real lowest_frequency = 0.0;
+    real fine_span = 0.0;
+    real bend = 0.0;
+
     // DCO law; curvature bends K_DCO across the fine range
     function automatic real dco_frequency(input int band_code, input int fine_code);
         real x;
+        real u;
+        if (band_spacing > 0.0) begin
+            // bend 0.32 puts mid-code at 42 % of the fine span, as the DR-2 curve does
+            u = real'(fine_code) / 255.0;
+            return scale * (lowest_frequency + band_spacing * real'(band_code)
+                            + fine_span * (u + bend * u * (u - 1.0)));
+        end
         x = real'(fine_code - 128);
         return scale * BASE_FREQUENCY * (BAND_RATIO ** band_code)
              * (1.0 + FINE_GAIN * (x + curvature * x * x / 256.0));

@@ -20,8 +20,12 @@ module hull_chime_logic_tb;
     localparam logic [3:0] MEASURED_RHO      = 4'hC;
     localparam logic [3:0] MEASURED_CODE     = 4'hD;
 
+    localparam int STATE_BAND_SEARCH = 2;
+    localparam int STATE_GAIN_CAL = 3;
     localparam int STATE_LMS = 4;
     localparam int STATE_TRACK = 6;
+    localparam int STATE_FAILED = 7;
+    localparam real TARGET_FREQUENCY = 3.2e9;
 
     // Design loop gains at fn = 0.53 MHz, zeta = 1.2 and T = 10 ns
     localparam real KP = 0.0799221;
@@ -98,8 +102,50 @@ module hull_chime_logic_tb;
         plant.scale = 1.0;
         plant.curvature = 0.0;
         plant.phase_noise = 0.0;
+        plant.band_spacing = 0.0;
+        plant.bend = 0.0;
         repeat (2) @(negedge ref_clock);
         reset_n = 1'b1;
+    endtask
+
+    // Evenly spaced bands whose fine span overlaps the next band by 10 %, with the bottom of
+    // band 20 placed a given fraction of a band step above the target
+    task automatic set_even_bands(input real spacing, input real bend, input real placement);
+        plant.band_spacing     = spacing;
+        plant.fine_span        = spacing / 0.9;
+        plant.bend             = bend;
+        plant.lowest_frequency = TARGET_FREQUENCY + (placement - 20.0) * spacing;
+    endtask
+
+    // Cold start up to the end of the band search at N = 32
+    task automatic search_once(output logic [4:0] found, output int search_cycles,
+                               output bit failed);
+        write_register(CONTROL, 16'h0005);
+        while (dut.control.state != 4'(STATE_BAND_SEARCH))
+            @(posedge ref_clock);
+        search_cycles = 0;
+        while (dut.control.state == 4'(STATE_BAND_SEARCH) && search_cycles < 400) begin
+            @(posedge ref_clock);
+            search_cycles++;
+        end
+        #2;
+        found  = dut.control.band_current;
+        failed = dut.control.state != 4'(STATE_GAIN_CAL);
+    endtask
+
+    function automatic bit brackets(input logic [4:0] band_code);
+        return plant.dco_frequency(band_code, 0) <= TARGET_FREQUENCY
+            && plant.dco_frequency(band_code, 255) >= TARGET_FREQUENCY;
+    endfunction
+
+    // MEASURED_CODE holds the band in use with the code locked in it
+    task automatic check_measured_code(input string name);
+        logic [15:0] value;
+        read_register(MEASURED_CODE, value);
+        check(value[12:8] == band && value[12:8] == dut.control.band_current
+              && value[7:0] == dut.gain_locked_fine, name,
+              $sformatf("band %0d fine %0d read, band %0d in use, fine %0d locked", value[12:8],
+                        value[7:0], band, dut.gain_locked_fine));
     endtask
 
     // Cycles until lock, or the limit
@@ -148,6 +194,15 @@ module hull_chime_logic_tb;
     logic [7:0]  fine_before;
     logic [7:0]  fine_after_one;
     logic [4:0]  band_before;
+    logic [4:0]  found;
+    int          search_cycles;
+    int          longest_search;
+    int          misses;
+    bit          failed;
+    bit          stepped;
+    real         spacing;
+    real         bend;
+    realtime     start_time;
 
     initial begin
         #20000;
@@ -177,6 +232,8 @@ module hull_chime_logic_tb;
         read_register(MEASURED_TDC_GAIN, data);
         check($abs(real'(data) / expected_gain - 1.0) < 0.02, "tdc_gain",
               $sformatf("LMS %0d, true %.1f", data, expected_gain));
+
+        check_measured_code("measured_code");
 
         check(gear_changes == 1 && gear_worst < 0.125, "gear_change",
               $sformatf("worst error %.4f cycle over 32 cycles after the gear change",
@@ -280,6 +337,83 @@ module hull_chime_logic_tb;
                         cycles, dut.gain_locked_fine, data, expected_kdco,
                         plant.gain_at(dut.control.band_current, dut.gain_locked_fine)
                         / plant.gain_at(dut.control.band_current, 128)));
+
+        // Evenly spaced bands 10 % overlapped, targets across a band step, bent both ways
+        for (int law = 0; law < 3; law++) begin
+            spacing = law == 2 ? 160.0e6 : 60.0e6;
+            bend = law == 1 ? -0.32 : 0.32;
+            misses = 0;
+            longest_search = 0;
+            for (int placement = 0; placement <= 10; placement++) begin
+                restart_design();
+                set_even_bands(spacing, bend,
+                               placement == 0 ? 0.02 : placement == 10 ? 0.98 : 0.1 * placement);
+                search_once(found, search_cycles, failed);
+                if (failed || !brackets(found)) begin
+                    misses++;
+                    $display("  placement %0d: band %0d, %.4f to %.4f GHz, failed %0d", placement,
+                             found, plant.dco_frequency(found, 0) / 1.0e9,
+                             plant.dco_frequency(found, 255) / 1.0e9, failed);
+                end
+                if (search_cycles > longest_search)
+                    longest_search = search_cycles;
+            end
+            check(misses == 0 && longest_search <= 130, "band_search_even",
+                  $sformatf("%.0f MHz apart, bend %.2f: %0d of 11 targets missed, search up to %0d cycles",
+                            spacing / 1.0e6, bend, misses, longest_search));
+        end
+
+        // Target below the bottom band
+        restart_design();
+        set_even_bands(60.0e6, 0.32, 20.5);
+        search_once(found, search_cycles, failed);
+        read_register(STATUS, status);
+        check(failed && found == 5'd0 && status[2] && !status[0], "band_search_below",
+              $sformatf("band %0d, status %h", found, status));
+
+        // Mid-code count nearer in the band above, whose bottom is 1 MHz over the target
+        restart_design();
+        set_even_bands(60.0e6, 0.32, 1.0 / 60.0);
+        write_register(CONTROL, 16'h0005);
+        start_time = $realtime;
+        while (dut.control.state != 4'(STATE_GAIN_CAL) && !error)
+            @(posedge ref_clock);
+        stepped = dut.search.stepped;
+        found = dut.control.band_current;
+        wait_lock(1500, cycles);
+        cycles = int'(($realtime - start_time) / 10000.0);
+        check(stepped && found == 5'd19 && locked && !error && cycles <= 1000
+              && band == found, "band_search_end_check",
+              $sformatf("band %0d after a step %0d, lock %0d after %0d cycles in band %0d",
+                        found, stepped, locked, cycles, band));
+        read_register(MEASURED_TDC_GAIN, data);
+        check($abs(real'(data) / expected_gain - 1.0) < 0.02, "band_search_end_check_gain",
+              $sformatf("LMS %0d, true %.1f", data, expected_gain));
+
+        // DCO 4 % fast from the gain measurement on, so its frequency lock saturates low. The
+        // band steps down and the LMS must still follow the repeated gain measurement.
+        restart_design();
+        write_register(CONTROL, 16'h0005);
+        start_time = $realtime;
+        while (dut.control.state != 4'(STATE_GAIN_CAL))
+            @(posedge ref_clock);
+        band_before = dut.control.band_current;
+        plant.scale = 1.04;
+        lms_seen = 1'b0;
+        while (!locked && !error && $realtime - start_time < 1500 * 10000.0) begin
+            @(posedge ref_clock);
+            if (dut.control.state == 4'(STATE_LMS)
+                && dut.control.band_current == band_before - 5'd1)
+                lms_seen = 1'b1;
+        end
+        cycles = int'(($realtime - start_time) / 10000.0);
+        check(locked && !error && lms_seen && band == band_before - 5'd1, "lms_after_band_step",
+              $sformatf("band %0d to %0d, LMS in the new band %0d, lock %0d after %0d cycles",
+                        band_before, band, lms_seen, locked, cycles));
+        read_register(MEASURED_TDC_GAIN, data);
+        check($abs(real'(data) / expected_gain - 1.0) < 0.02, "lms_after_band_step_gain",
+              $sformatf("LMS %0d, true %.1f", data, expected_gain));
+        check_measured_code("measured_code_after_step");
 
         // Preset mode locks without calibration
         restart_design();
