@@ -45,6 +45,26 @@ Mapping stalled by a summed gain
    Every testbench passed, but ABC's mapping onto sg13g2_stdcell then ran over six minutes of CPU on the filter
    alone without finishing, against 34 s before. The change was withdrawn. The timing of the filter stays open.
 
+Band search kept a band that cannot reach the target
+   In the logic bench at slow with N = 32 the search ended on band 24, whose lowest frequency is 3.203 GHz,
+   and the frequency lock of the gain measurement saturated at FINE 0. A trial band was kept while its
+   mid-code count was at most 1.4 % of N f_ref above the target, half of the planned 2.8 % step, but the
+   measured bands are 2.0 to 2.3 % apart near 3.2 GHz, so a band lying wholly above the target still passed.
+   The search now compares mid-code counts against the target with no threshold, takes the nearer of the last
+   band kept and the last band rejected, and counts that band at FINE 0 and 255. When the target lies
+   outside, it steps one band toward it and checks again.
+
+LMS skipped after an early band step
+   When the first gain measurement saturated, ``step_band`` in the sequencer cleared ``lms_after_gain``, so
+   the loop closed on the nominal g (4.7 ps against 5.0 ps in the bench) and MEASURED_TDC_GAIN read 0. The
+   flag is now cleared when the LMS starts and at a new sequence, so a band step before the LMS has run
+   still leads to it.
+
+MEASURED_CODE paired two bands
+   After a band step the register gave the band that the search found with the fine code locked in the
+   next band. The sequencer now registers the band and the locked code together when a gain measurement
+   succeeds.
+
 Bias, CML-to-CMOS converter and clock buffer
 --------------------------------------------
 

@@ -16,7 +16,7 @@ Cold start
 
 A cold start runs when CONTROL is written with enable set and preset_mode clear. The sequencer
 raises ``analog_enable`` and then steps through the states below. The cycle counts are those of
-the Icarus testbench at N = 32, where the whole start took 825 reference cycles (8.25 us).
+the Icarus testbench at N = 32, where the whole start took 839 reference cycles (8.39 us).
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +28,9 @@ the Icarus testbench at N = 32, where the whole start took 825 reference cycles 
      - bias and DCO start-up, FINE at the preset code
      - 50
    * - band search
-     - five trials and a check, each 8 periods counted after 2 settling
-     - 80
+     - five trials at mid-code and a count at each end of the chosen band, each 8 periods
+       counted after 2 settling
+     - 93 (119 with a step)
    * - gain calibration
      - frequency lock of FINE, two codes counted over 16 periods, two divisions
      - 159
@@ -46,11 +47,23 @@ period. g_nom is N times the NOMINAL_STEP register (4.7 ps times f_ref by defaul
 resolves about g_nom / 8 of a cycle a period, about 0.2 MHz, where a whole-cycle count would be
 uncertain by 12.5 MHz.
 
-The band search is a binary search with FINE at 128. A trial band is kept when its frequency is at
-most half a band step above N * f_ref (0.014 * N * 8 cycles over the count, ``HALF_STEP``), so the
-result lies within half a step of the target. A last count of the result sets the band error when
-it is more than a whole step away, which happens only at band 0 or 31, when no band brackets the
-target.
+The band search is a binary search with FINE at 128 that keeps a trial band when its count is not
+above N * f_ref. There is no threshold, so the search does not depend on the band spacing, which
+the rebuilt DCO keeps about constant in Hz (the relative spacing falls from about 5 % at the bottom
+of the range to about 2 % at the top). The search ends on band b, the highest band whose mid-code
+frequency is at or below the target. The last band it rejected is always b + 1, so both counts are
+at hand, and we take whichever of the two has its mid-code count nearer the target. This keeps the
+locked code away from the ends of the fine range.
+
+The chosen band is then counted at FINE 0 and at FINE 255. When the target lies below the first
+count or above the second, the search steps one band toward it and counts both ends again. A band
+law that rises with the band at every fine code, with each band's fine range overlapping the next,
+always brackets the target in b or b + 1, so one step is enough. A second miss, or a step past band
+0 or 31, is the band error. The margin for the count's resolution (about 0.2 MHz) is the overlap,
+which the specification holds to at least 10 % of the narrower band's fine range. For example, with
+bands 60 MHz apart, a 66.7 MHz fine range and mid-code at 42 % of it, a target 1 MHz below band 20
+gives mid-code counts 29 MHz above (band 20) and 31 MHz below (band 19). The search picks band 20,
+finds its FINE 0 count above the target and steps to band 19.
 
 The gain calibration first locks the frequency with a binary search on bits 7 to 2 of FINE and
 takes the code 2 above the result as the locked code. It then counts 16 periods at the two codes
@@ -107,7 +120,9 @@ a rail, or a loss of lock with FINE at a rail, is a saturation. The sequencer st
 toward that rail and repeats only the gain measurement, because g depends on the frequency and
 not on the band. The saturation history is cleared whenever lock is reported, so a slow drift
 across several bands steps through them. The band error is set only when a second saturation
-comes without lock in between, or when no band is left in that direction.
+comes without lock in between, or when no band is left in that direction. The LMS runs once after
+every band search. When a saturation steps the band before it has run, the LMS follows the
+repeated gain measurement, and after that a band step repeats only the gain measurement.
 
 Every error state holds BAND and FINE, keeps the analog blocks enabled and never reports lock.
 The error bits stay readable in STATUS until a new sequence starts (start, a fresh enable or an
@@ -259,7 +274,7 @@ and n fractional bits).
      - read only
    * - 0xD
      - MEASURED_CODE
-     - [12:8] band found by the search, [7:0] frequency-locked fine code
+     - [12:8] band of the last frequency lock, [7:0] fine code locked in that band
      - 0
      - read only
    * - 0xE
@@ -371,6 +386,10 @@ kept. Forming FINE as the last integrator value plus (alpha + rho) * e, which ta
 integrator's update off the path, made ABC run for over six minutes on the filter alone (34 s
 before) without finishing, so that change was withdrawn too.
 
+These figures predate the band search with end checks and the registered MEASURED_CODE. In Yosys's
+generic synthesis (``synth -flatten``) those changes took the flip-flops from 648 to 713 and left
+the cell count at about 10,900. The Liberty mapping and the timing were not run again.
+
 Tests
 -----
 
@@ -381,8 +400,10 @@ line and reports no failed check. The RTL is also read back through Yosys (``rea
 
 ``tests/rtl/hull_chime_logic_tb.sv`` closes the logic around a sampled DCO, counter and TDC
 (``tests/rtl/dco_plant.sv``, bands 2.8 % apart, 0.43 MHz per code at 3.2 GHz, a 4.7 ps TDC step
-behind 50 ps of blanking). The results below are from that testbench (behavioural plant, RTL in
-Icarus 13).
+behind 50 ps of blanking). For the band search cases the plant can instead space its bands evenly
+in Hz, with a fine range 1/0.9 of the spacing (the smallest overlap the specification allows) and
+mid-code at 42 % or 58 % of that range. The results below are from that testbench (behavioural
+plant, RTL in Icarus 13).
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +411,7 @@ Icarus 13).
    * - Case
      - Result
    * - cold start at N = 32
-     - lock after 825 cycles (8.25 us) in band 17
+     - lock after 839 cycles (8.39 us) in band 17
    * - K_DCO at the locked code
      - 17862 measured against 17876 in the plant (0.1 % low)
    * - alpha, rho from the measured K_DCO
@@ -402,7 +423,7 @@ Icarus 13).
    * - divide ratio 33 and 23
      - refused, divide_ratio_refused set, lock kept
    * - divide ratio 27
-     - band search restarted, lock after 775 cycles in band 11
+     - band search restarted, lock after 787 cycles in band 11
    * - two drifts of one band step, lock in between
      - band stepped down twice, no error
    * - phase slip of 0.45 cycle in lock
@@ -411,8 +432,22 @@ Icarus 13).
      - band error, no lock over 3000 cycles
    * - K_DCO bent to 0.7 to 1.3 of mid-scale across FINE
      - lock, K_DCO within 0.3 % of the local value at the locked code
+   * - bands 60 and 160 MHz apart, mid-code at 42 and 58 %, 11 targets across a band step
+       each
+     - every band found brackets the target, search at most 106 cycles
+   * - target 1 MHz below band 20, mid-code count of band 20 nearer
+     - band 20 rejected at FINE 0, lock in band 19 after 852 cycles, g 986 against 985.7
+   * - target 1 MHz above band 19, mid-code count of band 19 nearer
+     - band 19 rejected at FINE 255, band 20 kept after 119 cycles
+   * - target below band 0
+     - band error at the end of the search
+   * - DCO 4 % fast from the gain measurement on
+     - frequency lock saturates low, band 17 to 16, LMS run in band 16, g 0.4 % high, lock after
+       919 cycles
+   * - MEASURED_CODE after the cold start and after the band step
+     - band in use and the fine code locked in it
    * - preset mode from band 17, fine 170
-     - lock after 192 cycles
+     - lock after 112 cycles
    * - code step with zero phase error
      - FINE unchanged one edge after the sample, moved two edges after
 
@@ -422,5 +457,5 @@ output, with each register read back, for x or z during reset, for 20 cycles aft
 presets during reset, keeps them in its registers and locks in preset mode.
 
 The logic fault ``tests/faults/gain_sign.patch`` swaps the sign of the two-code difference. The
-gain calibration then ends in the gain error, no cold start locks, and 14 of the 20 checks of the top
-testbench fail.
+gain calibration then ends in the gain error, no cold start locks, and 20 of the 31 checks of the
+top testbench fail.

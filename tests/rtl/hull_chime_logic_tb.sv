@@ -363,6 +363,17 @@ module hull_chime_logic_tb;
                             spacing / 1.0e6, bend, misses, longest_search));
         end
 
+        // Mid-code count nearer in the band below, whose top is 1 MHz under the target
+        restart_design();
+        set_even_bands(60.0e6, -0.32, -0.13);
+        search_once(found, search_cycles, failed);
+        check(!failed && found == 5'd20 && dut.search.stepped && brackets(found)
+              && search_cycles <= 130, "band_search_step_up",
+              $sformatf("band %0d, %.4f to %.4f GHz, after a step %0d, %0d cycles", found,
+                        plant.dco_frequency(found, 0) / 1.0e9,
+                        plant.dco_frequency(found, 255) / 1.0e9, dut.search.stepped,
+                        search_cycles));
+
         // Target below the bottom band
         restart_design();
         set_even_bands(60.0e6, 0.32, 20.5);
