@@ -28,11 +28,11 @@ Xdiv vdd 0 ckv div2 div2
 Xcnt vdd 0 div2 q0 q1 q2 q3 q4 counter
 Xgate vdd 0 ref ckv div2 q0 q1 q2 q3 q4 pulse conv rst count0 count1 count2 count3 count4 count5 pulse_gate
 
-* loads: TDC and cml2cmos on CKV, pump input, SAR start, reset switches, logic inputs
+* loads: TDC and cml2cmos on CKV, pump input, SAR start, reset switches and SAR reset, logic inputs
 Cckv ckv 0 10f
 Cpulse pulse 0 5f
 Cconv conv 0 5f
-Crst rst 0 20f
+Crst rst 0 40f
 Ccount0 count0 0 2f
 Ccount1 count1 0 2f
 Ccount2 count2 0 2f

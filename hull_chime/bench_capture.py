@@ -1,11 +1,4 @@
-"""Count capture, PULSE width, CONV and RST timing of the pulse gate.
-
-The deck leaves capture_top.txt (top band) and capture_low.txt (2.4 GHz), wrdata
-files with wr_singlescale and wr_vecnames of the vectors in NAMES. In every REF cycle
-the count is read at the REF falling edge, as the logic reads it. Between two cycles
-it must have advanced by the number of rising CKV edges between their PULSE falling
-edges, modulo 64.
-"""
+"""Count capture, PULSE width, CONV and RST timing of the pulse gate."""
 
 import os
 import sys
@@ -39,9 +32,11 @@ def _single(edges, start, stop, what):
 def cycles(t, ref, ckv, pulse, conv, rst, bits):
     """Figures of every whole REF cycle in one run.
 
-    Returns a dict of arrays, one entry a cycle: ref_rise, ref_fall, pulse_rise,
-    pulse_fall, conv_rise, rst_rise, rst_fall (the release after the next REF rise,
-    NaN for the last cycle) and count. bits has shape (samples, 6), COUNT0 first.
+    Returns a dict of arrays, one entry a cycle that has a following REF rise:
+    ref_rise, ref_fall, sample (the following REF rise, where the logic reads the
+    count), pulse_rise, pulse_fall, conv_rise, rst_rise, rst_fall (the release after
+    the following REF rise), hold (from the following REF rise to the first COUNT
+    change after it, NaN if none) and count. bits has shape (samples, 6), COUNT0 first.
     """
     t = np.asarray(t, dtype=float)
     ref = np.asarray(ref, dtype=float)
@@ -61,15 +56,19 @@ def cycles(t, ref, ckv, pulse, conv, rst, bits):
     rst_rise = measure.rising_edges(t, rst, half)
     rst_fall = measure.falling_edges(t, rst, half)
 
-    rows = {key: [] for key in ("ref_rise", "ref_fall", "pulse_rise", "pulse_fall",
-                                "conv_rise", "rst_rise", "rst_fall")}
+    changes = np.sort(np.concatenate(
+        [measure.rising_edges(t, bits[:, k], half) for k in range(6)]
+        + [measure.falling_edges(t, bits[:, k], half) for k in range(6)]))
+
+    rows = {key: [] for key in ("ref_rise", "ref_fall", "sample", "pulse_rise", "pulse_fall",
+                                "conv_rise", "rst_rise", "rst_fall", "hold")}
     for start in ref_rise:
         falls = ref_fall[ref_fall > start]
-        if falls.size == 0:
+        rises = ref_rise[ref_rise > start]
+        if falls.size == 0 or rises.size == 0:
             break
         stop = float(falls[0])
-        rises = ref_rise[ref_rise > start]
-        following = float(rises[0]) if rises.size else t[-1]
+        following = float(rises[0])
         rise = _single(pulse_rise, start, stop, "PULSE rising edges")
         fall = _single(pulse_fall, start, stop, "PULSE falling edges")
         if fall <= rise:
@@ -77,26 +76,26 @@ def cycles(t, ref, ckv, pulse, conv, rst, bits):
                                f"at {rise * 1e9:.3f} ns")
         rows["ref_rise"].append(start)
         rows["ref_fall"].append(stop)
+        rows["sample"].append(following)
+        later = changes[changes > following]
+        rows["hold"].append(float(later[0]) - following if later.size else np.nan)
         rows["pulse_rise"].append(rise)
         rows["pulse_fall"].append(fall)
         rows["conv_rise"].append(_single(conv_rise, start, stop, "CONV rising edges"))
         rows["rst_rise"].append(_single(rst_rise, stop, following, "RST rising edges"))
-        if rises.size:
-            after = rst_fall[rst_fall >= following - 0.5e-9]
-            rows["rst_fall"].append(float(after[0]) if after.size else np.nan)
-        else:
-            rows["rst_fall"].append(np.nan)
+        after = rst_fall[rst_fall >= following - 0.5e-9]
+        rows["rst_fall"].append(float(after[0]) if after.size else np.nan)
     if len(rows["ref_rise"]) < MIN_CYCLES:
         raise CaptureError(f"{len(rows['ref_rise'])} whole REF cycles, need at least {MIN_CYCLES}")
     figures = {key: np.array(value) for key, value in rows.items()}
 
-    volts = np.column_stack([measure.sample_at(t, bits[:, k], figures["ref_fall"])
+    volts = np.column_stack([measure.sample_at(t, bits[:, k], figures["sample"])
                              for k in range(6)])
     bad = (volts > GARBLED[0] * vdd) & (volts < GARBLED[1] * vdd)
     if bad.any():
         cycle, bit = np.argwhere(bad)[0]
         raise CaptureError(f"cycle {cycle}: COUNT{bit} at {volts[cycle, bit]:.3f} V "
-                           "is neither 0 nor 1 at the REF falling edge")
+                           "is neither 0 nor 1 at the sampling REF edge")
     figures["count"] = measure.count_from_bits((volts > half).astype(int))
 
     # the edges of CKV itself, counted between successive PULSE falling edges
@@ -122,10 +121,12 @@ def run_figures(path):
     bits = np.column_stack([data[name] for name in COUNT_NAMES])
     rows = cycles(data["time"], data["v(ref)"], data["v(ckv)"], data["v(pulse)"],
                   data["v(conv)"], data["v(rst)"], bits)
-    release = rows["rst_fall"] - np.roll(rows["ref_rise"], -1)
+    release = rows["rst_fall"] - rows["sample"]
     release = release[np.isfinite(release)]
     if release.size == 0:
         raise CaptureError(f"{path}: no RST release after a REF rising edge")
+    if not np.any(np.isfinite(rows["hold"])):
+        raise CaptureError(f"{path}: COUNT never changes after a sampling edge")
     return {
         "count_error": count_errors(rows["count"], rows["edges"]),
         "pulse_min_ps": float(np.min(rows["pulse_fall"] - rows["pulse_rise"]) * 1e12),
@@ -134,6 +135,7 @@ def run_figures(path):
         "conv_after_pulse_min_ps": float(np.min(rows["conv_rise"] - rows["pulse_fall"]) * 1e12),
         "rst_delay_min_ns": float(np.min(rows["rst_rise"] - rows["ref_fall"]) * 1e9),
         "rst_release_max_ps": float(np.max(release) * 1e12),
+        "count_hold_ps": float(np.nanmin(rows["hold"]) * 1e12),
     }
 
 
@@ -154,6 +156,7 @@ def combine(top, low):
                                        low["conv_after_pulse_min_ps"]),
         "rst_delay_min_ns": min(top["rst_delay_min_ns"], low["rst_delay_min_ns"]),
         "rst_release_max_ps": max(top["rst_release_max_ps"], low["rst_release_max_ps"]),
+        "count_hold_ps": min(top["count_hold_ps"], low["count_hold_ps"]),
     }
 
 

@@ -1,12 +1,4 @@
-"""Step, range, offset and DNL of the TDC from one swept transient.
-
-The deck leaves tdc_setup.txt (settle_cycles, vdd_v as name = number lines) and
-tdc_codes.txt (wrdata with wr_singlescale and wr_vecnames of the vectors in
-CODE_NAMES). Each REF cycle after the settling ones is one point: its interval runs
-from the REF rising edge to the DCO (CKV) edge that ended PULSE, which is the last CKV
-rising edge before PULSE falls, and its code is read at the REF falling edge, as the
-logic reads it.
-"""
+"""Step, range, offset, DNL and conversion timing of the TDC from one swept transient."""
 
 import os
 import sys
@@ -21,11 +13,16 @@ FULL = 2 ** BITS - 1
 PERIOD_S = 10e-9
 SETUP_FILE = "tdc_setup.txt"
 CODES_FILE = "tdc_codes.txt"
-CODE_NAMES = (["v(ref)", "v(ckv)", "v(pulse)", "v(done)"] + [f"v(code{k})" for k in range(BITS)]
-              + ["v(vb_pump)"])
+CODE_NAMES = (["v(ref)", "v(ckv)", "v(xtdc.xfe.pulse)", "v(done)"] + [f"v(code{k})" for k in range(BITS)]
+              + ["v(vb_pump)", "v(xtdc.rst)", "v(xtdc.topp)", "v(xtdc.topn)"])
 GARBLED = (0.2, 0.8)
 MIN_POINTS = 8
 MAX_DRIFT_V = 2e-3
+SETTLED_V = 1e-3
+SETTLED_COMMON_V = 5e-3
+LATCH_DELAY_S = 200e-12
+LOW_BAND_HZ = 2.4e9
+HIGH_BAND_HZ = 3.2e9
 
 
 class TdcError(ValueError):
@@ -76,43 +73,112 @@ def decode(bits, vdd):
     return ((bits > vdd / 2).astype(int) * weights).sum(axis=1)
 
 
-def cycles(t, ref, ckv, pulse, done, bits, vb, vdd, settle):
-    """Interval, code, DONE delay and VB_PUMP of every measured REF cycle.
+def settle_time(t, v, start, stop, tolerance=SETTLED_V):
+    """Last time in [start, stop] at which v is further than tolerance from v(stop)."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise TdcError(f"no samples between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    final = measure.sample_at(t, v, [stop])[0]
+    excess = np.abs(v - final) - tolerance
+    away = np.nonzero(inside & (excess > 0))[0]
+    if away.size == 0:
+        return start
+    k = away[-1]
+    if k + 1 >= t.size:
+        return t[k]
+    return t[k] + (t[k + 1] - t[k]) * excess[k] / (excess[k] - excess[k + 1])
 
-    Levels are taken at half the supply. A missing DONE gives an infinite delay. A
-    cycle whose PULSE does not fall, or falls with no CKV edge before it, fails.
+
+def cycles(t, ref, ckv, pulse, done, bits, vb, vdd, settle, rst=None, topp=None, topn=None):
+    """Interval, code and timing of every measured REF cycle.
+
+    A cycle is measured from its REF rising edge to the next one, where the logic
+    samples CODE. A cycle with no DONE has had its DCO edge blanked by the gate, and
+    is returned as blanked; every such cycle must come before the first converted
+    one. CODE is read just after DONE and again at the sampling edge, and the two
+    must agree. The reset ends, counted from the RST rise after DONE, when the
+    top-plate difference has settled within SETTLED_V and each plate within
+    SETTLED_COMMON_V of their levels at the sampling edge.
     """
     half = vdd / 2
-    rises = measure.rising_edges(t, ref, half)
-    falls = measure.falling_edges(t, ref, half)
-    rises = rises[int(settle):]
-    if rises.size < MIN_POINTS:
-        raise TdcError(f"{rises.size} measured REF cycles, need at least {MIN_POINTS}")
+    rises = measure.rising_edges(t, ref, half)[int(settle):]
+    if rises.size < MIN_POINTS + 1:
+        raise TdcError(f"{max(rises.size - 1, 0)} measured REF cycles, need at least {MIN_POINTS}")
     pulse_falls = measure.falling_edges(t, pulse, half)
     ckv_rises = measure.rising_edges(t, ckv, half)
     done_rises = measure.rising_edges(t, done, half)
+    rst_rises = measure.rising_edges(t, rst, half) if rst is not None else np.array([])
 
-    intervals, samples, delays, levels = [], [], [], []
-    for start in rises:
-        fall = falls[(falls > start) & (falls < start + PERIOD_S)]
-        if fall.size == 0:
-            break
-        read = fall[0]
-        ends = pulse_falls[(pulse_falls > start) & (pulse_falls < read)]
+    rows, blanked = [], []
+    for start, sample in zip(rises[:-1], rises[1:]):
+        finished = done_rises[(done_rises > start) & (done_rises < sample)]
+        edges = ckv_rises[(ckv_rises > start) & (ckv_rises < sample)]
+        if finished.size == 0:
+            if rows:
+                raise TdcError(f"DONE missing in the REF cycle at {start * 1e9:.2f} ns after converted ones")
+            if edges.size:
+                blanked.append(edges[0] - start)
+            continue
+        ends = pulse_falls[(pulse_falls > start) & (pulse_falls < finished[0])]
         if ends.size == 0:
-            raise TdcError(f"PULSE does not fall in the REF cycle at {start * 1e9:.2f} ns")
-        edges = ckv_rises[(ckv_rises > start) & (ckv_rises < ends[0])]
+            raise TdcError(f"PULSE does not fall before DONE in the REF cycle at {start * 1e9:.2f} ns")
+        edges = edges[edges < ends[0]]
         if edges.size == 0:
             raise TdcError(f"no CKV edge before PULSE falls in the REF cycle at {start * 1e9:.2f} ns")
-        intervals.append(edges[-1] - start)
-        samples.append([measure.sample_at(t, bit, [read])[0] for bit in bits])
-        finished = done_rises[(done_rises > start) & (done_rises < read)]
-        delays.append(finished[0] - start if finished.size else np.inf)
-        levels.append(measure.sample_at(t, vb, [start])[0])
-    if len(intervals) < MIN_POINTS:
-        raise TdcError(f"{len(intervals)} complete REF cycles, need at least {MIN_POINTS}")
-    codes = decode(np.array(samples), vdd)
-    return (np.array(intervals), codes, np.array(delays), np.array(levels))
+        early = [measure.sample_at(t, bit, [finished[0] + LATCH_DELAY_S])[0] for bit in bits]
+        late = [measure.sample_at(t, bit, [sample])[0] for bit in bits]
+        reset_end = np.nan
+        if rst is not None:
+            resets = rst_rises[(rst_rises > finished[0] - LATCH_DELAY_S) & (rst_rises < sample)]
+            if resets.size == 0:
+                raise TdcError(f"RST does not rise after DONE in the REF cycle at {start * 1e9:.2f} ns")
+            reset_end = max(settle_time(t, topp - topn, resets[0], sample),
+                            settle_time(t, topp, resets[0], sample, SETTLED_COMMON_V),
+                            settle_time(t, topn, resets[0], sample, SETTLED_COMMON_V)) - start
+        rows.append((edges[-1] - start, early, late, finished[0] - start, sample - start,
+                     reset_end, measure.sample_at(t, vb, [start])[0]))
+    if len(rows) < MIN_POINTS:
+        raise TdcError(f"{len(rows)} converted REF cycles, need at least {MIN_POINTS}")
+    intervals, early, late, delays, periods, resets, levels = (list(column) for column in zip(*rows))
+    codes = decode(np.array(late), vdd)
+    held = decode(np.array(early), vdd)
+    moved = np.nonzero(held != codes)[0]
+    if moved.size:
+        k = moved[0]
+        raise TdcError(f"CODE moved from {held[k]} to {codes[k]} between DONE and the sampling edge "
+                       f"(interval {intervals[k] * 1e12:.0f} ps)")
+    return {
+        "intervals": np.array(intervals),
+        "codes": codes,
+        "done": np.array(delays),
+        "sample": np.array(periods),
+        "reset_end": np.array(resets),
+        "levels": np.array(levels),
+        "blanked": np.array(blanked),
+    }
+
+
+def window_codes(intervals, codes, step, intercept):
+    """Codes at the shortest pulse, one 2.4 GHz period later, and mid-window at 3.2 GHz.
+
+    The shortest pulse is the shortest converted interval of the sweep. The code one
+    period later is read at the converted point nearest to it, and the mid-window
+    code (shortest pulse plus half a 3.2 GHz period) comes from the fitted line.
+    """
+    order = np.argsort(intervals)
+    shortest = intervals[order[0]]
+    longest = shortest + 1 / LOW_BAND_HZ
+    nearest = order[np.argmin(np.abs(intervals[order] - longest))]
+    if abs(intervals[nearest] - longest) > 30e-12:
+        raise TdcError(f"no converted point within 30 ps of the longest pulse ({longest * 1e12:.0f} ps)")
+    middle = shortest + 0.5 / HIGH_BAND_HZ
+    return {
+        "shortest_ps": shortest * 1e12,
+        "code_shortest": float(codes[order[0]]),
+        "code_longest": float(codes[nearest]),
+        "end_margin_lsb": float(min(codes[order[0]], FULL - codes[nearest])),
+        "code_mid_3g2": float((middle - intercept) / step),
+    }
 
 
 # transfer
@@ -217,19 +283,24 @@ def analyse(folder):
     if t is None:
         raise TdcError(f"{CODES_FILE}: no time scale")
     bits = [data[f"v(code{k})"] for k in range(BITS)]
-    intervals, codes, delays, levels = cycles(
-        t, data["v(ref)"], data["v(ckv)"], data["v(pulse)"], data["v(done)"], bits,
-        data["v(vb_pump)"], setup["vdd_v"], setup["settle_cycles"])
+    run = cycles(t, data["v(ref)"], data["v(ckv)"], data["v(xtdc.xfe.pulse)"], data["v(done)"], bits,
+                 data["v(vb_pump)"], setup["vdd_v"], setup["settle_cycles"],
+                 rst=data["v(xtdc.rst)"], topp=data["v(xtdc.topp)"], topn=data["v(xtdc.topn)"])
 
-    unsettled = drift(levels)
+    unsettled = drift(run["levels"])
     if abs(unsettled) > MAX_DRIFT_V:
         raise TdcError(f"VB_PUMP moved {unsettled * 1e3:.2f} mV during the sweep, the reference has not settled")
+    intervals, codes = run["intervals"], run["codes"]
     figures = transfer(intervals, codes)
-    if not np.all(np.isfinite(delays)):
-        raise TdcError(f"DONE missing in {int(np.sum(~np.isfinite(delays)))} cycles")
-    figures["done_ns"] = float(np.max(delays)) * 1e9
+    step, intercept = fit(intervals, codes)
+    figures.update(window_codes(intervals, codes, step, intercept))
+    figures["done_ns"] = float(np.max(run["done"])) * 1e9
+    figures["done_margin_ns"] = float(np.min(run["sample"] - run["done"])) * 1e9
+    figures["reset_end_ns"] = float(np.max(run["reset_end"])) * 1e9
+    figures["reset_margin_ns"] = float(np.min(run["sample"] - run["reset_end"])) * 1e9
     figures["vb_drift_mv"] = unsettled * 1e3
     figures["points"] = float(intervals.size)
+    figures["blanked"] = float(run["blanked"].size)
     return figures
 
 

@@ -12,11 +12,15 @@ xmn2 vp vn src VSS sg13_lv_nmos w=2u l=2u m=4    ; K = 4 unit copies
 xrs src VSS VSS rppd w=1u l=48u b=0              ; 10 uA at tt, outputs within +10 % -11 % over the corners
 
 * start-up
-* kick idles high only while the core carries no current. The pull-up is a 0.3 uA trickle.
-xmsu kick VSS VDD VDD sg13_lv_pmos w=0.15u l=10u   ; weak trickle, loses to xmsd once vn is up
-xmsd kick vn VSS VSS sg13_lv_nmos w=1u l=1u
-xmsk vp kick kicks VSS sg13_lv_nmos w=1u l=0.5u    ; pulls vp down to start the loop
-xmse kicks EN VSS VSS sg13_lv_nmos w=1u l=0.5u     ; no kick while disabled
+* A copy of the core current (5 uA) lifts sense against a 0.15u/10u sink (about 1 uA),
+* and an inverter turns that into kick, so kick sits at a rail driven by an on device.
+* With no core current sense falls, kick rises and xmsk pulls vp down to start the loop.
+xmss sense vp VDD VDD sg13_lv_pmos w=3u l=2u m=1    ; 0.5x reference
+xmsl sense VDD VSS VSS sg13_lv_nmos w=0.15u l=10u   ; about 1 uA, loses to xmss once the core runs
+xmki kick sense VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmkp kick sense VDD VDD sg13_lv_pmos w=0.3u l=1u    ; weak high side, the kick only has to start the loop
+xmsk vp kick kicks VSS sg13_lv_nmos w=1u l=0.5u     ; pulls vp down to start the loop
+xmse kicks EN VSS VSS sg13_lv_nmos w=1u l=0.5u      ; no kick while disabled
 
 * enable
 xmei enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u

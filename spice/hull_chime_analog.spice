@@ -17,11 +17,10 @@ xbuf VDD VSS CKV_BUF CLK_OUT clock_buffer
 * integer phase
 xdiv VDD VSS CKV DIV2 div2
 xcnt VDD VSS DIV2 Q0 Q1 Q2 Q3 Q4 counter
-xgate VDD VSS REF CKV DIV2 Q0 Q1 Q2 Q3 Q4 PULSE CONV RST
-+ COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 pulse_gate
 
-* fractional phase
-xtdc VDD VSS PULSE CONV RST VB_PUMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 DONE tdc
+* fractional phase and count capture
+xtdc VDD VSS REF CKV DIV2 Q0 Q1 Q2 Q3 Q4 VB_PUMP
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 DONE COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 tdc
 
 * wire loads, estimated from the floorplan
 cw_outp OUTP VSS 3f
@@ -29,7 +28,6 @@ cw_outn OUTN VSS 3f
 cw_ckv CKV VSS 4f
 cw_ckvbuf CKV_BUF VSS 2f
 cw_div2 DIV2 VSS 2f
-cw_pulse PULSE VSS 2f
 cw_ref REF VSS 6f
 cw_vsw VSW VSS 5f
 cw_ibdco IB_DCO VSS 5f

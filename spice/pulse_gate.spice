@@ -1,25 +1,23 @@
 * pulse_gate: REF pulse, CKV edge gate, staggered count capture, CONV and RST
 * Delays from the inverter delay and TSPC tables, sg13_lv at tt (0.3/0.6 inverter 27 ps FO1,
 * 80 ps FO4; TSPC clock to Q 66 ps). MOS junction areas are left to the kit model.
-.subckt pulse_gate VDD VSS REF CKV DIV2 Q0 Q1 Q2 Q3 Q4 PULSE CONV RST COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5
+.subckt pulse_gate VDD VSS REF CKV DIV2 Q0 Q1 Q2 Q3 Q4 DONE PULSE CONV RST COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5
 
 * REF inverted and buffered
 * REFB fans out to about 4 um of gate, FO4 at 1.0/2.0 (table, 79 ps)
 XPrefb REFB REF VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 XNrefb REFB REF VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XPrefi REFI REFB VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XNrefi REFI REFB VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 
-* ARM latch: set while REF is high, CKV low and DONE low, held until DONE or REF low
+* ARM latch: set while REF is high, CKV low and GATED low, held until GATED or REF low
 * One complex gate, so ARM is up one gate after CKV falls, well inside the low phase
 * (96 ps at 5.2 GHz) and never while CKV is high: the next CKV rising edge is whole.
 * REFB sits next to ARM so that the stack above it is charged when REF rises.
-XPar1 ar_p1 DONE VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XPar1 ar_p1 GATED VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XPar2 ar_p2 CKV ar_p1 VDD sg13_lv_pmos w=1.6u l=0.13u
 XPar3 ar_p2 ARMB ar_p1 VDD sg13_lv_pmos w=0.8u l=0.13u
 XPar4 ARM REFB ar_p2 VDD sg13_lv_pmos w=1.6u l=0.13u
 XNar1 ARM REFB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XNar2 ARM DONE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNar2 ARM GATED VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XNar3 ARM CKV ar_n VSS sg13_lv_nmos w=0.3u l=0.13u
 XNar4 ar_n ARMB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XParb ARMB ARM VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -31,37 +29,37 @@ XPcg2 CKGB ARM VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XNcg1 CKGB CKV cg_n VSS sg13_lv_nmos w=0.8u l=0.13u
 XNcg2 cg_n ARM VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
-* DONE latch (NAND pair): set by CKGB, cleared while REF is low
-* DONE rises through one pMOS one gate after CKGB falls. DONEB falls one gate later,
-* ahead of CKGB's return (DONE, ARM, CKGB), so the latch holds.
-XPdo1 DONE CKGB VDD VDD sg13_lv_pmos w=1.6u l=0.13u
-XPdo2 DONE DONEB VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XNdo1 DONE CKGB do_n VSS sg13_lv_nmos w=0.6u l=0.13u
-XNdo2 do_n DONEB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPdb1 DONEB DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XPdb2 DONEB REFI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNdb1 DONEB DONE db_n VSS sg13_lv_nmos w=0.4u l=0.13u
-XNdb2 db_n REFI VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+* GATED latch (NAND pair): set by CKGB, cleared while RST is high
+* GATED rises through one pMOS one gate after CKGB falls. GATEDB falls one gate later,
+* ahead of CKGB's return (GATED, ARM, CKGB), so the latch holds.
+XPdo1 GATED CKGB VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XPdo2 GATED GATEDB VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XNdo1 GATED CKGB do_n VSS sg13_lv_nmos w=0.6u l=0.13u
+XNdo2 do_n GATEDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPdb1 GATEDB GATED VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPdb2 GATEDB RSTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNdb1 GATEDB GATED db_n VSS sg13_lv_nmos w=0.4u l=0.13u
+XNdb2 db_n RSTB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
-* PULSE = REF and not DONE
-XPpu1 pu_p DONE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+* PULSE = REF and not GATED
+XPpu1 pu_p GATED VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XPpu2 PULSE REFB pu_p VDD sg13_lv_pmos w=1.2u l=0.13u
 XNpu1 PULSE REFB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XNpu2 PULSE DONE VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNpu2 PULSE GATED VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 
-* CONV, DONE buffered
-XPcv1 CONVB DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNcv1 CONVB DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* CONV, GATED buffered
+XPcv1 CONVB GATED VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNcv1 CONVB GATED VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPcv2 CONV CONVB VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XNcv2 CONV CONVB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
-* capture clocks: DONE rising edge down a tap chain
+* capture clocks: GATED rising edge down a tap chain
 * Tap 0 (two pairs, about 140 ps) lands near the middle of the DIV2 window after the gated
 * edge, which is one CKV period long (192 ps at 5.2 GHz). Each later pair stands in for one
 * counter stage, so tap k+1 follows Q(k) and tracks it over corners. Only the rising edge is
-* timed, and it is a level held until REF falls.
-XPt0a T0A DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNt0a T0A DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* timed, and it is a level held until RST.
+XPt0a T0A GATED VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNt0a T0A GATED VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPt0b T0B T0A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNt0b T0B T0A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPt0c T0C T0B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -108,8 +106,9 @@ XN6_0 COUNT0 qb0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * COUNT1..COUNT5: Q0..Q4 inverted, so the count runs up
 * The flip-flop drives COUNT from its inverting output stage, which is static while the tap
-* is high and holds dynamically while REF is low (about 5 ns). The logic reads COUNT on
-* the falling REF edge, before the taps fall.
+* is high and floats once RST drops the taps. COUNT then holds dynamically until tap k
+* rises in the next REF cycle, after the next gated edge, so the logic can take it on the
+* next rising REF edge.
 XP1_1 a1  Q0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XP2_1 x1_1 T1 a1 VDD sg13_lv_pmos w=0.3u l=0.13u
 XN1_1 x1_1 Q0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -160,17 +159,28 @@ XP4_5 COUNT5 x2_5 VDD VDD sg13_lv_pmos w=0.7u l=0.13u
 XN4_5 COUNT5 T5 c5 VSS sg13_lv_nmos w=0.5u l=0.13u
 XN5_5 c5 x2_5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* RST = REF low and REF low for about 0.5 ns
-* REF goes to the NOR directly, so RST releases one gate after REF rises.
-XRrd REFB RCN VSS rppd w=0.5u l=20u b=0  $ about 10 kohm
-XCrd RCN VSS cap_cmim w=4.0u l=4.0u  $ 24 fF
-XPrx RX RCN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNrx RX RCN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* 20 fF of reset switches: release edge on the nMOS, 1.0u is FO4 at 20 fF (table 0.5/1.0 row)
-XPrs1 rs_p RX VDD VDD sg13_lv_pmos w=1.6u l=0.13u
-XPrs2 RST REF rs_p VDD sg13_lv_pmos w=1.6u l=0.13u
-XNrs1 RST REF VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XNrs2 RST RX VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+* reset after the conversion
+* RST = not (REF or (GATED and not DONE)). While REF is low, RST waits for the SAR's DONE
+* once an edge has been gated, and it releases one gate after REF rises. RSTB clears
+* GATED two gates after RST rises, ahead of the SAR's own reset of DONE (four gates), and
+* not GATED then holds RST until REF rises. DONE reaches the gate through three
+* inverters so that the SAR's output latch is open for about four gate delays before
+* RST shuts it.
+XPdn1 dn1 DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNdn1 dn1 DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPdn2 dn2 dn1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNdn2 dn2 dn1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPdn DONEB dn2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNdn DONEB dn2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPrs1 rs_p REF VDD VDD sg13_lv_pmos w=3u l=0.13u
+XPrs2 RST GATED rs_p VDD sg13_lv_pmos w=3u l=0.13u
+XPrs3 RST DONEB rs_p VDD sg13_lv_pmos w=3u l=0.13u
+* release edge into about 40 fF of reset switches and SAR reset inverter
+XNrs1 RST REF VSS VSS sg13_lv_nmos w=2u l=0.13u
+XNrs2 RST GATED rs_n VSS sg13_lv_nmos w=1u l=0.13u
+XNrs3 rs_n DONEB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPrb RSTB RST VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XNrb RSTB RST VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 
 * wire
 CwPULSE PULSE VSS 2f

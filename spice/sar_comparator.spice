@@ -9,7 +9,7 @@
 
 * input pair and tail
 * 4u/0.2u: about 2.5 mV offset sigma against a 3.1 mV LSB (untrimmed), and still fast
-xmt s CMP_CLK VSS VSS sg13_lv_nmos w=4u l=0.13u
+xmt s CMP_CLK VSS VSS sg13_lv_nmos w=8u l=0.13u       ; wide, the pair has little overdrive at slow
 xm1 x1 TOPP s VSS sg13_lv_nmos w=4u l=0.2u
 xm2 x2 TOPN s VSS sg13_lv_nmos w=4u l=0.2u
 

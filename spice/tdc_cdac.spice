@@ -4,7 +4,8 @@
 
 * Each bit is made of unit capacitors (1.14u square, 2.13 fF with its edge), so the
 * binary ratios hold at every corner. SWk low raises bottom plate k to VDD. SW0..SW6
-* drive the TOPP array (weights 1..64), SW7..SW13 the TOPN array.
+* drive the TOPP array (weights 1..64), SW7..SW13 the TOPN array, and SW13 also the
+* TOPP offset plate.
 * The SAR only raises plates while it converts, so the pull-ups are sized for a
 * 25 ps time constant and the pull-downs only have to finish within the reset.
 
@@ -294,9 +295,45 @@ xcn6_61 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_62 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_63 TOPN bn6 cap_cmim w=1.14u l=1.14u
 
+* offset plates, 14 units on each side
+* The TOPP plate rises with plate 64 of TOPN when RST falls, so the SAR starts
+* 14 LSB nearer zero and code 0 sits below the shortest pulse the gate passes. The
+* TOPN plate stays at VSS and only keeps the two top plates equal.
+xdpop bpo SW13 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xdpon bpo SW13 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcpo_0 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_1 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_2 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_3 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_4 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_5 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_6 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_7 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_8 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_9 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_10 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_11 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_12 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_13 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcno_0 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_1 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_2 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_3 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_4 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_5 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_6 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_7 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_8 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_9 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_10 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_11 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_12 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_13 TOPN VSS cap_cmim w=1.14u l=1.14u
+
 * attenuation
-* 0.52 pF on each top plate brings it to 0.82 pF, so 600 ps of pump current moves a
-* plate by 0.2 V and one LSB is 3.1 mV differential. It does not set the step.
+* 0.52 pF on each top plate brings it to about 0.85 pF with the offset plates, so
+* 600 ps of pump current moves a plate by 0.2 V and one LSB is 3.0 mV differential.
+* It does not set the step.
 xcap TOPP VSS cap_cmim w=18.6u l=18.6u
 xcan TOPN VSS cap_cmim w=18.6u l=18.6u
 
@@ -315,4 +352,5 @@ cwn3 bn3 VSS 2.5f
 cwn4 bn4 VSS 3f
 cwn5 bn5 VSS 3.5f
 cwn6 bn6 VSS 4f
+cwpo bpo VSS 1.5f
 .ends tdc_cdac

@@ -2,12 +2,11 @@
 
 .subckt tdc_pump VDD VSS PULSE RST VB_PUMP TOPP TOPN
 
-* Both sources copy the 25.6 uA unit of pump_ref (nMOS 1.5u/1u) by 12, so 307 uA
+* Both sources copy the 25.6 uA unit of pump_ref (nMOS 1.5u/1u) by 11, so 282 uA
 * flows into TOPP and out of TOPN for the length of PULSE. With unit capacitor Cu and
-* single-sided SAR switching one code is Cu * VDD / (2 * 307 uA) = 4.2 ps. The step
-* measured at tt is 4.9 ps, because the top plates take less charge than the copy ratio
-* gives. The loss has not been split yet between the mirror drain voltages and the
-* turn-on of xp and yn.
+* single-sided SAR switching one code is Cu * VDD / (2 * 282 uA) = 4.5 ps. The top
+* plates take about 15 % less charge than the copy ratio gives, so the step lands near
+* 5.4 ps, which the offset plate's margins need (the first cut copied by 12, 5.0 ps).
 * Sizes from the gm/ID table, sg13_lv_nmos and sg13_lv_pmos, at tt.
 
 * steering drive
@@ -21,12 +20,12 @@ xi2p puld pulb VDD VDD sg13_lv_pmos w=2u l=0.13u
 * TOPP side, sourcing
 xmnb vbp VB_PUMP VSS VSS sg13_lv_nmos w=3u l=1u ng=2      ; 2 units, 51 uA
 xmpd vbp vbp VDD VDD sg13_lv_pmos w=20u l=1u ng=4         ; 2.6 uA/um, gm/ID 8, vdsat 0.22
-xmps xp vbp VDD VDD sg13_lv_pmos w=120u l=1u ng=24        ; x6, 307 uA, leaves 0.1 V over vdsat at slow
-xspa TOPP pulb xp VDD sg13_lv_pmos w=6u l=0.13u           ; about 0.1 V at 307 uA
+xmps xp vbp VDD VDD sg13_lv_pmos w=110u l=1u ng=22        ; x5.5, 282 uA, leaves 0.1 V over vdsat at slow
+xspa TOPP pulb xp VDD sg13_lv_pmos w=6u l=0.13u           ; about 0.1 V at 282 uA
 xspb VSS puld xp VDD sg13_lv_pmos w=6u l=0.13u            ; dump; xp idles near |VTP|, close to its pumping level
 
 * TOPN side, sinking
-xmns yn VB_PUMP VSS VSS sg13_lv_nmos w=18u l=1u ng=12     ; 12 units, 307 uA
+xmns yn VB_PUMP VSS VSS sg13_lv_nmos w=16.5u l=1u ng=11   ; 11 units, 282 uA
 xsna TOPN puld yn VSS sg13_lv_nmos w=3u l=0.13u
 xsnb VDD pulb yn VSS sg13_lv_nmos w=3u l=0.13u            ; dump; yn idles near VDD - VTN
 
@@ -35,14 +34,19 @@ xcvb VB_PUMP VSS cap_cmim w=11u l=11u                   ; 0.18 pF against gate k
 xcvp VDD vbp cap_cmim w=18u l=18u                       ; 0.49 pF
 
 * top-plate reset to VCM = VDD/2
-* TOPP then climbs at most 0.2 V while pumping, which leaves the pMOS source 0.27 V
-* at the slow corner. TOPN starts 0.2 V higher (the half-scale offset) and falls.
-* Reset settles 0.2 V to 0.1 LSB in under 3 ns through about 600 ohms and 0.82 pF.
+* TOPP then climbs about 0.25 V over the longest pulse, which leaves the pMOS source
+* 0.2 V at the slow corner. TOPN starts higher (half scale and the offset plate) and
+* falls. The reset now starts only after DONE, so it must settle the plates within
+* about 2 ns at slow: 12u switches (about 250 ohm there) on 0.82 pF.
 xrc1 VDD vcm VSS rppd w=0.5u l=120u b=0                 ; 62 k
 xrc2 vcm VSS VSS rppd w=0.5u l=120u b=0                 ; 62 k, 9.6 uA in all
 xccm vcm VSS cap_cmim w=25.8u l=25.8u                   ; 1 pF
-xrsp TOPP RST vcm VSS sg13_lv_nmos w=4u l=0.13u
-xrsn TOPN RST vcm VSS sg13_lv_nmos w=4u l=0.13u
+xrsp TOPP RST vcm VSS sg13_lv_nmos w=12u l=0.13u
+xrsn TOPN RST vcm VSS sg13_lv_nmos w=12u l=0.13u
+* The plates carry about 0.1 pC of common-mode charge into vcm at each reset, which
+* the divider takes some 30 ns to restore. A third switch shorts the plates, so their
+* difference settles in a fraction of a nanosecond whatever vcm does.
+xrse TOPP RST TOPN VSS sg13_lv_nmos w=12u l=0.13u
 
 * wire
 cw1 TOPP VSS 3f

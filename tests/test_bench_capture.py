@@ -10,13 +10,14 @@ REF_START = 2e-9
 CKV_PERIOD = 1 / 2.41e9
 
 
-def record(cycles=6, ckv_period=CKV_PERIOD, skip_from=None, swap_in=None):
+def record(cycles=6, ckv_period=CKV_PERIOD, skip_from=None, swap_in=None, settle=200e-12):
     """Synthetic capture waveforms with the count a gate should capture.
 
     PULSE ends 80 ps after the first CKV rising edge that comes 60 ps or more after
     REF rises, and the count read in each cycle is the number of CKV rising edges up
-    to that one. skip_from makes the count one short from that cycle on (a missed
-    edge). swap_in puts PULSE's falling edge before its rising edge in that cycle.
+    to that one. The count bits change settle after PULSE falls. skip_from makes the
+    count one short from that cycle on (a missed edge). swap_in puts PULSE's falling
+    edge before its rising edge in that cycle.
     """
     t = np.arange(0, REF_START + cycles * REF_PERIOD + 2e-9, STEP)
     ref_rise = REF_START + REF_PERIOD * np.arange(cycles)
@@ -51,7 +52,7 @@ def record(cycles=6, ckv_period=CKV_PERIOD, skip_from=None, swap_in=None):
         odd = count % 2
         ripple = ((count + odd) // 2) % 32
         word = [odd] + [(ripple >> b) & 1 for b in range(5)]
-        bits[t >= pulse_fall[k] + 200e-12] = np.array(word) * VDD
+        bits[t >= pulse_fall[k] + settle] = np.array(word) * VDD
     return t, ref, ckv, pulse, conv, rst, bits
 
 
@@ -95,6 +96,24 @@ def test_half_level_count_bit_is_refused():
         bench_capture.cycles(t, ref, ckv, pulse, conv, rst, bits)
 
 
+def test_count_hold_after_the_sampling_edge():
+    t, ref, ckv, pulse, conv, rst, bits = record()
+    rows = bench_capture.cycles(t, ref, ckv, pulse, conv, rst, bits)
+    # the next count appears 200 ps after the next PULSE falls
+    expected = (rows["pulse_fall"][1:] + 200e-12 - rows["sample"][:-1]).min()
+    assert np.nanmin(rows["hold"]) == pytest.approx(expected, abs=2 * STEP)
+    assert 250e-12 < expected < 800e-12
+
+
+def test_count_that_moves_just_after_the_sampling_edge_shows_a_short_hold():
+    t, ref, ckv, pulse, conv, rst, bits = record()
+    for start in bench_capture.measure.rising_edges(t, ref, VDD / 2)[1:]:
+        window = (t >= start + 50e-12) & (t < start + 100e-12)
+        bits[window, 3] = VDD - bits[window, 3]
+    rows = bench_capture.cycles(t, ref, ckv, pulse, conv, rst, bits)
+    assert np.nanmin(rows["hold"]) == pytest.approx(50e-12, abs=2 * STEP)
+
+
 def test_widths_and_delays_of_the_record():
     columns = record()
     rows = bench_capture.cycles(*columns)
@@ -109,9 +128,11 @@ def test_widths_and_delays_of_the_record():
 
 def test_combine_picks_the_worst_in_either_order():
     one = {"count_error": 0, "pulse_min_ps": 120.0, "pulse_max_ps": 330.0, "conv_max_ns": 0.4,
-           "conv_after_pulse_min_ps": 50.0, "rst_delay_min_ns": 0.6, "rst_release_max_ps": 40.0}
+           "conv_after_pulse_min_ps": 50.0, "rst_delay_min_ns": 0.6, "rst_release_max_ps": 40.0,
+           "count_hold_ps": 300.0}
     two = {"count_error": 2, "pulse_min_ps": 150.0, "pulse_max_ps": 560.0, "conv_max_ns": 0.6,
-           "conv_after_pulse_min_ps": 45.0, "rst_delay_min_ns": 0.5, "rst_release_max_ps": 55.0}
+           "conv_after_pulse_min_ps": 45.0, "rst_delay_min_ns": 0.5, "rst_release_max_ps": 55.0,
+           "count_hold_ps": 420.0}
     for top, low in ((one, two), (two, one)):
         figures = bench_capture.combine(top, low)
         assert figures["count_error"] == 2
@@ -121,6 +142,7 @@ def test_combine_picks_the_worst_in_either_order():
         assert figures["conv_after_pulse_min_ps"] == 45.0
         assert figures["rst_delay_min_ns"] == 0.5
         assert figures["rst_release_max_ps"] == 55.0
+        assert figures["count_hold_ps"] == 300.0
     assert bench_capture.combine(one, two)["pulse_max_low_ps"] == 560.0
     assert bench_capture.combine(two, one)["pulse_max_top_ps"] == 560.0
 

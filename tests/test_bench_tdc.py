@@ -129,41 +129,70 @@ def test_drift_sign():
 
 # waveforms and files
 
-def waveforms(intervals, codes, settle=2, vdd=VDD, done_ns=3.0):
-    """Piecewise-linear REF, PULSE, DONE and code bits with 20 ps edges."""
+def waveforms(intervals, codes, settle=2, vdd=VDD, done_ns=3.0, blank_below=0.0, reset_ns=1.0,
+              moved=None):
+    """Piecewise-linear signals of the bench with 20 ps edges.
+
+    A cycle whose interval is below blank_below has its edge blanked: no DONE, and
+    PULSE ends with REF. CODE is latched at DONE and held until the next DONE. RST
+    rises 0.2 ns after DONE or at the REF fall, whichever is later, and the top plates
+    ramp to their reset level over reset_ns. moved = (cycle, ns) flips bit 0 of that
+    cycle's code at that time after REF.
+    """
     edge = 20e-12
     cycles = settle + len(intervals)
-    stop = (cycles + 1) * bench_tdc.PERIOD_S
-    events = {name: [] for name in ["ref", "ckv", "pulse", "done"] + [f"b{k}" for k in range(7)]}
-    for c in range(cycles):
+    stop = (cycles + 2) * bench_tdc.PERIOD_S
+    names = ["ref", "ckv", "pulse", "done", "rst", "topp", "topn"] + [f"b{k}" for k in range(7)]
+    events = {name: [] for name in names}
+    events["topp"].append((0.0, 0.6 / vdd))
+    events["topn"].append((0.0, 0.6 / vdd))
+    for c in range(cycles + 1):
         start = (c + 1) * bench_tdc.PERIOD_S
-        width = intervals[c - settle] if c >= settle else 300e-12
-        code = codes[c - settle] if c >= settle else 0
+        measured = settle <= c < cycles
+        width = intervals[c - settle] if measured else 300e-12
+        code = codes[c - settle] if measured else 0
         events["ref"] += [(start, 1), (start + 5e-9, 0)]
-        # the gate delays PULSE by 60 ps from REF and by 90 ps from the CKV edge
         events["ckv"] += [(start + width, 1), (start + width + 300e-12, 0)]
-        events["pulse"] += [(start + 60e-12, 1), (start + width + 90e-12, 0)]
-        finish = (done_ns[c - settle] if c >= settle else 3.0) if np.ndim(done_ns) else done_ns
-        events["done"] += [(start + finish * 1e-9, 1), (start + 5.4e-9, 0)]
+        blanked = width < blank_below or c == cycles
+        finish = (done_ns[c - settle] if measured else 3.0) if np.ndim(done_ns) else done_ns
+        end = start + (5e-9 if blanked else width + 90e-12)
+        events["pulse"] += [(start + 60e-12, 1), (end, 0)]
+        events["topp"].append((start + 60e-12, 0.6 / vdd))
+        events["topn"].append((start + 60e-12, 0.6 / vdd))
+        reset = max(start + finish * 1e-9 + 0.2e-9, start + 5e-9)
+        events["rst"] += [(start + 50e-12, 0), (reset, 1)]
+        if blanked:
+            continue
+        events["done"] += [(start + finish * 1e-9, 1), (reset + 0.1e-9, 0)]
         for k in range(7):
-            events[f"b{k}"] += [(start + finish * 1e-9, (code >> k) & 1), (start + 5.4e-9, 0)]
+            events[f"b{k}"].append((start + finish * 1e-9, (code >> k) & 1))
+        if moved is not None and moved[0] == c - settle:
+            events["b0"].append((start + moved[1] * 1e-9, 1 - (code & 1)))
+        for name, level in (("topp", 0.7), ("topn", 0.5)):
+            events[name] += [(end, level / vdd), (reset, level / vdd), (reset + reset_ns * 1e-9, 0.6 / vdd)]
     times = np.unique(np.concatenate([[0.0, stop]] + [
         [time + shift for time, _ in changes for shift in (0.0, edge)] for changes in events.values()]))
     series = {}
     for name, changes in events.items():
         level = np.zeros(times.size)
         for time, value in sorted(changes):
+            if name in ("topp", "topn"):
+                continue
             ramp = np.clip((times - time) / edge, 0, 1)
             level = level + (value * vdd - level) * ramp * (times >= time)
         series[name] = level
+    for name in ("topp", "topn"):
+        points = sorted(events[name])
+        series[name] = np.interp(times, [time for time, _ in points], [value * vdd for _, value in points])
     bits = [series[f"b{k}"] for k in range(7)]
-    return times, series["ref"], series["ckv"], series["pulse"], series["done"], bits
+    return times, series, bits
 
 
 def write_run(folder, intervals, codes, settle=2, vb=None, **options):
-    t, ref, ckv, pulse, done, bits = waveforms(intervals, codes, settle=settle, **options)
+    t, series, bits = waveforms(intervals, codes, settle=settle, **options)
     vb = np.full(t.size, 0.54) if vb is None else vb(t)
-    columns = [t, ref, ckv, pulse, done] + bits + [vb]
+    columns = ([t, series["ref"], series["ckv"], series["pulse"], series["done"]] + bits
+               + [vb, series["rst"], series["topp"], series["topn"]])
     names = ["time"] + bench_tdc.CODE_NAMES
     lines = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in zip(*columns)]
     (folder / bench_tdc.CODES_FILE).write_text("\n".join(lines) + "\n")
@@ -178,7 +207,68 @@ def test_analyse_recovers_the_step_from_waveforms(tmp_path):
     # the interval is taken from the CKV edge, not from the later PULSE fall
     assert figures["offset_lsb"] == pytest.approx(-0.5, abs=0.5)
     assert figures["done_ns"] == pytest.approx(3.0, abs=0.05)
+    assert figures["done_margin_ns"] == pytest.approx(7.0, abs=0.05)
+    # RST at the REF fall (5 ns), plates settled 1 ns later
+    assert figures["reset_end_ns"] == pytest.approx(6.0, abs=0.05)
+    assert figures["reset_margin_ns"] == pytest.approx(4.0, abs=0.05)
     assert figures["points"] == 40
+    assert figures["blanked"] == 0
+
+
+def test_late_done_moves_the_reset(tmp_path):
+    intervals = gated_sweep()
+    write_run(tmp_path, intervals, ideal_codes(intervals), done_ns=7.5, reset_ns=1.2)
+    figures = bench_tdc.analyse(tmp_path)
+    assert figures["done_margin_ns"] == pytest.approx(2.5, abs=0.05)
+    assert figures["reset_end_ns"] == pytest.approx(8.9, abs=0.05)
+    assert figures["reset_margin_ns"] == pytest.approx(1.1, abs=0.05)
+
+
+def test_blanked_cycles_at_the_start_are_counted_and_left_out(tmp_path):
+    intervals = sweep(40, start=100e-12)
+    codes = ideal_codes(intervals - 150e-12)
+    write_run(tmp_path, intervals, codes, blank_below=160e-12)
+    figures = bench_tdc.analyse(tmp_path)
+    assert figures["blanked"] == 4
+    assert figures["points"] == 36
+    assert figures["shortest_ps"] == pytest.approx(intervals[4] * 1e12, abs=1)
+    assert figures["code_shortest"] == codes[4]
+
+
+def test_window_codes_of_a_known_line():
+    step, intercept = 5e-12, 100e-12
+    intervals = np.linspace(250e-12, 900e-12, 66)
+    codes = np.clip(np.round((intervals - intercept) / step), 0, bench_tdc.FULL).astype(int)
+    window = bench_tdc.window_codes(intervals, codes, step, intercept)
+    assert window["code_shortest"] == 30
+    # 250 + 416.7 ps is 113.3 codes, read at the point at 670 ps
+    assert window["code_longest"] == 114
+    assert window["end_margin_lsb"] == 13
+    assert window["code_mid_3g2"] == pytest.approx(61.25, abs=0.01)
+
+
+def test_end_margin_takes_the_nearer_end_in_either_order():
+    step, intercept = 5e-12, 100e-12
+    intervals = np.linspace(250e-12, 900e-12, 66)
+    low = np.clip(np.round((intervals - intercept) / step) - 25, 0, bench_tdc.FULL).astype(int)
+    high = np.clip(np.round((intervals - intercept) / step) + 10, 0, bench_tdc.FULL).astype(int)
+    assert bench_tdc.window_codes(intervals, low, step, intercept)["end_margin_lsb"] == 5
+    assert bench_tdc.window_codes(intervals, high, step, intercept)["end_margin_lsb"] == 3
+
+
+def test_code_that_moves_before_the_sampling_edge_is_refused(tmp_path):
+    intervals = gated_sweep()
+    write_run(tmp_path, intervals, ideal_codes(intervals), moved=(10, 6.0))
+    with pytest.raises(bench_tdc.TdcError, match="CODE moved"):
+        bench_tdc.analyse(tmp_path)
+
+
+def test_done_missing_after_converted_cycles_is_refused(tmp_path):
+    intervals = gated_sweep()
+    intervals[20] = 10e-12
+    write_run(tmp_path, intervals, ideal_codes(intervals), blank_below=40e-12)
+    with pytest.raises(bench_tdc.TdcError, match="DONE missing"):
+        bench_tdc.analyse(tmp_path)
 
 
 def test_analyse_leaves_out_the_settling_cycles(tmp_path):
@@ -229,7 +319,7 @@ def test_analyse_refuses_a_pulse_that_never_ends(tmp_path):
     write_run(tmp_path, intervals, ideal_codes(intervals))
     path = tmp_path / bench_tdc.CODES_FILE
     lines = path.read_text().splitlines()
-    column = lines[0].split().index("v(pulse)")
+    column = lines[0].split().index("v(xtdc.xfe.pulse)")
     rows = [line.split() for line in lines[1:]]
     for row in rows:
         row[column] = f"{VDD:.6e}" if float(row[1]) > 0.6 else row[column]
@@ -240,7 +330,7 @@ def test_analyse_refuses_a_pulse_that_never_ends(tmp_path):
 
 def test_analyse_refuses_a_missing_done(tmp_path):
     intervals = gated_sweep()
-    write_run(tmp_path, intervals, ideal_codes(intervals), done_ns=6.0)
+    write_run(tmp_path, intervals, ideal_codes(intervals), done_ns=10.5)
     with pytest.raises(bench_tdc.TdcError):
         bench_tdc.analyse(tmp_path)
 

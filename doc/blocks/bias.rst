@@ -25,12 +25,22 @@ VCML so that supply ripple moves VSW and the DCO loads together.
 Start-up and enable
 -------------------
 
-Node kick is pulled up by a 0.3 uA trickle (xmsu) and pulled down by xmsd once vn rises. While the core
-carries no current, kick is high and xmsk pulls vp down, which starts the loop. In operation kick sits
-within 10 mV of VSS and xmsk is off. EN low parks vp at VDD and vn at VSS, blocks the kick (xmse), and
-opens the divider switch (xmsw, hv because it stands off VCML), so VSW goes to VCML. The lv sink under
-the hv diode has a cascode with its gate on VDD, because the diode pulls that node toward VCML when the
-bias is off.
+A pMOS copy of the core current (xmss, 5 uA) drives node sense against a long nMOS sink
+(xmsl, 0.15u/10u, about 1 uA), and an inverter (xmki, xmkp) turns sense into kick. While the core carries
+no current, sense sits at VSS, kick is high and xmsk pulls vp down, which starts the loop. Once the core
+runs, sense rises to near VDD and kick is held at VSS by an nMOS with its full gate drive. Every node
+of the start-up is therefore driven by an on device in both states. EN low parks vp at VDD and vn at VSS,
+blocks the kick (xmse), and opens the divider switch (xmsw, hv because it stands off VCML), so VSW goes
+to VCML. The lv sink under the hv diode has a cascode with its gate on VDD, because the diode pulls that
+node toward VCML when the bias is off.
+
+The first start-up held kick about 5 mV above VSS with a 0.3 uA trickle (a 0.15u/10u pMOS with its gate
+at VSS) against a 1u/1u nMOS at barely more than its threshold. That node stopped the tdc bench at slow
+(111.6 ns) and mismatch sample 1 at tt with "timestep too small". A debug run saved kick up to the stop,
+and it sat still at 5.34 mV, so the circuit did not misbehave there. The same deck with 10 fF added on kick
+and no other change ran past the stop, so the fault was numerical, in the Newton iteration at a node that
+only a weak, nearly off device held. We removed that node instead of loading it. With the inverter-driven
+kick the same slow deck runs to its end.
 
 MOS junction areas are left at 0, which the kit model computes from the width. Wire loads of 3 to 5 fF
 sit on every output.
@@ -51,7 +61,8 @@ IB_CML output    20 uA sourced from VDD into a diode nMOS in cml2cmos
 IB_OTA output    5 uA sourced from VDD into a diode nMOS in pump_ref
 ====== ========= =====================================================
 
-The block has 19 MOSFETs (3 of them hv), 7 rppd and one cap_cmim.
+The block has 21 MOSFETs (3 of them hv), 7 rppd and one cap_cmim. The start-up copy adds 5 uA from VDD
+to the figures below, which were measured before it was added.
 
 Results
 -------
