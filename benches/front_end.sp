@@ -24,12 +24,12 @@ xmcml IB_CML IB_CML 0 0 sg13_lv_nmos w=2u l=1u m=2
 vref ref_src 0 pulse(0 {vdd} 10n 30p 30p 4.97n 10n)
 rref ref_src REF 100
 xpref VDD 0 REF IB_OTA VB_PUMP pump_ref
-.param vg0 = {0.5541 - 0.6883 * (vdd - 1.2) - 4.194 * (vdd - 1.2) * (vdd - 1.2)}
+.param vg0 = {0.5541 - 0.6583 * (vdd - 1.2) - 4.611 * (vdd - 1.2) * (vdd - 1.2)}
 .ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - 0.14}
 
-* DCO edge, 27 ps later every REF cycle: -66 to 123 ps while the reference settles,
-* then 150 to 933 ps in 30 measured cycles
-vckv ckv_src 0 pulse(0 {vdd} 9.934n 20p 20p 280p 10.027n)
+* DCO edge, 27 ps later every REF cycle: -166 to 23 ps while the reference settles,
+* then 50 to 833 ps in 30 measured cycles
+vckv ckv_src 0 pulse(0 {vdd} 9.834n 20p 20p 280p 10.027n)
 rckv ckv_src CKV 100
 
 * counter state, static
@@ -81,6 +81,10 @@ ccount2 COUNT2 0 3f
 ccount3 COUNT3 0 3f
 ccount4 COUNT4 0 3f
 ccount5 COUNT5 0 3f
+
+* Half an LSB is 1.5 mV on the difference of two plates near 0.6 V, about the error
+* that the default reltol leaves, so the run is made ten times tighter.
+.option reltol=1e-4
 
 .control
 set num_threads=1

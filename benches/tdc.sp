@@ -31,21 +31,22 @@ rref ref_src REF 100
 xpref VDDR 0 REF IB_OTA VB_PUMP pump_ref
 
 * Start the reference loop at its settled point, which moves with the corner (vg is
-* 0.580, 0.554 and 0.498 V at slow, typical and fast). REF starts low, so the first
+* 0.577, 0.554 and 0.498 V at slow, typical and fast). REF starts low, so the first
 * discharge of C_ref comes at 15 ns, and sum starts 10 ns of refill (0.12 V) below its
-* usual level to make up for it. The post script checks that VB_PUMP does not move
-* during the sweep.
-.param vg0 = {0.5541 - 0.6883 * (vdd - 1.2) - 4.194 * (vdd - 1.2) * (vdd - 1.2)}
+* usual level to make up for it. The loop still wanders by about 5 mV over its first
+* 200 ns, so the sweep starts after 20 cycles. The post script checks that VB_PUMP does
+* not move during the sweep.
+.param vg0 = {0.5541 - 0.6583 * (vdd - 1.2) - 4.611 * (vdd - 1.2) * (vdd - 1.2)}
 .ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - 0.14}
 
 * DCO edge
-* One rising edge a REF cycle, 280 ps wide, through 100 ohm. Its period is 20 ps longer
-* than REF's, so the edge walks 20 ps later every cycle: -110 to 30 ps after REF in the
-* settling cycles and 50 to 850 ps in the 41 measured ones. The low end lies below the
+* One rising edge a REF cycle, 280 ps wide, through 100 ohm. Its period is 27 ps longer
+* than REF's, so the edge walks 27 ps later every cycle: from before REF in the 20
+* settling cycles, and from 50 to 860 ps in the 31 measured ones. The low end lies below the
 * shortest pulse that the gate passes at every corner, so the bench finds that pulse.
 * A running clock would toggle the count capture on every edge and cost more time than
 * the whole TDC.
-vckv ckv_src 0 pulse(0 {vdd} 9.89n 20p 20p 280p 10.02n)
+vckv ckv_src 0 pulse(0 {vdd} 9.51n 20p 20p 280p 10.027n)
 rckv ckv_src CKV 100
 
 * counter state, static
@@ -78,14 +79,14 @@ ccount5 COUNT5 0 3f
 .control
 set num_threads=1
 option method=trap
-tran 100p 501n
+tran 100p 521n
 set wr_singlescale
 set wr_vecnames
 wrdata tdc_codes.txt v(ref) v(ckv) v(xtdc.xfe.pulse) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vb_pump) v(xtdc.rst) v(xtdc.topp) v(xtdc.topn)
-meas tran vdd_v avg v(VDD) from=80n to=500n
-meas tran i_tdc avg i(vddt) from=80n to=500n
-meas tran i_ref avg i(vddr) from=80n to=500n
-echo "settle_cycles = 8" > tdc_setup.txt
+meas tran vdd_v avg v(VDD) from=210n to=520n
+meas tran i_tdc avg i(vddt) from=210n to=520n
+meas tran i_ref avg i(vddr) from=210n to=520n
+echo "settle_cycles = 20" > tdc_setup.txt
 echo "vdd_v = $&vdd_v" >> tdc_setup.txt
 let power_tdc_mw = -i_tdc * vdd_v * 1e3
 let power_ref_mw = -i_ref * vdd_v * 1e3

@@ -47,6 +47,13 @@ Ringing of the enable node in the bias bench
    The 200 ohm and 2 fF EN node made the trapezoidal integration ring after EN fell. The development bench damps
    it with ``xmu=0.49``.
 
+Timestep too small at the start-up node
+   The tdc bench stopped at slow (111.6 ns) and on mismatch sample 1 at tt with "timestep too small" at
+   xbias.kick. A run that saved kick up to the stop showed it still at 5.34 mV, and the same deck with 10 fF
+   added on kick ran past the stop, so the fault was numerical. kick was held a few millivolts above VSS by a
+   0.3 uA trickle against a barely-on nMOS, and Newton did not converge there. The start-up now drives kick
+   from an inverter fed by a copy of the core current, so kick sits at a rail through an on device.
+
 DCO
 ---
 
@@ -101,25 +108,31 @@ Slow divider edge
 TDC
 ---
 
-SAR too slow (open)
-   DONE comes 4.76 ns after REF at tt against 3.5 ns, and at slow only 5 of 7 bits finish before CONV falls. Each
-   bit takes about 470 ps, a comparator decision and about six gates. Resizing did not close it. The fix needs a
-   shorter self-timed loop.
+SAR cut off by REF (closed)
+   At slow the SAR reached only bit 2 when the falling REF edge dropped CONV and reset it. The pulse gate now
+   holds CONV until RST, and RST waits for the SAR's DONE once an edge has been gated. CODE is latched at DONE.
 
 Wrong single decisions (open)
-   Decisions of bits 5 to 3 go wrong by 1 to 10 LSB, so the transfer is not monotonic and the range is 406 ps at
-   tt. The comparator is clocked again while the switched bottom plate is still moving. Re-arming only after the
-   plate has moved is the planned fix.
+   Decisions of bits 5 to 3 went wrong by 1 to 10 LSB, because the comparator was clocked again while the
+   switched bottom plate was still moving. The bottom-plate drivers now take the set cell's own node, two gates
+   sooner, and the comparator is re-armed one gate after its decision has cleared. The results in the TDC page
+   say how far that went.
 
-Reworked SAR not taken (open)
-   A reworked control of 127 MOSFETs (one set cell a bit, comparator clock NOR(DECP, DECN, stop), equalisers in
-   the comparator) was monotonic over the sweep at tt and fast, with DONE at 4.65 ns at tt. In the closed-loop
-   deck its operating point failed, and there was no time left in this cut to find why, so the first control
-   stays in.
+CODE latch open for one gate (closed)
+   The first output latch opened two gates after DONE and shut one gate after RST, which itself followed DONE by
+   two gates. At slow the latch outputs were left between the rails. DONE now reaches RST through three
+   inverters, and the latch opens straight from the last set cells.
+
+Top plates not reset at slow (closed)
+   With RST after DONE the reset lasts about 1.5 ns at slow. The 12u nMOS switches to vcm had about 0.15 V of
+   overdrive at mid-rail, and the plates were still 60 to 90 mV apart at the next REF edge, so each code
+   depended on the one before. The switches are transmission gates, a third gate shorts the two plates, and
+   the vcm divider is 21 k.
 
 Pump charge below the copy ratio (open)
-   The top plates take about 15 % less charge than the mirror ratio gives, so the step is 5.0 ps and not the
-   4.2 ps of the formula. The loss is not located yet.
+   The top plates take about 15 % less charge than the mirror ratio gives, so the step is near 5.4 ps and not
+   the 4.5 ps of the formula at a ratio of 11. The loss is not located yet. It is stable over the corners and
+   the LMS trims it.
 
 Closed loop
 -----------

@@ -47,11 +47,17 @@ XPpu2 PULSE REFB pu_p VDD sg13_lv_pmos w=1.2u l=0.13u
 XNpu1 PULSE REFB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XNpu2 PULSE GATED VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 
-* CONV, GATED buffered
-XPcv1 CONVB GATED VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNcv1 CONVB GATED VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPcv2 CONV CONVB VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XNcv2 CONV CONVB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+* CONV, GATED delayed by four inverters
+* The pump stops two gates after PULSE falls, and its steering switches kick the top
+* plates as they turn off, so the first comparison waits two gates more than PULSE.
+XPcv1 cv1 GATED VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNcv1 cv1 GATED VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPcv2 cv2 cv1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNcv2 cv2 cv1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPcv3 CONVB cv2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNcv3 CONVB cv2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPcv4 CONV CONVB VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XNcv4 CONV CONVB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * capture clocks: GATED rising edge down a tap chain
 * Tap 0 (two pairs, about 140 ps) lands near the middle of the DIV2 window after the gated

@@ -7,7 +7,8 @@
 * drive the TOPP array (weights 1..64), SW7..SW13 the TOPN array, and SW13 also the
 * TOPP offset plate.
 * The SAR only raises plates while it converts, so the pull-ups are sized for a
-* 25 ps time constant and the pull-downs only have to finish within the reset.
+* 25 ps time constant. The pull-downs must finish within the reset, which lasts
+* about 1.5 ns at slow, so the heavy plates have pull-downs of 1u to 4u.
 
 * TOPP array
 xdp0p bp0 SW0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -24,7 +25,7 @@ xcp2_1 TOPP bp2 cap_cmim w=1.14u l=1.14u
 xcp2_2 TOPP bp2 cap_cmim w=1.14u l=1.14u
 xcp2_3 TOPP bp2 cap_cmim w=1.14u l=1.14u
 xdp3p bp3 SW3 VDD VDD sg13_lv_pmos w=2u l=0.13u
-xdp3n bp3 SW3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xdp3n bp3 SW3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xcp3_0 TOPP bp3 cap_cmim w=1.14u l=1.14u
 xcp3_1 TOPP bp3 cap_cmim w=1.14u l=1.14u
 xcp3_2 TOPP bp3 cap_cmim w=1.14u l=1.14u
@@ -34,7 +35,7 @@ xcp3_5 TOPP bp3 cap_cmim w=1.14u l=1.14u
 xcp3_6 TOPP bp3 cap_cmim w=1.14u l=1.14u
 xcp3_7 TOPP bp3 cap_cmim w=1.14u l=1.14u
 xdp4p bp4 SW4 VDD VDD sg13_lv_pmos w=4u l=0.13u
-xdp4n bp4 SW4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xdp4n bp4 SW4 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xcp4_0 TOPP bp4 cap_cmim w=1.14u l=1.14u
 xcp4_1 TOPP bp4 cap_cmim w=1.14u l=1.14u
 xcp4_2 TOPP bp4 cap_cmim w=1.14u l=1.14u
@@ -52,7 +53,7 @@ xcp4_13 TOPP bp4 cap_cmim w=1.14u l=1.14u
 xcp4_14 TOPP bp4 cap_cmim w=1.14u l=1.14u
 xcp4_15 TOPP bp4 cap_cmim w=1.14u l=1.14u
 xdp5p bp5 SW5 VDD VDD sg13_lv_pmos w=8u l=0.13u
-xdp5n bp5 SW5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdp5n bp5 SW5 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xcp5_0 TOPP bp5 cap_cmim w=1.14u l=1.14u
 xcp5_1 TOPP bp5 cap_cmim w=1.14u l=1.14u
 xcp5_2 TOPP bp5 cap_cmim w=1.14u l=1.14u
@@ -167,7 +168,7 @@ xcn2_1 TOPN bn2 cap_cmim w=1.14u l=1.14u
 xcn2_2 TOPN bn2 cap_cmim w=1.14u l=1.14u
 xcn2_3 TOPN bn2 cap_cmim w=1.14u l=1.14u
 xdn3p bn3 SW10 VDD VDD sg13_lv_pmos w=2u l=0.13u
-xdn3n bn3 SW10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xdn3n bn3 SW10 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xcn3_0 TOPN bn3 cap_cmim w=1.14u l=1.14u
 xcn3_1 TOPN bn3 cap_cmim w=1.14u l=1.14u
 xcn3_2 TOPN bn3 cap_cmim w=1.14u l=1.14u
@@ -177,7 +178,7 @@ xcn3_5 TOPN bn3 cap_cmim w=1.14u l=1.14u
 xcn3_6 TOPN bn3 cap_cmim w=1.14u l=1.14u
 xcn3_7 TOPN bn3 cap_cmim w=1.14u l=1.14u
 xdn4p bn4 SW11 VDD VDD sg13_lv_pmos w=4u l=0.13u
-xdn4n bn4 SW11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xdn4n bn4 SW11 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xcn4_0 TOPN bn4 cap_cmim w=1.14u l=1.14u
 xcn4_1 TOPN bn4 cap_cmim w=1.14u l=1.14u
 xcn4_2 TOPN bn4 cap_cmim w=1.14u l=1.14u
@@ -195,7 +196,7 @@ xcn4_13 TOPN bn4 cap_cmim w=1.14u l=1.14u
 xcn4_14 TOPN bn4 cap_cmim w=1.14u l=1.14u
 xcn4_15 TOPN bn4 cap_cmim w=1.14u l=1.14u
 xdn5p bn5 SW12 VDD VDD sg13_lv_pmos w=8u l=0.13u
-xdn5n bn5 SW12 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdn5n bn5 SW12 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xcn5_0 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xcn5_1 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xcn5_2 TOPN bn5 cap_cmim w=1.14u l=1.14u
@@ -229,7 +230,7 @@ xcn5_29 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xcn5_30 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xcn5_31 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xdn6p bn6 SW13 VDD VDD sg13_lv_pmos w=2u l=0.13u   ; 64: set at reset release, never during conversion
-xdn6n bn6 SW13 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdn6n bn6 SW13 VSS VSS sg13_lv_nmos w=4u l=0.13u
 xcn6_0 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_1 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_2 TOPN bn6 cap_cmim w=1.14u l=1.14u
@@ -300,7 +301,7 @@ xcn6_63 TOPN bn6 cap_cmim w=1.14u l=1.14u
 * 14 LSB nearer zero and code 0 sits below the shortest pulse the gate passes. The
 * TOPN plate stays at VSS and only keeps the two top plates equal.
 xdpop bpo SW13 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xdpon bpo SW13 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xdpon bpo SW13 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xcpo_0 TOPP bpo cap_cmim w=1.14u l=1.14u
 xcpo_1 TOPP bpo cap_cmim w=1.14u l=1.14u
 xcpo_2 TOPP bpo cap_cmim w=1.14u l=1.14u

@@ -35,18 +35,23 @@ xcvp VDD vbp cap_cmim w=18u l=18u                       ; 0.49 pF
 
 * top-plate reset to VCM = VDD/2
 * TOPP then climbs about 0.25 V over the longest pulse, which leaves the pMOS source
-* 0.2 V at the slow corner. TOPN starts higher (half scale and the offset plate) and
-* falls. The reset now starts only after DONE, so it must settle the plates within
-* about 2 ns at slow: 12u switches (about 250 ohm there) on 0.82 pF.
-xrc1 VDD vcm VSS rppd w=0.5u l=120u b=0                 ; 62 k
-xrc2 vcm VSS VSS rppd w=0.5u l=120u b=0                 ; 62 k, 9.6 uA in all
+* 0.2 V at the slow corner. TOPN starts higher (half scale) and falls.
+* The reset starts only after DONE, so it must settle the plates within about 1 ns at
+* slow. At mid-rail an nMOS or pMOS alone has about 0.15 V of overdrive there, so
+* every switch is a transmission gate. The plates bring about 0.1 pC of common-mode
+* charge back to vcm at each reset. A third gate shorts the plates, so their
+* difference settles whatever vcm does, and a stiffer divider (20 k) restores vcm.
+xrc1 VDD vcm VSS rppd w=0.5u l=40u b=0                  ; 21 k
+xrc2 vcm VSS VSS rppd w=0.5u l=40u b=0                  ; 21 k, 29 uA in all
 xccm vcm VSS cap_cmim w=25.8u l=25.8u                   ; 1 pF
+xrsi rstb RST VSS VSS sg13_lv_nmos w=1u l=0.13u
+xrsj rstb RST VDD VDD sg13_lv_pmos w=2u l=0.13u
 xrsp TOPP RST vcm VSS sg13_lv_nmos w=12u l=0.13u
+xrsq TOPP rstb vcm VDD sg13_lv_pmos w=12u l=0.13u
 xrsn TOPN RST vcm VSS sg13_lv_nmos w=12u l=0.13u
-* The plates carry about 0.1 pC of common-mode charge into vcm at each reset, which
-* the divider takes some 30 ns to restore. A third switch shorts the plates, so their
-* difference settles in a fraction of a nanosecond whatever vcm does.
+xrso TOPN rstb vcm VDD sg13_lv_pmos w=12u l=0.13u
 xrse TOPP RST TOPN VSS sg13_lv_nmos w=12u l=0.13u
+xrsf TOPP rstb TOPN VDD sg13_lv_pmos w=12u l=0.13u
 
 * wire
 cw1 TOPP VSS 3f
