@@ -218,22 +218,24 @@ def monotonic_run(intervals, codes):
 def transfer(intervals, codes):
     """step_ps, range_ps, offset_lsb, dnl_lsb and inl_lsb of a swept transfer.
 
-    step_ps is the least-squares slope of interval against code over codes 1 to 126.
-    range_ps is the interval spanned by the longest run of points, in interval order,
-    that is unsaturated and never falls. offset_lsb is the code that the fit gives at
-    zero interval (negative when the TDC loses time at the start of a pulse). dnl_lsb
-    is the largest |width / step - 1| in that run, where a width is the distance
-    between two code transitions (each halfway between the points that straddle it)
-    over the codes crossed, so at 40 to 60 points it is the DNL averaged over about
-    three codes. inl_lsb is the largest distance of a code from the fit beyond the
-    half LSB that quantisation alone gives.
+    The figures come from the longest run of points, in interval order, that is
+    unsaturated and never falls. range_ps is the interval it spans. step_ps is the
+    least-squares slope of interval against code over it, and offset_lsb the code that
+    the fit gives at zero interval (negative when the TDC loses time at the start of a
+    pulse). A point outside the run, such as a runt at the shortest pulse, moves
+    neither. dnl_lsb is the largest |width / step - 1| in the run, where a width is the
+    distance between two code transitions (each halfway between the points that
+    straddle it) over the codes crossed, so at 30 to 40 points it is the DNL averaged
+    over about five codes. inl_lsb is the largest distance of a code in the run from
+    the fit beyond the half LSB that quantisation alone gives.
     """
     intervals = np.asarray(intervals, dtype=float)
     codes = np.asarray(codes, dtype=int)
-    step, intercept = fit(intervals, codes)
+    fit(intervals, codes)
     run = monotonic_run(intervals, codes)
     if run.size < 3:
         raise TdcError("no monotonic, unsaturated run of three points")
+    step, intercept = fit(intervals[run], codes[run])
     span = intervals[run[-1]] - intervals[run[0]]
 
     # Code transitions are placed halfway between the points that straddle them. The
@@ -249,10 +251,10 @@ def transfer(intervals, codes):
         width = (positions[k + 1] - positions[k]) / (crossed[k + 1] - crossed[k])
         dnl = max(dnl, abs(width / step - 1))
 
-    keep = (codes > 0) & (codes < FULL)
-    residual = codes[keep] - (intervals[keep] - intercept) / step
+    residual = codes[run] - (intervals[run] - intercept) / step
     inl = max(0.0, np.max(np.abs(residual)) - 0.5)
     return {
+        "intercept_s": intercept,
         "step_ps": step * 1e12,
         "range_ps": span * 1e12,
         "offset_lsb": -intercept / step,
@@ -292,8 +294,8 @@ def analyse(folder):
         raise TdcError(f"VB_PUMP moved {unsettled * 1e3:.2f} mV during the sweep, the reference has not settled")
     intervals, codes = run["intervals"], run["codes"]
     figures = transfer(intervals, codes)
-    step, intercept = fit(intervals, codes)
-    figures.update(window_codes(intervals, codes, step, intercept))
+    intercept = figures.pop("intercept_s")
+    figures.update(window_codes(intervals, codes, figures["step_ps"] * 1e-12, intercept))
     figures["done_ns"] = float(np.max(run["done"])) * 1e9
     figures["done_margin_ns"] = float(np.min(run["sample"] - run["done"])) * 1e9
     figures["reset_end_ns"] = float(np.max(run["reset_end"])) * 1e9

@@ -343,3 +343,16 @@ def test_main_prints_figures_and_fails_without_files(tmp_path, monkeypatch, caps
     assert bench_tdc.main() == 0
     out = capsys.readouterr().out
     assert "step_ps = " in out and "range_ps = " in out and "offset_lsb = " in out
+
+
+def test_runt_at_the_shortest_pulse_moves_neither_step_nor_offset():
+    intervals = sweep(40, start=60e-12)
+    codes = ideal_codes(intervals)
+    clean = bench_tdc.transfer(intervals, codes)
+    codes[0] = 50
+    figures = bench_tdc.transfer(intervals, codes)
+    assert figures["step_ps"] == pytest.approx(clean["step_ps"], rel=0.01)
+    assert figures["offset_lsb"] == pytest.approx(clean["offset_lsb"], abs=0.3)
+    assert figures["range_ps"] == pytest.approx(clean["range_ps"] - (intervals[1] - intervals[0]) * 1e12, abs=1)
+    window = bench_tdc.window_codes(intervals, codes, figures["step_ps"] * 1e-12, 0.0)
+    assert window["code_shortest"] == 50

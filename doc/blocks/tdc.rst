@@ -124,21 +124,23 @@ Testbench
 ---------
 
 ``benches/tdc.sp`` runs bias, pump_ref and ``tdc`` on transistors. REF (100 MHz, 30 ps edges) comes
-through 100 ohm, and so does CKV, which has one rising edge each REF cycle (280 ps high). Its period is 20
-ps longer than REF's, so after 8 settling cycles the edge walks from 50 to 850 ps after REF in 41 cycles.
+through 100 ohm, and so does CKV, which has one rising edge each REF cycle (280 ps high). Its period is 27
+ps longer than REF's, so after 20 settling cycles the edge walks from 50 to 860 ps after REF in 31 cycles.
 The low end lies below the shortest pulse that the gate passes, so the bench finds that pulse. DIV2 and Q0
-to Q4 are held low through 200 ohm. The reference loop starts from its settled node voltages.
+to Q4 are held low through 200 ohm. The reference loop starts near its settled node voltages, but it still
+wanders by about 5 mV over the first 200 ns, hence the long settling. The post script fails a run whose
+VB_PUMP moves more than 2 mV during the sweep.
 
 ``python3 -m hull_chime.bench_tdc`` takes as the interval of each cycle the time from the REF rising edge
 to the CKV edge that ended PULSE, reads CODE at the next rising REF edge, as the logic does, and fits the
-interval against the code over the unsaturated codes. A cycle without DONE had its edge blanked and is
-counted apart. CODE read 0.4 ns after DONE must equal CODE at the sampling edge.
+interval against the code over the longest run of points that is unsaturated and never falls. A cycle
+without DONE had its edge blanked and is counted apart. CODE read 0.4 ns after DONE must equal CODE at the sampling edge.
 
 ================== ===================================================================================
 Figure             Meaning
 ================== ===================================================================================
-step_ps            slope of interval against code
-range_ps           span of the longest run of points that is unsaturated and never falls
+step_ps            slope of interval against code over that run
+range_ps           interval span of that run
 offset_lsb         code that the fit gives at zero interval
 dnl_lsb, inl_lsb   code widths between transitions (averaged over about four codes), distance from the
                    fit beyond half an LSB
