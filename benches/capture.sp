@@ -23,10 +23,17 @@ Rck ckv_src ckv 100
 Vref ref_src 0 pulse(0 {vdd} 2n {tref} {tref} {0.5/fref - tref} {1/fref})
 Rref ref_src ref 100
 
+* SAR DONE, 8.5 ns after REF and 0.5 ns wide, from a 200 ohm source
+* The SAR clears DONE once RST has reset it, so the width only has to cover that. The
+* first DONE comes before the first REF edge, because the operating point may leave
+* GATED set, and then only a DONE clears it.
+Vdone done_src 0 pulse(0 {vdd} 0.5n {tref} {tref} 0.5n {1/fref})
+Rdone done_src done 200
+
 * blocks under test
 Xdiv vdd 0 ckv div2 div2
 Xcnt vdd 0 div2 q0 q1 q2 q3 q4 counter
-Xgate vdd 0 ref ckv div2 q0 q1 q2 q3 q4 pulse conv rst count0 count1 count2 count3 count4 count5 pulse_gate
+Xgate vdd 0 ref ckv div2 q0 q1 q2 q3 q4 done pulse conv rst count0 count1 count2 count3 count4 count5 pulse_gate
 
 * loads: TDC and cml2cmos on CKV, pump input, SAR start, reset switches and SAR reset, logic inputs
 Cckv ckv 0 10f

@@ -55,15 +55,16 @@ xip T TN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * Bit j is decided by the comparison made while token tj is set and t(j-1) is not.
 * CONV is the token of bit 6. DECP sets nj (crj = 1) and raises TOPN plate j-1,
-* DECN sets pj and raises TOPP plate j-1. SW13 raises TOPN plate 64 and its offset
-* plate when RST falls. TOPP plate 64 and its offset plate stay low.
+* DECN sets pj and raises TOPP plate j-1. When RST falls, SW13 raises half of TOPN
+* plate 64 and the TOPP offset plate, and SW6 lowers half of TOPP plate 64.
 
 * reset
 xrin rstb RST VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xrip rstb RST VDD VDD sg13_lv_pmos w=3u l=0.13u             ; 28 precharge gates, four of them wide
 xr2n SW13 rstb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xr2p SW13 rstb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xtie SW6 VSS VDD VDD sg13_lv_pmos w=0.3u l=0.13u           ; holds TOPP plate 64 low
+xr3n SW6 SW13 VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; SW6 = not SW13
+xr3p SW6 SW13 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * decisions 6 to 1, with the tokens below them
 xp6 VDD VSS rstb DECN CONV tn5 pout6 SW5 sar_set3w

@@ -3,9 +3,13 @@
 .subckt tdc_cdac VDD VSS TOPP TOPN SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13
 
 * Each bit is made of unit capacitors (1.14u square, 2.13 fF with its edge), so the
-* binary ratios hold at every corner. SWk low raises bottom plate k to VDD. SW0..SW6
-* drive the TOPP array (weights 1..64), SW7..SW13 the TOPN array, and SW13 also the
-* TOPP offset plate.
+* binary ratios hold at every corner. SWk low raises bottom plate k to VDD. SW0..SW5
+* drive the TOPP array (weights 1..32), SW7..SW12 the TOPN array.
+* The half-scale offset is split between the two weight-64 plates. When RST falls, SW13
+* raises 32 units of TOPN and SW6 lowers 32 units of TOPP, and the other 32 units of each
+* stay at VSS. TOPP then starts low and TOPN high, which leaves the pump headroom on both
+* sides at slow, where TOPP alone used to climb into the pMOS source's saturation limit.
+* SW13 also raises the TOPP offset plate.
 * The SAR only raises plates while it converts, so the pull-ups are sized for a
 * 25 ps time constant. The pull-downs must finish within the reset, which lasts
 * about 1.5 ns at slow, so the heavy plates have pull-downs of 1u to 4u.
@@ -86,8 +90,8 @@ xcp5_28 TOPP bp5 cap_cmim w=1.14u l=1.14u
 xcp5_29 TOPP bp5 cap_cmim w=1.14u l=1.14u
 xcp5_30 TOPP bp5 cap_cmim w=1.14u l=1.14u
 xcp5_31 TOPP bp5 cap_cmim w=1.14u l=1.14u
-xdp6p bp6 SW6 VDD VDD sg13_lv_pmos w=2u l=0.13u   ; 64: set at reset release, never during conversion
-xdp6n bp6 SW6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdp6p bp6 SW6 VDD VDD sg13_lv_pmos w=2u l=0.13u   ; 32 of the 64 units: high during reset, low after
+xdp6n bp6 SW6 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xcp6_0 TOPP bp6 cap_cmim w=1.14u l=1.14u
 xcp6_1 TOPP bp6 cap_cmim w=1.14u l=1.14u
 xcp6_2 TOPP bp6 cap_cmim w=1.14u l=1.14u
@@ -120,38 +124,38 @@ xcp6_28 TOPP bp6 cap_cmim w=1.14u l=1.14u
 xcp6_29 TOPP bp6 cap_cmim w=1.14u l=1.14u
 xcp6_30 TOPP bp6 cap_cmim w=1.14u l=1.14u
 xcp6_31 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_32 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_33 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_34 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_35 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_36 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_37 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_38 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_39 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_40 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_41 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_42 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_43 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_44 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_45 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_46 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_47 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_48 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_49 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_50 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_51 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_52 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_53 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_54 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_55 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_56 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_57 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_58 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_59 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_60 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_61 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_62 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_63 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_32 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_33 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_34 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_35 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_36 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_37 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_38 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_39 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_40 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_41 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_42 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_43 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_44 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_45 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_46 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_47 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_48 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_49 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_50 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_51 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_52 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_53 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_54 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_55 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_56 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_57 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_58 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_59 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_60 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_61 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_62 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_63 TOPP VSS cap_cmim w=1.14u l=1.14u
 
 * TOPN array
 xdn0p bn0 SW7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -229,8 +233,8 @@ xcn5_28 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xcn5_29 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xcn5_30 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xcn5_31 TOPN bn5 cap_cmim w=1.14u l=1.14u
-xdn6p bn6 SW13 VDD VDD sg13_lv_pmos w=2u l=0.13u   ; 64: set at reset release, never during conversion
-xdn6n bn6 SW13 VSS VSS sg13_lv_nmos w=4u l=0.13u
+xdn6p bn6 SW13 VDD VDD sg13_lv_pmos w=2u l=0.13u   ; 32 of the 64 units: raised at reset release
+xdn6n bn6 SW13 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xcn6_0 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_1 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_2 TOPN bn6 cap_cmim w=1.14u l=1.14u
@@ -263,38 +267,38 @@ xcn6_28 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_29 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_30 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_31 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_32 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_33 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_34 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_35 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_36 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_37 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_38 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_39 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_40 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_41 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_42 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_43 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_44 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_45 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_46 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_47 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_48 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_49 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_50 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_51 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_52 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_53 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_54 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_55 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_56 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_57 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_58 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_59 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_60 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_61 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_62 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_63 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_32 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_33 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_34 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_35 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_36 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_37 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_38 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_39 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_40 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_41 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_42 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_43 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_44 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_45 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_46 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_47 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_48 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_49 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_50 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_51 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_52 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_53 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_54 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_55 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_56 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_57 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_58 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_59 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_60 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_61 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_62 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_63 TOPN VSS cap_cmim w=1.14u l=1.14u
 
 * offset plates, 14 units on each side
 * The TOPP plate rises with plate 64 of TOPN when RST falls, so the SAR starts
