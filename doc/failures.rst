@@ -108,31 +108,58 @@ Slow divider edge
 TDC
 ---
 
-SAR cut off by REF (closed)
+SAR cut off by REF
    At slow the SAR reached only bit 2 when the falling REF edge dropped CONV and reset it. The pulse gate now
    holds CONV until RST, and RST waits for the SAR's DONE once an edge has been gated. CODE is latched at DONE.
 
-Wrong single decisions (open)
-   Decisions of bits 5 to 3 went wrong by 1 to 10 LSB, because the comparator was clocked again while the
-   switched bottom plate was still moving. The bottom-plate drivers now take the set cell's own node, two gates
-   sooner, and the comparator is re-armed one gate after its decision has cleared. The results in the TDC page
-   say how far that went.
-
-CODE latch open for one gate (closed)
+CODE latch open for one gate
    The first output latch opened two gates after DONE and shut one gate after RST, which itself followed DONE by
    two gates. At slow the latch outputs were left between the rails. DONE now reaches RST through three
    inverters, and the latch opens straight from the last set cells.
 
-Top plates not reset at slow (closed)
+Top plates not reset at slow
    With RST after DONE the reset lasts about 1.5 ns at slow. The 12u nMOS switches to vcm had about 0.15 V of
    overdrive at mid-rail, and the plates were still 60 to 90 mV apart at the next REF edge, so each code
    depended on the one before. The switches are transmission gates, a third gate shorts the two plates, and
    the vcm divider is 21 k.
 
+Plates unsettled after a short reset
+   With RST after DONE the reset lasts about 1.5 ns at slow, and the 0.3u pull-downs of the heavy bottom plates
+   needed several nanoseconds there, so the plates were still moving at the next REF edge. The pull-downs of the
+   16 to 64 unit plates are 1u to 2u.
+
+First comparison during the pump's turn-off
+   With CONV two gates after GATED, codes just below 64 read 64 (at slow from 324 to 404 ps). The first
+   comparison came while the pump's steering switches were still turning off. CONV now follows GATED through
+   four inverters.
+
+Wrong single decisions (closed at tt and fast)
+   Decisions of bits 5 to 3 went wrong by 1 to 10 LSB, because the comparator was clocked again while the
+   switched bottom plate was still moving. The bottom-plate drivers now take the set cell's own node, two gates
+   sooner, and the comparator is re-armed one gate after its decision has cleared. The transfer is monotonic
+   over 513 ps at tt with a DNL of 0.35 LSB.
+
+Pump out of headroom at slow
+   TOPP started at vcm and climbed about 0.3 V over the longest pulses, so at 1.14 V the pMOS source left
+   saturation and the step grew from 5.5 ps at low codes to 7.2 ps at high ones. The half-scale offset is now
+   split, so TOPP starts 32 units low and TOPN 32 units high.
+
+Reference loop off its preset at slow (open)
+   In the tdc bench at slow VB_PUMP rises about 8 mV from its preset in the first 150 ns and falls back over
+   300 ns, so the run fails its own drift check. The cause is not traced.
+
+Conversion and reset late at slow (open)
+   DONE comes 8.7 ns after REF at slow and the reset runs into the next REF edge, against 9 ns for both. The
+   comparator takes 0.3 to 0.4 ns a decision there.
+
+Count error at the slow top band (open)
+   The capture bench at slow counts 23 instead of 24 in one of nine cycles at 3.51 GHz, with PULSE 382 ps long
+   where the trend of the cycles before gives about 307 ps. The count was already wrong at the REF falling edge,
+   so the capture itself missed, not the hold. The cause is not traced.
+
 Pump charge below the copy ratio (open)
    The top plates take about 15 % less charge than the mirror ratio gives, so the step is near 5.4 ps and not
-   the 4.5 ps of the formula at a ratio of 11. The loss is not located yet. It is stable over the corners and
-   the LMS trims it.
+   the 4.5 ps of the formula at a ratio of 11. The loss is not located yet.
 
 Closed loop
 -----------

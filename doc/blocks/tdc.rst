@@ -36,21 +36,26 @@ leaves room for one 2.4 GHz period plus a margin at each end of the code range (
 Offset plate
 ------------
 
-The gate passes no DCO edge earlier than its blanking (about 100 ps after REF at tt, see the results), and
+The gate passes no DCO edge earlier than its blanking (about 70 ps after REF at tt, see the results), and
 in lock the interval spans the blanking plus up to one DCO period, 417 ps at 2.4 GHz. We want code 0 just
 below the shortest pulse and code 127 well beyond the longest, with at least 11 LSB over the 3-sigma
-offset at each end. When RST falls, the SAR raises plate 64 of TOPN, which puts the comparison at half
-scale. An offset plate of 14 units on TOPP rises at the same moment, so the SAR starts 14 LSB nearer zero.
-For example, at tt the shortest pulse then reads about 30 and the longest about 110 (see the results). A
-14-unit plate on TOPN stays at VSS, so both top plates keep the same capacitance.
+offset at each end.
+
+The half-scale offset is split between the two weight-64 plates. When RST falls, 32 units of TOPN rise and
+32 units of TOPP fall, which puts the first comparison at half scale. TOPP then starts low and TOPN high, so
+both sides of the pump keep their headroom at slow. An offset plate of 14 units on TOPP rises at the same
+moment, so the SAR starts 14 LSB nearer zero. A 14-unit plate on TOPN stays at VSS, and the other halves
+of the weight-64 plates stay at VSS too, so both top plates keep the same capacitance. For example, at tt
+the pulse 98 ps after REF reads 18 and one 2.4 GHz period after the shortest pulse reads 97 (see the
+results).
 
 Timing
 ------
 
 A conversion runs on the SAR's own DONE, not on REF:
 
-1. REF rises. RST falls one gate later and releases the top plates, and plate 64 of TOPN and the TOPP
-   offset plate rise.
+1. REF rises. RST falls one gate later and releases the top plates. Half of plate 64 of TOPN and the
+   TOPP offset plate rise, and half of plate 64 of TOPP falls.
 2. PULSE runs from REF to the gated DCO edge. GATED is set by that edge and raises CONV.
 3. The SAR converts, and DONE rises after bit 0. The output latches take CODE while DONE is high and RST
    is low.
@@ -109,9 +114,10 @@ COUNT0 to COUNT5 output    captured count, held until the next capture
 Port             Direction Function
 ================ ========= =====================================================================
 DONE             input     the SAR's DONE, which starts the reset
-SW0 to SW13      input     low raises a bottom plate. SW0..SW6 serve the TOPP array (weights
-                           1..64) and SW7..SW13 the TOPN array. SW6 is held high. SW13 is RST
-                           through two inverters and also drives the TOPP offset plate.
+SW0 to SW13      input     low raises a bottom plate. SW0..SW5 serve the TOPP array (weights
+                           1..32) and SW7..SW12 the TOPN array. SW13 is RST through two
+                           inverters and drives half of TOPN plate 64 and the TOPP offset
+                           plate. SW6 is SW13 inverted and drives half of TOPP plate 64.
 CONV             output    high from the gated edge until RST
 RST              output    reset of top plates, bottom plates and SAR
 TOPP, TOPN       output    top plates, to the comparator
@@ -142,7 +148,7 @@ Figure             Meaning
 step_ps            slope of interval against code over that run
 range_ps           interval span of that run
 offset_lsb         code that the fit gives at zero interval
-dnl_lsb, inl_lsb   code widths between transitions (averaged over about four codes), distance from the
+dnl_lsb, inl_lsb   code widths between transitions (averaged over about five codes), distance from the
                    fit beyond half an LSB
 shortest_ps        shortest interval that was converted
 code_shortest      code at that interval
@@ -154,8 +160,8 @@ reset_end_ns       latest end of the reset after REF, and reset_margin_ns to the
 ================== ===================================================================================
 
 ``benches/front_end.sp`` runs bias, pump_ref and ``tdc_front_end`` alone, with DONE from a source 5.5 ns
-after REF and SW13 from RST through two inverters. It samples the top-plate difference 2.5 ns after REF,
-raises the TOPP unit plate at 3 ns and samples again at 4.5 ns, so the LSB is measured on the same array in
+after REF, SW13 from RST through two inverters and SW6 through three. It samples the top-plate difference 2.5 ns
+after REF, raises the TOPP unit plate at 3 ns and samples again at 4.5 ns, so the LSB is measured on the same array in
 the same run. ``python3 -m hull_chime.bench_front_end`` prints range_ps, the longest span of intervals
 whose differences all lie within half an LSB of their own straight-line fit. The deck runs at reltol 1e-4,
 because the default leaves errors of about 0.5 mV on the plates.
@@ -163,4 +169,106 @@ because the default leaves errors of about 0.5 mV on the plates.
 Results
 -------
 
-RESULTS_TABLE
+Every figure here is from the schematic. The tdc runs are ``signoff sim signoff/hull_chime.toml tdc
+--corner CORNER`` on the netlists of this page, each about 5 minutes of one core. Power is the average over
+the sweep at 100 MHz, the TDC (front end, comparator and SAR) from its own supply and pump_ref from its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast
+     - slow
+   * - step (ps)
+     - 5.18
+     - 4.99
+     - no figure, 5.43 as a diagnostic
+   * - monotonic, unsaturated range (ps)
+     - 513
+     - 513
+     - no figure, 378 as a diagnostic
+   * - untrimmed offset (LSB)
+     - 5.8
+     - 10.4
+     -
+   * - DNL, averaged over about five codes (LSB)
+     - 0.35
+     - 0.35
+     - 1.5 as a diagnostic
+   * - shortest converted interval (ps) and its code
+     - 71, 53 (a runt, the next point at 98 ps reads 18)
+     - 71, 22
+     - 125, 18
+   * - code one 2.4 GHz period after the shortest pulse
+     - 97
+     - 106
+     - 87
+   * - code at mid-window at 3.2 GHz (loop target)
+     - 49.6
+     - 55.9
+     - 48.6 as a diagnostic
+   * - DONE after REF, margin to the next REF edge (ns)
+     - 6.12, 3.88
+     - 4.44, 5.56
+     - 8.72, 1.28
+   * - end of the reset after REF, margin (ns)
+     - 7.52, 2.48
+     - 5.91, 4.09
+     - 10.01, -0.01
+   * - TDC power, pump_ref power (mW)
+     - 1.00, 0.096
+     - 1.11, 0.108
+     - 
+
+At slow the run gives no figure, because VB_PUMP falls by 7.4 mV during the sweep. The reference loop
+first rises from its preset by about 8 mV and takes some 300 ns to come back. The slow figures above were
+read from the same run with the drift check turned off, so they carry that drift. Two design faults remain
+there. DONE comes 8.7 ns after REF, the reset then runs into the next REF edge, and codes above about 75
+depend on the cycle before, so the transfer falls from about 500 ps on.
+
+The shortest interval that the gate passes is a runt at tt. The edge comes as ARM is set, PULSE is cut
+short, and the code (53) is far from its neighbours. In lock the loop keeps PULSE at mid-window, away from
+that edge.
+
+The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 20`` was stopped after
+sample 1 for lack of time, on the netlists before the split of the weight-64 plates. Sample 1, which
+stopped at the bias start-up node in the first cut, ran to its end and gave a step of 5.28 ps, a range of
+540 ps, an offset of 5.5 LSB, a DNL of 1.6 LSB, DONE at 5.85 ns and the reset's end at 7.36 ns. The spread
+of the step over 20 samples was not measured.
+
+The front-end run ``signoff sim signoff/tdc_front_end.toml front_end --corner tt`` (126 s of one core)
+gives a linear range of 621 ps, from 206 to 827 ps, with an LSB of 2.91 mV and a step of 5.49 ps. The
+sweep ends at 833 ps, so the top of that range is the bench's and not the pump's. Below 206 ps the
+difference bends away from the line by more than half an LSB, where the pump is turning on. The layout is
+not drawn yet (``layout = ""``), so signoff notes the cell and simulates its schematic.
+
+The capture run ``signoff sim signoff/hull_chime.toml capture --corner CORNER`` gives the table below. Its
+DONE source came 6 ns after REF in the tt run and 8.5 ns after REF, with a first pulse before the first
+REF edge, in the slow and fast runs. At slow one capture at the top band (3.51 GHz) was one count short,
+which doc/failures.rst lists as open.
+
+============================================ ======== ======== ========
+Figure                                       tt       slow     fast
+============================================ ======== ======== ========
+count errors, top band and 2.4 GHz           0        2        0
+PULSE, shortest to longest (ps)              154-496  210-553  113-487
+COUNT held after the sampling REF edge (ps)  421      597      417
+============================================ ======== ======== ========
+
+Devices: tdc_front_end 184 MOSFETs (pulse gate 134, pump 20, arrays 30), sar_comparator 15 and sar_control
+238, so ``tdc`` has 437 and its converter part (pump, arrays, comparator and SAR) 303, against 264 in the
+first cut and about 150 planned. pump_ref adds 25. The output latches (42), the reset's transmission
+gates and the longer DONE and CONV paths account for the growth. MOS junction areas are left to the kit model. Wire loads of 1
+to 6 fF sit on every net between blocks.
+
+Open points
+-----------
+
+* At slow DONE comes at 8.7 ns, so DONE and the reset do not end within 9 ns of REF. The comparator takes
+  0.3 to 0.4 ns a decision there, with its pair at about 0.6 V of common mode on a 1.14 V supply.
+* The reference loop's preset does not hold at slow, so the tdc bench there fails its own drift check.
+* The step spread under mismatch (row tdc_gain_spread) and the 3-sigma offset were not measured on these
+  netlists. Against the first cut's 3-sigma offset of 10.7 LSB each end needs 22 LSB. At tt the ends keep
+  18 (the first point after the runt) and 30, at fast 22 and 21, so the low end at tt falls short.
+* sar_control has 238 MOSFETs.
