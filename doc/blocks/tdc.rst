@@ -231,11 +231,11 @@ The shortest interval that the gate passes is a runt at tt. The edge comes as AR
 short, and the code (53) is far from its neighbours. In lock the loop keeps PULSE at mid-window, away from
 that edge.
 
-The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 20`` was stopped after
-sample 1 for lack of time, on the netlists before the split of the weight-64 plates. Sample 1, which
-stopped at the bias start-up node in the first cut, ran to its end and gave a step of 5.28 ps, a range of
-540 ps, an offset of 5.5 LSB, a DNL of 1.6 LSB, DONE at 5.85 ns and the reset's end at 7.36 ns. The spread
-of the step over 20 samples was not measured.
+The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 20`` was not made in
+full for lack of time. Sample 1, which stopped at the bias start-up node in the first cut, now runs to its
+end. On the netlists of this page it gives a step of 5.20 ps, a range of 540 ps, an offset of 5.4 LSB, a DNL
+of 0.30 LSB, codes 17 at the shortest pulse (98 ps) and 102 one period later, DONE at 6.01 ns and the
+reset's end at 7.43 ns. The spread of the step over 20 samples was not measured.
 
 The front-end run ``signoff sim signoff/tdc_front_end.toml front_end --corner tt`` (126 s of one core)
 gives a linear range of 621 ps, from 206 to 827 ps, with an LSB of 2.91 mV and a step of 5.49 ps. The
