@@ -3,10 +3,16 @@
 .subckt tdc_cdac VDD VSS TOPP TOPN SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13
 
 * Each bit is made of unit capacitors (1.14u square, 2.13 fF with its edge), so the
-* binary ratios hold at every corner. SWk low raises bottom plate k to VDD. SW0..SW6
-* drive the TOPP array (weights 1..64), SW7..SW13 the TOPN array.
+* binary ratios hold at every corner. SWk low raises bottom plate k to VDD. SW0..SW5
+* drive the TOPP array (weights 1..32), SW7..SW12 the TOPN array.
+* The half-scale offset is split between the two weight-64 plates. When RST falls, SW13
+* raises 32 units of TOPN and SW6 lowers 32 units of TOPP, and the other 32 units of each
+* stay at VSS. TOPP then starts low and TOPN high, which leaves the pump headroom on both
+* sides at slow, where TOPP alone used to climb into the pMOS source's saturation limit.
+* SW13 also raises the TOPP offset plate.
 * The SAR only raises plates while it converts, so the pull-ups are sized for a
-* 25 ps time constant and the pull-downs only have to finish within the reset.
+* 25 ps time constant. The pull-downs must finish within the reset, which lasts
+* about 1.5 ns at slow, so the heavy plates have pull-downs of 1u to 4u.
 
 * TOPP array
 xdp0p bp0 SW0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -23,7 +29,7 @@ xcp2_1 TOPP bp2 cap_cmim w=1.14u l=1.14u
 xcp2_2 TOPP bp2 cap_cmim w=1.14u l=1.14u
 xcp2_3 TOPP bp2 cap_cmim w=1.14u l=1.14u
 xdp3p bp3 SW3 VDD VDD sg13_lv_pmos w=2u l=0.13u
-xdp3n bp3 SW3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xdp3n bp3 SW3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xcp3_0 TOPP bp3 cap_cmim w=1.14u l=1.14u
 xcp3_1 TOPP bp3 cap_cmim w=1.14u l=1.14u
 xcp3_2 TOPP bp3 cap_cmim w=1.14u l=1.14u
@@ -33,7 +39,7 @@ xcp3_5 TOPP bp3 cap_cmim w=1.14u l=1.14u
 xcp3_6 TOPP bp3 cap_cmim w=1.14u l=1.14u
 xcp3_7 TOPP bp3 cap_cmim w=1.14u l=1.14u
 xdp4p bp4 SW4 VDD VDD sg13_lv_pmos w=4u l=0.13u
-xdp4n bp4 SW4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xdp4n bp4 SW4 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xcp4_0 TOPP bp4 cap_cmim w=1.14u l=1.14u
 xcp4_1 TOPP bp4 cap_cmim w=1.14u l=1.14u
 xcp4_2 TOPP bp4 cap_cmim w=1.14u l=1.14u
@@ -51,7 +57,7 @@ xcp4_13 TOPP bp4 cap_cmim w=1.14u l=1.14u
 xcp4_14 TOPP bp4 cap_cmim w=1.14u l=1.14u
 xcp4_15 TOPP bp4 cap_cmim w=1.14u l=1.14u
 xdp5p bp5 SW5 VDD VDD sg13_lv_pmos w=8u l=0.13u
-xdp5n bp5 SW5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdp5n bp5 SW5 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xcp5_0 TOPP bp5 cap_cmim w=1.14u l=1.14u
 xcp5_1 TOPP bp5 cap_cmim w=1.14u l=1.14u
 xcp5_2 TOPP bp5 cap_cmim w=1.14u l=1.14u
@@ -84,8 +90,8 @@ xcp5_28 TOPP bp5 cap_cmim w=1.14u l=1.14u
 xcp5_29 TOPP bp5 cap_cmim w=1.14u l=1.14u
 xcp5_30 TOPP bp5 cap_cmim w=1.14u l=1.14u
 xcp5_31 TOPP bp5 cap_cmim w=1.14u l=1.14u
-xdp6p bp6 SW6 VDD VDD sg13_lv_pmos w=2u l=0.13u   ; 64: set at reset release, never during conversion
-xdp6n bp6 SW6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdp6p bp6 SW6 VDD VDD sg13_lv_pmos w=2u l=0.13u   ; 32 of the 64 units: high during reset, low after
+xdp6n bp6 SW6 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xcp6_0 TOPP bp6 cap_cmim w=1.14u l=1.14u
 xcp6_1 TOPP bp6 cap_cmim w=1.14u l=1.14u
 xcp6_2 TOPP bp6 cap_cmim w=1.14u l=1.14u
@@ -118,38 +124,38 @@ xcp6_28 TOPP bp6 cap_cmim w=1.14u l=1.14u
 xcp6_29 TOPP bp6 cap_cmim w=1.14u l=1.14u
 xcp6_30 TOPP bp6 cap_cmim w=1.14u l=1.14u
 xcp6_31 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_32 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_33 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_34 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_35 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_36 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_37 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_38 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_39 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_40 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_41 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_42 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_43 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_44 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_45 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_46 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_47 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_48 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_49 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_50 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_51 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_52 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_53 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_54 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_55 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_56 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_57 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_58 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_59 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_60 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_61 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_62 TOPP bp6 cap_cmim w=1.14u l=1.14u
-xcp6_63 TOPP bp6 cap_cmim w=1.14u l=1.14u
+xcp6_32 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_33 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_34 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_35 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_36 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_37 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_38 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_39 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_40 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_41 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_42 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_43 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_44 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_45 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_46 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_47 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_48 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_49 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_50 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_51 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_52 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_53 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_54 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_55 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_56 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_57 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_58 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_59 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_60 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_61 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_62 TOPP VSS cap_cmim w=1.14u l=1.14u
+xcp6_63 TOPP VSS cap_cmim w=1.14u l=1.14u
 
 * TOPN array
 xdn0p bn0 SW7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -166,7 +172,7 @@ xcn2_1 TOPN bn2 cap_cmim w=1.14u l=1.14u
 xcn2_2 TOPN bn2 cap_cmim w=1.14u l=1.14u
 xcn2_3 TOPN bn2 cap_cmim w=1.14u l=1.14u
 xdn3p bn3 SW10 VDD VDD sg13_lv_pmos w=2u l=0.13u
-xdn3n bn3 SW10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xdn3n bn3 SW10 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xcn3_0 TOPN bn3 cap_cmim w=1.14u l=1.14u
 xcn3_1 TOPN bn3 cap_cmim w=1.14u l=1.14u
 xcn3_2 TOPN bn3 cap_cmim w=1.14u l=1.14u
@@ -176,7 +182,7 @@ xcn3_5 TOPN bn3 cap_cmim w=1.14u l=1.14u
 xcn3_6 TOPN bn3 cap_cmim w=1.14u l=1.14u
 xcn3_7 TOPN bn3 cap_cmim w=1.14u l=1.14u
 xdn4p bn4 SW11 VDD VDD sg13_lv_pmos w=4u l=0.13u
-xdn4n bn4 SW11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xdn4n bn4 SW11 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xcn4_0 TOPN bn4 cap_cmim w=1.14u l=1.14u
 xcn4_1 TOPN bn4 cap_cmim w=1.14u l=1.14u
 xcn4_2 TOPN bn4 cap_cmim w=1.14u l=1.14u
@@ -194,7 +200,7 @@ xcn4_13 TOPN bn4 cap_cmim w=1.14u l=1.14u
 xcn4_14 TOPN bn4 cap_cmim w=1.14u l=1.14u
 xcn4_15 TOPN bn4 cap_cmim w=1.14u l=1.14u
 xdn5p bn5 SW12 VDD VDD sg13_lv_pmos w=8u l=0.13u
-xdn5n bn5 SW12 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdn5n bn5 SW12 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xcn5_0 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xcn5_1 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xcn5_2 TOPN bn5 cap_cmim w=1.14u l=1.14u
@@ -227,8 +233,8 @@ xcn5_28 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xcn5_29 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xcn5_30 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xcn5_31 TOPN bn5 cap_cmim w=1.14u l=1.14u
-xdn6p bn6 SW13 VDD VDD sg13_lv_pmos w=2u l=0.13u   ; 64: set at reset release, never during conversion
-xdn6n bn6 SW13 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdn6p bn6 SW13 VDD VDD sg13_lv_pmos w=2u l=0.13u   ; 32 of the 64 units: raised at reset release
+xdn6n bn6 SW13 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xcn6_0 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_1 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_2 TOPN bn6 cap_cmim w=1.14u l=1.14u
@@ -261,42 +267,78 @@ xcn6_28 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_29 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_30 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_31 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_32 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_33 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_34 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_35 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_36 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_37 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_38 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_39 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_40 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_41 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_42 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_43 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_44 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_45 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_46 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_47 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_48 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_49 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_50 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_51 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_52 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_53 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_54 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_55 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_56 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_57 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_58 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_59 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_60 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_61 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_62 TOPN bn6 cap_cmim w=1.14u l=1.14u
-xcn6_63 TOPN bn6 cap_cmim w=1.14u l=1.14u
+xcn6_32 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_33 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_34 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_35 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_36 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_37 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_38 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_39 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_40 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_41 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_42 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_43 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_44 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_45 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_46 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_47 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_48 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_49 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_50 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_51 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_52 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_53 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_54 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_55 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_56 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_57 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_58 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_59 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_60 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_61 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_62 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcn6_63 TOPN VSS cap_cmim w=1.14u l=1.14u
+
+* offset plates, 14 units on each side
+* The TOPP plate rises with plate 64 of TOPN when RST falls, so the SAR starts
+* 14 LSB nearer zero and code 0 sits below the shortest pulse the gate passes. The
+* TOPN plate stays at VSS and only keeps the two top plates equal.
+xdpop bpo SW13 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xdpon bpo SW13 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xcpo_0 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_1 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_2 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_3 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_4 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_5 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_6 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_7 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_8 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_9 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_10 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_11 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_12 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcpo_13 TOPP bpo cap_cmim w=1.14u l=1.14u
+xcno_0 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_1 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_2 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_3 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_4 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_5 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_6 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_7 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_8 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_9 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_10 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_11 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_12 TOPN VSS cap_cmim w=1.14u l=1.14u
+xcno_13 TOPN VSS cap_cmim w=1.14u l=1.14u
 
 * attenuation
-* 0.52 pF on each top plate brings it to 0.82 pF, so 600 ps of pump current moves a
-* plate by 0.2 V and one LSB is 3.1 mV differential. It does not set the step.
+* 0.52 pF on each top plate brings it to about 0.85 pF with the offset plates, so
+* 600 ps of pump current moves a plate by 0.2 V and one LSB is 3.0 mV differential.
+* It does not set the step.
 xcap TOPP VSS cap_cmim w=18.6u l=18.6u
 xcan TOPN VSS cap_cmim w=18.6u l=18.6u
 
@@ -315,4 +357,5 @@ cwn3 bn3 VSS 2.5f
 cwn4 bn4 VSS 3f
 cwn5 bn5 VSS 3.5f
 cwn6 bn6 VSS 4f
+cwpo bpo VSS 1.5f
 .ends tdc_cdac
