@@ -9,6 +9,9 @@ vdd VDD 0 {vdd}
 ven ven 0 {vdd}
 ren ven EN 200
 xbias VCML VDD 0 EN IB_DCO VSW IB_CML IB_OTA bias
+
+* 0 V in the swing reference line, raised by 10 mV once to measure df/dVSW
+vsws VSW VSW_DCO 0
 * receiving diode of pump_ref, copied for IB_OTA
 xmota IB_OTA IB_OTA 0 0 sg13_lv_nmos w=1u l=1u
 
@@ -41,7 +44,7 @@ rf6 cf6 FINE6 200
 rf7 cf7 FINE7 200
 
 * oscillator and its load
-xdco VCML_DCO VDD 0 IB_DCO VSW BAND0 BAND1 BAND2 BAND3 BAND4
+xdco VCML_DCO VDD 0 IB_DCO VSW_DCO BAND0 BAND1 BAND2 BAND3 BAND4
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 OUTP OUTN dco
 xc2c VCML VDD 0 OUTP OUTN IB_CML CKV CKV_BUF cml2cmos
 * inputs of div2 with the pulse gate, and of the clock buffer
@@ -68,20 +71,23 @@ cw_fine7 FINE7 0 5f
 * start-up kick
 * The balanced ring is an equilibrium of the operating point, so a 100 ps pulse
 * into OUTP starts it. It is over long before the saved window begins.
-ikick 0 OUTP pulse(0 200u 10p 20p 20p 100p)
+ikick 0 OUTP pulse(0 400u 10p 20p 20p 100p)
+
+* temperature sensor for the drift run, tied to nothing else
+btemp tsense 0 v=temper
+rtemp tsense 0 1k
 
 * operating-point guess
-* Without it most operating points fall back to gmin stepping, which costs as
-* much as the transient itself. The values follow the corner's supplies, fitted
-* to the operating points at tt, slow and fast, and are only a starting guess.
-.nodeset v(xdco.vg)={1.14+1.8*(vcml-1.8)} v(xdco.nd)={0.816-0.69*(vcml-1.8)}
-+ v(xdco.sum)={0.91+1.08*(vcml-1.8)} v(xdco.fsum)={1.44+1.0*(vcml-1.8)}
-+ v(xdco.t1)=0.806 v(xdco.t2)=0.806 v(xdco.t3)=0.806
-+ v(xdco.xr)={vcml-0.3} v(xdco.er)={1.05+0.17*(vcml-1.8)}
-+ v(xdco.p1)={vcml-0.18} v(xdco.n1)={vcml-0.18} v(xdco.p2)={vcml-0.18} v(xdco.n2)={vcml-0.18}
-+ v(OUTP)={vcml-0.18} v(OUTN)={vcml-0.18}
-+ v(xdco.ot)={0.583+1.4*(vcml-1.8)} v(xdco.o1)={1.111+1.7*(vcml-1.8)}
-+ v(IB_DCO)={0.921-0.27*(vcml-1.8)} v(VSW)={vcml*5/6}
+* Without it every operating point falls back to gmin stepping, which costs
+* more than the transient itself. The values are the operating point at tt,
+* shifted with VCML where the node hangs from it, and are only a start.
+.nodeset v(xdco.ng)=0.89 v(xdco.xu)=0.42 v(xdco.xru)=0.41 v(xdco.ta)=0.59 v(xdco.ot)=0.63
++ v(xdco.x)={vcml-0.30} v(xdco.sx)={vcml-0.07} v(xdco.tap)={vcml-0.30} v(xdco.sr)={vcml-0.07}
++ v(xdco.xr)={vcml-0.61} v(xdco.er)={vcml-0.75} v(xdco.oa)={vcml-0.68} v(xdco.o1)={vcml-0.58}
++ v(xdco.vg)={vcml-0.72} v(xdco.sum)={vcml-0.83} v(xdco.fsum)={vcml-0.74} v(xdco.nd)=0.815 v(xdco.nr)=0.81
++ v(xdco.t1)={vcml-1.10} v(xdco.t2)={vcml-1.10} v(xdco.t3)={vcml-1.10}
++ v(xdco.p1)={vcml-0.30} v(xdco.n1)={vcml-0.30} v(xdco.p2)={vcml-0.30} v(xdco.n2)={vcml-0.30}
++ v(OUTP)={vcml-0.30} v(OUTN)={vcml-0.30} v(IB_DCO)=0.92 v(VSW)={vcml*5/6} v(VSW_DCO)={vcml*5/6}
 + v(xbias.vp)={0.583+2.0*(vdd-1.2)} v(xbias.vn)={0.467-0.96*(vdd-1.2)}
 + v(xbias.dhv)={0.80+1.43*(vcml-1.8)} v(xbias.src)={0.119-0.3*(vdd-1.2)}
 + v(IB_CML)={0.536-1.05*(vdd-1.2)} v(IB_OTA)={0.421-0.7*(vdd-1.2)}
@@ -105,18 +111,20 @@ set wr_vecnames
 * and vectors made by let stay behind in the old one.
 op
 set high = $&v(vdd)
+set cml = $&v(vcml_dco)
+let ambient = v(tsense)
+set ambient = $&ambient
+wrdata dco_op.txt v(xdco.ng) v(xdco.x) v(xdco.sx) v(xdco.xu) v(xdco.oa) v(xdco.ta)
++ v(xdco.sum) v(xdco.fsum) v(xdco.nd) v(xdco.nr) v(xdco.xr) v(xdco.tap) v(xdco.sr) v(xdco.er) v(xdco.xru)
++ v(xdco.vg) v(xdco.ot) v(xdco.o1) v(xdco.t1) v(xdco.p1) v(xdco.g0) v(xdco.h0) v(ib_dco) v(vsw)
 
 * Every run of a band, the fine sweep included, steps at 1/50 of the period at
 * fine code 255 of the band below plus 5 %, so every corner gets 50 points a
 * cycle. One step for the whole band matters because the trapezoidal error of
 * about 0.1 % at 50 points a cycle moves with the step and would bend K_DCO.
 * The first guess is above band 0 at the fast corner.
-* The swing servo is still settling from the operating point in the window, so
-* the frequencies read about 1.4 % above a 40 ns run (band 16, fine 128, tt).
-* The period for the band choice is taken over about 85 % of the window, the
-* same span as the figures, because its first nanoseconds read up to 2 % fast.
-set start = 0.5e-9
-set stop = 4.5e-9
+set start = 0.4e-9
+set stop = 2.8e-9
 set guess = 2.4e9
 set center = 0
 set distance = 1e12
@@ -145,7 +153,7 @@ while $b < 32
     alter vf6 dc = $&level
     alter vf7 dc = $&level
     tran $step $stop $start $step
-    wrdata dco_b{$b}_f{$fc}.txt v(outp) v(outn) i(vcmld) v(vcml_dco)
+    wrdata dco_b{$b}_f{$fc}.txt v(outp) v(outn) i(vcmld) v(vcml_dco) v(xdco.p1) v(xdco.n2)
     meas tran tfirst when v(outp)=v(outn) rise=1
     meas tran tearly when v(outp)=v(outn) rise=3
     let count = floor(1.7 * ($stop - $start) / (tearly - tfirst))
@@ -156,6 +164,11 @@ while $b < 32
     set guess = $&guess
     let sum = $sum + 0.5 * found
     set sum = $&sum
+    if $fc = 0
+      set low = $&found
+    else
+      set top = $&found
+    end
     let next = $fc + 255
     set fc = $&next
   end
@@ -166,6 +179,8 @@ while $b < 32
     set distance = $&gap
     set center = $b
     set sweepstep = $step
+    set f0 = $low
+    set f255 = $top
   end
   let next = $b + 1
   set b = $&next
@@ -179,19 +194,72 @@ while $bit < 5
   let next = $bit + 1
   set bit = $&next
 end
-set fc = 64
-while $fc < 255
-  set bit = 0
-  while $bit < 8
-    let level = $high * (floor($fc / 2^$bit) % 2)
-    alter vf{$bit} dc = $&level
-    let next = $bit + 1
-    set bit = $&next
+set previous = 0
+set fprevious = $f0
+set lock = -1
+foreach fc 64 128 192 255
+  if $fc < 255
+    set bit = 0
+    while $bit < 8
+      let level = $high * (floor($fc / 2^$bit) % 2)
+      alter vf{$bit} dc = $&level
+      let next = $bit + 1
+      set bit = $&next
+    end
+    tran $sweepstep $stop $start $sweepstep
+    wrdata dco_b{$center}_f{$fc}.txt v(outp) v(outn) i(vcmld) v(vcml_dco) v(xdco.p1) v(xdco.n2)
+    meas tran tfirst when v(outp)=v(outn) rise=1
+    meas tran tearly when v(outp)=v(outn) rise=3
+    let count = floor(1.7 * ($stop - $start) / (tearly - tfirst))
+    set count = $&count
+    meas tran tlast when v(outp)=v(outn) rise=$count
+    let found = ($count - 1) / (tlast - tfirst)
+    set here = $&found
+  else
+    set here = $f255
   end
-  tran $sweepstep $stop $start $sweepstep
-  wrdata dco_b{$center}_f{$fc}.txt v(outp) v(outn) i(vcmld) v(vcml_dco)
-  let next = $fc + 64
-  set fc = $&next
+
+  * lock code by linear interpolation between swept codes
+  if $lock < 0
+    if $here >= 3.2e9
+      let code = floor($previous + ($fc - $previous) * (3.2e9 - $fprevious) / ($here - $fprevious) + 0.5)
+      set lock = $&code
+    end
+  end
+  set previous = $fc
+  set fprevious = $here
 end
+if $lock < 0
+  set lock = 255
+end
+
+* runs at the lock code: nominal, swing reference +10 mV, VCML +10 mV, +5 K
+set bit = 0
+while $bit < 8
+  let level = $high * (floor($lock / 2^$bit) % 2)
+  alter vf{$bit} dc = $&level
+  let next = $bit + 1
+  set bit = $&next
+end
+tran $sweepstep $stop $start $sweepstep
+wrdata dco_b{$center}_f{$lock}.txt v(outp) v(outn) i(vcmld) v(vcml_dco) v(xdco.p1) v(xdco.n2)
+
+alter vsws dc = 0.01
+tran $sweepstep $stop $start $sweepstep
+wrdata dco_vsw10m_b{$center}_f{$lock}.txt v(outp) v(outn) i(vcmld) v(vcml_dco) v(xdco.p1) v(xdco.n2)
+alter vsws dc = 0
+
+let raised = $cml + 0.01
+alter vcml dc = $&raised
+alter vcmld dc = $&raised
+tran $sweepstep $stop $start $sweepstep
+wrdata dco_vcml10m_b{$center}_f{$lock}.txt v(outp) v(outn) i(vcmld) v(vcml_dco) v(xdco.p1) v(xdco.n2)
+alter vcml dc = $cml
+alter vcmld dc = $cml
+
+let warmer = $ambient + 5
+option temp = $&warmer
+tran $sweepstep $stop $start $sweepstep
+wrdata dco_temp5k_b{$center}_f{$lock}.txt v(outp) v(outn) i(vcmld) v(vcml_dco) v(xdco.p1) v(xdco.n2)
 .endc
 .end

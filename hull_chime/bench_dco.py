@@ -1,4 +1,4 @@
-"""DCO bench figures: band coverage, overlap, swing, power and K_DCO."""
+"""DCO bench figures: band coverage, overlap, fine range, swing, power, K_DCO and sensitivities."""
 
 import os
 import re
@@ -10,9 +10,15 @@ import numpy as np
 from hull_chime.measure import read_wrdata, rising_edges
 
 LOCK_HZ = 3.2e9
+LOW_HZ = 2.4e9
 FINE_CODES = 256
 RUN_NAME = re.compile(r"^dco_b(\d+)_f(\d+)\.txt$")
-COLUMNS = ["v(outp)", "v(outn)", "i(vcmld)", "v(vcml_dco)"]
+PERTURBED_NAME = re.compile(r"^dco_([a-z0-9]+)_b(\d+)_f(\d+)\.txt$")
+COLUMNS = ["v(outp)", "v(outn)", "i(vcmld)", "v(vcml_dco)", "v(xdco.p1)", "v(xdco.n2)"]
+OPERATING_POINT = "dco_op.txt"
+
+# steps of the perturbed runs at the lock code, in V or K
+PERTURBATIONS = {"vsw10m": 0.01, "vcml10m": 0.01, "temp5k": 5.0}
 
 
 # waveform measurements
@@ -24,7 +30,7 @@ def differential_edges(t, outp, outn):
     return rising_edges(t, difference, 0.0)
 
 
-def frequency(t, outp, outn, minimum_cycles=4):
+def frequency(t, outp, outn, minimum_cycles=3):
     """Oscillation frequency in Hz from the mean period of the differential edges.
 
     The mean period is the span of the first to the last rising edge over the
@@ -55,6 +61,17 @@ def swing(t, outp, outn):
     mask = whole_cycles(t, outp, outn)
     v = np.asarray(outp, dtype=float)[mask]
     return float(v.max() - v.min())
+
+
+def base_collector_max(t, base, collector, outp, outn):
+    """Largest base-collector voltage of a ring device over whole cycles, in volts.
+
+    Positive means forward bias. p1 drives the base of the device whose
+    collector is n2, so v(p1) - v(n2) peaks while that device is on.
+    """
+    mask = whole_cycles(t, outp, outn)
+    difference = np.asarray(base, dtype=float)[mask] - np.asarray(collector, dtype=float)[mask]
+    return float(difference.max())
 
 
 def supply_power(t, current, voltage, outp, outn):
@@ -152,6 +169,21 @@ def lock_code(codes, frequencies, target=LOCK_HZ):
     return int(np.clip(np.rint(code), 0, FINE_CODES - 1))
 
 
+def code_for(ranges, target):
+    """(band, code, Hz per code) that reach target, by a straight line through the band's end codes.
+
+    Of the bands whose fine range holds the target, the one with the target
+    nearest its middle is taken. None if no band holds it.
+    """
+    holding = [band for band, (low, high) in ranges.items() if low <= target <= high]
+    if not holding:
+        return None
+    band = min(holding, key=lambda b: abs(0.5 * sum(ranges[b]) - target))
+    low, high = ranges[band]
+    gain = (high - low) / (FINE_CODES - 1)
+    return band, int(np.rint((target - low) / gain)), gain
+
+
 def kdco_at(codes, frequencies, code, half_width=32):
     """Secant gain in Hz per code over code +- half_width, inside the measured codes."""
     low = max(code - half_width, codes[0])
@@ -178,10 +210,73 @@ def read_runs(folder):
             "f": frequency(t, outp, outn),
             "swing": swing(t, outp, outn),
             "power": supply_power(t, data["i(vcmld)"], data["v(vcml_dco)"], outp, outn),
+            "vbc": base_collector_max(t, data["v(xdco.p1)"], data["v(xdco.n2)"], outp, outn),
+            "vcml": float(np.mean(data["v(vcml_dco)"])),
         }
     if not results:
         raise ValueError(f"{folder}: no DCO run files")
     return results
+
+
+def read_perturbed(folder):
+    """{name: ((band, fine), Hz)} from the perturbed runs at the lock code.
+
+    Every name in PERTURBATIONS must be there exactly once, and no other.
+    """
+    found = {}
+    for path in sorted(Path(folder).iterdir()):
+        match = PERTURBED_NAME.match(path.name)
+        if not match:
+            continue
+        name = match.group(1)
+        if name not in PERTURBATIONS:
+            raise ValueError(f"{path.name}: unknown perturbation {name}")
+        if name in found:
+            raise ValueError(f"more than one run for {name}")
+        data = read_wrdata(path, COLUMNS)
+        key = (int(match.group(2)), int(match.group(3)))
+        found[name] = (key, frequency(data["time"], data["v(outp)"], data["v(outn)"]))
+    missing = sorted(set(PERTURBATIONS) - set(found))
+    if missing:
+        raise ValueError(f"no perturbed run for {', '.join(missing)}")
+    return found
+
+
+def sensitivities(results, perturbed):
+    """{name: (f_perturbed - f_nominal) / step} against the nominal run at the same codes."""
+    slopes = {}
+    for name, (key, f) in perturbed.items():
+        if key not in results:
+            raise ValueError(f"{name}: no nominal run at band {key[0]} fine {key[1]}")
+        slopes[name] = (f - results[key]["f"]) / PERTURBATIONS[name]
+    return slopes
+
+
+def read_operating_point(folder):
+    """{node: volts} from the operating point that the deck writes with wrdata.
+
+    The file holds a header and exactly one row, whose first column is the
+    scale that ngspice picks for an operating point.
+    """
+    path = Path(folder) / OPERATING_POINT
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise ValueError(f"{path}: expected a header and one row of equal width")
+    try:
+        values = [float(field) for field in lines[1]]
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric field") from None
+    voltages = {}
+    for name, value in zip(lines[0][1:], values[1:]):
+        if name.startswith("v(") and name.endswith(")"):
+            if not np.isfinite(value):
+                raise ValueError(f"{path}: {name} is not finite")
+            voltages[name[2:-1].lower()] = value
+    if not voltages:
+        raise ValueError(f"{path}: no node voltages")
+    return voltages
 
 
 def report(folder, out=sys.stdout):
@@ -190,19 +285,20 @@ def report(folder, out=sys.stdout):
     ranges = band_ranges(runs)
 
     # bands
-    print("band  f_fine0_ghz  f_fine255_ghz  span_mhz  step_to_next_mhz  overlap_pct", file=out)
+    print("band  f_fine0_ghz  f_fine255_ghz  span_mhz  step_to_next_mhz  overlap_pct  fine_range_steps", file=out)
     overlaps = band_overlaps(ranges)
     for band, (low, high) in ranges.items():
         if band + 1 in ranges:
-            step = f"{(ranges[band + 1][0] - low) / 1e6:16.1f}  {overlaps[band]:11.1f}"
+            step = ranges[band + 1][0] - low
+            tail = f"{step / 1e6:16.1f}  {overlaps[band]:11.1f}  {(high - low) / step:16.2f}"
         else:
-            step = ""
-        print(f"{band:4d}  {low / 1e9:11.4f}  {high / 1e9:13.4f}  {(high - low) / 1e6:8.1f}  {step}", file=out)
+            tail = ""
+        print(f"{band:4d}  {low / 1e9:11.4f}  {high / 1e9:13.4f}  {(high - low) / 1e6:8.1f}  {tail}", file=out)
 
     # lock point
-    # The deck picks the band for the fine sweep from a short early window, so
-    # near a tie it can pick the neighbour of the band chosen here. Either
-    # holds 3.2 GHz inside its fine range; the swept band is the one reported.
+    # The deck picks the band for the fine sweep from its end codes, so near a
+    # tie it can pick the neighbour of the band chosen here. Either holds
+    # 3.2 GHz inside its fine range, and the swept band is the one reported.
     band = swept_band(runs)
     nearest = nearest_band(ranges)
     if abs(nearest - band) > 1:
@@ -220,12 +316,26 @@ def report(folder, out=sys.stdout):
         print(f"{codes[k]:9.0f}  {codes[k + 1]:7.0f}  {frequencies[k] / 1e9:10.4f}  {slope / 1e6:17.4f}", file=out)
 
     lock_run = min(((b, f) for b, f in results if b == band), key=lambda key: abs(results[key]["f"] - LOCK_HZ))
+    lock = results[lock_run]
     swings = [value["swing"] for value in results.values()]
     spans = [high - low for low, high in ranges.values()]
-    coverage = [min(spans[b], spans[b + 1]) / (ranges[b + 1][0] - ranges[b][0])
+    coverage = [(ranges[b][1] - ranges[b][0]) / (ranges[b + 1][0] - ranges[b][0])
                 for b in ranges if b + 1 in ranges]
     print(f"swing over all runs {min(swings):.3f} to {max(swings):.3f} V", file=out)
-    print(f"lock run band {lock_run[0]} fine {lock_run[1]} at {results[lock_run]['f'] / 1e9:.4f} GHz", file=out)
+    print(f"lock run band {lock_run[0]} fine {lock_run[1]} at {lock['f'] / 1e9:.4f} GHz", file=out)
+
+    # sensitivities at the lock run
+    slopes = sensitivities(results, read_perturbed(folder))
+
+    # 2.4 GHz, from the band's end codes
+    low_point = code_for(ranges, LOW_HZ)
+    if low_point is None:
+        print("note: no band holds 2.4 GHz, so no band and code are given for it", file=out)
+
+    # operating point
+    print("operating point (V)", file=out)
+    for node, volts in read_operating_point(folder).items():
+        print(f"  {node:12s} {volts:8.4f}", file=out)
 
     low_band, overlap = smallest_overlap(ranges)
     figures = {
@@ -233,16 +343,26 @@ def report(folder, out=sys.stdout):
         "fmax_ghz": max(high for _, high in ranges.values()) / 1e9,
         "band_overlap_pct": overlap,
         "band_overlap_low_band": low_band,
-        "swing_v": results[lock_run]["swing"],
+        "fine_range_steps_min": min(coverage),
+        "swing_v": lock["swing"],
         "swing_min_v": min(swings),
         "swing_max_v": max(swings),
-        "kdco_mhz_per_code": kdco / 1e6,
+        "vbc_max_v": max(value["vbc"] for value in results.values()),
         "lock_band": band,
         "lock_fine": code,
-        "power_mw": results[lock_run]["power"] * 1e3,
+        "kdco_mhz_per_code": kdco / 1e6,
+        "fine_step_mhz": kdco / 1e6,
         "fine_step_max_mhz": max(spans) / (FINE_CODES - 1) / 1e6,
-        "fine_range_per_step_min": min(coverage),
+        "power_mw": lock["power"] * 1e3,
+        "current_ma": lock["power"] / lock["vcml"] * 1e3,
+        "drift_mhz_per_k": slopes["temp5k"] / 1e6,
+        "drift_ppm_per_k": slopes["temp5k"] / lock["f"] * 1e6,
+        "dfdvsw_mhz_per_mv": slopes["vsw10m"] / 1e9,
+        "dfdvcml_mhz_per_mv": slopes["vcml10m"] / 1e9,
     }
+    if low_point is not None:
+        figures["band_2g4"], figures["fine_2g4"], gain = low_point
+        figures["kdco_2g4_mhz_per_code"] = gain / 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=out)
     return figures

@@ -1,128 +1,206 @@
-* hull-chime DCO: three-stage npn13G2 CML ring, current bands, servoed loads
-
-* Bands and fine code set the ring's tail current, and the OTA servoes a
-* triode pMOS beside each rppd load so that the replica drop stays at VSW.
-* The frequency then follows I / (swing * C) with the swing held, and every
-* band and fine switch is an nMOS to VSS driven straight from 1.2 V CMOS.
-* Switched rppd loads were dropped because each of 30 load switches would
-* need its own 1.8 V gate drive and a level shifter per bit.
-* MOS junction areas are left at 0, so the kit model computes them.
+* hull-chime DCO: three-stage npn13G2 CML ring, switched rppd load and tail bands, fine pMOS share
 
 .subckt dco VCML VDD VSS IB_DCO VSW BAND0 BAND1 BAND2 BAND3 BAND4
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 OUTP OUTN
 
-* IB_DCO termination
-xmib IB_DCO IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=112  ; 112 units of 0.18 uA, weak inversion (gm/ID table, sg13_hv_nmos)
+* OTA bias
+xmib IB_DCO IB_DCO VSS VSS sg13_hv_nmos w=2u l=2u m=4
+xmta ta IB_DCO VSS VSS sg13_hv_nmos w=2u l=2u m=2
+xmtb ot IB_DCO VSS VSS sg13_hv_nmos w=2u l=2u m=1
+
+* unit current reference
+xsx sx VSS VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=1
+xrx x sx VSS rppd w=0.5u l=53.5u b=0
+xcx x VDD xu VSS sg13_hv_nmos w=1u l=0.45u m=4
+xux xu ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=60
+xma1 oa x ta VSS sg13_hv_nmos w=4u l=1u
+xma2 ng VSW ta VSS sg13_hv_nmos w=4u l=1u
+xma3 oa oa VCML VCML sg13_lv_pmos w=2u l=2u
+xma4 ng oa VCML VCML sg13_lv_pmos w=2u l=2u
 
 * band dac
-* Every copy of IB_DCO is made of the one unit device. Units of other sizes
-* moved the band step against the fine range by 40 % between -40 and 105 C.
-* The ring's frequency rises as about I^0.8, so a base of 65 units and steps
-* of 4 are needed to span 1.8 to 4.2 GHz.
-xmb sum IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=65      ; 11.6 uA, band 0
-xmb0 db0 IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=4      ; 0.71 uA a band step
-xmb1 db1 IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=8
-xmb2 db2 IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=16
-xmb3 db3 IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=32
-xmb4 db4 IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=64
-xsb0 sum BAND0 db0 VSS sg13_hv_nmos w=1u l=0.45u m=1     ; on, it cascodes the unit with db near VDD - 0.75 V
+xmb sum ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=108
+xmb0 db0 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=8
+xmb1 db1 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=12
+xmb2 db2 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=24
+xmb3 db3 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=48
+xmb4 db4 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=96
+xsb0 sum BAND0 db0 VSS sg13_hv_nmos w=1u l=0.45u m=1
 xsb1 sum BAND1 db1 VSS sg13_hv_nmos w=1u l=0.45u m=1
 xsb2 sum BAND2 db2 VSS sg13_hv_nmos w=1u l=0.45u m=1
 xsb3 sum BAND3 db3 VSS sg13_hv_nmos w=1u l=0.45u m=2
 xsb4 sum BAND4 db4 VSS sg13_hv_nmos w=1u l=0.45u m=4
 
 * fine dac
-* One unit a code, divided by 27 in the fold, where a band step is 6 units, so
-* 255 codes span 1.6 band steps.
-* Each unit is steered between fsum and VCML and so stays in saturation. With a
-* plain series switch its drain fell to 0 V when off, and the change of channel
-* charge on turn-on kicked IB_DCO up by 70 mV, which held the ring about 30 %
-* fast for over 20 ns after a full-scale step. Both sides are wide so that the
-* drain moves little between them, and a full-scale step now kicks IB_DCO by 5 mV.
-xmf0 df0 IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=1   ; long, so that 0.18 uA is a whole device
-xmf1 df1 IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=2
-xmf2 df2 IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=4
-xmf3 df3 IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=8
-xmf4 df4 IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=16
-xmf5 df5 IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=32
-xmf6 df6 IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=64
-xmf7 df7 IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=128
-xmfk fsum IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=4      ; keeps the fold alive at code 0, an offset of 4 codes
-xsf0 fsum FINE0 df0 VSS sg13_hv_nmos w=1u l=0.45u m=2         ; on: df near 0.45 V, so the dump side is cut off
-xdf0 VCML IB_DCO df0 VSS sg13_hv_nmos w=0.3u l=0.45u m=4      ; dump side, gate on the IB_DCO line
+xmfk fsum ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=102
+xmf0 df0 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=1
+xmf1 df1 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=2
+xmf2 df2 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=4
+xmf3 df3 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=8
+xmf4 df4 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=16
+xmf5 df5 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=32
+xmf6 df6 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=64
+xmf7 df7 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=128
+xsf0 fsum FINE0 df0 VSS sg13_hv_nmos w=1u l=0.45u m=2
+xdf0 VCML ng df0 VSS sg13_hv_nmos w=0.3u l=0.45u m=4
 xsf1 fsum FINE1 df1 VSS sg13_hv_nmos w=1u l=0.45u m=2
-xdf1 VCML IB_DCO df1 VSS sg13_hv_nmos w=0.3u l=0.45u m=4
+xdf1 VCML ng df1 VSS sg13_hv_nmos w=0.3u l=0.45u m=4
 xsf2 fsum FINE2 df2 VSS sg13_hv_nmos w=1u l=0.45u m=2
-xdf2 VCML IB_DCO df2 VSS sg13_hv_nmos w=0.3u l=0.45u m=4
+xdf2 VCML ng df2 VSS sg13_hv_nmos w=0.3u l=0.45u m=4
 xsf3 fsum FINE3 df3 VSS sg13_hv_nmos w=1u l=0.45u m=2
-xdf3 VCML IB_DCO df3 VSS sg13_hv_nmos w=0.3u l=0.45u m=4
+xdf3 VCML ng df3 VSS sg13_hv_nmos w=0.3u l=0.45u m=4
 xsf4 fsum FINE4 df4 VSS sg13_hv_nmos w=1u l=0.45u m=2
-xdf4 VCML IB_DCO df4 VSS sg13_hv_nmos w=0.3u l=0.45u m=8
+xdf4 VCML ng df4 VSS sg13_hv_nmos w=0.3u l=0.45u m=8
 xsf5 fsum FINE5 df5 VSS sg13_hv_nmos w=1u l=0.45u m=4
-xdf5 VCML IB_DCO df5 VSS sg13_hv_nmos w=0.3u l=0.45u m=16
+xdf5 VCML ng df5 VSS sg13_hv_nmos w=0.3u l=0.45u m=16
 xsf6 fsum FINE6 df6 VSS sg13_hv_nmos w=1u l=0.45u m=8
-xdf6 VCML IB_DCO df6 VSS sg13_hv_nmos w=0.3u l=0.45u m=32
+xdf6 VCML ng df6 VSS sg13_hv_nmos w=0.3u l=0.45u m=32
 xsf7 fsum FINE7 df7 VSS sg13_hv_nmos w=1u l=0.45u m=16
-xdf7 VCML IB_DCO df7 VSS sg13_hv_nmos w=0.3u l=0.45u m=64
+xdf7 VCML ng df7 VSS sg13_hv_nmos w=0.3u l=0.45u m=64
 
 * fold to the tail line
-xpd sum sum VCML VCML sg13_hv_pmos w=4u l=1u m=4         ; VSG about 0.95 at 30 uA keeps the dac drains above 0.5 V (gm/ID table, sg13_hv_pmos)
-xpm nd sum VCML VCML sg13_hv_pmos w=4u l=1u m=6          ; 1.5 times the band sum
-xpf fsum fsum VCML VCML sg13_hv_pmos w=4u l=1u m=27      ; 27:1 divide of the fine sum
+xpd sum sum VCML VCML sg13_hv_pmos w=4u l=1u m=6
+xpm nd sum VCML VCML sg13_hv_pmos w=4u l=1u m=9
+xpf fsum fsum VCML VCML sg13_hv_pmos w=4u l=1u m=16
 xpfm nd fsum VCML VCML sg13_hv_pmos w=4u l=1u m=1
-xnd nd nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=2          ; tail line, unit of the ring tails
+xpfr nr fsum VCML VCML sg13_hv_pmos w=4u l=1u m=1
+xnd nd nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=2
+xnr nr nr VSS VSS sg13_hv_nmos w=0.3u l=2u m=2
 
 * replica half-stage
-* Its tail is 1/16 of a ring tail and its load 3/32 of a ring load, so the ring
-* itself is driven 1.5 times harder than VSW. A three-stage ring runs near sine
-* and reaches only about 0.65 of I*R, which brings the ring back to about 0.3 V.
-xqr xr VCML er VSS npn13G2 Nx=1                          ; base at VCML like an on device of the ring
-xrr VCML xr VSS rppd w=0.5u l=45.1u b=0                  ; 23.5 kohm, 32/3 of a ring load
-xpr xr vg VCML VCML sg13_lv_pmos w=0.3u l=0.15u m=3
-xmtr er nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=2
+xqr xr VCML er VSS npn13G2 Nx=1
+xsr sr VSS VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=1
+xrr tap sr VSS rppd w=0.5u l=53.5u b=0
+xrr2 xr tap VSS rppd w=0.5u l=70u b=0
+xpr xr vg VCML VCML sg13_lv_pmos w=0.5u l=0.15u m=1
+xmtr er nr VSS VSS sg13_hv_nmos w=0.3u l=2u m=27
+xcr er VDD xru VSS sg13_hv_nmos w=1u l=0.45u m=4
+xur xru ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=60
 
-* swing servo
-* A rising replica node raises vg and weakens the pMOS loads.
-xmo5 ot IB_DCO VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=112   ; 20 uA tail
-xmo1 o1 xr ot VSS sg13_hv_nmos w=2u l=0.5u               ; VGS about 0.85 keeps the output floor near 0.7 V (gm/ID table, sg13_hv_nmos)
-xmo2 vg VSW ot VSS sg13_hv_nmos w=2u l=0.5u
-xmo3 o1 o1 VCML VCML sg13_lv_pmos w=2u l=1u              ; thin oxide, so o1 sits near 1.2 V and xmo1 stays saturated
-xmo4 vg o1 VCML VCML sg13_lv_pmos w=2u l=1u
-xcvg VCML vg cap_cmim w=4u l=4u                          ; 24 fF, about 70 MHz loop, referenced to VCML like the pMOS sources
+* fine servo
+xmo1 o1 tap ot VSS sg13_hv_nmos w=4u l=1u
+xmo2 vg VSW ot VSS sg13_hv_nmos w=4u l=1u
+xmo3 o1 o1 VCML VCML sg13_lv_pmos w=2u l=2u
+xmo4 vg o1 VCML VCML sg13_lv_pmos w=2u l=2u
+xcvg VCML vg cap_cmim w=10u l=10u
+
+* level shifters
+xla0 g0 BAND0 VSS VSS sg13_hv_nmos w=2u l=0.45u m=1
+xlb0 h0 VDD BAND0 VSS sg13_hv_nmos w=2u l=0.45u m=1
+xlc0 g0 h0 VCML VCML sg13_hv_pmos w=0.5u l=0.45u m=1
+xld0 h0 g0 VCML VCML sg13_hv_pmos w=0.5u l=0.45u m=1
+xla1 g1 BAND1 VSS VSS sg13_hv_nmos w=2u l=0.45u m=1
+xlb1 h1 VDD BAND1 VSS sg13_hv_nmos w=2u l=0.45u m=1
+xlc1 g1 h1 VCML VCML sg13_hv_pmos w=0.5u l=0.45u m=1
+xld1 h1 g1 VCML VCML sg13_hv_pmos w=0.5u l=0.45u m=1
+xla2 g2 BAND2 VSS VSS sg13_hv_nmos w=2u l=0.45u m=1
+xlb2 h2 VDD BAND2 VSS sg13_hv_nmos w=2u l=0.45u m=1
+xlc2 g2 h2 VCML VCML sg13_hv_pmos w=0.5u l=0.45u m=1
+xld2 h2 g2 VCML VCML sg13_hv_pmos w=0.5u l=0.45u m=1
+xla3 g3 BAND3 VSS VSS sg13_hv_nmos w=2u l=0.45u m=2
+xlb3 h3 VDD BAND3 VSS sg13_hv_nmos w=2u l=0.45u m=2
+xlc3 g3 h3 VCML VCML sg13_hv_pmos w=0.5u l=0.45u m=2
+xld3 h3 g3 VCML VCML sg13_hv_pmos w=0.5u l=0.45u m=2
+xla4 g4 BAND4 VSS VSS sg13_hv_nmos w=2u l=0.45u m=4
+xlb4 h4 VDD BAND4 VSS sg13_hv_nmos w=2u l=0.45u m=4
+xlc4 g4 h4 VCML VCML sg13_hv_pmos w=0.5u l=0.45u m=4
+xld4 h4 g4 VCML VCML sg13_hv_pmos w=0.5u l=0.45u m=4
 
 * ring
-* Every stage is non-inverting as drawn, and the crossed input of stage 1 closes the ring.
-xq1a n1 OUTN t1 VSS npn13G2 Nx=1                         ; 0.3 to 0.8 mA, smallest emitter against the timing cap
+xq1a n1 OUTN t1 VSS npn13G2 Nx=1
 xq1b p1 OUTP t1 VSS npn13G2 Nx=1
 xq2a n2 p1 t2 VSS npn13G2 Nx=1
 xq2b p2 n1 t2 VSS npn13G2 Nx=1
 xq3a OUTN p2 t3 VSS npn13G2 Nx=1
 xq3b OUTP n2 t3 VSS npn13G2 Nx=1
-xmt1 t1 nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=32         ; 16 times the tail line, VDS about 0.8
-xmt2 t2 nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=32
-xmt3 t3 nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=32
+xmt1 t1 nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=27
+xmt2 t2 nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=27
+xmt3 t3 nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=27
 
 * loads
-* Each rppd alone is lighter than the lowest band needs at the fast corner, so the
-* pMOS beside it always conducts. The OTA output cannot fall below about 0.5 V,
-* which holds the thin-oxide pMOS within 1.3 V of gate stress.
-xr1p VCML p1 VSS rppd w=0.5u l=4.23u b=0                 ; 2.2 kohm
-xr1n VCML n1 VSS rppd w=0.5u l=4.23u b=0
-xr2p VCML p2 VSS rppd w=0.5u l=4.23u b=0
-xr2n VCML n2 VSS rppd w=0.5u l=4.23u b=0
-xr3p VCML OUTP VSS rppd w=0.5u l=4.23u b=0
-xr3n VCML OUTN VSS rppd w=0.5u l=4.23u b=0
-xp1p p1 vg VCML VCML sg13_lv_pmos w=0.3u l=0.15u m=32    ; 2.5 mS at VSG 1.0 and VDS 0.3 (gm/ID table, sg13_lv_pmos)
-xp1n n1 vg VCML VCML sg13_lv_pmos w=0.3u l=0.15u m=32
-xp2p p2 vg VCML VCML sg13_lv_pmos w=0.3u l=0.15u m=32
-xp2n n2 vg VCML VCML sg13_lv_pmos w=0.3u l=0.15u m=32
-xp3p OUTP vg VCML VCML sg13_lv_pmos w=0.3u l=0.15u m=32
-xp3n OUTN vg VCML VCML sg13_lv_pmos w=0.3u l=0.15u m=32
+xrp1b p1 p1sb VSS rppd w=0.5u l=2.71u b=0
+xsp1b p1sb VSS VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=18
+xrp10 p1 p1s0 VSS rppd w=0.5u l=40.1u b=0
+xsp10 p1s0 g0 VCML VCML sg13_hv_pmos w=1.5u l=0.45u m=1
+xrp11 p1 p1s1 VSS rppd w=0.5u l=26.6u b=0
+xsp11 p1s1 g1 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=2
+xrp12 p1 p1s2 VSS rppd w=0.5u l=13.16u b=0
+xsp12 p1s2 g2 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=4
+xrp13 p1 p1s3 VSS rppd w=0.5u l=6.44u b=0
+xsp13 p1s3 g3 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=8
+xrp14 p1 p1s4 VSS rppd w=0.5u l=3.08u b=0
+xsp14 p1s4 g4 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=16
+xfp1 p1 vg VCML VCML sg13_lv_pmos w=0.5u l=0.15u m=1
+xrn1b n1 n1sb VSS rppd w=0.5u l=2.71u b=0
+xsn1b n1sb VSS VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=18
+xrn10 n1 n1s0 VSS rppd w=0.5u l=40.1u b=0
+xsn10 n1s0 g0 VCML VCML sg13_hv_pmos w=1.5u l=0.45u m=1
+xrn11 n1 n1s1 VSS rppd w=0.5u l=26.6u b=0
+xsn11 n1s1 g1 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=2
+xrn12 n1 n1s2 VSS rppd w=0.5u l=13.16u b=0
+xsn12 n1s2 g2 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=4
+xrn13 n1 n1s3 VSS rppd w=0.5u l=6.44u b=0
+xsn13 n1s3 g3 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=8
+xrn14 n1 n1s4 VSS rppd w=0.5u l=3.08u b=0
+xsn14 n1s4 g4 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=16
+xfn1 n1 vg VCML VCML sg13_lv_pmos w=0.5u l=0.15u m=1
+xrp2b p2 p2sb VSS rppd w=0.5u l=2.71u b=0
+xsp2b p2sb VSS VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=18
+xrp20 p2 p2s0 VSS rppd w=0.5u l=40.1u b=0
+xsp20 p2s0 g0 VCML VCML sg13_hv_pmos w=1.5u l=0.45u m=1
+xrp21 p2 p2s1 VSS rppd w=0.5u l=26.6u b=0
+xsp21 p2s1 g1 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=2
+xrp22 p2 p2s2 VSS rppd w=0.5u l=13.16u b=0
+xsp22 p2s2 g2 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=4
+xrp23 p2 p2s3 VSS rppd w=0.5u l=6.44u b=0
+xsp23 p2s3 g3 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=8
+xrp24 p2 p2s4 VSS rppd w=0.5u l=3.08u b=0
+xsp24 p2s4 g4 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=16
+xfp2 p2 vg VCML VCML sg13_lv_pmos w=0.5u l=0.15u m=1
+xrn2b n2 n2sb VSS rppd w=0.5u l=2.71u b=0
+xsn2b n2sb VSS VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=18
+xrn20 n2 n2s0 VSS rppd w=0.5u l=40.1u b=0
+xsn20 n2s0 g0 VCML VCML sg13_hv_pmos w=1.5u l=0.45u m=1
+xrn21 n2 n2s1 VSS rppd w=0.5u l=26.6u b=0
+xsn21 n2s1 g1 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=2
+xrn22 n2 n2s2 VSS rppd w=0.5u l=13.16u b=0
+xsn22 n2s2 g2 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=4
+xrn23 n2 n2s3 VSS rppd w=0.5u l=6.44u b=0
+xsn23 n2s3 g3 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=8
+xrn24 n2 n2s4 VSS rppd w=0.5u l=3.08u b=0
+xsn24 n2s4 g4 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=16
+xfn2 n2 vg VCML VCML sg13_lv_pmos w=0.5u l=0.15u m=1
+xropb OUTP opsb VSS rppd w=0.5u l=2.71u b=0
+xsopb opsb VSS VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=18
+xrop0 OUTP ops0 VSS rppd w=0.5u l=40.1u b=0
+xsop0 ops0 g0 VCML VCML sg13_hv_pmos w=1.5u l=0.45u m=1
+xrop1 OUTP ops1 VSS rppd w=0.5u l=26.6u b=0
+xsop1 ops1 g1 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=2
+xrop2 OUTP ops2 VSS rppd w=0.5u l=13.16u b=0
+xsop2 ops2 g2 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=4
+xrop3 OUTP ops3 VSS rppd w=0.5u l=6.44u b=0
+xsop3 ops3 g3 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=8
+xrop4 OUTP ops4 VSS rppd w=0.5u l=3.08u b=0
+xsop4 ops4 g4 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=16
+xfop OUTP vg VCML VCML sg13_lv_pmos w=0.5u l=0.15u m=1
+xronb OUTN onsb VSS rppd w=0.5u l=2.71u b=0
+xsonb onsb VSS VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=18
+xron0 OUTN ons0 VSS rppd w=0.5u l=40.1u b=0
+xson0 ons0 g0 VCML VCML sg13_hv_pmos w=1.5u l=0.45u m=1
+xron1 OUTN ons1 VSS rppd w=0.5u l=26.6u b=0
+xson1 ons1 g1 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=2
+xron2 OUTN ons2 VSS rppd w=0.5u l=13.16u b=0
+xson2 ons2 g2 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=4
+xron3 OUTN ons3 VSS rppd w=0.5u l=6.44u b=0
+xson3 ons3 g3 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=8
+xron4 OUTN ons4 VSS rppd w=0.5u l=3.08u b=0
+xson4 ons4 g4 VCML VCML sg13_hv_pmos w=1.13u l=0.45u m=16
+xfon OUTN vg VCML VCML sg13_lv_pmos w=0.5u l=0.15u m=1
 
 * timing capacitors
-xc1 p1 n1 cap_cmim w=6.32u l=6.32u                         ; 60 fF across the stage sets the band scale
-xc2 p2 n2 cap_cmim w=6.32u l=6.32u
-xc3 OUTP OUTN cap_cmim w=6.32u l=6.32u
+xc1 p1 n1 cap_cmim w=6.05u l=6.05u
+xc2 p2 n2 cap_cmim w=6.05u l=6.05u
+xc3 OUTP OUTN cap_cmim w=6.05u l=6.05u
 
 * wire
 cw1 p1 VSS 2f
@@ -131,4 +209,10 @@ cw3 p2 VSS 2f
 cw4 n2 VSS 2f
 cw5 nd VSS 3f
 cw6 vg VSS 3f
+cw7 ng VSS 5f
+cw8 g0 VSS 4f
+cw9 g1 VSS 4f
+cw10 g2 VSS 4f
+cw11 g3 VSS 4f
+cw12 g4 VSS 4f
 .ends dco

@@ -146,12 +146,28 @@ def test_a_falling_fine_curve_fails():
 
 # run folder
 
-def write_run(folder, band, fine, f, amplitude=0.15, current=-1.7e-3):
-    t, outp, outn = ring(f, cycles=14)
-    lines = [" time v(outp) v(outn) i(vcmld) v(vcml_dco)"]
-    for row in zip(t, outp, outn, np.full_like(t, current), np.full_like(t, 1.8)):
+def write_run(folder, band, fine, f, amplitude=0.15, current=-1.7e-3, prefix="dco"):
+    t, outp, outn = ring(f, cycles=14, amplitude=amplitude)
+    # p1 leads n2 by the phase of one stage, so the base-collector peak is known
+    base = 1.65 + amplitude * np.sin(2 * math.pi * f * t + 1.0)
+    collector = 1.65 - amplitude * np.sin(2 * math.pi * f * t)
+    lines = [" time v(outp) v(outn) i(vcmld) v(vcml_dco) v(xdco.p1) v(xdco.n2)"]
+    for row in zip(t, outp, outn, np.full_like(t, current), np.full_like(t, 1.8), base, collector):
         lines.append(" ".join(f"{x:.12e}" for x in row))
-    (folder / f"dco_b{band}_f{fine}.txt").write_text("\n".join(lines) + "\n")
+    (folder / f"{prefix}_b{band}_f{fine}.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_operating_point(folder, text=None):
+    if text is None:
+        text = " vcml v(xdco.ng) v(xdco.vg) v(vsw)\n 1.8e+00 8.9e-01 1.08e+00 1.5e+00\n"
+    (folder / "dco_op.txt").write_text(text)
+
+
+def write_lock_runs(folder, band, fine, f, shifts=(5.0e6, -2.0e6, -1.0e6)):
+    """Nominal run at the lock code and the three perturbed runs."""
+    write_run(folder, band, fine, f)
+    for name, shift in zip(("vsw10m", "vcml10m", "temp5k"), shifts):
+        write_run(folder, band, fine, f + shift, prefix=f"dco_{name}")
 
 
 def test_report_on_synthetic_runs(tmp_path):
@@ -160,6 +176,8 @@ def test_report_on_synthetic_runs(tmp_path):
             write_run(tmp_path, band, fine, 3.0e9 + band * 80e6 + fine * 0.5e6)
     for fine in (64, 128, 192):
         write_run(tmp_path, 2, fine, 3.16e9 + fine * 0.5e6)
+    write_lock_runs(tmp_path, 2, 80, 3.2e9)
+    write_operating_point(tmp_path)
     out = io.StringIO()
     figures = bench_dco.report(tmp_path, out)
     assert figures["fmin_ghz"] == pytest.approx(3.0, rel=1e-4)
@@ -171,7 +189,20 @@ def test_report_on_synthetic_runs(tmp_path):
     assert figures["kdco_mhz_per_code"] == pytest.approx(0.5, rel=1e-3)
     assert figures["power_mw"] == pytest.approx(3.06, rel=1e-6)
     assert figures["swing_v"] == pytest.approx(0.30, abs=1e-3)
+    assert figures["current_ma"] == pytest.approx(1.7, rel=1e-6)
+    # spans 127.5 MHz over steps of 80 MHz
+    assert figures["fine_range_steps_min"] == pytest.approx(127.5 / 80, rel=1e-3)
+    assert figures["fine_step_mhz"] == pytest.approx(0.5, rel=1e-3)
+    # +5 MHz for +10 mV of VSW, -2 MHz for +10 mV of VCML, -1 MHz for +5 K
+    assert figures["dfdvsw_mhz_per_mv"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["dfdvcml_mhz_per_mv"] == pytest.approx(-0.2, rel=1e-3)
+    assert figures["drift_mhz_per_k"] == pytest.approx(-0.2, rel=1e-3)
+    assert figures["drift_ppm_per_k"] == pytest.approx(-0.2e6 / 3.2e9 * 1e6, rel=1e-3)
+    assert figures["vbc_max_v"] == pytest.approx(0.30 * math.cos(0.5), rel=3e-3)
+    assert "band_2g4" not in figures
+    assert "no band holds 2.4 GHz" in out.getvalue()
     assert "kdco_mhz_per_code = " in out.getvalue()
+    assert "vg" in out.getvalue()
 
 
 def test_garbled_run_file_fails(tmp_path):
@@ -206,6 +237,110 @@ def test_exactly_one_swept_band():
     runs.update({(2, 64): 3.19e9, (2, 128): 3.22e9})
     with pytest.raises(ValueError):
         bench_dco.swept_band(runs)
+
+
+def test_report_fails_without_a_perturbed_run(tmp_path):
+    for band in range(4):
+        for fine in (0, 255):
+            write_run(tmp_path, band, fine, 3.0e9 + band * 80e6 + fine * 0.5e6)
+    for fine in (64, 128, 192):
+        write_run(tmp_path, 2, fine, 3.16e9 + fine * 0.5e6)
+    write_lock_runs(tmp_path, 2, 80, 3.2e9)
+    write_operating_point(tmp_path)
+    (tmp_path / "dco_temp5k_b2_f80.txt").unlink()
+    with pytest.raises(ValueError):
+        bench_dco.report(tmp_path, io.StringIO())
+
+
+def test_report_fails_without_the_operating_point(tmp_path):
+    for band in range(4):
+        for fine in (0, 255):
+            write_run(tmp_path, band, fine, 3.0e9 + band * 80e6 + fine * 0.5e6)
+    for fine in (64, 128, 192):
+        write_run(tmp_path, 2, fine, 3.16e9 + fine * 0.5e6)
+    write_lock_runs(tmp_path, 2, 80, 3.2e9)
+    with pytest.raises(ValueError):
+        bench_dco.report(tmp_path, io.StringIO())
+
+
+# sensitivities and operating point
+
+def test_sensitivity_sign_and_scale():
+    results = {(4, 100): {"f": 3.2e9}}
+    perturbed = {"vsw10m": ((4, 100), 3.203e9), "vcml10m": ((4, 100), 3.199e9), "temp5k": ((4, 100), 3.1995e9)}
+    slopes = bench_dco.sensitivities(results, perturbed)
+    assert slopes["vsw10m"] == pytest.approx(3e6 / 0.01)
+    assert slopes["vcml10m"] == pytest.approx(-1e6 / 0.01)
+    assert slopes["temp5k"] == pytest.approx(-0.5e6 / 5)
+
+
+def test_sensitivity_needs_the_nominal_run():
+    with pytest.raises(ValueError):
+        bench_dco.sensitivities({(4, 100): {"f": 3.2e9}}, {"vsw10m": ((4, 101), 3.2e9)})
+
+
+def test_perturbed_runs_unknown_or_doubled_fail(tmp_path):
+    write_lock_runs(tmp_path, 2, 80, 3.2e9)
+    assert set(bench_dco.read_perturbed(tmp_path)) == {"vsw10m", "vcml10m", "temp5k"}
+    write_run(tmp_path, 2, 81, 3.2e9, prefix="dco_temp5k")
+    with pytest.raises(ValueError):
+        bench_dco.read_perturbed(tmp_path)
+    (tmp_path / "dco_temp5k_b2_f81.txt").unlink()
+    write_run(tmp_path, 2, 80, 3.2e9, prefix="dco_vdd10m")
+    with pytest.raises(ValueError):
+        bench_dco.read_perturbed(tmp_path)
+
+
+def test_operating_point_is_read_by_name(tmp_path):
+    write_operating_point(tmp_path)
+    voltages = bench_dco.read_operating_point(tmp_path)
+    assert voltages == {"xdco.ng": pytest.approx(0.89), "xdco.vg": pytest.approx(1.08), "vsw": pytest.approx(1.5)}
+
+
+@pytest.mark.parametrize("text", [
+    " vcml v(xdco.ng)\n 1.8e+00\n",
+    " vcml v(xdco.ng)\n 1.8e+00 abc\n",
+    " vcml v(xdco.ng)\n 1.8e+00 0.9\n 1.8e+00 0.9\n",
+    "",
+])
+def test_garbled_operating_point_fails(tmp_path, text):
+    write_operating_point(tmp_path, text)
+    with pytest.raises(ValueError):
+        bench_dco.read_operating_point(tmp_path)
+
+
+def test_base_collector_peak_is_base_minus_collector():
+    f = 3.0e9
+    t, outp, outn = ring(f)
+    base = 1.65 + 0.15 * np.sin(2 * math.pi * f * t + 1.0)
+    collector = 1.65 - 0.15 * np.sin(2 * math.pi * f * t)
+    # the sum of two sines 1 rad apart peaks at 2 * 0.15 * cos(0.5)
+    expected = 0.30 * math.cos(0.5)
+    assert bench_dco.base_collector_max(t, base, collector, outp, outn) == pytest.approx(expected, rel=3e-3)
+    lifted = collector + 0.1
+    assert bench_dco.base_collector_max(t, base, lifted, outp, outn) == pytest.approx(expected - 0.1, rel=3e-3)
+    assert bench_dco.base_collector_max(t, lifted, base, outp, outn) == pytest.approx(expected + 0.1, rel=3e-3)
+
+
+# codes for a target frequency
+
+def test_code_for_a_target_inside_one_band():
+    ranges = {0: (2.30e9, 2.42e9), 1: (2.40e9, 2.52e9), 2: (2.50e9, 2.62e9)}
+    band, code, gain = bench_dco.code_for(ranges, 2.45e9)
+    assert band == 1
+    assert code == round(255 * 50 / 120)
+    assert gain == pytest.approx(120e6 / 255)
+
+
+def test_code_for_prefers_the_band_with_the_target_nearer_its_middle():
+    narrow_low = {0: (2.30e9, 2.41e9), 1: (2.38e9, 2.50e9)}
+    assert bench_dco.code_for(narrow_low, 2.40e9)[0] == 1
+    narrow_high = {0: (2.30e9, 2.50e9), 1: (2.39e9, 2.60e9)}
+    assert bench_dco.code_for(narrow_high, 2.40e9)[0] == 0
+
+
+def test_code_for_an_unreached_target_is_none():
+    assert bench_dco.code_for({0: (2.5e9, 2.6e9)}, 2.4e9) is None
 
 
 def test_a_sweep_far_from_the_lock_band_fails(tmp_path):
