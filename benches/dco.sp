@@ -79,15 +79,17 @@ rtemp tsense 0 1k
 
 * operating-point guess
 * Without it every operating point falls back to gmin stepping, which costs
-* more than the transient itself. The values are the operating point at tt,
-* shifted with VCML where the node hangs from it, and are only a start.
-.nodeset v(xdco.ng)=0.89 v(xdco.xu)=0.42 v(xdco.xru)=0.41 v(xdco.ta)=0.59 v(xdco.ot)=0.63
-+ v(xdco.x)={vcml-0.30} v(xdco.sx)={vcml-0.07} v(xdco.tap)={vcml-0.30} v(xdco.sr)={vcml-0.07}
-+ v(xdco.xr)={vcml-0.61} v(xdco.er)={vcml-0.75} v(xdco.oa)={vcml-0.68} v(xdco.o1)={vcml-0.58}
-+ v(xdco.vg)={vcml-0.72} v(xdco.sum)={vcml-0.83} v(xdco.fsum)={vcml-0.74} v(xdco.nd)=0.815 v(xdco.nr)=0.81
-+ v(xdco.t1)={vcml-1.10} v(xdco.t2)={vcml-1.10} v(xdco.t3)={vcml-1.10}
+* more than the transient itself. The values are fitted to the operating points
+* at tt, slow and fast against VCML, and are only a start.
+.nodeset v(xdco.ng)={0.895+0.43*(vcml-1.8)} v(xdco.xu)={0.417+0.9*(vcml-1.8)}
++ v(xdco.xru)={0.407+0.9*(vcml-1.8)} v(xdco.ta)={0.587+0.9*(vcml-1.8)} v(xdco.ot)={0.634+0.84*(vcml-1.8)}
++ v(xdco.x)={vcml-0.30} v(xdco.sx)={vcml-0.135} v(xdco.tap)={vcml-0.30} v(xdco.sr)={vcml-0.135}
++ v(xdco.xr)={1.184+0.18*(vcml-1.8)} v(xdco.er)=1.055 v(xdco.oa)={1.12+1.72*(vcml-1.8)}
++ v(xdco.o1)={1.222+1.5*(vcml-1.8)} v(xdco.vg)={vcml-0.726} v(xdco.sum)=0.985
++ v(xdco.fsum)={1.07+0.5*(vcml-1.8)} v(xdco.nd)=0.80 v(xdco.nr)=0.80
++ v(xdco.t1)=0.70 v(xdco.t2)=0.70 v(xdco.t3)=0.70
 + v(xdco.p1)={vcml-0.30} v(xdco.n1)={vcml-0.30} v(xdco.p2)={vcml-0.30} v(xdco.n2)={vcml-0.30}
-+ v(OUTP)={vcml-0.30} v(OUTN)={vcml-0.30} v(IB_DCO)=0.92 v(VSW)={vcml*5/6} v(VSW_DCO)={vcml*5/6}
++ v(OUTP)={vcml-0.30} v(OUTN)={vcml-0.30} v(IB_DCO)={0.918-0.48*(vcml-1.8)} v(VSW)={vcml*5/6} v(VSW_DCO)={vcml*5/6}
 + v(xbias.vp)={0.583+2.0*(vdd-1.2)} v(xbias.vn)={0.467-0.96*(vdd-1.2)}
 + v(xbias.dhv)={0.80+1.43*(vcml-1.8)} v(xbias.src)={0.119-0.3*(vdd-1.2)}
 + v(IB_CML)={0.536-1.05*(vdd-1.2)} v(IB_OTA)={0.421-0.7*(vdd-1.2)}
@@ -122,7 +124,8 @@ wrdata dco_op.txt v(xdco.ng) v(xdco.x) v(xdco.sx) v(xdco.xu) v(xdco.oa) v(xdco.t
 * fine code 255 of the band below plus 5 %, so every corner gets 50 points a
 * cycle. One step for the whole band matters because the trapezoidal error of
 * about 0.1 % at 50 points a cycle moves with the step and would bend K_DCO.
-* The first guess is above band 0 at the fast corner.
+* The first guess is above band 0 at the fast corner. Each band's window holds
+* at least 6.5 periods of the guess, and no less than 2.4 ns.
 set start = 0.4e-9
 set stop = 2.8e-9
 set guess = 2.4e9
@@ -140,6 +143,12 @@ while $b < 32
   end
   let step = 1 / (50 * $guess)
   set step = $&step
+  let span = 6.5 / $guess
+  if span < 2.4e-9
+    let span = 2.4e-9
+  end
+  let bandstop = $start + span
+  set bandstop = $&bandstop
   set sum = 0
   set fc = 0
   while $fc < 256
@@ -152,11 +161,11 @@ while $b < 32
     alter vf5 dc = $&level
     alter vf6 dc = $&level
     alter vf7 dc = $&level
-    tran $step $stop $start $step
+    tran $step $bandstop $start $step
     wrdata dco_b{$b}_f{$fc}.txt v(outp) v(outn) i(vcmld) v(vcml_dco) v(xdco.p1) v(xdco.n2)
     meas tran tfirst when v(outp)=v(outn) rise=1
     meas tran tearly when v(outp)=v(outn) rise=3
-    let count = floor(1.7 * ($stop - $start) / (tearly - tfirst))
+    let count = floor(1.7 * ($bandstop - $start) / (tearly - tfirst))
     set count = $&count
     meas tran tlast when v(outp)=v(outn) rise=$count
     let found = ($count - 1) / (tlast - tfirst)

@@ -72,6 +72,41 @@ Wrong band for the fine sweep
    The bench picked the band from the first nanoseconds of the window, which read fast. It now uses about 85 % of
    the window, and one time step for a whole band, because the trapezoidal error moves with the step.
 
+Fine pMOS share acted as a current source
+   With a 0.3 um by 1.5 um pMOS servoed to a 0.3 V drop, the fine code moved the ring by 5 % at band 0 and not
+   at all at band 31. The pMOS ran in saturation over most of the swing, so it added current but little
+   conductance, and as its overdrive rose its channel capacitance moved from VCML to the ring node. The share is
+   now a short device (0.5 um by 0.15 um), and the replica holds it at the 0.6 V drop of an on ring node.
+
+Fine servo at its rail
+   The replica first carried a full unit current in its rppd branch beside a fine current of a few percent. The
+   two OTAs' systematic offsets (plus and minus 9 mV) asked for more rppd current than the tail supplied, so the
+   servo drove vg to VCML. Longer OTA devices cut the offsets to 2 to 5 mV and a fine offset of 102 codes keeps
+   the replica pMOS in charge of the node.
+
+Band switches on the ring side
+   With the switch between the rppd and the ring node, an off segment was isolated, but an on switch put its
+   gate-channel capacitance on the node. Band 16 fell from 3.1 to 1.45 GHz, and to 2.3 GHz with complementary
+   dummy switches. The switches sit at the VCML end.
+
+Off segments kept their conductance
+   With switches of R_on 0.3 of the segment, an off segment kept 13 % (bit 4) to 70 % (bit 0) of its
+   conductance at 3.2 GHz, seen through the switch's drain capacitance and the rppd's own capacitance. The band
+   steps at the carries grew to twice the others and bands 23 and 24 left a gap (overlap -58 % at tt, run
+   ``dco`` at tt). Smaller switches (R_on 0.47 of the segment) bring bits 2 to 4 under 5 %. Bits 0 and 1 still
+   keep about 60 % and 14 %, because a long minimum-width rppd alone has a time constant near 100 ps, and bit 0
+   is sized 1.17 units to even out the steps.
+
+Switch resistance widened the corner spread
+   With R_on 0.47 of each segment, the ring ran at 0.67 of tt at slow and 1.47 of tt at fast, against the 0.82
+   and 1.24 of rppd alone, because the hv pMOS resistance moves with the MOS corner and temperature. With a base
+   of 18 units the lowest band at fast was 2.81 GHz. The base is now 12 units and the timing capacitors 40 fF,
+   which widens the span at tt.
+
+Operating point of the new DCO
+   Every operating point of the bench fell back to gmin stepping until ``.nodeset`` values for the reference,
+   replica, servo and tail nodes were added.
+
 Divider, counter and pulse gate
 -------------------------------
 
