@@ -103,6 +103,14 @@ Switch resistance widened the corner spread
    of 18 units the lowest band at fast was 2.81 GHz. The base is now 12 units and the timing capacitors 40 fF,
    which widens the span at tt.
 
+Fine range short of the widest band step
+   With the fine fold at 20:1 the fine range was 1.08 times the widest band step and the overlap of bands 27 and
+   28 was 7.6 % at tt. The fold is 18:1.
+
+Base-collector forward bias at the wider span
+   The same run gave a swing of 0.33 to 0.37 V and a base-collector voltage of up to 0.40 V. The ring tails are
+   12 times nd instead of 13.5, which sets I * R to 1.78 * (VCML - VSW).
+
 Operating point of the new DCO
    Every operating point of the bench fell back to gmin stepping until ``.nodeset`` values for the reference,
    replica, servo and tail nodes were added.

@@ -67,7 +67,7 @@ xdf7 VCML ng df7 VSS sg13_hv_nmos w=0.3u l=0.45u m=64
 * fold to the tail line
 xpd sum sum VCML VCML sg13_hv_pmos w=4u l=1u m=6             ; VSG about 1.0 V at 30 uA (gm/ID table, sg13_hv_pmos)
 xpm nd sum VCML VCML sg13_hv_pmos w=4u l=1u m=9              ; 1.5 times the band sum
-xpf fsum fsum VCML VCML sg13_hv_pmos w=4u l=1u m=20          ; 20:1 fold, so 255 codes give 1.28 band units
+xpf fsum fsum VCML VCML sg13_hv_pmos w=4u l=1u m=18          ; 18:1 fold, so 255 codes give 1.57 band units
 xpfm nd fsum VCML VCML sg13_hv_pmos w=4u l=1u m=1
 xpfr nr fsum VCML VCML sg13_hv_pmos w=4u l=1u m=1            ; fine copy for the replica
 xnd nd nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=2               ; tail line, 1/13.5 of a ring tail
@@ -79,7 +79,7 @@ xsr sr VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=1        ; same unit segment
 xrr tap sr VSS rppd w=0.5u l=36.5u b=0                       ; the OTA holds the tap at VSW, so xr drops 2 * (VCML - VSW) like an on ring node
 xrr2 xr tap VSS rppd w=0.5u l=70u b=0                        ; about one unit, only sets the replica's drop
 xpr xr vg VCML VCML sg13_lv_pmos w=0.5u l=0.15u m=1          ; same device as each ring node's fine share
-xmtr er nr VSS VSS sg13_hv_nmos w=0.3u l=2u m=27             ; fine current of one ring tail
+xmtr er nr VSS VSS sg13_hv_nmos w=0.3u l=2u m=27             ; 13.5/12 of a ring tail's fine current, at the replica's larger drop
 xcr er VDD xru VSS sg13_hv_nmos w=1u l=0.45u m=4
 xur xru ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=60           ; unit current for the replica's rppd branch
 
@@ -116,15 +116,15 @@ xld4 h4 g4 VCML VCML sg13_hv_pmos w=0.5u l=0.45u m=4
 
 * ring
 * Every stage is non-inverting as drawn, and the crossed input of stage 1 closes the ring.
-xq1a n1 OUTN t1 VSS npn13G2 Nx=1                             ; smallest emitter against the timing cap, 0.3 to 0.9 mA
+xq1a n1 OUTN t1 VSS npn13G2 Nx=1                             ; smallest emitter against the timing cap, 0.2 to 0.7 mA
 xq1b p1 OUTP t1 VSS npn13G2 Nx=1
 xq2a n2 p1 t2 VSS npn13G2 Nx=1
 xq2b p2 n1 t2 VSS npn13G2 Nx=1
 xq3a OUTN p2 t3 VSS npn13G2 Nx=1
 xq3b OUTP n2 t3 VSS npn13G2 Nx=1
-xmt1 t1 nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=27             ; 13.5 times the tail line, I * R of a stage is 2 * (VCML - VSW)
-xmt2 t2 nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=27
-xmt3 t3 nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=27
+xmt1 t1 nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=24             ; 12 times the tail line, I * R of a stage is 1.78 * (VCML - VSW)
+xmt2 t2 nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=24
+xmt3 t3 nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=24
 
 * loads
 * Each node has an always-on base and five binary segments, each an rppd with an
