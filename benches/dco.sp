@@ -125,7 +125,8 @@ wrdata dco_op.txt v(xdco.ng) v(xdco.x) v(xdco.sx) v(xdco.xu) v(xdco.oa) v(xdco.t
 * cycle. One step for the whole band matters because the trapezoidal error of
 * about 0.1 % at 50 points a cycle moves with the step and would bend K_DCO.
 * The first guess is above band 0 at the fast corner. Each band's window holds
-* at least 6.5 periods of the guess, and no less than 2.4 ns.
+* at least 6.5 periods of the guess, and no less than 2.4 ns. Band 0 has no
+* guess below it and gets 4.5 ns, enough for 1 GHz at slow.
 set start = 0.4e-9
 set stop = 2.8e-9
 set guess = 2.4e9
@@ -146,6 +147,9 @@ while $b < 32
   let span = 6.5 / $guess
   if span < 2.4e-9
     let span = 2.4e-9
+  end
+  if $b = 0
+    let span = 4.5e-9
   end
   let bandstop = $start + span
   set bandstop = $&bandstop
