@@ -107,9 +107,20 @@ Fine range short of the widest band step
    With the fine fold at 20:1 the fine range was 1.08 times the widest band step and the overlap of bands 27 and
    28 was 7.6 % at tt. The fold is 18:1.
 
+Overlap at the top of the fast corner
+   With the 18:1 fold the fast corner's bands 27 and 28 (about 6.5 GHz) overlapped by 7.2 %, and the fine
+   range was 1.08 times the widest step. Bit 0's off segment keeps more of its conductance the higher the
+   frequency, so the steps where it turns off grow at the top of the fast corner. The fold is 16:1, which
+   raises the fine step at 3.2 GHz.
+
 Base-collector forward bias at the wider span
    The same run gave a swing of 0.33 to 0.37 V and a base-collector voltage of up to 0.40 V. The ring tails are
    12 times nd instead of 13.5, which sets I * R to 1.78 * (VCML - VSW).
+
+Drift run failed at slow and cold (open)
+   At the slow corner's process and supplies and -40 C, the operating point of the run at -35 C stopped with
+   "timestep too small" at the replica HBT, and signoff voided the whole bench run. The band runs before it
+   were complete. The cause has not been traced.
 
 Operating point of the new DCO
    Every operating point of the bench fell back to gmin stepping until ``.nodeset`` values for the reference,

@@ -67,7 +67,7 @@ xdf7 VCML ng df7 VSS sg13_hv_nmos w=0.3u l=0.45u m=64
 * fold to the tail line
 xpd sum sum VCML VCML sg13_hv_pmos w=4u l=1u m=6             ; VSG about 1.0 V at 30 uA (gm/ID table, sg13_hv_pmos)
 xpm nd sum VCML VCML sg13_hv_pmos w=4u l=1u m=9              ; 1.5 times the band sum
-xpf fsum fsum VCML VCML sg13_hv_pmos w=4u l=1u m=18          ; 18:1 fold, so 255 codes give 1.57 band units
+xpf fsum fsum VCML VCML sg13_hv_pmos w=4u l=1u m=16          ; 16:1 fold, so 255 codes give 1.77 band units
 xpfm nd fsum VCML VCML sg13_hv_pmos w=4u l=1u m=1
 xpfr nr fsum VCML VCML sg13_hv_pmos w=4u l=1u m=1            ; fine copy for the replica
 xnd nd nd VSS VSS sg13_hv_nmos w=2u l=0.5u m=2               ; tail line, 1/13.5 of a ring tail

@@ -1,83 +1,76 @@
 DCO
 ===
 
-The DCO is a three-stage differential CML ring of npn13G2 with rppd loads, run from VCML. Its band
-and fine codes set the ring's tail current, and an OTA holds the swing by trimming a thin-oxide pMOS
-that sits beside each rppd load. With the swing held, each stage's load conductance is its tail
-current over the swing, so the frequency follows I / (swing * C) and rises with both codes. Every
-band and fine switch is an nMOS to VSS whose gate is driven straight from the 1.2 V logic.
+The DCO is a three-stage differential CML ring of npn13G2 with rppd loads, run from VCML. Each of the
+32 bands switches rppd load segments together with tail current, so the stage's I * R stays the same in
+every band and the frequency follows 1 / (R * C). A fine current DAC adds tail current, and a small
+triode pMOS beside each load takes exactly that current, so a fine code moves the frequency in
+proportion to its current.
 
-We chose this over switching rppd load segments together with tail segments. Binary load segments
-need 30 pMOS switches (five bits, six ring nodes), and each one needs a gate swing to VCML, which
-means a level shifter per bit on top. With current bands the load follows the tail through one
-servo, and the swing holds across bands and corners all the same.
+Every current in the ring is a copy of one unit current, which is set from the swing reference rather
+than from the beta multiplier. An OTA holds the drop of the unit current across a twin of one load
+segment at VCML - VSW (about 0.3 V), so the unit is (VCML - VSW) / R. VSW then cancels out of the
+frequency to first order. IB_DCO from the bias block only biases the two OTAs.
 
 Operation
 ---------
 
-IB_DCO (20 uA from the bias block) ends in a diode of 112 unit devices (sg13_hv_nmos,
-0.3 um by 8.3 um, about 0.18 uA each). Every copy of that current is built from the same unit, so
-the ratios hold over temperature. A first cut with units of three different sizes moved the band
-step against the fine range by 40 % between -40 and 105 C.
+**Reference.** The twin segment (one unit of rppd with its always-on switch) runs from VCML to node x,
+and 60 unit devices (sg13_hv_nmos, 0.3 um by 8.3 um) sink its current through a cascode whose gate is
+on VDD. The OTA drives their common gate ng until x sits at VSW. The unit segment is 35.5 kohm at tt,
+so the reference is about 8.5 uA and one unit device about 0.14 uA.
 
-* The band DAC sinks a base of 65 units plus 4, 8, 16, 32 and 64 units for BAND0 to BAND4 from a
-  pMOS diode (sum), which is mirrored at 6:4 onto the tail line nd.
-* The fine DAC sinks 1 to 128 units for FINE0 to FINE7 from a second pMOS diode (fsum), which is
-  mirrored at 1:27 onto nd. A band step is therefore 6 units at nd and the whole fine range 9.4,
-  about 1.6 band steps. Four units always flow in fsum, so the fold never turns off at code 0.
-* nd drives the three ring tails (16 units of nd each) and the replica tail (one unit).
+**Bands.** Each ring node carries an always-on base of 12 units and binary segments of 1.17, 2, 4, 8
+and 16 units for BAND0 to BAND4. A segment is an rppd with an sg13_hv pMOS switch at its VCML end, and
+a unit is one twin of the reference segment. The switch gates swing from 0 to VCML through one level
+shifter a bit, because VCML reaches 1.89 V at fast, which is over the thin oxide's limit. The level
+shifter needs no inverter: its second input is a common-gate nMOS whose source is the BAND line. The
+band DAC sinks 6 unit devices a band unit from the pMOS diode sum, which is mirrored at 1.5 onto the
+tail line nd, and each ring tail is 12 times nd. A stage therefore sinks 1.78 * (VCML - VSW) / R a
+unit, and its I * R is about 0.53 V whatever the band.
 
-The ring's frequency rises as about I^0.8, not I, because device and wire capacitance grow with the
-current. The base is therefore smaller against the steps (65 to 4) than a linear span of 1.8 to
-4.2 GHz would need (23 to 1).
+**Fine code.** The fine DAC sinks one unit device a code, plus a fixed offset of 102 units, from the
+pMOS diode fsum. fsum is folded 16:1 onto nd, so the whole code range is 1.77 band units of tail
+current. A second 16:1 leg feeds the replica half-stage: one npn13G2 with its base at VCML, a load of one
+unit segment and a second rppd below it, and one fine pMOS, the same device as each ring node's fine
+share. The servo OTA holds the tap between the two rppd at VSW by moving vg, the gate of every fine
+pMOS, so the replica's pMOS sees a 0.6 V drop and carries 13.5/12 of one ring tail's fine current.
+The pMOS runs in triode, so at the ring's 0.53 V drop each fine share carries about its own tail's fine
+current. The offset keeps the pMOS conducting at code 0.
 
-Each fine unit is steered between fsum and VCML by a pair of nMOS, the dump side having its gate on
-IB_DCO, so the unit stays in saturation whatever the code. A plain series switch let the unit's
-drain fall to 0 V when off, and the change of channel charge at turn-on kicked IB_DCO up by 70 mV,
-so the ring ran about 30 % fast for over 20 ns after a full-scale fine step. With steering the kick
-is about 5 mV, but IB_DCO carries some 7 pF of unit gates and recovers slowly (see Open points).
-The band DAC still has plain series switches, because it moves only during the band search and
-the saturation steps.
+**Off segments.** An off segment still reaches AC ground through the switch's drain capacitance and
+the rppd's own capacitance. We made the switches small (R_on 16.6 kohm a unit, about 0.47 of the
+segment) so that bits 2 to 4 keep under 5 % of their conductance at 3.2 GHz. A one-unit segment keeps
+63 % and bit 1 keeps 14 %, set by the rppd's own capacitance, which no switch size removes (AC runs of
+single segments at tt, in the DCO's sizes). Bit 0 is therefore 1.17 units, which evens the band steps
+over the span.
 
-The replica half-stage is one npn13G2 with its base at VCML, like the on device of a ring stage, a
-tail of one unit of nd and a load of 3/32 of a ring load (rppd and pMOS scaled alike). The OTA
-(hv nMOS pair, thin-oxide pMOS mirror, 20 uA tail from IB_DCO) holds the replica's collector at
-VSW by moving vg, the common gate of every load pMOS. A ring stage runs on 16 times the replica
-current with 32/3 times its load conductance, so its I * R is 1.5 times the replica drop, about
-0.45 V. A three-stage ring runs near sine and reaches only about 0.62 of I * R, which brings the
-single-ended swing back to about 0.28 V. The ring common mode sits near VCML - 0.15 V, and the on
-device's base-collector junction is forward biased by at most the swing.
-
-The loop has its dominant pole at vg (24 fF MIM to VCML plus the pMOS gates) and settles with a
-time constant of about 2.5 ns at tt. A fine code reaches its new frequency only through this loop,
-because at a fixed load a change of tail current changes mostly the swing. A step from fine code
-127 to 128 (every bit toggles) settles to 0.02 % in about 8 ns at tt. A band step from 15 to 16
-at fine code 128 overshoots by 40 % in the
-first 3 ns, because the band units' drains are pulled up from 0 V and kick the sum node, and then
-settles to 0.5 % in 13 ns and to 0.1 % in 17 ns. The band search allows two reference cycles
-(20 ns) of settling.
+**Ring.** The ring's nodes are p1, n1, p2, n2, OUTP and OUTN, and OUTP and OUTN drive the CML-to-CMOS
+converter. A 40 fF MIM capacitor across each stage sets the band scale. The ring runs close to a sine,
+so the single-ended swing is about half of I * R.
 
 Sizing
 ------
 
-============================ ============================================================
-Device                       Reason
-============================ ============================================================
-npn13G2, Nx = 1              0.3 to 0.8 mA a stage across the bands; the smallest emitter keeps
-                             device capacitance small against the timing cap
-rppd load, 2.2 kohm          lighter than the lowest band needs at the fast corner, so the pMOS
-                             beside it always conducts and the servo never runs out of range
-load pMOS, 9.6 um / 0.15 um  2.5 mS at VSG 1.0 V (tt); carries the top band at the slow corner
-                             with vg still above its floor
-timing cap, 60 fF            MIM across each stage sets the band scale (1.8 to 4.2 GHz at tt)
-OTA output floor, 0.5 V      from the hv input pair's VGS; keeps the thin-oxide pMOS within 1.3 V
-tail devices, hv             16 units of nd each, VDS about 0.8 V at the tail node
-============================ ============================================================
+================================ ========================================================================
+Device                           Reason
+================================ ========================================================================
+npn13G2, Nx = 1                  0.2 to 0.7 mA a stage; the smallest emitter keeps device capacitance
+                                 small against the timing cap
+unit segment, rppd 18.7 kohm     with its switch 35.5 kohm, so a band unit is 28 uS and the reference
+                                 8.5 uA
+switch, sg13_hv_pmos 0.56/0.45   R_on 16.6 kohm a unit; a larger switch raises what an off segment keeps
+fine pMOS, sg13_lv_pmos 0.5/0.15 short, so its channel capacitance stays small against its conductance;
+                                 gate never below about 0.6 V, within the thin oxide's limit
+tail, 12 times nd                stage I * R of 1.78 * (VCML - VSW), about 0.53 V, for a swing near 0.3 V
+timing cap, 40 fF                span wide enough for the corner spread of rppd and switches
+OTA pairs, sg13_hv_nmos 4/1      weak inversion for a few mV of systematic offset
+vg cap, 150 fF                   keeps the servo stable with the replica node at about 70 kohm
+================================ ========================================================================
 
-MOS junction areas are left at 0, so the kit model computes them. The subcircuit carries 2 fF of
-estimated wire on each inner ring node and 3 fF on nd and vg. The DCO has 58 MOSFETs (7 thin-oxide
-pMOS loads, 2 thin-oxide pMOS in the OTA mirror, 45 sg13_hv_nmos, 4 sg13_hv_pmos), 7 npn13G2,
-7 rppd and 4 cap_cmim.
+MOS junction areas are left at 0, so the kit model computes them from the widths. The subcircuit
+carries 2 fF of estimated wire on each inner ring node, 3 fF on nd and vg, 5 fF on ng and 4 fF on each
+switch gate line. The DCO has 127 MOSFETs, 7 npn13G2, 39 rppd and 4 cap_cmim.
 
 Ports
 -----
@@ -85,11 +78,11 @@ Ports
 ======= ========= =================================================================
 Port    Direction Function
 ======= ========= =================================================================
-VCML    supply    1.8 V, the ring, replica, OTA and DACs
-VDD     supply    1.2 V, not used inside (the codes arrive at its levels)
+VCML    supply    1.8 V, the ring, replica, OTAs, DACs and level shifters
+VDD     supply    1.2 V, gate of the reference cascodes (the codes arrive at its levels)
 VSS     supply    ground
-IB_DCO  input     20 uA sourced by bias into a diode of 112 units
-VSW     input     replica collector target, VCML - 0.3 V from bias
+IB_DCO  input     20 uA sourced by bias, biases the two OTAs
+VSW     input     swing reference, VCML - 0.3 V from bias
 BAND0-4 input     coarse band, binary, 0 / VDD
 FINE0-7 input     fine code, binary, 0 / VDD
 OUTP    output    ring output, positive (stage 3)
@@ -99,49 +92,96 @@ OUTN    output    ring output, negative
 Results
 -------
 
-All figures are from the schematic (estimated wire loads), run by
-``signoff sim signoff/hull_chime.toml dco --corner CORNER`` with the real bias and cml2cmos blocks.
-The bench sets every band at fine codes 0 and 255 and sweeps fine codes 64, 128 and 192 in the band
-whose middle is nearest 3.2 GHz. Each run starts from its operating point, is kicked by a 100 ps
-current pulse into OUTP, and is measured from 0.5 to 4.5 ns at 50 points a cycle. Frequency is the
-mean period of the rising zero crossings of OUTP - OUTN, swing is the peak-to-peak of OUTP, and
-power is the mean of the DCO's own VCML supply. K_DCO is the secant over 64 codes around the lock
-code. The slow corner moves the ring to about 0.9 of tt and the fast corner to about 1.15, much less
-than the 0.82 and 1.24 of a fixed-load ring, because the servo takes out the rppd spread.
+All figures are from the schematic with estimated wire loads, the real bias block and the CML-to-CMOS
+converter as load, run by ``signoff sim signoff/hull_chime.toml dco --corner CORNER`` (the crossings
+with ``--at``). The bench sets every band at fine codes 0 and 255, then sweeps codes 64, 128 and 192 in
+the band whose middle is nearest 3.2 GHz and runs the code nearest 3.2 GHz four times: as it is, with
+VSW 10 mV higher (through a 0 V source in the bench's VSW line), with VCML 10 mV higher, and 5 K
+warmer. Each run starts from its operating point, is kicked by a 100 ps current pulse into OUTP and is
+measured over at least 2.4 ns at 50 points a cycle. Frequency is the mean period of the rising zero
+crossings of OUTP - OUTN, swing the peak-to-peak of OUTP, and the base-collector voltage is v(p1) -
+v(n2), the largest forward bias of a ring device. K_DCO is the secant over 64 codes around the lock
+code. The band and code for 2.4 GHz are read off a straight line through the band's end codes.
 
-=================================================== ========= ========= =========
-Figure                                              tt        slow      fast
-=================================================== ========= ========= =========
-lowest frequency, band 0, fine 0 (GHz)              1.831     1.648     2.114
-highest frequency, band 31, fine 255 (GHz)          4.227     3.752     4.817
-smallest overlap of adjacent bands (%)              35.2      32.9      34.4
-smallest fine range over band step                  1.51      1.47      1.49
-largest fine step (MHz)                             0.50      0.45      0.55
-swing at the lock point (V)                         0.281     0.256     0.319
-swing over every run (V)                            0.28-0.29 0.25-0.26 0.31-0.33
-lock band and fine code for 3.2 GHz                 17, 116   22, 178   12, 126
-K_DCO at the lock point (MHz per code)              0.461     0.374     0.510
-DCO power at the lock point (mW)                    3.42      3.87      3.10
-bench CPU time (s)                                  110       146       231
-=================================================== ========= ========= =========
+================================================== ========= ========= ========= ========= =========
+Figure                                             tt        slow      fast      slow,     fast,
+                                                                                 -40 C     105 C, low
+                                                                                           supplies
+================================================== ========= ========= ========= ========= =========
+lowest frequency, band 0, fine 0 (GHz)             1.514     1.002     2.238     1.263     1.581
+highest frequency, band 31, fine 255 (GHz)         5.062     3.349     7.422     4.334     5.302
+smallest overlap of adjacent bands (%)             28.2      32.2      7.2       31.1      34.6
+smallest fine range in band steps                  1.39      1.47      1.08      1.45      1.53
+band and fine code for 3.2 GHz                     14, 164   30, 95    5, 105    19, 180   13, 154
+K_DCO at that code, fine step (MHz per code)       0.790     0.496     1.154     0.671     0.818
+band and fine code for 2.4 GHz                     7, 116    18, 198   0, 133    11, 96    6, 150
+K_DCO there (MHz per code, end-code line)          0.806     0.510     1.215     0.723     0.844
+swing at the 3.2 GHz code (V)                      0.283     0.262     0.307     0.270     0.271
+swing over every run (V)                           0.27-0.31 0.25-0.27 0.28-0.35 0.26-0.28 0.26-0.28
+largest base-collector forward voltage (V)         0.329     0.289     0.380     0.305     0.314
+VCML current at 3.2 GHz (mA)                       1.52      1.66      1.44      1.48      1.45
+DCO power at 3.2 GHz (mW)                          2.74      2.83      2.72      2.54      2.48
+drift at the 3.2 GHz code (MHz per K)              -5.84     -5.74     -5.15     failed    -5.91
+df/dVSW at the 3.2 GHz code (MHz per mV)           0.89      1.08      0.50      0.49      1.09
+df/dVCML at the 3.2 GHz code (MHz per mV)          1.52      1.92      1.11      1.69      1.82
+bench CPU time (s)                                 383       459       544       496       342
+================================================== ========= ========= ========= ========= =========
 
-Bands are linear in frequency, about 79 MHz apart at the bottom and 65 MHz at the top at tt
-(2.3 % at 3.2 GHz), and every band's fine range is about 1.5 band steps. The 2.4 to 3.2 GHz range
-is covered at every corner, with 0.55 GHz to spare above 3.2 GHz at slow and 0.29 GHz below
-2.4 GHz at fast.
+Every column above was run with the fine fold at 18:1 (1.57 band units). The slow column comes from a
+run whose band 0 held only two whole cycles in its window, read with the cycle minimum set to two by
+hand, and the bench now gives band 0 a 4.5 ns window. In the slow and cold run the operating point of
+the drift run (-35 C) failed at the replica HBT, so signoff voided the run. Its other figures were read
+from the band, sweep and sensitivity runs in its folder with the bench's own functions.
+
+The fast corner's overlap of 7.2 % (bands 27 and 28, near 6.5 GHz) missed the specification's 10 %, so
+the fold is now 16:1 (1.77 band units). With it:
+
+========================================== ========= =========
+Figure, fine fold 16:1                     tt        fast
+========================================== ========= =========
+lowest frequency (GHz)                     1.530     2.261
+highest frequency (GHz)                    5.093     7.467
+smallest overlap of adjacent bands (%)     36.2      18.0
+smallest fine range in band steps          1.57      1.22
+band and fine code for 3.2 GHz             14, 134   5, 81
+K_DCO at that code (MHz per code)          0.886     1.290
+band and fine code for 2.4 GHz             7, 92     0, 103
+K_DCO there (MHz per code, end-code line)  0.906     1.347
+swing at the 3.2 GHz code (V)              0.284     0.308
+largest base-collector forward voltage (V) 0.324     0.380
+VCML current at 3.2 GHz (mA)               1.52      1.44
+DCO power at 3.2 GHz (mW)                  2.74      2.72
+drift at the 3.2 GHz code (MHz per K)      -5.84     -5.15
+df/dVSW at the 3.2 GHz code (MHz per mV)   0.89      0.50
+df/dVCML at the 3.2 GHz code (MHz per mV)  1.52      1.11
+bench CPU time (s)                         339       523
+========================================== ========= =========
+
+Slow and the two crossings were not run again with the 16:1 fold. A larger fold only widens the fine
+range, so their overlap rises and their end frequencies move by about 1 %.
+
+The ring runs at about 0.66 of tt at slow and 1.45 at fast, much wider than the 0.82 and 1.24 of rppd
+alone, because the switch resistance is 0.47 of each segment and moves with the MOS corner and
+temperature. The bands are linear in frequency, about 115 MHz apart at tt, and each band's fine range
+is 1.4 to 2 band steps. The smaller steps follow bit 0, whose off segment keeps part of its conductance
+at high frequency.
 
 Open points
 -----------
 
-* The measurement window reads about 1.4 % above a settled 40 ns run (band 17, fine 128, tt:
-  3.206 GHz in the bench, 3.162 GHz settled), because the swing servo and the tail line are still
-  settling from the operating point. The bias differs slightly from run to run, so single 64-code
-  segments of the K_DCO table scatter by up to 15 % (for example 0.41 against 0.46 MHz per code at
-  tt), while the fine DAC's DC current is linear to 1.5 %.
-* A full-scale fine step still kicks IB_DCO by about 5 mV, and the line recovers with a time
-  constant of tens of nanoseconds, so the frequency is about 1.5 % high 20 ns after a step from
-  code 0 to 255. A steady gate line for the DAC units (a buffered or separately decoupled IB_DCO)
-  is the likely fix. Steps of a few codes, as in lock, are not affected.
-* At the fast corner the operating point of every run from band 3 up falls back to gmin stepping,
-  and the bench takes about 230 s of CPU there, over the 3 minutes allowed a bench run.
-* Start-up from EN, supply steps, mismatch and the corner crossings have not been run.
+* The fine step at 3.2 GHz is 0.89 MHz at tt and 1.29 MHz at fast (16:1 fold), over the 0.7 MHz of
+  the jitter budget. The band steps and the fine range scale together with the corner spread, and a fine range
+  small enough for 0.7 MHz at fast leaves the overlap under 10 %. A smaller corner spread needs larger
+  switches, which keep more of an off segment's conductance.
+* A one-unit segment keeps 63 % and bit 1 keeps 14 % of its conductance at 3.2 GHz when off, over the
+  10 % that the switch sizing aims at. The cause is the rppd's own capacitance, not the switch. Bit 0
+  at 1.17 units was not run on its own.
+* The ring drifts by about -5.8 MHz per kelvin at 3.2 GHz (-1800 ppm/K). The rppd's TC1 of 170 ppm/K
+  explains a tenth of it, and the rest has not been split by source. The fine range at tt is used up by
+  about 35 K, so a band step must follow.
+* The base-collector junction of an on device is forward biased by up to 0.32 V at tt and 0.38 V at
+  fast (swing 0.27 to 0.35 V). It does not conduct there, but it is not zero.
+* A bench run takes 340 to 520 s of one core, over the 3 minutes allowed, because the DCO has 127
+  MOSFETs and 39 rppd and every band needs two transients.
+* Start-up from EN, supply steps, band and fine step settling and mismatch have not been run on this
+  design.
