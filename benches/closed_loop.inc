@@ -91,7 +91,7 @@ cincount5 COUNT5 0 3f
 + v(xcore.ib_dco)={0.921-0.27*(vcml-1.8)} v(xcore.vsw)={vcml*5/6}
 + v(xcore.xbias.vp)={0.583+2.0*(vdd-1.2)} v(xcore.xbias.vn)={0.467-0.96*(vdd-1.2)}
 + v(xcore.xbias.dhv)={0.80+1.43*(vcml-1.8)} v(xcore.xbias.src)={0.119-0.3*(vdd-1.2)}
-+ v(xcore.ib_cml)={0.536-1.05*(vdd-1.2)} v(xcore.ib_ota)={0.421-0.7*(vdd-1.2)}
++ v(xcore.ib_cml)={0.536-1.05*(vdd-1.2)} v(xcore.ib_ota)={0.421-0.7*(vdd-1.2)} v(xcore.xbias.sense)=1.12
 + v(xcore.outp)={vcml-0.18} v(xcore.outn)={vcml-0.18}
 + v(xcore.xc2c.gp)={0.617+0.59*(vdd-1.2)} v(xcore.xc2c.s1p)={0.617+0.59*(vdd-1.2)}
 + v(xcore.xc2c.gn)={0.617+0.59*(vdd-1.2)} v(xcore.xc2c.s1n)={0.617+0.59*(vdd-1.2)}
@@ -104,13 +104,15 @@ cincount5 COUNT5 0 3f
 + v(xcore.xdco.xq2b.t)=2 v(xcore.xdco.xq3a.t)=2 v(xcore.xdco.xq3b.t)=2 v(xcore.xdco.xqr.t)=2
 
 * preset voltages
-* The pump reference starts from its settled gate voltage (0.580, 0.554 and 0.498 V at
+* The pump reference starts from its settled gate voltage (0.577, 0.554 and 0.498 V at
 * slow, typical and fast). The clock, divider and ripple bits are held low while the
 * operating point is solved, because the CML-to-CMOS stage sits at its trip point there
 * and the TSPC toggles have no stable solution with a clock at mid-rail.
-.param vg0 = {0.5541 - 0.6883 * (vdd - 1.2) - 4.194 * (vdd - 1.2) * (vdd - 1.2)}
+.param vg0 = {0.5541 - 0.6583 * (vdd - 1.2) - 4.611 * (vdd - 1.2) * (vdd - 1.2)}
 .ic v(xcore.xpref.vg)={vg0} v(xcore.xpref.vz)={vg0} v(xcore.vb_pump)={vg0} v(xcore.xpref.sum)={vdd / 2 - 0.02}
 + v(ckv)=0 v(xcore.div2)=0 v(xcore.q0)=0 v(xcore.q1)=0 v(xcore.q2)=0 v(xcore.q3)=0 v(xcore.q4)=0
++ v(xcore.xtdc.xfe.xgate.gated)=0 v(xcore.xtdc.topp)={vdd / 2} v(xcore.xtdc.topn)={vdd / 2}
++ v(xcore.xtdc.xfe.xpump.vcm)={vdd / 2}
 
 * The balanced ring is an equilibrium of the operating point, so its last stage starts
 * unbalanced by 0.2 V and the ring starts at once.

@@ -1,5 +1,6 @@
 * hull-chime locked run: ten reference cycles on transistors from lock, 200 points a cycle
 .include spice/hull_chime_analog.spice
+.include spice/tdc_front_end.spice
 .include spice/tdc.spice
 .include benches/closed_loop.inc
 

@@ -1,5 +1,6 @@
 * hull-chime settling run: closed loop on transistors from a 0.2-cycle phase error, N = 32
 .include spice/hull_chime_analog.spice
+.include spice/tdc_front_end.spice
 .include spice/tdc.spice
 .include benches/closed_loop.inc
 
