@@ -5,7 +5,7 @@ VENV := build/venv
 BIN := $(abspath $(VENV))/bin
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all setup logic tables test loop locked signoff pending clean
+.PHONY: all setup logic tables test loop loop-full locked signoff pending clean
 
 all: setup logic
 
@@ -24,9 +24,13 @@ tables: setup
 test: setup logic
 	$(BIN)/python -m pytest -q tests
 
-# the main job: the settling run of the closed loop on transistors at tt
+# the settling run of the closed loop on transistors at tt, 70 reference cycles as in CI
 loop: setup logic
 	signoff sim signoff/hull_chime.toml loop --corner tt
+
+# the same run for the model's whole settling time (145 cycles, over two hours of one core)
+loop-full: setup logic
+	signoff sim signoff/hull_chime.toml loop --corner tt --at run_cycles=145 --out build/signoff/loop_full
 
 locked: setup logic
 	signoff sim signoff/hull_chime.toml locked --corner tt

@@ -81,18 +81,21 @@ cincount4 COUNT4 0 3f
 cincount5 COUNT5 0 3f
 
 * operating-point guess, fitted to the block benches at tt, slow and fast
-.nodeset v(xcore.xdco.vg)={1.14+1.8*(vcml-1.8)} v(xcore.xdco.nd)={0.816-0.69*(vcml-1.8)}
-+ v(xcore.xdco.sum)={0.91+1.08*(vcml-1.8)} v(xcore.xdco.fsum)={1.44+1.0*(vcml-1.8)}
-+ v(xcore.xdco.t1)=0.806 v(xcore.xdco.t2)=0.806 v(xcore.xdco.t3)=0.806
-+ v(xcore.xdco.xr)={vcml-0.3} v(xcore.xdco.er)={1.05+0.17*(vcml-1.8)}
-+ v(xcore.xdco.p1)={vcml-0.18} v(xcore.xdco.n1)={vcml-0.18}
-+ v(xcore.xdco.p2)={vcml-0.18} v(xcore.xdco.n2)={vcml-0.18}
-+ v(xcore.xdco.ot)={0.583+1.4*(vcml-1.8)} v(xcore.xdco.o1)={1.111+1.7*(vcml-1.8)}
-+ v(xcore.ib_dco)={0.921-0.27*(vcml-1.8)} v(xcore.vsw)={vcml*5/6}
+.nodeset v(xcore.xdco.ng)={0.895+0.43*(vcml-1.8)} v(xcore.xdco.xu)={0.417+0.9*(vcml-1.8)}
++ v(xcore.xdco.xru)={0.407+0.9*(vcml-1.8)} v(xcore.xdco.ta)={0.587+0.9*(vcml-1.8)}
++ v(xcore.xdco.ot)={0.634+0.84*(vcml-1.8)} v(xcore.xdco.x)={vcml-0.30} v(xcore.xdco.sx)={vcml-0.135}
++ v(xcore.xdco.tap)={vcml-0.30} v(xcore.xdco.sr)={vcml-0.135} v(xcore.xdco.xr)={1.184+0.18*(vcml-1.8)}
++ v(xcore.xdco.er)=1.055 v(xcore.xdco.oa)={1.12+1.72*(vcml-1.8)} v(xcore.xdco.o1)={1.222+1.5*(vcml-1.8)}
++ v(xcore.xdco.vg)={vcml-0.726} v(xcore.xdco.sum)=0.985 v(xcore.xdco.fsum)={1.07+0.5*(vcml-1.8)}
++ v(xcore.xdco.nd)=0.80 v(xcore.xdco.nr)=0.80
++ v(xcore.xdco.t1)=0.70 v(xcore.xdco.t2)=0.70 v(xcore.xdco.t3)=0.70
++ v(xcore.xdco.p1)={vcml-0.30} v(xcore.xdco.n1)={vcml-0.30}
++ v(xcore.xdco.p2)={vcml-0.30} v(xcore.xdco.n2)={vcml-0.30}
++ v(xcore.ib_dco)={0.918-0.48*(vcml-1.8)} v(xcore.vsw)={vcml*5/6}
 + v(xcore.xbias.vp)={0.583+2.0*(vdd-1.2)} v(xcore.xbias.vn)={0.467-0.96*(vdd-1.2)}
 + v(xcore.xbias.dhv)={0.80+1.43*(vcml-1.8)} v(xcore.xbias.src)={0.119-0.3*(vdd-1.2)}
 + v(xcore.ib_cml)={0.536-1.05*(vdd-1.2)} v(xcore.ib_ota)={0.421-0.7*(vdd-1.2)} v(xcore.xbias.sense)=1.12
-+ v(xcore.outp)={vcml-0.18} v(xcore.outn)={vcml-0.18}
++ v(xcore.outp)={vcml-0.30} v(xcore.outn)={vcml-0.30}
 + v(xcore.xc2c.gp)={0.617+0.59*(vdd-1.2)} v(xcore.xc2c.s1p)={0.617+0.59*(vdd-1.2)}
 + v(xcore.xc2c.gn)={0.617+0.59*(vdd-1.2)} v(xcore.xc2c.s1n)={0.617+0.59*(vdd-1.2)}
 + v(xcore.xc2c.s2p)={0.617+0.59*(vdd-1.2)} v(xcore.xc2c.s2n)={0.617+0.59*(vdd-1.2)}

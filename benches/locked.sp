@@ -4,23 +4,28 @@
 .include spice/tdc.spice
 .include benches/closed_loop.inc
 
-* The logic leaves reset at close_at and loads its accumulator from the 10 ns measurement,
-* which ref_fall puts about 0.25 DCO cycle late of the target: the imposed phase error.
-.param ref_fall=4.77n close_at=12n
+* The logic leaves reset at close_at and loads its accumulator from the measurement of the
+* 9.8 ns REF edge, which ref_fall puts about 0.25 DCO cycle late of the target (DCO edge
+* 340 ps after REF against 262 ps at mid-window): the imposed phase error. The open-loop
+* edge time came from a run of the settling deck's presets with the loop held open.
+.param ref_fall=4.658n close_at=12n
 
-* preset codes, band 17 and fine code 208, the same as the logic's presets below
+* preset codes, band 14 and fine code 132, the same as the logic's presets below
 * At 200 points a cycle the ring runs about 1.5 MHz faster than at 50, which is the
-* trapezoidal error of the coarser step, so the preset sits three codes below the loop's.
-.ic v(band0)={vdd} v(band1)=0 v(band2)=0 v(band3)=0 v(band4)={vdd}
-+ v(fine0)=0 v(fine1)=0 v(fine2)=0 v(fine3)=0 v(fine4)={vdd} v(fine5)=0 v(fine6)={vdd} v(fine7)={vdd}
+* trapezoidal error of the coarser step, so the preset sits two codes below the 3.2 GHz
+* code of the dco bench (134).
+.ic v(band0)=0 v(band1)={vdd} v(band2)={vdd} v(band3)={vdd} v(band4)=0
++ v(fine0)=0 v(fine1)=0 v(fine2)={vdd} v(fine3)=0 v(fine4)=0 v(fine5)=0 v(fine6)=0 v(fine7)={vdd}
 
+* gains for K_DCO 0.886 MHz a code (dco bench, tt) at the two-cycle design, 0.53 MHz and
+* zeta 1.2; g and the mid-window target (code 49.6) from the tdc bench's 5.18 ps step at tt
 .model loop_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/loop_cosim.vvp"
-+ "+divide_ratio=32" "+tdc_step=893" "+alpha=4982" "+rho=78" "+target_fraction=2848"
-+ "+preset_band=17" "+preset_fine=208" "+phase_log"])
++ "+divide_ratio=32" "+tdc_step=1086" "+alpha=2309" "+rho=32" "+target_fraction=3368"
++ "+preset_band=14" "+preset_fine=132" "+phase_log"])
 
 * The presets and the REF timing are the typical corner's, so the whole run is made there
-* alone. At slow and fast the deck stops after 30 ns and its figures are left unmeasured.
-.param tstop={abs(vdd - 1.2) < 0.001 ? 112n : 30n}
+* alone. At slow and fast the deck stops after 2 ns and its figures are left unmeasured.
+.param tstop={abs(vdd - 1.2) < 0.001 ? 122n : 2n}
 .tran 1.5625p {tstop} 0 1.5625p
 
 .control

@@ -1,38 +1,47 @@
-* hull-chime settling run: closed loop on transistors from a 0.2-cycle phase error, N = 32
+* hull-chime settling run: closed loop on transistors from a 0.2-cycle phase error, N = 24
 .include spice/hull_chime_analog.spice
 .include spice/tdc_front_end.spice
 .include spice/tdc.spice
 .include benches/closed_loop.inc
 
 * REF falls at ref_fall and rises 5 ns later. The logic leaves reset at close_at and loads
-* its accumulator from the 40 ns measurement, which ref_fall puts about 0.2 DCO cycle late of the
-* target (0.18 as the logic measured it; found by an open-loop run with close_at beyond the end).
-.param ref_fall=4.80n close_at=42n
+* its accumulator from the measurement of the 39.8 ns REF edge, which ref_fall puts about
+* 0.2 DCO cycle late of the mid-window target. The open-loop edge time came from a run of
+* this deck with close_at beyond the end.
+.param ref_fall=4.870n close_at=42n
 
-* preset codes, band 17 and fine code 211, the same as the logic's presets below
+* preset codes, band 7 and fine code 92 (2.4 GHz in the dco bench at tt), the same as the
+* logic's presets below
 * The output bridges give code 0 while the operating point is solved, and the DCO's
-* IB_DCO line (about 7 pF of gates) would then take some 50 ns to recover.
-.ic v(band0)={vdd} v(band1)=0 v(band2)=0 v(band3)=0 v(band4)={vdd}
-+ v(fine0)={vdd} v(fine1)={vdd} v(fine2)=0 v(fine3)=0 v(fine4)={vdd} v(fine5)=0 v(fine6)={vdd} v(fine7)={vdd}
+* bias lines would then take tens of nanoseconds to recover.
+.ic v(band0)={vdd} v(band1)={vdd} v(band2)={vdd} v(band3)=0 v(band4)=0
++ v(fine0)=0 v(fine1)=0 v(fine2)={vdd} v(fine3)={vdd} v(fine4)={vdd} v(fine5)=0 v(fine6)={vdd} v(fine7)=0
 
+* gains for K_DCO 0.906 MHz a code (dco bench, tt, band 7) at the two-cycle design, 0.53 MHz
+* and zeta 1.2; g and the mid-window target (code 58) from the tdc bench's 5.18 ps step at tt
 .model loop_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/loop_cosim.vvp"
-+ "+divide_ratio=32" "+tdc_step=893" "+alpha=4982" "+rho=78" "+target_fraction=2848"
-+ "+preset_band=17" "+preset_fine=211" "+phase_log"])
++ "+divide_ratio=24" "+tdc_step=815" "+alpha=2258" "+rho=31" "+target_fraction=2953"
++ "+preset_band=7" "+preset_fine=92" "+phase_log"])
 
+* Length in reference cycles. The model's settling time for this loop is 1.11 us to 5 %,
+* and with the 32 judged cycles the run should last 145 cycles (make loop-full), but that
+* costs over two hours of one core with the loop's 820 MOSFETs, so CI runs 70 cycles.
 * The presets and the REF timing are the typical corner's, so the whole run is made there
-* alone. At slow and fast the deck stops after 30 ns and its figures are left unmeasured.
-.param tstop={abs(vdd - 1.2) < 0.001 ? 1.255u : 30n}
-.tran 6.25p {tstop} 0 6.25p
+* alone. At slow and fast the deck stops after 2 ns and its figures are left unmeasured.
+.param run_cycles=70
+.param run_length={run_cycles}
+.param tstop={abs(vdd - 1.2) < 0.001 ? run_length * 10n : 2n}
+.tran 8.333p {tstop} 0 8.333p
 
 .control
 set num_threads=1
 option method=trap
 save v(ckv) v(ref) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(code0) v(code1) v(code2) v(code3)
-+ v(code4) v(code5) v(code6) v(xcore.pulse) v(xcore.outp) v(xcore.outn)
++ v(code4) v(code5) v(code6) v(xcore.outp) v(xcore.outn)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata loop_edges.txt v(ckv) v(ref)
-echo "divide_ratio = 32" > loop_setup.txt
+echo "divide_ratio = 24" > loop_setup.txt
 .endc

@@ -7,6 +7,10 @@ circuit simulation. A second reading of the plan against the specification added
 also without simulation. The table keeps each failing case, its severity, the fix and the test or run that covers
 it. A run named here that belongs to a part not yet built is listed in signoff/pending until that part lands.
 
+The first loop on transistors was reviewed from its netlists, benches and results, with short block runs, and
+gave CR-1 to CR-7. The changed plan was reviewed again by arithmetic from the kit's process figures, which gave
+CP-1 to CP-5. Both sets are in the same table.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -30,19 +34,21 @@ it. A run named here that belongs to a part not yet built is listed in signoff/p
      - high
      - Frequency-lock FINE near N times f_ref first, then measure two codes 64 apart around that code.
      - dco bench prints K_DCO against code at every corner. The gain calibration and the model row
-       loop_bandwidth at the lock code come with the logic and the model (pending).
+       loop_bandwidth at the lock code. Gain calibration at the frequency-locked code in the logic's Icarus test
+       (case kdco_bent) and the logic bench (case nonlinear_kdco).
    * - DR-3
      - Whole-cycle counts over 16 periods are uncertain by 6.25 MHz, so K_DCO reads up to 36 % off and adjacent
        bands cannot be told apart.
      - high
      - Every frequency measurement counts phase as C - g_nom * CODE.
-     - Band search and gain calibration in the logic, with the model and cocotb sweep (pending).
+     - Logic bench cases band_sweep (every divide ratio at each corner's parameters) and cold_start_tt, slow and
+       fast, which check the band chosen and the K_DCO error.
    * - DR-4
      - An integer fine code with a 1.5 MHz step leaves a 25 ps dead zone and limit cycles of 10 to 23 ps rms.
      - high
      - First-order sigma-delta on the fine LSB from four fractional bits, fine step at most 0.7 MHz.
      - Modulator mean checked in the filter's Icarus test (tests/rtl); settling run on transistors (row lock_tt);
-       dco bench fine step. Jitter with the dithered code comes with the model (pending).
+       dco bench fine step. The jitter estimate's fine-step line (pending with the row jitter).
    * - DR-5
      - Acquisition after the LMS starts with e anywhere in the 64-cycle window, FINE pins at a rail and the
        integral winds up.
@@ -50,13 +56,13 @@ it. A run named here that belongs to a part not yet built is listed in signoff/p
      - Load the reference phase accumulator from the measured phase when the loop closes, and freeze the
        integrator while FINE sits at a rail.
      - Both are in the loop filter and its Icarus test (24 start phases, both rails). Random start phases
-       around the model come with the cocotb bench (pending).
+       around the plant are logic bench case random_starts.
    * - DR-6
      - A wrong or unreachable band has no way out, and no error bit is ever set.
      - high
      - Acquisition time-out, a saturated FINE steps BAND one toward that rail, a second saturation sets the band
        error, and a divide-ratio write restarts the band search.
-     - Sequencer and its cocotb case where calibration cannot succeed (pending).
+     - Logic bench case band_beyond_top (band error, no lock) and the logic's Icarus test (band_error).
    * - DR-7
      - A beta-multiplier tail moves the DCO swing by 1.3 at slow, forward-biasing the base-collector junction,
        and the fine range falls under the band spacing.
@@ -67,12 +73,13 @@ it. A run named here that belongs to a part not yet built is listed in signoff/p
      - A gear change from wide to nominal cuts the stored frequency when the filter keeps the sum of e.
      - medium
      - The integrator holds rho * e in code units, so a gear change alters only later increments.
-     - Built in the loop filter. The gear change itself comes with the sequencer and its cocotb case (pending).
+     - Logic bench case gear_change (error under 1/8 cycle across the change) and the Icarus test
+       (gear_change).
    * - DR-9
      - Bandwidth errors multiply to 1.19, which gives 2.44 MHz.
      - medium
      - Design at 0.60 MHz natural frequency and hold the loop-gain factor within 0.82 to 1.21.
-     - Model row loop_bandwidth at every corner (pending).
+     - Model rows loop_bandwidth and loop_peaking from the model bench at every corner.
    * - DR-10
      - The settling run costs 32 minutes at typical and, at 50 points a cycle, makes a numerical spur of
        -44 to -38 dBc.
@@ -99,10 +106,94 @@ it. A run named here that belongs to a part not yet built is listed in signoff/p
      - medium
      - Clear the saturation history whenever lock is reported, and set the band error only when successive band
        steps saturate without lock between them or no band is left in that direction.
-     - Sequencer and a cocotb drift case (pending).
+     - Logic bench case band_drift and the Icarus test (band_drift).
    * - R2-3
      - The TDC bench leaves out the reference that sets the TDC gain, so its spread reads 3 % where 12 % is true.
      - high
      - pump_ref and its bias are transistors in the tdc bench at every corner and in the mismatch run, started
        from solved node voltages and settled before the measurement.
      - tdc bench (rows tdc_step, tdc_range, tdc_gain_spread).
+   * - CR-1
+     - The first DCO's frequency followed the beta multiplier's current (f as I / (V_drop * C)), so 3.2 and
+       2.4 GHz were lost at the crossings and the ring drifted about 7 MHz/K.
+     - high
+     - Bands switch rppd load segments together with tail segments through level-shifted sg13_hv pMOS
+       switches, and every tail and fine unit copies (VCML - VSW) / R from a twin of a load segment.
+     - dco bench at tt, slow and fast (rows dco_fmin, dco_fmax, dco_band_overlap) and at both crossings
+       (project rows dco_fmin_slow_cold, dco_fmax_slow_cold, dco_fmin_fast_hot, dco_fmax_fast_hot). The
+       bench prints the drift per kelvin at the 3.2 GHz code.
+   * - CR-2
+     - The swing reference was a frequency control input (7.1 GHz/V), so the divider noise of VSW alone gave
+       about 10 ps of jitter.
+     - high
+     - The structure of CR-1 takes V_drop out of the frequency to first order.
+     - dco bench prints df/dVSW and df/dVCML at every corner (0.89 MHz/mV for VSW at tt). Jitter by source comes
+       with the jitter estimate (row jitter).
+   * - CR-3
+     - The TDC range was capped near 462 ps by the blanking and the half-scale offset, with codes 0 to 34
+       never used.
+     - high
+     - An offset plate on TOPP and the half-scale offset split between both arrays put code 0 just below the
+       shortest pulse.
+     - tdc bench range at every corner (row tdc_range), codes at the shortest and longest pulse printed;
+       front_end bench (tdc_front_end configuration).
+   * - CR-4
+     - The SAR was cut off by the falling REF edge, so at slow it never finished.
+     - high
+     - The conversion is held by the SAR's own DONE, CODE is latched at DONE, and the logic samples CODE and
+       COUNT on the next rising REF edge.
+     - tdc bench prints DONE and the reset's end with their margin to the next REF edge; the logic's Icarus test
+       and the logic bench check two cycles of latency (case latency); locked run at slow (pending).
+   * - CR-5
+     - The comparator was clocked again before the switched plate settled, so single decisions went wrong
+       by 1 to 10 LSB.
+     - high
+     - Each plate driver takes its set cell's node, and the comparator re-arms only after its decision clears.
+     - tdc bench DNL and monotonic range at every corner; the settling run against the model (row
+       model_agreement, pending).
+   * - CR-6
+     - The bias start-up node stopped the tdc bench at slow with "timestep too small".
+     - medium
+     - A numerical stop at a node held a few mV above ground. The node is now driven by an inverter from a copy
+       of the core current.
+     - tdc bench at slow and mismatch sample 1 at tt run to the end.
+   * - CR-7
+     - CI took 86 minutes, set by the settling run on transistors.
+     - medium
+     - The long runs are listed first and the configurations run side by side. The settling run is at
+       N = 24 and lasts 70 reference cycles in CI, and its whole length of 145 cycles is the make target
+       loop-full, because the loop now holds about 820 MOSFETs.
+     - .ci/run prints its wall time, and the README records each long run's CPU time.
+   * - CP-1
+     - A tail DAC moves a ring with a fixed load only through its switching depth, so a fine range of 1.2 band
+       steps would need a 44 % tail swing.
+     - high
+     - A small triode pMOS share of each load, servoed by a replica half-stage to the same drop, takes the fine
+       current.
+     - dco bench prints the fine range in band spacings at every corner and crossing (1.57 at tt).
+   * - CP-2
+     - Load switches must be sg13_hv, whose on-resistance rises 1.6 times at slow and whose off capacitance
+       leaves off segments conducting.
+     - high
+     - sg13_hv pMOS switches with the switch's twin in the unit reference, R_on counted in the spread and a
+       wider span at tt.
+     - dco bench at every corner and at both crossings (fmin, fmax, overlap, swing).
+   * - CP-3
+     - The offset plate allowed for the 3-sigma offset at the top only, so a low-offset sample read code 0
+       for the first 50 ps of every pulse.
+     - high
+     - Code 0 is set from all three corners with margin at both ends.
+     - tdc bench prints the codes at the shortest and longest pulse at every corner and under mismatch.
+   * - CP-4
+     - Waiting for the plate path would push DONE at slow past the next REF edge.
+     - high
+     - Plates are driven straight from the latched decision, CODE is latched at DONE, and DONE plus the reset
+       must end within 9 ns of REF at slow.
+     - tdc bench prints DONE and the reset's end at every corner.
+   * - CP-5
+     - Sampling CODE on the next rising edge makes the latency two cycles, which widens the loop to 2.66 MHz at
+       the budget's worst loop gain.
+     - high
+     - The natural frequency follows the latency the logic has, 0.53 MHz at two cycles.
+     - Model rows loop_bandwidth and loop_peaking with the RTL's latency; the logic bench and the logic's
+       Icarus test check the latency.
