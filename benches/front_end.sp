@@ -24,8 +24,9 @@ xmcml IB_CML IB_CML 0 0 sg13_lv_nmos w=2u l=1u m=2
 vref ref_src 0 pulse(0 {vdd} 10n 30p 30p 4.97n 10n)
 rref ref_src REF 100
 xpref VDD 0 REF IB_OTA VB_PUMP pump_ref
-.param vg0 = {0.5541 - 0.6583 * (vdd - 1.2) - 4.611 * (vdd - 1.2) * (vdd - 1.2)}
-.ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - 0.14}
+* reference preset as in the tdc bench
+.param vg0 = {0.5538 - 0.6833 * (vdd - 1.2) - 4.306 * (vdd - 1.2) * (vdd - 1.2)}
+.ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - 0.14 - 0.583 * (vdd - 1.2)}
 
 * DCO edge, 300 ps after REF in the 8 settling cycles, so that the pump runs and
 * the reference settles with it, then 50 ps + k * 27 ps in the 30 measured ones (k = 0

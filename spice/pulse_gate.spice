@@ -168,22 +168,33 @@ XN5_5 c5 x2_5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * reset after the conversion
 * RST = not (REF or (GATED and not DONE)). While REF is low, RST waits for the SAR's DONE
 * once an edge has been gated, and it releases one gate after REF rises. RSTB clears
-* GATED two gates after RST rises, ahead of the SAR's own reset of DONE (four gates), and
-* not GATED then holds RST until REF rises. DONE reaches the gate through three
-* inverters so that the SAR's output latch is open for about four gate delays before
-* RST shuts it.
+* GATED two gates after RST rises, and not GATED then holds RST until REF rises. DONE
+* reaches the gate through three inverters so that the SAR's output latch stays open for
+* a few gates before RST shuts it.
+* The chain is skewed: fast when DONE rises, slow when the SAR clears it, so the hold
+* through GATEDR (five gates after RST) is in place before DONEB returns high.
 XPdn1 dn1 DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNdn1 dn1 DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPdn2 dn2 dn1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNdn1 dn1 DONE VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPdn2 dn2 dn1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XNdn2 dn2 dn1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPdn DONEB dn2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNdn DONEB dn2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPrs1 rs_p REF VDD VDD sg13_lv_pmos w=3u l=0.13u
-XPrs2 RST GATED rs_p VDD sg13_lv_pmos w=3u l=0.13u
-XPrs3 RST DONEB rs_p VDD sg13_lv_pmos w=3u l=0.13u
-* release edge into about 40 fF of reset switches and SAR reset inverter
+XPdn DONEB dn2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNdn DONEB dn2 VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* GATED buffered for the RST gate
+* On the latch node the RST gate's 4 um of gate slowed GATED so much that at slow a
+* CKGB pulse cut short by a late ARM left the latch between the rails (one count short
+* at 3.51 GHz). The falling edge is the fast one, because it takes over the hold of RST.
+XPgr1 gr1 GATED VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XNgr1 gr1 GATED VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPgr2 GATEDR gr1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNgr2 GATEDR gr1 VSS VSS sg13_lv_nmos w=1.6u l=0.13u
+
+* RST gate, 6u pull-ups for a sharp edge into about 50 fF of reset switches and SAR reset
+XPrs1 rs_p REF VDD VDD sg13_lv_pmos w=6u l=0.13u
+XPrs2 RST GATEDR rs_p VDD sg13_lv_pmos w=6u l=0.13u
+XPrs3 RST DONEB rs_p VDD sg13_lv_pmos w=6u l=0.13u
 XNrs1 RST REF VSS VSS sg13_lv_nmos w=2u l=0.13u
-XNrs2 RST GATED rs_n VSS sg13_lv_nmos w=1u l=0.13u
+XNrs2 RST GATEDR rs_n VSS sg13_lv_nmos w=1u l=0.13u
 XNrs3 rs_n DONEB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPrb RSTB RST VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XNrb RSTB RST VSS VSS sg13_lv_nmos w=0.2u l=0.13u

@@ -50,9 +50,9 @@ xml1 om om VDD VDD sg13_lv_pmos w=1u l=2u
 xml2 vg om VDD VDD sg13_lv_pmos w=1u l=2u
 
 * compensation: pole-zero at vg
-* zero at 1/(53k * 0.7p) = 37 ns, a little below the crossover. The loop still rings
-* for a few hundred ns after a disturbance, so the bench starts it at its settled point.
-xrz vg vz VSS rppd w=0.5u l=102u b=0
+* zero at 1/(106k * 0.7p) = 74 ns, below the crossover. At 53k the loop rang with a
+* damping of about 0.3 at slow (a 450 ns period) and took over 800 ns to settle.
+xrz vg vz VSS rppd w=0.5u l=204u b=0
 xcc vz VSS cap_cmim w=21.6u l=21.6u
 
 * reference branch and return into sum

@@ -18,7 +18,7 @@ xip OUT SW VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends sar_set3
 
 .subckt sar_set3w VDD VSS RSTB A B C OUT SW
-xpre SW RSTB VDD VDD sg13_lv_pmos w=1u l=0.13u
+xpre SW RSTB VDD VDD sg13_lv_pmos w=2u l=0.13u
 xs1 SW A s1 VSS sg13_lv_nmos w=1u l=0.13u
 xs2 s1 B s2 VSS sg13_lv_nmos w=2u l=0.13u
 xs3 s2 C VSS VSS sg13_lv_nmos w=2u l=0.13u
@@ -59,7 +59,7 @@ xip T TN VDD VDD sg13_lv_pmos w=1u l=0.13u
 * plate 64 and the TOPP offset plate, and SW6 lowers half of TOPP plate 64.
 
 * reset
-xrin rstb RST VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xrin rstb RST VSS VSS sg13_lv_nmos w=3u l=0.13u
 xrip rstb RST VDD VDD sg13_lv_pmos w=3u l=0.13u             ; 28 precharge gates, four of them wide
 xr2n SW13 rstb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xr2p SW13 rstb VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -102,12 +102,12 @@ xdbp doneb DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * followed. That is six gates after the decision, against two gates and the settling
 * of the 32-unit plate for the plate path (set cell, bottom-plate driver), so every
 * comparison sees a settled plate. validb also arms the token cells.
-xv1 validb DECP vm VDD sg13_lv_pmos w=1.5u l=0.13u             ; validb = NOR(DECP, DECN)
-xv2 vm DECN VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xv1 validb DECP vm VDD sg13_lv_pmos w=3u l=0.13u             ; validb = NOR(DECP, DECN)
+xv2 vm DECN VDD VDD sg13_lv_pmos w=3u l=0.13u
 xv3 validb DECP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xv4 validb DECN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xhn holdb validb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xhp holdb validb VDD VDD sg13_lv_pmos w=1u l=0.13u
+xhn holdb validb VSS VSS sg13_lv_nmos w=2u l=0.13u
+xhp holdb validb VDD VDD sg13_lv_pmos w=2u l=0.13u
 xe1 enb CONV VDD VDD sg13_lv_pmos w=2u l=0.13u           ; enb = NAND(CONV, doneb)
 xe2 enb doneb VDD VDD sg13_lv_pmos w=2u l=0.13u
 xe3 enb CONV em VSS sg13_lv_nmos w=1u l=0.13u
