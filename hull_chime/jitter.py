@@ -35,9 +35,9 @@ RING_PAIRS = [("xdco.p1", "xdco.n1"), ("xdco.p2", "xdco.n2"), ("outp", "outn")]
 # Control nodes of the DCO's frequency path, with the DC current injected to
 # measure the frequency's sensitivity to each. Names follow the present DCO.
 CONTROL_NODES = [
-    ("bias current", "ib_dco", 0.5e-6),
-    ("swing reference", "vsw", 0.1e-6),
-    ("tail and fine DAC", "xdco.nd", 2e-6),
+    ("bias current", "ib_dco", 0.2e-6),
+    ("swing reference", "vsw", 0.05e-6),
+    ("tail and fine DAC", "xdco.nd", 1e-6),
     ("swing servo", "xdco.vg", 2e-6),
 ]
 
@@ -300,3 +300,519 @@ def report(total, by_source, out=sys.stdout):
     print(f"jitter_ps = {total:.3f}", file=out)
     for name, value in by_source.items():
         print(f"{figure_name(name)} = {value:.3f}", file=out)
+
+
+# ngspice runs
+
+def fill(template, values):
+    text = (DECKS / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    leftover = re.findall(r"@[A-Z0-9_]+@", text)
+    if leftover:
+        raise JitterError(f"{template}: unfilled fields {sorted(set(leftover))}")
+    return text
+
+
+def run_ngspice(folder, name, deck, outputs):
+    """Run one deck in folder; a non-zero exit, an ngspice error or a missing output fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK / "libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        raise JitterError(f"kit .spiceinit not found at {spiceinit}")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    environment = dict(os.environ, PDK=PDK)
+    try:
+        process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                 capture_output=True, text=True)
+    except FileNotFoundError:
+        raise JitterError("ngspice is not on the PATH") from None
+    log = process.stdout + process.stderr
+    (folder / f"{name}.log").write_text(log)
+    if process.returncode != 0:
+        raise JitterError(f"{name}: ngspice exited with {process.returncode}\n{log[-2000:]}")
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise JitterError(f"{name}: {errors[0]}")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise JitterError(f"{name}: ngspice wrote no {', '.join(missing)}\n{log[-2000:]}")
+    return log
+
+
+def read_raw(path):
+    """Read an ASCII raw file into (names, array of points by vectors)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    text = path.read_text()
+    head, marker, body = text.partition("Values:\n")
+    if not marker:
+        raise ValueError(f"{path}: no Values section (not an ASCII raw file)")
+    names, points = [], None
+    for line in head.splitlines():
+        if line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("\t"):
+            fields = line.split("\t")
+            if len(fields) >= 4:
+                names.append(fields[2])
+    if not names or points is None:
+        raise ValueError(f"{path}: no variables or point count")
+    numbers = np.array(body.split(), dtype=float)
+    width = len(names) + 1
+    if numbers.size != points * width:
+        raise ValueError(f"{path}: {numbers.size} numbers, expected {points * width}")
+    data = numbers.reshape(points, width)[:, 1:]
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN in the noise")
+    return names, data
+
+
+def device_noise(path):
+    """Frequencies and {device path: output PSD} of one noise run, in squared units per Hz.
+
+    ngspice lists each device's total and then its mechanisms under longer names,
+    so a device's total is the name that no other name extends.
+    """
+    names, data = read_raw(path)
+    if "frequency" not in names or "onoise_spectrum" not in names:
+        raise ValueError(f"{path}: no noise spectrum")
+    contributions = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in contributions
+              if not any(name.startswith(other + "_") for other in contributions if other != name)]
+    if not totals:
+        raise ValueError(f"{path}: no device contributions (pts_per_summary missing)")
+    frequency = data[:, names.index("frequency")]
+    result = {}
+    for name in totals:
+        parts = name[len("onoise_"):].split(".")
+        device = ".".join(parts[1:-1]) if len(parts) > 2 else parts[-1]
+        result[device.lower()] = result.get(device.lower(), 0) + data[:, names.index(name)] ** 2
+    total = data[:, names.index("onoise_spectrum")] ** 2
+    if not np.allclose(sum(result.values()), total, rtol=1e-3, atol=0):
+        raise ValueError(f"{path}: device contributions do not add up to the total")
+    return frequency, result
+
+
+def split_flicker(frequency, psd):
+    """White level and flicker coefficient F of S(f) = W + F / f."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    high = (frequency >= 3e6) & (frequency <= 1e8)
+    low = frequency <= 1e4
+    if not np.any(high) or not np.any(low):
+        raise ValueError("noise run must span 1 kHz to 100 MHz")
+    white = float(np.median(psd[high]))
+    flicker = float(np.median(np.maximum(psd[low] - white, 0) * frequency[low]))
+    return white, flicker
+
+
+# netlist
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def _nodes(fields):
+    plain = [field for field in fields[1:] if "=" not in field]
+    return [node.lower() for node in plain[:-1]], plain[-1].lower()
+
+
+def parse_subcircuits(text):
+    subcircuits, current = {}, None
+    for line in _logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = fields[1].lower()
+            subcircuits[current] = ([port.lower() for port in fields[2:] if "=" not in port], [])
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x"):
+            nodes, model = _nodes(fields)
+            subcircuits[current][1].append((keyword, nodes, model))
+    return subcircuits
+
+
+def flatten(top_text, subcircuits):
+    """{device path: (nodes, model)} of every kit device one level below the top."""
+    devices = {}
+    for line in _logical_lines(top_text):
+        fields = line.split()
+        name = fields[0].lower()
+        if not name.startswith("x"):
+            continue
+        nodes, model = _nodes(fields)
+        if model not in subcircuits:
+            continue
+        ports, children = subcircuits[model]
+        if len(ports) != len(nodes):
+            raise JitterError(f"{name}: {len(nodes)} nodes for {len(ports)} ports of {model}")
+        mapping = dict(zip(ports, nodes))
+        for child, child_nodes, child_model in children:
+            flat = [mapping.get(node, f"{name}.{node}") for node in child_nodes]
+            devices[f"{name}.{child}"] = (flat, child_model)
+    return devices
+
+
+@dataclass
+class RingDevice:
+    stage_sides: dict           # stage index: +1 p side, -1 n side, 0 through the pair's emitters
+    bases: dict                 # stage index: (p-side base node, n-side base node)
+
+
+def ring_devices(devices):
+    """Devices that touch a ring node or a ring pair's emitters, with how they touch them."""
+    sides = {}
+    for stage, (p, n) in enumerate(RING_PAIRS):
+        sides[p] = (stage, 1)
+        sides[n] = (stage, -1)
+    emitters, bases = {}, {}
+    for path, (nodes, model) in devices.items():
+        if model.startswith("npn") and len(nodes) >= 3 and nodes[0] in sides:
+            stage, side = sides[nodes[0]]
+            emitters[nodes[2]] = stage
+            bases.setdefault(stage, {})[side] = nodes[1]
+    result = {}
+    for path, (nodes, model) in devices.items():
+        touched = {}
+        for node in nodes:
+            if node in sides:
+                stage, side = sides[node]
+                touched.setdefault(stage, side)
+            elif node in emitters:
+                touched.setdefault(emitters[node], 0)
+        if touched:
+            result[path] = RingDevice(touched, {stage: (pair.get(1), pair.get(-1))
+                                                for stage, pair in bases.items()})
+    return result
+
+
+def flicker_sign(device, stage, voltages):
+    """Sign of a device's current into stage's pair: fixed by its side, or by the pair's state."""
+    side = device.stage_sides.get(stage, 1)
+    if side:
+        return side
+    base_p, base_n = device.bases.get(stage, (None, None))
+    if base_p not in voltages or base_n not in voltages:
+        return 1
+    return -1 if voltages[base_p] > voltages[base_n] else 1
+
+
+# one corner
+
+KICK_CURRENT = 100e-6
+KICK_WIDTH = 4e-12
+KICK_EDGE = 2e-12
+RING_NODES = ["xdco.p1", "xdco.n1", "xdco.p2", "xdco.n2", "outp", "outn"]
+
+
+def code_lines(band, fine):
+    lines = []
+    for bit in range(5):
+        lines.append(f"let level = v(vdd) * {(band >> bit) & 1}")
+        lines.append(f"alter vb{bit} dc = $&level")
+    for bit in range(8):
+        lines.append(f"let level = v(vdd) * {(fine >> bit) & 1}")
+        lines.append(f"alter vf{bit} dc = $&level")
+    return "op\n" + "\n".join(lines)
+
+
+def temperature_kelvin(header):
+    match = re.search(r"^\.temp\s+([-+0-9.eE]+)", Path(header).read_text(), re.MULTILINE)
+    if not match:
+        raise JitterError(f"{header}: no .temp line")
+    return float(match.group(1)) + 273.15
+
+
+@dataclass
+class RingRun:
+    isf: list                   # Isf of each stage pair
+    scale: list                 # charge that moves each pair by its peak (C)
+    period: float
+    points: np.ndarray          # freeze phases, cycles
+    voltages: list              # {ring node: V} at each freeze point
+
+
+def measure_isf(folder):
+    setup = read_settings(Path(folder) / "isf_setup.txt",
+                          ["kick_current_a", "kick_width_s", "kick_edge_s", "kick_delay_s",
+                           "kick_interval_s"])
+    charge = setup["kick_current_a"] * (setup["kick_width_s"] + setup["kick_edge_s"])
+    centre_offset = setup["kick_edge_s"] + 0.5 * setup["kick_width_s"]
+    columns = [f"v({node})" for node in RING_NODES]
+    isfs, scales, periods, reference = [], [], [], None
+    for stage in range(3):
+        data = read_wrdata(Path(folder) / f"isf_stage{stage + 1}.txt", columns)
+        t = data["time"]
+        edges = rising_edges(t, data["v(outp)"] - data["v(outn)"], 0.0)
+        last = t[-1] - 9 * setup["kick_interval_s"] / 8.025
+        kicks = setup["kick_delay_s"] + centre_offset + setup["kick_interval_s"] * np.arange(64)
+        kicks = kicks[kicks < last]
+        isf, period = isf_from_kicks(edges, kicks, charge)
+        p, n = RING_PAIRS[stage]
+        scale = charge_scale(t, data[f"v({p})"] - data[f"v({n})"], kicks, charge, period,
+                             setup["kick_width_s"] + setup["kick_edge_s"])
+        isfs.append(isf)
+        scales.append(scale)
+        periods.append(period)
+        if reference is None:
+            reference = (t, data, edges)
+
+    t, data, edges = reference
+    quiet = edges[edges < setup["kick_delay_s"]]
+    if quiet.size < 2:
+        raise JitterError("no whole cycle before the first kick")
+    start, stop = quiet[-2], quiet[-1]
+    points = np.arange(FREEZE_POINTS) / FREEZE_POINTS
+    voltages = []
+    for phase in points:
+        when = start + phase * (stop - start)
+        voltages.append({node: float(np.interp(when, t, data[f"v({node})"])) for node in RING_NODES})
+    return RingRun(isfs, scales, float(np.median(periods)), points, voltages)
+
+
+def run_ring_noise(folder, header, netlist, band, fine, ring):
+    controls = []
+    for number, (_, node, _) in enumerate(CONTROL_NODES):
+        controls += [f"noise v({node}) vref dec 5 1k 1g 1", "setplot previous",
+                     f"write @NAME@_c{number}.raw"]
+    spectra = []
+    for point, voltages in enumerate(ring.voltages):
+        name = f"ring_noise_{point:02d}"
+        values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CODES": code_lines(band, fine),
+                  "CONTROL_NOISE": "\n".join(controls).replace("@NAME@", name), "NAME": name}
+        values.update({f"V_{node.split('.')[-1].upper()}": f"{voltages[node]:.6f}" for node in RING_NODES})
+        outputs = [f"{name}_d{stage}.raw" for stage in (1, 2, 3)]
+        outputs += [f"{name}_c{number}.raw" for number in range(len(CONTROL_NODES))]
+        run_ngspice(folder, name, fill("ring_noise.sp", values), outputs)
+        spectra.append([device_noise(Path(folder) / output) for output in outputs])
+    return spectra
+
+
+def run_sensitivity(folder, header, netlist, band, fine):
+    injections, runs = [], []
+    for number, (_, node, current) in enumerate(CONTROL_NODES):
+        injections.append(f"iinj{number} 0 {node} dc 0")
+        for sign, label in ((1, "up"), (-1, "down")):
+            runs += [f"alter iinj{number} dc = {sign * current:g}",
+                     "op",
+                     f"print v({node}) > sensitivity_c{number}_{label}.txt",
+                     "tran 3p 20n 14n 3p",
+                     "meas tran tfirst when v(outp)=v(outn) rise=1",
+                     "meas tran tlast when v(outp)=v(outn) rise=17",
+                     f"print tfirst tlast > sensitivity_c{number}_{label}_edges.txt"]
+        runs.append(f"alter iinj{number} dc = 0")
+    values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CODES": code_lines(band, fine),
+              "INJECTIONS": "\n".join(injections), "RUNS": "\n".join(runs)}
+    outputs = [f"sensitivity_c{number}_{label}{suffix}.txt" for number in range(len(CONTROL_NODES))
+               for label in ("up", "down") for suffix in ("", "_edges")]
+    run_ngspice(folder, "sensitivity", fill("sensitivity.sp", values), outputs)
+    sensitivities = []
+    for number, (_, node, _) in enumerate(CONTROL_NODES):
+        voltage, frequency = {}, {}
+        for label in ("up", "down"):
+            voltage[label] = read_print(Path(folder) / f"sensitivity_c{number}_{label}.txt")[f"v({node})"]
+            edges = read_print(Path(folder) / f"sensitivity_c{number}_{label}_edges.txt")
+            frequency[label] = 16 / (edges["tlast"] - edges["tfirst"])
+        change = voltage["up"] - voltage["down"]
+        if change == 0:
+            raise JitterError(f"{node}: the injected current moved nothing")
+        sensitivities.append((frequency["up"] - frequency["down"]) / change)
+    return sensitivities
+
+
+def read_print(path):
+    """{vector: value} of an ngspice print of scalars, one `name = value` a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if not equals:
+            continue
+        try:
+            values[name.strip().lower()] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}: not a number: {line!r}") from None
+    if not values:
+        raise ValueError(f"{path}: no values")
+    return values
+
+
+def run_pump_noise(folder, header, netlist):
+    values = {"HEADER": header, "NETLIST": netlist}
+    run_ngspice(folder, "pump_noise", fill("pump_noise.sp", values), ["pump_noise.raw", "pump_setup.txt"])
+    setup = read_settings(Path(folder) / "pump_setup.txt",
+                          ["pump_current_p_a", "pump_current_n_a", "plate_capacitance_f"])
+    current = 0.5 * (setup["pump_current_p_a"] - setup["pump_current_n_a"])
+    if not current > 0:
+        raise JitterError(f"pump current {current} A: the pump does not pump")
+    frequency, devices = device_noise(Path(folder) / "pump_noise.raw")
+    return current, abs(setup["plate_capacitance_f"]), frequency, sum(devices.values())
+
+
+def _on_offsets(frequency, psd, f):
+    return np.exp(np.interp(np.log(f), np.log(frequency), np.log(np.maximum(psd, 1e-300))))
+
+
+@dataclass
+class CornerEstimate:
+    f_dco: float
+    band: int
+    fine: int
+    fine_step: float
+    sources: list
+    details: dict
+
+
+def run_isf(folder, header, netlist):
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
+    outputs = [f"isf_stage{stage}.txt" for stage in (1, 2, 3)] + ["isf_setup.txt"]
+    run_ngspice(folder, "isf", fill("isf.sp", values), outputs)
+
+
+def estimate_corner(folder, header, netlist, tdc_step, shortest_pulse, frequencies=None):
+    """Run the jitter decks at one corner and return the open-loop sources."""
+    run_isf(folder, header, netlist)
+    return estimate_after_isf(folder, header, netlist, tdc_step, shortest_pulse, frequencies)
+
+
+def estimate_after_isf(folder, header, netlist, tdc_step, shortest_pulse, frequencies=None):
+    folder = Path(folder).resolve()
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    f = offsets() if frequencies is None else np.asarray(frequencies, dtype=float)
+    netlist_text = Path(netlist).read_text()
+    setup = read_settings(folder / "isf_setup.txt", ["band", "fine", "fine_low", "fine_high",
+                                                     "frequency_low_hz", "frequency_high_hz"])
+    band, fine = int(setup["band"]), int(setup["fine"])
+    fine_step = abs(setup["frequency_high_hz"] - setup["frequency_low_hz"]) / (
+        setup["fine_high"] - setup["fine_low"])
+    ring = measure_isf(folder)
+    f_dco = 1 / ring.period
+
+    devices = flatten((DECKS / "dco_setup.inc").read_text(), parse_subcircuits(netlist_text))
+    local = ring_devices(devices)
+    spectra = run_ring_noise(folder, header, netlist, band, fine, ring)
+    sensitivities = run_sensitivity(folder, header, netlist, band, fine)
+
+    # ring devices through the ISF
+    ring_phi = np.zeros(f.size)
+    by_device = {}
+    for path, device in local.items():
+        phi = np.zeros(f.size)
+        for stage in range(3):
+            white, amplitude = [], []
+            for point, voltages in enumerate(ring.voltages):
+                frequency, noise = spectra[point][stage]
+                level, flicker = split_flicker(frequency, noise.get(path, np.zeros(frequency.size)))
+                white.append(level / 4)
+                amplitude.append(flicker_sign(device, stage, voltages) * math.sqrt(flicker / 4))
+            phi += ring_white(ring.isf[stage], ring.points, white, f)
+            phi += ring_flicker(ring.isf[stage], ring.points, amplitude, f)
+        by_device[path] = phi
+        ring_phi += phi
+
+    # everything else through its control node
+    control_phi = [np.zeros(f.size) for _ in CONTROL_NODES]
+    everything = set()
+    for point in spectra:
+        for _, noise in point[3:]:
+            everything.update(noise)
+    for path in sorted(everything - set(local)):
+        best, best_phi = None, None
+        for number in range(len(CONTROL_NODES)):
+            frequency = spectra[0][3 + number][0]
+            psd = np.mean([point[3 + number][1].get(path, np.zeros(frequency.size)) for point in spectra],
+                          axis=0)
+            phi = control_path(sensitivities[number], _on_offsets(frequency, psd, f), f)
+            if best is None or np.sum(phi) > np.sum(best_phi):
+                best, best_phi = number, phi
+        control_phi[best] += best_phi
+        by_device[path] = best_phi
+
+    # TDC
+    current, plate, frequency, pump = run_pump_noise(folder, header, netlist)
+    pulse = shortest_pulse + 0.5 / f_dco
+    level, flicker = split_flicker(frequency, pump)
+    sigma_thermal = math.hypot(pump_white_sigma(level, pulse, current),
+                               sampling_sigma(plate, current, temperature_kelvin(header)))
+    tdc_thermal = sampled_time_error(sigma_thermal, f_dco, f)
+    tdc_thermal = tdc_thermal + (2 * np.pi * f_dco * pulse / (2 * current)) ** 2 * flicker / f
+    ratio = round(f_dco / REFERENCE_HZ)
+
+    sources = [Source("DCO ring", ring_phi, "dco")]
+    sources += [Source(f"DCO {name}", phi, "dco") for (name, _, _), phi in zip(CONTROL_NODES, control_phi)]
+    sources += [
+        Source("DCO fine step", sigma_delta(fine_step, f), "dco"),
+        Source("TDC quantisation", sampled_time_error(quantisation_sigma(tdc_step), f_dco, f), "input"),
+        Source("TDC pump and sampling", tdc_thermal, "input"),
+        Source("reference", reference(f, ratio), "input"),
+    ]
+    details = {
+        "gamma_rms": [isf.rms() * scale for isf, scale in zip(ring.isf, ring.scale)],
+        "gamma_dc": [isf.mean() * scale for isf, scale in zip(ring.isf, ring.scale)],
+        "sensitivity_hz_per_v": {node: value for (_, node, _), value in zip(CONTROL_NODES, sensitivities)},
+        "pump_current_a": current,
+        "plate_capacitance_f": plate,
+        "pump_sigma_s": sigma_thermal,
+        "pulse_s": pulse,
+        "by_device": by_device,
+        "ratio": ratio,
+    }
+    return CornerEstimate(f_dco, band, fine, fine_step, sources, details)
+
+
+def loop_for(corner, tdc_step):
+    from hull_chime.loop_model import design_model
+    return design_model(corner.fine_step, tdc_step * corner.f_dco)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Estimate the jitter by source at one corner.")
+    parser.add_argument("--tdc-step-ps", type=float, required=True, help="TDC step at this corner")
+    parser.add_argument("--shortest-pulse-ps", type=float, required=True, help="shortest PULSE at this corner")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    arguments = parser.parse_args(argv)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist or not arguments.folder:
+        print("SIGNOFF_HEADER, SIGNOFF_NETLIST and a folder are needed", file=sys.stderr)
+        return 2
+    try:
+        corner = estimate_corner(arguments.folder, header, netlist, arguments.tdc_step_ps * 1e-12,
+                                 arguments.shortest_pulse_ps * 1e-12)
+        loop = loop_for(corner, arguments.tdc_step_ps * 1e-12)
+        f = offsets()
+        total, by_source = jitter_by_source(corner.sources, loop, corner.f_dco, f)
+    except (JitterError, ValueError) as error:
+        print(f"jitter estimate failed: {error}", file=sys.stderr)
+        return 1
+    print(f"lock code band {corner.band} fine {corner.fine}, {corner.f_dco / 1e9:.4f} GHz, "
+          f"fine step {corner.fine_step / 1e6:.3f} MHz")
+    for stage, (rms, dc) in enumerate(zip(corner.details["gamma_rms"], corner.details["gamma_dc"]), start=1):
+        print(f"stage {stage}: Gamma_rms {rms:.3f}, Gamma_dc {dc:.4f}")
+    for node, value in corner.details["sensitivity_hz_per_v"].items():
+        print(f"df/dV at {node}: {value / 1e9:.3f} GHz/V")
+    report(total, by_source)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

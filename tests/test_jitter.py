@@ -1,5 +1,6 @@
 import io
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -218,3 +219,120 @@ def test_report_lines():
     assert lines[1] == "jitter_ps = 2.500"
     assert lines[2] == "jitter_dco_ring_ps = 2.000"
     assert lines[3] == "jitter_tdc_quantisation_ps = 1.500"
+
+
+# noise files and netlists
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def noise_file(tmp_path):
+    """ASCII noise run of two devices, one with its flicker mechanism listed below it."""
+    f = np.array([1e3, 1e4, 1e5, 1e6, 1e7, 1e8])
+    tail = np.sqrt(4e-24 + 4e-20 / f)
+    transistor = np.sqrt(1e-24 + 0 * f)
+    mechanism = np.sqrt(4e-20 / f)
+    total = np.sqrt(tail ** 2 + transistor ** 2)
+    names = ["frequency", "inoise_spectrum", "onoise_n.xdco.xmt1.nsg13_hv_nmos",
+             "onoise_n.xdco.xmt1.nsg13_hv_nmos_flicker", "onoise_q.xdco.xq1a.qnpn13g2", "onoise_spectrum"]
+    lines = ["Title: jitter test case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {f.size}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index in range(f.size):
+        row = [total[index], tail[index], mechanism[index], transistor[index], total[index]]
+        lines.append(f" {index}\t{f[index]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row]
+        lines.append("")
+    path = tmp_path / "noise.raw"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_device_noise_totals(noise_file):
+    frequency, devices = jitter.device_noise(noise_file)
+    assert sorted(devices) == ["xdco.xmt1", "xdco.xq1a"]
+    assert devices["xdco.xmt1"][0] == pytest.approx(4e-24 + 4e-23, rel=1e-9)
+    assert devices["xdco.xq1a"][-1] == pytest.approx(1e-24, rel=1e-9)
+    white, flicker = jitter.split_flicker(frequency, devices["xdco.xmt1"])
+    assert white == pytest.approx(4e-24, rel=0.01)
+    assert flicker == pytest.approx(4e-20, rel=0.01)
+
+
+def test_device_noise_that_does_not_add_up_fails(tmp_path, noise_file):
+    text = noise_file.read_text().splitlines()
+    values = text.index("Values:")
+    text[values + 3] = "\t1.0e-3"
+    (tmp_path / "bad.raw").write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError):
+        jitter.device_noise(tmp_path / "bad.raw")
+
+
+@pytest.mark.parametrize("content", ["", "Title: x\nNo. Points: 2\n", None])
+def test_bad_raw_files_fail(tmp_path, content):
+    path = tmp_path / "case.raw"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(ValueError):
+        jitter.read_raw(path)
+
+
+def test_truncated_raw_fails(tmp_path, noise_file):
+    text = noise_file.read_text()
+    (tmp_path / "cut.raw").write_text(text[: len(text) // 2])
+    with pytest.raises(ValueError):
+        jitter.read_raw(tmp_path / "cut.raw")
+
+
+def test_ring_devices_and_signs():
+    subcircuits = jitter.parse_subcircuits((CASES / "jitter_ring.spice").read_text())
+    devices = jitter.flatten((CASES / "jitter_top.spice").read_text(), subcircuits)
+    assert devices["xdco.xmt1"][0] == ["xdco.t1", "xdco.nd", "0", "0"]
+    local = jitter.ring_devices(devices)
+    assert "xdco.xnd" not in local
+    assert local["xdco.xr1p"].stage_sides == {0: 1}
+    assert local["xdco.xr1n"].stage_sides == {0: -1}
+    assert local["xdco.xmt1"].stage_sides == {0: 0}
+    # the tail's current goes to the side whose base is higher, out of that node
+    high_p = {"outp": 1.7, "outn": 1.5}
+    high_n = {"outp": 1.5, "outn": 1.7}
+    assert jitter.flicker_sign(local["xdco.xmt1"], 0, high_p) == -1
+    assert jitter.flicker_sign(local["xdco.xmt1"], 0, high_n) == 1
+    assert jitter.flicker_sign(local["xdco.xr1n"], 0, high_p) == -1
+
+
+def test_flatten_port_count_mismatch_fails():
+    subcircuits = jitter.parse_subcircuits((CASES / "jitter_ring.spice").read_text())
+    with pytest.raises(jitter.JitterError):
+        jitter.flatten("xdco VCML 0 OUTP dco\n", subcircuits)
+
+
+def test_fill_leaves_nothing_open(tmp_path, monkeypatch):
+    monkeypatch.setattr(jitter, "DECKS", tmp_path)
+    (tmp_path / "deck.sp").write_text("title\n.include @HEADER@\n@CODES@\n")
+    assert jitter.fill("deck.sp", {"HEADER": "h.spice", "CODES": "op"}) == "title\n.include h.spice\nop\n"
+    with pytest.raises(jitter.JitterError):
+        jitter.fill("deck.sp", {"HEADER": "h.spice"})
+
+
+def test_code_lines():
+    text = jitter.code_lines(17, 151)
+    assert "let level = v(vdd) * 1\nalter vb0" in text
+    assert "let level = v(vdd) * 0\nalter vb1" in text
+    assert "let level = v(vdd) * 1\nalter vb4" in text
+    assert "let level = v(vdd) * 1\nalter vf7" in text
+    assert "let level = v(vdd) * 0\nalter vf3" in text
+
+
+def test_read_print(tmp_path):
+    (tmp_path / "edges.txt").write_text("tfirst = 1.417387e-08\ntlast = 1.917509e-08\n")
+    assert jitter.read_print(tmp_path / "edges.txt") == {"tfirst": 1.417387e-08, "tlast": 1.917509e-08}
+    (tmp_path / "bad.txt").write_text("tfirst = none\n")
+    with pytest.raises(ValueError):
+        jitter.read_print(tmp_path / "bad.txt")
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(ValueError):
+        jitter.read_print(tmp_path / "empty.txt")
+    with pytest.raises(ValueError):
+        jitter.read_print(tmp_path / "missing.txt")

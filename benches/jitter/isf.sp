@@ -145,21 +145,24 @@ echo "period_s = $period" >> isf_setup.txt
 * kick runs
 * Kicks come every 8 + 1/40 periods, so 40 kicks step once through the cycle,
 * and start after 20 ns, when the swing servo has settled to about 0.1 %.
+set kick = 100e-6
+set width = 4e-12
+set edge = 2e-12
+set delay = 20e-9
 let interval = 8.025 * period
 set interval = $&interval
-let stop = 20n + 41 * interval
+let stop = $delay + 41 * interval
 set stop = $&stop
-echo "kick_current_a = 100e-6" >> isf_setup.txt
-echo "kick_width_s = 4e-12" >> isf_setup.txt
-echo "kick_edge_s = 2e-12" >> isf_setup.txt
-echo "kick_delay_s = 20e-9" >> isf_setup.txt
+echo "kick_current_a = $kick" >> isf_setup.txt
+echo "kick_width_s = $width" >> isf_setup.txt
+echo "kick_edge_s = $edge" >> isf_setup.txt
+echo "kick_delay_s = $delay" >> isf_setup.txt
 echo "kick_interval_s = $interval" >> isf_setup.txt
-echo "kick_count = 40" >> isf_setup.txt
 foreach stage 1 2 3
-  alter @ik1[pulse] = [ 0 0 20n 2p 2p 4p $interval ]
-  alter @ik2[pulse] = [ 0 0 20n 2p 2p 4p $interval ]
-  alter @ik3[pulse] = [ 0 0 20n 2p 2p 4p $interval ]
-  alter @ik{$stage}[pulse] = [ 0 100u 20n 2p 2p 4p $interval ]
+  alter @ik1[pulse] = [ 0 0 $delay $edge $edge $width $interval ]
+  alter @ik2[pulse] = [ 0 0 $delay $edge $edge $width $interval ]
+  alter @ik3[pulse] = [ 0 0 $delay $edge $edge $width $interval ]
+  alter @ik{$stage}[pulse] = [ 0 $kick $delay $edge $edge $width $interval ]
   tran 1.5p $stop 15n 1.5p
   wrdata isf_stage{$stage}.txt v(xdco.p1) v(xdco.n1) v(xdco.p2) v(xdco.n2) v(outp) v(outn)
 end
