@@ -481,6 +481,15 @@ def ring_devices(devices):
     for stage, (p, n) in enumerate(RING_PAIRS):
         sides[p] = (stage, 1)
         sides[n] = (stage, -1)
+    # A switched load segment hangs from its ring node through an rppd, so the
+    # switch's noise reaches that node alone and counts with it.
+    for path, (nodes, model) in devices.items():
+        if model.startswith("rppd") and len(nodes) >= 2:
+            first, second = nodes[0], nodes[1]
+            if first in sides and second not in sides and "." in second:
+                sides[second] = sides[first]
+            elif second in sides and first not in sides and "." in first:
+                sides[first] = sides[second]
     emitters, bases = {}, {}
     for path, (nodes, model) in devices.items():
         if model.startswith("npn") and len(nodes) >= 3 and nodes[0] in sides:
@@ -667,6 +676,22 @@ def run_pump_noise(folder, header, netlist):
     return current, abs(setup["plate_capacitance_f"]), frequency, sum(devices.values())
 
 
+def entry_node(contributions, share=0.01):
+    """Index of the control node where a device's noise enters the DCO.
+
+    A sensitivity measured at a node includes everything downstream of it, so
+    a device is counted once, at the first node in CONTROL_NODES order (bias
+    ports first, servo last) that carries at least `share` of its largest
+    contribution. Counting it at a later node too would add a servo's partial
+    correction as if it were a source of its own.
+    """
+    contributions = _finite("contributions", contributions, 1)
+    if np.any(contributions < 0):
+        raise ValueError("contributions must not be negative")
+    largest = contributions.max()
+    return int(np.nonzero(contributions >= share * largest)[0][0])
+
+
 def _on_offsets(frequency, psd, f):
     return np.exp(np.interp(np.log(f), np.log(frequency), np.log(np.maximum(psd, 1e-300))))
 
@@ -736,16 +761,15 @@ def estimate_after_isf(folder, header, netlist, tdc_step, shortest_pulse, freque
         for _, noise in point[3:]:
             everything.update(noise)
     for path in sorted(everything - set(local)):
-        best, best_phi = None, None
+        candidates = []
         for number in range(len(CONTROL_NODES)):
             frequency = spectra[0][3 + number][0]
             psd = np.mean([point[3 + number][1].get(path, np.zeros(frequency.size)) for point in spectra],
                           axis=0)
-            phi = control_path(sensitivities[number], _on_offsets(frequency, psd, f), f)
-            if best is None or np.sum(phi) > np.sum(best_phi):
-                best, best_phi = number, phi
-        control_phi[best] += best_phi
-        by_device[path] = best_phi
+            candidates.append(control_path(sensitivities[number], _on_offsets(frequency, psd, f), f))
+        entry = entry_node([float(np.sum(phi)) for phi in candidates])
+        control_phi[entry] += candidates[entry]
+        by_device[path] = candidates[entry]
 
     # TDC
     current, plate, frequency, pump = run_pump_noise(folder, header, netlist)

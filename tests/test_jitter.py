@@ -293,6 +293,7 @@ def test_ring_devices_and_signs():
     assert "xdco.xnd" not in local
     assert local["xdco.xr1p"].stage_sides == {0: 1}
     assert local["xdco.xr1n"].stage_sides == {0: -1}
+    assert local["xdco.xsp10"].stage_sides == {0: 1}
     assert local["xdco.xmt1"].stage_sides == {0: 0}
     # the tail's current goes to the side whose base is higher, out of that node
     high_p = {"outp": 1.7, "outn": 1.5}
@@ -336,3 +337,14 @@ def test_read_print(tmp_path):
         jitter.read_print(tmp_path / "empty.txt")
     with pytest.raises(ValueError):
         jitter.read_print(tmp_path / "missing.txt")
+
+
+def test_entry_node_is_the_first_that_carries_the_noise():
+    assert jitter.entry_node([0.4, 0.0, 0.4, 1.0]) == 0
+    assert jitter.entry_node([1e-6, 0.0, 0.4, 1.0]) == 2
+    assert jitter.entry_node([1.0, 0.0, 0.4, 1e-6]) == 0
+    assert jitter.entry_node([0.0, 0.0, 0.0, 1.0]) == 3
+    with pytest.raises(ValueError):
+        jitter.entry_node([])
+    with pytest.raises(ValueError):
+        jitter.entry_node([1.0, -1.0])
