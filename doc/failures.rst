@@ -178,3 +178,15 @@ DCO still settling when the loop closed
    give code 0 while the operating point is solved, and IB_DCO (about 7 pF of gates) recovered slowly from the
    step to the preset code. The deck now holds BAND and FINE at the preset code in the operating point, and the
    ring settles within 10 ns.
+
+Jitter estimate
+---------------
+
+Servoed loads and a mirrored bias current in the frequency path
+   On the DCO of the first cut the estimate at tt is 123 ps against 12 ps. The swing servo's output (92 ps),
+   the beta multiplier's current through IB_DCO (76 ps), the tail line and fine DAC (26 ps) and the swing
+   reference (11 ps) all move the frequency directly, because the frequency follows the tail current over a
+   swing that the servo sets with the whole pMOS load. The largest single devices are the replica's pMOS load
+   and the bias core's mirrors, through their flicker noise. The DCO was rebuilt with switched rppd loads, all
+   currents from (VCML - VSW) / R and a servo on a small fine share only. The figure on the rebuilt DCO is in
+   the block note.

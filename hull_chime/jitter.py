@@ -28,6 +28,7 @@ DECKS = ROOT / "benches" / "jitter"
 BAND_LOW_HZ = 1e4
 BAND_HIGH_HZ = 5e7
 REFERENCE_HZ = 1e8
+LOCK_HZ = 3.2e9
 REFERENCE_FLOOR_DBC = -150.0
 
 RING_PAIRS = [("xdco.p1", "xdco.n1"), ("xdco.p2", "xdco.n2"), ("outp", "outn")]
@@ -37,6 +38,7 @@ RING_PAIRS = [("xdco.p1", "xdco.n1"), ("xdco.p2", "xdco.n2"), ("outp", "outn")]
 CONTROL_NODES = [
     ("bias current", "ib_dco", 0.2e-6),
     ("swing reference", "vsw", 0.05e-6),
+    ("unit current line", "xdco.ng", 0.2e-6),
     ("tail and fine DAC", "xdco.nd", 1e-6),
     ("swing servo", "xdco.vg", 2e-6),
 ]
@@ -731,6 +733,8 @@ def estimate_after_isf(folder, header, netlist, tdc_step, shortest_pulse, freque
         setup["fine_high"] - setup["fine_low"])
     ring = measure_isf(folder)
     f_dco = 1 / ring.period
+    if abs(f_dco / LOCK_HZ - 1) > 0.05:
+        raise JitterError(f"the lock code search ended at {f_dco / 1e9:.3f} GHz (band {band}, fine {fine})")
 
     devices = flatten((DECKS / "dco_setup.inc").read_text(), parse_subcircuits(netlist_text))
     local = ring_devices(devices)
@@ -808,11 +812,34 @@ def loop_for(corner, tdc_step):
     return design_model(corner.fine_step, tdc_step * corner.f_dco)
 
 
+def plot_sources(sources, loop, frequencies, path, title):
+    """Phase noise of each source after the loop, in dBc/Hz, as a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    for source in sources:
+        level = shaped(source, loop, frequencies) / 2
+        if np.any(level > 0):
+            axes.semilogx(frequencies, 10 * np.log10(np.maximum(level, 1e-30)), label=source.name)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) after the loop (dBc/Hz)")
+    axes.set_ylim(bottom=-180)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Estimate the jitter by source at one corner.")
     parser.add_argument("--tdc-step-ps", type=float, required=True, help="TDC step at this corner")
     parser.add_argument("--shortest-pulse-ps", type=float, required=True, help="shortest PULSE at this corner")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--plot", help="PNG of the phase noise by source after the loop")
     arguments = parser.parse_args(argv)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -835,6 +862,9 @@ def main(argv=None):
     for node, value in corner.details["sensitivity_hz_per_v"].items():
         print(f"df/dV at {node}: {value / 1e9:.3f} GHz/V")
     report(total, by_source)
+    if arguments.plot:
+        plot_sources(corner.sources, loop, f, arguments.plot,
+                     f"jitter estimate by source, {os.environ.get('SIGNOFF_CORNER', 'corner unknown')}")
     return 0
 
 

@@ -348,3 +348,11 @@ def test_entry_node_is_the_first_that_carries_the_noise():
         jitter.entry_node([])
     with pytest.raises(ValueError):
         jitter.entry_node([1.0, -1.0])
+
+
+def test_plot_sources_writes_a_png(tmp_path):
+    f = jitter.offsets(200)
+    sources = [jitter.Source("dco", np.full(f.size, 1e-13), "dco"),
+               jitter.Source("tdc", np.full(f.size, 1e-12), "input")]
+    jitter.plot_sources(sources, TestLoop(), f, tmp_path / "noise.png", "test")
+    assert (tmp_path / "noise.png").read_bytes()[:4] == b"\x89PNG"

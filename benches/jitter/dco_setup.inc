@@ -64,14 +64,15 @@ cw_fine6 FINE6 0 5f
 cw_fine7 FINE7 0 5f
 
 * operating-point guess, copied from the dco bench
-.nodeset v(xdco.vg)={1.14+1.8*(vcml-1.8)} v(xdco.nd)={0.816-0.69*(vcml-1.8)}
-+ v(xdco.sum)={0.91+1.08*(vcml-1.8)} v(xdco.fsum)={1.44+1.0*(vcml-1.8)}
-+ v(xdco.t1)=0.806 v(xdco.t2)=0.806 v(xdco.t3)=0.806
-+ v(xdco.xr)={vcml-0.3} v(xdco.er)={1.05+0.17*(vcml-1.8)}
-+ v(xdco.p1)={vcml-0.18} v(xdco.n1)={vcml-0.18} v(xdco.p2)={vcml-0.18} v(xdco.n2)={vcml-0.18}
-+ v(OUTP)={vcml-0.18} v(OUTN)={vcml-0.18}
-+ v(xdco.ot)={0.583+1.4*(vcml-1.8)} v(xdco.o1)={1.111+1.7*(vcml-1.8)}
-+ v(IB_DCO)={0.921-0.27*(vcml-1.8)} v(VSW)={vcml*5/6}
+.nodeset v(xdco.ng)={0.895+0.43*(vcml-1.8)} v(xdco.xu)={0.417+0.9*(vcml-1.8)}
++ v(xdco.xru)={0.407+0.9*(vcml-1.8)} v(xdco.ta)={0.587+0.9*(vcml-1.8)} v(xdco.ot)={0.634+0.84*(vcml-1.8)}
++ v(xdco.x)={vcml-0.30} v(xdco.sx)={vcml-0.135} v(xdco.tap)={vcml-0.30} v(xdco.sr)={vcml-0.135}
++ v(xdco.xr)={1.184+0.18*(vcml-1.8)} v(xdco.er)=1.055 v(xdco.oa)={1.12+1.72*(vcml-1.8)}
++ v(xdco.o1)={1.222+1.5*(vcml-1.8)} v(xdco.vg)={vcml-0.726} v(xdco.sum)=0.985
++ v(xdco.fsum)={1.07+0.5*(vcml-1.8)} v(xdco.nd)=0.80 v(xdco.nr)=0.80
++ v(xdco.t1)=0.70 v(xdco.t2)=0.70 v(xdco.t3)=0.70
++ v(xdco.p1)={vcml-0.30} v(xdco.n1)={vcml-0.30} v(xdco.p2)={vcml-0.30} v(xdco.n2)={vcml-0.30}
++ v(OUTP)={vcml-0.30} v(OUTN)={vcml-0.30} v(IB_DCO)={0.918-0.48*(vcml-1.8)} v(VSW)={vcml*5/6}
 + v(xbias.vp)={0.583+2.0*(vdd-1.2)} v(xbias.vn)={0.467-0.96*(vdd-1.2)}
 + v(xbias.dhv)={0.80+1.43*(vcml-1.8)} v(xbias.src)={0.119-0.3*(vdd-1.2)}
 + v(IB_CML)={0.536-1.05*(vdd-1.2)} v(IB_OTA)={0.421-0.7*(vdd-1.2)}

@@ -5,7 +5,7 @@
 .include @ROOT@/benches/jitter/dco_setup.inc
 
 * start-up kick, over long before any window
-ikick 0 OUTP pulse(0 200u 10p 20p 20p 100p)
+ikick 0 OUTP pulse(0 400u 10p 20p 20p 100p)
 
 * charge kicks, one stage pair a run
 * Each source takes charge from the n node and gives it to the p node. The
@@ -26,7 +26,9 @@ op
 set high = $&v(vdd)
 
 * Codes are found by successive approximation, band first at mid fine code,
-* then fine. Both are taken as rising with frequency.
+* then fine. Both are taken as rising with frequency. Each trial needs eight
+* cycles in its 6 ns window, which holds down to 1.5 GHz, below every corner's
+* lowest band. A failed measure keeps the last frequency and would steer the search.
 set target = 3.2e9
 set band = 0
 set fine = 128
@@ -49,10 +51,10 @@ while $bit >= 0
     let next = $level_bit + 1
     set level_bit = $&next
   end
-  tran 6.25p 6n 2n 6.25p
+  tran 6.25p 8n 2n 6.25p
   meas tran tfirst when v(outp)=v(outn) rise=1
-  meas tran tlast when v(outp)=v(outn) rise=11
-  let found = 10 / (tlast - tfirst)
+  meas tran tlast when v(outp)=v(outn) rise=9
+  let found = 8 / (tlast - tfirst)
   if found <= $target
     set band = $trial
   end
@@ -79,10 +81,10 @@ while $bit >= 0
     let next = $level_bit + 1
     set level_bit = $&next
   end
-  tran 6.25p 6n 2n 6.25p
+  tran 6.25p 8n 2n 6.25p
   meas tran tfirst when v(outp)=v(outn) rise=1
-  meas tran tlast when v(outp)=v(outn) rise=11
-  let found = 10 / (tlast - tfirst)
+  meas tran tlast when v(outp)=v(outn) rise=9
+  let found = 8 / (tlast - tfirst)
   if found <= $target
     set fine = $trial
   end
@@ -109,10 +111,10 @@ foreach code $low $top
     let next = $level_bit + 1
     set level_bit = $&next
   end
-  tran 6.25p 6n 2n 6.25p
+  tran 6.25p 8n 2n 6.25p
   meas tran tfirst when v(outp)=v(outn) rise=1
-  meas tran tlast when v(outp)=v(outn) rise=11
-  let found = 10 / (tlast - tfirst)
+  meas tran tlast when v(outp)=v(outn) rise=9
+  let found = 8 / (tlast - tfirst)
   if $code = $low
     set frequency_low = $&found
   else

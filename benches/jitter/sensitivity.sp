@@ -4,7 +4,7 @@
 .include @NETLIST@
 .include @ROOT@/benches/jitter/dco_setup.inc
 
-ikick 0 OUTP pulse(0 200u 10p 20p 20p 100p)
+ikick 0 OUTP pulse(0 400u 10p 20p 20p 100p)
 @INJECTIONS@
 
 .control
