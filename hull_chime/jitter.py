@@ -29,12 +29,14 @@ BAND_LOW_HZ = 1e4
 BAND_HIGH_HZ = 5e7
 REFERENCE_HZ = 1e8
 LOCK_HZ = 3.2e9
-REFERENCE_FLOOR_DBC = -150.0
+REFERENCE_FLOOR_DBC = -150.0          # assumed, not measured
 
 RING_PAIRS = [("xdco.p1", "xdco.n1"), ("xdco.p2", "xdco.n2"), ("outp", "outn")]
 
 # Control nodes of the DCO's frequency path, with the DC current injected to
-# measure the frequency's sensitivity to each. Names follow the present DCO.
+# measure the frequency's sensitivity to each. Names follow the DCO's netlist.
+# Keep the order from the bias ports to the servo, because a device is counted
+# at the first node that carries its noise.
 CONTROL_NODES = [
     ("bias current", "ib_dco", 0.2e-6),
     ("swing reference", "vsw", 0.05e-6),
