@@ -102,7 +102,7 @@ All figures here are estimates on the schematic at tt, made by ``python3 -m hull
 bench at one corner (TDC step 5.00 ps and shortest pulse 125 ps, the tdc and capture benches' tt figures).
 Slow and fast were not run. The first run was on the DCO of the first cut, whose frequency follows the tail
 current over a swing that a servo sets with the whole pMOS load, and the second on the rebuilt DCO with
-switched rppd loads. The second run had finished its kick transients (33 minutes) but not its noise and
+switched rppd loads. The second run had finished its search and kick transients (35 minutes) but not its noise and
 sensitivity runs when these figures were written, so its jitter column is empty.
 
 ======================================= ================= =================
