@@ -189,4 +189,4 @@ Servoed loads and a mirrored bias current in the frequency path
    swing that the servo sets with the whole pMOS load. The largest single devices are the replica's pMOS load
    and the bias core's mirrors, through their flicker noise. The DCO was rebuilt with switched rppd loads, all
    currents from (VCML - VSW) / R and a servo on a small fine share only. The figure on the rebuilt DCO is in
-   the block note, once its run has finished.
+   the block note.

@@ -102,8 +102,7 @@ All figures here are estimates on the schematic at tt, made by ``python3 -m hull
 bench at one corner (TDC step 5.00 ps and shortest pulse 125 ps, the tdc and capture benches' tt figures).
 Slow and fast were not run. The first run was on the DCO of the first cut, whose frequency follows the tail
 current over a swing that a servo sets with the whole pMOS load, and the second on the rebuilt DCO with
-switched rppd loads. The second run had finished its search and kick transients (35 minutes) but not its noise and
-sensitivity runs when these figures were written, so its jitter column is empty.
+switched rppd loads.
 
 ======================================= ================= =================
 Figure                                  first-cut DCO     rebuilt DCO
@@ -111,28 +110,28 @@ Figure                                  first-cut DCO     rebuilt DCO
 lock code (band, fine)                  17, 151           14, 158
 frequency at the lock code (GHz)        3.178             3.203
 fine step near the lock code (MHz)      0.465             0.790
-Gamma_rms, stages 1, 2, 3               0.84, 0.82, 0.82  0.97, 0.95, 0.94
+Gamma_rms, stages 1, 2, 3               0.84, 0.82, 0.82  0.97, 0.95, 0.937
 Gamma_dc, stages 1, 2, 3                -0.011, -0.010,   -0.011, -0.008,
-                                        -0.008            -0.006
+                                        -0.008            -0.0061
 q_max of a stage pair (fC)              18.3              13.1
-df/dV at IB_DCO (GHz/V)                 15.09             not finished
-df/dV at VSW (GHz/V)                    7.12              not finished
-df/dV at the unit current line (GHz/V)  (no such node)    not finished
-df/dV at nd, the tail line (GHz/V)      19.45             not finished
-df/dV at vg, the servo output (GHz/V)   -15.59            not finished
-pump current (uA), plate (pF)           292, 0.995        not finished
-jitter, DCO ring (ps)                   8.84              not finished
-jitter, DCO bias current (ps)           75.76             not finished
-jitter, DCO swing reference (ps)        11.09             not finished
-jitter, DCO unit current line (ps)      (no such node)    not finished
-jitter, DCO tail and fine DAC (ps)      26.37             not finished
-jitter, DCO swing servo (ps)            92.46             not finished
-jitter, DCO fine step (ps)              0.35              not finished
-jitter, TDC quantisation (ps)           0.35              not finished
-jitter, TDC pump and sampling (ps)      0.15              not finished
-jitter, reference (ps)                  0.12              not finished
-jitter, total (ps)                      123.2             not finished
-CPU time of the run (minutes)           23.7              not finished
+df/dV at IB_DCO (GHz/V)                 15.09             -0.015
+df/dV at VSW (GHz/V)                    7.12              -0.988
+df/dV at the unit current line (GHz/V)  (no such node)    2.685
+df/dV at nd, the tail line (GHz/V)      19.45             1.262
+df/dV at vg, the servo output (GHz/V)   -15.59            -0.940
+pump current (uA), plate (pF)           292, 0.995        292, 0.995
+jitter, DCO ring (ps)                   8.84              8.44
+jitter, DCO bias current (ps)           75.76             0.09
+jitter, DCO swing reference (ps)        11.09             1.52
+jitter, DCO unit current line (ps)      (no such node)    3.78
+jitter, DCO tail and fine DAC (ps)      26.37             1.73
+jitter, DCO swing servo (ps)            92.46             9.59
+jitter, DCO fine step (ps)              0.35              0.59
+jitter, TDC quantisation (ps)           0.35              0.35
+jitter, TDC pump and sampling (ps)      0.15              0.15
+jitter, reference (ps)                  0.12              0.12
+jitter, total (ps)                      123.2             13.5
+CPU time of the run (minutes)           23.7              46.2
 ======================================= ================= =================
 
 The first cut misses the specification's 12 ps by a factor of ten, and the rebuilt DCO was made for that
