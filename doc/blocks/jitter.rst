@@ -135,7 +135,8 @@ CPU time of the run (minutes)           23.7              46.2
 ======================================= ================= =================
 
 The first cut misses the specification's 12 ps by a factor of ten, and the rebuilt DCO was made for that
-reason (see Design failures, under Jitter estimate). On the first cut, the sensitivity to VSW of 7.1 GHz/V and its
+reason. The rebuilt DCO comes to 13.5 ps at tt, still over 12 ps, with the swing servo (9.6 ps) and the
+ring's own devices (8.4 ps) ahead of everything else (see Design failures, under Jitter estimate). On the first cut, the sensitivity to VSW of 7.1 GHz/V and its
 11 ps agree with the design review's own estimate for the swing reference (CR-2), which we take as a check
 of the control-path method. The fine step here comes from the search window between 2 and 8 ns, which still
 reads a little fast, so the dco bench's figure is the one to hold against its 0.7 MHz limit.
