@@ -326,3 +326,15 @@ LMS skipped after an early band step (open)
    When FINE saturates in the first gain measurement, ``step_band`` in the sequencer clears ``lms_after_gain``,
    so the loop closes without ever running the LMS. It runs on the nominal g (4.7 ps) against a true 5.0 ps, and
    MEASURED_TDC_GAIN reads 0. A band step should clear that flag only once g has been learnt.
+
+Jitter estimate
+---------------
+
+Servoed loads and a mirrored bias current in the frequency path
+   On the DCO of the first cut the estimate at tt is 123 ps against 12 ps. The swing servo's output (92 ps),
+   the beta multiplier's current through IB_DCO (76 ps), the tail line and fine DAC (26 ps) and the swing
+   reference (11 ps) all move the frequency directly, because the frequency follows the tail current over a
+   swing that the servo sets with the whole pMOS load. The largest single devices are the replica's pMOS load
+   and the bias core's mirrors, through their flicker noise. The DCO was rebuilt with switched rppd loads, all
+   currents from (VCML - VSW) / R and a servo on a small fine share only. The figure on the rebuilt DCO is in
+   the block note.

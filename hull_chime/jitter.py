@@ -1,0 +1,874 @@
+"""Jitter estimate of hull-chime from the ring's impulse sensitivity and device noise.
+
+ngspice devices are silent in transient, so random jitter is never simulated here.
+We measure the ring's phase shift per injected charge (ISF) with small kicks, take
+device noise from .noise with the ring frozen at points of its cycle, and combine
+them with Hajimiri's model and the loop's shaping. Every figure is an estimate.
+"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from hull_chime.measure import read_settings, read_wrdata, rising_edges
+
+BOLTZMANN = 1.380649e-23
+PDK = "ihp-sg13g2"
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "jitter"
+
+BAND_LOW_HZ = 1e4
+BAND_HIGH_HZ = 5e7
+REFERENCE_HZ = 1e8
+LOCK_HZ = 3.2e9
+REFERENCE_FLOOR_DBC = -150.0          # assumed, not measured
+
+RING_PAIRS = [("xdco.p1", "xdco.n1"), ("xdco.p2", "xdco.n2"), ("outp", "outn")]
+
+# Control nodes of the DCO's frequency path, with the DC current injected to
+# measure the frequency's sensitivity to each. Names follow the DCO's netlist.
+# Keep the order from the bias ports to the servo, because a device is counted
+# at the first node that carries its noise.
+CONTROL_NODES = [
+    ("bias current", "ib_dco", 0.2e-6),
+    ("swing reference", "vsw", 0.05e-6),
+    ("unit current line", "xdco.ng", 0.2e-6),
+    ("tail and fine DAC", "xdco.nd", 1e-6),
+    ("swing servo", "xdco.vg", 2e-6),
+]
+
+FREEZE_POINTS = 12
+
+
+class JitterError(RuntimeError):
+    pass
+
+
+# impulse sensitivity
+
+def _finite(name, values, minimum=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < minimum:
+        raise ValueError(f"{name}: need a 1-D array of at least {minimum} values")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: contains NaN or infinity")
+    return array
+
+
+def kick_shifts(edges, kicks, settle=3, window=4):
+    """Edge shift caused by each kick and the kick's place in the cycle.
+
+    edges are the ring's rising crossings and kicks the charge centroids, in
+    seconds. For each kick a line with a common period and a slow quadratic
+    drift is fitted to `window` edges before it and `window` edges starting
+    `settle` edges after it; the step between the two gives the shift (s,
+    positive when the edges come later). Returns (phase in cycles, shift,
+    period) arrays.
+    """
+    edges = _finite("edges", edges, 2 * window + settle + 1)
+    kicks = _finite("kicks", kicks, 1)
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(kicks) <= 0):
+        raise ValueError("edges and kicks must be increasing")
+
+    phases, shifts, periods = [], [], []
+    settled = 0
+    for number, kick in enumerate(kicks):
+        following = kicks[number + 1] if number + 1 < kicks.size else np.inf
+        first_after = int(np.searchsorted(edges, kick))
+        before = np.arange(first_after - window, first_after)
+        after = np.arange(first_after + settle, first_after + settle + window)
+        if before[0] < 0 or after[-1] >= edges.size:
+            raise ValueError(f"kick {number} at {kick:.4g} s lacks {window} edges on either side")
+        if before[0] < settled or edges[after[-1]] >= following:
+            raise ValueError(f"kick {number}: its fit windows reach an edge that another kick moved")
+        index = np.concatenate([before, after]) - first_after
+        step = np.concatenate([np.zeros(window), np.ones(window)])
+        design = np.column_stack([np.ones(index.size), index, index ** 2, step])
+        solution, *_ = np.linalg.lstsq(design, edges[np.concatenate([before, after])], rcond=None)
+        period = solution[1]
+        if not period > 0:
+            raise ValueError(f"kick {number}: edges do not advance")
+        phases.append(((kick - edges[first_after - 1]) / period) % 1.0)
+        shifts.append(solution[3])
+        periods.append(period)
+        settled = first_after + settle
+    return np.array(phases), np.array(shifts), np.array(periods)
+
+
+@dataclass
+class Isf:
+    """Phase shift per charge against the place in the cycle, as a Fourier series."""
+
+    phases: np.ndarray          # cycles, 0 to 1
+    per_charge: np.ndarray      # rad per coulomb, positive when a charge advances the edges
+    harmonics: int = 8
+    coefficients: np.ndarray = field(init=False)
+
+    def __post_init__(self):
+        self.phases = _finite("phases", self.phases, 3)
+        self.per_charge = _finite("per_charge", self.per_charge, 3)
+        if self.phases.size != self.per_charge.size:
+            raise ValueError("phases and per_charge differ in length")
+        self.harmonics = min(self.harmonics, (self.phases.size - 1) // 2)
+        self.coefficients, *_ = np.linalg.lstsq(self._basis(self.phases), self.per_charge, rcond=None)
+
+    def _basis(self, phases):
+        angle = 2 * np.pi * np.asarray(phases, dtype=float)[:, None]
+        orders = np.arange(1, self.harmonics + 1)[None, :]
+        return np.hstack([np.ones((angle.shape[0], 1)), np.cos(orders * angle), np.sin(orders * angle)])
+
+    def __call__(self, phases):
+        return self._basis(np.atleast_1d(phases)) @ self.coefficients
+
+    def rms(self):
+        grid = np.arange(720) / 720
+        return float(np.sqrt(np.mean(self(grid) ** 2)))
+
+    def mean(self):
+        return float(self.coefficients[0])
+
+
+def isf_from_kicks(edges, kicks, charge, settle=3, window=4, harmonics=8):
+    """Isf from the edge times of one kick run and the charge of each kick (C)."""
+    if not charge > 0:
+        raise ValueError("charge must be positive")
+    phases, shifts, periods = kick_shifts(edges, kicks, settle, window)
+    per_charge = -2 * np.pi * shifts / periods / charge
+    return Isf(phases, per_charge, harmonics), float(np.median(periods))
+
+
+def charge_scale(t, vd, kicks, charge, period, width):
+    """Charge that moves the differential node pair by its peak, from the kicks' own steps.
+
+    The step of vd across each kick is taken against the same span one period
+    earlier, so the waveform's own slope cancels. Gamma = per_charge * scale.
+    """
+    t = _finite("t", t, 3)
+    vd = _finite("vd", vd, 3)
+    kicks = _finite("kicks", kicks, 1)
+    half = 0.5 * width + 2e-12
+    steps = []
+    for kick in kicks:
+        now = np.interp([kick - half, kick + half], t, vd)
+        earlier = np.interp([kick - half - period, kick + half - period], t, vd)
+        steps.append((now[1] - now[0]) - (earlier[1] - earlier[0]))
+    steps = np.array(steps)
+    if np.median(steps) <= 0:
+        raise ValueError("the kicks do not raise the differential voltage")
+    quiet = (t > kicks[0] - 3 * period) & (t < kicks[0] - period)
+    if not np.any(quiet):
+        raise ValueError("no unperturbed cycle before the first kick")
+    peak = 0.5 * (vd[quiet].max() - vd[quiet].min())
+    return float(charge * peak / np.median(steps))
+
+
+# phase noise by mechanism, single-sided S_phi in rad^2/Hz at the DCO
+
+def ring_white(isf, phases, white, frequencies):
+    """1/f^2 phase noise of a white current between a node pair, cyclostationary.
+
+    white is the single-sided PSD (A^2/Hz) of the floating current at each of
+    the given phases (cycles), so S_phi = <g^2 S> / (2 pi f)^2.
+    """
+    phases = _finite("phases", phases, 1)
+    white = _finite("white", white, phases.size)
+    if np.any(white < 0):
+        raise ValueError("white noise must not be negative")
+    grid = np.arange(360) / 360
+    density = np.interp(grid, phases, white, period=1.0)
+    weight = float(np.mean(isf(grid) ** 2 * density))
+    f = np.asarray(frequencies, dtype=float)
+    return weight / (2 * np.pi * f) ** 2
+
+
+def ring_flicker(isf, phases, amplitude, frequencies):
+    """1/f^3 phase noise of a flicker current whose signed root PSD at 1 Hz is given.
+
+    amplitude(theta) = sign * sqrt(F) with S(theta, f) = F / f, so only the
+    mean of g times the amplitude (Gamma_dc) converts it.
+    """
+    phases = _finite("phases", phases, 1)
+    amplitude = _finite("amplitude", amplitude, phases.size)
+    grid = np.arange(360) / 360
+    signed = np.interp(grid, phases, amplitude, period=1.0)
+    coupling = float(np.mean(isf(grid) * signed))
+    f = np.asarray(frequencies, dtype=float)
+    return coupling ** 2 / f / (2 * np.pi * f) ** 2
+
+
+def control_path(sensitivity, voltage_psd, frequencies):
+    """Phase noise of a control node's voltage noise (V^2/Hz) at sensitivity df/dV (Hz/V)."""
+    f = np.asarray(frequencies, dtype=float)
+    return sensitivity ** 2 * np.asarray(voltage_psd, dtype=float) / f ** 2
+
+
+def sampled_time_error(sigma, f_dco, frequencies, f_ref=REFERENCE_HZ):
+    """White time error of sigma seconds a reference cycle, as DCO phase."""
+    if not sigma >= 0:
+        raise ValueError("sigma must not be negative")
+    return np.full(np.shape(frequencies), 2 * (2 * np.pi * f_dco * sigma) ** 2 / f_ref)
+
+
+def quantisation_sigma(step):
+    return step / math.sqrt(12)
+
+
+def sampling_sigma(capacitance, current, temperature):
+    """Time error of the kT/C noise on both top plates, pumped in opposite directions."""
+    return math.sqrt(2 * BOLTZMANN * temperature * capacitance) / (2 * current)
+
+
+def pump_white_sigma(white, pulse, current):
+    """Time error of a white differential pump current (A^2/Hz) integrated over the pulse."""
+    return math.sqrt(0.5 * white * pulse) / (2 * current)
+
+
+def sigma_delta(fine_step, frequencies, f_ref=REFERENCE_HZ, levels=16):
+    """Phase noise of a first-order sigma-delta dither of the fine code.
+
+    The frequency error of each cycle is the step times the difference of two
+    quantisation errors, so the phase error telescopes to step * T_ref * e[k]
+    with e uniform over `levels` values, interpolated linearly between samples.
+    """
+    variance = (2 * np.pi * fine_step / f_ref) ** 2 * (1 - 1 / levels ** 2) / 12
+    f = np.asarray(frequencies, dtype=float)
+    return 2 * variance / f_ref * np.sinc(f / f_ref) ** 4
+
+
+def reference(frequencies, ratio, floor_dbc=REFERENCE_FLOOR_DBC):
+    return np.full(np.shape(frequencies), 2 * 10 ** (floor_dbc / 10) * ratio ** 2)
+
+
+# integration and loop shaping
+
+def offsets(points=2000):
+    return np.logspace(math.log10(BAND_LOW_HZ), math.log10(BAND_HIGH_HZ), points)
+
+
+def integrated_jitter(frequencies, s_phi, f_dco):
+    """RMS jitter in seconds of single-sided S_phi over the given frequencies."""
+    f = _finite("frequencies", frequencies, 2)
+    s = _finite("s_phi", s_phi, f.size)
+    if np.any(np.diff(f) <= 0):
+        raise ValueError("frequencies must increase")
+    if np.any(s < 0):
+        raise ValueError("s_phi must not be negative")
+    power = float(np.sum(0.5 * (s[1:] + s[:-1]) * np.diff(f)))
+    return math.sqrt(power) / (2 * math.pi * f_dco)
+
+
+@dataclass
+class Source:
+    name: str
+    s_phi: np.ndarray           # open loop, at the offsets
+    shaping: str                # "dco" for a high-pass, "input" for a low-pass
+
+
+def shaped(source, loop, frequencies):
+    if source.shaping == "dco":
+        gain = np.abs(loop.dco_noise_transfer(frequencies)) ** 2
+    elif source.shaping == "input":
+        gain = np.abs(loop.closed_loop(frequencies)) ** 2
+    else:
+        raise ValueError(f"{source.name}: unknown shaping {source.shaping!r}")
+    return source.s_phi * gain
+
+
+def jitter_by_source(sources, loop, f_dco, frequencies):
+    """Integrated jitter in ps of each source after the loop, and their RSS total."""
+    if not sources:
+        raise ValueError("no sources")
+    result = {}
+    for source in sources:
+        if source.name in result:
+            raise ValueError(f"source {source.name} given twice")
+        result[source.name] = 1e12 * integrated_jitter(frequencies, shaped(source, loop, frequencies), f_dco)
+    total = math.sqrt(sum(value ** 2 for value in result.values()))
+    return total, result
+
+
+def figure_name(name):
+    return "jitter_" + re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_") + "_ps"
+
+
+def report(total, by_source, out=sys.stdout):
+    print("jitter below is an estimate from the ring's ISF and device noise, 10 kHz to 50 MHz", file=out)
+    print(f"jitter_ps = {total:.3f}", file=out)
+    for name, value in by_source.items():
+        print(f"{figure_name(name)} = {value:.3f}", file=out)
+
+
+# ngspice runs
+
+def fill(template, values):
+    text = (DECKS / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    leftover = re.findall(r"@[A-Z0-9_]+@", text)
+    if leftover:
+        raise JitterError(f"{template}: unfilled fields {sorted(set(leftover))}")
+    return text
+
+
+def run_ngspice(folder, name, deck, outputs):
+    """Run one deck in folder; a non-zero exit, an ngspice error or a missing output fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK / "libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        raise JitterError(f"kit .spiceinit not found at {spiceinit}")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    environment = dict(os.environ, PDK=PDK)
+    try:
+        process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                 capture_output=True, text=True)
+    except FileNotFoundError:
+        raise JitterError("ngspice is not on the PATH") from None
+    log = process.stdout + process.stderr
+    (folder / f"{name}.log").write_text(log)
+    if process.returncode != 0:
+        raise JitterError(f"{name}: ngspice exited with {process.returncode}\n{log[-2000:]}")
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise JitterError(f"{name}: {errors[0]}")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise JitterError(f"{name}: ngspice wrote no {', '.join(missing)}\n{log[-2000:]}")
+    return log
+
+
+def read_raw(path):
+    """Read an ASCII raw file into (names, array of points by vectors)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    text = path.read_text()
+    head, marker, body = text.partition("Values:\n")
+    if not marker:
+        raise ValueError(f"{path}: no Values section (not an ASCII raw file)")
+    names, points = [], None
+    for line in head.splitlines():
+        if line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("\t"):
+            fields = line.split("\t")
+            if len(fields) >= 4:
+                names.append(fields[2])
+    if not names or points is None:
+        raise ValueError(f"{path}: no variables or point count")
+    numbers = np.array(body.split(), dtype=float)
+    width = len(names) + 1
+    if numbers.size != points * width:
+        raise ValueError(f"{path}: {numbers.size} numbers, expected {points * width}")
+    data = numbers.reshape(points, width)[:, 1:]
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN in the noise")
+    return names, data
+
+
+def device_noise(path):
+    """Frequencies and {device path: output PSD} of one noise run, in squared units per Hz.
+
+    ngspice lists each device's total and then its mechanisms under longer names,
+    so a device's total is the name that no other name extends.
+    """
+    names, data = read_raw(path)
+    if "frequency" not in names or "onoise_spectrum" not in names:
+        raise ValueError(f"{path}: no noise spectrum")
+    contributions = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in contributions
+              if not any(name.startswith(other + "_") for other in contributions if other != name)]
+    if not totals:
+        raise ValueError(f"{path}: no device contributions (pts_per_summary missing)")
+    frequency = data[:, names.index("frequency")]
+    result = {}
+    for name in totals:
+        parts = name[len("onoise_"):].split(".")
+        device = ".".join(parts[1:-1]) if len(parts) > 2 else parts[-1]
+        result[device.lower()] = result.get(device.lower(), 0) + data[:, names.index(name)] ** 2
+    total = data[:, names.index("onoise_spectrum")] ** 2
+    if not np.allclose(sum(result.values()), total, rtol=1e-3, atol=0):
+        raise ValueError(f"{path}: device contributions do not add up to the total")
+    return frequency, result
+
+
+def split_flicker(frequency, psd):
+    """White level and flicker coefficient F of S(f) = W + F / f."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    high = (frequency >= 3e6) & (frequency <= 1e8)
+    low = frequency <= 1e4
+    if not np.any(high) or not np.any(low):
+        raise ValueError("noise run must span 1 kHz to 100 MHz")
+    white = float(np.median(psd[high]))
+    flicker = float(np.median(np.maximum(psd[low] - white, 0) * frequency[low]))
+    return white, flicker
+
+
+# netlist
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def _nodes(fields):
+    plain = [field for field in fields[1:] if "=" not in field]
+    return [node.lower() for node in plain[:-1]], plain[-1].lower()
+
+
+def parse_subcircuits(text):
+    subcircuits, current = {}, None
+    for line in _logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = fields[1].lower()
+            subcircuits[current] = ([port.lower() for port in fields[2:] if "=" not in port], [])
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x"):
+            nodes, model = _nodes(fields)
+            subcircuits[current][1].append((keyword, nodes, model))
+    return subcircuits
+
+
+def flatten(top_text, subcircuits):
+    """{device path: (nodes, model)} of every kit device one level below the top."""
+    devices = {}
+    for line in _logical_lines(top_text):
+        fields = line.split()
+        name = fields[0].lower()
+        if not name.startswith("x"):
+            continue
+        nodes, model = _nodes(fields)
+        if model not in subcircuits:
+            continue
+        ports, children = subcircuits[model]
+        if len(ports) != len(nodes):
+            raise JitterError(f"{name}: {len(nodes)} nodes for {len(ports)} ports of {model}")
+        mapping = dict(zip(ports, nodes))
+        for child, child_nodes, child_model in children:
+            flat = [mapping.get(node, f"{name}.{node}") for node in child_nodes]
+            devices[f"{name}.{child}"] = (flat, child_model)
+    return devices
+
+
+@dataclass
+class RingDevice:
+    stage_sides: dict           # stage index: +1 p side, -1 n side, 0 through the pair's emitters
+    bases: dict                 # stage index: (p-side base node, n-side base node)
+
+
+def ring_devices(devices):
+    """Devices that touch a ring node or a ring pair's emitters, with how they touch them."""
+    sides = {}
+    for stage, (p, n) in enumerate(RING_PAIRS):
+        sides[p] = (stage, 1)
+        sides[n] = (stage, -1)
+    # A switched load segment hangs from its ring node through an rppd, so the
+    # switch's noise reaches that node alone and counts with it.
+    for path, (nodes, model) in devices.items():
+        if model.startswith("rppd") and len(nodes) >= 2:
+            first, second = nodes[0], nodes[1]
+            if first in sides and second not in sides and "." in second:
+                sides[second] = sides[first]
+            elif second in sides and first not in sides and "." in first:
+                sides[first] = sides[second]
+    emitters, bases = {}, {}
+    for path, (nodes, model) in devices.items():
+        if model.startswith("npn") and len(nodes) >= 3 and nodes[0] in sides:
+            stage, side = sides[nodes[0]]
+            emitters[nodes[2]] = stage
+            bases.setdefault(stage, {})[side] = nodes[1]
+    result = {}
+    for path, (nodes, model) in devices.items():
+        touched = {}
+        for node in nodes:
+            if node in sides:
+                stage, side = sides[node]
+                touched.setdefault(stage, side)
+            elif node in emitters:
+                touched.setdefault(emitters[node], 0)
+        if touched:
+            result[path] = RingDevice(touched, {stage: (pair.get(1), pair.get(-1))
+                                                for stage, pair in bases.items()})
+    return result
+
+
+def flicker_sign(device, stage, voltages):
+    """Sign of a device's current into stage's pair: fixed by its side, or by the pair's state."""
+    side = device.stage_sides.get(stage, 1)
+    if side:
+        return side
+    base_p, base_n = device.bases.get(stage, (None, None))
+    if base_p not in voltages or base_n not in voltages:
+        return 1
+    return -1 if voltages[base_p] > voltages[base_n] else 1
+
+
+# one corner
+
+KICK_CURRENT = 100e-6
+KICK_WIDTH = 4e-12
+KICK_EDGE = 2e-12
+RING_NODES = ["xdco.p1", "xdco.n1", "xdco.p2", "xdco.n2", "outp", "outn"]
+
+
+def code_lines(band, fine):
+    lines = []
+    for bit in range(5):
+        lines.append(f"let level = v(vdd) * {(band >> bit) & 1}")
+        lines.append(f"alter vb{bit} dc = $&level")
+    for bit in range(8):
+        lines.append(f"let level = v(vdd) * {(fine >> bit) & 1}")
+        lines.append(f"alter vf{bit} dc = $&level")
+    return "op\n" + "\n".join(lines)
+
+
+def temperature_kelvin(header):
+    match = re.search(r"^\.temp\s+([-+0-9.eE]+)", Path(header).read_text(), re.MULTILINE)
+    if not match:
+        raise JitterError(f"{header}: no .temp line")
+    return float(match.group(1)) + 273.15
+
+
+@dataclass
+class RingRun:
+    isf: list                   # Isf of each stage pair
+    scale: list                 # charge that moves each pair by its peak (C)
+    period: float
+    points: np.ndarray          # freeze phases, cycles
+    voltages: list              # {ring node: V} at each freeze point
+
+
+def measure_isf(folder):
+    setup = read_settings(Path(folder) / "isf_setup.txt",
+                          ["kick_current_a", "kick_width_s", "kick_edge_s", "kick_delay_s",
+                           "kick_interval_s"])
+    charge = setup["kick_current_a"] * (setup["kick_width_s"] + setup["kick_edge_s"])
+    centre_offset = setup["kick_edge_s"] + 0.5 * setup["kick_width_s"]
+    columns = [f"v({node})" for node in RING_NODES]
+    isfs, scales, periods, reference = [], [], [], None
+    for stage in range(3):
+        data = read_wrdata(Path(folder) / f"isf_stage{stage + 1}.txt", columns)
+        t = data["time"]
+        edges = rising_edges(t, data["v(outp)"] - data["v(outn)"], 0.0)
+        last = t[-1] - 9 * setup["kick_interval_s"] / 8.025
+        kicks = setup["kick_delay_s"] + centre_offset + setup["kick_interval_s"] * np.arange(64)
+        kicks = kicks[kicks < last]
+        isf, period = isf_from_kicks(edges, kicks, charge)
+        p, n = RING_PAIRS[stage]
+        scale = charge_scale(t, data[f"v({p})"] - data[f"v({n})"], kicks, charge, period,
+                             setup["kick_width_s"] + setup["kick_edge_s"])
+        isfs.append(isf)
+        scales.append(scale)
+        periods.append(period)
+        if reference is None:
+            reference = (t, data, edges)
+
+    t, data, edges = reference
+    quiet = edges[edges < setup["kick_delay_s"]]
+    if quiet.size < 2:
+        raise JitterError("no whole cycle before the first kick")
+    start, stop = quiet[-2], quiet[-1]
+    points = np.arange(FREEZE_POINTS) / FREEZE_POINTS
+    voltages = []
+    for phase in points:
+        when = start + phase * (stop - start)
+        voltages.append({node: float(np.interp(when, t, data[f"v({node})"])) for node in RING_NODES})
+    return RingRun(isfs, scales, float(np.median(periods)), points, voltages)
+
+
+def run_ring_noise(folder, header, netlist, band, fine, ring):
+    controls = []
+    for number, (_, node, _) in enumerate(CONTROL_NODES):
+        controls += [f"noise v({node}) vref dec 5 1k 1g 1", "setplot previous",
+                     f"write @NAME@_c{number}.raw"]
+    spectra = []
+    for point, voltages in enumerate(ring.voltages):
+        name = f"ring_noise_{point:02d}"
+        values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CODES": code_lines(band, fine),
+                  "CONTROL_NOISE": "\n".join(controls).replace("@NAME@", name), "NAME": name}
+        values.update({f"V_{node.split('.')[-1].upper()}": f"{voltages[node]:.6f}" for node in RING_NODES})
+        outputs = [f"{name}_d{stage}.raw" for stage in (1, 2, 3)]
+        outputs += [f"{name}_c{number}.raw" for number in range(len(CONTROL_NODES))]
+        run_ngspice(folder, name, fill("ring_noise.sp", values), outputs)
+        spectra.append([device_noise(Path(folder) / output) for output in outputs])
+    return spectra
+
+
+def run_sensitivity(folder, header, netlist, band, fine):
+    injections, runs = [], []
+    for number, (_, node, current) in enumerate(CONTROL_NODES):
+        injections.append(f"iinj{number} 0 {node} dc 0")
+        for sign, label in ((1, "up"), (-1, "down")):
+            runs += [f"alter iinj{number} dc = {sign * current:g}",
+                     "op",
+                     f"print v({node}) > sensitivity_c{number}_{label}.txt",
+                     "tran 3p 20n 14n 3p",
+                     "meas tran tfirst when v(outp)=v(outn) rise=1",
+                     "meas tran tlast when v(outp)=v(outn) rise=17",
+                     f"print tfirst tlast > sensitivity_c{number}_{label}_edges.txt"]
+        runs.append(f"alter iinj{number} dc = 0")
+    values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CODES": code_lines(band, fine),
+              "INJECTIONS": "\n".join(injections), "RUNS": "\n".join(runs)}
+    outputs = [f"sensitivity_c{number}_{label}{suffix}.txt" for number in range(len(CONTROL_NODES))
+               for label in ("up", "down") for suffix in ("", "_edges")]
+    run_ngspice(folder, "sensitivity", fill("sensitivity.sp", values), outputs)
+    sensitivities = []
+    for number, (_, node, _) in enumerate(CONTROL_NODES):
+        voltage, frequency = {}, {}
+        for label in ("up", "down"):
+            voltage[label] = read_print(Path(folder) / f"sensitivity_c{number}_{label}.txt")[f"v({node})"]
+            edges = read_print(Path(folder) / f"sensitivity_c{number}_{label}_edges.txt")
+            frequency[label] = 16 / (edges["tlast"] - edges["tfirst"])
+        change = voltage["up"] - voltage["down"]
+        if change == 0:
+            raise JitterError(f"{node}: the injected current moved nothing")
+        sensitivities.append((frequency["up"] - frequency["down"]) / change)
+    return sensitivities
+
+
+def read_print(path):
+    """{vector: value} of an ngspice print of scalars, one `name = value` a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if not equals:
+            continue
+        try:
+            values[name.strip().lower()] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}: not a number: {line!r}") from None
+    if not values:
+        raise ValueError(f"{path}: no values")
+    return values
+
+
+def run_pump_noise(folder, header, netlist):
+    values = {"HEADER": header, "NETLIST": netlist}
+    run_ngspice(folder, "pump_noise", fill("pump_noise.sp", values), ["pump_noise.raw", "pump_setup.txt"])
+    setup = read_settings(Path(folder) / "pump_setup.txt",
+                          ["pump_current_p_a", "pump_current_n_a", "plate_capacitance_f"])
+    current = 0.5 * (setup["pump_current_p_a"] - setup["pump_current_n_a"])
+    if not current > 0:
+        raise JitterError(f"pump current {current} A: the pump does not pump")
+    frequency, devices = device_noise(Path(folder) / "pump_noise.raw")
+    return current, abs(setup["plate_capacitance_f"]), frequency, sum(devices.values())
+
+
+def entry_node(contributions, share=0.01):
+    """Index of the control node where a device's noise enters the DCO.
+
+    A sensitivity measured at a node includes everything downstream of it, so
+    a device is counted once, at the first node in CONTROL_NODES order (bias
+    ports first, servo last) that carries at least `share` of its largest
+    contribution. Counting it at a later node too would add a servo's partial
+    correction as if it were a source of its own.
+    """
+    contributions = _finite("contributions", contributions, 1)
+    if np.any(contributions < 0):
+        raise ValueError("contributions must not be negative")
+    largest = contributions.max()
+    return int(np.nonzero(contributions >= share * largest)[0][0])
+
+
+def _on_offsets(frequency, psd, f):
+    return np.exp(np.interp(np.log(f), np.log(frequency), np.log(np.maximum(psd, 1e-300))))
+
+
+@dataclass
+class CornerEstimate:
+    f_dco: float
+    band: int
+    fine: int
+    fine_step: float
+    sources: list
+    details: dict
+
+
+def run_isf(folder, header, netlist):
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
+    outputs = [f"isf_stage{stage}.txt" for stage in (1, 2, 3)] + ["isf_setup.txt"]
+    run_ngspice(folder, "isf", fill("isf.sp", values), outputs)
+
+
+def estimate_corner(folder, header, netlist, tdc_step, shortest_pulse, frequencies=None):
+    """Run the jitter decks at one corner and return the open-loop sources."""
+    run_isf(folder, header, netlist)
+    return estimate_after_isf(folder, header, netlist, tdc_step, shortest_pulse, frequencies)
+
+
+def estimate_after_isf(folder, header, netlist, tdc_step, shortest_pulse, frequencies=None):
+    folder = Path(folder).resolve()
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    f = offsets() if frequencies is None else np.asarray(frequencies, dtype=float)
+    netlist_text = Path(netlist).read_text()
+    setup = read_settings(folder / "isf_setup.txt", ["band", "fine", "fine_low", "fine_high",
+                                                     "frequency_low_hz", "frequency_high_hz"])
+    band, fine = int(setup["band"]), int(setup["fine"])
+    fine_step = abs(setup["frequency_high_hz"] - setup["frequency_low_hz"]) / (
+        setup["fine_high"] - setup["fine_low"])
+    ring = measure_isf(folder)
+    f_dco = 1 / ring.period
+    if abs(f_dco / LOCK_HZ - 1) > 0.05:
+        raise JitterError(f"the lock code search ended at {f_dco / 1e9:.3f} GHz (band {band}, fine {fine})")
+
+    devices = flatten((DECKS / "dco_setup.inc").read_text(), parse_subcircuits(netlist_text))
+    local = ring_devices(devices)
+    spectra = run_ring_noise(folder, header, netlist, band, fine, ring)
+    sensitivities = run_sensitivity(folder, header, netlist, band, fine)
+
+    # ring devices through the ISF
+    ring_phi = np.zeros(f.size)
+    by_device = {}
+    for path, device in local.items():
+        phi = np.zeros(f.size)
+        for stage in range(3):
+            white, amplitude = [], []
+            for point, voltages in enumerate(ring.voltages):
+                frequency, noise = spectra[point][stage]
+                level, flicker = split_flicker(frequency, noise.get(path, np.zeros(frequency.size)))
+                white.append(level / 4)
+                amplitude.append(flicker_sign(device, stage, voltages) * math.sqrt(flicker / 4))
+            phi += ring_white(ring.isf[stage], ring.points, white, f)
+            phi += ring_flicker(ring.isf[stage], ring.points, amplitude, f)
+        by_device[path] = phi
+        ring_phi += phi
+
+    # everything else through its control node
+    control_phi = [np.zeros(f.size) for _ in CONTROL_NODES]
+    everything = set()
+    for point in spectra:
+        for _, noise in point[3:]:
+            everything.update(noise)
+    for path in sorted(everything - set(local)):
+        candidates = []
+        for number in range(len(CONTROL_NODES)):
+            frequency = spectra[0][3 + number][0]
+            psd = np.mean([point[3 + number][1].get(path, np.zeros(frequency.size)) for point in spectra],
+                          axis=0)
+            candidates.append(control_path(sensitivities[number], _on_offsets(frequency, psd, f), f))
+        entry = entry_node([float(np.sum(phi)) for phi in candidates])
+        control_phi[entry] += candidates[entry]
+        by_device[path] = candidates[entry]
+
+    # TDC
+    current, plate, frequency, pump = run_pump_noise(folder, header, netlist)
+    pulse = shortest_pulse + 0.5 / f_dco
+    level, flicker = split_flicker(frequency, pump)
+    sigma_thermal = math.hypot(pump_white_sigma(level, pulse, current),
+                               sampling_sigma(plate, current, temperature_kelvin(header)))
+    tdc_thermal = sampled_time_error(sigma_thermal, f_dco, f)
+    tdc_thermal = tdc_thermal + (2 * np.pi * f_dco * pulse / (2 * current)) ** 2 * flicker / f
+    ratio = round(f_dco / REFERENCE_HZ)
+
+    sources = [Source("DCO ring", ring_phi, "dco")]
+    sources += [Source(f"DCO {name}", phi, "dco") for (name, _, _), phi in zip(CONTROL_NODES, control_phi)]
+    sources += [
+        Source("DCO fine step", sigma_delta(fine_step, f), "dco"),
+        Source("TDC quantisation", sampled_time_error(quantisation_sigma(tdc_step), f_dco, f), "input"),
+        Source("TDC pump and sampling", tdc_thermal, "input"),
+        Source("reference", reference(f, ratio), "input"),
+    ]
+    details = {
+        "gamma_rms": [isf.rms() * scale for isf, scale in zip(ring.isf, ring.scale)],
+        "gamma_dc": [isf.mean() * scale for isf, scale in zip(ring.isf, ring.scale)],
+        "sensitivity_hz_per_v": {node: value for (_, node, _), value in zip(CONTROL_NODES, sensitivities)},
+        "pump_current_a": current,
+        "plate_capacitance_f": plate,
+        "pump_sigma_s": sigma_thermal,
+        "pulse_s": pulse,
+        "by_device": by_device,
+        "ratio": ratio,
+    }
+    return CornerEstimate(f_dco, band, fine, fine_step, sources, details)
+
+
+def loop_for(corner, tdc_step):
+    from hull_chime.loop_model import design_model
+    return design_model(corner.fine_step, tdc_step * corner.f_dco)
+
+
+def plot_sources(sources, loop, frequencies, path, title):
+    """Phase noise of each source after the loop, in dBc/Hz, as a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    for source in sources:
+        level = shaped(source, loop, frequencies) / 2
+        if np.any(level > 0):
+            axes.semilogx(frequencies, 10 * np.log10(np.maximum(level, 1e-30)), label=source.name)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) after the loop (dBc/Hz)")
+    axes.set_ylim(bottom=-180)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Estimate the jitter by source at one corner.")
+    parser.add_argument("--tdc-step-ps", type=float, required=True, help="TDC step at this corner")
+    parser.add_argument("--shortest-pulse-ps", type=float, required=True, help="shortest PULSE at this corner")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--plot", help="PNG of the phase noise by source after the loop")
+    arguments = parser.parse_args(argv)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist or not arguments.folder:
+        print("SIGNOFF_HEADER, SIGNOFF_NETLIST and a folder are needed", file=sys.stderr)
+        return 2
+    try:
+        corner = estimate_corner(arguments.folder, header, netlist, arguments.tdc_step_ps * 1e-12,
+                                 arguments.shortest_pulse_ps * 1e-12)
+        loop = loop_for(corner, arguments.tdc_step_ps * 1e-12)
+        f = offsets()
+        total, by_source = jitter_by_source(corner.sources, loop, corner.f_dco, f)
+    except (JitterError, ValueError) as error:
+        print(f"jitter estimate failed: {error}", file=sys.stderr)
+        return 1
+    print(f"lock code band {corner.band} fine {corner.fine}, {corner.f_dco / 1e9:.4f} GHz, "
+          f"fine step {corner.fine_step / 1e6:.3f} MHz")
+    for stage, (rms, dc) in enumerate(zip(corner.details["gamma_rms"], corner.details["gamma_dc"]), start=1):
+        print(f"stage {stage}: Gamma_rms {rms:.3f}, Gamma_dc {dc:.4f}")
+    for node, value in corner.details["sensitivity_hz_per_v"].items():
+        print(f"df/dV at {node}: {value / 1e9:.3f} GHz/V")
+    report(total, by_source)
+    if arguments.plot:
+        plot_sources(corner.sources, loop, f, arguments.plot,
+                     f"jitter estimate by source, {os.environ.get('SIGNOFF_CORNER', 'corner unknown')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
