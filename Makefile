@@ -5,7 +5,7 @@ VENV := build/venv
 BIN := $(abspath $(VENV))/bin
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all setup logic tables test loop loop-full locked signoff pending clean
+.PHONY: all setup logic tables test model loop loop-full locked signoff pending clean
 
 all: setup logic
 
@@ -23,6 +23,10 @@ tables: setup
 
 test: setup logic
 	$(BIN)/python -m pytest -q tests
+
+# the main job: the blocks measured at tt on transistors and the loop model run on them
+model: setup logic
+	signoff sim signoff/hull_chime.toml model --corner tt --samples 0
 
 # the settling run of the closed loop on transistors at tt, 70 reference cycles as in CI
 loop: setup logic
