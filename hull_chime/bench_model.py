@@ -193,23 +193,28 @@ def measure_dco(dco, target_hz=LOCK_HZ):
 
 # TDC
 
+TDC_INCLUDES = [ROOT / "spice" / "tdc_front_end.spice", ROOT / "spice" / "tdc.spice"]
+
+
 def measure_tdc(simulator):
-    folder = simulator.run("tdc", DECKS / "tdc.sp", includes=[ROOT / "spice" / "tdc.spice"])
+    folder = simulator.run("tdc", DECKS / "tdc.sp", includes=TDC_INCLUDES)
     setup = bench_tdc.read_setup(folder / bench_tdc.SETUP_FILE)
     data = measure.read_wrdata(folder / bench_tdc.CODES_FILE)
     missing = [name for name in bench_tdc.CODE_NAMES if name not in data]
     if missing or "time" not in data:
         raise BenchError(f"{bench_tdc.CODES_FILE}: missing {', '.join(missing) or 'time'}")
     bits = [data[f"v(code{k})"] for k in range(bench_tdc.BITS)]
-    intervals, codes, delays, levels = bench_tdc.cycles(
-        data["time"], data["v(ref)"], data["v(ckv)"], data["v(pulse)"], data["v(done)"], bits,
-        data["v(vb_pump)"], setup["vdd_v"], setup["settle_cycles"])
-    unfinished = int(np.sum(~np.isfinite(delays)))
-    if unfinished:
-        raise BenchError(f"DONE missing in {unfinished} of {len(delays)} cycles, the SAR did not finish")
-    drift = bench_tdc.drift(levels)
+    try:
+        run = bench_tdc.cycles(
+            data["time"], data["v(ref)"], data["v(ckv)"], data["v(xtdc.xfe.pulse)"], data["v(done)"], bits,
+            data["v(vb_pump)"], setup["vdd_v"], setup["settle_cycles"],
+            rst=data["v(xtdc.rst)"], topp=data["v(xtdc.topp)"], topn=data["v(xtdc.topn)"])
+    except bench_tdc.TdcError as error:
+        raise BenchError(f"TDC sweep: {error}") from None
+    drift = bench_tdc.drift(run["levels"])
     if abs(drift) > bench_tdc.MAX_DRIFT_V:
         raise BenchError(f"VB_PUMP moved {drift * 1e3:.2f} mV during the sweep, the reference has not settled")
+    intervals, codes = run["intervals"], run["codes"]
     transfer = bench_tdc.transfer(intervals, codes)
     return intervals, codes, transfer
 

@@ -282,28 +282,41 @@ def pwl(times, events, edge=20e-12):
     return level
 
 
-def write_tdc_run(folder, intervals, codes, settle=8, done_ns=3.0, vb_slope=0.0):
-    """REF, CKV, PULSE, DONE, code bits and VB_PUMP as the TDC deck writes them."""
+def write_tdc_run(folder, intervals, codes, settle=10, shortest=104e-12, unfinished=None, vb_slope=0.0,
+                  columns=None):
+    """The sweep file as the TDC deck writes it, with the reset and the top plates.
+
+    An interval under the shortest pulse is blanked by the gate, so that cycle
+    has no PULSE, DONE or code. The cycle numbered unfinished has no DONE either.
+    """
     cycles = settle + len(intervals)
-    events = {name: [] for name in ["ref", "ckv", "pulse", "done"] + [f"b{k}" for k in range(7)]}
+    names = ["ref", "ckv", "pulse", "done", "rst"] + [f"b{k}" for k in range(7)]
+    events = {name: [] for name in names}
     for c in range(cycles):
         start = (c + 1) * PERIOD
-        width = intervals[c - settle] if c >= settle else 700e-12
-        code = int(codes[c - settle]) if c >= settle else 0
+        width = intervals[c - settle] if c >= settle else 300e-12
+        code = int(codes[c - settle]) if c >= settle else 40
         events["ref"] += [(start, 1), (start + 5e-9, 0)]
         events["ckv"] += [(start + width, 1), (start + width + 280e-12, 0)]
+        if width < shortest or c - settle == unfinished:
+            continue
         events["pulse"] += [(start + 60e-12, 1), (start + width + 90e-12, 0)]
-        events["done"] += [(start + done_ns * 1e-9, 1), (start + 5.4e-9, 0)]
+        events["done"] += [(start + 3e-9, 1), (start + 5.4e-9, 0)]
+        events["rst"] += [(start + 3.2e-9, 1), (start + 5.4e-9, 0)]
         for k in range(7):
-            events[f"b{k}"] += [(start + done_ns * 1e-9, (code >> k) & 1), (start + 5.4e-9, 0)]
-    stop = (cycles + 1) * PERIOD
+            events[f"b{k}"] += [(start + 3e-9, (code >> k) & 1)]
+    events["ref"].append(((cycles + 1) * PERIOD, 1))
+    stop = (cycles + 1.1) * PERIOD
     times = np.unique(np.concatenate([[0.0, stop]] + [
         [time + shift for time, _ in changes for shift in (0.0, 20e-12)] for changes in events.values()]))
-    columns = [times] + [pwl(times, events[name]) for name in ("ref", "ckv", "pulse", "done")]
-    columns += [pwl(times, events[f"b{k}"]) for k in range(7)]
-    columns.append(0.55 + vb_slope * times)
-    names = ["time"] + bench_model.bench_tdc.CODE_NAMES
-    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    waves = [pwl(times, events[name]) for name in ("ref", "ckv", "pulse", "done")]
+    waves += [pwl(times, events[f"b{k}"]) for k in range(7)]
+    waves += [0.55 + vb_slope * times, pwl(times, events["rst"]), np.full(times.size, 0.6), np.full(times.size, 0.6)]
+    header = ["time"] + bench_model.bench_tdc.CODE_NAMES
+    data = [times] + waves
+    if columns is not None:
+        header, data = header[:columns + 1], data[:columns + 1]
+    lines = [" ".join(header)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*data)]
     (folder / "tdc_codes.txt").write_text("\n".join(lines) + "\n")
     (folder / "tdc_setup.txt").write_text(f"settle_cycles = {settle}\nvdd_v = {VDD}\n")
 
@@ -316,18 +329,20 @@ def write_dco_run(folder, frequency):
     (folder / "dco_run.txt").write_text("\n".join(lines) + "\n")
 
 
-TDC_INTERVALS = 690e-12 - 20e-12 * np.arange(24)
+TDC_INTERVALS = 50e-12 + 27e-12 * np.arange(31)
+CONVERTED = TDC_INTERVALS >= 104e-12
 
 
 class StandIn:
     """Writes what the decks would write, for a linear DCO and TDC."""
 
-    def __init__(self, folder, kdco=KDCO, step=4.75e-12, done_ns=3.0, vb_slope=0.0):
+    def __init__(self, folder, kdco=KDCO, step=4.75e-12, unfinished=None, vb_slope=0.0, columns=None):
         self.folder = folder
         self.kdco = kdco
         self.step = step
-        self.done_ns = done_ns
+        self.unfinished = unfinished
         self.vb_slope = vb_slope
+        self.columns = columns
         self.runs = []
 
     def run(self, name, deck, parameters=None, includes=()):
@@ -339,26 +354,35 @@ class StandIn:
             fine = sum(parameters[f"fine{bit}"] << bit for bit in range(8))
             write_dco_run(folder, 1.8e9 * 1.028 ** band + self.kdco * (fine - 128))
         else:
-            codes = np.clip(np.floor((TDC_INTERVALS - 160e-12) / self.step), 0, 127)
-            write_tdc_run(folder, TDC_INTERVALS, codes, done_ns=self.done_ns, vb_slope=self.vb_slope)
+            assert [Path(path).name for path in includes] == ["tdc_front_end.spice", "tdc.spice"]
+            codes = np.clip(np.floor((TDC_INTERVALS - 50e-12) / self.step), 0, 127)
+            write_tdc_run(folder, TDC_INTERVALS, codes, unfinished=self.unfinished, vb_slope=self.vb_slope,
+                          columns=self.columns)
         return folder
 
 
 def test_tdc_sweep_is_read_with_the_tdc_measurements(tmp_path):
     intervals, codes, figures = bench_model.measure_tdc(StandIn(tmp_path))
-    assert len(codes) == 24
-    assert intervals == pytest.approx(TDC_INTERVALS, abs=1e-13)
+    assert len(codes) == np.count_nonzero(CONVERTED) == 29
+    assert intervals == pytest.approx(TDC_INTERVALS[CONVERTED], abs=1e-13)
+    assert codes[0] == 11 and codes[-1] == 127
     assert figures["step_ps"] == pytest.approx(4.75, rel=0.03)
+    assert figures["offset_lsb"] == pytest.approx(-10.5, abs=1)
 
 
 def test_a_tdc_that_does_not_finish_fails(tmp_path):
-    with pytest.raises(BenchError):
-        bench_model.measure_tdc(StandIn(tmp_path, done_ns=5.2))
+    with pytest.raises(BenchError, match="DONE missing"):
+        bench_model.measure_tdc(StandIn(tmp_path, unfinished=12))
 
 
 def test_a_moving_pump_reference_fails(tmp_path):
-    with pytest.raises(BenchError):
-        bench_model.measure_tdc(StandIn(tmp_path, vb_slope=0.03 / 330e-9))
+    with pytest.raises(BenchError, match="VB_PUMP moved"):
+        bench_model.measure_tdc(StandIn(tmp_path, vb_slope=0.03 / 421e-9))
+
+
+def test_a_sweep_without_the_reset_columns_fails(tmp_path):
+    with pytest.raises((BenchError, ValueError)):
+        bench_model.measure_tdc(StandIn(tmp_path, columns=12))
 
 
 def test_dco_measurement_finds_the_lock_point(tmp_path):

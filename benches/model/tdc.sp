@@ -1,7 +1,7 @@
-* hull-chime model bench: short TDC sweep from REF and a DCO edge through the pulse gate
+* hull-chime model bench: TDC sweep from REF and a DCO edge, swept as the tdc bench sweeps it
 
 * The bench puts the corner's header and the cells ahead of this deck, and
-* includes the TDC wrapper, which is not a leaf cell.
+* includes the front end and the TDC wrapper, which are not leaf cells.
 
 * supplies
 vdd VDD 0 {vdd}
@@ -19,18 +19,46 @@ vref ref_src 0 pulse(0 {vdd} 10n 30p 30p 4.97n 10n)
 rref ref_src REF 100
 xpref VDDR 0 REF IB_OTA VB_PUMP pump_ref
 
-* The reference loop rings for a few hundred ns from its operating point, so
-* it starts at its settled point. These are the one set of inner nodes that the
-* deck names, and a reference that has not settled fails the bench's drift check.
-.param vg0 = {0.5541 - 0.6883 * (vdd - 1.2) - 4.194 * (vdd - 1.2) * (vdd - 1.2)}
-.ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - 0.14}
+* The reference loop rings for a few hundred ns from its operating point, so it
+* starts from the tdc bench's preset. These are the only inner nodes the deck
+* sets, and a reference that has not settled fails the drift check.
+.param vg0 = {0.5538 - 0.6833 * (vdd - 1.2) - 4.306 * (vdd - 1.2) * (vdd - 1.2)}
+.ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - 0.14 - 0.583 * (vdd - 1.2)}
 
 * DCO edge
-* One rising edge a REF cycle through 100 ohm. Its period is 20 ps short of
-* REF's, so the edge comes 850 ps after REF in the first cycle and 20 ps
-* earlier in every cycle after it. The eight settling cycles end at 710 ps and
-* the 24 measured ones run from 690 to 230 ps.
-vckv ckv_src 0 pulse(0 {vdd} 10.85n 20p 20p 280p 9.98n)
+* One 280 ps edge a REF cycle through 100 ohm: 300 ps after REF in the 10
+* settling cycles, then 50 ps + k * 27 ps for k = 0 to 30. The short end lies
+* below the shortest pulse that the gate passes.
+vckv ckv_src 0 pwl(
++ 0 0 10.3000n 0 10.3200n {vdd} 10.6000n {vdd} 10.6200n 0 20.3000n 0 20.3200n {vdd}
++ 20.6000n {vdd} 20.6200n 0 30.3000n 0 30.3200n {vdd} 30.6000n {vdd} 30.6200n 0
++ 40.3000n 0 40.3200n {vdd} 40.6000n {vdd} 40.6200n 0 50.3000n 0 50.3200n {vdd}
++ 50.6000n {vdd} 50.6200n 0 60.3000n 0 60.3200n {vdd} 60.6000n {vdd} 60.6200n 0
++ 70.3000n 0 70.3200n {vdd} 70.6000n {vdd} 70.6200n 0 80.3000n 0 80.3200n {vdd}
++ 80.6000n {vdd} 80.6200n 0 90.3000n 0 90.3200n {vdd} 90.6000n {vdd} 90.6200n 0
++ 100.3000n 0 100.3200n {vdd} 100.6000n {vdd} 100.6200n 0 110.0500n 0 110.0700n {vdd}
++ 110.3500n {vdd} 110.3700n 0 120.0770n 0 120.0970n {vdd} 120.3770n {vdd} 120.3970n 0
++ 130.1040n 0 130.1240n {vdd} 130.4040n {vdd} 130.4240n 0 140.1310n 0 140.1510n {vdd}
++ 140.4310n {vdd} 140.4510n 0 150.1580n 0 150.1780n {vdd} 150.4580n {vdd} 150.4780n 0
++ 160.1850n 0 160.2050n {vdd} 160.4850n {vdd} 160.5050n 0 170.2120n 0 170.2320n {vdd}
++ 170.5120n {vdd} 170.5320n 0 180.2390n 0 180.2590n {vdd} 180.5390n {vdd} 180.5590n 0
++ 190.2660n 0 190.2860n {vdd} 190.5660n {vdd} 190.5860n 0 200.2930n 0 200.3130n {vdd}
++ 200.5930n {vdd} 200.6130n 0 210.3200n 0 210.3400n {vdd} 210.6200n {vdd} 210.6400n 0
++ 220.3470n 0 220.3670n {vdd} 220.6470n {vdd} 220.6670n 0 230.3740n 0 230.3940n {vdd}
++ 230.6740n {vdd} 230.6940n 0 240.4010n 0 240.4210n {vdd} 240.7010n {vdd} 240.7210n 0
++ 250.4280n 0 250.4480n {vdd} 250.7280n {vdd} 250.7480n 0 260.4550n 0 260.4750n {vdd}
++ 260.7550n {vdd} 260.7750n 0 270.4820n 0 270.5020n {vdd} 270.7820n {vdd} 270.8020n 0
++ 280.5090n 0 280.5290n {vdd} 280.8090n {vdd} 280.8290n 0 290.5360n 0 290.5560n {vdd}
++ 290.8360n {vdd} 290.8560n 0 300.5630n 0 300.5830n {vdd} 300.8630n {vdd} 300.8830n 0
++ 310.5900n 0 310.6100n {vdd} 310.8900n {vdd} 310.9100n 0 320.6170n 0 320.6370n {vdd}
++ 320.9170n {vdd} 320.9370n 0 330.6440n 0 330.6640n {vdd} 330.9440n {vdd} 330.9640n 0
++ 340.6710n 0 340.6910n {vdd} 340.9710n {vdd} 340.9910n 0 350.6980n 0 350.7180n {vdd}
++ 350.9980n {vdd} 351.0180n 0 360.7250n 0 360.7450n {vdd} 361.0250n {vdd} 361.0450n 0
++ 370.7520n 0 370.7720n {vdd} 371.0520n {vdd} 371.0720n 0 380.7790n 0 380.7990n {vdd}
++ 381.0790n {vdd} 381.0990n 0 390.8060n 0 390.8260n {vdd} 391.1060n {vdd} 391.1260n 0
++ 400.8330n 0 400.8530n {vdd} 401.1330n {vdd} 401.1530n 0 410.8600n 0 410.8800n {vdd}
++ 411.1600n {vdd} 411.1800n 0
++ )
 rckv ckv_src CKV 100
 
 * counter state, static
@@ -42,10 +70,9 @@ rq2 cnt_src Q2 200
 rq3 cnt_src Q3 200
 rq4 cnt_src Q4 200
 
-xgate VDD 0 REF CKV DIV2 Q0 Q1 Q2 Q3 Q4 PULSE CONV RST COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 pulse_gate
-
-* TDC, its outputs loaded like logic inputs
-xtdc VDDT 0 PULSE CONV RST VB_PUMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 DONE tdc
+* TDC with its front end, outputs loaded like logic inputs
+xtdc VDDT 0 REF CKV DIV2 Q0 Q1 Q2 Q3 Q4 VB_PUMP
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 DONE COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 tdc
 ccode0 CODE0 0 3f
 ccode1 CODE1 0 3f
 ccode2 CODE2 0 3f
@@ -64,12 +91,12 @@ ccount5 COUNT5 0 3f
 .control
 set num_threads=1
 option method=trap
-tran 100p 330n
+tran 100p 421n
 set wr_singlescale
 set wr_vecnames
-wrdata tdc_codes.txt v(ref) v(ckv) v(pulse) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vb_pump)
-meas tran vdd_v avg v(VDD) from=80n to=330n
-echo "settle_cycles = 8" > tdc_setup.txt
+wrdata tdc_codes.txt v(ref) v(ckv) v(xtdc.xfe.pulse) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vb_pump) v(xtdc.rst) v(xtdc.topp) v(xtdc.topn)
+meas tran vdd_v avg v(VDD) from=110n to=420n
+echo "settle_cycles = 10" > tdc_setup.txt
 echo "vdd_v = $&vdd_v" >> tdc_setup.txt
 .endc
 .end

@@ -130,8 +130,10 @@ Model bench
 
 ``python3 -m hull_chime.bench_model`` is a command bench with every block in its cells. At its
 corner it runs the decks in ``benches/model/`` with the corner's header and cells, each in a folder
-of its own, and fails when a simulation fails or a figure cannot be read. The decks use the block
-ports only, except for the start point of the pump reference (see below).
+of its own, and fails when a simulation fails or a figure cannot be read. The decks drive the
+blocks through their ports. Inner nodes are named only for start points (the DCO's operating-point
+guess and the pump reference, see below) and for the four TDC waveforms that the tdc bench's
+timing check reads (the gated pulse, RST and the two top plates).
 
 1. The DCO is run at fine code 128 in a binary search over the bands, and the band whose
    mid-code frequency is nearest 3.2 GHz is kept. Each run is 16 ns at 50 points a cycle of
@@ -140,8 +142,10 @@ ports only, except for the start point of the pump reference (see below).
    range.
 3. K_DCO is measured as the gain calibration measures it, from two codes 64 apart around the lock
    code, and the local gain from two codes 16 apart.
-4. A short TDC sweep (24 points from 690 to 230 ps, 20 ps apart, after eight settling cycles)
-   gives the step, the offset and the transfer, read with the tdc bench's own measurements.
+4. The TDC is swept as the tdc bench sweeps it (31 points from 50 to 860 ps, 27 ps apart, after
+   ten settling cycles at 300 ps) and read with the tdc bench's own measurements, reset check
+   included. The gate blanks the points below the shortest pulse, so the transfer that the LMS
+   sees starts there, as it does for the logic.
 5. The LMS runs on the measured transfer, with its step scaled to 0.9, 1.0 and 1.1 of the
    measured one, the spread that the specification allows before trim, each from four start
    phases of the DCO edge (0.1, 0.3, 0.5 and 0.7 cycle), because the wraps that it sees depend
@@ -184,8 +188,10 @@ called with the measured figures, the model and the run folder. While a hook's m
 there the bench prints a note and no figure, so the row reads as not measured.
 
 The pump reference rings for a few hundred nanoseconds from its operating point, so the TDC deck
-starts three of its inner nodes at their settled values, as the tdc bench does. A reference that
-has not settled moves VB_PUMP by more than 2 mV during the sweep and fails the bench.
+starts it from the same preset as the tdc bench, fitted against the supply. A reference that has
+not settled moves VB_PUMP by more than 2 mV during the sweep and fails the bench. The DCO deck
+takes the dco bench's operating-point guess for the same reason that bench gives, because gmin
+stepping otherwise costs more than the transient.
 
 
 Results
@@ -264,6 +270,6 @@ What the bench does not cover yet:
 * The 20 mismatch samples of the TDC. The row on the trimmed gain has no samples, so the bench
   runs once a corner and covers the spread by scaling the measured step to the ends of the
   plus or minus 10 % allowed before trim. Each sample's own DNL is not seen.
-* The latency is taken as two cycles, the value of the planned logic. The loop filter in
-  ``rtl/`` still samples on the falling edge and has one.
+* The latency is a constant of two cycles, which is what the logic bench measures on the RTL.
+  The bench does not read it from the RTL.
 * Lock time and jitter wait for their hooks.
