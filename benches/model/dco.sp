@@ -74,9 +74,8 @@ cw_fine7 FINE7 0 5f
 ikick 0 OUTP pulse(0 400u 10p 20p 20p 100p)
 
 * operating-point guess
-* Taken from the dco bench, which fits them against the supplies. There every
-* operating point without them falls back to gmin stepping, which costs more
-* than the transient.
+* Taken from the dco bench, which fits them against the supplies. Far from the
+* lock band, and at slow, the operating point still needs gmin stepping.
 .nodeset v(xdco.ng)={0.895+0.43*(vcml-1.8)} v(xdco.xu)={0.417+0.9*(vcml-1.8)}
 + v(xdco.xru)={0.407+0.9*(vcml-1.8)} v(xdco.ta)={0.587+0.9*(vcml-1.8)} v(xdco.ot)={0.634+0.84*(vcml-1.8)}
 + v(xdco.x)={vcml-0.30} v(xdco.sx)={vcml-0.135} v(xdco.tap)={vcml-0.30} v(xdco.sr)={vcml-0.135}
