@@ -309,19 +309,19 @@ Sweep file of the rebuilt TDC not read
    check. A tdc failure in that check is reported as a bench failure.
 
 Trimmed TDC gain on the rebuilt TDC (open)
-   The LMS lands 9.2 % (tt) and 5.3 % (slow) from the least-squares step over one period past the shortest
-   pulse, against 2 %. The rebuilt TDC reads a runt at its shortest pulse (code 39 at 70 ps at tt, while 97 ps
-   reads 13), and its lower end is compressed (about 3 ps a code from 97 to 178 ps at tt, against 5.2 ps
-   above). The LMS holds the DCO off frequency, so the interval sweeps the whole window and meets both.
-   Leaving out the runt point alone gives 6.2 % at tt and 2.5 % at slow, read from the same runs with the
-   bench's functions. The fix belongs in the TDC's lower end and the gate's blanking, not in the LMS.
+   The LMS lands 9.2 % (tt), 5.3 % (slow) and 4.1 % (fast) from the least-squares step over one period past
+   the shortest pulse, against 2 %. The rebuilt TDC reads a runt at its shortest pulse at tt (code 39 at 70 ps,
+   while 97 ps reads 13), and its lower end is steeper than the rest (about 3.4 ps a code from 97 to 178 ps at
+   tt, against 5.2 ps above). The LMS holds the DCO off frequency, so the interval sweeps the whole window and
+   meets both. Leaving out the point at the shortest pulse gives 6.2, 2.5 and 1.8 %, read from the same runs
+   with the bench's functions. The fix belongs in the TDC's lower end and the gate's blanking, not in the LMS.
 
 Loop gain from the step of the whole sweep (open)
    At slow the bandwidth came out at 1.53 MHz, under its 1.6 MHz limit, with a detector gain of 0.82. The
    loop is scaled by the step fitted over the tdc bench's whole monotonic run (124 to 853 ps at slow, 6.73
    ps), while the learnt g follows the window from the shortest pulse to one period past it, where the step is
    5.70 ps. The old sweep stopped at 690 ps and hid the difference. Taking the step over that window gives
-   1.84 MHz at slow and 1.90 MHz at tt, computed from the saved runs and not yet a bench figure.
+   1.90, 1.84 and 2.04 MHz at tt, slow and fast, computed from the saved runs and not yet a bench figure.
 
 Logic bench
 -----------

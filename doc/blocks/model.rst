@@ -190,17 +190,18 @@ there the bench prints a note and no figure, so the row reads as not measured.
 The pump reference rings for a few hundred nanoseconds from its operating point, so the TDC deck
 starts it from the same preset as the tdc bench, fitted against the supply. A reference that has
 not settled moves VB_PUMP by more than 2 mV during the sweep and fails the bench. The DCO deck
-takes the dco bench's operating-point guess for the same reason that bench gives, because gmin
-stepping otherwise costs more than the transient.
+takes the dco bench's operating-point guess, fitted against the supplies. With it no fast run and
+9 of 11 tt runs converged without gmin stepping, while every slow run still needed it. At tt
+band 14, fine code 135, the operating point and transient took 20.5 s of one core with the guess
+and 18.7 s without. The guess is kept because every corner below was run with it.
 
 
 Results
 -------
 
-The figures come from the model, fed with block figures measured on the schematic, in the runs
-``signoff sim signoff/hull_chime.toml model --corner CORNER`` made with the DCO and TDC of the
-first loop. Each run took about 5 to 6 minutes of one core. Both blocks are being reworked, so
-these figures will move when the new ones land.
+The figures come from the model, fed with block figures measured on the schematic of the rebuilt
+DCO and TDC, in the runs ``signoff sim signoff/hull_chime.toml model --corner CORNER --samples 0
+-j 1``. Each corner made 11 DCO runs and one TDC sweep.
 
 .. list-table::
    :header-rows: 1
@@ -208,62 +209,85 @@ these figures will move when the new ones land.
    * - Figure
      - Limit
      - tt
+     - slow
      - fast
    * - lock point (band, fine code, GHz)
      -
-     - 18, 54, 3.2002
-     - 13, 87, 3.1999
+     - 14, 135, 3.2003
+     - 30, 78, 3.2000
+     - 5, 79, 3.2001
    * - K_DCO over 64 codes (MHz per code)
      -
-     - 0.4532
-     - 0.5366
+     - 0.8934
+     - 0.5608
+     - 1.3114
    * - K_DCO over 16 codes (MHz per code)
      -
-     - 0.4537
-     - 0.5345
-   * - TDC step (ps), offset (LSB), DNL (LSB)
+     - 0.8946
+     - 0.5619
+     - 1.3141
+   * - TDC step (ps), offset (LSB), DNL (LSB), converted points
      -
-     - 4.75, -13.2, 3.2
-     - 4.72, -4.6, 1.1
+     - 5.23, 1.3, 0.72, 30
+     - 6.73, -0.1, 1.01, 28
+     - 4.84, 6.4, 0.40, 30
    * - alpha, rho (codes per cycle)
      -
-     - 17.637, 0.2461
-     - 14.895, 0.2070
-   * - g learnt / fitted step at lock
+     - 8.945, 0.1250
+     - 14.250, 0.1992
+     - 6.094, 0.0859
+   * - g learnt (DCO periods), g / step at lock
      -
-     - 0.975
-     - 0.962
+     - 0.015335, 0.917
+     - 0.017593, 0.817
+     - 0.015106, 0.976
    * - bandwidth (MHz)
      - 1.6 to 2.4
-     - 1.859
-     - 1.819
+     - 1.733
+     - 1.528 (missed)
+     - 1.865
    * - peaking (dB)
      - at most 1.5
-     - 1.09
+     - 1.14
+     - 1.24
      - 1.10
    * - settling of a 0.2-cycle step to 5 % and 2 % (us)
      -
-     - 1.13, 1.65
-     - 1.15, 1.67
+     - 1.19, 1.70
+     - 1.29, 1.77
+     - 1.13, 1.64
    * - settling run length (ns)
      -
+     - 1510
+     - 1610
      - 1450
-     - 1470
    * - TDC gain error after trim (%)
      - at most 2
-     - 5.5
-     - 4.4
+     - 9.2 (missed)
+     - 5.3 (missed)
+     - 4.1 (missed)
+   * - CPU time of the run (s)
+     -
+     - 545
+     - 538
+     - 643
 
-The trimmed TDC gain misses its row at both corners. The LMS sees the transfer only where the
-fraction wraps, at the two ends of the span of one period, and the first TDC has single wrong
-decisions of several LSB there. With a linear transfer the same bench gives under 1.5 %
-(``tests/test_bench_model.py``). The bandwidth is under its 1.91 MHz design value mainly because
-the learnt g is 2.5 to 4 % short of the fitted step, which lowers the loop gain by as much.
+The LMS residual by step of the spread (0.9, 1.0 and 1.1 of the measured step) was +6.6, +7.2 and
++9.2 % at tt, -2.8, -4.8 and -5.3 % at slow and +4.1, +3.9 and +3.6 % at fast, each the worst of the
+four start phases. The CPU time is the user time of the whole signoff run, while other runs shared
+the machine.
 
-At slow the DCO locks at band 23, fine code 93 (3.1999 GHz) with K_DCO of 0.3711 MHz per code
-over 64 codes and 0.3709 over 16, and the bench then fails in the TDC sweep, because the first SAR
-gives no DONE before REF falls in any of the 24 cycles. An earlier run of the same deck also saw
-VB_PUMP drift by 7.5 mV from its start point there.
+Two things limit these figures, and both come from the lower end of the rebuilt TDC. The shortest
+pulse that the gate passes reads a runt at tt (code 39 at 70 ps, while 97 ps reads 13), and up to
+about 180 ps the transfer is steeper than above it at every corner (about 3.4 ps a code at tt against
+5.2 ps). The LMS sees both while the DCO is held off frequency, so its residual against the step over
+its window reaches 9.2 % at tt, 5.3 % at slow and 4.1 % at fast. Without the point at the shortest
+pulse the same runs give 6.2, 2.5 and 1.8 %. The loop is scaled by the step fitted over
+the whole monotonic run of the sweep, which now reaches 860 ps, and at slow that step (6.73 ps) is
+18 % longer than the learnt g, which is why the bandwidth falls under 1.6 MHz there. Over the loop's
+own window, from the shortest pulse to one period past it, the step is 4.82 ps at tt, 5.70 ps at
+slow and 4.48 ps at fast. Read from the same runs with the bench's functions, that window would give
+1.90, 1.84 and 2.04 MHz. The bench does not use it yet.
 
 What the bench does not cover yet:
 
