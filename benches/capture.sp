@@ -39,7 +39,7 @@ Xgate vdd 0 ref ckv div2 q0 q1 q2 q3 q4 done pulse conv rst count0 count1 count2
 Cckv ckv 0 10f
 Cpulse pulse 0 5f
 Cconv conv 0 5f
-Crst rst 0 40f
+Crst rst 0 80f
 Ccount0 count0 0 2f
 Ccount1 count1 0 2f
 Ccount2 count2 0 2f

@@ -144,18 +144,33 @@ Pump out of headroom at slow
    saturation and the step grew from 5.5 ps at low codes to 7.2 ps at high ones. The half-scale offset is now
    split, so TOPP starts 32 units low and TOPN 32 units high.
 
-Reference loop off its preset at slow (open)
-   In the tdc bench at slow VB_PUMP rises about 8 mV from its preset in the first 150 ns and falls back over
-   300 ns, so the run fails its own drift check. The cause is not traced.
+Reference loop off its preset at slow
+   In the tdc bench at slow VB_PUMP moved 7.4 mV during the sweep, so the run failed its own drift check. Runs of
+   pump_ref and bias alone over 800 ns showed three causes. The loop rang at slow with a damping of about 0.3 (a
+   450 ns period), the vg preset was 1.7 mV below the settled point, and sum started 35 mV lower than that corner
+   needs, which gave a first swing of 9 mV. The zero resistor is doubled to 106 k, and the bench presets vg and
+   sum from the settled points and from the sum offset that gives the smallest first swing at each corner.
 
-Conversion and reset late at slow (open)
-   DONE comes 8.7 ns after REF at slow and the reset runs into the next REF edge, against 9 ns for both. The
-   comparator takes 0.3 to 0.4 ns a decision there.
+Count error at the slow top band
+   The capture bench at slow counted 23 instead of 24 in one of nine cycles at 3.51 GHz. In that cycle REF rose
+   just as CKV rose, so ARM reached only 0.9 V and CKGB fell late and for about 70 ps. GATED also carried the 4 um
+   of gate of the new RST gate, so it reached only 0.8 V before CKGB returned, the latch hung near mid-rail for
+   about 300 ps, and tap 0 sampled DIV2 after its next toggle. The RST gate now takes GATED through two
+   inverters, and GATED carries the same load as in the first cut.
 
-Count error at the slow top band (open)
-   The capture bench at slow counts 23 instead of 24 in one of nine cycles at 3.51 GHz, with PULSE 382 ps long
-   where the trend of the cycles before gives about 307 ps. The count was already wrong at the REF falling edge,
-   so the capture itself missed, not the hold. The cause is not traced.
+Conversion and reset late at slow
+   DONE came 8.7 ns after REF at slow and the reset ran past the next REF edge. A bit took about 1 ns there, and
+   most of it went into slow edges: validb (1.5u pull-ups into 8 um of gate), holdb (a 0.5u nMOS into the clock
+   stack), enb and RST itself (0.4 ns into 40 fF through a 3u stack). The DONE path to RST was three minimum
+   inverters. These are resized, and the DONE path is skewed so that it is fast when DONE rises and slow when it
+   falls, which keeps the hold of RST through GATEDR in place. The reset then took 1.8 ns after DONE, because the
+   half-scale plates flip back 0.3 ns into it and kick the plate difference by about 110 mV, which the 12u
+   equaliser settled with a 0.22 ns time constant. The equaliser is now 36u, and the half-scale plate drivers
+   and SW13 and SW6 are stronger.
+
+Wider comparator outputs slowed the conversion
+   Widening the comparator's output inverters to 3u and the clock gate's pMOS stack to 12u made DONE about 0.35 ns
+   later at slow, because DECP and DECN then carried more gate and the latch nodes more load. Both were put back.
 
 Pump charge below the copy ratio (open)
    The top plates take about 15 % less charge than the mirror ratio gives, so the step is near 5.4 ps and not

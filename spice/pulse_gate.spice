@@ -189,11 +189,11 @@ XNgr1 gr1 GATED VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPgr2 GATEDR gr1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNgr2 GATEDR gr1 VSS VSS sg13_lv_nmos w=1.6u l=0.13u
 
-* RST gate, 6u pull-ups for a sharp edge into about 50 fF of reset switches and SAR reset
-XPrs1 rs_p REF VDD VDD sg13_lv_pmos w=6u l=0.13u
-XPrs2 RST GATEDR rs_p VDD sg13_lv_pmos w=6u l=0.13u
-XPrs3 RST DONEB rs_p VDD sg13_lv_pmos w=6u l=0.13u
-XNrs1 RST REF VSS VSS sg13_lv_nmos w=2u l=0.13u
+* RST gate, sized for sharp edges into about 90 fF of reset switches and SAR reset
+XPrs1 rs_p REF VDD VDD sg13_lv_pmos w=10u l=0.13u
+XPrs2 RST GATEDR rs_p VDD sg13_lv_pmos w=10u l=0.13u
+XPrs3 RST DONEB rs_p VDD sg13_lv_pmos w=10u l=0.13u
+XNrs1 RST REF VSS VSS sg13_lv_nmos w=6u l=0.13u
 XNrs2 RST GATEDR rs_n VSS sg13_lv_nmos w=1u l=0.13u
 XNrs3 rs_n DONEB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPrb RSTB RST VDD VDD sg13_lv_pmos w=0.4u l=0.13u

@@ -61,10 +61,10 @@ xip T TN VDD VDD sg13_lv_pmos w=1u l=0.13u
 * reset
 xrin rstb RST VSS VSS sg13_lv_nmos w=3u l=0.13u
 xrip rstb RST VDD VDD sg13_lv_pmos w=3u l=0.13u             ; 28 precharge gates, four of them wide
-xr2n SW13 rstb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xr2p SW13 rstb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xr3n SW6 SW13 VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; SW6 = not SW13
-xr3p SW6 SW13 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xr2n SW13 rstb VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xr2p SW13 rstb VDD VDD sg13_lv_pmos w=3u l=0.13u
+xr3n SW6 SW13 VSS VSS sg13_lv_nmos w=1.5u l=0.13u          ; SW6 = not SW13
+xr3p SW6 SW13 VDD VDD sg13_lv_pmos w=3u l=0.13u
 
 * decisions 6 to 1, with the tokens below them
 xp6 VDD VSS rstb DECN CONV tn5 pout6 SW5 sar_set3w
@@ -110,8 +110,8 @@ xhn holdb validb VSS VSS sg13_lv_nmos w=2u l=0.13u
 xhp holdb validb VDD VDD sg13_lv_pmos w=2u l=0.13u
 xe1 enb CONV VDD VDD sg13_lv_pmos w=2u l=0.13u           ; enb = NAND(CONV, doneb)
 xe2 enb doneb VDD VDD sg13_lv_pmos w=2u l=0.13u
-xe3 enb CONV em VSS sg13_lv_nmos w=1u l=0.13u
-xe4 em doneb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xe3 enb CONV em VSS sg13_lv_nmos w=3u l=0.13u
+xe4 em doneb VSS VSS sg13_lv_nmos w=3u l=0.13u
 xk1 k1 enb VDD VDD sg13_lv_pmos w=8u l=0.13u
 xk2 k2 DECN k1 VDD sg13_lv_pmos w=8u l=0.13u
 xk3 k3 DECP k2 VDD sg13_lv_pmos w=8u l=0.13u

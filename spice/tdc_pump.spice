@@ -41,17 +41,20 @@ xcvp VDD vbp cap_cmim w=18u l=18u                       ; 0.49 pF
 * every switch is a transmission gate. The plates bring about 0.1 pC of common-mode
 * charge back to vcm at each reset. A third gate shorts the plates, so their
 * difference settles whatever vcm does, and a stiffer divider (20 k) restores vcm.
+* The half-scale plates flip back about 0.3 ns into the reset and kick the difference
+* by about 110 mV. The shorting gate is three times the others, because the difference
+* must then settle to 1 mV within about 0.6 ns at slow (0.22 ns time constant at 12u).
 xrc1 VDD vcm VSS rppd w=0.5u l=40u b=0                  ; 21 k
 xrc2 vcm VSS VSS rppd w=0.5u l=40u b=0                  ; 21 k, 29 uA in all
 xccm vcm VSS cap_cmim w=25.8u l=25.8u                   ; 1 pF
-xrsi rstb RST VSS VSS sg13_lv_nmos w=1u l=0.13u
-xrsj rstb RST VDD VDD sg13_lv_pmos w=2u l=0.13u
+xrsi rstb RST VSS VSS sg13_lv_nmos w=3u l=0.13u
+xrsj rstb RST VDD VDD sg13_lv_pmos w=6u l=0.13u
 xrsp TOPP RST vcm VSS sg13_lv_nmos w=12u l=0.13u
 xrsq TOPP rstb vcm VDD sg13_lv_pmos w=12u l=0.13u
 xrsn TOPN RST vcm VSS sg13_lv_nmos w=12u l=0.13u
 xrso TOPN rstb vcm VDD sg13_lv_pmos w=12u l=0.13u
-xrse TOPP RST TOPN VSS sg13_lv_nmos w=12u l=0.13u
-xrsf TOPP rstb TOPN VDD sg13_lv_pmos w=12u l=0.13u
+xrse TOPP RST TOPN VSS sg13_lv_nmos w=36u l=0.13u
+xrsf TOPP rstb TOPN VDD sg13_lv_pmos w=36u l=0.13u
 
 * wire
 cw1 TOPP VSS 3f
