@@ -24,7 +24,8 @@ Cu * VDD / Ctot, and Ctot drops out:
     step = Cu * VDD / (2 * I_pump)
 
 ``pump_ref`` charges C_ref to VDD and discharges it into a summing node held at VDD/2 once per REF period,
-so its current is 1.5 * C_ref * VDD * f_ref. The pump copies it by M = 11, so
+so its current is 1.5 * C_ref * VDD * f_ref. An OTA closes that loop, with a zero at 74 ns (106 k and 0.7 pF)
+that keeps it damped at slow. The pump copies it by M = 11, so
 
     step = T_ref * Cu / (3 * M * C_ref)
 
@@ -59,7 +60,7 @@ A conversion runs on the SAR's own DONE, not on REF:
 2. PULSE runs from REF to the gated DCO edge. GATED is set by that edge and raises CONV.
 3. The SAR converts, and DONE rises after bit 0. The output latches take CODE while DONE is high and RST
    is low.
-4. RST rises once DONE is up and REF is low, about four gates after DONE. It resets the top plates, the
+4. RST rises once DONE is up and REF is low, about four gates after DONE (0.2 ns at slow). It resets the top plates, the
    bottom plates and the SAR, and clears GATED. CODE holds from RST until the next DONE.
 5. The logic samples CODE and COUNT on the next rising REF edge.
 
@@ -72,8 +73,16 @@ node of its set cell directly. Every comparison therefore sees a settled plate.
 
 The reset ends when the top-plate difference has settled within 1 mV and each plate within 5 mV of its
 level at the next REF edge. At slow DONE comes late, so the reset has little time. Every reset switch is a
-transmission gate (an nMOS alone has about 0.15 V of overdrive at mid-rail there), and a third gate shorts
-the two plates.
+transmission gate (an nMOS alone has about 0.15 V of overdrive at mid-rail there), and a third gate, three
+times as wide, shorts the two plates. About 0.3 ns into the reset the half-scale plates flip back and kick
+the difference by about 110 mV, and it is this kick that sets the length of the reset (about 1.2 ns after
+DONE at slow).
+
+Two hazards sit in the reset path. DONE reaches the RST gate through three inverters that are fast when DONE
+rises and slow when the SAR clears it, because GATED, cleared by RST, must take over the hold of RST before
+DONE has gone. The RST gate reads GATED through two inverters (GATEDR), because the latch node itself must
+stay lightly loaded. A late ARM, with REF rising just as CKV rises, leaves only a short CKGB pulse, and a
+loaded GATED then fails to latch within it.
 
 Pump and sampling array
 -----------------------
@@ -131,11 +140,16 @@ Testbench
 
 ``benches/tdc.sp`` runs bias, pump_ref and ``tdc`` on transistors. REF (100 MHz, 30 ps edges) comes
 through 100 ohm, and so does CKV, which has one rising edge each REF cycle (280 ps high). Its period is 27
-ps longer than REF's, so after 20 settling cycles the edge walks from 50 to 860 ps after REF in 31 cycles.
+ps longer than REF's, so after 10 settling cycles the edge walks from 50 to 860 ps after REF in 31 cycles.
 The low end lies below the shortest pulse that the gate passes, so the bench finds that pulse. DIV2 and Q0
-to Q4 are held low through 200 ohm. The reference loop starts near its settled node voltages, but it still
-wanders by about 5 mV over the first 200 ns, hence the long settling. The post script fails a run whose
-VB_PUMP moves more than 2 mV during the sweep.
+to Q4 are held low through 200 ohm. The post script fails a run whose VB_PUMP moves more than 2 mV during
+the sweep.
+
+The reference loop is preset to its settled vg at each corner (0.579, 0.554 and 0.497 V at slow, tt and
+fast, from 800 ns runs of pump_ref and bias alone). REF starts low, so the first discharge of C_ref comes
+at 15 ns and sum must start below its usual level. The offset that gives the smallest first swing (0.105,
+0.14 and 0.175 V below VDD/2) was found at each corner, and the deck fits both presets against the supply.
+At slow the first swing is then about 2 mV, against 9 mV with the old preset.
 
 ``python3 -m hull_chime.bench_tdc`` takes as the interval of each cycle the time from the REF rising edge
 to the CKV edge that ended PULSE, reads CODE at the next rising REF edge, as the logic does, and fits the
@@ -170,8 +184,9 @@ Results
 -------
 
 Every figure here is from the schematic. The tdc runs are ``signoff sim signoff/hull_chime.toml tdc
---corner CORNER`` on the netlists of this page, each about 5 minutes of one core. Power is the average over
-the sweep at 100 MHz, the TDC (front end, comparator and SAR) from its own supply and pump_ref from its own.
+--corner CORNER`` on the netlists of this page, which took 4.7 (tt), 5.6 (fast) and 4.4 (slow) minutes of
+one core. Power is the average over the sweep at 100 MHz, the TDC (front end, comparator and SAR) from its
+own supply and pump_ref from its own.
 
 .. list-table::
    :header-rows: 1
@@ -181,59 +196,71 @@ the sweep at 100 MHz, the TDC (front end, comparator and SAR) from its own suppl
      - fast
      - slow
    * - step (ps)
-     - 5.18
-     - 4.99
-     - no figure, 5.43 as a diagnostic
+     - 5.19
+     - 4.86
+     - 6.70
    * - monotonic, unsaturated range (ps)
+     - 540
      - 513
-     - 513
-     - no figure, 378 as a diagnostic
+     - 729
    * - untrimmed offset (LSB)
-     - 5.8
-     - 10.4
-     -
+     - 1.9
+     - 6.1
+     - -0.5
    * - DNL, averaged over about five codes (LSB)
      - 0.35
-     - 0.35
-     - 1.5 as a diagnostic
+     - 0.21
+     - 0.60
+   * - INL beyond the half LSB of quantisation (LSB)
+     - 6.8
+     - 5.8
+     - 7.4
    * - shortest converted interval (ps) and its code
-     - 71, 53 (a runt, the next point at 98 ps reads 18)
-     - 71, 22
-     - 125, 18
+     - 96, 13
+     - 69, 14
+     - 123, 13
    * - code one 2.4 GHz period after the shortest pulse
-     - 97
-     - 106
-     - 87
+     - 98
+     - 103
+     - 80
    * - code at mid-window at 3.2 GHz (loop target)
-     - 49.6
-     - 55.9
-     - 48.6 as a diagnostic
+     - 50.5
+     - 52.5
+     - 41.2
    * - DONE after REF, margin to the next REF edge (ns)
-     - 6.12, 3.88
-     - 4.44, 5.56
-     - 8.72, 1.28
+     - 5.46, 4.54
+     - 3.99, 6.01
+     - 7.82, 2.18
    * - end of the reset after REF, margin (ns)
-     - 7.52, 2.48
-     - 5.91, 4.09
-     - 10.01, -0.01
+     - 6.25, 3.75
+     - 5.51, 4.49
+     - 9.00, 1.00
+   * - VB_PUMP drift over the sweep (mV)
+     - -0.75
+     - -0.71
+     - -1.74
    * - TDC power, pump_ref power (mW)
-     - 1.00, 0.096
-     - 1.11, 0.108
-     - 
+     - 1.02, 0.096
+     - 1.16, 0.107
+     - 0.81, 0.072
 
-At slow the run gives no figure, because VB_PUMP falls by 7.4 mV during the sweep. The reference loop
-first rises from its preset by about 8 mV and takes some 300 ns to come back. The slow figures above were
-read from the same run with the drift check turned off, so they carry that drift. Two design faults remain
-there. DONE comes 8.7 ns after REF, the reset then runs into the next REF edge, and codes above about 75
-depend on the cycle before, so the transfer falls from about 500 ps on.
+At slow the step is 6.7 ps, above the 6 ps of the specification. The pump gives about four codes every
+27 ps over the whole sweep there, so this is the pump's charge at slow and not a fault of the fit. The
+top plates take less charge than the copy ratio gives at every corner, and more so at slow (see the
+failure notes). The INL comes mostly from the low end of the transfer, where the first 50 ps of interval
+give about 2.7 ps a code at tt and the pump is still turning on.
 
-The shortest interval that the gate passes is a runt at tt. The edge comes as ARM is set, PULSE is cut
-short, and the code (53) is far from its neighbours. In lock the loop keeps PULSE at mid-window, away from
-that edge.
+The reset at slow ends 8.995 ns after REF in its worst cycle, so the 9 ns of CP-4 is met with only 5 ps
+to spare. It takes about 1.2 ns after DONE at slow. DONE itself varies by about 0.6 ns with the code,
+because the comparator needs up to 0.6 ns to resolve a small input there.
+
+The runt at the shortest pulse that the first tt run showed is gone. GATED now rises faster, so every
+PULSE is shorter by about 20 ps for the same interval, and the codes at the shortest pulse moved down by
+about 5 (offset from 5.8 to 1.9 LSB at tt).
 
 The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 20`` was not made in
-full for lack of time. Sample 1, which stopped at the bias start-up node in the first cut, now runs to its
-end. On the netlists of this page it gives a step of 5.20 ps, a range of 540 ps, an offset of 5.4 LSB, a DNL
+full for lack of time. Sample 1, which stopped at the bias start-up node in the first cut, runs to its
+end. On the netlists before the slow-corner changes (reset, equaliser, RST gate, pump_ref zero) it gave a step of 5.20 ps, a range of 540 ps, an offset of 5.4 LSB, a DNL
 of 0.30 LSB, codes 17 at the shortest pulse (98 ps) and 102 one period later, DONE at 6.01 ns and the
 reset's end at 7.43 ns. The spread of the step over 20 samples was not measured.
 
