@@ -150,6 +150,7 @@ Reference loop off its preset at slow
    450 ns period), the vg preset was 1.7 mV below the settled point, and sum started 35 mV lower than that corner
    needs, which gave a first swing of 9 mV. The zero resistor is doubled to 106 k, and the bench presets vg and
    sum from the settled points and from the sum offset that gives the smallest first swing at each corner.
+   VB_PUMP now moves 1.7 mV during the sweep at slow.
 
 Count error at the slow top band
    The capture bench at slow counted 23 instead of 24 in one of nine cycles at 3.51 GHz. In that cycle REF rose
@@ -166,15 +167,17 @@ Conversion and reset late at slow
    falls, which keeps the hold of RST through GATEDR in place. The reset then took 1.8 ns after DONE, because the
    half-scale plates flip back 0.3 ns into it and kick the plate difference by about 110 mV, which the 12u
    equaliser settled with a 0.22 ns time constant. The equaliser is now 36u, and the half-scale plate drivers
-   and SW13 and SW6 are stronger.
+   and SW13 and SW6 are stronger. At slow DONE now comes at most 7.8 ns and the reset ends at most 9.0 ns after
+   REF.
 
 Wider comparator outputs slowed the conversion
    Widening the comparator's output inverters to 3u and the clock gate's pMOS stack to 12u made DONE about 0.35 ns
    later at slow, because DECP and DECN then carried more gate and the latch nodes more load. Both were put back.
 
 Pump charge below the copy ratio (open)
-   The top plates take about 15 % less charge than the mirror ratio gives, so the step is near 5.4 ps and not
-   the 4.5 ps of the formula at a ratio of 11. The loss is not located yet.
+   The top plates take about 15 % less charge than the mirror ratio gives, so the step is near 5.2 ps at tt and
+   not the 4.5 ps of the formula at a ratio of 11. At slow the loss is larger and the step is 6.7 ps, above the
+   6 ps limit. The loss is not located yet.
 
 Closed loop
 -----------

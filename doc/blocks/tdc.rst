@@ -264,38 +264,38 @@ end. On the netlists before the slow-corner changes (reset, equaliser, RST gate,
 of 0.30 LSB, codes 17 at the shortest pulse (98 ps) and 102 one period later, DONE at 6.01 ns and the
 reset's end at 7.43 ns. The spread of the step over 20 samples was not measured.
 
-The front-end run ``signoff sim signoff/tdc_front_end.toml front_end --corner tt`` (126 s of one core)
-gives a linear range of 621 ps, from 206 to 827 ps, with an LSB of 2.91 mV and a step of 5.49 ps. The
-sweep ends at 833 ps, so the top of that range is the bench's and not the pump's. Below 206 ps the
+The front-end run ``signoff sim signoff/tdc_front_end.toml front_end --corner tt`` (168 s of one core)
+gives a linear range of 594 ps, from 231 to 825 ps, with an LSB of 2.79 mV and a step of 5.50 ps. The
+sweep ends at 833 ps, so the top of that range is the bench's and not the pump's. Below 231 ps the
 difference bends away from the line by more than half an LSB, where the pump is turning on. The layout is
 not drawn yet (``layout = ""``), so signoff notes the cell and simulates its schematic.
 
 The capture run ``signoff sim signoff/hull_chime.toml capture --corner CORNER`` gives the table below. Its
-DONE source came 6 ns after REF in the tt run and 8.5 ns after REF, with a first pulse before the first
-REF edge, in the slow and fast runs. At slow one capture at the top band (3.51 GHz) was one count short,
-which doc/failures.rst lists as open.
+DONE source comes 8.5 ns after REF, with a first pulse before the first REF edge, and RST carries 80 fF
+for the reset switches and the SAR's reset. Each run took 4.4 (tt and slow) or 5.2 (fast) minutes of one core.
 
 ============================================ ======== ======== ========
 Figure                                       tt       slow     fast
 ============================================ ======== ======== ========
-count errors, top band and 2.4 GHz           0        2        0
-PULSE, shortest to longest (ps)              154-496  210-553  113-487
-COUNT held after the sampling REF edge (ps)  421      597      417
+count errors, top band and 2.4 GHz           0        0        0
+PULSE, shortest to longest (ps)              136-479  189-530  103-475
+COUNT held after the sampling REF edge (ps)  408      577      411
+RST release after REF, latest (ps)           41       56       32
 ============================================ ======== ======== ========
 
-Devices: tdc_front_end 184 MOSFETs (pulse gate 134, pump 20, arrays 30), sar_comparator 15 and sar_control
-238, so ``tdc`` has 437 and its converter part (pump, arrays, comparator and SAR) 303, against 264 in the
+Devices: tdc_front_end 188 MOSFETs (pulse gate 138, pump 20, arrays 30), sar_comparator 15 and sar_control
+238, so ``tdc`` has 441 and its converter part (pump, arrays, comparator and SAR) 303, against 264 in the
 first cut and about 150 planned. pump_ref adds 25. The output latches (42), the reset's transmission
-gates and the longer DONE and CONV paths account for the growth. MOS junction areas are left to the kit model. Wire loads of 1
-to 6 fF sit on every net between blocks.
+gates and the longer DONE and CONV paths account for the growth. MOS junction areas are left to the kit
+model. Wire loads of 1 to 6 fF sit on every net between blocks.
 
 Open points
 -----------
 
-* At slow DONE comes at 8.7 ns, so DONE and the reset do not end within 9 ns of REF. The comparator takes
-  0.3 to 0.4 ns a decision there, with its pair at about 0.6 V of common mode on a 1.14 V supply.
-* The reference loop's preset does not hold at slow, so the tdc bench there fails its own drift check.
+* At slow the step is 6.7 ps, above 6 ps, because the pump delivers less charge there.
+* The reset at slow ends within 5 ps of the 9 ns of CP-4.
 * The step spread under mismatch (row tdc_gain_spread) and the 3-sigma offset were not measured on these
-  netlists. Against the first cut's 3-sigma offset of 10.7 LSB each end needs 22 LSB. At tt the ends keep
-  18 (the first point after the runt) and 30, at fast 22 and 21, so the low end at tt falls short.
+  netlists. Against the first cut's 3-sigma offset of 10.7 LSB each end needs 22 LSB. The low end now keeps
+  13 or 14 LSB at every corner, and the high end 29 (tt), 24 (fast) and 47 (slow). Moving the offset plate
+  cannot give 22 at both ends at fast, where one 2.4 GHz period takes 89 codes.
 * sar_control has 238 MOSFETs.
