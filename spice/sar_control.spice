@@ -18,7 +18,7 @@ xip OUT SW VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends sar_set3
 
 .subckt sar_set3w VDD VSS RSTB A B C OUT SW
-xpre SW RSTB VDD VDD sg13_lv_pmos w=2u l=0.13u
+xpre SW RSTB VDD VDD sg13_lv_pmos w=2u l=0.13u       ; resets 10 um of plate driver
 xs1 SW A s1 VSS sg13_lv_nmos w=1u l=0.13u
 xs2 s1 B s2 VSS sg13_lv_nmos w=2u l=0.13u
 xs3 s2 C VSS VSS sg13_lv_nmos w=2u l=0.13u
@@ -59,9 +59,9 @@ xip T TN VDD VDD sg13_lv_pmos w=1u l=0.13u
 * plate 64 and the TOPP offset plate, and SW6 lowers half of TOPP plate 64.
 
 * reset
-xrin rstb RST VSS VSS sg13_lv_nmos w=3u l=0.13u
+xrin rstb RST VSS VSS sg13_lv_nmos w=3u l=0.13u              ; falling edge starts the plate reset
 xrip rstb RST VDD VDD sg13_lv_pmos w=3u l=0.13u             ; 28 precharge gates, four of them wide
-xr2n SW13 rstb VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xr2n SW13 rstb VSS VSS sg13_lv_nmos w=1.5u l=0.13u            ; about 9 um of half-plate drivers
 xr2p SW13 rstb VDD VDD sg13_lv_pmos w=3u l=0.13u
 xr3n SW6 SW13 VSS VSS sg13_lv_nmos w=1.5u l=0.13u          ; SW6 = not SW13
 xr3p SW6 SW13 VDD VDD sg13_lv_pmos w=3u l=0.13u
@@ -103,15 +103,15 @@ xdbp doneb DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * of the 32-unit plate for the plate path (set cell, bottom-plate driver), so every
 * comparison sees a settled plate. validb also arms the token cells.
 xv1 validb DECP vm VDD sg13_lv_pmos w=3u l=0.13u             ; validb = NOR(DECP, DECN)
-xv2 vm DECN VDD VDD sg13_lv_pmos w=3u l=0.13u
+xv2 vm DECN VDD VDD sg13_lv_pmos w=3u l=0.13u                ; rises into 7 token gates and holdb
 xv3 validb DECP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xv4 validb DECN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xhn holdb validb VSS VSS sg13_lv_nmos w=2u l=0.13u
+xhn holdb validb VSS VSS sg13_lv_nmos w=2u l=0.13u            ; falling holdb re-arms the clock
 xhp holdb validb VDD VDD sg13_lv_pmos w=2u l=0.13u
 xe1 enb CONV VDD VDD sg13_lv_pmos w=2u l=0.13u           ; enb = NAND(CONV, doneb)
 xe2 enb doneb VDD VDD sg13_lv_pmos w=2u l=0.13u
 xe3 enb CONV em VSS sg13_lv_nmos w=3u l=0.13u
-xe4 em doneb VSS VSS sg13_lv_nmos w=3u l=0.13u
+xe4 em doneb VSS VSS sg13_lv_nmos w=3u l=0.13u                ; falling enb gives the first clock
 xk1 k1 enb VDD VDD sg13_lv_pmos w=8u l=0.13u
 xk2 k2 DECN k1 VDD sg13_lv_pmos w=8u l=0.13u
 xk3 k3 DECP k2 VDD sg13_lv_pmos w=8u l=0.13u

@@ -234,7 +234,7 @@ xcn5_29 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xcn5_30 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xcn5_31 TOPN bn5 cap_cmim w=1.14u l=1.14u
 xdn6p bn6 SW13 VDD VDD sg13_lv_pmos w=2u l=0.13u   ; 32 of the 64 units: raised at reset release
-xdn6n bn6 SW13 VSS VSS sg13_lv_nmos w=4u l=0.13u
+xdn6n bn6 SW13 VSS VSS sg13_lv_nmos w=4u l=0.13u   ; flips back early in the reset
 xcn6_0 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_1 TOPN bn6 cap_cmim w=1.14u l=1.14u
 xcn6_2 TOPN bn6 cap_cmim w=1.14u l=1.14u

@@ -48,7 +48,7 @@ xrc1 VDD vcm VSS rppd w=0.5u l=40u b=0                  ; 21 k
 xrc2 vcm VSS VSS rppd w=0.5u l=40u b=0                  ; 21 k, 29 uA in all
 xccm vcm VSS cap_cmim w=25.8u l=25.8u                   ; 1 pF
 xrsi rstb RST VSS VSS sg13_lv_nmos w=3u l=0.13u
-xrsj rstb RST VDD VDD sg13_lv_pmos w=6u l=0.13u
+xrsj rstb RST VDD VDD sg13_lv_pmos w=6u l=0.13u         ; drives 60u of switch pMOS
 xrsp TOPP RST vcm VSS sg13_lv_nmos w=12u l=0.13u
 xrsq TOPP rstb vcm VDD sg13_lv_pmos w=12u l=0.13u
 xrsn TOPN RST vcm VSS sg13_lv_nmos w=12u l=0.13u

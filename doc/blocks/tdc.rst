@@ -60,8 +60,8 @@ A conversion runs on the SAR's own DONE, not on REF:
 2. PULSE runs from REF to the gated DCO edge. GATED is set by that edge and raises CONV.
 3. The SAR converts, and DONE rises after bit 0. The output latches take CODE while DONE is high and RST
    is low.
-4. RST rises once DONE is up and REF is low, about four gates after DONE (0.2 ns at slow). It resets the top plates, the
-   bottom plates and the SAR, and clears GATED. CODE holds from RST until the next DONE.
+4. RST rises once DONE is up and REF is low, about four gates after DONE (0.2 ns at slow). It resets the
+   top plates, the bottom plates and the SAR, and clears GATED. CODE holds from RST until the next DONE.
 5. The logic samples CODE and COUNT on the next rising REF edge.
 
 COUNT holds from its capture until tap k of the capture chain rises in the next cycle, which is after the
@@ -254,15 +254,16 @@ The reset at slow ends 8.995 ns after REF in its worst cycle, so the 9 ns of CP-
 to spare. It takes about 1.2 ns after DONE at slow. DONE itself varies by about 0.6 ns with the code,
 because the comparator needs up to 0.6 ns to resolve a small input there.
 
-The runt at the shortest pulse that the first tt run showed is gone. GATED now rises faster, so every
+The runt that the earlier tt run gave at the shortest pulse is gone. GATED now rises faster, so every
 PULSE is shorter by about 20 ps for the same interval, and the codes at the shortest pulse moved down by
 about 5 (offset from 5.8 to 1.9 LSB at tt).
 
 The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 20`` was not made in
 full for lack of time. Sample 1, which stopped at the bias start-up node in the first cut, runs to its
-end. On the netlists before the slow-corner changes (reset, equaliser, RST gate, pump_ref zero) it gave a step of 5.20 ps, a range of 540 ps, an offset of 5.4 LSB, a DNL
-of 0.30 LSB, codes 17 at the shortest pulse (98 ps) and 102 one period later, DONE at 6.01 ns and the
-reset's end at 7.43 ns. The spread of the step over 20 samples was not measured.
+end. On the netlists before the slow-corner changes (reset, equaliser, RST gate, pump_ref zero) it gave a
+step of 5.20 ps, a range of 540 ps, an offset of 5.4 LSB, a DNL of 0.30 LSB, codes 17 at the shortest pulse
+(98 ps) and 102 one period later, DONE at 6.01 ns and the reset's end at 7.43 ns. The spread of the step
+over 20 samples was not measured.
 
 The front-end run ``signoff sim signoff/tdc_front_end.toml front_end --corner tt`` (168 s of one core)
 gives a linear range of 594 ps, from 231 to 825 ps, with an LSB of 2.79 mV and a step of 5.50 ps. The
@@ -272,7 +273,8 @@ not drawn yet (``layout = ""``), so signoff notes the cell and simulates its sch
 
 The capture run ``signoff sim signoff/hull_chime.toml capture --corner CORNER`` gives the table below. Its
 DONE source comes 8.5 ns after REF, with a first pulse before the first REF edge, and RST carries 80 fF
-for the reset switches and the SAR's reset. Each run took 4.4 (tt and slow) or 5.2 (fast) minutes of one core.
+for the reset switches and the SAR's reset. Each run took 4.4 (tt and slow) or 5.2 (fast) minutes of one
+core.
 
 ============================================ ======== ======== ========
 Figure                                       tt       slow     fast
