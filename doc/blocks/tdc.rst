@@ -259,11 +259,11 @@ PULSE is shorter by about 20 ps for the same interval, and the codes at the shor
 about 5 (offset from 5.8 to 1.9 LSB at tt).
 
 The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 20`` was not made in
-full for lack of time. Sample 1, which stopped at the bias start-up node in the first cut, runs to its
-end. On the netlists before the slow-corner changes (reset, equaliser, RST gate, pump_ref zero) it gave a
-step of 5.20 ps, a range of 540 ps, an offset of 5.4 LSB, a DNL of 0.30 LSB, codes 17 at the shortest pulse
-(98 ps) and 102 one period later, DONE at 6.01 ns and the reset's end at 7.43 ns. The spread of the step
-over 20 samples was not measured.
+full for lack of time. Sample 1 was run on the netlists of this page (``--samples 2``, which also repeats
+the nominal run, 5 minutes of one core a run). It gives a step of 5.27 ps, a range of 567 ps, an offset of
+2.0 LSB, a DNL of 0.49 LSB, codes 16 at the shortest pulse (96 ps) and 97 one period later, DONE at
+5.56 ns and the reset's end at 6.34 ns. The spread of the step over 20 samples (tdc_gain_spread) and the
+comparator offset were not measured.
 
 The front-end run ``signoff sim signoff/tdc_front_end.toml front_end --corner tt`` (168 s of one core)
 gives a linear range of 594 ps, from 231 to 825 ps, with an LSB of 2.79 mV and a step of 5.50 ps. The
