@@ -259,11 +259,23 @@ PULSE is shorter by about 20 ps for the same interval, and the codes at the shor
 about 5 (offset from 5.8 to 1.9 LSB at tt).
 
 The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 20`` was not made in
-full for lack of time. Sample 1 was run on the netlists of this page (``--samples 2``, which also repeats
-the nominal run, 5 minutes of one core a run). It gives a step of 5.27 ps, a range of 567 ps, an offset of
-2.0 LSB, a DNL of 0.49 LSB, codes 16 at the shortest pulse (96 ps) and 97 one period later, DONE at
-5.56 ns and the reset's end at 6.34 ns. The spread of the step over 20 samples (tdc_gain_spread) and the
-comparator offset were not measured.
+full for lack of time. ``--samples 2`` was run on the netlists of this page (the nominal run and samples 1
+and 2, 15 minutes of one core in all). The two samples give:
+
+================================= ========== ==========
+Figure                            sample 1   sample 2
+================================= ========== ==========
+step (ps)                         5.27       5.32
+range (ps)                        567        567
+offset (LSB)                      2.0        2.6
+DNL, INL (LSB)                    0.49, 4.9  0.69, 7.2
+codes at 96 ps and one period on  16, 97     13, 97
+DONE, end of the reset (ns)       5.56, 6.34 5.44, 6.24
+================================= ========== ==========
+
+Over these two samples signoff gives tdc_gain_spread a sigma/mean of 0.0061 and sar_offset a 3-sigma of
+3.6 LSB against 2 LSB. Two samples say little about either spread, and the 20-sample run is still to be
+made.
 
 The front-end run ``signoff sim signoff/tdc_front_end.toml front_end --corner tt`` (168 s of one core)
 gives a linear range of 594 ps, from 231 to 825 ps, with an LSB of 2.79 mV and a step of 5.50 ps. The
