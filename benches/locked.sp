@@ -5,10 +5,10 @@
 .include benches/closed_loop.inc
 
 * The logic leaves reset at close_at and loads its accumulator from the measurement of the
-* 9.8 ns REF edge, which ref_fall puts about 0.25 DCO cycle late of the target (DCO edge
-* 340 ps after REF against 262 ps at mid-window): the imposed phase error. The open-loop
+* 9.6 ns REF edge, which ref_fall puts about 0.25 DCO cycle late of the target (DCO edge
+* 369 ps after REF against 291 ps at mid-window): the imposed phase error. The open-loop
 * edge time came from a run of the settling deck's presets with the loop held open.
-.param ref_fall=4.658n close_at=12n
+.param ref_fall=4.629n close_at=12n
 
 * preset codes, band 14 and fine code 132, the same as the logic's presets below
 * At 200 points a cycle the ring runs about 1.5 MHz faster than at 50, which is the
@@ -18,9 +18,9 @@
 + v(fine0)=0 v(fine1)=0 v(fine2)={vdd} v(fine3)=0 v(fine4)=0 v(fine5)=0 v(fine6)=0 v(fine7)={vdd}
 
 * gains for K_DCO 0.886 MHz a code (dco bench, tt) at the two-cycle design, 0.53 MHz and
-* zeta 1.2; g and the mid-window target (code 49.6) from the tdc bench's 5.18 ps step at tt
+* zeta 1.2; g and the mid-window target (code 50.5) from the tdc bench's 5.19 ps step at tt
 .model loop_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/loop_cosim.vvp"
-+ "+divide_ratio=32" "+tdc_step=1086" "+alpha=2309" "+rho=32" "+target_fraction=3368"
++ "+divide_ratio=32" "+tdc_step=1086" "+alpha=2309" "+rho=32" "+target_fraction=3428"
 + "+preset_band=14" "+preset_fine=132" "+phase_log"])
 
 * The presets and the REF timing are the typical corner's, so the whole run is made there

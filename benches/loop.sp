@@ -5,10 +5,10 @@
 .include benches/closed_loop.inc
 
 * REF falls at ref_fall and rises 5 ns later. The logic leaves reset at close_at and loads
-* its accumulator from the measurement of the 39.8 ns REF edge, which ref_fall puts about
+* its accumulator from the measurement of the 39.9 ns REF edge, which ref_fall puts about
 * 0.2 DCO cycle late of the mid-window target. The open-loop edge time came from a run of
 * this deck with close_at beyond the end.
-.param ref_fall=4.870n close_at=42n
+.param ref_fall=4.859n close_at=42n
 
 * preset codes, band 7 and fine code 92 (2.4 GHz in the dco bench at tt), the same as the
 * logic's presets below
@@ -18,9 +18,9 @@
 + v(fine0)=0 v(fine1)=0 v(fine2)={vdd} v(fine3)={vdd} v(fine4)={vdd} v(fine5)=0 v(fine6)={vdd} v(fine7)=0
 
 * gains for K_DCO 0.906 MHz a code (dco bench, tt, band 7) at the two-cycle design, 0.53 MHz
-* and zeta 1.2; g and the mid-window target (code 58) from the tdc bench's 5.18 ps step at tt
+* and zeta 1.2; g and the mid-window target (code 55.5) from the tdc bench's 5.19 ps step at tt
 .model loop_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/loop_cosim.vvp"
-+ "+divide_ratio=24" "+tdc_step=815" "+alpha=2258" "+rho=31" "+target_fraction=2953"
++ "+divide_ratio=24" "+tdc_step=815" "+alpha=2258" "+rho=31" "+target_fraction=2827"
 + "+preset_band=7" "+preset_fine=92" "+phase_log"])
 
 * Length in reference cycles. The model's settling time for this loop is 1.11 us to 5 %,
