@@ -10,8 +10,9 @@ Its Application to Fractional-N Frequency Synthesizer* (Z. Xu, doctoral thesis, 
 2015, chapters 4 and 6).
 
 Every analog block is a hand-written SPICE subcircuit in `spice/`, sized from gm/ID and delay tables that ngspice
-makes (`doc/tables.rst`). The logic is synthesisable SystemVerilog in `rtl/`. It runs inside ngspice through
-d_cosim (Icarus) in the closed-loop benches.
+makes (`doc/tables.rst`). The logic is synthesisable SystemVerilog in `rtl/` (sequencer, band search, gain and
+LMS calibration, loop filter, lock detection and registers). It runs inside ngspice through d_cosim (Icarus) in
+the closed-loop benches, and a cocotb bench closes it around a per-cycle plant of the analog core.
 
 ```
  REF ──► pulse gate ──PULSE──► pump ──► sampling caps (CDAC) ──► SAR ──CODE[6:0]──┐
@@ -25,40 +26,53 @@ d_cosim (Icarus) in the closed-loop benches.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it. The runs are
-`signoff sim signoff/hull_chime.toml BENCH --corner CORNER`, whose decks are in `benches/`. The TDC figures at fast
-and under mismatch come from `signoff run` in CI on a clean clone, where one of the 20 mismatch samples gave no
-figure.
+Every figure below is from the schematic (no block is drawn yet), or from the model fed with schematic block
+figures, and names the bench that made it. The block runs are `signoff sim signoff/hull_chime.toml BENCH --corner
+CORNER` on the netlists of this commit, with the decks in `benches/`. The closed-loop figures at tt come from
+`signoff run` in CI on a clean clone (CLOSED_LOOP_RUN).
 
 | Figure | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
-| lowest frequency (GHz) | at most 2.4 | 1.831 | 1.648 | 2.114 | dco, schematic |
-| highest frequency (GHz) | at least 3.2 | 4.227 | 3.752 | 4.817 | dco, schematic |
-| smallest band overlap (%) | at least 10 | 35.2 | 32.9 | 34.4 | dco, schematic |
-| single-ended swing at the lock code (V) | | 0.281 | 0.256 | 0.319 | dco, schematic |
-| K_DCO at the lock code (MHz per code) | | 0.461 | 0.374 | 0.510 | dco, schematic |
-| count errors, top band and 2.4 GHz | 0 | 0 | 0 (hand run of the same deck) | 0 | capture, schematic |
-| PULSE, shortest to longest (ps) | at most 600 | 125 to 504 | 174 to 535 (hand run) | 95 to 466 | capture, schematic |
-| TDC step (ps) | at most 6 | 5.00 | no figure, SAR unfinished | 4.63 | tdc, schematic |
-| TDC range (ps) | at least 500 | 461.5 | no figure | 184.6 | tdc, schematic |
-| SAR offset, untrimmed (LSB) | | -10.1 | | -5.3 | tdc, schematic |
-| SAR conversion, REF to DONE (ns) | 3.5 planned | 4.45 | over 5 | 3.26 | tdc, schematic |
-| lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 1.97 | not run | not run | loop, schematic |
-| count errors in lock | 0 | 0 | not run | not run | locked, schematic |
-| correction opposes the imposed phase error | 1 | 1 | not run | not run | locked, schematic |
-| largest reference spur (dBc) | at most -35 | -41.4 | not run | not run | locked, schematic |
-| power of the analog blocks, locked at 3.2 GHz (mW) | at most 14 (stretch 10) | 6.49 | | | locked, schematic |
-| TDC step spread under mismatch, 19 of 20 samples (sigma/mean) | at most 0.0333 | 0.0265 | | | tdc, schematic |
-| SAR offset under mismatch, 19 of 20 samples (3 sigma, LSB) | 2 (stretch) | 10.7 | | | tdc, schematic |
+| lowest frequency (GHz) | at most 2.4 | 1.530 | 1.012 | 2.261 | dco, schematic |
+| highest frequency (GHz) | at least 3.2 | 5.093 | 3.370 | 7.467 | dco, schematic |
+| smallest band overlap (%) | at least 10 | 36.2 | 42.1 | 18.0 | dco, schematic |
+| fine range, smallest (band spacings) | 1.2 planned | 1.57 | 1.72 | 1.22 | dco, schematic |
+| band and fine code for 3.2 GHz | | 14, 134 | 30, 73 | 5, 81 | dco, schematic |
+| K_DCO at the 3.2 GHz code (MHz per code) | 0.7 planned | 0.886 | 0.554 | 1.290 | dco, schematic |
+| single-ended swing at 3.2 GHz (V) | | 0.284 | 0.262 | 0.308 | dco, schematic |
+| drift at the 3.2 GHz code (MHz/K) | | -5.84 | -5.74 | -5.15 | dco, schematic |
+| df/dVSW and df/dVCML (MHz/mV) | | 0.89, 1.52 | 1.08, 1.92 | 0.50, 1.11 | dco, schematic |
+| DCO power at 3.2 GHz (mW) | 3.2 planned | 2.74 | 2.83 | 2.72 | dco, schematic |
+| count errors, top band and 2.4 GHz | 0 | 0 | 0 | 0 | capture, schematic |
+| PULSE, shortest to longest (ps) | at most 600 | 136 to 479 | 189 to 530 | 103 to 475 | capture, schematic |
+| TDC step (ps) | at most 6 | 5.19 | 6.70 | 4.86 | tdc, schematic |
+| TDC range, monotonic and unsaturated (ps) | at least 500 | 540 | 729 | 513 | tdc, schematic |
+| SAR offset, untrimmed (LSB) | | 1.9 | -0.5 | 6.1 | tdc, schematic |
+| DNL (LSB) | | 0.35 | 0.60 | 0.21 | tdc, schematic |
+| codes at the shortest interval and one 2.4 GHz period later | | 13, 98 | 13, 80 | 14, 103 | tdc, schematic |
+| DONE and the end of the reset after REF (ns) | 9 at slow | 5.46, 6.25 | 7.82, 9.00 | 3.99, 5.51 | tdc, schematic |
+| TDC power (mW) | | 1.02 | 0.81 | 1.16 | tdc, schematic |
+| TDC step spread under mismatch, 20 samples (sigma/mean) | at most 0.0333 | MC_SPREAD | | | tdc, schematic |
+| SAR offset under mismatch, 20 samples (3 sigma, LSB) | 2 (stretch) | MC_OFFSET | | | tdc, schematic |
+| sampled top-plate range of the front end (ps) | at least 500 | 594 | | | front_end, schematic |
+MODEL_ROWS| integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 13.5 | not run | not run | jitter estimate, schematic and model |
+| cold start to lock (cycles) | 1000 (10 us) | 838 | 838 | 838 | logic bench, behavioural plant |
+| logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic, Icarus |
+LOOP_ROWS
+The DCO's slow column comes from a run at the committed fine fold (16:1), the tt and fast columns from the same
+netlists. At the crossing of the fast process at 105 C with both supplies 5 % low, an earlier fold (18:1) gave
+1.581 and 5.302 GHz. At the slow process at -40 C the bench's drift run (at -35 C) stops at the replica HBT's
+operating point, so the run is void, and its band runs gave 1.263 and 4.334 GHz.
 
-The settling run (`loop`, 1.255 us at 50 points a DCO cycle, 207,244 time points) took 78 minutes of one core, and the locked run (`locked`, 112 ns at 200 points a cycle, 71,852 points) 21 minutes, both at tt on this machine while other runs shared it. That is over the 30 minutes a corner that the plan allows for a settling run on transistors, mainly because the loop holds about 580 MOSFETs against about 500 planned.
+The jitter estimate (`python3 -m hull_chime.jitter`, 46 minutes of one core at tt) takes the ring's impulse
+sensitivity from 40 small charge kicks a stage and the sources from `.noise` at 12 frozen points of the cycle, and
+shapes them with the loop model. At tt the largest lines are the swing servo (9.6 ps) and the ring's own devices
+(8.4 ps). The unit current line gives 3.8 ps, the tail and fine DAC 1.7 ps, the swing reference 1.5 ps, and the
+fine step, TDC quantisation, pump and sampling capacitors and the assumed reference floor of -150 dBc/Hz each
+under 0.6 ps. It is an estimate, and slow and fast are not run yet.
 
-The settling run starts from preset codes (band 17, fine code 211) with the logic's first phase error at 0.18
-DCO cycle and ends in a limit cycle of about plus or minus 4 ps around a fixed phase (`doc/plots/lock_tt.png`). The
-TDC's codes jump by about five around the lock point, so the phase step that the logic measures is larger than
-the step of the DCO edges in time. The locked run imposes 0.27 cycle, and the loop filter raises FINE. Every
-transient here is noiseless, so none of these figures is random jitter. Power counts every analog block and the
-clock buffer into the 150 fF spine, and leaves out the logic. Slow and fast closed-loop runs are not made yet.
+Every transient here is noiseless, so none of the closed-loop figures is random jitter. Power counts every analog
+block and the clock buffer into the 150 fF spine, and leaves out the logic.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. The plots in
 `doc/plots/` are made by `python3 -m hull_chime.plots tuning|lock RUN_FOLDER OUT.png` from the dco and loop run
@@ -69,18 +83,22 @@ folders at tt.
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs the
 benches at the typical, slow and fast corners, holds each figure to the specification and prints a verdict on its
 last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open
-items in `signoff/pending`. `signoff/hull_chime.toml` is the configuration. It includes
+items in `signoff/pending`. `signoff/hull_chime.toml` is the configuration of the whole IP. It includes
 `signoff/hull_chime.limits.toml`, the locked corners and limits, which the project copies unchanged.
+`signoff/tdc_front_end.toml` holds the TDC front end, the one block that will be drawn, with its own locked row.
 
 ## Getting started
 
 The machine provides ngspice 45 (with d_cosim and Icarus), Icarus Verilog, the ihp-sg13g2 kit under `$PDK_ROOT`
 and `signoff`. Python packages are installed into `build/venv` from `requirements.txt` (numpy, scipy, pytest,
-matplotlib). The model's `control` package and cocotb come with the model and the logic bench.
+matplotlib, control for the loop model and cocotb for the logic bench), all served by the registry under those
+names.
 
 ```sh
-make loop     # the main job: the settling run of the closed loop on transistors at tt
-make test     # the tests: pytest over the measurements, the tables and the loop filter's RTL test
+make model      # the main job: the blocks measured at tt on transistors and the loop model run on them
+make test       # the tests: pytest over the measurements, the model, the jitter estimate and the logic
+make loop       # the settling run of the closed loop on transistors at tt, 70 reference cycles as in CI
+make loop-full  # the same run for the model's whole settling time, outside CI
 ```
 
 `.ci/run` calls `make test`, then `signoff run` on each configuration in `signoff/`, and prints the open items and
@@ -90,10 +108,10 @@ its wall time. `make tables` writes the sizing tables into `build/tables`.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block, and the analog top level `hull_chime_analog` and TDC wrapper `tdc` |
-| `rtl/` | the loop filter |
-| `benches/` | ngspice benches; `benches/cosim/` holds the co-simulation top, `benches/dev/` development benches |
-| `hull_chime/` | measurements read by the benches' post scripts, and the sizing tables |
-| `tests/` | pytest tests, the RTL testbench; `tests/cases/` holds inputs the project wrote |
+| `spice/` | one subcircuit a block; the analog top `hull_chime_analog`, the TDC `tdc` and its front end `tdc_front_end` |
+| `rtl/` | the loop logic, with its top `hull_chime_logic` |
+| `benches/` | ngspice benches; `model/` and `jitter/` hold the decks of the model bench and the jitter estimate, `cosim/` the co-simulation tops, `dev/` development benches |
+| `hull_chime/` | measurements read by the benches, the loop model, the LMS, the jitter estimate, the logic bench's plant and the sizing tables |
+| `tests/` | pytest tests, the Icarus testbenches (`rtl/`), the cocotb logic bench (`logic/`), the logic fault (`faults/`); `tests/cases/` holds inputs the project wrote |
 | `doc/` | block notes, the design review table and the design failures |
-| `signoff/` | the configuration, the locked limits and the open items |
+| `signoff/` | the configurations, the locked limits and the open items |
