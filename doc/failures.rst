@@ -354,7 +354,7 @@ Drift case expected the wrong band
    to 0, so the logic correctly stepped one band down, and the case called that a miss. The case now expects the
    band below, then the home band when the drift is taken back.
 
-Band search keeps a band that cannot reach the target (open)
+Band search keeps a band that cannot reach the target
    At slow with N = 32 the search ends on band 24, whose lowest frequency is 3.203 GHz, above the 3.2 GHz
    target. The search keeps a trial band while it is at most ``HALF_STEP`` (1.4 % of N f_ref, half of a 2.8 %
    step) above the target, but the DCO bench measured bands about 2.0 % apart at slow and 2.3 % at tt near
@@ -362,10 +362,11 @@ Band search keeps a band that cannot reach the target (open)
    band search: set the threshold from the measured band step, or keep the band whose mid-code frequency is
    nearest the target. The sequencer recovers by a band step, which leads to the next entry.
 
-LMS skipped after an early band step (open)
+LMS skipped after an early band step
    When FINE saturates in the first gain measurement, ``step_band`` in the sequencer clears ``lms_after_gain``,
    so the loop closes without ever running the LMS. It runs on the nominal g (4.7 ps) against a true 5.0 ps, and
-   MEASURED_TDC_GAIN reads 0. A band step should clear that flag only once g has been learnt.
+   MEASURED_TDC_GAIN reads 0. A band step should clear that flag only once g has been learnt. Both this entry and
+   the one above are mended in the logic (see Loop logic), and the bench now passes every case.
 
 Jitter estimate
 ---------------

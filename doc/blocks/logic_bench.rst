@@ -174,31 +174,32 @@ Behavioural: the product RTL in Icarus against the plant, from
    * - Figure
      - Value
    * - failures
-     - 6 (row logic_bench missed)
+     - 0 (row logic_bench met)
    * - reset_unknowns
      - 0 (row logic_reset met)
    * - cold start to lock
-     - 825 cycles (8.25 us) at every corner and N, 499 cycles where the LMS was skipped
+     - 838 cycles (8.38 us) in every case
    * - measured latency
      - 2 cycles
-   * - K_DCO error at tt, N = 32
-     - -0.1 %
-   * - g error at tt, N = 32, and at fast, N = 24
-     - +0.4 %, +0.9 %
-   * - loop-gain factor at tt, N = 32
-     - 1.000
-   * - measured DCO, N = 26, 31 and 32: K_DCO error, loop-gain factor
-     - +1.2, -0.2 and -0.9 %, factors 0.994, 1.009 and 1.014
+   * - slow, N = 32
+     - band 23 (3.138 to 3.234 GHz), g error +0.4 %, loop-gain factor 1.005
+   * - tt, N = 32
+     - band 18, K_DCO error +0.7 %, g error +0.6 %, loop-gain factor 0.993
+   * - fast, N = 24
+     - K_DCO error +0.2 %, g error +0.5 %
+   * - measured DCO, N = 26, 31 and 32: K_DCO error
+     - +0.0, -1.0 and -0.9 %
    * - largest abs(e) across the gear change
      - 0.026 cycle
    * - drift case length
-     - 15,505 cycles
+     - 15,097 cycles
+   * - band_beyond_top
+     - band error at cycle 146, lock never reported
 
-The six failed checks are three checks of one run, slow at N = 32, which both cold_start_slow and band_sweep
-contain: the band found cannot reach 3.2 GHz, g is not learnt, and the loop-gain factor reads 0 from that g.
-Both causes are in the logic and are described in the design failures. Every other case passes.
+The first runs of the bench found two faults in the logic, a band search that kept a band unable to reach the
+target and an LMS skipped after an early band step. Both are described with their fixes in the design failures
+(Loop logic), and the figures above are from the mended logic.
 
-Note that the plant follows the DCO that the dco bench measured, whose bands are linear in frequency and
-about 2.0 % (slow) to 2.3 % (tt) apart near 3.2 GHz. The logic's own testbench plant has bands 2.8 % apart,
-as planned, which is why the band search passes there. When the dco bench measures the rebuilt DCO, its
-figures replace the ones above, with a geometric band law if that is what it shows.
+Note that the plant follows the first DCO that the dco bench measured, whose bands were about 2.0 % (slow) to
+2.3 % (tt) apart near 3.2 GHz. The rebuilt DCO's bands are about 100 MHz apart in frequency over the whole span
+(dco bench), and its figures are not in the plant yet.
