@@ -290,6 +290,17 @@ DCO still settling when the loop closed
    step to the preset code. The deck now holds BAND and FINE at the preset code in the operating point, and the
    ring settles within 10 ns.
 
+Settling run too long for CI with the rebuilt blocks
+   With the rebuilt DCO (127 MOSFETs) and TDC (441) the loop holds about 820 MOSFETs, and an open-loop run of the
+   settling deck took about 43 ms of one core a time point. The model's settling time (1.11 us to 5 % plus the 32
+   judged cycles) would then cost about 2.7 hours at N = 32. The settling run moved to N = 24, which needs a quarter
+   fewer points a nanosecond, and CI runs 70 reference cycles of it. The whole length is the make target loop-full
+   and stays an open item until the device count comes down.
+
+Locked run stopped by its time-out
+   The first locked run on the rebuilt blocks was stopped after 30 minutes, the bench's time-out, at 122 ns of
+   200 points a cycle. The time-out is now 90 minutes.
+
 Loop model and its bench
 ------------------------
 
