@@ -166,10 +166,11 @@ Base-collector forward bias at the wider span
    The same run gave a swing of 0.33 to 0.37 V and a base-collector voltage of up to 0.40 V. The ring tails are
    12 times nd instead of 13.5, which sets I * R to 1.78 * (VCML - VSW).
 
-Drift run failed at slow and cold (open)
+Drift run failed at slow and cold
    At the slow corner's process and supplies and -40 C, the operating point of the run at -35 C stopped with
    "timestep too small" at the replica HBT, and signoff voided the whole bench run. The band runs before it
-   were complete. The cause has not been traced.
+   were complete. The cause was not traced. With the fine fold at 16:1 the same run completes, so the stop
+   belonged to the 18:1 netlist's operating point, and it is kept here in case it comes back.
 
 Operating point of the new DCO
    Every operating point of the bench fell back to gmin stepping until ``.nodeset`` values for the reference,

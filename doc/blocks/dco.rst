@@ -103,62 +103,36 @@ crossings of OUTP - OUTN, swing the peak-to-peak of OUTP, and the base-collector
 v(n2), the largest forward bias of a ring device. K_DCO is the secant over 64 codes around the lock
 code. The band and code for 2.4 GHz are read off a straight line through the band's end codes.
 
+The figures below are from the fine fold of 16:1 (1.77 band units), from the dco runs of a ``signoff run`` of
+the whole configuration on a clean clone.
+
 ================================================== ========= ========= ========= ========= =========
 Figure                                             tt        slow      fast      slow,     fast,
                                                                                  -40 C     105 C, low
                                                                                            supplies
 ================================================== ========= ========= ========= ========= =========
-lowest frequency, band 0, fine 0 (GHz)             1.514     1.002     2.238     1.263     1.581
-highest frequency, band 31, fine 255 (GHz)         5.062     3.349     7.422     4.334     5.302
-smallest overlap of adjacent bands (%)             28.2      32.2      7.2       31.1      34.6
-smallest fine range in band steps                  1.39      1.47      1.08      1.45      1.53
-band and fine code for 3.2 GHz                     14, 164   30, 95    5, 105    19, 180   13, 154
-K_DCO at that code, fine step (MHz per code)       0.790     0.496     1.154     0.671     0.818
-band and fine code for 2.4 GHz                     7, 116    18, 198   0, 133    11, 96    6, 150
-K_DCO there (MHz per code, end-code line)          0.806     0.510     1.215     0.723     0.844
-swing at the 3.2 GHz code (V)                      0.283     0.262     0.307     0.270     0.271
-swing over every run (V)                           0.27-0.31 0.25-0.27 0.28-0.35 0.26-0.28 0.26-0.28
-largest base-collector forward voltage (V)         0.329     0.289     0.380     0.305     0.314
+lowest frequency, band 0, fine 0 (GHz)             1.530     1.012     2.261     1.272     1.592
+highest frequency, band 31, fine 255 (GHz)         5.093     3.370     7.467     4.362     5.336
+smallest overlap of adjacent bands (%)             36.2      42.1      18.0      38.9      41.8
+smallest fine range in band steps                  1.57      1.72      1.22      1.64      1.72
+band and fine code for 3.2 GHz                     14, 134   30, 73    5, 81     19, 148   13, 125
+K_DCO at that code, fine step (MHz per code)       0.886     0.554     1.290     0.755     0.920
+band and fine code for 2.4 GHz                     7, 92     18, 165   0, 103    11, 75    6, 123
+K_DCO there (MHz per code, end-code line)          0.906     0.573     1.347     0.811     0.947
+swing at the 3.2 GHz code (V)                      0.284     0.262     0.308     0.270     0.271
+swing over every run (V)                           0.27-0.31 0.25-0.27 0.28-0.35 0.25-0.28 0.26-0.28
+largest base-collector forward voltage (V)         0.324     0.286     0.380     0.302     0.313
 VCML current at 3.2 GHz (mA)                       1.52      1.66      1.44      1.48      1.45
 DCO power at 3.2 GHz (mW)                          2.74      2.83      2.72      2.54      2.48
-drift at the 3.2 GHz code (MHz per K)              -5.84     -5.74     -5.15     failed    -5.91
-df/dVSW at the 3.2 GHz code (MHz per mV)           0.89      1.08      0.50      0.49      1.09
+drift at the 3.2 GHz code (MHz per K)              -5.84     -5.74     -5.15     -5.55     -5.92
+df/dVSW at the 3.2 GHz code (MHz per mV)           0.89      1.08      0.50      0.48      1.09
 df/dVCML at the 3.2 GHz code (MHz per mV)          1.52      1.92      1.11      1.69      1.82
-bench CPU time (s)                                 383       459       544       496       342
 ================================================== ========= ========= ========= ========= =========
 
-Every column above was run with the fine fold at 18:1 (1.57 band units). The slow column comes from a
-run whose band 0 held only two whole cycles in its window, read with the cycle minimum set to two by
-hand, and the bench now gives band 0 a 4.5 ns window. In the slow and cold run the operating point of
-the drift run (-35 C) failed at the replica HBT, so signoff voided the run. Its other figures were read
-from the band, sweep and sensitivity runs in its folder with the bench's own functions.
-
-The fast corner's overlap of 7.2 % (bands 27 and 28, near 6.5 GHz) missed the specification's 10 %, so
-the fold is now 16:1 (1.77 band units). With it:
-
-========================================== ========= =========
-Figure, fine fold 16:1                     tt        fast
-========================================== ========= =========
-lowest frequency (GHz)                     1.530     2.261
-highest frequency (GHz)                    5.093     7.467
-smallest overlap of adjacent bands (%)     36.2      18.0
-smallest fine range in band steps          1.57      1.22
-band and fine code for 3.2 GHz             14, 134   5, 81
-K_DCO at that code (MHz per code)          0.886     1.290
-band and fine code for 2.4 GHz             7, 92     0, 103
-K_DCO there (MHz per code, end-code line)  0.906     1.347
-swing at the 3.2 GHz code (V)              0.284     0.308
-largest base-collector forward voltage (V) 0.324     0.380
-VCML current at 3.2 GHz (mA)               1.52      1.44
-DCO power at 3.2 GHz (mW)                  2.74      2.72
-drift at the 3.2 GHz code (MHz per K)      -5.84     -5.15
-df/dVSW at the 3.2 GHz code (MHz per mV)   0.89      0.50
-df/dVCML at the 3.2 GHz code (MHz per mV)  1.52      1.11
-bench CPU time (s)                         339       523
-========================================== ========= =========
-
-Slow and the two crossings were not run again with the 16:1 fold. A larger fold only widens the fine
-range, so their overlap rises and their end frequencies move by about 1 %.
+A first fold of 18:1 left the fast corner's bands 27 and 28 (near 6.5 GHz) overlapping by 7.2 %, under the
+specification's 10 %, so the fold is 16:1. With the 18:1 fold the drift run of the slow and cold case (at
+-35 C) stopped at the replica HBT's operating point, which voided that bench run. With 16:1 the same run
+completes.
 
 The ring runs at about 0.66 of tt at slow and 1.45 at fast, much wider than the 0.82 and 1.24 of rppd
 alone, because the switch resistance is 0.47 of each segment and moves with the MOS corner and

@@ -52,17 +52,21 @@ CORNER` on the netlists of this commit, with the decks in `benches/`. The closed
 | codes at the shortest interval and one 2.4 GHz period later | | 13, 98 | 13, 80 | 14, 103 | tdc, schematic |
 | DONE and the end of the reset after REF (ns) | 9 at slow | 5.46, 6.25 | 7.82, 9.00 | 3.99, 5.51 | tdc, schematic |
 | TDC power (mW) | | 1.02 | 0.81 | 1.16 | tdc, schematic |
-| TDC step spread under mismatch, 20 samples (sigma/mean) | at most 0.0333 | MC_SPREAD | | | tdc, schematic |
-| SAR offset under mismatch, 20 samples (3 sigma, LSB) | 2 (stretch) | MC_OFFSET | | | tdc, schematic |
+| TDC step spread under mismatch, 20 samples (sigma/mean) | at most 0.0333 | 0.0277 | | | tdc, schematic |
+| SAR offset under mismatch, 20 samples (3 sigma, LSB) | 2 (stretch) | 9.7 | | | tdc, schematic |
 | sampled top-plate range of the front end (ps) | at least 500 | 594 | | | front_end, schematic |
-MODEL_ROWS| integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 13.5 | not run | not run | jitter estimate, schematic and model |
+| K_DCO at the lock code, over 64 codes (MHz per code) | | 0.893 | 0.561 | 1.311 | model bench, schematic |
+| closed-loop bandwidth (MHz) | 1.6 to 2.4 | 1.75 | 1.50 | 1.88 | model bench, model |
+| closed-loop peaking (dB) | at most 1.5 | 1.14 | 1.26 | 1.10 | model bench, model |
+| settling of a 0.2-cycle phase step, 5 % and 2 % (us) | | 1.18, 1.69 | 1.30, 1.78 | 1.12, 1.64 | model bench, model |
+| TDC gain error after the LMS trim (%) | at most 2 | 7.2 | 3.8 | 4.1 | model bench, model |
+| integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 13.5 | not run | not run | jitter estimate, schematic and model |
 | cold start to lock (cycles) | 1000 (10 us) | 838 | 838 | 838 | logic bench, behavioural plant |
 | logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 LOOP_ROWS
-The DCO's slow column comes from a run at the committed fine fold (16:1), the tt and fast columns from the same
-netlists. At the crossing of the fast process at 105 C with both supplies 5 % low, an earlier fold (18:1) gave
-1.581 and 5.302 GHz. At the slow process at -40 C the bench's drift run (at -35 C) stops at the replica HBT's
-operating point, so the run is void, and its band runs gave 1.263 and 4.334 GHz.
+At the crossings the dco bench gives 1.272 to 4.362 GHz (overlap 38.9 %) for the slow process at -40 C, and
+1.592 to 5.336 GHz (overlap 41.8 %) for the fast process at 105 C with both supplies 5 % low, which meets the
+project's crossing rows (CI_RUN).
 
 The jitter estimate (`python3 -m hull_chime.jitter`, 46 minutes of one core at tt) takes the ring's impulse
 sensitivity from 40 small charge kicks a stage and the sources from `.noise` at 12 frozen points of the cycle, and
