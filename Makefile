@@ -28,7 +28,7 @@ test: setup logic
 model: setup logic
 	signoff sim signoff/hull_chime.toml model --corner tt --samples 0
 
-# the settling run of the closed loop on transistors at tt, 70 reference cycles as in CI
+# the settling run of the closed loop on transistors at tt, 80 reference cycles as in CI
 loop: setup logic
 	signoff sim signoff/hull_chime.toml loop --corner tt
 

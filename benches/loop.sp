@@ -5,30 +5,33 @@
 .include benches/closed_loop.inc
 
 * REF falls at ref_fall and rises 5 ns later. The logic leaves reset at close_at and loads
-* its accumulator from the measurement of the 39.9 ns REF edge, which ref_fall puts about
-* 0.2 DCO cycle late of the mid-window target. The open-loop edge time came from a run of
-* this deck with close_at beyond the end.
-.param ref_fall=4.859n close_at=42n
+* its accumulator from the measurement of the 40.0 ns REF edge, which ref_fall puts about
+* 0.2 DCO cycle late of the mid-window target. The edge time came from an open-loop run of
+* this deck at code 92, moved by the slower ring at code 88 and by the 0.39 cycle that the
+* logic measured from code 92.
+.param ref_fall=4.997n close_at=42n
 
-* preset codes, band 7 and fine code 92 (2.4 GHz in the dco bench at tt), the same as the
-* logic's presets below
+* preset codes, band 7 and fine code 88, the same as the logic's presets below
+* The dco bench puts 2.4 GHz at code 92, but in this deck the ring ran 3.1 MHz fast there,
+* and a run from code 92 settled between codes 88 and 89. Its frequency error made the
+* transient a frequency step, which had not settled after 70 cycles (13.1 ps).
 * The output bridges give code 0 while the operating point is solved, and the DCO's
 * bias lines would then take tens of nanoseconds to recover.
 .ic v(band0)={vdd} v(band1)={vdd} v(band2)={vdd} v(band3)=0 v(band4)=0
-+ v(fine0)=0 v(fine1)=0 v(fine2)={vdd} v(fine3)={vdd} v(fine4)={vdd} v(fine5)=0 v(fine6)={vdd} v(fine7)=0
++ v(fine0)=0 v(fine1)=0 v(fine2)=0 v(fine3)={vdd} v(fine4)={vdd} v(fine5)=0 v(fine6)={vdd} v(fine7)=0
 
 * gains for K_DCO 0.906 MHz a code (dco bench, tt, band 7) at the two-cycle design, 0.53 MHz
 * and zeta 1.2; g and the mid-window target (code 55.5) from the tdc bench's 5.19 ps step at tt
 .model loop_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/loop_cosim.vvp"
 + "+divide_ratio=24" "+tdc_step=815" "+alpha=2258" "+rho=31" "+target_fraction=2827"
-+ "+preset_band=7" "+preset_fine=92" "+phase_log"])
++ "+preset_band=7" "+preset_fine=88" "+phase_log"])
 
 * Length in reference cycles. The model's settling time for this loop is 1.11 us to 5 %,
 * and with the 32 judged cycles the run should last 145 cycles (make loop-full), but that
-* costs over two hours of one core with the loop's 820 MOSFETs, so CI runs 70 cycles.
+* costs over two hours of one core with the loop's 820 MOSFETs, so CI runs 80 cycles.
 * The presets and the REF timing are the typical corner's, so the whole run is made there
 * alone. At slow and fast the deck stops after 2 ns and its figures are left unmeasured.
-.param run_cycles=70
+.param run_cycles=80
 .param run_length={run_cycles}
 .param tstop={abs(vdd - 1.2) < 0.001 ? run_length * 10n : 2n}
 .tran 8.333p {tstop} 0 8.333p

@@ -161,7 +161,7 @@ CP-1 to CP-5. Both sets are in the same table.
      - CI took 86 minutes, set by the settling run on transistors.
      - medium
      - The long runs are listed first and the configurations run side by side. The settling run is at
-       N = 24 and lasts 70 reference cycles in CI, and its whole length of 145 cycles is the make target
+       N = 24 and lasts 80 reference cycles in CI, and its whole length of 145 cycles is the make target
        loop-full, because the loop now holds about 820 MOSFETs.
      - .ci/run prints its wall time, and the README records each long run's CPU time.
    * - CP-1

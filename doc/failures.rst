@@ -295,8 +295,15 @@ Settling run too long for CI with the rebuilt blocks
    With the rebuilt DCO (127 MOSFETs) and TDC (441) the loop holds about 820 MOSFETs, and an open-loop run of the
    settling deck took about 43 ms of one core a time point. The model's settling time (1.11 us to 5 % plus the 32
    judged cycles) would then cost about 2.7 hours at N = 32. The settling run moved to N = 24, which needs a quarter
-   fewer points a nanosecond, and CI runs 70 reference cycles of it. The whole length is the make target loop-full
+   fewer points a nanosecond, and CI runs 80 reference cycles of it. The whole length is the make target loop-full
    and stays an open item until the device count comes down.
+
+Settling run started with a frequency error
+   The first settling run on the rebuilt blocks started at fine code 92, the dco bench's 2.4 GHz code, where the
+   ring in the loop deck ran 3.1 MHz fast. The transient was then a frequency step: the phase error went from
+   0.33 to -0.35 cycle and was still -0.22 cycle after 70 reference cycles, and the lock error was 13.1 ps against
+   10 ps. The preset is now code 88, where that run settled, with REF moved to keep a start error of about 0.2
+   cycle, and the run lasts 80 cycles. The rerun is the CI run of the commit that made the change.
 
 Locked run stopped by its time-out
    The first locked run on the rebuilt blocks was stopped after 30 minutes, the bench's time-out, at 122 ns of
