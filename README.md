@@ -84,7 +84,9 @@ measured 0.42 cycle when it closed and brought it to 0.21 cycle in eight referen
 minutes of one core (122 ns at 200 points a cycle). The settling run of that CI run started at fine code 92,
 where the ring ran 3.1 MHz fast, so its transient was a frequency step and the lock error over its last 32 of 70
 cycles was 13.1 ps, over the row. The deck now starts at code 88, where that run settled, and lasts 80 cycles.
-That rerun is the CI run of this commit and was not made before it. The settling run costs about 60 minutes of
+A 20-cycle check of the new start (`signoff sim ... loop --at run_cycles=20`) began at 0.155 cycle and
+fell steadily to 0.118 cycle in twelve cycles, with FINE at 89 and 90. The whole 80-cycle rerun is the CI run of
+this commit and was not made before it. The settling run costs about 60 minutes of
 one core for 70 cycles at N = 24, and the whole settling time (make loop-full) was not run on the final netlists.
 
 Every transient here is noiseless, so none of the closed-loop figures is random jitter. Power counts every analog
