@@ -15,6 +15,8 @@ from hull_chime import bench_dco, bench_tdc, lms, loop_model, measure
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 LOOP_FILTER_RTL = ROOT / "rtl" / "loop_filter.sv"
+SEQUENCER_RTL = ROOT / "rtl" / "sequencer.sv"
+REGISTERS_RTL = ROOT / "rtl" / "registers.sv"
 
 LOCK_HZ = 3.2e9
 REFERENCE_HZ = 100e6
@@ -28,10 +30,8 @@ LATENCY_CYCLES = 2
 START_STEP_CYCLES = 0.2
 JUDGED_CYCLES = 32
 
-# LMS of g: the logic starts from the TDC's design step and holds the DCO
-# this many fine codes above the lock code
+# LMS of g: the logic starts from the TDC's design step
 NOMINAL_STEP_S = 4.7e-12
-LMS_OFFSET_CODES = 32
 STEP_SPREAD = (0.9, 1.0, 1.1)
 START_PHASES = (0.1, 0.3, 0.5, 0.7)
 
@@ -221,19 +221,70 @@ def measure_tdc(simulator):
 
 # loop
 
-def rtl_fraction_bits(path=LOOP_FILTER_RTL):
-    """ALPHA_FRAC and RHO_FRAC, the fractional bits of the loop filter's gains."""
+def rtl_parameters(path, names):
+    """Values of the named integer parameters of an RTL file, each declared once."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such file")
     text = path.read_text()
-    bits = []
-    for name in ("ALPHA_FRAC", "RHO_FRAC"):
+    values = []
+    for name in names:
         found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)", text)
         if len(found) != 1:
             raise BenchError(f"{path}: expected one parameter {name}, found {len(found)}")
-        bits.append(int(found[0]))
-    return tuple(bits)
+        values.append(int(found[0]))
+    return tuple(values)
+
+
+def rtl_fraction_bits(path=LOOP_FILTER_RTL):
+    """ALPHA_FRAC and RHO_FRAC, the fractional bits of the loop filter's gains."""
+    return rtl_parameters(path, ("ALPHA_FRAC", "RHO_FRAC"))
+
+
+def rtl_target_fraction(path=REGISTERS_RTL):
+    """Reset value of TARGET, g * CODE where the loop locks, in cycles."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    found = re.findall(r"\btarget_fraction\s*<=\s*12'd(\d+)\s*;", path.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{path}: expected one reset value of target_fraction, found {len(found)}")
+    return int(found[0]) / 2 ** 12
+
+
+def lock_step_s(intervals, codes, gain_cycles, dco, target_cycles=None):
+    """TDC step where the loop locks, from the swept transfer.
+
+    The loop settles where g * CODE equals TARGET. The step is the
+    least-squares slope over the swept points within a quarter of a DCO period
+    of that interval, because lock is lost beyond a quarter cycle of error.
+    """
+    target = rtl_target_fraction() if target_cycles is None else target_cycles
+    gain = float(gain_cycles)
+    if not 0 < gain < 1:
+        raise BenchError(f"g of {gain} is not a fraction of a DCO period")
+    run = bench_tdc.monotonic_run(np.asarray(intervals, dtype=float), np.asarray(codes, dtype=int))
+    if run.size < 3:
+        raise BenchError("no monotonic, unsaturated run of three TDC points")
+    run_intervals = np.asarray(intervals, dtype=float)[run]
+    run_codes = np.asarray(codes, dtype=float)[run]
+    lock_code = target / gain
+    if not run_codes[0] <= lock_code <= run_codes[-1]:
+        raise BenchError(f"the loop would lock at code {lock_code:.1f}, outside the TDC's "
+                         f"monotonic run ({run_codes[0]:.0f} to {run_codes[-1]:.0f})")
+
+    # interval at the lock code, between the points that straddle it
+    above = int(np.searchsorted(run_codes, lock_code, side="left"))
+    below = int(np.searchsorted(run_codes, lock_code, side="right")) - 1
+    lock_s = 0.5 * (run_intervals[max(below, 0)] + run_intervals[min(above, run.size - 1)])
+
+    quarter = 0.25 / (dco["lock_ghz"] * 1e9)
+    near = np.abs(run_intervals - lock_s) <= quarter
+    if np.unique(run_codes[near]).size < 3:
+        raise BenchError(f"fewer than three TDC codes within a quarter period of the lock point "
+                         f"({lock_s * 1e12:.0f} ps)")
+    step, _ = np.polyfit(run_codes[near], run_intervals[near], 1)
+    return float(step)
 
 
 def loop_figures(dco, tdc_step_s, fraction_bits, tdc_gain_cycles=None):
@@ -243,7 +294,8 @@ def loop_figures(dco, tdc_step_s, fraction_bits, tdc_gain_cycles=None):
     codes 64 apart around the lock code) and rounded to the RTL's fractional
     bits, and the loop runs on the local gain at the lock code. The logic
     measures phase with the g that the LMS learnt off frequency
-    (tdc_gain_cycles), against the TDC's fitted step at the lock frequency.
+    (tdc_gain_cycles), against tdc_step_s, the TDC's step where the loop
+    locks (lock_step_s), in periods of the locked DCO.
     """
     lock_hz = dco["lock_ghz"] * 1e9
     alpha_bits, rho_bits = fraction_bits
@@ -260,6 +312,7 @@ def loop_figures(dco, tdc_step_s, fraction_bits, tdc_gain_cycles=None):
         "bandwidth_mhz": model.bandwidth_hz() / 1e6,
         "peaking_db": model.peaking_db(),
         "detector_gain": model.detector_gain,
+        "tdc_lock_step_ps": tdc_step_s * 1e12,
         "settling_us": model.settling_time_s(0.02, START_STEP_CYCLES) * 1e6,
         "settling_5pct_us": settling * 1e6,
         "settling_run_ns": (settling + JUDGED_CYCLES / REFERENCE_HZ) * 1e9,
@@ -267,11 +320,28 @@ def loop_figures(dco, tdc_step_s, fraction_bits, tdc_gain_cycles=None):
     return model, figures
 
 
+def lms_offset_codes(dco):
+    """Fine codes between the lock code and the code that the LMS holds, signed.
+
+    The sequencer scales the offset with the alpha of the gain calibration, so
+    the DCO runs about 0.1 cycle a reference period off N * f_ref at any
+    K_DCO, and goes below the lock code when above would pass code 255.
+    """
+    alpha_bits, _ = rtl_fraction_bits()
+    scale, largest = rtl_parameters(SEQUENCER_RTL, ("LMS_DRIFT_SCALE", "LMS_OFFSET_MAX"))
+    alpha, _ = loop_model.gains_for(None, loop_model.DESIGN_DAMPING, dco["kdco_mhz_per_code"] * 1e6,
+                                    LATENCY_CYCLES, REFERENCE_HZ)
+    alpha_code = int(round(loop_model.quantise_gain(alpha, alpha_bits) * 2 ** alpha_bits))
+    offset = min(max((alpha_code * scale + 512) >> 10, 1), largest)
+    fine = int(dco.get("lock_fine", MID_CODE))
+    return offset if fine <= FINE_CODES - 1 - offset else -offset
+
+
 def lms_period(dco):
     """DCO period and drift per reference cycle while the LMS holds the DCO off frequency."""
     lock_hz = dco["lock_ghz"] * 1e9
-    kdco = dco["kdco_mhz_per_code"] * 1e6
-    return 1 / (lock_hz + LMS_OFFSET_CODES * kdco), LMS_OFFSET_CODES * kdco / REFERENCE_HZ
+    offset_hz = lms_offset_codes(dco) * dco["kdco_mhz_per_code"] * 1e6
+    return 1 / (lock_hz + offset_hz), offset_hz / REFERENCE_HZ
 
 
 def trimmed_gain(intervals, codes, dco):
@@ -284,16 +354,20 @@ def trimmed_gain(intervals, codes, dco):
 def trimmed_gain_error_pct(intervals, codes, dco):
     """Largest |g error| after the LMS, and the largest error at each step of the spread.
 
-    The LMS starts at a random phase of the DCO edge against REF, and the wraps
-    that it sees depend on it, so every step of the spread is run from
-    several start phases.
+    The error is taken against the TDC's step over one period of the locked
+    DCO, because the logic learns g off frequency and uses it in lock. The LMS
+    starts at a random phase of the DCO edge against REF, and the wraps that
+    it sees depend on it, so every step of the spread is run from several
+    start phases.
     """
     period, drift = lms_period(dco)
+    lock_period = 1 / (dco["lock_ghz"] * 1e9)
     transfer = lms.TdcTransfer(intervals, codes)
     errors = []
     for factor in STEP_SPREAD:
         results = [lms.gain_error_pct(transfer.scaled(factor), period, drift, NOMINAL_STEP_S * LOCK_HZ,
-                                      start_cycles=start) for start in START_PHASES]
+                                      start_cycles=start, reference_period_s=lock_period)
+                   for start in START_PHASES]
         errors.append(max(results, key=abs))
     return max(abs(error) for error in errors), errors
 
@@ -335,7 +409,7 @@ def run(folder, header, netlist, out=sys.stdout):
           f"{dco['kdco_local_mhz_per_code']:.4f} over 16", file=out, flush=True)
     intervals, codes, tdc = measure_tdc(simulator)
     learnt = trimmed_gain(intervals, codes, dco)
-    model, figures = loop_figures(dco, tdc["step_ps"] * 1e-12, fraction_bits, learnt)
+    model, figures = loop_figures(dco, lock_step_s(intervals, codes, learnt, dco), fraction_bits, learnt)
     largest, errors = trimmed_gain_error_pct(intervals, codes, dco)
 
     measured = {**dco, "tdc_step_ps": tdc["step_ps"], "tdc_offset_lsb": tdc["offset_lsb"],

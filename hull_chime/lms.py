@@ -5,12 +5,17 @@ import math
 import numpy as np
 
 GAIN_FRACTION_BITS = 16
+GAIN_EXTRA_BITS = 8
 PHASE_FRACTION_BITS = 12
-UPDATE_SHIFT = 10
-FINE_UPDATE_SHIFT = 13
+INCREMENT_BITS = 21
+ACCUMULATOR_BITS = 25
+MEAN_SHIFT = 3
+CORRECTION_SHIFT = 3
 CODE_FULL = 127
 COUNT_MODULUS = 64
 LMS_CYCLES = 400
+SETTLE_CYCLES = 3
+LMS_SAMPLES = SETTLE_CYCLES + LMS_CYCLES + 1
 
 
 class LmsError(ValueError):
@@ -105,51 +110,72 @@ def sweep(transfer, period_s, drift_cycles, cycles, shortest_s=None, start_cycle
     k = np.arange(int(cycles))
     phase = start_cycles + k * (divide_ratio + drift_cycles)
     gated = np.ceil(phase + shortest_s / period_s)
-    intervals = (gated - phase) * period_s
+    # rounding can put an interval a hair below the shortest pulse
+    intervals = np.maximum((gated - phase) * period_s, shortest_s)
     counts = gated.astype(np.int64) % COUNT_MODULUS
     return counts, transfer.code_at(intervals)
 
 
-def learn_gain(counts, codes, gain_start, gear_cycles=LMS_CYCLES // 2):
-    """g after each update, in DCO periods, from successive measured phases.
+def _signed(value, bits):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
 
-    The logic's phase is C - g * CODE with g in UQ0.16 and the phase in twelve
-    fractional bits. While the DCO runs at a fixed offset the second difference
-    of the true phase is zero, so the second difference of the measured phase
-    is the error, and g moves by (error * second difference of CODE) >> 10.
+
+def learn_gain(counts, codes, gain_start):
+    """g after each cycle of rtl/lms_cal.sv, in DCO periods, from the samples (C, CODE).
+
+    The arithmetic is the logic's, bit for bit. Each increment of the measured
+    phase, C[k] - C[k-1] - g * (CODE[k] - CODE[k-1]), is compared with a running
+    mean of the increments, and g moves by 2^-15 times that deviation times the
+    step of CODE. g is held in 24 fractional bits and read out rounded to 16.
+    The first SETTLE_CYCLES samples are skipped, the next seeds the mean, and
+    the entry after LMS_SAMPLES samples is the g that the logic reports when done.
     """
     counts = np.asarray(counts)
     codes = np.asarray(codes)
-    if counts.shape != codes.shape or counts.ndim != 1 or counts.size < 3:
-        raise LmsError("counts and codes must be 1-D arrays of one length, at least 3")
+    if counts.shape != codes.shape or counts.ndim != 1 or counts.size < SETTLE_CYCLES + 3:
+        raise LmsError(f"counts and codes must be 1-D arrays of one length, at least {SETTLE_CYCLES + 3}")
+    if np.any(codes < 0) or np.any(codes > CODE_FULL):
+        raise LmsError(f"codes must lie from 0 to {CODE_FULL}")
     gain = int(round(_finite("gain_start", gain_start) * 2 ** GAIN_FRACTION_BITS))
     if not 0 < gain < 2 ** GAIN_FRACTION_BITS:
         raise LmsError("gain_start must lie between 0 and 1 DCO period")
-    shift = GAIN_FRACTION_BITS - PHASE_FRACTION_BITS
+    accumulator = gain << GAIN_EXTRA_BITS
+    mean = 0
     history = []
-    for k in range(2, counts.size):
-        count_change = int(counts[k]) - 2 * int(counts[k - 1]) + int(counts[k - 2])
-        count_change = (count_change + COUNT_MODULUS // 2) % COUNT_MODULUS - COUNT_MODULUS // 2
-        code_change = int(codes[k]) - 2 * int(codes[k - 1]) + int(codes[k - 2])
-        error = (count_change << PHASE_FRACTION_BITS) - ((gain * code_change) >> shift)
-        update = UPDATE_SHIFT if k < gear_cycles else FINE_UPDATE_SHIFT
-        gain += (error * code_change + (1 << (update - 1))) >> update
-        gain = min(max(gain, 1), 2 ** GAIN_FRACTION_BITS - 1)
-        history.append(gain)
+    for k in range(SETTLE_CYCLES + 1, counts.size):
+        code_step = int(codes[k]) - int(codes[k - 1])
+        cycle_step = (int(counts[k]) - int(counts[k - 1])) % COUNT_MODULUS
+        gain = (accumulator >> GAIN_EXTRA_BITS) & (2 ** GAIN_FRACTION_BITS - 1)
+        product = gain * code_step
+        increment = _signed((cycle_step << PHASE_FRACTION_BITS)
+                            - (product >> (GAIN_FRACTION_BITS - PHASE_FRACTION_BITS)), INCREMENT_BITS)
+        deviation = _signed(increment - mean, INCREMENT_BITS)
+        rounded = ((accumulator + (1 << (GAIN_EXTRA_BITS - 1))) >> GAIN_EXTRA_BITS) & (2 ** GAIN_FRACTION_BITS - 1)
+        history.append(rounded)
+        if k == SETTLE_CYCLES + 1:
+            mean = increment
+        else:
+            mean = _signed(mean + (deviation >> MEAN_SHIFT), INCREMENT_BITS)
+            accumulator = _signed(accumulator + ((deviation * code_step) >> CORRECTION_SHIFT), ACCUMULATOR_BITS)
     return np.array(history, dtype=float) / 2 ** GAIN_FRACTION_BITS
 
 
-def trim(transfer, period_s, drift_cycles, gain_start, cycles=LMS_CYCLES, shortest_s=None, start_cycles=0.3):
+def trim(transfer, period_s, drift_cycles, gain_start, cycles=LMS_SAMPLES, shortest_s=None, start_cycles=0.3,
+         reference_period_s=None):
     """(learnt g, reference g) in DCO periods after an LMS run over the transfer.
 
     The reference is the least-squares step of the transfer from the
     shortest pulse to one DCO period past it, which is the span that the
-    loop's phase measurement uses.
+    loop's phase measurement uses, in periods of reference_period_s (the
+    period of the LMS run when not given).
     """
     shortest_s = transfer.intervals_s[0] if shortest_s is None else shortest_s
+    reference_period_s = period_s if reference_period_s is None else _finite("reference_period_s",
+                                                                             reference_period_s)
     counts, codes = sweep(transfer, period_s, drift_cycles, cycles, shortest_s, start_cycles)
     learnt = learn_gain(counts, codes, gain_start)[-1]
-    reference = transfer.step_s(shortest_s, shortest_s + period_s) / period_s
+    reference = transfer.step_s(shortest_s, shortest_s + reference_period_s) / reference_period_s
     return float(learnt), reference
 
 

@@ -9,7 +9,8 @@ module sequencer #(
     parameter int BIAS_CYCLES = 50,
     parameter int WIDE_GEAR_CYCLES = 64,
     parameter int ACQUISITION_TIMEOUT = 512,
-    parameter int LMS_OFFSET = 32
+    parameter int LMS_DRIFT_SCALE = 5,
+    parameter int LMS_OFFSET_MAX = 64
 ) (
     input  logic        ref_clock,
     input  logic        reset_n,
@@ -142,9 +143,19 @@ module sequencer #(
         endcase
     end
 
-    // Off-frequency code for the LMS
-    function automatic logic [7:0] offset_code(input logic [7:0] centre);
-        return centre <= 8'(255 - LMS_OFFSET) ? centre + 8'(LMS_OFFSET) : centre - 8'(LMS_OFFSET);
+    // Off-frequency code for the LMS. alpha is Kp / (K_DCO * T_ref) with eight fractional bits, so
+    // alpha * 5 / 1024 codes move the DCO by 1.25 * Kp, about 0.1 cycle a reference period, at
+    // any K_DCO. A fixed offset swept too few places of the TDC window at some corners.
+    function automatic logic [7:0] offset_code(input logic [7:0] centre, input logic [14:0] gain);
+        logic [17:0] scaled;
+        logic [7:0]  offset;
+        scaled = 18'(gain) * 18'(LMS_DRIFT_SCALE) + 18'd512;
+        offset = 8'(scaled >> 10);
+        if (offset > 8'(LMS_OFFSET_MAX))
+            offset = 8'(LMS_OFFSET_MAX);
+        else if (offset == 8'd0)
+            offset = 8'd1;
+        return centre <= 8'd255 - offset ? centre + offset : centre - offset;
     endfunction
 
     always_ff @(posedge ref_clock or negedge reset_n) begin
@@ -248,7 +259,7 @@ module sequencer #(
                                 if (lms_after_gain) begin
                                     state            <= LMS;
                                     lms_after_gain   <= 1'b0;
-                                    held_fine        <= offset_code(gain_locked_fine);
+                                    held_fine        <= offset_code(gain_locked_fine, gain_alpha);
                                     lms_initial_gain <= nominal_gain;
                                     lms_start        <= 1'b1;
                                 end else begin
@@ -287,7 +298,7 @@ module sequencer #(
                                 step_band(loop_fine_high);
                             end else begin
                                 state             <= LMS;
-                                held_fine         <= offset_code(loop_fine);
+                                held_fine         <= offset_code(loop_fine, alpha);
                                 loop_initial_fine <= loop_fine;
                                 lms_initial_gain  <= tdc_gain;
                                 lms_start         <= 1'b1;

@@ -118,8 +118,67 @@ def test_a_learnt_tdc_gain_scales_the_loop():
 def test_trimmed_gain_of_a_linear_tdc_is_its_step():
     learnt = bench_model.trimmed_gain(*linear_transfer(), dco_figures())
     period, drift = bench_model.lms_period(dco_figures())
-    assert drift == pytest.approx(32 * KDCO / 100e6)
+    assert drift == pytest.approx(0.1, abs=KDCO / 100e6)
+    assert period == pytest.approx(1 / (3.2e9 + drift * 100e6))
     assert learnt == pytest.approx(5e-12 / period, rel=0.015)
+
+
+@pytest.mark.parametrize("kdco", [0.43e6, 0.89e6, 1.31e6])
+def test_the_lms_offset_gives_a_tenth_of_a_cycle_at_any_kdco(kdco):
+    offset = bench_model.lms_offset_codes(dco_figures(secant=kdco))
+    assert abs(offset * kdco / 100e6 - 0.1) <= kdco / 100e6 / 2 + 1e-4
+
+
+def test_the_lms_offset_turns_down_near_the_top_code():
+    assert bench_model.lms_offset_codes({**dco_figures(), "lock_fine": 128}) == 22
+    assert bench_model.lms_offset_codes({**dco_figures(), "lock_fine": 240}) == -22
+    _, drift = bench_model.lms_period({**dco_figures(), "lock_fine": 240})
+    assert drift == pytest.approx(-22 * KDCO / 100e6)
+
+
+def test_project_rtl_has_the_lms_offset_parameters():
+    scale, largest = bench_model.rtl_parameters(bench_model.SEQUENCER_RTL, ("LMS_DRIFT_SCALE", "LMS_OFFSET_MAX"))
+    assert scale > 0 and 0 < largest < 128
+    assert 0 < bench_model.rtl_target_fraction() < 1
+
+
+def test_rtl_target_fraction(tmp_path):
+    rtl = tmp_path / "registers.sv"
+    rtl.write_text("always_ff begin\n  target_fraction <= 12'd2048;\nend\n")
+    assert bench_model.rtl_target_fraction(rtl) == 0.5
+    rtl.write_text("always_ff begin\n  target_fraction <= 12'd2048;\n  target_fraction <= 12'd1;\nend\n")
+    with pytest.raises(BenchError):
+        bench_model.rtl_target_fraction(rtl)
+    with pytest.raises(BenchError):
+        bench_model.rtl_target_fraction(tmp_path / "missing.sv")
+
+
+# TDC step where the loop locks
+
+def bent_transfer():
+    """3 ps a code up to code 40 (190 ps), 6 ps a code above."""
+    intervals = np.arange(70e-12, 861e-12, 9e-12)
+    codes = np.where(intervals < 190e-12, (intervals - 70e-12) / 3e-12, 40 + (intervals - 190e-12) / 6e-12)
+    return intervals, np.clip(np.floor(codes), 0, 127)
+
+
+def test_lock_step_is_the_slope_where_the_loop_locks():
+    intervals, codes = bent_transfer()
+    gain = 0.015
+    low = bench_model.lock_step_s(intervals, codes, gain, dco_figures(), target_cycles=25 * gain)
+    high = bench_model.lock_step_s(intervals, codes, gain, dco_figures(), target_cycles=90 * gain)
+    assert low == pytest.approx(3e-12, rel=0.1)
+    assert high == pytest.approx(6e-12, rel=0.05)
+
+
+def test_lock_step_outside_the_transfer_fails():
+    intervals, codes = bent_transfer()
+    with pytest.raises(BenchError):
+        bench_model.lock_step_s(intervals, codes, 0.015, dco_figures(), target_cycles=0.99 * 200 * 0.015)
+    with pytest.raises(BenchError):
+        bench_model.lock_step_s(intervals, codes, 1.5, dco_figures(), target_cycles=0.5)
+    with pytest.raises(BenchError):
+        bench_model.lock_step_s(intervals[::40], codes[::40], 0.015, dco_figures(), target_cycles=0.5)
 
 
 def test_rtl_fraction_bits(tmp_path):
@@ -158,7 +217,7 @@ def test_the_worst_residual_is_picked_wherever_it_lies(monkeypatch, worst):
     factor, start, value = worst
     step = 5e-12
 
-    def residual(transfer, period, drift, gain_start, start_cycles):
+    def residual(transfer, period, drift, gain_start, start_cycles, reference_period_s):
         scale = transfer.step_s(230e-12, 690e-12) / step
         if abs(scale - factor) < 0.02 and start_cycles == start:
             return value
@@ -405,3 +464,17 @@ def test_whole_bench_on_stand_ins(tmp_path, monkeypatch):
     assert figures["tdc_gain_error_pct"] < 2
     assert "bandwidth_mhz = " in printed and "tdc_gain_error_pct = " in printed
     assert "lock_time_us = " not in printed and "note: lock_time_us is not printed" in printed
+
+
+@pytest.mark.parametrize("kdco", [0.45e6, 0.89e6, 1.31e6])
+@pytest.mark.parametrize("step", [4.5e-12, 5.5e-12])
+def test_lms_residual_on_a_linear_tdc_at_any_kdco(kdco, step):
+    intervals = np.linspace(80e-12, 860e-12, 800)
+    codes = np.clip(np.floor((intervals - 80e-12) / step + 13.3), 0, 127)
+    transfer = lms.TdcTransfer(intervals, codes)
+    dco = dco_figures(secant=kdco, local=kdco)
+    period, drift = bench_model.lms_period(dco)
+    errors = [lms.gain_error_pct(transfer, period, drift, bench_model.NOMINAL_STEP_S * bench_model.LOCK_HZ,
+                                 shortest_s=80.001e-12, start_cycles=start, reference_period_s=1 / 3.2e9)
+              for start in (0.03, 0.27, 0.5, 0.73, 0.97)]
+    assert max(abs(error) for error in errors) < 1.0

@@ -55,7 +55,7 @@ def test_measured_phase_advances_evenly_with_the_true_gain():
 @pytest.mark.parametrize("start", [0.85, 1.15])
 def test_gain_is_learnt_from_either_side(start):
     transfer = linear()
-    counts, codes = lms.sweep(transfer, PERIOD, 0.147, lms.LMS_CYCLES)
+    counts, codes = lms.sweep(transfer, PERIOD, 0.147, lms.LMS_SAMPLES)
     history = lms.learn_gain(counts, codes, start * STEP / PERIOD)
     assert history[-1] == pytest.approx(STEP / PERIOD, rel=0.01)
     early = history[60]
@@ -63,11 +63,12 @@ def test_gain_is_learnt_from_either_side(start):
 
 
 def test_doubled_step_doubles_the_learnt_gain():
-    single = lms.gain_error_pct(linear(), PERIOD, 0.147, NOMINAL_GAIN)
-    counts, codes = lms.sweep(linear(2 * STEP), PERIOD, 0.147, lms.LMS_CYCLES)
-    doubled = lms.learn_gain(counts, codes, NOMINAL_GAIN)[-1]
-    assert abs(single) < 1
-    assert doubled == pytest.approx(2 * STEP / PERIOD, rel=0.01)
+    learnt = []
+    for step in (STEP, 2 * STEP):
+        counts, codes = lms.sweep(linear(step), PERIOD, 0.147, lms.LMS_SAMPLES)
+        learnt.append(lms.learn_gain(counts, codes, 0.97 * step / PERIOD)[-1])
+    assert learnt[0] == pytest.approx(STEP / PERIOD, rel=0.01)
+    assert learnt[1] / learnt[0] == pytest.approx(2, rel=0.02)
 
 
 @pytest.mark.parametrize("factor", [0.9, 1.1])
@@ -122,3 +123,13 @@ def test_garbled_sweeps_fail():
         lms.learn_gain([1, 2, 3], [3, 4, 5], 1.5)
     with pytest.raises(LmsError):
         linear().scaled(-1)
+
+
+def test_reference_in_periods_of_the_locked_dco():
+    transfer = linear()
+    learnt, at_run = lms.trim(transfer, PERIOD, 0.147, NOMINAL_GAIN)
+    same, at_lock = lms.trim(transfer, PERIOD, 0.147, NOMINAL_GAIN, reference_period_s=1.05 * PERIOD)
+    assert same == learnt
+    assert at_lock == pytest.approx(at_run / 1.05, rel=0.01)
+    with pytest.raises(LmsError):
+        lms.trim(transfer, PERIOD, 0.147, NOMINAL_GAIN, reference_period_s=float("nan"))

@@ -204,6 +204,17 @@ module hull_chime_logic_tb;
     real         bend;
     realtime     start_time;
 
+    // FINE held by the first LMS
+    logic [7:0]  lms_fine = '0;
+    bit          lms_fine_seen = 1'b0;
+    int          lms_offset;
+
+    always @(posedge ref_clock)
+        if (!lms_fine_seen && dut.control.state == 4'(STATE_LMS)) begin
+            lms_fine      <= fine;
+            lms_fine_seen <= 1'b1;
+        end
+
     initial begin
         #20000;
         reset_n = 1'b1;
@@ -228,6 +239,14 @@ module hull_chime_logic_tb;
         read_register(MEASURED_RHO, data);
         check($abs(real'(data) - KI * 256.0 * 4194304.0 / measured) <= 1.0, "rho",
               $sformatf("%0d for K %.0f", data, measured));
+        read_register(MEASURED_ALPHA, data);
+        lms_offset = (int'(data) * 5 + 512) / 1024;
+        check(lms_fine_seen && int'(lms_fine) - int'(dut.gain_locked_fine) == lms_offset
+              && lms_offset * measured / 4194304.0 > 0.09
+              && lms_offset * measured / 4194304.0 < 0.11, "lms_offset",
+              $sformatf("FINE %0d in the LMS, %0d locked, offset %0d codes for alpha %0d (%.3f cycle)",
+                        lms_fine, dut.gain_locked_fine, lms_offset, data,
+                        lms_offset * measured / 4194304.0));
         expected_gain = TDC_STEP * 32.0 / REF_PERIOD * 65536.0;
         read_register(MEASURED_TDC_GAIN, data);
         check($abs(real'(data) / expected_gain - 1.0) < 0.02, "tdc_gain",
