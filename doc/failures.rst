@@ -353,12 +353,48 @@ Trimmed TDC gain on the rebuilt TDC (open)
    meets both. Leaving out the point at the shortest pulse gives 6.2, 2.5 and 1.8 %, read from the same runs
    with the bench's functions. The fix belongs in the TDC's lower end and the gate's blanking, not in the LMS.
 
-Loop gain from the step of the whole sweep (open)
+Loop gain from the step of the whole sweep (fixed)
    At slow the bandwidth came out at 1.53 MHz, under its 1.6 MHz limit, with a detector gain of 0.82. The
    loop is scaled by the step fitted over the tdc bench's whole monotonic run (124 to 853 ps at slow, 6.73
    ps), while the learnt g follows the window from the shortest pulse to one period past it, where the step is
    5.70 ps. The old sweep stopped at 690 ps and hid the difference. Taking the step over that window gives
    1.90, 1.84 and 2.04 MHz at tt, slow and fast, computed from the saved runs and not yet a bench figure.
+   The loop locks where g * CODE equals TARGET, at about 250 ps at slow, where the step is 5.63 ps.
+   The bench now fits the step over the swept points within a quarter period of the lock point.
+   With the CI run's transfers and g this gives 1.97, 1.82 and 2.06 MHz at tt, slow and fast, in
+   place of 1.75, 1.50 and 1.88. The model bench, rerun with the changed LMS offset as well, gives
+   1.91, 1.83 and 1.86 MHz (model page).
+
+LMS model not the logic's LMS
+   The model's LMS corrected g from second differences of the measured phase, with a second gear
+   for the last 200 cycles, while ``rtl/lms_cal.sv`` compares each first difference with a running
+   mean and has one gear. On the transfers of the CI run, at the same 32-code offset and the same
+   reference, the logic's arithmetic gives 6.3, 3.0 and 4.1 % (tt, slow, fast) where the model
+   gave 7.2, 3.8 and 4.1 %. ``learn_gain`` is now the RTL bit for bit, and a test runs both on the
+   same samples.
+
+Trimmed TDC gain: offset of 32 codes (fixed)
+   With the LMS held 32 codes off lock, the rebuilt DCO (0.56 to 1.31 MHz per code) moves 0.18,
+   0.29 and 0.42 cycle a period at slow, tt and fast. At tt that is close to 2/7, so the edge
+   visits about seven places in the TDC window, and with the logic's arithmetic the residual at
+   1.0 of the measured step runs from 0.0 to +5.5 % over four start phases. The DCO also runs
+   0.9 % (tt) to 1.3 % (fast) faster while g is learnt than in lock, where g is used. Taken in
+   periods of the locked DCO, the CI run's transfers give 7.3, 2.5 and 5.5 %. The sequencer now
+   sets the offset from alpha, so the DCO moves about 0.1 cycle a period at any K_DCO (11, 18 and
+   8 codes at tt, slow and fast). The model bench, rerun on the changed logic, gives 1.16, 2.86
+   and 0.92 % (model on schematic block figures, model page).
+
+Trimmed TDC gain at slow, set by the TDC's low end (open)
+   At slow the residual stays between 2.5 and 3.7 % for every offset tried from 0.1 to 0.2 cycle a
+   period. The slow TDC reads 13 at the shortest pulse (123 ps) and 14 at 150 ps, then 24 at 177 ps, so
+   the codes just after each wrap sit in a dead zone followed by a jump of ten codes, and the steps
+   above it grow from 5.7 to 7.0 ps. With the same points replaced by their least-squares line over the
+   window, the bench's functions give 1.1 % at slow (1.2 % at tt and fast). The cause is the TDC's
+   front end at short pulses, which is redrawn in later work. Two other changes were tried on the CI
+   run's transfers and dropped because they did worse at some corner: raising the offset by one code
+   every 64 or 32 cycles (up to 11 % at tt, because the mean has to follow each step), and holding the
+   DCO above lock for half the run and below it for the other half (the LMS remembers mostly the second
+   half, so the frequency error does not cancel, and slow stays at 2.7 %).
 
 Logic bench
 -----------

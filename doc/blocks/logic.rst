@@ -35,7 +35,7 @@ the Icarus testbench at N = 32, where the whole start took 839 reference cycles 
      - frequency lock of FINE, two codes counted over 16 periods, two divisions
      - 159
    * - LMS
-     - g learnt with FINE held 32 codes off the locked code
+     - g learnt with FINE held off the locked code by about 0.1 cycle a period
      - 406
    * - acquisition
      - loop closed, 64 cycles in the wide gear, then 64 locked cycles to qualify
@@ -82,9 +82,15 @@ with fn = 0.53 MHz, zeta = 1.2 and T = 10 ns. At 0.43 MHz per code (K = 18036) t
 alpha = 4758 (18.59 codes per cycle) and rho = 66 (0.258). A frequency lock that ends at code 0
 or 252 is a saturation, which the sequencer handles as described below.
 
-The LMS holds FINE 32 codes above the locked code (below it, if that would pass 255), which puts
-the DCO about 0.14 cycle a period off N * f_ref, so the fraction sweeps a whole period about every
-seven cycles. With the loop open every increment of C - g * CODE should be equal. Where g is
+The LMS holds FINE above the locked code (below it, if that would pass 255) by alpha * 5 / 1024
+codes, rounded and kept within 1 to 64. Because alpha is Kp / (K_DCO * T_ref), that offset puts the
+DCO 1.25 * Kp, about 0.1 cycle a period, off N * f_ref at any K_DCO, so the fraction sweeps a whole
+period about every ten cycles and wraps about 40 times in the run. For example, alpha = 4804 gives
+23 codes, and at 0.43 MHz per code 0.099 cycle. A fixed offset does not work on the rebuilt DCO,
+whose K_DCO spreads from 0.56 to 1.31 MHz per code over the corners: 32 codes gave 0.18 to 0.42
+cycle, near 2/7 at tt, so the edge visited only a few places in the TDC window and the result
+depended on where it started. g is also learnt about 0.3 % high, because the DCO runs faster by
+the offset while it is learnt (design failures, Trimmed TDC gain). With the loop open every increment of C - g * CODE should be equal. Where g is
 wrong, an increment differs from the running mean by (g_true - g) times the step of CODE, which is
 large at each wrap of the fraction. The update is
 
@@ -416,10 +422,12 @@ plant, RTL in Icarus 13).
      - 17862 measured against 17876 in the plant (0.1 % low)
    * - alpha, rho from the measured K_DCO
      - 4804 and 67, each within one LSB of the formula
+   * - FINE held by the LMS
+     - 23 codes above the locked code for alpha = 4804 (0.098 cycle a period)
    * - g from the LMS
-     - 990 against 985.7 (0.4 % high)
+     - 987 against 985.7 (0.1 % high)
    * - phase error across the gear change
-     - at most 0.011 cycle
+     - at most 0.018 cycle
    * - divide ratio 33 and 23
      - refused, divide_ratio_refused set, lock kept
    * - divide ratio 27
@@ -436,18 +444,18 @@ plant, RTL in Icarus 13).
        each
      - every band found brackets the target, search at most 106 cycles
    * - target 1 MHz below band 20, mid-code count of band 20 nearer
-     - band 20 rejected at FINE 0, lock in band 19 after 852 cycles, g 986 against 985.7
+     - band 20 rejected at FINE 0, lock in band 19 after 852 cycles, g 983 against 985.7
    * - target 1 MHz above band 19, mid-code count of band 19 nearer
      - band 19 rejected at FINE 255, band 20 kept after 119 cycles
    * - target below band 0
      - band error at the end of the search
    * - DCO 4 % fast from the gain measurement on
-     - frequency lock saturates low, band 17 to 16, LMS run in band 16, g 0.4 % high, lock after
+     - frequency lock saturates low, band 17 to 16, LMS run in band 16, g 0.1 % high, lock after
        919 cycles
    * - MEASURED_CODE after the cold start and after the band step
      - band in use and the fine code locked in it
    * - preset mode from band 17, fine 170
-     - lock after 112 cycles
+     - lock after 111 cycles
    * - code step with zero phase error
      - FINE unchanged one edge after the sample, moved two edges after
 

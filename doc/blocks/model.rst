@@ -103,27 +103,35 @@ the settling run on transistors is compared with.
 LMS of the TDC gain
 -------------------
 
-The logic learns g while the DCO is held a fixed number of fine codes above its lock code, so the
-DCO edge moves through whole periods against REF. The true phase then advances by the same amount
-every cycle and its second difference is zero. The logic's measured phase has a second
-difference of
+The logic learns g while the DCO is held off its lock code, so the DCO edge moves through whole
+periods against REF. The true phase then advances by the same amount every cycle, and where g is
+wrong the measured increments are uneven. ``learn_gain`` in ``hull_chime/lms.py`` is
+``rtl/lms_cal.sv`` bit for bit:
 
 .. code-block:: text
 
-   eps[k] = (C[k] - 2 C[k-1] + C[k-2]) - g * (CODE[k] - 2 CODE[k-1] + CODE[k-2])
+   inc[k]  = (C[k] - C[k-1]) - g * (CODE[k] - CODE[k-1])
+   d[k]    = inc[k] - mean
+   g      += 2^-15 * d[k] * (CODE[k] - CODE[k-1])
+   mean   += d[k] / 8
 
-which is nonzero mostly where the fraction wraps and CODE jumps by a period's worth of codes.
-Each cycle g moves by eps times the second difference of CODE. g is held in sixteen fractional
-bits (UQ0.16) and the phase in twelve, the update is rounded and shifted right by 10 for the
-first 200 cycles and by 13 for the last 200. Rounding matters here, because a plain shift would
-pull g down by one LSB on every small negative product.
+with g in 24 fractional bits, read out rounded to UQ0.16, the increment in twelve fractional bits,
+three samples skipped, one to seed the mean and about 400 updates. ``tests/test_lms_rtl.py`` runs
+``lms_cal`` in Icarus on the samples of a bowed transfer and checks that both give the same g.
+The wraps of the fraction carry most of the correction, because CODE jumps there by a period's
+worth of codes.
+
+The sequencer holds FINE off the lock code by alpha * 5 / 1024 codes, which moves the DCO by about
+0.1 cycle a reference period at any K_DCO (see the logic page), so there are about 40 wraps in the
+run. On a linear TDC of 4.5 and 5.5 ps, with K_DCO of 0.45, 0.89 and 1.31 MHz per code and five
+start phases, this offset leaves under 1 % against the reference below
+(``tests/test_bench_model.py``). The model applies the same rule to the alpha that it computes
+from the measured K_DCO.
 
 The error after trim is the learnt g against the least-squares step of the transfer from the
-shortest pulse to one DCO period past it, the span that the loop's phase measurement uses. With
-a linear TDC of 5 ps the residual is under 1 % for a starting error of plus or minus 15 %
-(``tests/test_lms.py``). The DCO offset must give enough wraps in the 400 cycles. At 32 codes
-the edge moves 0.15 cycle a reference period, which gives about 60 wraps, while 1.2 codes
-(0.017 cycle) leaves a residual over 3 %.
+shortest pulse to one period of the locked DCO past it, the span that the loop's phase measurement
+uses, in periods of the locked DCO. The DCO runs about 0.3 % faster while g is learnt than in
+lock, so g comes out about 0.3 % high, and that is part of the error.
 
 Model bench
 -----------
@@ -146,13 +154,16 @@ timing check reads (the gated pulse, RST and the two top plates).
    ten settling cycles at 300 ps) and read with the tdc bench's own measurements, reset check
    included. The gate blanks the points below the shortest pulse, so the transfer that the LMS
    sees starts there, as it does for the logic.
-5. The LMS runs on the measured transfer, with its step scaled to 0.9, 1.0 and 1.1 of the
-   measured one, the spread that the specification allows before trim, each from four start
-   phases of the DCO edge (0.1, 0.3, 0.5 and 0.7 cycle), because the wraps that it sees depend
-   on where it starts.
-6. The model runs on the local gain with alpha and rho scaled by the measured K_DCO, rounded to
+5. The LMS runs on the measured transfer at the sequencer's offset, with its step scaled to
+   0.9, 1.0 and 1.1 of the measured one, the spread that the specification allows before trim,
+   each from four start phases of the DCO edge (0.1, 0.3, 0.5 and 0.7 cycle), because the wraps
+   that it sees depend on where it starts.
+6. The loop locks where g * CODE equals TARGET (its reset value in ``rtl/registers.sv``), and
+   the TDC step there is fitted over the swept points within a quarter period of that interval,
+   because lock is lost beyond a quarter cycle of error.
+7. The model runs on the local gain with alpha and rho scaled by the measured K_DCO, rounded to
    the fractional bits that ``rtl/loop_filter.sv`` declares (ALPHA_FRAC, RHO_FRAC), and with the
-   g learnt at 1.0 against the fitted step at the lock frequency.
+   g learnt at 1.0 against the step of item 6 in periods of the locked DCO.
 
 .. list-table::
    :header-rows: 1
@@ -169,8 +180,10 @@ timing check reads (the gated pulse, RST and the two top plates).
      - fitted step, code at zero interval and DNL of the short sweep
    * - tdc_gain_learnt
      - g after the LMS on the measured transfer, in DCO periods while it runs
+   * - tdc_lock_step_ps
+     - TDC step where the loop locks (item 6)
    * - alpha, rho, detector_gain
-     - the calibrated gains and g / step
+     - the calibrated gains, and g over the step where the loop locks
    * - bandwidth_mhz, peaking_db
      - the calibrated loop (rows loop_bandwidth and loop_peaking)
    * - settling_us, settling_5pct_us
@@ -201,7 +214,8 @@ Results
 
 The figures come from the model, fed with block figures measured on the schematic of the rebuilt
 DCO and TDC, in the runs ``signoff sim signoff/hull_chime.toml model --corner CORNER --samples 0
--j 1``. Each corner made 11 DCO runs and one TDC sweep.
+-j 1``, one corner after the other. Each corner made 11 DCO runs and one TDC sweep. The LMS held
+FINE 11, 18 and 8 codes above the lock code at tt, slow and fast, from alpha.
 
 .. list-table::
    :header-rows: 1
@@ -228,66 +242,74 @@ DCO and TDC, in the runs ``signoff sim signoff/hull_chime.toml model --corner CO
      - 1.3141
    * - TDC step (ps), offset (LSB), DNL (LSB), converted points
      -
-     - 5.23, 1.3, 0.72, 30
-     - 6.73, -0.1, 1.01, 28
-     - 4.84, 6.4, 0.40, 30
+     - 5.18, 1.9, 0.35, 29
+     - 6.70, -0.5, 0.60, 28
+     - 4.86, 6.1, 0.21, 30
+   * - g learnt (DCO periods while learnt)
+     -
+     - 0.014908
+     - 0.017303
+     - 0.014587
+   * - TDC step where the loop locks (ps), g / step in lock
+     -
+     - 4.67, 0.997
+     - 5.63, 0.961
+     - 4.68, 0.975
    * - alpha, rho (codes per cycle)
      -
      - 8.945, 0.1250
      - 14.250, 0.1992
      - 6.094, 0.0859
-   * - g learnt (DCO periods), g / step at lock
-     -
-     - 0.015335, 0.917
-     - 0.017593, 0.817
-     - 0.015106, 0.976
    * - bandwidth (MHz)
      - 1.6 to 2.4
-     - 1.733
-     - 1.528 (missed)
-     - 1.865
+     - 1.908
+     - 1.830
+     - 1.863
    * - peaking (dB)
      - at most 1.5
-     - 1.14
-     - 1.24
+     - 1.08
+     - 1.10
      - 1.10
    * - settling of a 0.2-cycle step to 5 % and 2 % (us)
      -
-     - 1.19, 1.70
-     - 1.29, 1.77
+     - 1.11, 1.64
+     - 1.14, 1.66
      - 1.13, 1.64
    * - settling run length (ns)
      -
-     - 1510
-     - 1610
+     - 1430
+     - 1460
      - 1450
    * - TDC gain error after trim (%)
      - at most 2
-     - 9.2 (missed)
-     - 5.3 (missed)
-     - 4.1 (missed)
+     - 1.16
+     - 2.86 (missed)
+     - 0.92
    * - CPU time of the run (s)
      -
-     - 545
-     - 538
-     - 643
+     - 535
+     - 551
+     - 592
 
-The LMS residual by step of the spread (0.9, 1.0 and 1.1 of the measured step) was +6.6, +7.2 and
-+9.2 % at tt, -2.8, -4.8 and -5.3 % at slow and +4.1, +3.9 and +3.6 % at fast, each the worst of the
-four start phases. The CPU time is the user time of the whole signoff run, while other runs shared
-the machine.
+The LMS residual by step of the spread (0.9, 1.0 and 1.1 of the measured step) was -0.87, -1.16
+and +0.49 % at tt, -2.15, -2.74 and -2.86 % at slow and +0.92, +0.84 and -0.55 % at fast, each the
+worst of the four start phases. The CPU time is the user time of the whole signoff run, while other
+runs shared the machine. The jitter and lock-time rows are not measured, because their hooks are
+not built.
 
-Two things limit these figures, and both come from the lower end of the rebuilt TDC. The shortest
-pulse that the gate passes reads a runt at tt (code 39 at 70 ps, while 97 ps reads 13), and up to
-about 180 ps the transfer is steeper than above it at every corner (about 3.4 ps a code at tt against
-5.2 ps). The LMS sees both while the DCO is held off frequency, so its residual against the step over
-its window reaches 9.2 % at tt, 5.3 % at slow and 4.1 % at fast. Without the point at the shortest
-pulse the same runs give 6.2, 2.5 and 1.8 %. The loop is scaled by the step fitted over
-the whole monotonic run of the sweep, which now reaches 860 ps, and at slow that step (6.73 ps) is
-18 % longer than the learnt g, which is why the bandwidth falls under 1.6 MHz there. Over the loop's
-own window, from the shortest pulse to one period past it, the step is 4.82 ps at tt, 5.70 ps at
-slow and 4.48 ps at fast. Read from the same runs with the bench's functions, that window would give
-1.90, 1.84 and 2.04 MHz. The bench does not use it yet.
+The loop now locks at codes 44, 38 and 45 (tt, slow, fast), about 210, 250 and 180 ps after REF,
+and the TDC step there is 4.67, 5.63 and 4.68 ps. The step over the whole sweep (5.18, 6.70 and
+4.86 ps) no longer sets the loop gain, because the loop never works at the long intervals that
+dominate it. g / step in lock is 0.96 to 1.00, so the bandwidth stays within 5 % of the 1.91 MHz
+design.
+
+The trimmed gain at slow is the one figure that misses. The slow TDC reads 13 at its shortest
+pulse (123 ps), 14 at 150 ps and 24 at 177 ps, so the codes just after each wrap of the fraction
+fall in a dead zone followed by a jump of ten codes, and the steps above grow from 5.7 to 7.0 ps.
+The LMS learns g from the codes at both ends of the window, while the reference is a fit over the
+whole window. With the same points replaced by their least-squares line, the bench's functions
+give 1.1 % at slow. The low end of the TDC is redrawn in later work. The design failures list the
+attempts.
 
 What the bench does not cover yet:
 
