@@ -85,14 +85,10 @@ or 252 is a saturation, which the sequencer handles as described below.
 The LMS holds FINE above the locked code (below it, if that would pass 255) by alpha * 5 / 1024
 codes, rounded and kept within 1 to 64. Because alpha is Kp / (K_DCO * T_ref), that offset puts the
 DCO 1.25 * Kp, about 0.1 cycle a period, off N * f_ref at any K_DCO, so the fraction sweeps a whole
-period about every ten cycles and wraps about 40 times in the run. For example, alpha = 4804 gives
-23 codes, and at 0.43 MHz per code 0.099 cycle. A fixed offset does not work on the rebuilt DCO,
-whose K_DCO spreads from 0.56 to 1.31 MHz per code over the corners: 32 codes gave 0.18 to 0.42
-cycle, near 2/7 at tt, so the edge visited only a few places in the TDC window and the result
-depended on where it started. g is also learnt about 0.3 % high, because the DCO runs faster by
-the offset while it is learnt (design failures, Trimmed TDC gain). With the loop open every increment of C - g * CODE should be equal. Where g is
-wrong, an increment differs from the running mean by (g_true - g) times the step of CODE, which is
-large at each wrap of the fraction. The update is
+period about every ten cycles and wraps about 40 times in the run. With the loop open every
+increment of C - g * CODE should be equal. Where g is wrong, an increment differs from the running
+mean by (g_true - g) times the step of CODE, which is large at each wrap of the fraction. The update
+is
 
 .. code-block:: text
 
@@ -102,6 +98,12 @@ large at each wrap of the fraction. The update is
 
 over 400 cycles, with g kept to 24 fractional bits. A result outside 0.75 to 1.375 times g_nom
 is the LMS error.
+
+For example, alpha = 4804 gives 23 codes, which is 0.099 cycle at 0.43 MHz per code. A fixed offset
+does not work on the rebuilt DCO, whose K_DCO spreads from 0.56 to 1.31 MHz per code over the
+corners. 32 codes gave 0.18 to 0.42 cycle, near 2/7 at tt, so the edge visited only a few places in
+the TDC window and the result depended on where it started. g comes out about 0.3 % high, because
+the DCO runs faster by the offset while it is learnt (design failures, Trimmed TDC gain).
 
 Closing the loop and tracking
 -----------------------------
