@@ -166,7 +166,8 @@ Results
 -------
 
 Behavioural: the product RTL in Icarus against the plant, from
-``signoff sim signoff/hull_chime.toml logic --corner tt``, which took 37 to 41 s of one core in the runs made.
+``signoff sim signoff/hull_chime.toml logic --corner tt``, which took 37 to 44 s of one core in the runs made.
+The table is the run made with the LMS offset set from alpha.
 
 .. list-table::
    :header-rows: 1
@@ -182,17 +183,17 @@ Behavioural: the product RTL in Icarus against the plant, from
    * - measured latency
      - 2 cycles
    * - slow, N = 32
-     - band 23 (3.138 to 3.234 GHz), g error +0.4 %, loop-gain factor 1.005
+     - band 23 (3.138 to 3.234 GHz), g error +0.2 %, loop-gain factor 1.003
    * - tt, N = 32
-     - band 18, K_DCO error +0.7 %, g error +0.6 %, loop-gain factor 0.993
+     - band 18, K_DCO error +0.7 %, g error +0.0 %, loop-gain factor 0.988
    * - fast, N = 24
-     - K_DCO error +0.2 %, g error +0.5 %
+     - K_DCO error +0.2 %, g error +0.4 %
    * - measured DCO, N = 26, 31 and 32: K_DCO error
      - +0.0, -1.0 and -0.9 %
    * - largest abs(e) across the gear change
-     - 0.026 cycle
+     - 0.008 cycle
    * - drift case length
-     - 15,097 cycles
+     - 14,680 cycles
    * - band_beyond_top
      - band error at cycle 146, lock never reported
 
