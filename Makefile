@@ -5,7 +5,7 @@ VENV := build/venv
 BIN := $(abspath $(VENV))/bin
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all setup logic tables test model loop loop-full locked signoff pending clean
+.PHONY: all setup logic tables test model loop loop-full settle-slow settle-fast locked signoff pending clean
 
 all: setup logic
 
@@ -35,6 +35,13 @@ loop: setup logic
 # the same run for the model's whole settling time (145 cycles, over two hours of one core)
 loop-full: setup logic
 	signoff sim signoff/hull_chime.toml loop --corner tt --at run_cycles=145 --out build/signoff/loop_full
+
+# the settling runs at slow and fast, on the blocks measured and fitted at the corner
+settle-slow: setup logic
+	signoff sim signoff/hull_chime.toml loop --corner slow --out build/signoff/settle_slow
+
+settle-fast: setup logic
+	signoff sim signoff/hull_chime.toml loop --corner fast --out build/signoff/settle_fast
 
 locked: setup logic
 	signoff sim signoff/hull_chime.toml locked --corner tt

@@ -29,11 +29,11 @@
 * Length in reference cycles. The model's settling time for this loop is 1.11 us to 5 %,
 * and with the 32 judged cycles the run should last 145 cycles (make loop-full), but that
 * costs over two hours of one core with the loop's 820 MOSFETs, so CI runs 80 cycles.
-* The presets and the REF timing are the typical corner's, so the whole run is made there
-* alone. At slow and fast the deck stops after 2 ns and its figures are left unmeasured.
+* The presets and the REF timing are the typical corner's, and the loop bench runs this
+* deck at tt alone (benches/settle.sp serves slow and fast).
 .param run_cycles=80
 .param run_length={run_cycles}
-.param tstop={abs(vdd - 1.2) < 0.001 ? run_length * 10n : 2n}
+.param tstop={run_length * 10n}
 .tran 8.333p {tstop} 0 8.333p
 
 .control

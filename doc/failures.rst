@@ -309,6 +309,13 @@ Locked run stopped by its time-out
    The first locked run on the rebuilt blocks was stopped after 30 minutes, the bench's time-out, at 122 ns of
    200 points a cycle. The time-out is now 90 minutes.
 
+Model comparison read from the end of acquisition
+   The first comparison at slow gave 175 %, with a step of -0.007 cycle. The reader took the loop's start from
+   the sequencer state that the log ends in, but in preset mode the sequencer moves from ACQUIRE to TRACK once
+   lock qualifies (800 ns into that run), so the response was read from there. The loop runs in either state,
+   and the response now starts at the second row of the first one. A log that leaves both states voids the
+   comparison.
+
 Loop model and its bench
 ------------------------
 

@@ -210,10 +210,12 @@ class LoopModel:
 
     # time responses
 
-    def phase_step_response(self, cycles, step_cycles=START_STEP_CYCLES, quantised=False):
+    def phase_step_response(self, cycles, step_cycles=START_STEP_CYCLES, quantised=False, drift_cycles=0.0):
         """Phase error e[k] that the logic sees after a phase step at edge 0, in DCO cycles.
 
-        The loop is at rest before the step, so e[0] equals the step. With
+        The loop is at rest before the step, so e[0] equals the step. A DCO
+        that runs off N f_ref at the preset code adds drift_cycles to its phase
+        every reference period, a frequency step at edge 0. With
         quantised=True the logic's arithmetic is used: the TDC's code steps,
         the filter's error with ten fractional bits, the integrator with
         sixteen and FINE with four, dithered to whole codes by a first-order
@@ -224,6 +226,7 @@ class LoopModel:
         step = _number("step_cycles", step_cycles)
         if step == 0:
             raise LoopError("step_cycles is zero")
+        drift = _number("drift_cycles", drift_cycles)
 
         phase = 0.0
         integrator = 0.0
@@ -248,7 +251,7 @@ class LoopModel:
                 fine = integrator + self.alpha * error
             errors[k] = error
             in_flight.append(fine)
-            phase += self.dco_gain * in_flight.pop(0)
+            phase += self.dco_gain * in_flight.pop(0) + drift
             if not math.isfinite(phase) or abs(phase) > 1e6:
                 errors[k + 1:] = np.inf
                 break

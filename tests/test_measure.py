@@ -280,22 +280,20 @@ def square(time, edges, period, high, vdd=1.2, rise=20e-12):
     return vdd * (up - down)
 
 
-def test_bench_loop_reads_its_files(tmp_path, monkeypatch, capsys):
+def test_bench_loop_reads_its_files(tmp_path):
     n = 32
     time = np.arange(0, 400e-9, 5e-12)
     ckv = square(time, 0.2e-9, 1 / (n * F_REF) * (1 + 1e-4), 0.5 / (n * F_REF))
     ref = square(time, 0.0, 1 / F_REF, 0.5 / F_REF)
     write_columns(tmp_path / "loop_edges.txt", ["v(ckv)", "v(ref)"], time, [ckv, ref])
     (tmp_path / "loop_setup.txt").write_text("divide_ratio = 32\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bench_loop.main() == 0
-    line = capsys.readouterr().out.strip()
-    assert line.startswith("lock_error_ps = ")
-    assert 9.0 < float(line.split("=")[1]) < 9.5
+    dco, ref, divide_ratio = bench_loop.transistor_edges(tmp_path)
+    assert divide_ratio == 32
+    assert 9.0 < measure.lock_error_ps(dco, ref, divide_ratio) < 9.5
 
     (tmp_path / "loop_setup.txt").unlink()
-    assert bench_loop.main() == 1
-    assert "loop_setup.txt" in capsys.readouterr().err
+    with pytest.raises(ValueError, match="loop_setup.txt"):
+        bench_loop.transistor_edges(tmp_path)
 
 
 def locked_run(folder, imposed=0.2, fine_step=+1, count_slip=False):

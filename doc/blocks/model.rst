@@ -97,8 +97,10 @@ Logic arithmetic
 logic's arithmetic: the measured phase moves in whole TDC steps, the filter's error is rounded
 down to ten fractional bits and limited to plus or minus 8 cycles, the integrator keeps sixteen
 fractional bits and FINE four, and a first-order sigma-delta turns FINE into whole codes. With
-those steps a 0.2-cycle phase step ends in a limit cycle of about one TDC step, which is what
-the settling run on transistors is compared with.
+those steps a 0.2-cycle phase step ends in a limit cycle of about one TDC step.
+``drift_cycles`` adds a frequency step at the same edge, a DCO that runs off N f_ref at its
+preset code. The loop bench compares its settling runs with the exact recursion from the
+run's own step and drift (see the settling run's note).
 
 LMS of the TDC gain
 -------------------
