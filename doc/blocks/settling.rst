@@ -62,6 +62,11 @@ Icarus through d_cosim with the same bridges as the transistor deck.
      - CODE from the swept transfer, linear between the points of its monotonic run and rounded
      - the TDC sweep (31 intervals from 50 to 860 ps)
 
+The pulse gate and TDC stay behavioural as well. On transistors they would bring the bias and the pump
+reference with them, about 470 MOSFETs, and at the project's 50 points a DCO cycle a 151-cycle run holds
+about 181,000 time points. At 16 us a MOSFET and point that is about 23 minutes of one core, an estimate
+that has not been run, and with the 8 to 10 minutes of block runs it would pass the 30 minutes allowed.
+
 The phase that the pulse gate and the counter see is taken at the nominal REF edge from the present time
 and frequency, so it does not depend on where in its time step the input bridge sees REF cross. CODE and
 COUNT are held from each rising REF edge, and the logic samples them on the next, as it samples the SAR.
