@@ -80,7 +80,7 @@ lock code, and the start phase is set so that the logic measures 0.2 cycle at th
 loads its accumulator.
 
 What the behavioural run leaves out: the DNL of the TDC within the 27 ps between swept points, its runt at
-the shortest pulse, the lag of the DCO's fine servo, supply and bias coupling between blocks, and the
+the shortest pulse, any lag in the DCO's answer to a fine step, supply and bias coupling between blocks, and the
 trapezoidal error of the ring.
 
 Model agreement
@@ -107,8 +107,8 @@ Results
 The runs below are ``make settle-slow`` and ``make settle-fast`` (``signoff sim signoff/hull_chime.toml loop
 --corner CORNER``) on the netlists of this commit. Both runs are behavioural, with the block figures from the
 schematic. The tt column is a 20-cycle check of the transistor run (``--at run_cycles=20``), too short for
-the lock error. Its agreement was read afterwards from the run folder with the bench's own functions, over
-its 13 cycles of response. The 80-cycle tt run is made in CI and was not run here.
+the lock error, so the bench printed the agreement over its 13 cycles of response and then failed on the
+lock error, as it must. The 80-cycle tt run is made in CI and was not run here.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ its 13 cycles of response. The 80-cycle tt run is made in CI and was not run her
      - 7.8 over 144 cycles
      - 10.3 over 144 cycles
    * - CPU time of the bench (min)
-     - 23.3 (two runs at once)
+     - 24.7 (20.6 of wall time)
      - 8.0
      - 10.4
 
