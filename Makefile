@@ -5,7 +5,7 @@ VENV := build/venv
 BIN := $(abspath $(VENV))/bin
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all setup logic tables test model loop loop-full locked signoff pending clean
+.PHONY: all setup logic tables test model loop loop-full locked crossings crossing-runs signoff pending clean
 
 all: setup logic
 
@@ -38,6 +38,47 @@ loop-full: setup logic
 
 locked: setup logic
 	signoff sim signoff/hull_chime.toml locked --corner tt
+
+# each block's shortest bench where the specification's ranges cross, two runs at a time, outside CI
+CROSSING_CONFIG := benches/crossings/crossings.toml
+CROSSING_CORNERS := slow_cold fast_hot slow_bcs fast_wcs
+CROSSING_BENCHES := dco tdc front_end capture clock bias pump_ref
+crossing_logs = $(foreach bench,$(1),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+CROSSING_LOGS := $(call crossing_logs,$(CROSSING_BENCHES))
+PRESET_LOGS := $(call crossing_logs,tdc front_end)
+CAPTURE_LOGS := $(call crossing_logs,capture)
+CROSSING_INPUTS := $(CROSSING_CONFIG) $(wildcard spice/*.spice benches/*.sp benches/dev/*.sp benches/crossings/*.sp)
+
+crossings: setup logic
+	$(MAKE) -j2 crossing-runs
+	$(BIN)/python -m hull_chime.crossings build/crossings --out doc/crossings_results.rst
+
+crossing-runs: $(CROSSING_LOGS)
+
+# A failed run still leaves its log, with the exit status as its last line, so the table lists it.
+crossing_run = signoff sim $(CROSSING_CONFIG) $(1) --corner $(2) $(3) -j 1 --out build/crossings/$(1).$(2) \
+  > $@.part 2>&1; echo "exit = $$?" >> $@.part; mv $@.part $@
+
+$(filter-out $(PRESET_LOGS) $(CAPTURE_LOGS),$(CROSSING_LOGS)): build/crossings/%.log: $(CROSSING_INPUTS)
+	@mkdir -p build/crossings
+	-$(call crossing_run,$(word 1,$(subst ., ,$*)),$(word 2,$(subst ., ,$*)))
+
+# The tdc and front_end decks preset the pump reference from the supply alone, which is far from
+# where it settles at a crossing (93 mV at fast_hot), so they start where pump_ref settled.
+preset = vg0=$$(sed -n 's/.*vb_settled_v=\([0-9.e+-]*\).*/\1/p' $<);
+
+$(call crossing_logs,tdc): build/crossings/tdc.%.log: build/crossings/pump_ref.%.log $(CROSSING_INPUTS)
+	-$(preset) $(call crossing_run,tdc,$*,--at vg0=$$vg0)
+
+$(call crossing_logs,front_end): build/crossings/front_end.%.log: build/crossings/pump_ref.%.log $(CROSSING_INPUTS)
+	-$(preset) $(call crossing_run,front_end,$*,--at vg0=$$vg0)
+
+# The capture bench's top band follows the highest frequency of the dco run at the same crossing,
+# because the deck's own choice follows the supply alone. It is rounded down to 10 MHz past a
+# multiple of 100 MHz, so the gated edge still walks a tenth of a period a REF cycle.
+$(CAPTURE_LOGS): build/crossings/capture.%.log: build/crossings/dco.%.log $(CROSSING_INPUTS)
+	-ftop=$$(sed -n 's/.*fmax_ghz=\([0-9.]*\).*/\1/p' $< | awk '{ printf "%.2fe9", int(($$1 - 0.01) * 10) / 10 + 0.01 }'); \
+	  $(call crossing_run,capture,$*,--at ftop=$$ftop)
 
 signoff: setup logic
 	signoff run signoff/hull_chime.toml

@@ -398,3 +398,56 @@ Servoed loads and a mirrored bias current in the frequency path
    and the bias core's mirrors, through their flicker noise. The DCO was rebuilt with switched rppd loads, all
    currents from (VCML - VSW) / R and a servo on a small fine share only. The figure on the rebuilt DCO is in
    the block note.
+
+Crossings
+---------
+
+Pump reference preset at the crossings
+   The first tdc and front_end runs at the crossings started the pump reference from the decks' own preset,
+   which follows the supply alone. At fast_hot that preset (0.581 V) lies 93 mV above the point where the
+   loop settles (0.487 V), and VB_PUMP was still ringing through the sweep (518, 474 and 487 mV at 90, 210 and
+   370 ns). The tdc bench stopped at its own drift check (2.03 mV against 2 mV), and the front end measured
+   378 ps of linear range against 500 ps. At slow_cold the preset is 15 mV low, VB_PUMP rose 9 mV during the
+   first 100 ns of the sweep, and the front end measured 486 ps. The crossing runs now start from the point
+   where bias and pump_ref alone settle at that crossing (``benches/crossings/pump_ref.sp``), and the front end
+   gives 567 and 540 ps there. The decks are unchanged, because their preset fits the sign-off corners.
+
+TDC run stopped at fast_wcs
+   The tdc run at fast_wcs from the deck's own preset stopped at 163.55 ns with "timestep too small" on node
+   ref, during a conversion. VB_PUMP was still creeping up (504 to 520 mV over 150 ns). The run from the
+   settled preset went through (step 4.89 ps, range 513 ps). The stop was not traced further, so it can come
+   back on another trajectory.
+
+Converter without output at slow_cold (open)
+   At ss, -40 C and 1.14 V the CML-to-CMOS converter gives no CKV at 3.2 GHz. CKV stays within 90 mV of ground
+   and CLK_OUT stays at VDD (cml2cmos_dev at slow_cold). It still switches at 1.6 GHz (367 ps from the input
+   crossing to CKV, against 242 ps at slow and 3.2 GHz), reaches 66 % of the rail with a 26 % duty cycle at
+   2.4 GHz, and is dead at 2.8 GHz. Every stage is a self-biased inverter, and its bias is the current that
+   flows through both devices at the trip point. With the ss thresholds at -40 C their sum nearly reaches
+   1.14 V, so the converter draws 31 uA from VDD at its operating point against 106 uA at slow and 189 uA at
+   tt. The small-signal gain from the input difference to CKV at 3.2 GHz (an ac run of the same circuit) is
+   6.1 at tt, 1.5 at slow and 0.19 at slow_cold, with 0.56 in the first stage. More width does not help,
+   because gm and the load grow together. The converter needs a stage that is biased by a current rather
+   than by its supply, for example a differential pair with rppd loads on VCML ahead of the inverters. That
+   changes the CKV timing at tt, on which the loop decks depend, so it is not done here.
+
+SAR and reset late at slow_cold (open)
+   At slow_cold DONE comes 8.64 ns after REF and the reset ends 9.93 ns after REF, against the 9 ns of CP-4
+   and 67 ps before the next REF edge. At slow (105 C) the same figures are 7.82 and 9.00 ns. The SAR logic and
+   the reset's transmission gates have less gate drive when cold at ss and 1.14 V, so every bit takes about
+   10 % longer and the reset about 0.1 ns longer. Step and range still hold there (5.60 ps, 621 ps). Speeding
+   up the SAR moves the TDC figures at tt, so it is listed and not mended.
+
+Count capture at the top band against light passives (open)
+   The capture bench at the DCO's highest frequency counted wrong in 4 of 8 REF cycles at slow_bcs (4.41 GHz)
+   and in 1 of 8 at slow_cold (4.31 GHz, one count 4 low). At slow_bcs every error is one count. Runs of a
+   copy of the capture deck that saved DIV2, Q0 to Q2, GATED and the taps gave the same counts and show why.
+   GATED takes 170 to 310 ps to go from half to 90 % of VDD, because the CKGB pulse that sets it is only one
+   CKV high phase (113 ps at 4.41 GHz) long. At slow_bcs tap 0 then rises 300 to 500 ps after the gated CKV
+   edge, while DIV2 holds its value only from 155 to 337 ps after it. In the bad cycle at slow_cold GATED took
+   248 ps and tap 0 rose 492 ps after the gated edge, past the DIV2 window of 150 to 345 ps, so the bits were
+   taken from different counts. Both runs
+   count without error at 3.71 GHz, which is above the highest frequency that the band search counts
+   (band 24 at mid-code, 3.65 GHz at slow_bcs and slow_cold), so the loop does not meet these frequencies.
+   The capture_count row is still missed there, because it is held at the corner's top band. A faster GATED
+   latch changes the pulse gate of the front end, which is kept as it is at tt.
