@@ -309,6 +309,26 @@ Locked run stopped by its time-out
    The first locked run on the rebuilt blocks was stopped after 30 minutes, the bench's time-out, at 122 ns of
    200 points a cycle. The time-out is now 90 minutes.
 
+CKV stops at slow on the ring's own outputs (open)
+   A 12 ns open-loop run of the locked deck at slow (band 30, fine code 75, logic held in reset, schematic) ran
+   the ring at 3.201 GHz with OUTP swinging from 1.36 to 1.62 V, but CKV stopped toggling after 8 ns and settled
+   between 0.88 and 1.16 V. At ss, 105 C and 1.14 V the converter's first inverter passes the ring's 0.24 V at
+   its input (gp) as only 0.23 V (s1p), so the chain has no gain left at 3.2 GHz and its third stage drifts off
+   the trip point of the last. The converter's own bench drove it with 0.3 V square edges of 30 ps, which hid
+   this. The fix belongs in the converter's first stage (more gain at slow), and it moves the tt results of the
+   closed-loop runs, so it was not made with the locked run. The open-loop run gave no REF timing at slow, and
+   the locked deck starts there from the model bench's presets.
+
+Closed-loop operating point at fast (open)
+   At fast every closed-loop deck stops before its first time point (NaN in the HBT temperature limiting, then
+   gmin stepping, source stepping and the transient operating point all fail at the ring's replica HBT). CI on
+   the rebuilt blocks showed the same for the loop and locked decks. We cut the deck down at fast. The
+   operating point converges with the TDC removed and the ring started by a 400 uA kick in place of its 0.2 V
+   .ic, and fails with either of them back. With the TDC present it still fails when its own .ic, REF's starting
+   level, the pump, the comparator or the SAR control are changed or removed one at a time. The model bench's
+   DCO and TDC decks, which hold each half alone, converge at fast. The cause is not found yet, so the locked
+   run was not made at fast.
+
 Loop model and its bench
 ------------------------
 

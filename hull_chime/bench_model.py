@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hull_chime import bench_dco, bench_tdc, lms, loop_model, measure
+from hull_chime import bench_dco, bench_tdc, lms, locked_presets, loop_model, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -350,6 +350,10 @@ def run(folder, header, netlist, out=sys.stdout):
             print(f"note: {name} is not printed, {hook} is not built yet", file=out)
         else:
             figures[name] = value
+
+    # presets of the locked run, N = 32 at 3.2 GHz
+    presets = locked_presets.model_presets(dco, intervals, codes, tdc, fraction_bits)
+    figures.update({f"locked_{name}": value for name, value in presets.items()})
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=out)

@@ -181,11 +181,75 @@ timing check reads (the gated pulse, RST and the two top plates).
    * - tdc_gain_error_pct
      - largest error of g after trim over the three steps and four start phases (row
        tdc_gain_trimmed)
+   * - locked_band, locked_fine, locked_alpha, locked_rho, locked_tdc_step, locked_target
+     - presets of the locked run at N = 32 (below)
+   * - locked_imposed_code, locked_interval_ps
+     - the code that the logic reads as 0.25 cycle late of the target, and the interval at which
+       the sweep reads it
 
 The rows lock_time and jitter are filled by other parts of the project through two hooks,
 ``hull_chime.cold_start:lock_time_us`` and ``hull_chime.jitter:integrated_jitter_ps``, each
 called with the measured figures, the model and the run folder. While a hook's module is not
 there the bench prints a note and no figure, so the row reads as not measured.
+
+Presets of the locked run
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The locked run starts the loop on transistors in lock at N = 32, so it needs the band, fine code,
+gains, g and target that the logic would hold there, and a REF edge that gives a known phase error.
+Benches share no results, so the bench prints these presets and
+``python3 -m hull_chime.locked_presets`` writes them into ``benches/locked_presets.inc``, which the
+locked deck includes. The deck picks the corner's block by its supply (``.if`` on vdd).
+
+* alpha and rho are the two-cycle design (0.53 MHz, damping 1.2) for the K_DCO over 64 codes, with
+  eight fractional bits. g is the fitted TDC step in 3.2 GHz periods with 16 fractional bits.
+* The target is the mid-window code times g with 12 fractional bits, the same target as the
+  logic's (``code_mid_3g2`` of the tdc bench's functions).
+* The imposed code is the target code plus 0.25 cycle over g. The interval is read from the sweep,
+  not from the fitted line, because the lower end of the TDC is steeper than the line and the
+  logic's first error is g times the code that it reads.
+* The fine code is the lock code less 1.5 MHz of K_DCO, because at the locked run's 200 points a
+  cycle the ring runs about that much faster than at the bench's 50.
+
+The generator then takes a short open-loop run of the locked deck at the corner (logic held in
+reset, 16 ns), moves the fine code by the frequency error it measured from 6 ns on, and moves REF
+so that the last REF edge before the loop closes lies the interval before a DCO edge. A code step
+moves the DCO phase at that edge by under 0.02 cycle, so the REF timing still holds after it.
+
+.. code-block:: sh
+
+   signoff sim signoff/hull_chime.toml model --corner slow --samples 0 --out build/signoff/model_slow
+   signoff sim signoff/hull_chime.toml locked --corner slow --at close_at=1e-6 --at stop_ns=16 \
+       --out build/signoff/open_slow
+   python3 -m hull_chime.locked_presets benches/locked_presets.inc \
+       --slow build/signoff/model_slow/spec/model/slow/command.log \
+              build/signoff/open_slow/spec/locked/slow_close_at_1e-06_stop_ns_16.0 \
+       --fast ...
+
+The typical corner keeps the presets that its CI run of the locked deck was made with (dco and tdc
+benches, band 14, fine code 132), so that run still stands.
+
+At slow and fast no open-loop run has been usable yet (see the design failures), so the include
+holds the bench's presets and the typical REF timing there. The bench's runs of this commit gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preset
+     - slow
+     - fast
+   * - band, fine code (lock code)
+     - 30, 75 (78)
+     - 5, 78 (79)
+   * - alpha, rho (eight fractional bits)
+     - 3648, 51
+     - 1560, 22
+   * - g (16 fractional bits), target (12)
+     - 1406, 3616
+     - 1018, 3341
+   * - imposed code, interval (ps)
+     - 52.8, 345
+     - 68.6, 297
 
 The pump reference rings for a few hundred nanoseconds from its operating point, so the TDC deck
 starts it from the same preset as the tdc bench, fitted against the supply. A reference that has
