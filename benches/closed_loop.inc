@@ -106,6 +106,14 @@ cincount5 COUNT5 0 3f
 .nodeset v(xcore.xdco.xq1a.t)=2 v(xcore.xdco.xq1b.t)=2 v(xcore.xdco.xq2a.t)=2
 + v(xcore.xdco.xq2b.t)=2 v(xcore.xdco.xq3a.t)=2 v(xcore.xdco.xq3b.t)=2 v(xcore.xdco.xqr.t)=2
 
+* node set at fast
+* At fast the operating point failed from the guess above with every stepping method, after a
+* NaN in the HBTs' self-heating. There it starts from a whole operating point solved with the
+* self-heating off (python3 -m hull_chime.node_set), which converges in true gmin stepping.
+.if (vdd > 1.23)
+.include benches/closed_loop_fast.inc
+.endif
+
 * preset voltages
 * The pump reference starts from its settled gate voltage (0.579, 0.554 and 0.497 V at
 * slow, typical and fast). The clock, divider and ripple bits are held low while the

@@ -319,15 +319,17 @@ CKV stops at slow on the ring's own outputs (open)
    closed-loop runs, so it was not made with the locked run. The open-loop run gave no REF timing at slow, and
    the locked deck starts there from the model bench's presets.
 
-Closed-loop operating point at fast (open)
-   At fast every closed-loop deck stops before its first time point (NaN in the HBT temperature limiting, then
-   gmin stepping, source stepping and the transient operating point all fail at the ring's replica HBT). CI on
-   the rebuilt blocks showed the same for the loop and locked decks. We cut the deck down at fast. The
-   operating point converges with the TDC removed and the ring started by a 400 uA kick in place of its 0.2 V
-   .ic, and fails with either of them back. With the TDC present it still fails when its own .ic, REF's starting
-   level, the pump, the comparator or the SAR control are changed or removed one at a time. The model bench's
-   DCO and TDC decks, which hold each half alone, converge at fast. The cause is not found yet, so the locked
-   run was not made at fast.
+Closed-loop operating point at fast
+   At fast every closed-loop deck stopped before its first time point (NaN in the HBT temperature limiting, then
+   gmin stepping, source stepping and the transient operating point all failed at the ring's replica HBT). CI on
+   the rebuilt blocks showed the same for the loop and locked decks. Cutting the deck down at fast, the operating
+   point converged with the TDC removed and the ring started by a kick in place of its 0.2 V .ic, and failed with
+   either of them back. With the TDC present it still failed when its own .ic, REF's starting level, the pump,
+   the comparator or the SAR control were changed or removed one at a time, and with rshunt or more stepping.
+   With selft=0 on the HBTs the whole deck converged, so the self-heating nodes are what the first Newton steps
+   cannot handle from the partial guess. The closed-loop decks now take a node set of every node at fast,
+   written by ``python3 -m hull_chime.node_set`` from an operating point solved with the self-heating off, and
+   from it the operating point with self-heating converges.
 
 Loop model and its bench
 ------------------------

@@ -31,7 +31,7 @@ IMPOSED_CYCLES = 0.25
 TDC_GAIN_FRACTION_BITS = 16
 TARGET_FRACTION_BITS = 12
 CLOSE_AT_S = 12e-9
-FREQUENCY_FROM_S = 6e-9
+FREQUENCY_FROM_S = 9e-9
 
 # At the locked run's 200 points a cycle the ring ran 1.5 MHz faster at tt than at the
 # model bench's 50, so the first guess of the preset sits that far below the lock code.

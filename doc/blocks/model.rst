@@ -212,7 +212,7 @@ locked deck includes. The deck picks the corner's block by its supply (``.if`` o
   cycle the ring runs about that much faster than at the bench's 50.
 
 The generator then takes a short open-loop run of the locked deck at the corner (logic held in
-reset, 16 ns), moves the fine code by the frequency error it measured from 6 ns on, and moves REF
+reset, 16 ns), moves the fine code by the frequency error it measured from 9 ns on, and moves REF
 so that the last REF edge before the loop closes lies the interval before a DCO edge. A code step
 moves the DCO phase at that edge by under 0.02 cycle, so the REF timing still holds after it.
 
@@ -229,8 +229,10 @@ moves the DCO phase at that edge by under 0.02 cycle, so the REF timing still ho
 The typical corner keeps the presets that its CI run of the locked deck was made with (dco and tdc
 benches, band 14, fine code 132), so that run still stands.
 
-At slow and fast no open-loop run has been usable yet (see the design failures), so the include
-holds the bench's presets and the typical REF timing there. The bench's runs of this commit gave:
+At fast the open-loop run ran the ring at 3.1986 GHz at fine code 78, so the preset is 79, and REF
+falls 14 ps later than at tt. At slow CKV stopped toggling in the open-loop run (see the design
+failures), so the include holds the bench's presets and the typical REF timing there. The bench's
+runs of this commit gave:
 
 .. list-table::
    :header-rows: 1
@@ -238,9 +240,9 @@ holds the bench's presets and the typical REF timing there. The bench's runs of 
    * - Preset
      - slow
      - fast
-   * - band, fine code (lock code)
+   * - band, fine code (lock code of the bench)
      - 30, 75 (78)
-     - 5, 78 (79)
+     - 5, 78 and 79 after the open-loop run (79)
    * - alpha, rho (eight fractional bits)
      - 3648, 51
      - 1560, 22
