@@ -315,9 +315,12 @@ CKV stops at slow on the ring's own outputs (open)
    between 0.88 and 1.16 V. At ss, 105 C and 1.14 V the converter's first inverter passes the ring's 0.24 V at
    its input (gp) as only 0.23 V (s1p), so the chain has no gain left at 3.2 GHz and its third stage drifts off
    the trip point of the last. The converter's own bench drove it with 0.3 V square edges of 30 ps, which hid
-   this. The fix belongs in the converter's first stage (more gain at slow), and it moves the tt results of the
-   closed-loop runs, so it was not made with the locked run. The open-loop run gave no REF timing at slow, and
-   the locked deck starts there from the model bench's presets.
+   this. In the same 12 ns run with the first stage twice as wide (m=2 on its four devices, netlist copy only),
+   s1p swung 0.37 V and CKV toggled from 0.06 to 1.17 V at a duty cycle of 61 %. The fix belongs in the
+   converter's first stage, and it moves the tt results of the closed-loop runs, so it was not made with the
+   locked run. The open-loop run gave no REF timing at slow, so the locked deck starts there from the model
+   bench's presets with the typical REF timing. Its full run (122 ns, schematic) gave 10 count errors, a
+   correction sign of 0 and a spur of +21.5 dBc, all from a CKV that does not toggle.
 
 Closed-loop operating point at fast
    At fast every closed-loop deck stopped before its first time point (NaN in the HBT temperature limiting, then
