@@ -319,8 +319,9 @@ CKV stops at slow on the ring's own outputs (open)
    s1p swung 0.37 V and CKV toggled from 0.06 to 1.17 V at a duty cycle of 61 %. The fix belongs in the
    converter's first stage, and it moves the tt results of the closed-loop runs, so it was not made with the
    locked run. The open-loop run gave no REF timing at slow, so the locked deck starts there from the model
-   bench's presets with the typical REF timing. Its full run (122 ns, schematic) gave 10 count errors, a
-   correction sign of 0 and a spur of +21.5 dBc, all from a CKV that does not toggle.
+   bench's presets with the typical REF timing. Its full run (``signoff sim signoff/hull_chime.toml locked
+   --corner slow``, 122 ns, schematic) gave 10 count errors, a correction sign of 0 and a spur of +21.5 dBc, all
+   from a CKV that does not toggle.
 
 Closed-loop operating point at fast
    At fast every closed-loop deck stopped before its first time point (NaN in the HBT temperature limiting, then
@@ -333,6 +334,8 @@ Closed-loop operating point at fast
    cannot handle from the partial guess. The closed-loop decks now take a node set of every node at fast,
    written by ``python3 -m hull_chime.node_set`` from an operating point solved with the self-heating off, and
    from it the operating point with self-heating converges.
+   The full locked run at fast then met its rows (0 count errors, correction sign 1, spur -45.2 dBc,
+   schematic).
 
 Loop model and its bench
 ------------------------
