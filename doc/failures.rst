@@ -316,6 +316,34 @@ Model comparison read from the end of acquisition
    and the response now starts at the second row of the first one. A log that leaves both states voids the
    comparison.
 
+CKV stops at slow on the ring's own outputs (open)
+   A 12 ns open-loop run of the locked deck at slow (band 30, fine code 75, logic held in reset, schematic) ran
+   the ring at 3.201 GHz with OUTP swinging from 1.36 to 1.62 V, but CKV stopped toggling after 8 ns and settled
+   between 0.88 and 1.16 V. At ss, 105 C and 1.14 V the converter's first inverter passes the ring's 0.24 V at
+   its input (gp) as only 0.23 V (s1p), so the chain has no gain left at 3.2 GHz and its third stage drifts off
+   the trip point of the last. The converter's own bench drove it with 0.3 V square edges of 30 ps, which hid
+   this. In the same 12 ns run with the first stage twice as wide (m=2 on its four devices, netlist copy only),
+   s1p swung 0.37 V and CKV toggled from 0.06 to 1.17 V at a duty cycle of 61 %. The fix belongs in the
+   converter's first stage, and it moves the tt results of the closed-loop runs, so it was not made with the
+   locked run. The open-loop run gave no REF timing at slow, so the locked deck starts there from the model
+   bench's presets with the typical REF timing. Its full run (``signoff sim signoff/hull_chime.toml locked
+   --corner slow``, 122 ns, schematic) gave 10 count errors, a correction sign of 0 and a spur of +21.5 dBc, all
+   from a CKV that does not toggle.
+
+Closed-loop operating point at fast
+   At fast every closed-loop deck stopped before its first time point (NaN in the HBT temperature limiting, then
+   gmin stepping, source stepping and the transient operating point all failed at the ring's replica HBT). CI on
+   the rebuilt blocks showed the same for the loop and locked decks. Cutting the deck down at fast, the operating
+   point converged with the TDC removed and the ring started by a kick in place of its 0.2 V .ic, and failed with
+   either of them back. With the TDC present it still failed when its own .ic, REF's starting level, the pump,
+   the comparator or the SAR control were changed or removed one at a time, and with rshunt or more stepping.
+   With selft=0 on the HBTs the whole deck converged, so the self-heating nodes are what the first Newton steps
+   cannot handle from the partial guess. The closed-loop decks now take a node set of every node at fast,
+   written by ``python3 -m hull_chime.node_set`` from an operating point solved with the self-heating off, and
+   from it the operating point with self-heating converges.
+   The full locked run at fast then met its rows (0 count errors, correction sign 1, spur -45.2 dBc,
+   schematic).
+
 Loop model and its bench
 ------------------------
 
