@@ -5,7 +5,7 @@ VENV := build/venv
 BIN := $(abspath $(VENV))/bin
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all setup logic tables test model loop loop-full locked signoff pending clean
+.PHONY: all setup logic tables test model loop loop-full locked jitter signoff pending clean
 
 all: setup logic
 
@@ -38,6 +38,19 @@ loop-full: setup logic
 
 locked: setup logic
 	signoff sim signoff/hull_chime.toml locked --corner tt
+
+# the jitter estimate at every corner, outside CI: about 46 minutes of one core a corner,
+# and make -j2 jitter runs two corners at once
+JITTER_CORNERS := tt slow fast
+JITTER_INPUTS := $(wildcard spice/*.spice benches/jitter/*) hull_chime/jitter.py hull_chime/loop_model.py
+
+jitter: $(JITTER_CORNERS:%=build/jitter/%.log)
+	$(BIN)/python -m hull_chime.jitter --table build/jitter
+
+build/jitter/%.log: $(JITTER_INPUTS) | setup
+	mkdir -p build/jitter
+	signoff sim benches/jitter/jitter.toml jitter --corner $* --out build/jitter/$*
+	cp build/jitter/$*/spec/jitter/$*/command.log $@
 
 signoff: setup logic
 	signoff run signoff/hull_chime.toml

@@ -1,6 +1,7 @@
 """Model bench: K_DCO and the TDC measured on transistors at the corner, then the loop model."""
 
 import importlib
+import json
 import math
 import os
 import re
@@ -36,9 +37,15 @@ STEP_SPREAD = (0.9, 1.0, 1.1)
 START_PHASES = (0.1, 0.3, 0.5, 0.7)
 
 # Figures that other parts of the project compute from this bench's measurements.
-# Each is "module:function", called with (measured, model, folder).
+# Each is "module:function", called with (measured, model, folder), and reads what it needs
+# beyond the figures from CODES_FILE in the folder.
 LOCK_TIME_HOOK = "hull_chime.cold_start:lock_time_us"
-JITTER_HOOK = "hull_chime.jitter:integrated_jitter_ps"
+CODES_FILE = "measured_codes.json"
+
+# The jitter estimate takes about 46 minutes of one core a corner, more than this bench may
+# take, so it is not hooked in and runs by make jitter instead.
+JITTER_HOOK = None
+JITTER_NOTE = "note: jitter_ps is not printed here, the jitter estimate runs outside CI (make jitter)"
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation interrupted", re.IGNORECASE)
 
@@ -181,6 +188,10 @@ def measure_dco(dco, target_hz=LOCK_HZ):
     local = secant_gain(at, fine, LOCAL_SPAN)
     if not (kdco > 0 and local > 0):
         raise BenchError(f"K_DCO at fine code {fine} is not positive")
+
+    # band ends, which the logic's band search counts and the cold start needs
+    at(0)
+    at(FINE_CODES - 1)
     return {
         "lock_band": band,
         "lock_fine": fine,
@@ -298,6 +309,18 @@ def trimmed_gain_error_pct(intervals, codes, dco):
     return max(abs(error) for error in errors), errors
 
 
+def write_codes(path, frequencies, intervals, codes):
+    """Every DCO code run with its frequency, and the TDC sweep, for the hooks."""
+    if not frequencies or len(intervals) != len(codes) or not len(codes):
+        raise BenchError("no DCO runs or no TDC sweep to write")
+    record = {
+        "dco": [[band, fine, float(frequencies[(band, fine)])] for band, fine in sorted(frequencies)],
+        "tdc": [[float(interval), int(code)] for interval, code in zip(intervals, codes)],
+    }
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+    return Path(path)
+
+
 def hooked_figure(hook, measured, model, folder):
     """A figure from another part of the project, or None while that part is not built."""
     module_name, _, function_name = hook.partition(":")
@@ -310,7 +333,10 @@ def hooked_figure(hook, measured, model, folder):
     function = getattr(module, function_name, None)
     if function is None:
         return None
-    value = float(function(measured, model, folder))
+    try:
+        value = float(function(measured, model, folder))
+    except RuntimeError as error:
+        raise BenchError(f"{hook}: {error}") from None
     if not math.isfinite(value):
         raise BenchError(f"{hook} gave {value}")
     return value
@@ -329,11 +355,13 @@ def environment():
 def run(folder, header, netlist, out=sys.stdout):
     simulator = Simulator(folder, header, netlist)
     fraction_bits = rtl_fraction_bits()
-    dco = measure_dco(Dco(simulator))
+    oscillator = Dco(simulator)
+    dco = measure_dco(oscillator)
     print(f"DCO locks at band {dco['lock_band']}, fine {dco['lock_fine']} ({dco['lock_ghz']:.4f} GHz), "
           f"K_DCO {dco['kdco_mhz_per_code']:.4f} MHz per code over 64 codes, "
           f"{dco['kdco_local_mhz_per_code']:.4f} over 16", file=out, flush=True)
     intervals, codes, tdc = measure_tdc(simulator)
+    write_codes(Path(folder) / CODES_FILE, oscillator.measured, intervals, codes)
     learnt = trimmed_gain(intervals, codes, dco)
     model, figures = loop_figures(dco, tdc["step_ps"] * 1e-12, fraction_bits, learnt)
     largest, errors = trimmed_gain_error_pct(intervals, codes, dco)
@@ -344,7 +372,11 @@ def run(folder, header, netlist, out=sys.stdout):
     for factor, error in zip(STEP_SPREAD, errors):
         print(f"largest LMS residual with the step at {factor:.2f} of the measured one: {error:+.3f} %", file=out)
 
+    if JITTER_HOOK is None:
+        print(JITTER_NOTE, file=out)
     for name, hook in (("lock_time_us", LOCK_TIME_HOOK), ("jitter_ps", JITTER_HOOK)):
+        if hook is None:
+            continue
         value = hooked_figure(hook, measured, model, Path(folder))
         if value is None:
             print(f"note: {name} is not printed, {hook} is not built yet", file=out)

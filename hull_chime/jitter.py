@@ -10,8 +10,6 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,9 +17,9 @@ from pathlib import Path
 import numpy as np
 
 from hull_chime.measure import read_settings, read_wrdata, rising_edges
+from hull_chime.spice import SpiceError, run_ngspice
 
 BOLTZMANN = 1.380649e-23
-PDK = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "jitter"
 
@@ -46,6 +44,14 @@ CONTROL_NODES = [
 ]
 
 FREEZE_POINTS = 12
+
+# TDC step (ps) and shortest PULSE (ps) of each corner, from the tdc and capture benches on
+# the schematic, for runs outside the model bench
+CORNER_INPUTS = {
+    "tt": (5.19, 136),
+    "slow": (6.70, 189),
+    "fast": (4.86, 103),
+}
 
 
 class JitterError(RuntimeError):
@@ -306,6 +312,67 @@ def report(total, by_source, out=sys.stdout):
         print(f"{figure_name(name)} = {value:.3f}", file=out)
 
 
+REPORT_LINE = re.compile(r"^(jitter(?:_[a-z0-9_]+)?_ps)\s*=\s*(\S+)$")
+TABLE_FILE = "by_source.txt"
+
+
+def read_report(text):
+    """{figure: ps} of the lines that report() printed. A report without its total fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = REPORT_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"unreadable figure in {line!r}") from None
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"{match.group(1)} = {value}")
+        figures[match.group(1)] = value
+    if "jitter_ps" not in figures:
+        raise ValueError("no jitter_ps line, the estimate did not finish")
+    if len(figures) < 2:
+        raise ValueError("no jitter by source")
+    return figures
+
+
+def source_table(reports):
+    """Jitter by source (rows) and corner (columns) in ps, as a plain text table."""
+    if not reports:
+        raise ValueError("no reports")
+    names = []
+    for figures in reports.values():
+        names += [name for name in figures if name != "jitter_ps" and name not in names]
+    names.append("jitter_ps")
+    labels = {name: name[len("jitter_"):-len("_ps")].replace("_", " ") for name in names}
+    labels["jitter_ps"] = "total (rss)"
+    width = max(len(label) for label in labels.values())
+    lines = ["jitter by source, 10 kHz to 50 MHz, ps rms (estimate)",
+             f"{'source':<{width}}" + "".join(f"{corner:>9}" for corner in reports)]
+    for name in names:
+        cells = [f"{figures[name]:9.2f}" if name in figures else f"{'-':>9}" for figures in reports.values()]
+        lines.append(f"{labels[name]:<{width}}" + "".join(cells))
+    return "\n".join(lines) + "\n"
+
+
+def write_source_table(folder, corners=tuple(CORNER_INPUTS)):
+    """Table of the reports <corner>.log in folder, written to by_source.txt; a missing one fails."""
+    folder = Path(folder)
+    reports = {}
+    for corner in corners:
+        path = folder / f"{corner}.log"
+        if not path.is_file():
+            raise JitterError(f"{path}: no such file")
+        try:
+            reports[corner] = read_report(path.read_text())
+        except ValueError as error:
+            raise JitterError(f"{path}: {error}") from None
+    text = source_table(reports)
+    (folder / TABLE_FILE).write_text(text)
+    return text
+
+
 # ngspice runs
 
 def fill(template, values):
@@ -316,36 +383,6 @@ def fill(template, values):
     if leftover:
         raise JitterError(f"{template}: unfilled fields {sorted(set(leftover))}")
     return text
-
-
-def run_ngspice(folder, name, deck, outputs):
-    """Run one deck in folder; a non-zero exit, an ngspice error or a missing output fails."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK / "libs.tech/ngspice/.spiceinit"
-    if not spiceinit.is_file():
-        raise JitterError(f"kit .spiceinit not found at {spiceinit}")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, PDK=PDK)
-    try:
-        process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                                 capture_output=True, text=True)
-    except FileNotFoundError:
-        raise JitterError("ngspice is not on the PATH") from None
-    log = process.stdout + process.stderr
-    (folder / f"{name}.log").write_text(log)
-    if process.returncode != 0:
-        raise JitterError(f"{name}: ngspice exited with {process.returncode}\n{log[-2000:]}")
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise JitterError(f"{name}: {errors[0]}")
-    missing = [output for output in outputs if not (folder / output).is_file()]
-    if missing:
-        raise JitterError(f"{name}: ngspice wrote no {', '.join(missing)}\n{log[-2000:]}")
-    return log
 
 
 def read_raw(path):
@@ -838,23 +875,43 @@ def plot_sources(sources, loop, frequencies, path, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Estimate the jitter by source at one corner.")
-    parser.add_argument("--tdc-step-ps", type=float, required=True, help="TDC step at this corner")
-    parser.add_argument("--shortest-pulse-ps", type=float, required=True, help="shortest PULSE at this corner")
+    parser.add_argument("--tdc-step-ps", type=float, help="TDC step at this corner")
+    parser.add_argument("--shortest-pulse-ps", type=float, help="shortest PULSE at this corner")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="PNG of the phase noise by source after the loop")
+    parser.add_argument("--table", metavar="FOLDER",
+                        help=f"write {TABLE_FILE} from the reports tt.log, slow.log and fast.log in FOLDER")
     arguments = parser.parse_args(argv)
+    if arguments.table:
+        try:
+            print(write_source_table(arguments.table), end="")
+        except JitterError as error:
+            print(f"jitter table: {error}", file=sys.stderr)
+            return 1
+        return 0
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist or not arguments.folder:
         print("SIGNOFF_HEADER, SIGNOFF_NETLIST and a folder are needed", file=sys.stderr)
         return 2
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if arguments.tdc_step_ps is None or arguments.shortest_pulse_ps is None:
+        if corner not in CORNER_INPUTS:
+            print(f"no TDC step or shortest pulse given, and none stored for corner {corner!r}",
+                  file=sys.stderr)
+            return 2
+        step, pulse = CORNER_INPUTS[corner]
+        arguments.tdc_step_ps = arguments.tdc_step_ps if arguments.tdc_step_ps is not None else step
+        arguments.shortest_pulse_ps = (arguments.shortest_pulse_ps if arguments.shortest_pulse_ps is not None
+                                       else pulse)
+    print(f"TDC step {arguments.tdc_step_ps:.2f} ps, shortest pulse {arguments.shortest_pulse_ps:.0f} ps")
     try:
         corner = estimate_corner(arguments.folder, header, netlist, arguments.tdc_step_ps * 1e-12,
                                  arguments.shortest_pulse_ps * 1e-12)
         loop = loop_for(corner, arguments.tdc_step_ps * 1e-12)
         f = offsets()
         total, by_source = jitter_by_source(corner.sources, loop, corner.f_dco, f)
-    except (JitterError, ValueError) as error:
+    except (JitterError, SpiceError, ValueError) as error:
         print(f"jitter estimate failed: {error}", file=sys.stderr)
         return 1
     print(f"lock code band {corner.band} fine {corner.fine}, {corner.f_dco / 1e9:.4f} GHz, "

@@ -2,10 +2,7 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -13,10 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from hull_chime import measure
+from hull_chime.spice import SpiceError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "tables"
-PDK = "ihp-sg13g2"
 
 CORNERS = {
     "tt": {"mos": "mos_tt", "hbt": "hbt_typ", "vdd": 1.20, "vcml": 1.80, "temp": 27},
@@ -67,38 +64,6 @@ def fill(template, values):
     if leftover:
         raise TableError(f"{template}: unfilled fields {leftover}")
     return text
-
-
-def run_ngspice(deck, folder, name, outputs, timeout=300):
-    """Run one deck in folder and return its log; every file in outputs must appear."""
-    folder = Path(folder)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK / "libs.tech/ngspice/.spiceinit"
-    if not spiceinit.is_file():
-        raise TableError(f"kit .spiceinit not found at {spiceinit}")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, PDK=PDK)
-    try:
-        process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                                 capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise TableError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise TableError(f"{name}: ngspice ran over {timeout} s") from None
-    log = process.stdout + process.stderr
-    (folder / f"{name}.log").write_text(log)
-    if process.returncode != 0:
-        raise TableError(f"{name}: ngspice exited with {process.returncode}\n{log[-2000:]}")
-    require_outputs(folder, outputs, log)
-    return log
-
-
-def require_outputs(folder, outputs, log=""):
-    missing = [output for output in outputs if not (Path(folder) / output).is_file()]
-    if missing:
-        raise TableError(f"ngspice wrote no {', '.join(missing)} in {folder}\n{log[-2000:]}")
 
 
 def write_table(path, columns, rows):
@@ -175,7 +140,7 @@ def gmid_tables(corner, folder, out):
         "VDS_LV": f"{settings['vdd'] / 2:.4f}", "VDS_HV": f"{settings['vcml'] / 2:.4f}",
         "DEVICES": "\n".join(devices), "SWEEPS": "\n".join(sweeps)})
     outputs = [f"gmid_{device}.txt" for device in MOSFETS]
-    run_ngspice(deck, folder, "gmid", outputs)
+    run_ngspice(folder, "gmid", deck, outputs)
 
     written = []
     for device, spec in MOSFETS.items():
@@ -209,7 +174,7 @@ def npn_table(corner, folder, out):
         "HBT": settings["hbt"], "TEMP": settings["temp"], "VCE": NPN_VCE,
         "IBASE": " ".join(f"{value:.4e}" for value in NPN_BASE_CURRENTS),
         "FPROBE": f"{NPN_PROBE_HZ:.4e}"})
-    log = run_ngspice(deck, folder, "npn", [])
+    log = run_ngspice(folder, "npn", deck, [])
     rows = []
     for line in log.splitlines():
         if line.startswith("npn_point"):
@@ -259,7 +224,7 @@ def inverter_table(corner, folder, out):
 
     deck = fill("inverter.sp", {"MOS": settings["mos"], "TEMP": settings["temp"], "VDD": vdd,
                                 "CHAINS": "\n".join(chains), "NODES": " ".join(nodes)})
-    run_ngspice(deck, folder, "inverter", ["inverter.txt"])
+    run_ngspice(folder, "inverter", deck, ["inverter.txt"])
     data = list(measure.read_wrdata(Path(folder) / "inverter.txt").values())
     time = data[0]
     rows = []
@@ -299,7 +264,7 @@ def tspc_run(corner, folder, width, frequency):
         "WBN": f"{2 * width}u", "WBP": f"{2 * width * PMOS_RATIO}u",
         "PERIOD": f"{period:.6e}", "HIGH": f"{period / 2 - edge:.6e}", "EDGE": f"{edge:.6e}",
         "TSTEP": f"{period / TSPC_POINTS_PER_CYCLE:.6e}", "TSTOP": f"{TSPC_CYCLES * period:.6e}"})
-    run_ngspice(deck, folder, "tspc", ["tspc.txt"])
+    run_ngspice(folder, "tspc", deck, ["tspc.txt"])
     data = measure.read_wrdata(Path(folder) / "tspc.txt")
     time, clock, q, supply = (data[key] for key in ("time", "v(clk)", "v(q)", "i(vddf)"))
 
@@ -383,7 +348,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         written = build(args.corner, args.out, args.work)
-    except (TableError, ValueError) as error:
+    except (TableError, SpiceError, ValueError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1
     for path in written:

@@ -1,4 +1,5 @@
 import io
+import json
 import sys
 import types
 from pathlib import Path
@@ -393,10 +394,12 @@ def test_dco_measurement_finds_the_lock_point(tmp_path):
     assert dco["kdco_mhz_per_code"] == pytest.approx(0.461, rel=1e-3)
     assert dco["kdco_local_mhz_per_code"] == pytest.approx(0.461, rel=5e-3)
     assert len(stand_in.runs) == len(set(stand_in.runs)) <= 16
+    assert {"dco_b21_f0", "dco_b21_f255"} <= set(stand_in.runs)
 
 
 def test_whole_bench_on_stand_ins(tmp_path, monkeypatch):
     monkeypatch.setattr(bench_model, "Simulator", lambda folder, header, netlist: StandIn(Path(folder)))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     out = io.StringIO()
     figures = bench_model.run(tmp_path, "header.spice", "cells.spice", out)
     printed = out.getvalue()
@@ -404,4 +407,17 @@ def test_whole_bench_on_stand_ins(tmp_path, monkeypatch):
     assert figures["peaking_db"] < 1.2
     assert figures["tdc_gain_error_pct"] < 2
     assert "bandwidth_mhz = " in printed and "tdc_gain_error_pct = " in printed
-    assert "lock_time_us = " not in printed and "note: lock_time_us is not printed" in printed
+    # the RTL's cold start around the stand-ins, in Icarus
+    assert 7.5 < figures["lock_time_us"] < 9.5
+    assert "lock_time_us = " in printed
+    assert "jitter_ps = " not in printed and bench_model.JITTER_NOTE in printed
+    record = json.loads((tmp_path / bench_model.CODES_FILE).read_text())
+    assert len(record["dco"]) == figures["dco_runs"]
+    assert len(record["tdc"]) == figures["tdc_points"]
+
+
+def test_a_failed_cold_start_fails_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench_model, "Simulator", lambda folder, header, netlist: StandIn(Path(folder)))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(BenchError, match="cold_start"):
+        bench_model.run(tmp_path, "header.spice", "cells.spice", io.StringIO())

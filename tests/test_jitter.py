@@ -356,3 +356,47 @@ def test_plot_sources_writes_a_png(tmp_path):
                jitter.Source("tdc", np.full(f.size, 1e-12), "input")]
     jitter.plot_sources(sources, TestLoop(), f, tmp_path / "noise.png", "test")
     assert (tmp_path / "noise.png").read_bytes()[:4] == b"\x89PNG"
+
+
+# by-source table
+
+REPORT = """lock code band 14 fine 158, 3.2030 GHz, fine step 0.790 MHz
+jitter below is an estimate from the ring's ISF and device noise, 10 kHz to 50 MHz
+jitter_ps = 13.500
+jitter_dco_ring_ps = 8.440
+jitter_dco_swing_servo_ps = 9.590
+jitter_reference_ps = 0.120
+"""
+
+
+def test_report_round_trip():
+    out = io.StringIO()
+    jitter.report(13.5, {"DCO ring": 8.44, "DCO swing servo": 9.59, "reference": 0.12}, out)
+    assert jitter.read_report(out.getvalue()) == jitter.read_report(REPORT) == {
+        "jitter_ps": 13.5, "jitter_dco_ring_ps": 8.44, "jitter_dco_swing_servo_ps": 9.59,
+        "jitter_reference_ps": 0.12}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    REPORT.replace("jitter_ps = 13.500\n", ""),
+    "jitter_ps = 13.500\n",
+    REPORT.replace("0.120", "nan"),
+    REPORT.replace("0.120", "-0.120"),
+])
+def test_an_unfinished_or_garbled_report_fails(text):
+    with pytest.raises(ValueError):
+        jitter.read_report(text)
+
+
+def test_source_table_puts_each_corner_in_its_column(tmp_path):
+    (tmp_path / "tt.log").write_text(REPORT)
+    (tmp_path / "slow.log").write_text(REPORT.replace("13.500", "15.250").replace("8.440", "9.125"))
+    text = jitter.write_source_table(tmp_path, ("tt", "slow"))
+    assert (tmp_path / jitter.TABLE_FILE).read_text() == text
+    lines = text.splitlines()
+    assert lines[1].split() == ["source", "tt", "slow"]
+    assert lines[2].split() == ["dco", "ring", "8.44", "9.12"]
+    assert lines[-1].split() == ["total", "(rss)", "13.50", "15.25"]
+    with pytest.raises(jitter.JitterError, match="fast.log"):
+        jitter.write_source_table(tmp_path, ("tt", "slow", "fast"))

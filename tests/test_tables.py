@@ -26,12 +26,6 @@ def test_table_writer_refuses_bad_rows(tmp_path, columns, rows):
         tables.write_table(tmp_path / "t.csv", columns, rows)
 
 
-def test_missing_ngspice_output_raises(tmp_path):
-    (tmp_path / "gmid_sg13_lv_nmos.txt").write_text("v-sweep a\n0 1\n1 2\n")
-    with pytest.raises(tables.TableError, match="gmid_sg13_lv_pmos.txt"):
-        tables.require_outputs(tmp_path, ["gmid_sg13_lv_nmos.txt", "gmid_sg13_lv_pmos.txt"])
-
-
 def test_unknown_corner_raises(tmp_path):
     with pytest.raises(tables.TableError):
         tables.build("nokit", tmp_path)
