@@ -90,10 +90,24 @@ Loop shaping and integration
 DCO sources are shaped by ``LoopModel.dco_noise_transfer`` and the TDC and reference by
 ``LoopModel.closed_loop``, both from the sampled loop model with the gains that ``design_model`` gives for
 the measured fine step and TDC step. The jitter is sqrt(integral of S_phi) / (2 pi f0) from 10 kHz to
-50 MHz, by source and as the root sum of squares. The model bench calls ``estimate_corner`` and
-``loop_for`` at its corner, and ``python3 -m hull_chime.jitter --tdc-step-ps STEP --shortest-pulse-ps
-PULSE`` does the same as a command bench through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. It prints
-``jitter_ps`` and one ``jitter_<source>_ps`` line a source.
+50 MHz, by source and as the root sum of squares.
+
+Running the estimate
+--------------------
+
+``python3 -m hull_chime.jitter`` is a command bench. It runs the decks through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST`` and prints ``jitter_ps`` and one ``jitter_<source>_ps`` line a source. The TDC step
+and the shortest pulse come from ``--tdc-step-ps`` and ``--shortest-pulse-ps``, or else from the tdc and
+capture benches' figures for the corner in ``CORNER_INPUTS`` (5.19, 6.70 and 4.86 ps, 136, 189 and
+103 ps at tt, slow and fast). Every deck runs through ``hull_chime/spice.py``, which fails a run on a
+non-zero exit, an error line in the log or a missing output, and sets no time limit.
+
+One corner takes about 46 minutes of one core, which is more than the model bench may take, so the
+estimate is kept out of CI and the row jitter has no figure there. ``make jitter`` runs it at tt, slow
+and fast with the configuration ``benches/jitter/jitter.toml``, which adds this one bench to the
+project's configuration and is not among those that CI signs off. ``make -j2 jitter`` runs two corners at
+once. Each corner's report is copied to ``build/jitter/CORNER.log``, and ``python3 -m hull_chime.jitter
+--table build/jitter`` writes the table by source and corner to ``build/jitter/by_source.txt``.
 
 Results
 -------

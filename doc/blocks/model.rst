@@ -142,15 +142,17 @@ timing check reads (the gated pulse, RST and the two top plates).
    range.
 3. K_DCO is measured as the gain calibration measures it, from two codes 64 apart around the lock
    code, and the local gain from two codes 16 apart.
-4. The TDC is swept as the tdc bench sweeps it (31 points from 50 to 860 ps, 27 ps apart, after
+4. The lock band is run at fine codes 0 and 255, the two ends that the logic's band search counts.
+   The cold start needs them (see Cold start below).
+5. The TDC is swept as the tdc bench sweeps it (31 points from 50 to 860 ps, 27 ps apart, after
    ten settling cycles at 300 ps) and read with the tdc bench's own measurements, reset check
    included. The gate blanks the points below the shortest pulse, so the transfer that the LMS
    sees starts there, as it does for the logic.
-5. The LMS runs on the measured transfer, with its step scaled to 0.9, 1.0 and 1.1 of the
+6. The LMS runs on the measured transfer, with its step scaled to 0.9, 1.0 and 1.1 of the
    measured one, the spread that the specification allows before trim, each from four start
    phases of the DCO edge (0.1, 0.3, 0.5 and 0.7 cycle), because the wraps that it sees depend
    on where it starts.
-6. The model runs on the local gain with alpha and rho scaled by the measured K_DCO, rounded to
+7. The model runs on the local gain with alpha and rho scaled by the measured K_DCO, rounded to
    the fractional bits that ``rtl/loop_filter.sv`` declares (ALPHA_FRAC, RHO_FRAC), and with the
    g learnt at 1.0 against the fitted step at the lock frequency.
 
@@ -182,10 +184,14 @@ timing check reads (the gated pulse, RST and the two top plates).
      - largest error of g after trim over the three steps and four start phases (row
        tdc_gain_trimmed)
 
-The rows lock_time and jitter are filled by other parts of the project through two hooks,
-``hull_chime.cold_start:lock_time_us`` and ``hull_chime.jitter:integrated_jitter_ps``, each
-called with the measured figures, the model and the run folder. While a hook's module is not
-there the bench prints a note and no figure, so the row reads as not measured.
+The rows lock_time and jitter are meant to be filled by other parts of the project through hooks,
+each called with the measured figures, the model and the run folder. For them the bench writes every
+DCO code that it ran, with its frequency, and the converted points of the TDC sweep to
+``measured_codes.json`` in the run folder. lock_time_us comes from ``hull_chime.cold_start:lock_time_us``
+(see Cold start below), and a hook that fails fails the bench. The jitter estimate takes about 46
+minutes of one core a corner, which is more than this bench may take, so it is not hooked in. The
+bench prints a note in place of jitter_ps, and ``make jitter`` runs the estimate at every corner
+(see the jitter page).
 
 The pump reference rings for a few hundred nanoseconds from its operating point, so the TDC deck
 starts it from the same preset as the tdc bench, fitted against the supply. A reference that has
@@ -195,6 +201,57 @@ takes the dco bench's operating-point guess, fitted against the supplies. With i
 band 14, fine code 135, the operating point and transient took 20.5 s of one core with the guess
 and 18.7 s without. The guess is kept because every corner below was run with it.
 
+
+Cold start
+----------
+
+The row lock_time asks for a cold start with the RTL sequencer closing around the model at the
+corner's parameters. ``hull_chime/cold_start.py`` builds the RTL (``rtl/``, top ``hull_chime_logic``)
+in Icarus and closes it with cocotb around the logic bench's plant and harness
+(``hull_chime/plant.py``, ``tests/logic/harness.py``), with the DCO and the TDC replaced by what the
+model bench measured at that corner. Calibration is included, because the sequencer runs the band
+search, the gain calibration and the LMS on its own before it closes the loop.
+
+The model bench runs only a dozen DCO codes, so the plant's DCO is fitted from them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes
+     - Measured
+     - Fitted
+   * - lock band
+     - the codes of the lock search, the four gain codes and both ends
+     - straight lines between the measured codes
+   * - other bands at fine code 128
+     - the bands of the band search, about six
+     - straight lines between them, and beyond the outermost
+   * - other bands at other codes
+     - none
+     - the lock band's curve, scaled by the ratio of the two bands' mid-code frequencies
+
+The logic's band search is the same binary search at mid code as the bench's, so it counts measured
+bands, and the lock band at its two ends. Only a band step after a miss would reach a fitted band. The
+gain calibration counts at two codes 64 apart around its own lock code, which are the bench's gain
+codes whenever both find the same lock code.
+
+The plant's TDC is the sweep itself. Between two converted points the code is interpolated, as the
+bench's LMS reads it, 0.1 LSB rms of noise is added (the jitter budget's TDC thermal noise), and the
+result is rounded down. Beyond the sweep the code follows the fitted step. The gate opens at the
+shortest interval that converted, which is where the bench's LMS starts too. We do not use the fitted
+line alone. At slow its step (6.70 ps over the whole sweep) lies above the 1.375 times 4.7 ps that the
+LMS accepts, and the cold start then ends in the LMS error, while over the LMS's own window the step is
+about 5.7 ps (see Design failures). COUNT and CODE settle at the plant's times for the corner, and the
+DCO has edges from 30 reference cycles after EN, both as in the logic bench.
+
+The test holds reset for four REF cycles, writes DIVIDE_RATIO = 32 and CONTROL = ENABLE | WIDE_GEAR,
+and waits for LOCKED. The DCO's start phase is drawn from seed 1. lock_time_us is the time from the
+release of reset to the first REF edge at which LOCKED reads 1, so it includes the two register
+writes. A start that ends in the error state, or has not locked after 3000 reference cycles (30 us,
+three times the row's limit), raises an error and fails the bench. A slow lock therefore still prints
+a figure for the row to judge, and no figure is printed without a lock. The run folder's
+``cold_start/`` holds the build, the simulation log, the setup and ``result.json`` (state, codes, lock
+cycle and time).
 
 Results
 -------
@@ -296,4 +353,4 @@ What the bench does not cover yet:
   plus or minus 10 % allowed before trim. Each sample's own DNL is not seen.
 * The latency is a constant of two cycles, which is what the logic bench measures on the RTL.
   The bench does not read it from the RTL.
-* Lock time and jitter wait for their hooks.
+* The jitter estimate runs outside the bench, so the row jitter has no figure here.
