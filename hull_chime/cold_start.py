@@ -264,7 +264,12 @@ def lock_time_us(measured, model, folder, corner=None, seed=SEED):
         "limit_cycles": LOCK_LIMIT_CYCLES,
     }
     result = simulate(folder / "cold_start", setup)
-    return lock_time_from_result(result)
+    time_us = lock_time_from_result(result)
+    print(f"cold start: LOCKED {result['lock_cycle']} REF cycles after reset, calibrated at band "
+          f"{result.get('calibrated_band')}, fine {result.get('calibrated_fine')}, with K_DCO "
+          f"{result.get('measured_kdco_hz_per_code', math.nan) / 1e6:.4f} MHz per code and g "
+          f"{result.get('measured_tdc_gain', math.nan):.5f}", flush=True)
+    return time_us
 
 
 def lock_time_from_result(result):
@@ -331,5 +336,11 @@ async def cold_start(dut):
     if result["locked"]:
         result["lock_time_ps"] = first_lock[0] - released
         result["lock_cycle"] = sample.cycle
+        values = await harness.read_registers(dut, [harness.MEASURED_KDCO, harness.MEASURED_TDC_GAIN,
+                                                    harness.MEASURED_CODE])
+        result["measured_kdco_hz_per_code"] = values[harness.MEASURED_KDCO] / 2 ** 22 * REFERENCE_HZ
+        result["measured_tdc_gain"] = values[harness.MEASURED_TDC_GAIN] / 2 ** 16
+        result["calibrated_band"] = values[harness.MEASURED_CODE] >> 8
+        result["calibrated_fine"] = values[harness.MEASURED_CODE] & 0xFF
     Path(os.environ["COLD_START_RESULT"]).write_text(json.dumps(result, indent=1))
     loop.stop()
