@@ -346,6 +346,56 @@ own window, from the shortest pulse to one period past it, the step is 4.82 ps a
 slow and 4.48 ps at fast. Read from the same runs with the bench's functions, that window would give
 1.90, 1.84 and 2.04 MHz. The bench does not use it yet.
 
+The cold start was run in the model bench with the band ends added, in the runs ``signoff sim
+signoff/hull_chime.toml model --corner CORNER --samples 0 -j 1``. Its plant is behavioural, fitted to
+the blocks measured on the schematic in the same run, and the logic is the RTL in Icarus. The bench's
+other figures in these runs agree with the README's results (bandwidth 1.75, 1.50 and 1.88 MHz, TDC
+gain error after trim 7.2, 3.8 and 4.1 % at tt, slow and fast), and dco_runs is now 13.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - lock time from reset release (us)
+     - at most 10
+     - 8.405
+     - 8.405
+     - 8.405
+   * - REF cycles from reset release to LOCKED
+     -
+     - 840
+     - 840
+     - 840
+   * - band and fine code after calibration
+     -
+     - 14, 134
+     - 30, 78
+     - 5, 78
+   * - K_DCO measured by the logic (MHz per code)
+     -
+     - 0.8921
+     - 0.5668
+     - 1.3099
+   * - g learnt by the logic (DCO periods)
+     -
+     - 0.01540
+     - 0.01738
+     - 0.01505
+   * - CPU time of the whole run (s)
+     -
+     - 635
+     - 622
+     - 748
+
+The calibration's steps take fixed numbers of cycles and the loop acquired equally fast at each
+corner, so the three runs agree to the cycle, and with the logic bench's 838 cycles counted from the
+enable write. The logic's K_DCO and g agree with the bench's own within 1.1 % and 1.3 %. The two band
+ends add about 45 s of one core to a run, and the cold start about 30 s.
+
 What the bench does not cover yet:
 
 * The 20 mismatch samples of the TDC. The row on the trimmed gain has no samples, so the bench
