@@ -39,7 +39,7 @@ loop-full: setup logic
 locked: setup logic
 	signoff sim signoff/hull_chime.toml locked --corner tt
 
-# the jitter estimate at every corner, outside CI: about 46 minutes of one core a corner,
+# the jitter estimate at every corner, outside CI: 46 to 51 minutes of one core a corner,
 # and make -j2 jitter runs two corners at once
 JITTER_CORNERS := tt slow fast
 JITTER_INPUTS := $(wildcard spice/*.spice benches/jitter/*) hull_chime/jitter.py hull_chime/loop_model.py

@@ -409,18 +409,19 @@ Servoed loads and a mirrored bias current in the frequency path
    currents from (VCML - VSW) / R and a servo on a small fine share only. The figure on the rebuilt DCO is in
    the block note.
 
-Over 12 ps at slow and fast (open)
-   On the present netlists ``make jitter``'s runs give 13.3 ps at slow and 19.0 ps at fast against the
-   specification's 12 ps. At fast the swing servo gives 15.7 ps, because the frequency's sensitivity to its
-   output is -1.66 GHz/V there against -0.94 GHz/V at tt, and the ring's own devices give 10.1 ps. At slow the
-   servo, the ring and the unit current line give 8.5, 8.1 and 5.1 ps. All of them are DCO noise, which the loop
-   passes above its bandwidth, so the fix belongs in the DCO's servo and ring devices and not in the loop.
+Over 12 ps at every corner (open)
+   On the present netlists ``make jitter``'s runs give 13.6 ps at tt, 13.3 ps at slow and 19.0 ps at fast
+   against the specification's 12 ps. At fast the swing servo gives 15.7 ps, because the frequency's sensitivity
+   to its output is -1.66 GHz/V there against -0.94 GHz/V at tt, and the ring's own devices give 10.1 ps. At
+   slow the servo, the ring and the unit current line give 8.5, 8.1 and 5.1 ps. All of them are DCO noise, which
+   the loop passes above its bandwidth, so the fix belongs in the DCO's servo and ring devices and not in the
+   loop.
 
 Estimate too slow for the model bench
-   One corner takes 46 to 49 minutes of one core (2755 s at fast, 2958 s at slow). Of the 51 minutes of wall
-   time at fast, the lock-code search took 6.5, the three kick transients 32, the twelve frozen points 4 and
-   the ten sensitivity transients 9. At 20 kicks a stage pair instead of 40 each kick transient shortens from
-   123 to 73 ns, so the kicks alone would still take about 19 minutes and the sensitivities another 9. No cut
-   within the specification's list (20 to 50 kicks, every source in the frequency path, the cycle's bias
+   One corner takes 46 to 51 minutes of one core (2755, 2958 and 3048 s at fast, slow and tt). Of the 51 minutes
+   of wall time at fast, the lock-code search took 6.5, the three kick transients 32, the twelve frozen points 4
+   and the ten sensitivity transients 9. At 20 kicks a stage pair instead of 40 each kick transient shortens
+   from 123 to 73 ns, so the kicks alone would still take about 19 minutes and the sensitivities another 9. No
+   cut within the specification's list (20 to 50 kicks, every source in the frequency path, the cycle's bias
    points) brings a corner near 8 minutes, so the model bench does not call the estimate and it runs by
    ``make jitter`` instead. These cuts were estimated from the split of the runs and not run.

@@ -42,7 +42,7 @@ START_PHASES = (0.1, 0.3, 0.5, 0.7)
 LOCK_TIME_HOOK = "hull_chime.cold_start:lock_time_us"
 CODES_FILE = "measured_codes.json"
 
-# The jitter estimate takes about 46 minutes of one core a corner, more than this bench may
+# The jitter estimate takes 46 to 51 minutes of one core a corner, more than this bench may
 # take, so it is not hooked in and runs by make jitter instead.
 JITTER_HOOK = None
 JITTER_NOTE = "note: jitter_ps is not printed here, the jitter estimate runs outside CI (make jitter)"

@@ -102,7 +102,7 @@ capture benches' figures for the corner in ``CORNER_INPUTS`` (5.19, 6.70 and 4.8
 103 ps at tt, slow and fast). Every deck runs through ``hull_chime/spice.py``, which fails a run on a
 non-zero exit, an error line in the log or a missing output, and sets no time limit.
 
-One corner takes about 46 minutes of one core, which is more than the model bench may take, so the
+One corner takes 46 to 51 minutes of one core, which is more than the model bench may take, so the
 estimate is kept out of CI and the row jitter has no figure there. ``make jitter`` runs it at tt, slow
 and fast with the configuration ``benches/jitter/jitter.toml``, which adds this one bench to the
 project's configuration and is not among those that CI signs off. ``make -j2 jitter`` runs two corners at
@@ -112,11 +112,49 @@ once. Each corner's report is copied to ``build/jitter/CORNER.log``, and ``pytho
 Results
 -------
 
-All figures here are estimates on the schematic at tt, made by ``python3 -m hull_chime.jitter`` as a command
-bench at one corner (TDC step 5.00 ps and shortest pulse 125 ps, the tdc and capture benches' tt figures).
-Slow and fast were not run. The first run was on the DCO of the first cut, whose frequency follows the tail
-current over a swing that a servo sets with the whole pMOS load, and the second on the rebuilt DCO with
-switched rppd loads.
+All figures here are estimates on the schematic, made by ``python3 -m hull_chime.jitter`` as a command bench
+at one corner. The present netlists were run at tt, slow and fast with ``make jitter``'s runs (``signoff sim
+benches/jitter/jitter.toml jitter --corner CORNER --out build/jitter/CORNER``), with the TDC steps and shortest
+pulses of ``CORNER_INPUTS``. The jitter lines are those of ``build/jitter/by_source.txt``.
+
+======================================= ========= ========= =========
+Figure                                  tt        slow      fast
+======================================= ========= ========= =========
+lock code (band, fine)                  14, 129   29, 201   4, 199
+frequency at the lock code (GHz)        3.203     3.203     3.202
+fine step near the lock code (MHz)      0.891     0.544     1.363
+Gamma_rms, stages 1, 2, 3               0.970,    0.877,    1.075,
+                                        0.950,    0.867,    1.077,
+                                        0.940     0.872     1.028
+df/dV at IB_DCO (GHz/V)                 -0.015    -0.025    -0.013
+df/dV at VSW (GHz/V)                    -0.990    -1.226    -0.759
+df/dV at the unit current line (GHz/V)  2.683     2.740     2.922
+df/dV at nd, the tail line (GHz/V)      1.261     1.550     -0.766
+df/dV at vg, the servo output (GHz/V)   -0.940    -0.688    -1.656
+jitter, DCO ring (ps)                   8.44      8.09      10.08
+jitter, DCO bias current (ps)           0.09      0.17      0.06
+jitter, DCO swing reference (ps)        1.53      2.19      1.00
+jitter, DCO unit current line (ps)      3.78      5.12      3.12
+jitter, DCO tail and fine DAC (ps)      1.73      2.62      0.83
+jitter, DCO swing servo (ps)            9.60      8.50      15.68
+jitter, DCO fine step (ps)              0.67      0.41      1.02
+jitter, TDC quantisation (ps)           0.36      0.47      0.34
+jitter, TDC pump and sampling (ps)      0.15      0.14      0.15
+jitter, reference (ps)                  0.12      0.12      0.12
+jitter, total (ps)                      13.55     13.27     18.98
+CPU time of the run (minutes)           50.8      49.3      45.9
+======================================= ========= ========= =========
+
+Every corner is over the specification's 12 ps, and fast by the most. At fast the estimate's search ends
+in band 4 at fine code 199, where the fine step is 1.36 MHz, and the servo output moves the frequency by
+-1.66 GHz/V against -0.94 at tt, so the servo alone gives 15.7 ps. At slow the unit current line and the
+tail line weigh more than at tt, and the ring and servo a little less. Note that the estimate finds its
+own lock code by successive approximation (the highest band whose mid-code frequency is at most 3.2 GHz),
+so at slow and fast it runs at a different band and code from the model bench (30, 78 and 5, 79).
+
+The earlier runs below were made at tt only (TDC step 5.00 ps and shortest pulse 125 ps), the first on
+the DCO of the first cut, whose frequency follows the tail current over a swing that a servo sets with the
+whole pMOS load, and the second on the rebuilt DCO with switched rppd loads, before its 16:1 fine fold.
 
 ======================================= ================= =================
 Figure                                  first-cut DCO     rebuilt DCO

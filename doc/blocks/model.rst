@@ -188,7 +188,7 @@ The rows lock_time and jitter are meant to be filled by other parts of the proje
 each called with the measured figures, the model and the run folder. For them the bench writes every
 DCO code that it ran, with its frequency, and the converted points of the TDC sweep to
 ``measured_codes.json`` in the run folder. lock_time_us comes from ``hull_chime.cold_start:lock_time_us``
-(see Cold start below), and a hook that fails fails the bench. The jitter estimate takes about 46
+(see Cold start below), and a hook that fails fails the bench. The jitter estimate takes 46 to 51
 minutes of one core a corner, which is more than this bench may take, so it is not hooked in. The
 bench prints a note in place of jitter_ps, and ``make jitter`` runs the estimate at every corner
 (see the jitter page).
