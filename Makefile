@@ -5,7 +5,7 @@ VENV := build/venv
 BIN := $(abspath $(VENV))/bin
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all setup logic tables test model loop loop-full settle-slow settle-fast locked crossings crossing-runs signoff pending clean
+.PHONY: all setup logic tables test model loop loop-full settle-slow settle-fast locked jitter crossings crossing-runs signoff pending clean
 
 all: setup logic
 
@@ -86,6 +86,19 @@ $(call crossing_logs,front_end): build/crossings/front_end.%.log: build/crossing
 $(CAPTURE_LOGS): build/crossings/capture.%.log: build/crossings/dco.%.log $(CROSSING_INPUTS)
 	-ftop=$$(sed -n 's/.*fmax_ghz=\([0-9.]*\).*/\1/p' $< | awk '{ printf "%.2fe9", int(($$1 - 0.01) * 10) / 10 + 0.01 }'); \
 	  $(call crossing_run,capture,$*,--at ftop=$$ftop)
+
+# the jitter estimate at every corner, outside CI: 46 to 51 minutes of one core a corner,
+# and make -j2 jitter runs two corners at once
+JITTER_CORNERS := tt slow fast
+JITTER_INPUTS := $(wildcard spice/*.spice benches/jitter/*) hull_chime/jitter.py hull_chime/loop_model.py
+
+jitter: $(JITTER_CORNERS:%=build/jitter/%.log)
+	$(BIN)/python -m hull_chime.jitter --table build/jitter
+
+build/jitter/%.log: $(JITTER_INPUTS) | setup
+	mkdir -p build/jitter
+	signoff sim benches/jitter/jitter.toml jitter --corner $* --out build/jitter/$*
+	cp build/jitter/$*/spec/jitter/$*/command.log $@
 
 signoff: setup logic
 	signoff run signoff/hull_chime.toml
