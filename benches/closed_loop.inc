@@ -107,11 +107,11 @@ cincount5 COUNT5 0 3f
 + v(xcore.xdco.xq2b.t)=2 v(xcore.xdco.xq3a.t)=2 v(xcore.xdco.xq3b.t)=2 v(xcore.xdco.xqr.t)=2
 
 * preset voltages
-* The pump reference starts from its settled gate voltage (0.579, 0.554 and 0.497 V at
+* The pump reference starts from its settled gate voltage (0.633, 0.554 and 0.485 V at
 * slow, typical and fast). The clock, divider and ripple bits are held low while the
 * operating point is solved, because the CML-to-CMOS stage sits at its trip point there
 * and the TSPC toggles have no stable solution with a clock at mid-rail.
-.param vg0 = {0.5538 - 0.6833 * (vdd - 1.2) - 4.306 * (vdd - 1.2) * (vdd - 1.2)}
+.param vg0 = {0.5538 - 1.2308 * (vdd - 1.2) + 1.486 * (vdd - 1.2) * (vdd - 1.2)}
 .ic v(xcore.xpref.vg)={vg0} v(xcore.xpref.vz)={vg0} v(xcore.vb_pump)={vg0} v(xcore.xpref.sum)={vdd / 2 - 0.02}
 + v(ckv)=0 v(xcore.div2)=0 v(xcore.q0)=0 v(xcore.q1)=0 v(xcore.q2)=0 v(xcore.q3)=0 v(xcore.q4)=0
 + v(xcore.xtdc.xfe.xgate.gated)=0 v(xcore.xtdc.topp)={vdd / 2} v(xcore.xtdc.topn)={vdd / 2}

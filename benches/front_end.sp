@@ -25,8 +25,8 @@ vref ref_src 0 pulse(0 {vdd} 10n 30p 30p 4.97n 10n)
 rref ref_src REF 100
 xpref VDD 0 REF IB_OTA VB_PUMP pump_ref
 * reference preset as in the tdc bench
-.param vg0 = {0.5538 - 0.6833 * (vdd - 1.2) - 4.306 * (vdd - 1.2) * (vdd - 1.2)}
-.ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - 0.14 - 0.583 * (vdd - 1.2)}
+.param vg0 = {0.5538 - 1.2308 * (vdd - 1.2) + 1.486 * (vdd - 1.2) * (vdd - 1.2)}
+.ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - 0.12}
 
 * DCO edge, 300 ps after REF in the 8 settling cycles, so that the pump runs and
 * the reference settles with it, then 50 ps + k * 27 ps in the 30 measured ones (k = 0

@@ -31,13 +31,13 @@ rref ref_src REF 100
 xpref VDDR 0 REF IB_OTA VB_PUMP pump_ref
 
 * Start the reference loop at its settled point, which moves with the corner (vg is
-* 0.579, 0.554 and 0.497 V at slow, typical and fast, from 800 ns runs of the reference
-* alone). REF starts low, so the first discharge of C_ref comes at 15 ns and sum starts
-* below its usual level to make up for it. The offset that starts the loop with the
-* smallest swing was found at each corner (0.105, 0.14 and 0.175 V) and is fitted
-* against the supply. The post script checks that VB_PUMP does not move during the sweep.
-.param vg0 = {0.5538 - 0.6833 * (vdd - 1.2) - 4.306 * (vdd - 1.2) * (vdd - 1.2)}
-.ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - 0.14 - 0.583 * (vdd - 1.2)}
+* 0.633, 0.554 and 0.485 V at slow, typical and fast, from runs of the reference
+* alone). REF starts low, so the first discharge of C_ref comes at 15 ns and sum
+* starts 0.12 V below its usual level to make up for it, which keeps the first swing
+* small at every corner. At fast 0.16 V stopped the run with "timestep too small" at
+* 21 ns. The post script checks that VB_PUMP does not move during the sweep.
+.param vg0 = {0.5538 - 1.2308 * (vdd - 1.2) + 1.486 * (vdd - 1.2) * (vdd - 1.2)}
+.ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - 0.12}
 
 * DCO edge
 * One rising edge a REF cycle, 280 ps wide, through 100 ohm: 300 ps after REF in the

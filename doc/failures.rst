@@ -271,10 +271,45 @@ Wider comparator outputs slowed the conversion
    Widening the comparator's output inverters to 3u and the clock gate's pMOS stack to 12u made DONE about 0.35 ns
    later at slow, because DECP and DECN then carried more gate and the latch nodes more load. Both were put back.
 
-Pump charge below the copy ratio (open)
+Pump charge below the copy ratio (fixed)
    The top plates take about 15 % less charge than the mirror ratio gives, so the step is near 5.2 ps at tt and
    not the 4.5 ps of the formula at a ratio of 11. At slow the loss is larger and the step is 6.7 ps, above the
-   6 ps limit. The loss is not located yet.
+   6 ps limit. The loss was in the pump reference, not in the pump (next entry).
+
+Reference unit short of its formula
+   A copy of the tdc bench with current probes in the pump and in pump_ref showed that the pump copies its unit
+   faithfully. At slow the plates took 193 and 189 uA per unit of interval against 11 times the unit, 193 uA.
+   The unit itself carried 17.6 uA at slow and 22.4 uA at tt, against the 26.7 and 25.6 uA that
+   1.5 * C_ref * VDD * f_ref gives, and those two ratios alone account for the steps of 6.70 and 5.19 ps. In
+   PH2 the bottom plate of C_ref fell through the 0.3u/0.5u nMOS at about 40 uA, so at slow it was still at
+   0.3 V when REF rose, and the top plate hung at about 0.25 V behind the 0.5u switch instead of reaching sum
+   (0.57 V). The pull-down is now 1u/0.5u (a 1.5 ns ramp at slow) and the switch 2u, so PH2 completes (22.3,
+   22.7 and 21.1 uA at tt, slow and fast against 22.4, 23.4 and 21.2 uA of the formula, pump_ref alone).
+   C_ref drops from 142 to 124 fF, so the unit and the step at tt stay where the loop decks were tuned. The
+   reference presets moved with the unit (vg 0.633 V at slow and 0.485 V at fast), and sum now starts 0.12 V
+   below VDD/2 at every corner, because 0.16 V stopped the fast run with "timestep too small" at 21 ns.
+   The tdc runs (schematic) give these figures at tt, slow and fast:
+
+   ===================================== ==================== ====================
+   Figure                                before               after
+   ===================================== ==================== ====================
+   step (ps)                             5.19, 6.70, 4.86     5.17, 5.14, 5.36
+   range (ps)                            540, 729, 513        540, 567, 567
+   offset (LSB)                          1.9, -0.5, 6.1       1.8, -7.1, 7.2
+   DNL (LSB)                             0.35, 0.60, 0.21     0.34, 0.42, 0.28
+   end of the reset after REF (ns)       6.25, 9.00, 5.51     6.23, 8.88, 5.51
+   ===================================== ==================== ====================
+
+Dead zone at short pulses at slow (open)
+   At slow the TDC reads 13 at 123 ps, 14 at 150 ps and 24 or 25 at 177 ps, before and after the change to the
+   reference. The probed run shows two causes. PULSE rises slowly at slow (about 140 ps from REF to mid-rail),
+   so at the shortest pulses pulb falls only to about 0.4 V and the pMOS side delivers 0.5 and 1.7 fC, against
+   about 5 fC for each 27 ps further on. On the nMOS side pulb turns the dump switch off one gate before puld
+   turns xsna on, and in that gap xmns pulls yn from 0.35 V to about 0.05 V. When xsna then turns on, TOPN
+   refills yn at once (the TOPN charge goes from 1.5 to 21 fC between 150 and 177 ps, about seven codes), and
+   a pulse too short to raise puld gets none of it. The same step is at tt, from 96 to 123 ps. Driving the nMOS
+   dump switch from NAND(PULSE, puld) would keep one switch on at each edge, and the offset plate would then have
+   to lose about seven units to hold the offset. It was not tried for lack of time.
 
 Closed loop
 -----------

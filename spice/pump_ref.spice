@@ -3,7 +3,7 @@
 .subckt pump_ref VDD VSS REF IB_OTA VB_PUMP
 
 * Sizes come from the gm/ID table, sg13_lv_nmos and sg13_lv_pmos, at tt.
-* Every copy of the pump current is a multiple of xmref (1.5u/1u at 25.6 uA,
+* Every copy of the pump current is a multiple of xmref (1.5u/1u at 22.4 uA,
 * gm/ID about 6, vdsat 0.27), so the pump and this loop share one unit device.
 
 * non-overlapping phases
@@ -22,14 +22,17 @@ xi1n ph1b ph1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xi1p ph1b ph1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * sampling capacitor
-* 142 fF: 1.5 fF/um2 on 9.68u squared plus 40 aF/um of edge. The top plate faces the
+* 124 fF: 1.5 fF/um2 on 9.05u squared plus 40 aF/um of edge. The top plate faces the
 * summing node. The bottom plate is pulled up in PH1 and down in PH2 and floats in
 * between, so the top plate is always tied to a node while the bottom one moves.
-xcref cta cbot cap_cmim w=9.68u l=9.68u
+* PH2 must finish its transfer at every corner, or the unit current falls short of
+* its formula by a corner-dependent amount (34 % at slow with a 0.3u pull-down). The
+* capacitor is sized so that the settled unit matches the one the first cut gave at tt.
+xcref cta cbot cap_cmim w=9.05u l=9.05u
 xsa1 cta ph1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xsa2 cta ph2 sum VSS sg13_lv_nmos w=0.5u l=0.13u
+xsa2 cta ph2 sum VSS sg13_lv_nmos w=2u l=0.13u            ; carries the 130 uA ramp with cta above VSS at slow
 xsbp cbot ph1b VDD VDD sg13_lv_pmos w=1u l=0.13u
-xsbn cbot ph2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u          ; slow fall, lets xsa2 close first
+xsbn cbot ph2 VSS VSS sg13_lv_nmos w=1u l=0.5u            ; 131 uA/um at slow, a 1.5 ns ramp that lets xsa2 close first
 
 * summing node, held at VX = VDD/2
 * Each PH2 takes C_ref * (VDD + VX) from sum. Two equal rppd make VX, so the charge
@@ -56,8 +59,8 @@ xrz vg vz VSS rppd w=0.5u l=204u b=0
 xcc vz VSS cap_cmim w=21.6u l=21.6u
 
 * reference branch and return into sum
-xmref dref vg VSS VSS sg13_lv_nmos w=1.5u l=1u            ; 25.6 uA unit
-xmpd dref dref VDD VDD sg13_lv_pmos w=5u l=1u             ; 5.1 uA/um, gm/ID about 5.5
+xmref dref vg VSS VSS sg13_lv_nmos w=1.5u l=1u            ; 22.4 uA unit
+xmpd dref dref VDD VDD sg13_lv_pmos w=5u l=1u             ; 4.5 uA/um, gm/ID about 5.5
 xmpa sum dref VDD VDD sg13_lv_pmos w=5u l=1u
 
 * ripple filter

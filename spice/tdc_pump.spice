@@ -2,11 +2,10 @@
 
 .subckt tdc_pump VDD VSS PULSE RST VB_PUMP TOPP TOPN
 
-* Both sources copy the 25.6 uA unit of pump_ref (nMOS 1.5u/1u) by 11, so 282 uA
+* Both sources copy the 22.4 uA unit of pump_ref (nMOS 1.5u/1u) by 11, so 246 uA
 * flows into TOPP and out of TOPN for the length of PULSE. With unit capacitor Cu and
-* single-sided SAR switching one code is Cu * VDD / (2 * 282 uA) = 4.5 ps. The top
-* plates take about 15 % less charge than the copy ratio gives, so the step lands near
-* 5.4 ps, which the offset plate's margins need (the first cut copied by 12, 5.0 ps).
+* single-sided SAR switching one code is Cu * VDD / (2 * 246 uA) = 5.2 ps, which the
+* offset plate's margins need (the first cut copied by 12, 5.0 ps).
 * Sizes from the gm/ID table, sg13_lv_nmos and sg13_lv_pmos, at tt.
 
 * steering drive
@@ -18,14 +17,14 @@ xi2n puld pulb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xi2p puld pulb VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * TOPP side, sourcing
-xmnb vbp VB_PUMP VSS VSS sg13_lv_nmos w=3u l=1u ng=2      ; 2 units, 51 uA
-xmpd vbp vbp VDD VDD sg13_lv_pmos w=20u l=1u ng=4         ; 2.6 uA/um, gm/ID 8, vdsat 0.22
-xmps xp vbp VDD VDD sg13_lv_pmos w=110u l=1u ng=22        ; x5.5, 282 uA, leaves 0.1 V over vdsat at slow
-xspa TOPP pulb xp VDD sg13_lv_pmos w=6u l=0.13u           ; about 0.1 V at 282 uA
+xmnb vbp VB_PUMP VSS VSS sg13_lv_nmos w=3u l=1u ng=2      ; 2 units, 45 uA
+xmpd vbp vbp VDD VDD sg13_lv_pmos w=20u l=1u ng=4         ; 2.2 uA/um, gm/ID 8, vdsat 0.22
+xmps xp vbp VDD VDD sg13_lv_pmos w=110u l=1u ng=22        ; x5.5, 246 uA, leaves 0.1 V over vdsat at slow
+xspa TOPP pulb xp VDD sg13_lv_pmos w=6u l=0.13u           ; about 0.1 V at 246 uA
 xspb VSS puld xp VDD sg13_lv_pmos w=6u l=0.13u            ; dump; xp idles near |VTP|, close to its pumping level
 
 * TOPN side, sinking
-xmns yn VB_PUMP VSS VSS sg13_lv_nmos w=16.5u l=1u ng=11   ; 11 units, 282 uA
+xmns yn VB_PUMP VSS VSS sg13_lv_nmos w=16.5u l=1u ng=11   ; 11 units, 246 uA
 xsna TOPN puld yn VSS sg13_lv_nmos w=3u l=0.13u
 xsnb VDD pulb yn VSS sg13_lv_nmos w=3u l=0.13u            ; dump; yn idles near VDD - VTN
 

@@ -22,8 +22,8 @@ xpref VDDR 0 REF IB_OTA VB_PUMP pump_ref
 * The reference loop rings for a few hundred ns from its operating point, so it
 * starts from the tdc bench's preset. These are the only inner nodes the deck
 * sets, and a reference that has not settled fails the drift check.
-.param vg0 = {0.5538 - 0.6833 * (vdd - 1.2) - 4.306 * (vdd - 1.2) * (vdd - 1.2)}
-.ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - 0.14 - 0.583 * (vdd - 1.2)}
+.param vg0 = {0.5538 - 1.2308 * (vdd - 1.2) + 1.486 * (vdd - 1.2) * (vdd - 1.2)}
+.ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - 0.12}
 
 * DCO edge
 * One 280 ps edge a REF cycle through 100 ohm: 300 ps after REF in the 10
