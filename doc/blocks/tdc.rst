@@ -264,30 +264,38 @@ The runt that the earlier tt run gave at the shortest pulse is gone. GATED now r
 PULSE is shorter by about 20 ps for the same interval, and the codes at the shortest pulse moved down by
 about 5 (offset from 5.8 to 1.9 LSB at tt).
 
-The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 20`` was not made in
-full for lack of time. ``--samples 2`` was run on the netlists of this page (the nominal run and samples 1
-and 2, 15 minutes of one core in all). The two samples give:
+The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 20 -j 2`` was stopped
+after 13 of its 20 samples, so signoff printed no spread. Every finished sample converted and passed the
+bench's own checks (VB_PUMP drift at most 1.20 mV). Their steps lie between 4.83 and 5.29 ps, ranges
+between 513 and 567 ps, offsets between -6.6 and 4.7 LSB, and the reset ends at most 6.32 ns after REF.
 
-================================= ========== ==========
-Figure                            sample 1   sample 2
-================================= ========== ==========
-step (ps)                         5.27       5.32
-range (ps)                        567        567
-offset (LSB)                      2.0        2.6
-DNL, INL (LSB)                    0.49, 4.9  0.69, 7.2
-codes at 96 ps and one period on  16, 97     13, 97
-DONE, end of the reset (ns)       5.56, 6.34 5.44, 6.24
-================================= ========== ==========
+====== ========= ========== ============ ========= ==============
+Sample step (ps) range (ps) offset (LSB) DNL (LSB) reset end (ns)
+====== ========= ========== ============ ========= ==============
+1      5.161     540        1.2          0.52      6.28
+2      5.289     567        2.3          0.28      6.28
+3      5.156     567        -3.4         0.48      6.32
+4      5.099     540        2.0          0.34      6.25
+5      5.168     567        -0.2         1.61      6.19
+6      5.012     513        1.7          0.35      6.09
+7      5.190     540        4.7          0.42      6.17
+8      5.176     540        2.3          0.74      6.31
+9      5.023     513        4.5          0.34      6.18
+10     5.136     567        -0.5         0.47      6.21
+11     4.825     540        -6.6         0.44      6.11
+12     5.180     567        0.5          0.42      6.25
+13     4.895     513        3.5          0.38      6.25
+====== ========= ========== ============ ========= ==============
 
-Over these two samples signoff gives tdc_gain_spread a sigma/mean of 0.0061 and sar_offset a 3-sigma of
-3.6 LSB against 2 LSB. Two samples say little about either spread, and the 20-sample run is still to be
-made.
+Each pair of samples took about 6 minutes on two cores. The step spread and the 3-sigma offset under
+mismatch are therefore still to be printed by a full run.
 
-The front-end run ``signoff sim signoff/tdc_front_end.toml front_end --corner tt`` (168 s of one core)
-gives a linear range of 594 ps, from 231 to 825 ps, with an LSB of 2.79 mV and a step of 5.50 ps. The
-sweep ends at 833 ps, so the top of that range is the bench's and not the pump's. Below 231 ps the
-difference bends away from the line by more than half an LSB, where the pump is turning on. The layout is
-not drawn yet (``layout = ""``), so signoff notes the cell and simulates its schematic.
+The front-end run ``signoff sim signoff/tdc_front_end.toml front_end --corner tt`` (168 s of one core, made
+before the pump reference was changed and not repeated since) gives a linear range of 594 ps, from 231 to
+825 ps, with an LSB of 2.79 mV and a step of 5.50 ps. The sweep ends at 833 ps, so the top of that range is
+the bench's and not the pump's. Below 231 ps the difference bends away from the line by more than half an
+LSB, where the pump is turning on. The layout is not drawn yet (``layout = ""``), so signoff notes the cell
+and simulates its schematic.
 
 The capture run ``signoff sim signoff/hull_chime.toml capture --corner CORNER`` gives the table below. Its
 DONE source comes 8.5 ns after REF, with a first pulse before the first REF edge, and RST carries 80 fF
