@@ -7,6 +7,9 @@ The specification's ranges (both supplies within 5 %, -40 to 105 C) also allow t
 between, and some blocks are worst there. We run each block's shortest bench once at four such
 crossings, outside CI, with ``make crossings``.
 
+The runs below were made on the netlists before the pump reference change (doc/blocks/tdc.rst), so
+the TDC and front end figures are those of the earlier reference unit. The other blocks are unchanged.
+
 =========== ===== ================ ====== ======================== =============================================
 Crossing    MOS   VDD, VCML (V)    T (C)  rppd, MIM, HBT           What it stresses
 =========== ===== ================ ====== ======================== =============================================

@@ -436,6 +436,13 @@ whole window. With the same points replaced by their least-squares line, the ben
 give 1.1 % at slow. The low end of the TDC is redrawn in later work. The design failures list the
 attempts.
 
+After the pump reference change (doc/blocks/tdc.rst) the same runs on the present netlists gave
+the TDC step 5.17, 5.15 and 5.36 ps over the whole sweep and 4.71, 4.76 and 5.09 ps where the loop
+locks, a bandwidth of 1.94, 1.78 and 1.84 MHz, peaking of 1.07, 1.12 and 1.11 dB and a TDC gain
+error after trim of 1.49, 0.48 and 1.17 % at tt, slow and fast, so the trimmed gain now meets its
+row at slow as well. The slow TDC still has a dead zone at its shortest pulses, which is listed
+in the open items, and the runs do not show why the residual no longer follows it.
+
 The cold start was run in the model bench with the band ends added, in the runs ``signoff sim
 signoff/hull_chime.toml model --corner CORNER --samples 0 -j 1``. Its plant is behavioural, fitted to
 the blocks measured on the schematic in the same run, and the logic is the RTL in Icarus. The bench's

@@ -26,75 +26,117 @@ the closed-loop benches, and a cocotb bench closes it around a per-cycle plant o
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), or from the model fed with schematic block
-figures, and names the bench that made it. The block runs are `signoff sim signoff/hull_chime.toml BENCH --corner
-CORNER` on the netlists of this commit, with the decks in `benches/`. The closed-loop figures at tt come from
-`signoff run` in CI on a clean clone of commit 15a1f10 (85 minutes of wall time on 8 cores).
+Every figure below is from the schematic (no block is drawn yet), from a behavioural fit of schematic block runs,
+or from the model fed with schematic block figures, and names the bench that made it. Block runs are `signoff sim
+signoff/hull_chime.toml BENCH --corner CORNER`. Three sets of netlists made them, because the pump reference was
+changed late in this work (doc/blocks/tdc.rst). Rows marked A come from the CI run on a clean clone of commit
+15a1f10, whose DCO, converter, divider and pulse gate are the present ones. Rows marked B were run on the netlists
+before the pump reference change, and rows marked C on the present netlists.
 
-| Figure | Limit | tt | slow | fast | Bench, source |
+| Figure | Limit | tt | slow | fast | Bench, source, set |
 |---|---|---|---|---|---|
-| lowest frequency (GHz) | at most 2.4 | 1.530 | 1.012 | 2.261 | dco, schematic |
-| highest frequency (GHz) | at least 3.2 | 5.093 | 3.370 | 7.467 | dco, schematic |
-| smallest band overlap (%) | at least 10 | 36.2 | 42.1 | 18.0 | dco, schematic |
-| fine range, smallest (band spacings) | 1.2 planned | 1.57 | 1.72 | 1.22 | dco, schematic |
-| band and fine code for 3.2 GHz | | 14, 134 | 30, 73 | 5, 81 | dco, schematic |
-| K_DCO at the 3.2 GHz code (MHz per code) | 0.7 planned | 0.886 | 0.554 | 1.290 | dco, schematic |
-| single-ended swing at 3.2 GHz (V) | | 0.284 | 0.262 | 0.308 | dco, schematic |
-| drift at the 3.2 GHz code (MHz/K) | | -5.84 | -5.74 | -5.15 | dco, schematic |
-| df/dVSW and df/dVCML (MHz/mV) | | 0.89, 1.52 | 1.08, 1.92 | 0.50, 1.11 | dco, schematic |
-| DCO power at 3.2 GHz (mW) | 3.2 planned | 2.74 | 2.83 | 2.72 | dco, schematic |
-| count errors, top band and 2.4 GHz | 0 | 0 | 0 | 0 | capture, schematic |
-| PULSE, shortest to longest (ps) | at most 600 | 136 to 479 | 189 to 530 | 103 to 475 | capture, schematic |
-| TDC step (ps) | at most 6 | 5.19 | 6.70 | 4.86 | tdc, schematic |
-| TDC range, monotonic and unsaturated (ps) | at least 500 | 540 | 729 | 513 | tdc, schematic |
-| SAR offset, untrimmed (LSB) | | 1.9 | -0.5 | 6.1 | tdc, schematic |
-| DNL (LSB) | | 0.35 | 0.60 | 0.21 | tdc, schematic |
-| codes at the shortest interval and one 2.4 GHz period later | | 13, 98 | 13, 80 | 14, 103 | tdc, schematic |
-| DONE and the end of the reset after REF (ns) | 9 at slow | 5.46, 6.25 | 7.82, 9.00 | 3.99, 5.51 | tdc, schematic |
-| TDC power (mW) | | 1.02 | 0.81 | 1.16 | tdc, schematic |
-| TDC step spread under mismatch, 20 samples (sigma/mean) | at most 0.0333 | 0.0277 | | | tdc, schematic |
-| SAR offset under mismatch, 20 samples (3 sigma, LSB) | 2 (stretch) | 9.7 | | | tdc, schematic |
-| sampled top-plate range of the front end (ps) | at least 500 | 594 | | | front_end, schematic |
-| K_DCO at the lock code, over 64 codes (MHz per code) | | 0.893 | 0.561 | 1.311 | model bench, schematic |
-| closed-loop bandwidth (MHz) | 1.6 to 2.4 | 1.75 | 1.50 | 1.88 | model bench, model |
-| closed-loop peaking (dB) | at most 1.5 | 1.14 | 1.26 | 1.10 | model bench, model |
-| settling of a 0.2-cycle phase step, 5 % and 2 % (us) | | 1.18, 1.69 | 1.30, 1.78 | 1.12, 1.64 | model bench, model |
-| TDC gain error after the LMS trim (%) | at most 2 | 7.2 | 3.8 | 4.1 | model bench, model |
-| integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 13.5 | not run | not run | jitter estimate, schematic and model |
-| cold start to lock (cycles) | 1000 (10 us) | 838 | 838 | 838 | logic bench, behavioural plant |
-| logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic, Icarus |
-| count errors in lock, N = 32 | 0 | 0 | not run | not run | locked, schematic |
-| correction opposes the imposed phase error | 1 | 1 | not run | not run | locked, schematic |
-| largest reference spur (dBc) | at most -35 | -38.4 | not run | not run | locked, schematic |
-| power of the analog blocks, locked at 3.2 GHz (mW) | at most 14 (stretch 10) | 5.77 | | | locked, schematic |
-| lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 13.1 from code 92, rerun from code 88 | not run | not run | loop, schematic |
-At the crossings the dco bench gives 1.272 to 4.362 GHz (overlap 38.9 %) for the slow process at -40 C, and
-1.592 to 5.336 GHz (overlap 41.8 %) for the fast process at 105 C with both supplies 5 % low, which meets the
-project's crossing rows (the same CI run).
+| lowest frequency (GHz) | at most 2.4 | 1.530 | 1.012 | 2.261 | dco, schematic, A |
+| highest frequency (GHz) | at least 3.2 | 5.093 | 3.370 | 7.467 | dco, schematic, A |
+| smallest band overlap (%) | at least 10 | 36.2 | 42.1 | 18.0 | dco, schematic, A |
+| fine range, smallest (band spacings) | 1.2 planned | 1.57 | 1.72 | 1.22 | dco, schematic, A |
+| band and fine code for 3.2 GHz | | 14, 134 | 30, 73 | 5, 81 | dco, schematic, A |
+| K_DCO at the 3.2 GHz code (MHz per code) | 0.7 planned | 0.886 | 0.554 | 1.290 | dco, schematic, A |
+| single-ended swing at 3.2 GHz (V) | | 0.284 | 0.262 | 0.308 | dco, schematic, A |
+| drift at the 3.2 GHz code (MHz/K) | | -5.84 | -5.74 | -5.15 | dco, schematic, A |
+| df/dVSW and df/dVCML (MHz/mV) | | 0.89, 1.52 | 1.08, 1.92 | 0.50, 1.11 | dco, schematic, A |
+| DCO power at 3.2 GHz (mW) | 3.2 planned | 2.74 | 2.83 | 2.72 | dco, schematic, A |
+| count errors, top band and 2.4 GHz | 0 | 0 | 0 | 0 | capture, schematic, A |
+| PULSE, shortest to longest (ps) | at most 600 | 136 to 479 | 189 to 530 | 103 to 475 | capture, schematic, A |
+| TDC step (ps) | at most 6 | 5.17 | 5.14 | 5.36 | tdc, schematic, C |
+| TDC range, monotonic and unsaturated (ps) | at least 500 | 540 | 567 | 567 | tdc, schematic, C |
+| SAR offset, untrimmed (LSB) | | 1.84 | -7.1 | 7.2 | tdc, schematic, C |
+| DNL (LSB) | | 0.34 | 0.42 | 0.28 | tdc, schematic, C |
+| DONE and the end of the reset after REF (ns) | 9 at slow | 5.49, 6.23 | 7.72, 8.88 | 4.00, 5.51 | tdc, schematic, C |
+| TDC step under mismatch, 13 of 20 samples (ps) | | 4.83 to 5.29 | | | tdc, schematic, C |
+| TDC step spread under mismatch, 20 samples (sigma/mean) | at most 0.0333 | 0.0277 | | | tdc, schematic, A |
+| SAR offset under mismatch, 20 samples (3 sigma, LSB) | 2 (stretch) | 9.7 | | | tdc, schematic, A |
+| sampled top-plate range of the front end (ps) | at least 500 | 594 | | | front_end, schematic, A |
+| K_DCO at the lock code, over 64 codes (MHz per code) | | 0.893 | 0.561 | 1.311 | model bench, schematic, C |
+| TDC step where the loop locks (ps) | | 4.71 | 4.76 | 5.09 | model bench, schematic, C |
+| closed-loop bandwidth (MHz) | 1.6 to 2.4 | 1.94 | 1.78 | 1.84 | model bench, model, C |
+| closed-loop peaking (dB) | at most 1.5 | 1.07 | 1.12 | 1.11 | model bench, model, C |
+| settling of a 0.2-cycle phase step to 5 % (us) | | 1.10 | 1.17 | 1.14 | model bench, model, C |
+| TDC gain error after the LMS trim (%) | at most 2 | 1.49 | 0.48 | 1.17 | model bench, model, C |
+| cold start to lock, calibration included (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, RTL in Icarus around the measured blocks, C |
+| integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 13.6 | 13.3 | 19.0 | make jitter, schematic and model, B |
+| logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic, Icarus, C |
+| lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 1.81 | 1.17 | 1.71 | loop; tt schematic (C), slow and fast behavioural (B) |
+| model against the settling run's phase-step response (%) | at most 20 | 14.2 | 7.8 | 10.3 | loop; tt schematic (C), slow and fast behavioural (B) |
+| count errors in lock, N = 32 | 0 | 0 | 10 | 0 | locked, schematic; tt A, slow and fast B |
+| correction opposes the imposed phase error | 1 | 1 | 0 | 1 | locked, schematic; tt A, slow and fast B |
+| largest reference spur (dBc) | at most -35 | -38.4 | +21.5 | -45.2 | locked, schematic; tt A, slow and fast B |
+| power of the analog blocks, locked at 3.2 GHz (mW) | at most 14 (stretch 10) | 5.77 | 3.64 | 6.23 | locked, schematic; tt A, slow and fast B |
 
-The jitter estimate (`python3 -m hull_chime.jitter`, 46 minutes of one core at tt) takes the ring's impulse
-sensitivity from 40 small charge kicks a stage and the sources from `.noise` at 12 frozen points of the cycle, and
-shapes them with the loop model. At tt the largest lines are the swing servo (9.6 ps) and the ring's own devices
-(8.4 ps). The unit current line gives 3.8 ps, the tail and fine DAC 1.7 ps, the swing reference 1.5 ps, and the
-fine step, TDC quantisation, pump and sampling capacitors and the assumed reference floor of -150 dBc/Hz each
-under 0.6 ps. It is an estimate, and slow and fast are not run yet.
+At slow the locked run fails because CKV stops toggling. The ring runs at 3.201 GHz with its own 0.24 V of swing,
+and the CML-to-CMOS converter's self-biased first stage has no gain left at ss, 105 C and 1.14 V, so CKV settles
+between 0.88 and 1.16 V after 8 ns (doc/failures.rst). The same stage gives no CKV at ss and -40 C in the
+crossing runs. A first stage twice as wide toggled CKV in a copy of the netlist. The mend moves the ring's load,
+and with it the presets of the transistor runs at tt, so it is open in `signoff/pending`. At fast the logic
+measured 0.256 cycle when it closed and brought it to 0.023 cycle in eight cycles.
 
-The locked run starts at band 14 and fine code 132 with REF set for about 0.25 cycle of phase error. The logic
-measured 0.42 cycle when it closed and brought it to 0.21 cycle in eight reference cycles. It took about 56
-minutes of one core (122 ns at 200 points a cycle). The settling run of that CI run started at fine code 92,
-where the ring ran 3.1 MHz fast, so its transient was a frequency step and the lock error over its last 32 of 70
-cycles was 13.1 ps, over the row. The deck now starts at code 88, where that run settled, and lasts 80 cycles.
-A 20-cycle check of the new start (`signoff sim ... loop --at run_cycles=20`) began at 0.155 cycle and
-fell steadily to 0.118 cycle in twelve cycles, with FINE at 89 and 90. The whole 80-cycle rerun is the CI run of
-this commit and was not made before it. The settling run costs about 60 minutes of
-one core for 70 cycles at N = 24, and the whole settling time (make loop-full) was not run on the final netlists.
+The settling run at tt keeps every analog block on transistors (band 7, fine code 88, N = 24, 80 cycles). Run on the present netlists (`signoff sim ... loop --corner tt`, set C) it began at 0.155 cycle of
+error and met both rows, with 73 cycles compared against the model. It took about 77 minutes of wall time on a
+loaded machine, and the block runs beside it (two DCO codes and the TDC sweep) about 6.5 minutes of a second core.
+At slow and fast the settling run lasts the model's settling time plus the 32 judged cycles (151 cycles), with the
+DCO fitted over seven measured codes, the TDC read from its own sweep at that corner, and the dividers, pulse gate
+and TDC behavioural (`make settle-slow`, `make settle-fast`, 8 and 10 minutes of one core). The comparison with
+the model starts from the first error that the logic logged, and most of the difference at slow and fast is the
+TDC step in that log (doc/blocks/settling.rst).
+
+At slow and fast the locked run starts from presets that the model bench prints and `python3 -m
+hull_chime.locked_presets` writes into `benches/locked_presets.inc`, with the fine code and REF timing corrected
+from a 16 ns open-loop run where CKV toggles. At fast every closed-loop deck needs a node set of every node, made
+from an operating point with the HBTs' self-heating off (`python3 -m hull_chime.node_set`).
+
+The jitter estimate (`make jitter`, 46 to 51 minutes of one core a corner) takes the ring's impulse sensitivity
+from 40 small charge kicks a stage and the sources from `.noise` at 12 frozen points of the cycle, and shapes them
+with the loop model. It is an estimate, and it is run outside CI because no cut within the sources that it must
+cover brings a corner near the model bench's time. By source, in ps rms at tt, slow and fast:
+
+| Source | tt | slow | fast |
+|---|---|---|---|
+| DCO swing servo | 9.60 | 8.50 | 15.68 |
+| DCO ring devices | 8.44 | 8.09 | 10.08 |
+| DCO unit current line | 3.78 | 5.12 | 3.12 |
+| DCO tail and fine DAC | 1.73 | 2.62 | 0.83 |
+| DCO swing reference | 1.53 | 2.19 | 1.00 |
+| DCO fine step | 0.67 | 0.41 | 1.02 |
+| TDC quantisation | 0.36 | 0.47 | 0.34 |
+| TDC pump and sampling | 0.15 | 0.14 | 0.15 |
+| reference, assumed floor of -150 dBc/Hz | 0.12 | 0.12 | 0.12 |
+| DCO bias current | 0.09 | 0.17 | 0.06 |
+| total | 13.55 | 13.27 | 18.98 |
+
+Every source above the TDC is DCO noise that the loop passes above its bandwidth, so the fix belongs in the
+swing servo and the ring.
+
+`make crossings` runs every block's shortest bench at slow and cold, at fast and hot with both supplies 5 % low,
+and at slow and fast with their passives swapped (about 90 minutes of one core, on the netlists before the pump
+reference change, results in `doc/crossings.rst`). The DCO, TDC step and range, front end, pump reference and bias
+hold everywhere. The converter gives no CKV at 3.2 GHz at slow and cold, the SAR reset ends 9.93 ns after REF
+there, and the count fails at the DCO's highest frequency against light passives, all listed in
+`signoff/pending`.
 
 Every transient here is noiseless, so none of the closed-loop figures is random jitter. Power counts every analog
 block and the clock buffer into the 150 fF spine, and leaves out the logic.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. The plots in
 `doc/plots/` are made by `python3 -m hull_chime.plots tuning|lock RUN_FOLDER OUT.png` from the dco and loop run
-folders at tt.
+folders at tt (the loop's transistor run is in the `loop/` folder of its bench run).
+
+| Long run | CPU time, one core |
+|---|---|
+| settling run at tt, 80 cycles on transistors, plus its block runs | about 77 minutes (wall time on a loaded machine), plus 6.5 minutes beside it |
+| locked run, 122 ns at 200 points a cycle | 56 (tt), 40 (slow), 45 (fast) minutes |
+| settling runs at slow and fast, behavioural, with their block runs | 8 and 10 minutes |
+| model bench, a corner | 10 to 13 minutes |
+| jitter estimate, a corner | 46 to 51 minutes |
+| crossing runs, all of them | about 90 minutes |
 
 ## Sign-off
 
@@ -117,6 +159,10 @@ make model      # the main job: the blocks measured at tt on transistors and the
 make test       # the tests: pytest over the measurements, the model, the jitter estimate and the logic
 make loop       # the settling run of the closed loop on transistors at tt, 80 reference cycles as in CI
 make loop-full  # the same run for the model's whole settling time, outside CI
+make settle-slow settle-fast  # the behavioural settling runs at slow and fast, as in CI
+make locked     # ten reference cycles on transistors from lock at tt
+make jitter     # the jitter estimate at tt, slow and fast, outside CI (make -j2 jitter runs two at once)
+make crossings  # every block's shortest bench at the crossings of the ranges, outside CI
 ```
 
 `.ci/run` calls `make test`, then `signoff run` on each configuration in `signoff/`, and prints the open items and
