@@ -128,7 +128,7 @@ CP-1 to CP-5. Both sets are in the same table.
      - high
      - The structure of CR-1 takes V_drop out of the frequency to first order.
      - dco bench prints df/dVSW and df/dVCML at every corner (0.89 MHz/mV for VSW at tt). Jitter by source comes
-       with the jitter estimate (row jitter).
+       from the jitter estimate, make jitter (row jitter, open).
    * - CR-3
      - The TDC range was capped near 462 ps by the blanking and the half-scale offset, with codes 0 to 34
        never used.
@@ -143,14 +143,15 @@ CP-1 to CP-5. Both sets are in the same table.
      - The conversion is held by the SAR's own DONE, CODE is latched at DONE, and the logic samples CODE and
        COUNT on the next rising REF edge.
      - tdc bench prints DONE and the reset's end with their margin to the next REF edge; the logic's Icarus test
-       and the logic bench check two cycles of latency (case latency); locked run at slow (pending).
+       and the logic bench check two cycles of latency (case latency); locked run at every corner (at slow it
+       fails on the converter's missing CKV, which is open).
    * - CR-5
      - The comparator was clocked again before the switched plate settled, so single decisions went wrong
        by 1 to 10 LSB.
      - high
      - Each plate driver takes its set cell's node, and the comparator re-arms only after its decision clears.
-     - tdc bench DNL and monotonic range at every corner; the settling run against the model (row
-       model_agreement, pending).
+     - tdc bench DNL and monotonic range at every corner; the settling run against the model at every corner (row
+       model_agreement).
    * - CR-6
      - The bias start-up node stopped the tdc bench at slow with "timestep too small".
      - medium

@@ -300,6 +300,14 @@ Reference unit short of its formula
    end of the reset after REF (ns)       6.25, 9.00, 5.51     6.23, 8.88, 5.51
    ===================================== ==================== ====================
 
+Front end range at slow after the pump reference change (open)
+   The CI run of the commit with the changed pump reference measured the front end's sampled top-plate range
+   at 594, 486 and 621 ps at tt, slow and fast (front_end bench, schematic), against 500 ps. The change was
+   checked on the tdc bench alone, whose range at slow is 567 ps, and the front_end bench was not run before
+   it landed. The unit now carries its full current at slow, so the pump moves the top plates faster and they
+   leave the linear range at a shorter pulse. The row stays open on the schematic until the front end is
+   redrawn with its layout, where the plate swing and the unit current are set together.
+
 Dead zone at short pulses at slow (open)
    At slow the TDC reads 13 at 123 ps, 14 at 150 ps and 24 or 25 at 177 ps, before and after the change to the
    reference. The probed run shows two causes. PULSE rises slowly at slow (about 140 ps from REF to mid-rail),

@@ -55,7 +55,7 @@ before the pump reference change, and rows marked C on the present netlists.
 | TDC step under mismatch, 13 of 20 samples (ps) | | 4.83 to 5.29 | | | tdc, schematic, C |
 | TDC step spread under mismatch, 20 samples (sigma/mean) | at most 0.0333 | 0.0277 | | | tdc, schematic, A |
 | SAR offset under mismatch, 20 samples (3 sigma, LSB) | 2 (stretch) | 9.7 | | | tdc, schematic, A |
-| sampled top-plate range of the front end (ps) | at least 500 | 594 | | | front_end, schematic, A |
+| sampled top-plate range of the front end (ps) | at least 500 | 594 | 486 | 621 | front_end, schematic, C |
 | K_DCO at the lock code, over 64 codes (MHz per code) | | 0.893 | 0.561 | 1.311 | model bench, schematic, C |
 | TDC step where the loop locks (ps) | | 4.71 | 4.76 | 5.09 | model bench, schematic, C |
 | closed-loop bandwidth (MHz) | 1.6 to 2.4 | 1.94 | 1.78 | 1.84 | model bench, model, C |
