@@ -27,11 +27,11 @@ the closed-loop benches, and a cocotb bench closes it around a per-cycle plant o
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), from a behavioural fit of schematic block runs,
-or from the model fed with schematic block figures, and names the bench that made it. Block runs are `signoff sim
-signoff/hull_chime.toml BENCH --corner CORNER`. Three sets of netlists made them, because the pump reference was
-changed late in this work (doc/blocks/tdc.rst). Rows marked A come from the CI run on a clean clone of commit
-15a1f10, whose DCO, converter, divider and pulse gate are the present ones. Rows marked B were run on the netlists
-before the pump reference change, and rows marked C on the present netlists.
+or from the model fed with schematic block figures, and names the bench that made it. Rows marked C come from
+`signoff run` in CI on a clean clone of commit d8288c3 (the present netlists). Rows marked A come from the CI run
+of commit 15a1f10, whose DCO, converter, divider and pulse gate are the present ones, and rows marked B from
+`signoff sim signoff/hull_chime.toml BENCH --corner CORNER` on the netlists before the pump reference change
+(doc/blocks/tdc.rst), which moved only the TDC's figures.
 
 | Figure | Limit | tt | slow | fast | Bench, source, set |
 |---|---|---|---|---|---|
@@ -45,43 +45,44 @@ before the pump reference change, and rows marked C on the present netlists.
 | drift at the 3.2 GHz code (MHz/K) | | -5.84 | -5.74 | -5.15 | dco, schematic, A |
 | df/dVSW and df/dVCML (MHz/mV) | | 0.89, 1.52 | 1.08, 1.92 | 0.50, 1.11 | dco, schematic, A |
 | DCO power at 3.2 GHz (mW) | 3.2 planned | 2.74 | 2.83 | 2.72 | dco, schematic, A |
-| count errors, top band and 2.4 GHz | 0 | 0 | 0 | 0 | capture, schematic, A |
-| PULSE, shortest to longest (ps) | at most 600 | 136 to 479 | 189 to 530 | 103 to 475 | capture, schematic, A |
+| count errors, top band and 2.4 GHz | 0 | 0 | 0 | 0 | capture, schematic, C |
+| PULSE, shortest to longest (ps) | at most 600 | 136 to 479 | 189 to 530 | 103 to 475 | capture, schematic, C |
 | TDC step (ps) | at most 6 | 5.17 | 5.14 | 5.36 | tdc, schematic, C |
 | TDC range, monotonic and unsaturated (ps) | at least 500 | 540 | 567 | 567 | tdc, schematic, C |
 | SAR offset, untrimmed (LSB) | | 1.84 | -7.1 | 7.2 | tdc, schematic, C |
 | DNL (LSB) | | 0.34 | 0.42 | 0.28 | tdc, schematic, C |
 | DONE and the end of the reset after REF (ns) | 9 at slow | 5.49, 6.23 | 7.72, 8.88 | 4.00, 5.51 | tdc, schematic, C |
-| TDC step under mismatch, 13 of 20 samples (ps) | | 4.83 to 5.29 | | | tdc, schematic, C |
-| TDC step spread under mismatch, 20 samples (sigma/mean) | at most 0.0333 | 0.0277 | | | tdc, schematic, A |
-| SAR offset under mismatch, 20 samples (3 sigma, LSB) | 2 (stretch) | 9.7 | | | tdc, schematic, A |
+| TDC step under mismatch, 20 samples (ps) | | 4.83 to 5.31 | | | tdc, schematic, C |
+| TDC step spread under mismatch, 20 samples (sigma/mean) | at most 0.0333 | 0.0239 | | | tdc, schematic, C |
+| SAR offset under mismatch, 20 samples (3 sigma, LSB) | 2 (stretch) | 9.3 | | | tdc, schematic, C |
 | sampled top-plate range of the front end (ps) | at least 500 | 594 | 486 | 621 | front_end, schematic, C |
 | K_DCO at the lock code, over 64 codes (MHz per code) | | 0.893 | 0.561 | 1.311 | model bench, schematic, C |
-| TDC step where the loop locks (ps) | | 4.71 | 4.76 | 5.09 | model bench, schematic, C |
-| closed-loop bandwidth (MHz) | 1.6 to 2.4 | 1.94 | 1.78 | 1.84 | model bench, model, C |
-| closed-loop peaking (dB) | at most 1.5 | 1.07 | 1.12 | 1.11 | model bench, model, C |
-| settling of a 0.2-cycle phase step to 5 % (us) | | 1.10 | 1.17 | 1.14 | model bench, model, C |
-| TDC gain error after the LMS trim (%) | at most 2 | 1.49 | 0.48 | 1.17 | model bench, model, C |
+| TDC step where the loop locks (ps) | | 4.72 | 4.76 | 5.09 | model bench, schematic, C |
+| closed-loop bandwidth (MHz) | 1.6 to 2.4 | 1.88 | 1.78 | 1.84 | model bench, model, C |
+| closed-loop peaking (dB) | at most 1.5 | 1.09 | 1.12 | 1.11 | model bench, model, C |
+| settling of a 0.2-cycle phase step to 5 % (us) | | 1.12 | 1.17 | 1.14 | model bench, model, C |
+| TDC gain error after the LMS trim (%) | at most 2 | 1.04 | 0.48 | 1.17 | model bench, model, C |
 | cold start to lock, calibration included (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, RTL in Icarus around the measured blocks, C |
 | integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 13.6 | 13.3 | 19.0 | make jitter, schematic and model, B |
 | logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic, Icarus, C |
-| lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 1.81 | 1.17 | 1.71 | loop; tt schematic (C), slow and fast behavioural (B) |
-| model against the settling run's phase-step response (%) | at most 20 | 14.2 | 7.8 | 10.3 | loop; tt schematic (C), slow and fast behavioural (B) |
-| count errors in lock, N = 32 | 0 | 0 | 10 | 0 | locked, schematic; tt A, slow and fast B |
-| correction opposes the imposed phase error | 1 | 1 | 0 | 1 | locked, schematic; tt A, slow and fast B |
-| largest reference spur (dBc) | at most -35 | -38.4 | +21.5 | -45.2 | locked, schematic; tt A, slow and fast B |
-| power of the analog blocks, locked at 3.2 GHz (mW) | at most 14 (stretch 10) | 5.77 | 3.64 | 6.23 | locked, schematic; tt A, slow and fast B |
+| lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 1.34 | 0.77 | 1.85 | loop; tt schematic, slow and fast behavioural, C |
+| model against the settling run's phase-step response (%) | at most 20 | 15.6 | 14.2 | 9.2 | loop; tt schematic, slow and fast behavioural, C |
+| count errors in lock, N = 32 | 0 | 0 | 10 | 0 | locked, schematic, C |
+| correction opposes the imposed phase error | 1 | 1 | 0 | 1 | locked, schematic, C |
+| largest reference spur (dBc) | at most -35 | -39.2 | +20.4 | -42.0 | locked, schematic, C |
+| power of the analog blocks, locked at 3.2 GHz (mW) | at most 14 (stretch 10) | 5.77 | 3.73 | 6.17 | locked, schematic, C |
 
 At slow the locked run fails because CKV stops toggling. The ring runs at 3.201 GHz with its own 0.24 V of swing,
 and the CML-to-CMOS converter's self-biased first stage has no gain left at ss, 105 C and 1.14 V, so CKV settles
 between 0.88 and 1.16 V after 8 ns (doc/failures.rst). The same stage gives no CKV at ss and -40 C in the
 crossing runs. A first stage twice as wide toggled CKV in a copy of the netlist. The mend moves the ring's load,
-and with it the presets of the transistor runs at tt, so it is open in `signoff/pending`. At fast the logic
-measured 0.256 cycle when it closed and brought it to 0.023 cycle in eight cycles.
+and with it the presets of the transistor runs at tt, so it is open in `signoff/pending`. In a run of the
+same deck before the pump reference change, the logic at fast measured 0.256 cycle when it closed and brought it to
+0.023 cycle in eight cycles.
 
-The settling run at tt keeps every analog block on transistors (band 7, fine code 88, N = 24, 80 cycles). Run on the present netlists (`signoff sim ... loop --corner tt`, set C) it began at 0.155 cycle of
-error and met both rows, with 73 cycles compared against the model. It took about 77 minutes of wall time on a
-loaded machine, and the block runs beside it (two DCO codes and the TDC sweep) about 6.5 minutes of a second core.
+The settling run at tt keeps every analog block on transistors (band 7, fine code 88, N = 24, 80 cycles). In the CI run (set C) it
+began at 0.155 cycle of error and gave 1.34 ps and 15.6 %, with 73 cycles compared against the model, and a run
+on the netlists before the pump reference change gave 1.81 ps and 14.2 %. It took about 80 minutes of wall time in CI, and the block runs beside it (two DCO codes and the TDC sweep) about 6.5 minutes of a second core.
 At slow and fast the settling run lasts the model's settling time plus the 32 judged cycles (151 cycles), with the
 DCO fitted over seven measured codes, the TDC read from its own sweep at that corner, and the dividers, pulse gate
 and TDC behavioural (`make settle-slow`, `make settle-fast`, 8 and 10 minutes of one core). The comparison with
@@ -131,7 +132,7 @@ folders at tt (the loop's transistor run is in the `loop/` folder of its bench r
 
 | Long run | CPU time, one core |
 |---|---|
-| settling run at tt, 80 cycles on transistors, plus its block runs | about 77 minutes (wall time on a loaded machine), plus 6.5 minutes beside it |
+| settling run at tt, 80 cycles on transistors, plus its block runs | about 80 minutes (wall time in CI), plus 6.5 minutes beside it |
 | locked run, 122 ns at 200 points a cycle | 56 (tt), 40 (slow), 45 (fast) minutes |
 | settling runs at slow and fast, behavioural, with their block runs | 8 and 10 minutes |
 | model bench, a corner | 10 to 13 minutes |
