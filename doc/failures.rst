@@ -348,6 +348,12 @@ Settling run started with a frequency error
    10 ps. The preset is now code 88, where that run settled, with REF moved to keep a start error of about 0.2
    cycle, and the run lasts 80 cycles. The rerun is the CI run of the commit that made the change.
 
+CI over its 100 minutes
+   CI on a clean clone of the commit that added the settling runs at slow and fast and the locked runs at every
+   corner took 6545 s. The settling run at tt on transistors started 22.5 minutes in, once the dco and tdc runs,
+   the 20 mismatch samples and the model runs had taken their cores, and it took about 80 minutes. The other
+   runs ended well before it. Its length or the samples ahead of it must be shortened, which is open.
+
 Locked run stopped by its time-out
    The first locked run on the rebuilt blocks was stopped after 30 minutes, the bench's time-out, at 122 ns of
    200 points a cycle. The time-out is now 90 minutes.
