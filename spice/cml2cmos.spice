@@ -2,37 +2,49 @@
 
 .subckt cml2cmos VCML VDD VSS INP INN IB_CML CKV CKV_BUF
 
-* IB_CML termination
-* A shared tail from IB_CML was tried under stage 1. It lifted the stage 1 trip point
-* about 0.1 V above stage 2 and cut the slow-corner swing, so the current is only terminated.
-xmd IB_CML IB_CML VSS VSS sg13_lv_nmos w=1u l=0.5u      ; receiving diode, VGS about 0.5 (gm/ID table, sg13_lv_nmos)
+* current source bias
+* The first two stages are nMOS under pMOS current sources copied from IB_CML. A self-biased inverter
+* has almost no current at ss and -40 C, where the two thresholds take nearly the whole 1.14 V supply.
+xmd IB_CML IB_CML VSS VSS sg13_lv_nmos w=1u l=0.5u          ; receiving diode, VGS about 0.5 (gm/ID table, sg13_lv_nmos)
+xmb vbp IB_CML VSS VSS sg13_lv_nmos w=1u l=0.5u
+xpb vbp vbp VDD VDD sg13_lv_pmos w=1u l=0.25u
+xcb vbp VDD cap_cmim w=4u l=4u                              ; 24 fF against kickback from the eight sources
 
 * AC coupling
-* Each input is coupled by a MIM cap into an inverter held at its trip point
-* by a feedback rppd. The DCO sees Cc in series with the inverter gate.
-xccp INP gp cap_cmim w=6u l=6u              ; 54 fF, 0.85 of the swing reaches gp
+* The ring's outputs sit near VCML, so each is coupled onto a gate that an rppd holds at its own drain.
+xccp INP gp cap_cmim w=6u l=6u              ; 54 fF, 0.9 of the swing reaches gp
 xccn INN gn cap_cmim w=6u l=6u
-xrfp gp s1p VSS rppd w=0.5u l=40u b=0           ; 21 kohm, short to keep its own capacitance off s1p
+xrfp gp s1p VSS rppd w=0.5u l=40u b=0       ; 21 kohm
 xrfn gn s1n VSS rppd w=0.5u l=40u b=0
 
-* stage 1, self-biased
-xn1p s1p gp VSS VSS sg13_lv_nmos w=1u l=0.13u     ; about 6 fF of gate, 25 uA at the trip point (gm/ID table, sg13_lv_nmos)
-xp1p s1p gp VDD VDD sg13_lv_pmos w=2u l=0.13u     ; p/n 2 puts the trip point near VDD/2 (gm/ID table, sg13_lv_pmos)
-xn1n s1n gn VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp1n s1n gn VDD VDD sg13_lv_pmos w=2u l=0.13u
+* stage 1
+xn1p s1p gp VSS VSS sg13_lv_nmos w=4u l=0.13u       ; VGS 0.64 at tt, gm/ID 9 and 1.1 mS (gm/ID table), 3 fF more on the ring than the inverter
+xn1n s1n gn VSS VSS sg13_lv_nmos w=4u l=0.13u
+xp1p s1p vbp VDD VDD sg13_lv_pmos w=1u l=0.25u m=8  ; 8 x IB_CML, 5 x left CKV flat at slow_cold
+xp1n s1n vbp VDD VDD sg13_lv_pmos w=1u l=0.25u m=8
 
-* stages 2 and 3
-* Stage 1 gives only about 1.8 at 3.2 GHz, so two more small inverters of gain
-* are needed before the outputs reach the rails at the slow corner.
-xn2p s2p s1p VSS VSS sg13_lv_nmos w=1u l=0.13u      ; fanout about 1 for gain, not drive (inverter delay table)
-xp2p s2p s1p VDD VDD sg13_lv_pmos w=2u l=0.13u
-xn2n s2n s1n VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp2n s2n s1n VDD VDD sg13_lv_pmos w=2u l=0.13u
+* stage 2
+* Stage 1 sits at the nMOS threshold, not at an inverter's trip point, so stage 2 is coupled again.
+xc2p s1p g2p cap_cmim w=6u l=6u             ; 54 fF, 24 fF lost a third of the swing to the Miller load
+xc2n s1n g2n cap_cmim w=6u l=6u
+xr2p g2p s2p VSS rppd w=0.5u l=40u b=0
+xr2n g2n s2n VSS rppd w=0.5u l=40u b=0
+xn2p s2p g2p VSS VSS sg13_lv_nmos w=4u l=0.13u
+xn2n s2n g2n VSS VSS sg13_lv_nmos w=4u l=0.13u
+xp2p s2p vbp VDD VDD sg13_lv_pmos w=1u l=0.25u m=8
+xp2n s2n vbp VDD VDD sg13_lv_pmos w=1u l=0.25u m=8
 
-xn3p s3p s2p VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp3p s3p s2p VDD VDD sg13_lv_pmos w=2u l=0.13u
-xn3n s3n s2n VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp3n s3n s2n VDD VDD sg13_lv_pmos w=2u l=0.13u
+* stage 3, pseudo-differential
+* Each side compares s2p with s2n through a mirror, so the output needs no trip point to match stage 2.
+* The mirror gives 1.5 to its output to even out the slower pull-up, which sets the duty cycle.
+xn3p s3p s2p VSS VSS sg13_lv_nmos w=2u l=0.13u      ; same density as stage 2, so its current follows IB_CML
+xn3q m3p s2n VSS VSS sg13_lv_nmos w=2u l=0.13u
+xp3q m3p m3p VDD VDD sg13_lv_pmos w=2u l=0.13u
+xp3p s3p m3p VDD VDD sg13_lv_pmos w=3u l=0.13u
+xn3n s3n s2n VSS VSS sg13_lv_nmos w=2u l=0.13u
+xn3r m3n s2p VSS VSS sg13_lv_nmos w=2u l=0.13u
+xp3r m3n m3n VDD VDD sg13_lv_pmos w=2u l=0.13u
+xp3n s3n m3n VDD VDD sg13_lv_pmos w=3u l=0.13u
 
 * outputs, one per side for isolation
 xn4p CKV s3p VSS VSS sg13_lv_nmos w=1.5u l=0.13u    ; 10 fF of divider and pulse gate (inverter delay table)

@@ -1,27 +1,44 @@
 CML to CMOS converter
 =====================
 
-The converter turns the DCO's differential CML output (about 0.3 V single-ended swing with its common
-mode near 1.65 V) into two rail-to-rail 1.2 V clocks. Each side is coupled by a 54 fF MIM cap into a
-CMOS inverter that a 21 kohm rppd holds at its own trip point, so the common mode of the DCO never
-reaches a thin-oxide gate. Three more inverters follow on each side. CKV comes from the INP side and
-is in phase with INP. CKV_BUF comes from the INN side, so the divider and pulse gate on CKV are isolated
-from the clock buffer's kickback.
+The converter turns the DCO's differential CML output (about 0.26 to 0.3 V single-ended swing with its
+common mode near VCML - 0.2 V) into two rail-to-rail clocks on VDD. Each ring output is coupled by a
+54 fF MIM cap onto the gate of an nMOS that an rppd holds at its own drain, under a pMOS current source.
+A second stage of the same kind follows, coupled again. The third stage compares the two sides through a
+pMOS mirror, and an inverter on each side drives the loads. CKV comes from the INP side and is in phase
+with INP. CKV_BUF comes from the INN side, so the divider and pulse gate on CKV are isolated from the clock
+buffer's kickback.
+
+We bias the first two stages from IB_CML rather than letting each stage find its own trip point. A
+self-biased inverter carries only the current that flows through both of its devices at the trip point,
+and at ss, -40 C and 1.14 V the two thresholds add up to nearly the whole supply. The earlier all-inverter
+converter drew 31 uA there and gave no CKV at 3.2 GHz. The current sources hold 8 x IB_CML in each branch
+at every corner.
+
+The first two stages sit at the nMOS gate voltage for their current, which is not where an inverter trips,
+so a plain inverter after them set the duty cycle by the difference of the two (39 % at tt, 55 % at
+slow_cold with a 3 um pMOS). The third stage avoids that. Its input nMOS have the same current density as
+stage 2, and each side takes s2p against s2n through a mirror, so no trip point has to match.
 
 Sizing
 ------
 
-The first inverter (1 um / 2 um nMOS / pMOS at minimum length) is small so that the DCO sees about
-4.6 fF per side through the coupling cap (6.5 fF with the 2 fF wire estimate, from an AC run at tt).
-At 3.2 GHz it gives a gain of only about 1.8, because its output also carries the next gate and the
-feedback resistor's own capacitance. The resistor is therefore short (40 um of 0.5 um rppd). Stages 2
-and 3 are unit inverters run at fanout 1 for gain rather than drive. The output inverters are sized for
-their loads (1.5 um / 3 um for the 10 fF of divider and pulse gate on CKV, 1 um / 2 um for the clock
-buffer input on CKV_BUF).
-
-IB_CML ends in a diode-connected nMOS and sets nothing. A shared tail mirrored from it was tried under
-the first stage. It lifted the first stage trip point about 0.1 V above the second and left CKV at 64 %
-of the rail at the slow corner, so it was removed.
+================================ ========================================================================
+Device                           Reason
+================================ ========================================================================
+coupling caps, 54 fF             0.9 of the ring's swing reaches the gate. At the second stage 24 fF
+                                 lost about a third of the swing to the Miller load of that gate.
+feedback rppd, 0.5 by 40 um      21 kohm, long against the load and short for its own capacitance
+stage 1 and 2 nMOS, 4/0.13 um    VGS 0.64 V at tt, gm/ID about 9 (gm/ID table). The ring sees 3.2 fF
+                                 more a side than with the 1/2 um inverter.
+current sources, 1/0.25 um, m=8  8 x IB_CML a branch. With 5 x CKV stayed flat at slow_cold.
+stage 3 nMOS, 2/0.13 um          half of stage 2, so the same current density and operating point
+stage 3 mirror, 2 um to 3 um     1.5 at the output evens the slower pull-up. At 1 the duty cycle of CKV
+                                 was 59 % at tt and 72 % at slow_cold.
+output inverters                 1.5/3 um for the 10 fF of divider and pulse gate on CKV, 1/2 um for
+                                 the clock buffer input on CKV_BUF
+vbp cap, 24 fF                   holds the shared gate of the eight current sources against kickback
+================================ ========================================================================
 
 Ports
 -----
@@ -34,58 +51,56 @@ VDD     supply    1.2 V
 VSS     supply    ground
 INP     input     DCO output, positive
 INN     input     DCO output, negative
-IB_CML  input     20 uA from bias into a diode nMOS
+IB_CML  input     20 uA from bias, copied 8 times into each current source
 CKV     output    divider and pulse gate clock, in phase with INP
 CKV_BUF output    clock buffer input
 ======= ========= ===============================================
 
-The block has 17 MOSFETs, 2 rppd and 2 cap_cmim.
+The block has 23 MOSFETs, 4 rppd and 5 cap_cmim.
 
 Results
 -------
 
-Run ``cml2cmos_dev`` (schematic). Two pulse sources swing from VCML - 0.3 V to VCML with 30 ps edges,
-each through 200 ohm and 10 fF, and the real bias block feeds IB_CML. CKV drives a divider input copy
-plus 4 fF, and CKV_BUF drives the clock buffer into 150 fF. Figures are taken over eight cycles after
-8 ns. Delay runs from the input differential crossing to the CKV mid-rail crossing. Power is the
-converter's VDD alone.
+The figures below are schematic runs of ``benches/dev/cml2cmos_ring.sp``, made by ``signoff sim
+benches/crossings/crossings.toml clock_ring --corner tt,slow,fast,slow_cold,fast_hot --at
+fclk=2.4e9,3.2e9 -j 1``. The bench drives INP and INN with sines of the ring's own swing (0.26 V
+single-ended, from VCML - 0.35 V to VCML - 0.09 V) through 200 ohm and 10 fF, because the ring runs close
+to a sine. The real bias block feeds IB_CML. CKV drives a divider input copy plus 4 fF, and CKV_BUF drives
+the clock buffer into 150 fF. Figures are taken over eight cycles after 8 ns. Delay runs from the input
+differential crossing to the CKV mid-rail crossing. Current is the converter's VDD alone. Swing is peak to
+peak over VDD, and values over 100 % include the overshoot of the edges.
 
-=================================== ====== ====== ======
-Figure at 3.2 GHz                   tt     slow   fast
-=================================== ====== ====== ======
-CKV duty cycle (%)                  49.9   50.3   50.1
-delay INP to CKV (ps)               185    242    135
-power (mW)                          0.40   0.28   0.50
-=================================== ====== ====== ======
+========================= ====== ====== ====== ========= ========
+Figure at 3.2 GHz         tt     slow   fast   slow_cold fast_hot
+========================= ====== ====== ====== ========= ========
+CKV swing (%)             107.6  108.4  105.9  108.8     106.5
+CKV duty cycle (%)        52.8   53.8   51.9   51.7      52.6
+delay INP to CKV (ps)     182    197    168    238       145
+current (mA)              1.06   1.01   1.14   0.68      1.41
+CLK_OUT swing (%)         104.6  79.1   104.9  98.1      103.7
+========================= ====== ====== ====== ========= ========
 
-=============== ===== ===== ===== ===== =====
-tt (GHz)        2.4   3.2   4.2   5.0   6.0
-duty (%)        50.1  49.9  49.1  48.2  fails
-delay (ps)      190   185   173   163
-CKV swing (%)   109   109   107   97    57
-=============== ===== ===== ===== ===== =====
+========================= ====== ====== ====== ========= ========
+Figure at 2.4 GHz         tt     slow   fast   slow_cold fast_hot
+========================= ====== ====== ====== ========= ========
+CKV swing (%)             107.7  109.1  106.0  110.8     106.5
+CKV duty cycle (%)        52.5   53.6   51.7   53.5      52.2
+delay INP to CKV (ps)     184    201    167    257       140
+current (mA)              1.02   0.95   1.11   0.65      1.33
+========================= ====== ====== ====== ========= ========
 
-=============== ===== ===== ===== =====
-slow (GHz)      2.4   3.2   3.44  4.0
-duty (%)        49.7  50.3  52.0  fails
-delay (ps)      265   242   233
-CKV swing (%)   108   103   94    55
-=============== ===== ===== ===== =====
+At rest, with both inputs at the same level, the converter draws 871 uA at tt, 889 at slow, 884 at fast,
+505 at slow_cold and 1340 at fast_hot (``conv_ac``). The third stage and the output inverters then sit near
+mid-rail and carry crossover current.
 
-=============== ===== ===== ===== ===== =====
-fast (GHz)      2.4   3.2   5.2   6.0   7.0
-duty (%)        49.9  50.1  49.7  49.2  47.3
-delay (ps)      131   135   126   121   115
-CKV swing (%)   109   109   108   107   99
-=============== ===== ===== ===== ===== =====
+The load on each ring output, from an ac run at 3.2 GHz with differential drive (``conv_cin``,
+``benches/dev/cml2cmos_cin.sp``), is 9.7 fF in parallel with 6.1 kohm at tt, and 9.0 to 10.4 fF over the
+five corners. The all-inverter converter gave 6.5 fF and 9.2 kohm at tt. The 2 fF wire estimate is part of
+both.
 
-On the DCO's own outputs (spice/dco at tt, BAND 16, FINE 128, with the real bias and the same loads,
-15 ns run by hand, schematic) the ring ran at 3.30 GHz with OUTP swinging from 1.49 to 1.77 V. CKV
-reached both rails with a duty cycle of 52.6 %, and the converter drew 0.38 mW.
+The earlier all-inverter converter on the same bench gave 49.3 % duty, 200 ps delay and 0.37 mW at tt and
+3.2 GHz, and at slow and 3.2 GHz reached only 80 % of the rail on CKV and 63 % on CLK_OUT. The mend costs
+about 0.9 mW at tt and makes CKV 18 ps earlier at 3.2 GHz (28 ps at 2.4 GHz).
 
-Swing is peak to peak over VDD, and values over 100 % include the overshoot of the edges. The converter
-toggles up to about 5 GHz at tt, 3.44 GHz at slow and over 7 GHz at fast. The slow corner has little
-margin at the top of its DCO range (3.44 GHz, 94 % swing). A 64 fF coupling cap (8 um) brings that to
-97 % at the cost of about 1 fF more input load. The delay falls by about 17 ps from 2.4 to 4.2 GHz at
-tt, because the self-biased first stage shifts its operating point with frequency. The loop sees that
-as a small change of a fixed offset inside one band.
+CLK_OUT at slow and 3.2 GHz reaches only 79 % of the rail with a high time of about 31 %, while CKV_BUF
+swings rail to rail at 53 % duty. That is the clock buffer into 150 fF at ss and 105 C, not the converter.
