@@ -506,17 +506,22 @@ Converter mend for slow and slow_cold
    We rebuilt the converter's first stages as nMOS under pMOS current sources of 8 x IB_CML, so their current
    no longer depends on the thresholds' sum. Stage 1 and stage 2 are each coupled by 54 fF and held at their
    own drain by the 21 kohm rppd. A third stage compares the two sides through a pMOS mirror of 1.5, and the
-   output inverters are unchanged (doc/blocks/cml2cmos.rst). Widening the old first stage alone does not
-   reach slow_cold, because gm and the load grow together. Two attempts on the way failed. A plain inverter
-   after stage 2 set the duty cycle by its trip point against stage 2's level (CKV flat at slow_cold with a
-   2 um pMOS, 34 % duty at tt with 4 um). Stage 2 as an inverter coupled by 24 fF left s2p at 0.46 V of swing
-   at slow_cold. A new bench drives the converter with sines of the ring's own swing (``clock_ring``,
-   ``benches/dev/cml2cmos_ring.sp``). On it the old converter reproduced the slow failure (CKV 80 %, CLK_OUT
-   63 % at 3.2 GHz). With the mend CKV reaches 106 to 111 % of VDD at 51.7 to 53.8 % duty at 2.4 and 3.2 GHz
-   at tt, slow, fast, slow_cold and fast_hot (schematic). The cost is 1.06 mA against 0.31 mA at tt and
-   3.2 GHz, 3.2 fF more on each ring output (9.7 fF with 6.1 kohm against 6.5 fF with 9.2 kohm, ``conv_cin``),
-   and CKV 18 ps earlier at 3.2 GHz and 28 ps earlier at 2.4 GHz. DCO_SHIFT_HERE The closed-loop decks
-   at tt were tuned on the old converter and have not been rerun with the new one.
+   output inverters' nMOS are 1.2 times wider to bring CKV_BUF to 50 % duty, which the clock buffer needs at
+   slow (doc/blocks/cml2cmos.rst). Widening the old first stage alone does not reach slow_cold, because gm and
+   the load grow together. Two attempts on the way failed. A plain inverter after stage 2 set the duty cycle by
+   its trip point against stage 2's level (CKV flat at slow_cold with a 2 um pMOS, 34 % duty at tt with 4 um).
+   Stage 2 as an inverter coupled by 24 fF left s2p at 0.46 V of swing at slow_cold. A new bench drives the
+   converter with sines of the ring's own swing (``clock_ring``, ``benches/dev/cml2cmos_ring.sp``). On it the
+   old converter reproduced the slow failure (CKV 80 %, CLK_OUT 63 % at 3.2 GHz). With the mend CKV reaches 106
+   to 111 % of VDD at 49.3 to 52.3 % duty at 2.4 and 3.2 GHz at tt, slow, fast, slow_cold and fast_hot
+   (schematic). The cost is 1.07 mA against 0.31 mA at tt and 3.2 GHz, 3.2 fF more on each ring output (9.7 fF
+   with 6.1 kohm against 6.5 fF with 9.2 kohm, ``conv_cin``), and CKV 17 ps earlier at 3.2 GHz and 26 ps
+   earlier at 2.4 GHz. The ring runs faster, not slower, because the new input is also more lossy. In band 14
+   at tt it gains 14.2 MHz (3194.3 to 3208.5 MHz at fine code 128), and the dco bench's codes move from 14, 134
+   to 14, 118 for 3.2 GHz and from 7, 92 to 7, 87 for 2.4 GHz, with the swing at the lock code 11 mV lower
+   (``signoff sim signoff/hull_chime.toml dco --corner tt``, schematic, with and without the mend, before the
+   output nMOS were widened). The closed-loop decks at tt were tuned on the old converter and have not been
+   rerun with the new one.
 
 SAR and reset late at slow_cold (open)
    At slow_cold DONE comes 8.64 ns after REF and the reset ends 9.93 ns after REF, against the 9 ns of CP-4

@@ -47,9 +47,9 @@ xp3r m3n m3n VDD VDD sg13_lv_pmos w=2u l=0.13u
 xp3n s3n m3n VDD VDD sg13_lv_pmos w=3u l=0.13u
 
 * outputs, one per side for isolation
-xn4p CKV s3p VSS VSS sg13_lv_nmos w=1.5u l=0.13u    ; 10 fF of divider and pulse gate (inverter delay table)
+xn4p CKV s3p VSS VSS sg13_lv_nmos w=1.8u l=0.13u    ; 10 fF of divider and pulse gate, nMOS 1.2 x for duty (inverter delay table)
 xp4p CKV s3p VDD VDD sg13_lv_pmos w=3u l=0.13u
-xn4n CKV_BUF s3n VSS VSS sg13_lv_nmos w=1u l=0.13u    ; about 8 fF of clock buffer input and wire
+xn4n CKV_BUF s3n VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; about 8 fF of clock buffer input and wire, nMOS 1.2 x for duty
 xp4n CKV_BUF s3n VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * wire
