@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -430,11 +431,15 @@ def run(folder, header, netlist, out=sys.stdout):
     simulator = Simulator(folder, header, netlist)
     fraction_bits = rtl_fraction_bits()
     oscillator = Dco(simulator)
-    dco = measure_dco(oscillator)
-    print(f"DCO locks at band {dco['lock_band']}, fine {dco['lock_fine']} ({dco['lock_ghz']:.4f} GHz), "
-          f"K_DCO {dco['kdco_mhz_per_code']:.4f} MHz per code over 64 codes, "
-          f"{dco['kdco_local_mhz_per_code']:.4f} over 16", file=out, flush=True)
-    intervals, codes, tdc = measure_tdc(simulator)
+    # The TDC sweep needs nothing from the DCO runs, so it runs beside them, one ngspice
+    # process each: the bench takes about half the time on two cores.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sweep = pool.submit(measure_tdc, simulator)
+        dco = measure_dco(oscillator)
+        print(f"DCO locks at band {dco['lock_band']}, fine {dco['lock_fine']} ({dco['lock_ghz']:.4f} GHz), "
+              f"K_DCO {dco['kdco_mhz_per_code']:.4f} MHz per code over 64 codes, "
+              f"{dco['kdco_local_mhz_per_code']:.4f} over 16", file=out, flush=True)
+        intervals, codes, tdc = sweep.result()
     write_codes(Path(folder) / CODES_FILE, oscillator.measured, intervals, codes)
     learnt = trimmed_gain(intervals, codes, dco)
     model, figures = loop_figures(dco, lock_step_s(intervals, codes, learnt, dco), fraction_bits, learnt)

@@ -13,9 +13,9 @@ PERIOD = 1 / 3.2e9
 
 # presets
 
-def test_typical_presets_come_back_from_the_typical_measurements():
+def test_presets_of_the_first_typical_locked_run_come_back_from_its_measurements():
     preset = locked_presets.presets(14, 134, 0.886e6, 0.886e6, 1086 / 65536 / 3.2e9, 50.5, BITS)
-    expected = {key: locked_presets.TYPICAL[key] for key in locked_presets.PRESET_NAMES}
+    expected = {"band": 14, "fine": 132, "alpha": 2309, "rho": 32, "tdc_step": 1086, "target": 3428}
     assert {key: preset[key] for key in locked_presets.PRESET_NAMES} == expected
 
 
@@ -178,12 +178,14 @@ def corner_presets():
             "interval_ps": 390.0, "ref_fall_ns": 4.5}
     fast = {"band": 5, "fine": 80, "alpha": 1590, "rho": 22, "tdc_step": 1019, "target": 3300,
             "interval_ps": 340.0, "ref_fall_ns": 4.7}
-    return {"slow": slow, "fast": fast}
+    typical = {"band": 14, "fine": 117, "alpha": 2250, "rho": 31, "tdc_step": 1086, "target": 3428,
+               "interval_ps": 330.0, "ref_fall_ns": 4.6}
+    return {"slow": slow, "fast": fast, "tt": typical}
 
 
 def test_section_picks_each_corner_by_its_supply():
     text = locked_presets.section(corner_presets())
-    assert ".param ref_fall={vdd < 1.17 ? 4.500n : vdd > 1.23 ? 4.700n : 4.629n}" in text
+    assert ".param ref_fall={vdd < 1.17 ? 4.500n : vdd > 1.23 ? 4.700n : 4.600n}" in text
     branches = [line for line in text.splitlines() if line.startswith((".if", ".elseif", ".else", ".endif"))]
     assert branches == [".if (vdd < 1.17)", ".elseif (vdd > 1.23)", ".else", ".endif"]
     slow_block = text[text.index(".if"):text.index(".elseif")]
@@ -194,12 +196,20 @@ def test_section_picks_each_corner_by_its_supply():
     assert '"+alpha=3700" "+rho=51"' in slow_block and '"+preset_fine=70"' in slow_block
 
 
-def test_section_keeps_the_typical_presets():
+def test_section_puts_the_typical_presets_in_the_else_branch():
     text = locked_presets.section(corner_presets())
     typical = text[text.index(".else\n"):]
-    assert '"+tdc_step=1086" "+alpha=2309" "+rho=32" "+target_fraction=3428"' in typical
-    assert '"+preset_band=14" "+preset_fine=132"' in typical
+    assert '"+tdc_step=1086" "+alpha=2250" "+rho=31" "+target_fraction=3428"' in typical
+    assert '"+preset_band=14" "+preset_fine=117"' in typical
     assert "v(band0)=0 v(band1)={vdd} v(band2)={vdd} v(band3)={vdd} v(band4)=0" in typical
+
+
+def test_a_corner_without_an_open_loop_run_keeps_the_first_ref_timing():
+    corners = corner_presets()
+    del corners["slow"]["ref_fall_ns"]
+    text = locked_presets.section(corners)
+    assert ".param ref_fall={vdd < 1.17 ? 4.629n : vdd > 1.23 ? 4.700n : 4.600n}" in text
+    assert "no open-loop run" in text[text.index(".if"):text.index(".elseif")]
 
 
 @pytest.mark.parametrize("change", [{"fine": 256}, {"band": -1}])
@@ -210,23 +220,24 @@ def test_section_refuses_codes_out_of_range(change):
         locked_presets.section(corners)
 
 
-def test_section_needs_both_corners():
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_section_needs_every_corner(corner):
     corners = corner_presets()
-    del corners["fast"]
-    with pytest.raises(PresetError, match="fast"):
+    del corners[corner]
+    with pytest.raises(PresetError, match=corner):
         locked_presets.section(corners)
 
 
 def test_main_fails_on_a_missing_log(tmp_path, capsys):
-    code = locked_presets.main([str(tmp_path / "out.inc"), "--slow", str(tmp_path / "a.log"),
-                                "--fast", str(tmp_path / "b.log")])
+    code = locked_presets.main([str(tmp_path / "out.inc"), "--tt", str(tmp_path / "c.log"),
+                                "--slow", str(tmp_path / "a.log"), "--fast", str(tmp_path / "b.log")])
     assert code == 1 and "no such file" in capsys.readouterr().err
     assert not (tmp_path / "out.inc").exists()
 
 
-def test_committed_section_is_generated_and_keeps_the_typical_presets():
+def test_committed_section_is_generated_for_every_corner():
     text = (ROOT / "benches" / "locked_presets.inc").read_text()
     assert "python3 -m hull_chime.locked_presets" in text.splitlines()[1]
-    typical = text[text.index(".else\n"):]
-    assert '"+tdc_step=1086" "+alpha=2309" "+rho=32" "+target_fraction=3428"' in typical
     assert text.count(".model loop_logic") == 3
+    for name in ("slow", "fast", "tt"):
+        assert f"* {name}: model bench presets" in text

@@ -78,3 +78,10 @@ def test_solution_deck_replaces_the_control_section():
 def test_main_fails_on_a_missing_run_folder(tmp_path, capsys):
     assert node_set.main([str(tmp_path / "absent"), str(tmp_path / "out.inc")]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_the_section_solves_with_sparse():
+    text = node_set.section([".nodeset v(a)=1"], "fast_run")
+    lines = text.splitlines()
+    assert ".option sparse" in lines
+    assert lines.index(".option sparse") < lines.index(".nodeset v(a)=1")
