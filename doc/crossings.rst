@@ -74,7 +74,8 @@ Findings
 
 The DCO covers 2.4 to 3.2 GHz at every crossing with wide band overlaps. The TDC keeps its step under
 6 ps and its range over 500 ps everywhere, and the front end keeps 540 ps or more of linear range. The
-pump reference settles at every crossing, and the bias starts and restarts. Three blocks fall short.
+pump reference settles at every crossing, and the bias starts and restarts. Three blocks fell short,
+and the converter has since been mended.
 
 **The converter stops at slow_cold.** At ss, -40 C and 1.14 V the CML-to-CMOS converter gives no CKV
 at 3.2 GHz, so neither the count nor the TDC gets a clock and the loop cannot lock there. The converter's
@@ -96,6 +97,11 @@ gain, input difference to CKV, 3.2 GHz   all       6.1 tt, 1.5 slow, 0.19 slow_c
 (2) ``signoff sim benches/crossings/crossings.toml conv_ac --corner tt,slow,fast,slow_cold,fast_hot,slow_bcs,fast_wcs -j 1``,
 an ac run of the converter at 3.2 GHz (``benches/dev/cml2cmos_ac.sp``). The other crossings give 350 uA and
 a gain of 13 or more at the fast ones and 106 uA and 1.4 at slow_bcs.
+
+The converter now has current-biased first stages (doc/blocks/cml2cmos.rst). Driven by sines of the
+ring's own swing (``clock_ring``, ``benches/dev/cml2cmos_ring.sp``), it gives CKV at 49 to 52 % duty at
+2.4 and 3.2 GHz at tt, slow, fast, slow_cold and fast_hot (schematic). The table above is from the old
+converter, and the crossing runs of the other blocks have not been made again with the new one.
 
 **The SAR and its reset are late at slow_cold.** DONE comes 8.64 ns after REF and the reset ends
 9.93 ns after REF, against 9 ns in CP-4 of the design review, 67 ps before the next REF edge. At slow

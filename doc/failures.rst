@@ -365,7 +365,7 @@ Model comparison read from the end of acquisition
    and the response now starts at the second row of the first one. A log that leaves both states voids the
    comparison.
 
-CKV stops at slow on the ring's own outputs (open)
+CKV stops at slow on the ring's own outputs (fixed)
    A 12 ns open-loop run of the locked deck at slow (band 30, fine code 75, logic held in reset, schematic) ran
    the ring at 3.201 GHz with OUTP swinging from 1.36 to 1.62 V, but CKV stopped toggling after 8 ns and settled
    between 0.88 and 1.16 V. At ss, 105 C and 1.14 V the converter's first inverter passes the ring's 0.24 V at
@@ -377,7 +377,8 @@ CKV stops at slow on the ring's own outputs (open)
    locked run. The open-loop run gave no REF timing at slow, so the locked deck starts there from the model
    bench's presets with the typical REF timing. Its full run (``signoff sim signoff/hull_chime.toml locked
    --corner slow``, 122 ns, schematic) gave 10 count errors, a correction sign of 0 and a spur of +21.5 dBc, all
-   from a CKV that does not toggle.
+   from a CKV that does not toggle. The converter's first stages are now current-biased (converter mend below),
+   and the locked run at slow meets its rows (0 count errors, correction sign 1, spur -41.6 dBc, schematic).
 
 Closed-loop operating point at fast
    At fast every closed-loop deck stopped before its first time point (NaN in the HBT temperature limiting, then
@@ -392,6 +393,15 @@ Closed-loop operating point at fast
    from it the operating point with self-heating converges.
    The full locked run at fast then met its rows (0 count errors, correction sign 1, spur -45.2 dBc,
    schematic).
+
+Node set under KLU
+   With KLU chosen for every signoff run (about a fifth faster on the closed loop, the same CKV edges to
+   0.01 fs over 30 ns at tt), the open-loop locked run at fast stopped before its first time point with
+   "doAnalyses: out of memory", after KLU warned that it cannot create a matrix element for a node set.
+   The node set at fast names every node, and some of them have no element of their own. The node-set
+   include now solves with Sparse (``.option sparse``). The node set itself, made on the old converter,
+   then failed the operating point with the current-biased converter (NaN at the ring's replica HBT), so
+   it was made again from an operating point of the new netlist without it.
 
 Loop model and its bench
 ------------------------
@@ -565,7 +575,7 @@ TDC run stopped at fast_wcs
    settled preset went through (step 4.89 ps, range 513 ps). The stop was not traced further, so it can come
    back on another trajectory.
 
-Converter without output at slow_cold (open)
+Converter without output at slow_cold (fixed)
    At ss, -40 C and 1.14 V the CML-to-CMOS converter gives no CKV at 3.2 GHz. CKV stays within 90 mV of ground
    and CLK_OUT stays at VDD (cml2cmos_dev at slow_cold). It still switches at 1.6 GHz (367 ps from the input
    crossing to CKV, against 242 ps at slow and 3.2 GHz), reaches 66 % of the rail with a 26 % duty cycle at
@@ -596,8 +606,9 @@ Converter mend for slow and slow_cold
    at tt it gains 14.2 MHz (3194.3 to 3208.5 MHz at fine code 128), and the dco bench's codes move from 14, 134
    to 14, 118 for 3.2 GHz and from 7, 92 to 7, 87 for 2.4 GHz, with the swing at the lock code 11 mV lower
    (``signoff sim signoff/hull_chime.toml dco --corner tt``, schematic, with and without the mend, before the
-   output nMOS were widened). The closed-loop decks at tt were tuned on the old converter and have not been
-   rerun with the new one.
+   output nMOS were widened). The closed-loop decks were then tuned again on the new converter: the locked
+   presets at every corner from the model bench and a 16 ns open-loop run, and the settling deck at tt from
+   code 88 to code 80 with REF 29 ps earlier (doc/blocks/model.rst, benches/loop.sp).
 
 SAR and reset late at slow_cold (open)
    At slow_cold DONE comes 8.64 ns after REF and the reset ends 9.93 ns after REF, against the 9 ns of CP-4

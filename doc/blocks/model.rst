@@ -236,6 +236,7 @@ The generator then takes a short open-loop run of the locked deck at the corner 
 reset, 16 ns), moves the fine code by the frequency error it measured from 9 ns on, and moves REF
 so that the last REF edge before the loop closes lies the interval before a DCO edge. A code step
 moves the DCO phase at that edge by under 0.02 cycle, so the REF timing still holds after it.
+Every corner, tt included, takes its presets this way.
 
 .. code-block:: sh
 
@@ -245,34 +246,42 @@ moves the DCO phase at that edge by under 0.02 cycle, so the REF timing still ho
    python3 -m hull_chime.locked_presets benches/locked_presets.inc \
        --slow build/signoff/model_slow/spec/model/slow/command.log \
               build/signoff/open_slow/spec/locked/slow_close_at_1e-06_stop_ns_16.0 \
-       --fast ...
+       --tt ... --fast ...
 
-The typical corner keeps the presets that its CI run of the locked deck was made with (dco and tdc
-benches, band 14, fine code 132), so that run still stands.
-
-At fast the open-loop run ran the ring at 3.1986 GHz at fine code 78, so the preset is 79, and REF
-falls 14 ps later than at tt. At slow CKV stopped toggling in the open-loop run (see the design
-failures), so the include holds the bench's presets and the typical REF timing there. The bench's
-runs of this commit gave:
+The present include came from these runs on the current-biased converter (model bench and open-loop
+run at each corner, schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - Preset
+     - tt
      - slow
      - fast
-   * - band, fine code (lock code of the bench)
-     - 30, 75 (78)
-     - 5, 78 and 79 after the open-loop run (79)
+   * - band, lock code of the bench, first guess
+     - 14, 117, 115
+     - 29, 183, 180
+     - 5, 82, 81
+   * - open loop at the first guess (GHz), fine code after it
+     - 3.1985, 117
+     - 3.2008, 178
+     - 3.1989, 82
    * - alpha, rho (eight fractional bits)
-     - 3648, 51
-     - 1560, 22
+     - 2289, 32
+     - 3715, 52
+     - 1521, 21
    * - g (16 fractional bits), target (12)
-     - 1406, 3616
-     - 1018, 3341
+     - 1085, 3427
+     - 1077, 3188
+     - 1123, 3453
    * - imposed code, interval (ps)
-     - 52.8, 345
-     - 68.6, 297
+     - 65.6, 324
+     - 62.6, 342
+     - 63.8, 297
+   * - ref_fall (ns)
+     - 4.662
+     - 4.611
+     - 4.671
 
 The pump reference rings for a few hundred nanoseconds from its operating point, so the TDC deck
 starts it from the same preset as the tdc bench, fitted against the supply. A reference that has
