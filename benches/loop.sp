@@ -8,26 +8,29 @@
 * its accumulator from the measurement of the 40.0 ns REF edge, which ref_fall puts about
 * 0.2 DCO cycle late of the mid-window target. Before the current-biased converter the edge
 * came 320 ps after REF at code 88 (ref_fall 4.997n). An open-loop run at code 83 with the
-* converter put it 245 ps after REF, and code 80 delays it by about 47 ps over the first
-* 40 ns, so REF moves 29 ps earlier to keep the 320 ps.
-.param ref_fall=4.968n close_at=42n
+* converter put it 245 ps after REF, and code 79 delays it by about 61 ps over the first
+* 40 ns, so REF moves 15 ps earlier to keep the 320 ps.
+.param ref_fall=4.982n close_at=42n
 
-* preset codes, band 7 and fine code 80, the same as the logic's presets below
+* preset codes, band 7 and fine code 79, the same as the logic's presets below
 * The dco bench puts 2.4 GHz at code 87, but in this deck the ring runs about 3 MHz fast
-* there (2.4031 GHz at code 83, open loop from 20 to 40 ns), so the loop locks near code 80.
-* A preset a few codes off the lock code makes the transient a frequency step, which had
-* not settled after 70 cycles (13.1 ps) in a run from code 92 before the converter change.
+* there (2.4031 GHz at code 83, open loop from 20 to 40 ns), and the loop settles between
+* codes 79 and 80. The preset sits below the lock code, so the DCO's small frequency error
+* first adds to the phase error. From code 80, above it, the error worked against the phase
+* step, and the transient overshot to -0.09 cycle (model agreement 30 %, lock error 4.0 ps).
+* A preset a few codes off makes the transient a frequency step, which had not settled after
+* 70 cycles (13.1 ps) in a run from code 92 before the converter change.
 * The output bridges give code 0 while the operating point is solved, and the DCO's
 * bias lines would then take tens of nanoseconds to recover.
 .ic v(band0)={vdd} v(band1)={vdd} v(band2)={vdd} v(band3)=0 v(band4)=0
-+ v(fine0)=0 v(fine1)=0 v(fine2)=0 v(fine3)=0 v(fine4)={vdd} v(fine5)=0 v(fine6)={vdd} v(fine7)=0
++ v(fine0)={vdd} v(fine1)={vdd} v(fine2)={vdd} v(fine3)={vdd} v(fine4)=0 v(fine5)=0 v(fine6)={vdd} v(fine7)=0
 
 * gains for K_DCO 0.933 MHz a code (dco bench, tt, band 7 at 2.4 GHz) at the two-cycle design,
 * 0.53 MHz and zeta 1.2; g and the mid-window target (code 55.5) from the tdc bench's 5.19 ps
 * step at tt
 .model loop_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/loop_cosim.vvp"
 + "+divide_ratio=24" "+tdc_step=815" "+alpha=2192" "+rho=30" "+target_fraction=2827"
-+ "+preset_band=7" "+preset_fine=80" "+phase_log"])
++ "+preset_band=7" "+preset_fine=79" "+phase_log"])
 
 * Length in reference cycles. The model's settling time for this loop is 1.11 us to 5 %,
 * and with the 32 judged cycles the run should last 145 cycles (make loop-full), but that

@@ -7,8 +7,10 @@ The specification's ranges (both supplies within 5 %, -40 to 105 C) also allow t
 between, and some blocks are worst there. We run each block's shortest bench once at four such
 crossings, outside CI, with ``make crossings``.
 
-The runs below were made on the netlists before the pump reference change (doc/blocks/tdc.rst), so
-the TDC and front end figures are those of the earlier reference unit. The other blocks are unchanged.
+The table of results (doc/crossings_results.rst) is generated from the runs of ``make crossings`` on
+the present netlists, with the changed pump reference and the current-biased converter. The figures
+quoted in the sections below on the converter, the SAR and the count come from the first set of runs,
+before those two changes, where they are not marked otherwise.
 
 =========== ===== ================ ====== ======================== =============================================
 Crossing    MOS   VDD, VCML (V)    T (C)  rppd, MIM, HBT           What it stresses
@@ -72,10 +74,22 @@ All figures are from the schematic, from the runs of ``make crossings`` on the n
 Findings
 --------
 
-The DCO covers 2.4 to 3.2 GHz at every crossing with wide band overlaps. The TDC keeps its step under
-6 ps and its range over 500 ps everywhere, and the front end keeps 540 ps or more of linear range. The
-pump reference settles at every crossing, and the bias starts and restarts. Three blocks fell short,
-and the converter has since been mended.
+In the first set of runs the DCO covered 2.4 to 3.2 GHz at every crossing with wide band overlaps, the
+TDC kept its step under 6 ps and its range over 500 ps everywhere, the front end kept 540 ps or more of
+linear range, the pump reference settled at every crossing, and the bias started and restarted. Three
+blocks fell short, and the converter has since been mended.
+
+In the runs on the present netlists the converter toggles CKV at every crossing, and the pump reference,
+the bias and the DCO at fast_hot, slow_bcs and fast_wcs hold. Four cases fail there:
+
+* the dco run at slow_cold stops at its last point, the drift run at -35 C at the lock code (band 19,
+  fine code 94), whose operating point fails at the ring's replica HBT after every band and fine run
+  had passed, so the bench prints nothing and the capture run there, which takes its top band from
+  it, is not made,
+* the tdc run at slow_bcs stops at 11.9 ns with "timestep too small" at the bias enable node,
+* the front end's range at slow_bcs is 486 ps against 500, as at slow with the changed pump reference,
+* the SAR reset still ends late at slow_cold (9.83 ns) and the count is still wrong at 4.41 GHz at
+  slow_bcs (4 of 8 cycles), as described below.
 
 **The converter stops at slow_cold.** At ss, -40 C and 1.14 V the CML-to-CMOS converter gives no CKV
 at 3.2 GHz, so neither the count nor the TDC gets a clock and the loop cannot lock there. The converter's

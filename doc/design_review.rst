@@ -143,8 +143,7 @@ CP-1 to CP-5. Both sets are in the same table.
      - The conversion is held by the SAR's own DONE, CODE is latched at DONE, and the logic samples CODE and
        COUNT on the next rising REF edge.
      - tdc bench prints DONE and the reset's end with their margin to the next REF edge; the logic's Icarus test
-       and the logic bench check two cycles of latency (case latency); locked run at every corner (at slow it
-       fails on the converter's missing CKV, which is open).
+       and the logic bench check two cycles of latency (case latency); locked run at every corner.
    * - CR-5
      - The comparator was clocked again before the switched plate settled, so single decisions went wrong
        by 1 to 10 LSB.

@@ -348,6 +348,15 @@ Settling run started with a frequency error
    10 ps. The preset is now code 88, where that run settled, with REF moved to keep a start error of about 0.2
    cycle, and the run lasts 80 cycles. The rerun is the CI run of the commit that made the change.
 
+Settling run above the lock code after the converter change
+   With the current-biased converter the ring in the settling deck ran faster, and the preset moved from code 88
+   to code 80, with REF 29 ps earlier for the same 0.155-cycle start error. The loop settled between codes 79 and
+   80, so code 80 sat 0.6 code above lock. That frequency error worked against the phase step, and the error
+   fell from 0.155 cycle to 0 in 15 cycles, overshot to -0.093 cycle and was still -0.056 cycle after 80 cycles.
+   The lock error was 4.04 ps and the model agreement 30.4 % against 20 (``signoff sim signoff/hull_chime.toml
+   loop --corner tt``, schematic). The preset is now code 79, just below lock as code 88 was before the change,
+   with REF 15 ps earlier than the old timing.
+
 CI over its 100 minutes
    CI on a clean clone of the commit that added the settling runs at slow and fast and the locked runs at every
    corner took 6545 s. The settling run at tt on transistors started 22.5 minutes in, once the dco and tdc runs,

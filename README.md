@@ -72,13 +72,12 @@ of commit 15a1f10, whose DCO, converter, divider and pulse gate are the present 
 | largest reference spur (dBc) | at most -35 | -39.2 | +20.4 | -42.0 | locked, schematic, C |
 | power of the analog blocks, locked at 3.2 GHz (mW) | at most 14 (stretch 10) | 5.77 | 3.73 | 6.17 | locked, schematic, C |
 
-At slow the locked run fails because CKV stops toggling. The ring runs at 3.201 GHz with its own 0.24 V of swing,
-and the CML-to-CMOS converter's self-biased first stage has no gain left at ss, 105 C and 1.14 V, so CKV settles
-between 0.88 and 1.16 V after 8 ns (doc/failures.rst). The same stage gives no CKV at ss and -40 C in the
-crossing runs. A first stage twice as wide toggled CKV in a copy of the netlist. The mend moves the ring's load,
-and with it the presets of the transistor runs at tt, so it is open in `signoff/pending`. In a run of the
-same deck before the pump reference change, the logic at fast measured 0.256 cycle when it closed and brought it to
-0.023 cycle in eight cycles.
+The CML-to-CMOS converter's first stages are current-biased (doc/blocks/cml2cmos.rst). The old self-biased
+first stage had no gain left at slow on the ring's own 0.24 V of swing, so CKV stopped toggling in the locked run
+there (10 count errors, spur +20.4 dBc) and at slow and cold in the crossing runs. The new stages give CKV at 49
+to 52 % duty at 2.4 and 3.2 GHz at every corner and crossing. They draw 1.07 mA against 0.31 mA at tt and
+3.2 GHz and load the ring so that it runs 14 MHz faster at tt, so every preset of the closed-loop runs was set
+again from the model bench and short open-loop runs.
 
 The settling run at tt keeps every analog block on transistors (band 7, fine code 88, N = 24, 80 cycles). In the CI run (set C) it
 began at 0.155 cycle of error and gave 1.34 ps and 15.6 %, with 73 cycles compared against the model, and a run
@@ -89,10 +88,10 @@ and TDC behavioural (`make settle-slow`, `make settle-fast`, 8 and 10 minutes of
 the model starts from the first error that the logic logged, and most of the difference at slow and fast is the
 TDC step in that log (doc/blocks/settling.rst).
 
-At slow and fast the locked run starts from presets that the model bench prints and `python3 -m
+At every corner the locked run starts from presets that the model bench prints and `python3 -m
 hull_chime.locked_presets` writes into `benches/locked_presets.inc`, with the fine code and REF timing corrected
-from a 16 ns open-loop run where CKV toggles. At fast every closed-loop deck needs a node set of every node, made
-from an operating point with the HBTs' self-heating off (`python3 -m hull_chime.node_set`).
+from a 16 ns open-loop run (doc/blocks/model.rst). At fast every closed-loop deck needs a node set of every node,
+made from an operating point with the HBTs' self-heating off (`python3 -m hull_chime.node_set`).
 
 The jitter estimate (`make jitter`, 46 to 51 minutes of one core a corner) takes the ring's impulse sensitivity
 from 40 small charge kicks a stage and the sources from `.noise` at 12 frozen points of the cycle, and shapes them
@@ -117,11 +116,11 @@ Every source above the TDC is DCO noise that the loop passes above its bandwidth
 swing servo and the ring.
 
 `make crossings` runs every block's shortest bench at slow and cold, at fast and hot with both supplies 5 % low,
-and at slow and fast with their passives swapped (about 90 minutes of one core, on the netlists before the pump
-reference change, results in `doc/crossings.rst`). The DCO, TDC step and range, front end, pump reference and bias
-hold everywhere. The converter gives no CKV at 3.2 GHz at slow and cold, the SAR reset ends 9.93 ns after REF
-there, and the count fails at the DCO's highest frequency against light passives, all listed in
-`signoff/pending`.
+and at slow and fast with their passives swapped, outside CI, and writes `doc/crossings_results.rst`. On the
+present netlists the converter toggles CKV at every crossing. The dco run at slow and cold stops at its drift point
+at -35 C, the tdc run at slow_bcs stops with "timestep too small", the front end gives 486 ps at slow_bcs, the
+SAR reset ends 9.83 ns after REF at slow and cold, and the count fails at the DCO's highest frequency against
+light passives, all listed in `signoff/pending` (doc/crossings.rst).
 
 Every transient here is noiseless, so none of the closed-loop figures is random jitter. Power counts every analog
 block and the clock buffer into the 150 fF spine, and leaves out the logic.
@@ -130,14 +129,19 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 `doc/plots/` are made by `python3 -m hull_chime.plots tuning|lock RUN_FOLDER OUT.png` from the dco and loop run
 folders at tt (the loop's transistor run is in the `loop/` folder of its bench run).
 
+Every signoff run solves with KLU (`[spice] options`), which took about a fifth less time than ngspice's default
+solver on the closed loop and gave the same CKV edges to 0.01 fs over 30 ns at tt. The node set at fast solves
+with the default solver, because KLU can't place a node set on a node without a matrix element of its own. The
+times below were taken with KLU on a machine running seven or eight runs at once.
+
 | Long run | CPU time, one core |
 |---|---|
-| settling run at tt, 80 cycles on transistors, plus its block runs | about 80 minutes (wall time in CI), plus 6.5 minutes beside it |
-| locked run, 122 ns at 200 points a cycle | 56 (tt), 40 (slow), 45 (fast) minutes |
-| settling runs at slow and fast, behavioural, with their block runs | 8 and 10 minutes |
-| model bench, a corner | 10 to 13 minutes |
-| jitter estimate, a corner | 46 to 51 minutes |
-| crossing runs, all of them | about 90 minutes |
+| settling run at tt, 80 cycles on transistors, plus its block runs | 67 minutes, plus 4.5 minutes beside it |
+| locked run, 122 ns at 200 points a cycle | 41 minutes at each corner |
+| settling runs at slow and fast, behavioural, with their block runs | 8 and 10 minutes (measured before KLU) |
+| model bench, a corner | 7 to 8 minutes of wall time on two cores (the TDC sweep beside the DCO runs) |
+| jitter estimate, a corner | 46 to 51 minutes (default solver) |
+| crossing runs, all of them | 76 minutes (default solver, five at a time) |
 
 ## Sign-off
 
@@ -147,6 +151,13 @@ last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything t
 items in `signoff/pending`. `signoff/hull_chime.toml` is the configuration of the whole IP. It includes
 `signoff/hull_chime.limits.toml`, the locked corners and limits, which the project copies unchanged.
 `signoff/tdc_front_end.toml` holds the TDC front end, the one block that will be drawn, with its own locked row.
+
+Two planted faults check that the benches catch a designer's slip. Each is a patch that signoff applies to a copy
+of the project (`tests/faults/`). In `gain_sign.patch` the logic's gain measurement has its sign swapped, so a
+cold start ends in the gain error and the logic bench fails. In `pump_topp_leg.patch` the TDC pump's TOPP
+reference leg is drawn as one unit instead of two, so TOPP gets about half the current that TOPN sinks. The step
+grows by about a third, which the LMS accepts, but the LMS residual over the step spread misses row
+tdc_gain_trimmed (2.75 % at tt, 1.85 % at slow and 4.18 % at fast against 2 %, model bench, schematic).
 
 ## Getting started
 
@@ -177,6 +188,6 @@ its wall time. `make tables` writes the sizing tables into `build/tables`.
 | `rtl/` | the loop logic, with its top `hull_chime_logic` |
 | `benches/` | ngspice benches; `model/` and `jitter/` hold the decks of the model bench and the jitter estimate, `cosim/` the co-simulation tops, `dev/` development benches |
 | `hull_chime/` | measurements read by the benches, the loop model, the LMS, the jitter estimate, the logic bench's plant and the sizing tables |
-| `tests/` | pytest tests, the Icarus testbenches (`rtl/`), the cocotb logic bench (`logic/`), the logic fault (`faults/`); `tests/cases/` holds inputs the project wrote |
+| `tests/` | pytest tests, the Icarus testbenches (`rtl/`), the cocotb logic bench (`logic/`), the planted faults (`faults/`); `tests/cases/` holds inputs the project wrote |
 | `doc/` | block notes, the design review table and the design failures |
 | `signoff/` | the configurations, the locked limits and the open items |
