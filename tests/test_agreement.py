@@ -169,8 +169,8 @@ def test_a_response_that_blows_up_fails():
 
 def test_settings_are_read_from_the_tt_deck():
     settings = bench_loop.logic_settings(bench_loop.TRANSISTOR_DECK.read_text())
-    assert settings == {"divide_ratio": 24, "tdc_step": 815, "alpha": 2258, "rho": 31,
-                        "target_fraction": 2827, "preset_band": 7, "preset_fine": 88}
+    assert settings == {"divide_ratio": 24, "tdc_step": 815, "alpha": 2192, "rho": 30,
+                        "target_fraction": 2827, "preset_band": 7, "preset_fine": 79}
     with pytest.raises(bench_loop.LoopBenchError, match="preset_fine"):
         bench_loop.logic_settings('"+divide_ratio=24" "+tdc_step=815" "+alpha=1" "+rho=1" '
                                   '"+target_fraction=1" "+preset_band=7"')
