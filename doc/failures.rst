@@ -357,6 +357,17 @@ Settling run above the lock code after the converter change
    loop --corner tt``, schematic). The preset is now code 79, just below lock as code 88 was before the change,
    with REF 15 ps earlier than the old timing.
 
+Model agreement at tt after the converter change (open)
+   From code 79 the settling run behaved well: the error fell from 0.155 cycle to within 0.02 cycle in 44 cycles
+   and the lock error was 2.39 ps (CI run of commit 57e2c10, schematic). The model agreement was 28.6 % against
+   20. The comparison takes the DCO's drift from its edges before the loop moves, -0.0054 cycle a period, and the
+   model then holds a slow tail (0.034 cycle after 40 cycles) that the run does not have. The loop settles
+   between codes 79 and 80 (about 79.4), which puts the drift at code 79 near -0.0036 cycle a period. So the ring
+   runs slower in the first 50 ns than later at the same code, and the comparison reads a start-up transient as a
+   steady frequency error. Without the drift the model misses by 51 %. Attempts: code 80 (30.4 %), code 79
+   (28.6 %). The DCO's start-up after the converter change has not been traced. Closing the loop later, once the
+   ring has settled, is the next step, and costs a few cycles of the transistor run.
+
 CI over its 100 minutes
    CI on a clean clone of the commit that added the settling runs at slow and fast and the locked runs at every
    corner took 6545 s. The settling run at tt on transistors started 22.5 minutes in, once the dco and tdc runs,
@@ -411,6 +422,15 @@ Node set under KLU
    include now solves with Sparse (``.option sparse``). The node set itself, made on the old converter,
    then failed the operating point with the current-biased converter (NaN at the ring's replica HBT), so
    it was made again from an operating point of the new netlist without it.
+
+DCO bench at slow and -40 C under KLU
+   In the CI run of commit 57e2c10 the dco bench at slow and -40 C (rows dco_fmin_slow_cold and
+   dco_fmax_slow_cold) gave no figure: every operating point stopped with "timestep too small" at the ring's
+   replica HBT. The same corner had passed every band and fine run with the default solver in the crossing runs,
+   where only the drift point at -35 C failed. The deck also still held node-set guesses for the old converter's
+   inner nodes. The dco deck now solves with Sparse (``.option sparse``) and without those guesses. A run
+   at slow and -40 C then passed every band and fine run, but its drift point at -35 C still failed
+   its operating point at the replica HBT, as in the crossing runs, so the rows stay open.
 
 Loop model and its bench
 ------------------------

@@ -101,6 +101,12 @@ steps, so quantisation alone can give up to half a step (about 3 % of a 0.2-cycl
 drift matters: the ring runs about 0.65 MHz slow at code 88, which the integrator must take up over the
 response.
 
+With the current-biased converter the tt deck starts at code 79 (benches/loop.sp). In the CI run of commit
+57e2c10 the error fell from 0.155 cycle to within 0.02 cycle in 44 cycles and the lock error was 2.39 ps, but
+the comparison gave 28.6 %. The drift read from the first 50 ns was -0.0054 cycle a period, against about
+-0.0036 at the code where the loop settled, so the model keeps a tail that the run does not have. This is open
+(doc/failures.rst).
+
 Results
 -------
 

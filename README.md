@@ -27,50 +27,54 @@ the closed-loop benches, and a cocotb bench closes it around a per-cycle plant o
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), from a behavioural fit of schematic block runs,
-or from the model fed with schematic block figures, and names the bench that made it. Rows marked C come from
-`signoff run` in CI on a clean clone of commit d8288c3 (the present netlists). Rows marked A come from the CI run
-of commit 15a1f10, whose DCO, converter, divider and pulse gate are the present ones, and rows marked B from
-`signoff sim signoff/hull_chime.toml BENCH --corner CORNER` on the netlists before the pump reference change
-(doc/blocks/tdc.rst), which moved only the TDC's figures.
+or from the model fed with schematic block figures, and names the bench that made it. Rows marked D come from
+`signoff run` in CI on a clean clone of commit 57e2c10 (the present netlists, with the current-biased converter).
+The row marked B comes from `make jitter` on the netlists before the pump reference change and the converter
+mend, which moved the ring's load.
 
 | Figure | Limit | tt | slow | fast | Bench, source, set |
 |---|---|---|---|---|---|
-| lowest frequency (GHz) | at most 2.4 | 1.530 | 1.012 | 2.261 | dco, schematic, A |
-| highest frequency (GHz) | at least 3.2 | 5.093 | 3.370 | 7.467 | dco, schematic, A |
-| smallest band overlap (%) | at least 10 | 36.2 | 42.1 | 18.0 | dco, schematic, A |
-| fine range, smallest (band spacings) | 1.2 planned | 1.57 | 1.72 | 1.22 | dco, schematic, A |
-| band and fine code for 3.2 GHz | | 14, 134 | 30, 73 | 5, 81 | dco, schematic, A |
-| K_DCO at the 3.2 GHz code (MHz per code) | 0.7 planned | 0.886 | 0.554 | 1.290 | dco, schematic, A |
-| single-ended swing at 3.2 GHz (V) | | 0.284 | 0.262 | 0.308 | dco, schematic, A |
-| drift at the 3.2 GHz code (MHz/K) | | -5.84 | -5.74 | -5.15 | dco, schematic, A |
-| df/dVSW and df/dVCML (MHz/mV) | | 0.89, 1.52 | 1.08, 1.92 | 0.50, 1.11 | dco, schematic, A |
-| DCO power at 3.2 GHz (mW) | 3.2 planned | 2.74 | 2.83 | 2.72 | dco, schematic, A |
-| count errors, top band and 2.4 GHz | 0 | 0 | 0 | 0 | capture, schematic, C |
-| PULSE, shortest to longest (ps) | at most 600 | 136 to 479 | 189 to 530 | 103 to 475 | capture, schematic, C |
-| TDC step (ps) | at most 6 | 5.17 | 5.14 | 5.36 | tdc, schematic, C |
-| TDC range, monotonic and unsaturated (ps) | at least 500 | 540 | 567 | 567 | tdc, schematic, C |
-| SAR offset, untrimmed (LSB) | | 1.84 | -7.1 | 7.2 | tdc, schematic, C |
-| DNL (LSB) | | 0.34 | 0.42 | 0.28 | tdc, schematic, C |
-| DONE and the end of the reset after REF (ns) | 9 at slow | 5.49, 6.23 | 7.72, 8.88 | 4.00, 5.51 | tdc, schematic, C |
-| TDC step under mismatch, 20 samples (ps) | | 4.83 to 5.31 | | | tdc, schematic, C |
-| TDC step spread under mismatch, 20 samples (sigma/mean) | at most 0.0333 | 0.0239 | | | tdc, schematic, C |
-| SAR offset under mismatch, 20 samples (3 sigma, LSB) | 2 (stretch) | 9.3 | | | tdc, schematic, C |
-| sampled top-plate range of the front end (ps) | at least 500 | 594 | 486 | 621 | front_end, schematic, C |
-| K_DCO at the lock code, over 64 codes (MHz per code) | | 0.893 | 0.561 | 1.311 | model bench, schematic, C |
-| TDC step where the loop locks (ps) | | 4.72 | 4.76 | 5.09 | model bench, schematic, C |
-| closed-loop bandwidth (MHz) | 1.6 to 2.4 | 1.88 | 1.78 | 1.84 | model bench, model, C |
-| closed-loop peaking (dB) | at most 1.5 | 1.09 | 1.12 | 1.11 | model bench, model, C |
-| settling of a 0.2-cycle phase step to 5 % (us) | | 1.12 | 1.17 | 1.14 | model bench, model, C |
-| TDC gain error after the LMS trim (%) | at most 2 | 1.04 | 0.48 | 1.17 | model bench, model, C |
-| cold start to lock, calibration included (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, RTL in Icarus around the measured blocks, C |
+| lowest frequency (GHz) | at most 2.4 | 1.506 | 0.997 | 2.208 | dco, schematic, D |
+| highest frequency (GHz) | at least 3.2 | 5.100 | 3.382 | 7.455 | dco, schematic, D |
+| smallest band overlap (%) | at least 10 | 36.4 | 41.7 | 18.2 | dco, schematic, D |
+| fine range, smallest (band spacings) | 1.2 planned | 1.57 | 1.71 | 1.22 | dco, schematic, D |
+| band and fine code for 3.2 GHz | | 14, 118 | 29, 182 | 5, 86 | dco, schematic, D |
+| band and fine code for 2.4 GHz | | 7, 87 | 18, 142 | 0, 134 | dco, schematic, D |
+| K_DCO at the 3.2 GHz code (MHz per code) | 0.7 planned | 0.886 | 0.548 | 1.329 | dco, schematic, D |
+| single-ended swing at 3.2 GHz (V) | | 0.273 | 0.253 | 0.298 | dco, schematic, D |
+| drift at the 3.2 GHz code (MHz/K) | | -6.07 | -5.93 | -5.55 | dco, schematic, D |
+| df/dVSW and df/dVCML (MHz/mV) | | 0.92, 1.53 | 1.14, 1.89 | 0.43, 1.11 | dco, schematic, D |
+| DCO power at 3.2 GHz (mW) | 3.2 planned | 2.72 | 2.85 | 2.72 | dco, schematic, D |
+| count errors, top band and 2.4 GHz | 0 | 0 | 0 | 0 | capture, schematic, D |
+| PULSE, shortest to longest (ps) | at most 600 | 136 to 479 | 189 to 530 | 103 to 475 | capture, schematic, D |
+| TDC step (ps) | at most 6 | 5.18 | 5.14 | 5.36 | tdc, schematic, D |
+| TDC range, monotonic and unsaturated (ps) | at least 500 | 540 | 567 | 567 | tdc, schematic, D |
+| SAR offset, untrimmed (LSB) | | 1.84 | -7.04 | 7.17 | tdc, schematic, D |
+| DNL (LSB) | | 0.34 | 0.42 | 0.28 | tdc, schematic, D |
+| DONE and the end of the reset after REF (ns) | 9 at slow | 5.41, 6.20 | 7.71, 8.87 | 4.00, 5.51 | tdc, schematic, D |
+| TDC step under mismatch, 20 samples (ps) | | 4.80 to 5.33 | | | tdc, schematic, D |
+| TDC step spread under mismatch, 20 samples (sigma/mean) | at most 0.0333 | 0.0251 | | | tdc, schematic, D |
+| SAR offset under mismatch, 20 samples (3 sigma, LSB) | 2 (stretch) | 9.7 (mean 1.5) | | | tdc, schematic, D |
+| sampled top-plate range of the front end (ps) | at least 500 | 594 | 486 | 621 | front_end, schematic, D |
+| K_DCO at the lock code, over 64 codes (MHz per code) | | 0.894 | 0.551 | 1.345 | model bench, schematic, D |
+| TDC step where the loop locks (ps) | | 4.72 | 4.76 | 5.09 | model bench, schematic, D |
+| closed-loop bandwidth (MHz) | 1.6 to 2.4 | 1.90 | 1.78 | 1.83 | model bench, model, D |
+| closed-loop peaking (dB) | at most 1.5 | 1.08 | 1.12 | 1.09 | model bench, model, D |
+| settling of a 0.2-cycle phase step to 5 % (us) | | 1.12 | 1.16 | 1.14 | model bench, model, D |
+| TDC gain error after the LMS trim (%) | at most 2 | 1.69 | 1.21 | 1.41 | model bench, model, D |
+| cold start to lock, calibration included (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, RTL in Icarus around the measured blocks, D |
 | integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 13.6 | 13.3 | 19.0 | make jitter, schematic and model, B |
-| logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic, Icarus, C |
-| lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 1.34 | 0.77 | 1.85 | loop; tt schematic, slow and fast behavioural, C |
-| model against the settling run's phase-step response (%) | at most 20 | 15.6 | 14.2 | 9.2 | loop; tt schematic, slow and fast behavioural, C |
-| count errors in lock, N = 32 | 0 | 0 | 10 | 0 | locked, schematic, C |
-| correction opposes the imposed phase error | 1 | 1 | 0 | 1 | locked, schematic, C |
-| largest reference spur (dBc) | at most -35 | -39.2 | +20.4 | -42.0 | locked, schematic, C |
-| power of the analog blocks, locked at 3.2 GHz (mW) | at most 14 (stretch 10) | 5.77 | 3.73 | 6.17 | locked, schematic, C |
+| logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic, Icarus, D |
+| lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 2.39 | 0.68 | 1.56 | loop; tt schematic, slow and fast behavioural, D |
+| model against the settling run's phase-step response (%) | at most 20 | 28.6 (missed) | 8.8 | 7.3 | loop; tt schematic, slow and fast behavioural, D |
+| count errors in lock, N = 32 | 0 | 0 | 0 | 0 | locked, schematic, D |
+| correction opposes the imposed phase error | 1 | 1 | 1 | 1 | locked, schematic, D |
+| largest reference spur (dBc) | at most -35 | -39.5 | -41.6 | -41.5 | locked, schematic, D |
+| power of the analog blocks, locked at 3.2 GHz (mW) | at most 14 (stretch 10) | 6.66 | 6.30 | 7.09 | locked, schematic, D |
+
+In the same CI run the dco bench at slow and -40 C gave no figure for rows dco_fmin_slow_cold and
+dco_fmax_slow_cold, because every operating point failed under KLU. With Sparse in the dco deck every band and
+fine run there passes, but the drift point at -35 C still fails, so both rows are open (doc/failures.rst).
 
 The CML-to-CMOS converter's first stages are current-biased (doc/blocks/cml2cmos.rst). The old self-biased
 first stage had no gain left at slow on the ring's own 0.24 V of swing, so CKV stopped toggling in the locked run
@@ -79,9 +83,12 @@ to 52 % duty at 2.4 and 3.2 GHz at every corner and crossing. They draw 1.07 mA 
 3.2 GHz and load the ring so that it runs 14 MHz faster at tt, so every preset of the closed-loop runs was set
 again from the model bench and short open-loop runs.
 
-The settling run at tt keeps every analog block on transistors (band 7, fine code 88, N = 24, 80 cycles). In the CI run (set C) it
-began at 0.155 cycle of error and gave 1.34 ps and 15.6 %, with 73 cycles compared against the model, and a run
-on the netlists before the pump reference change gave 1.81 ps and 14.2 %. It took about 80 minutes of wall time in CI, and the block runs beside it (two DCO codes and the TDC sweep) about 6.5 minutes of a second core.
+The settling run at tt keeps every analog block on transistors (band 7, fine code 79, N = 24, 80 cycles). In the
+CI run (set D) it began at 0.155 cycle of error, was within 0.02 cycle after 44 cycles and gave a lock error of
+2.39 ps, but the model agreement was 28.6 % against 20. The comparison reads the DCO's drift from the 50 ns before
+the loop moves, where the ring with the new converter still runs slower than later at the same code, and the model
+then keeps a tail that the run does not have (doc/failures.rst, open). The run took 83 minutes of wall time in CI,
+and the block runs beside it (two DCO codes and the TDC sweep) about 4.5 minutes of a second core.
 At slow and fast the settling run lasts the model's settling time plus the 32 judged cycles (151 cycles), with the
 DCO fitted over seven measured codes, the TDC read from its own sweep at that corner, and the dividers, pulse gate
 and TDC behavioural (`make settle-slow`, `make settle-fast`, 8 and 10 minutes of one core). The comparison with
@@ -136,8 +143,8 @@ times below were taken with KLU on a machine running seven or eight runs at once
 
 | Long run | CPU time, one core |
 |---|---|
-| settling run at tt, 80 cycles on transistors, plus its block runs | 67 minutes, plus 4.5 minutes beside it |
-| locked run, 122 ns at 200 points a cycle | 41 minutes at each corner |
+| settling run at tt, 80 cycles on transistors, plus its block runs | 67 minutes alone, 83 minutes of wall time in CI, plus 4.5 minutes beside it |
+| locked run, 122 ns at 200 points a cycle | 41 minutes at each corner, 47 to 48 minutes of wall time in CI |
 | settling runs at slow and fast, behavioural, with their block runs | 8 and 10 minutes (measured before KLU) |
 | model bench, a corner | 7 to 8 minutes of wall time on two cores (the TDC sweep beside the DCO runs) |
 | jitter estimate, a corner | 46 to 51 minutes (default solver) |
@@ -151,6 +158,11 @@ last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything t
 items in `signoff/pending`. `signoff/hull_chime.toml` is the configuration of the whole IP. It includes
 `signoff/hull_chime.limits.toml`, the locked corners and limits, which the project copies unchanged.
 `signoff/tdc_front_end.toml` holds the TDC front end, the one block that will be drawn, with its own locked row.
+
+`.ci/run` on a clean clone of commit 57e2c10 took 6859 s and ended in SIGNOFF FAIL for `hull_chime`, because rows
+model_agreement (tt) and dco_fmin_slow_cold and dco_fmax_slow_cold failed without an open item. They are listed
+now, with the deck change above, and CI has not been run again since. `tdc_front_end` ended in SIGNOFF OPEN, and
+both planted faults were caught.
 
 Two planted faults check that the benches catch a designer's slip. Each is a patch that signoff applies to a copy
 of the project (`tests/faults/`). In `gain_sign.patch` the logic's gain measurement has its sign swapped, so a
