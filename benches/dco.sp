@@ -93,10 +93,10 @@ rtemp tsense 0 1k
 + v(xbias.vp)={0.583+2.0*(vdd-1.2)} v(xbias.vn)={0.467-0.96*(vdd-1.2)}
 + v(xbias.dhv)={0.80+1.43*(vcml-1.8)} v(xbias.src)={0.119-0.3*(vdd-1.2)}
 + v(IB_CML)={0.536-1.05*(vdd-1.2)} v(IB_OTA)={0.421-0.7*(vdd-1.2)}
-+ v(xc2c.gp)={0.617+0.59*(vdd-1.2)} v(xc2c.s1p)={0.617+0.59*(vdd-1.2)}
-+ v(xc2c.gn)={0.617+0.59*(vdd-1.2)} v(xc2c.s1n)={0.617+0.59*(vdd-1.2)}
-+ v(xc2c.s2p)={0.617+0.59*(vdd-1.2)} v(xc2c.s2n)={0.617+0.59*(vdd-1.2)}
-+ v(xc2c.s3p)={0.617+0.59*(vdd-1.2)} v(xc2c.s3n)={0.617+0.59*(vdd-1.2)}
+
+* KLU failed every operating point at slow and -40 C at the ring's replica HBT, where Sparse
+* solves every band and fine run.
+.option sparse
 
 * HBT self-heating nodes, in kelvin above ambient
 * At 105 C the first Newton step otherwise sends the kit's temperature limiting a NaN.
