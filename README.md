@@ -138,7 +138,8 @@ folders at tt (the loop's transistor run is in the `loop/` folder of its bench r
 
 Every signoff run solves with KLU (`[spice] options`), which took about a fifth less time than ngspice's default
 solver on the closed loop and gave the same CKV edges to 0.01 fs over 30 ns at tt. The node set at fast solves
-with the default solver, because KLU can't place a node set on a node without a matrix element of its own. The
+with the default solver, because KLU can't place a node set on a node without a matrix element of its own, and so
+does the dco deck, whose operating points all failed under KLU at slow and -40 C. The
 times below were taken with KLU on a machine running seven or eight runs at once.
 
 | Long run | CPU time, one core |
