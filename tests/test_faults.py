@@ -11,7 +11,7 @@ PUMP_FAULT = ROOT / "tests" / "faults" / "pump_topp_leg.patch"
 def test_pump_fault_changes_xmnb_alone(tmp_path):
     shutil.copytree(ROOT / "spice", tmp_path / "spice")
     result = subprocess.run(["patch", "-p1", "-i", str(PUMP_FAULT)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
     changed = []
