@@ -9,7 +9,11 @@ it. A run named here that belongs to a part not yet built is listed in signoff/p
 
 The first loop on transistors was reviewed from its netlists, benches and results, with short block runs, and
 gave CR-1 to CR-7. The changed plan was reviewed again by arithmetic from the kit's process figures, which gave
-CP-1 to CP-5. Both sets are in the same table.
+CP-1 to CP-5. The landing of the logic, the model and the corners was reviewed in four areas (the DCO's noise and
+the jitter estimate, the logic, the closed-loop verification and CI, and the TDC front end before it is drawn) from
+its netlists, RTL, benches and results, with short single-corner runs, which gave CL-1 to CL-15. The plan changed
+for them was read once more, by arithmetic alone, which gave CQ-1 to CQ-5. Every set is in the same table. Where a
+fix belongs to a part that is not built yet, the row says so, and signoff/pending lists the part.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +201,149 @@ CP-1 to CP-5. Both sets are in the same table.
      - The natural frequency follows the latency the logic has, 0.53 MHz at two cycles.
      - Model rows loop_bandwidth and loop_peaking with the RTL's latency; the logic bench and the logic's
        Icarus test check the latency.
+   * - CL-1
+     - A fine code reaches the frequency through the swing servo. After a one-code step (79 to 78, tt) the ring
+       first runs about 0.2 MHz the wrong way for about 8 ns and settles only after 15 to 20 ns, about 1.5
+       reference cycles of latency that the model did not have. This was most of the 28.6 % model_agreement miss
+       at tt.
+     - high
+     - The circuit fix (a fine path that moves the frequency directly, with any servo left as a slow trim) is
+       not built yet and is listed in signoff/pending. Built now: the model bench and the loop bench measure the
+       DCO's one-code fine-step response at the corner, and the loop model carries it.
+     - Fine-step settling time and wrong-way excursion printed by the model bench at every corner; row
+       model_agreement from the transistor step run at every corner.
+   * - CL-2
+     - Jitter misses at every corner (13.6, 13.3 and 19.0 ps estimated), led by the replica's minimum-size
+       fine-share pMOS copied onto all six ring shares, and by the ring devices at 146 dB figure of merit.
+     - high
+     - Not built yet: a larger fine path with a 1:1 replica feed, degenerated tails at about twice the
+       current, larger HBTs and filtered control nodes, against a budget of 6.6 ps. Listed in signoff/pending
+       with row jitter.
+     - Row jitter, by source, from the model bench at every corner in CI.
+   * - CL-3
+     - The jitter row had no figure in CI, the estimate's own code search ended near the top of the fine range
+       at slow and fast, and devices were assigned to control nodes by a 1 % threshold.
+     - high
+     - The model bench runs the estimate at the lock code and K_DCO it has just measured, with kicks,
+       sensitivities and ``.noise`` runs side by side, and assigns each device by where its drain current
+       enters. The cut estimate was compared once with the full one at tt (doc/blocks/jitter.rst).
+     - Row jitter in CI at every corner; tests/test_jitter.py.
+   * - CL-4
+     - model_agreement at slow and fast compared the model with a behavioural loop built from the same K_DCO
+       and TDC table, whose DCO answers at once, so it could not show a transistor difference such as CL-1.
+     - high
+     - At every corner the loop bench compares the model with a transistor run of the phase-step response,
+       started in lock with a lead-in of at least 40 ns. The behavioural settling run stays for the lock error.
+     - Row model_agreement at tt, slow and fast from the transistor step run (loop bench).
+   * - CL-5
+     - CI took 114 minutes on a clean clone, set by the tt settling run on transistors (67 to 83 minutes,
+       started 21.5 to 29 minutes in).
+     - high
+     - The tt transistor settling run leaves CI and stays a make target with its results and commit recorded.
+       CI runs the behavioural settling run, the transistor step run and the locked run at every corner, and
+       the TDC mismatch samples and the dco bench are shortened.
+     - .ci/run's printed wall time on a clean clone (README); ``make loop`` recorded in the README.
+   * - CL-6
+     - The locked run judged its correction sign against a typed-in imposed error.
+     - medium
+     - The imposed error is read from the logic's own phase log, and the figure fails below a minimum error or
+       on the wrong sign.
+     - Row lock_correction at every corner; tests/test_bench_locked.py with a wrong-sign log.
+   * - CL-7
+     - The logic's worst path is 27.9 ns against 10 ns at slow, and the LMS, frequency counter and gain
+       divider fail too.
+     - high
+     - Not built yet: one shared phase datapath, the LMS and counter pipelined, a serial divider. Listed in
+       signoff/pending (logic_timing).
+     - Flow rows logic_setup_slack and logic_hold_slack, not built yet.
+   * - CL-8
+     - The logic is about 132,000 um2 and 5 mW against 25,000 um2 and 2 mW.
+     - high
+     - Not built yet: one register a coefficient, narrower words, serial calibration arithmetic and clock
+       gating of every calibration block while tracking. Listed in signoff/pending.
+     - Flow row logic_power, not built yet.
+   * - CL-9
+     - A divide-ratio write, start or enable toggle while band_search or gain_cal runs is ignored by that block,
+       so stale counts end the new run in band_error or gain_error.
+     - high
+     - Not built yet: an abort that returns every calibration block to idle on a restart. Listed in
+       signoff/pending.
+     - Logic bench cases that write N, start and enable in every calibration state, not built yet.
+   * - CL-10
+     - Cold start is a fixed schedule (8.41 us at every corner), lock is declared whatever the error, and the
+       reset test stops inside the LMS.
+     - medium
+     - Not built yet: lock_time measured as the time until the error stays within the lock row, over random
+       targets and phases with a band-step case, and a reset test that runs into tracking and through an error
+       state. Listed in signoff/pending.
+     - Rows lock_time and logic_reset, with the cases above once built.
+   * - CL-11
+     - The front end's 486 ps at slow is lost at the low end. PULSE rises slowly through the 1.2u pull-up
+       pair, the pump's steering turns on late, and codes are linear only from 339 ps.
+     - high
+     - Not built yet: a buffer of its own for PULSE, make-before-break on the nMOS side, wider steering
+       switches and the offset plate set again, with margin for extraction. Listed in signoff/pending.
+     - front_end and tdc benches at every corner, schematic and extracted.
+   * - CL-12
+     - The comparator's input pair gives about 4.4 to 6.2 mV of offset under the kit's mismatch model, so the
+       end margins are not met under mismatch.
+     - high
+     - Not built yet: a pair sized from the kit's mismatch for at most 6 LSB at 3 sigma, and the comparator's
+       own offset printed apart from the intercept. Listed in signoff/pending (tdc_end_margin).
+     - tdc bench under mismatch.
+   * - CL-13
+     - The TDC reset ends 8.88 ns after REF at slow and 9.83 ns at slow and cold, against 9 ns.
+     - medium
+     - Not built yet: stronger reset drivers or a local RST buffer for the half-scale plates, with at least
+       0.2 ns of margin. Listed in signoff/pending (tdc_sar_speed, crossing_sar_reset).
+     - tdc bench DONE and reset end at every corner, extracted.
+   * - CL-14
+     - Every unit capacitor of the sampling array is under the kit's minimum MIM area.
+     - high
+     - Not built yet: a unit of at least 1.145 um a side, with the step's rise accounted for. Listed in
+       signoff/pending (tdc_front_end_layout).
+     - DRC of the drawn front end, not built yet.
+   * - CL-15
+     - The pump mirror's ratio is split between pump_ref and the front end, so a gradient or ground drop adds
+       to the step spread.
+     - medium
+     - Not built yet: the pump's reference diode inside the drawn front end, fed a current from pump_ref.
+       Listed in signoff/pending.
+     - tdc_gain_spread under mismatch, extracted.
+   * - CQ-1
+     - Ten cycles of the normal-gear response can't decide model_agreement, because a 1.5-cycle lag and a 20 %
+       gain error each move it by less than 20 % of the step.
+     - high
+     - The transistor step run uses the acquisition gear, a step of about one DCO cycle with loss of lock
+       masked by a register override, and the preset's own drift removed, so that most of the response falls
+       within the run.
+     - Row model_agreement at every corner; model cases for the lag (failing) and the gain error (printed) in
+       the tests of the comparison.
+   * - CQ-2
+     - Band tail units switched off during acquisition or tracking kick the unit current line, which can cost
+       lock and a new calibration.
+     - high
+     - Not built yet: band tail units steered into a dummy load, every control-node filter bypassed on each band
+       change and restart. Listed in signoff/pending.
+     - dco bench band-step kick at every corner and lock_time with a band step, not built yet.
+   * - CQ-3
+     - A binary fine DAC's local step at the lock code can differ from the 64-code secant by up to 24 % at 3
+       sigma.
+     - medium
+     - Not built yet: a segmented fine DAC sized from the kit's mismatch, or the gain measured around the lock
+       code, and the model using the local step. The model bench already runs the loop on the local step over
+       16 codes. Listed in signoff/pending.
+     - dco bench under mismatch, not built yet; loop_bandwidth at every corner.
+   * - CQ-4
+     - One 2.4 GHz period plus 11 LSB and a 6 LSB offset at each end needs a step of at least 4.48 ps.
+     - medium
+     - Not built yet: the step aimed at 4.9 to 5.2 ps over corners and at most 5.6 ps at fast. Listed in
+       signoff/pending (tdc_end_margin).
+     - tdc bench codes at the shortest and longest pulse at every corner.
+   * - CQ-5
+     - CI could not end in 60 minutes, and a fault on a model row reruns the whole model bench at every corner
+       after everything else.
+     - medium
+     - The step run at 50 points a cycle, the model bench's own runs side by side (one ngspice thread each),
+       and the TDC mismatch samples within about 40 core-minutes.
+     - .ci/run's printed wall time on a clean clone, with its critical path in the README.

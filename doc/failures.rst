@@ -301,12 +301,17 @@ Reference unit short of its formula
    ===================================== ==================== ====================
 
 Front end range at slow after the pump reference change (open)
-   The CI run of the commit with the changed pump reference measured the front end's sampled top-plate range
-   at 594, 486 and 621 ps at tt, slow and fast (front_end bench, schematic), against 500 ps. The change was
-   checked on the tdc bench alone, whose range at slow is 567 ps, and the front_end bench was not run before
-   it landed. The unit now carries its full current at slow, so the pump moves the top plates faster and they
-   leave the linear range at a shorter pulse. The row stays open on the schematic until the front end is
-   redrawn with its layout, where the plate swing and the unit current are set together.
+   The CI run of the commit with the changed pump reference measured the front end's sampled top-plate range at
+   594, 486 and 621 ps at tt, slow and fast (front_end bench, schematic), against 500 ps. The change was checked
+   on the tdc bench alone, whose range at slow is 567 ps, and the front_end bench was not run before it landed.
+   We first took the loss to be at the top, with the plates leaving their linear range sooner on the full unit
+   current. Four front_end runs at slow with the pump nodes saved, made for the design review (CL-11) and not
+   repeated here, show that it is lost at the low end instead. PULSE rises in about 200 ps through the 1.2u
+   pull-up pair, the pump's steering turns on late, yn collapses to 0.05 V and VB_PUMP dips 18 mV, so the codes
+   are linear only from 339 ps. With that pair at 4.8u the range is 621 ps (177 to 798 ps), though the wider pair
+   loads REFB. The fix (a buffer of its own for PULSE, make-before- break on the nMOS side and wider steering
+   switches, then the offset plate set again) goes with the front end made ready to draw, and the row stays open
+   on the schematic until then.
 
 Dead zone at short pulses at slow (open)
    At slow the TDC reads 13 at 123 ps, 14 at 150 ps and 24 or 25 at 177 ps, before and after the change to the
@@ -363,7 +368,7 @@ Model agreement at tt after the converter change (open)
    20. The comparison takes the DCO's drift from its edges before the loop moves, -0.0054 cycle a period, and the
    model then holds a slow tail (0.034 cycle after 40 cycles) that the run does not have. The loop settles
    between codes 79 and 80 (about 79.4), which puts the drift at code 79 near -0.0036 cycle a period. So the ring
-   runs slower in the first 50 ns than later at the same code, and the comparison reads a start-up transient as a
+   runs slower over the two reference periods (20 ns) that the comparison reads before the loop moves than later at the same code, and the comparison reads a start-up transient as a
    steady frequency error. Without the drift the model misses by 51 %. Attempts: code 80 (30.4 %), code 79
    (28.6 %). The DCO's start-up after the converter change has not been traced. Closing the loop later, once the
    ring has settled, is the next step, and costs a few cycles of the transistor run.
