@@ -309,7 +309,7 @@ Front end range at slow after the pump reference change (open)
    repeated here, show that it is lost at the low end instead. PULSE rises in about 200 ps through the 1.2u
    pull-up pair, the pump's steering turns on late, yn collapses to 0.05 V and VB_PUMP dips 18 mV, so the codes
    are linear only from 339 ps. With that pair at 4.8u the range is 621 ps (177 to 798 ps), though the wider pair
-   loads REFB. The fix (a buffer of its own for PULSE, make-before- break on the nMOS side and wider steering
+   loads REFB. The fix (a buffer of its own for PULSE, make-before-break on the nMOS side and wider steering
    switches, then the offset plate set again) goes with the front end made ready to draw, and the row stays open
    on the schematic until then.
 
