@@ -43,10 +43,22 @@ START_PHASES = (0.1, 0.3, 0.5, 0.7)
 LOCK_TIME_HOOK = "hull_chime.cold_start:lock_time_us"
 CODES_FILE = "measured_codes.json"
 
-# The jitter estimate takes 46 to 51 minutes of one core a corner, more than this bench may
-# take, so it is not hooked in and runs by make jitter instead.
-JITTER_HOOK = None
-JITTER_NOTE = "note: jitter_ps is not printed here, the jitter estimate runs outside CI (make jitter)"
+JITTER_HOOK = "hull_chime.jitter:model_jitter"
+
+# Runs at the lock code, each "module:function" called with (simulator, band, fine) in the
+# bench's pool as soon as the DCO search has the code, in this order, so the longest come first.
+# A job that returns a dict adds those figures to the bench's own.
+LOCK_CODE_JOBS = [
+    "hull_chime.jitter:kick_job",
+    "hull_chime.jitter:noise_job",
+    "hull_chime.jitter:sensitivity_job",
+    "hull_chime.jitter:pump_job",
+]
+
+# ngspice runs of the pool at once, one thread each, beside the bench's own DCO runs: the TDC
+# sweep, then the lock-code jobs. A wider pool would not end sooner, because the kick run
+# starts at the lock code and sets the bench's wall time.
+WORKERS = 2
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation interrupted", re.IGNORECASE)
 
@@ -396,8 +408,7 @@ def write_codes(path, frequencies, intervals, codes):
     return Path(path)
 
 
-def hooked_figure(hook, measured, model, folder):
-    """A figure from another part of the project, or None while that part is not built."""
+def _hook(hook):
     module_name, _, function_name = hook.partition(":")
     try:
         module = importlib.import_module(module_name)
@@ -405,16 +416,29 @@ def hooked_figure(hook, measured, model, folder):
         if error.name == module_name:
             return None
         raise
-    function = getattr(module, function_name, None)
+    return getattr(module, function_name, None)
+
+
+def hooked_figure(hook, measured, model, folder):
+    """A figure from another part of the project, or None while that part is not built.
+
+    A hook may also give a dict of figures, each checked the same way.
+    """
+    function = _hook(hook)
     if function is None:
         return None
     try:
-        value = float(function(measured, model, folder))
-    except RuntimeError as error:
+        value = function(measured, model, folder)
+    except (RuntimeError, ValueError) as error:
         raise BenchError(f"{hook}: {error}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{hook} gave {value}")
-    return value
+    values = value if isinstance(value, dict) else {None: value}
+    checked = {}
+    for name, figure in values.items():
+        figure = float(figure)
+        if not math.isfinite(figure):
+            raise BenchError(f"{hook} gave {name or 'a figure'} = {figure}")
+        checked[name] = figure
+    return checked if isinstance(value, dict) else checked[None]
 
 
 # bench
@@ -431,36 +455,65 @@ def run(folder, header, netlist, out=sys.stdout):
     simulator = Simulator(folder, header, netlist)
     fraction_bits = rtl_fraction_bits()
     oscillator = Dco(simulator)
-    # The TDC sweep needs nothing from the DCO runs, so it runs beside them, one ngspice
-    # process each: the bench takes about half the time on two cores.
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    jobs = []
+    for job in LOCK_CODE_JOBS:
+        function = _hook(job)
+        if function is None:
+            raise BenchError(f"lock-code job {job} not found")
+        jobs.append((job, function))
+
+    # TDC sweep beside the DCO runs, and every lock-code job as soon as the code is known
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
         sweep = pool.submit(measure_tdc, simulator)
+        band = find_band(lambda trial: oscillator.frequency_hz(trial, MID_CODE))
+        fine = find_lock_code(lambda code: oscillator.frequency_hz(band, code))
+        runs = [(job, pool.submit(function, simulator, band, fine)) for job, function in jobs]
+
+        # The search is repeated from the runs already made, then K_DCO and the band ends are run.
         dco = measure_dco(oscillator)
+        if (dco["lock_band"], dco["lock_fine"]) != (band, fine):
+            raise BenchError(f"the DCO search gave band {dco['lock_band']} fine {dco['lock_fine']}, "
+                             f"the lock-code runs were started at {band}, {fine}")
         print(f"DCO locks at band {dco['lock_band']}, fine {dco['lock_fine']} ({dco['lock_ghz']:.4f} GHz), "
               f"K_DCO {dco['kdco_mhz_per_code']:.4f} MHz per code over 64 codes, "
               f"{dco['kdco_local_mhz_per_code']:.4f} over 16", file=out, flush=True)
         intervals, codes, tdc = sweep.result()
-    write_codes(Path(folder) / CODES_FILE, oscillator.measured, intervals, codes)
-    learnt = trimmed_gain(intervals, codes, dco)
-    model, figures = loop_figures(dco, lock_step_s(intervals, codes, learnt, dco), fraction_bits, learnt)
-    largest, errors = trimmed_gain_error_pct(intervals, codes, dco)
+        write_codes(Path(folder) / CODES_FILE, oscillator.measured, intervals, codes)
+        learnt = trimmed_gain(intervals, codes, dco)
+        model, figures = loop_figures(dco, lock_step_s(intervals, codes, learnt, dco), fraction_bits, learnt)
+        largest, errors = trimmed_gain_error_pct(intervals, codes, dco)
 
-    measured = {**dco, "tdc_step_ps": tdc["step_ps"], "tdc_offset_lsb": tdc["offset_lsb"],
-                "tdc_dnl_lsb": tdc["dnl_lsb"], "tdc_points": len(codes), "tdc_gain_learnt": learnt}
-    figures = {**measured, **figures, "tdc_gain_error_pct": largest}
-    for factor, error in zip(STEP_SPREAD, errors):
-        print(f"largest LMS residual with the step at {factor:.2f} of the measured one: {error:+.3f} %", file=out)
+        measured = {**dco, "tdc_step_ps": tdc["step_ps"], "tdc_offset_lsb": tdc["offset_lsb"],
+                    "tdc_dnl_lsb": tdc["dnl_lsb"], "tdc_points": len(codes), "tdc_gain_learnt": learnt}
+        figures = {**measured, **figures, "tdc_gain_error_pct": largest}
+        for factor, error in zip(STEP_SPREAD, errors):
+            print(f"largest LMS residual with the step at {factor:.2f} of the measured one: {error:+.3f} %",
+                  file=out)
 
-    if JITTER_HOOK is None:
-        print(JITTER_NOTE, file=out)
-    for name, hook in (("lock_time_us", LOCK_TIME_HOOK), ("jitter_ps", JITTER_HOOK)):
-        if hook is None:
-            continue
-        value = hooked_figure(hook, measured, model, Path(folder))
+        # The cold start runs in Icarus while the lock-code runs go on.
+        value = hooked_figure(LOCK_TIME_HOOK, measured, model, Path(folder))
         if value is None:
-            print(f"note: {name} is not printed, {hook} is not built yet", file=out)
+            print(f"note: lock_time_us is not printed, {LOCK_TIME_HOOK} is not built yet", file=out)
         else:
-            figures[name] = value
+            figures["lock_time_us"] = value
+
+        for job, future in runs:
+            try:
+                result = future.result()
+            except (RuntimeError, ValueError) as error:
+                raise BenchError(f"{job}: {error}") from None
+            if isinstance(result, dict):
+                figures.update(result)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    jitter = hooked_figure(JITTER_HOOK, measured, model, Path(folder))
+    if jitter is None:
+        print(f"note: jitter_ps is not printed, {JITTER_HOOK} is not built yet", file=out)
+    else:
+        print("jitter figures are an estimate from the ring's ISF and device noise, 10 kHz to 50 MHz", file=out)
+        figures.update(jitter)
 
     # presets of the locked run, N = 32 at 3.2 GHz
     presets = locked_presets.model_presets(dco, intervals, codes, tdc, fraction_bits)

@@ -13,6 +13,7 @@ import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -569,6 +570,7 @@ KICK_CURRENT = 100e-6
 KICK_WIDTH = 4e-12
 KICK_EDGE = 2e-12
 RING_NODES = ["xdco.p1", "xdco.n1", "xdco.p2", "xdco.n2", "outp", "outn"]
+RING_EMITTERS = ["xdco.t1", "xdco.t2", "xdco.t3"]
 
 
 def code_lines(band, fine):
@@ -624,34 +626,46 @@ def measure_isf(folder):
             reference = (t, data, edges)
 
     t, data, edges = reference
-    quiet = edges[edges < setup["kick_delay_s"]]
-    if quiet.size < 2:
-        raise JitterError("no whole cycle before the first kick")
-    start, stop = quiet[-2], quiet[-1]
-    points = np.arange(FREEZE_POINTS) / FREEZE_POINTS
-    voltages = []
-    for phase in points:
-        when = start + phase * (stop - start)
-        voltages.append({node: float(np.interp(when, t, data[f"v({node})"])) for node in RING_NODES})
+    points, voltages = freeze_voltages(t, data, edges[edges < setup["kick_delay_s"]])
     return RingRun(isfs, scales, float(np.median(periods)), points, voltages)
 
 
-def run_ring_noise(folder, header, netlist, band, fine, ring):
+def freeze_voltages(t, data, edges, points=FREEZE_POINTS):
+    """Ring node voltages at evenly spaced points of the last whole cycle before the given edges end."""
+    if len(edges) < 2:
+        raise JitterError("no whole cycle to freeze the ring at")
+    start, stop = edges[-2], edges[-1]
+    phases = np.arange(points) / points
+    voltages = []
+    for phase in phases:
+        when = start + phase * (stop - start)
+        voltages.append({node: float(np.interp(when, t, data[f"v({node})"])) for node in RING_NODES})
+    return phases, voltages
+
+
+def run_ring_noise(folder, header, netlist, band, fine, freeze_voltages):
     controls = []
     for number, (_, node, _) in enumerate(CONTROL_NODES):
         controls += [f"noise v({node}) vref dec 5 1k 1g 1", "setplot previous",
                      f"write @NAME@_c{number}.raw"]
-    spectra = []
-    for point, voltages in enumerate(ring.voltages):
+    for point, voltages in enumerate(freeze_voltages):
         name = f"ring_noise_{point:02d}"
         values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CODES": code_lines(band, fine),
                   "CONTROL_NOISE": "\n".join(controls).replace("@NAME@", name), "NAME": name}
         values.update({f"V_{node.split('.')[-1].upper()}": f"{voltages[node]:.6f}" for node in RING_NODES})
-        outputs = [f"{name}_d{stage}.raw" for stage in (1, 2, 3)]
-        outputs += [f"{name}_c{number}.raw" for number in range(len(CONTROL_NODES))]
-        run_ngspice(folder, name, fill("ring_noise.sp", values), outputs)
-        spectra.append([device_noise(Path(folder) / output) for output in outputs])
-    return spectra
+        run_ngspice(folder, name, fill("ring_noise.sp", values), ring_noise_outputs(name))
+    return read_ring_noise(folder, len(freeze_voltages))
+
+
+def ring_noise_outputs(name):
+    outputs = [f"{name}_d{stage}.raw" for stage in (1, 2, 3)]
+    return outputs + [f"{name}_c{number}.raw" for number in range(len(CONTROL_NODES))]
+
+
+def read_ring_noise(folder, points=FREEZE_POINTS):
+    """Device noise of every freeze point: the three pairs, then each control node."""
+    return [[device_noise(Path(folder) / output) for output in ring_noise_outputs(f"ring_noise_{point:02d}")]
+            for point in range(points)]
 
 
 def run_sensitivity(folder, header, netlist, band, fine):
@@ -708,6 +722,11 @@ def read_print(path):
 def run_pump_noise(folder, header, netlist):
     values = {"HEADER": header, "NETLIST": netlist}
     run_ngspice(folder, "pump_noise", fill("pump_noise.sp", values), ["pump_noise.raw", "pump_setup.txt"])
+    return read_pump_noise(folder)
+
+
+def read_pump_noise(folder):
+    """Pump current (A), plate capacitance (F), frequencies and the pump's output noise."""
     setup = read_settings(Path(folder) / "pump_setup.txt",
                           ["pump_current_p_a", "pump_current_n_a", "plate_capacitance_f"])
     current = 0.5 * (setup["pump_current_p_a"] - setup["pump_current_n_a"])
@@ -717,20 +736,76 @@ def run_pump_noise(folder, header, netlist):
     return current, abs(setup["plate_capacitance_f"]), frequency, sum(devices.values())
 
 
-def entry_node(contributions, share=0.01):
-    """Index of the control node where a device's noise enters the DCO.
+# Supplies end a walk through the netlist.
+SUPPLY_NODES = {"0", "vdd", "vcml", "vcml_dco"}
 
-    A sensitivity measured at a node includes everything downstream of it, so
-    a device is counted once, at the first node in CONTROL_NODES order (bias
-    ports first, servo last) that carries at least `share` of its largest
-    contribution. Counting it at a later node too would add a servo's partial
-    correction as if it were a source of its own.
+
+def _terminals(nodes, model):
+    """(channel terminals, control terminals) of a kit device."""
+    model = model.lower()
+    if model.startswith("sg13_") and len(nodes) >= 4:
+        return [nodes[0], nodes[2]], [nodes[1]]
+    if model.startswith("npn") and len(nodes) >= 3:
+        return [nodes[0], nodes[2]], [nodes[1]]
+    if model.startswith(("rppd", "rsil", "rhigh")) and len(nodes) >= 2:
+        return list(nodes[:2]), []
+    return [], []
+
+
+def entry_nodes(devices, control_nodes, stops=(), supplies=SUPPLY_NODES):
+    """{device path: index into control_nodes} of the node where each device's current enters.
+
+    We follow a device's current from its drain and source through the
+    channels it can flow in, and where it becomes a gate voltage on to the
+    channels that gate drives, one step at a time, and stop at the first
+    control node. Ties go to the earlier node in control_nodes. A walk that
+    reaches a node in stops (the ring) or nothing leaves the device out.
     """
-    contributions = _finite("contributions", contributions, 1)
-    if np.any(contributions < 0):
-        raise ValueError("contributions must not be negative")
-    largest = contributions.max()
-    return int(np.nonzero(contributions >= share * largest)[0][0])
+    index = {node.lower(): number for number, node in enumerate(control_nodes)}
+    stops = {node.lower() for node in stops}
+    neighbours = {}
+    terminals = {}
+    for path, (nodes, model) in devices.items():
+        channel, controls = _terminals([node.lower() for node in nodes], model)
+        channel = [node for node in channel if node not in supplies]
+        terminals[path] = channel
+        for node in channel:
+            neighbours.setdefault(node, set()).update(channel)
+        for node in controls:
+            if node not in supplies:
+                neighbours.setdefault(node, set()).update(channel)
+    result = {}
+    for path, start in terminals.items():
+        frontier, seen = set(start), set(start)
+        while frontier:
+            found = [index[node] for node in frontier if node in index]
+            if found:
+                result[path] = min(found)
+                break
+            following = set()
+            for node in frontier - stops:
+                following |= neighbours.get(node, set())
+            frontier = following - seen
+            seen |= following
+    return result
+
+
+def assign_devices(candidates, entries):
+    """{device: control node index} from the netlist, and the devices that reach none.
+
+    candidates maps each device to its phase noise through every control node.
+    A device that the netlist walk does not place is counted at the node where
+    it gives the most, so that nothing is dropped.
+    """
+    assigned, unplaced = {}, []
+    for path, phis in candidates.items():
+        if path in entries:
+            assigned[path] = entries[path]
+        else:
+            totals = [float(np.sum(phi)) for phi in phis]
+            assigned[path] = int(np.argmax(totals))
+            unplaced.append(path)
+    return assigned, unplaced
 
 
 def _on_offsets(frequency, psd, f):
@@ -763,8 +838,6 @@ def estimate_corner(folder, header, netlist, tdc_step, shortest_pulse, frequenci
 def estimate_after_isf(folder, header, netlist, tdc_step, shortest_pulse, frequencies=None):
     folder = Path(folder).resolve()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    f = offsets() if frequencies is None else np.asarray(frequencies, dtype=float)
-    netlist_text = Path(netlist).read_text()
     setup = read_settings(folder / "isf_setup.txt", ["band", "fine", "fine_low", "fine_high",
                                                      "frequency_low_hz", "frequency_high_hz"])
     band, fine = int(setup["band"]), int(setup["fine"])
@@ -775,10 +848,20 @@ def estimate_after_isf(folder, header, netlist, tdc_step, shortest_pulse, freque
     if abs(f_dco / LOCK_HZ - 1) > 0.05:
         raise JitterError(f"the lock code search ended at {f_dco / 1e9:.3f} GHz (band {band}, fine {fine})")
 
+    spectra = run_ring_noise(folder, header, netlist, band, fine, ring.voltages)
+    sensitivities = run_sensitivity(folder, header, netlist, band, fine)
+    pump = run_pump_noise(folder, header, netlist)
+    return combine(ring, spectra, sensitivities, pump, Path(netlist).read_text(), header, band, fine,
+                   fine_step, tdc_step, shortest_pulse, frequencies)
+
+
+def combine(ring, spectra, sensitivities, pump, netlist_text, header, band, fine, fine_step, tdc_step,
+            shortest_pulse, frequencies=None):
+    """Open-loop phase noise by source from the measured ring, noise runs and sensitivities."""
+    f = offsets() if frequencies is None else np.asarray(frequencies, dtype=float)
+    f_dco = 1 / ring.period
     devices = flatten((DECKS / "dco_setup.inc").read_text(), parse_subcircuits(netlist_text))
     local = ring_devices(devices)
-    spectra = run_ring_noise(folder, header, netlist, band, fine, ring)
-    sensitivities = run_sensitivity(folder, header, netlist, band, fine)
 
     # ring devices through the ISF
     ring_phi = np.zeros(f.size)
@@ -797,27 +880,32 @@ def estimate_after_isf(folder, header, netlist, tdc_step, shortest_pulse, freque
         by_device[path] = phi
         ring_phi += phi
 
-    # everything else through its control node
-    control_phi = [np.zeros(f.size) for _ in CONTROL_NODES]
+    # everything else through the control node where its current enters
     everything = set()
     for point in spectra:
         for _, noise in point[3:]:
             everything.update(noise)
+    candidates = {}
     for path in sorted(everything - set(local)):
-        candidates = []
+        phis = []
         for number in range(len(CONTROL_NODES)):
             frequency = spectra[0][3 + number][0]
             psd = np.mean([point[3 + number][1].get(path, np.zeros(frequency.size)) for point in spectra],
                           axis=0)
-            candidates.append(control_path(sensitivities[number], _on_offsets(frequency, psd, f), f))
-        entry = entry_node([float(np.sum(phi)) for phi in candidates])
-        control_phi[entry] += candidates[entry]
-        by_device[path] = candidates[entry]
+            phis.append(control_path(sensitivities[number], _on_offsets(frequency, psd, f), f))
+        candidates[path] = phis
+    entries = entry_nodes({path: devices[path] for path in candidates if path in devices},
+                          [node for _, node, _ in CONTROL_NODES], stops=RING_NODES + RING_EMITTERS)
+    assigned, unplaced = assign_devices(candidates, entries)
+    control_phi = [np.zeros(f.size) for _ in CONTROL_NODES]
+    for path, entry in assigned.items():
+        control_phi[entry] += candidates[path][entry]
+        by_device[path] = candidates[path][entry]
 
     # TDC
-    current, plate, frequency, pump = run_pump_noise(folder, header, netlist)
+    current, plate, frequency, pump_psd = pump
     pulse = shortest_pulse + 0.5 / f_dco
-    level, flicker = split_flicker(frequency, pump)
+    level, flicker = split_flicker(frequency, pump_psd)
     sigma_thermal = math.hypot(pump_white_sigma(level, pulse, current),
                                sampling_sigma(plate, current, temperature_kelvin(header)))
     tdc_thermal = sampled_time_error(sigma_thermal, f_dco, f)
@@ -841,9 +929,340 @@ def estimate_after_isf(folder, header, netlist, tdc_step, shortest_pulse, freque
         "pump_sigma_s": sigma_thermal,
         "pulse_s": pulse,
         "by_device": by_device,
+        "entry": {path: CONTROL_NODES[entry][1] for path, entry in assigned.items()},
+        "unplaced": unplaced,
         "ratio": ratio,
     }
     return CornerEstimate(f_dco, band, fine, fine_step, sources, details)
+
+
+# cut estimate at the model bench's lock code
+
+CUT_KICKS = 20                  # on each of the two pairs
+CUT_INTERVAL_PERIODS = 8.025    # the pairs take turns, so a pair steps 1/20 of a cycle a kick
+CUT_SETTLE_EDGES = 3
+CUT_WINDOW_EDGES = 4
+CUT_HARMONICS = 8
+KICK_START = 20e-9
+
+# The ring answers to the control nodes only through nd and vg. We step those two in one
+# transient and reach the others through DC transfers onto them, because VSW (25 ns) and the
+# servo (15 to 20 ns) settle too slowly to step every node in turn.
+RING_CONTROLS = ["xdco.nd", "xdco.vg"]
+SENSITIVITY_START = 14e-9
+SENSITIVITY_SETTLE = 5e-9
+SENSITIVITY_MEASURE = 5e-9
+SENSITIVITY_RAMP = 0.1e-9
+
+# one folder a job, because each run copies the kit's .spiceinit beside its deck
+KICK_FOLDER = "jitter_kicks"
+NOISE_FOLDER = "jitter_noise"
+SENSITIVITY_FOLDER = "jitter_sensitivity"
+PUMP_FOLDER = "jitter_pump"
+KICK_SETTINGS = ["band", "fine", "kicks", "kick_current_a", "kick_width_s", "kick_edge_s", "kick_delay_s",
+                 "kick_interval_s"]
+
+
+def kick_schedule(kicks, interval, delay=KICK_START):
+    """Charge centre of every kick and the stage pair it hits (0 inner, 2 output), in time order."""
+    if kicks < 1 or not interval > 0:
+        raise ValueError("need at least one kick a pair and a positive interval")
+    count = 2 * int(kicks)
+    times = delay + KICK_EDGE + 0.5 * KICK_WIDTH + interval * np.arange(count)
+    stages = np.where(np.arange(count) % 2 == 0, 0, 2)
+    return times, stages
+
+
+def kick_values(header, netlist, band, fine, name, current, kicks, interval, start):
+    stop = KICK_START + 2 * kicks * interval
+    return {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CODES": code_lines(band, fine),
+            "KICK_A": f"{current:g}", "EDGE": f"{KICK_EDGE:g}", "WIDTH": f"{KICK_WIDTH:g}",
+            "DELAY_1": f"{KICK_START:.6g}", "DELAY_3": f"{KICK_START + interval:.6g}",
+            "REPEAT": f"{2 * interval:.6g}", "STOP": f"{stop:.6g}", "START": f"{start:.6g}", "NAME": name}
+
+
+def run_kicks(folder, header, netlist, band, fine, name="kicks", kicks=CUT_KICKS,
+              interval_periods=CUT_INTERVAL_PERIODS, frequency=LOCK_HZ):
+    """One transient that kicks the inner pair 1 and the output pair in turn."""
+    folder = Path(folder)
+    interval = interval_periods / frequency
+    values = kick_values(header, netlist, band, fine, name, KICK_CURRENT, kicks, interval, KICK_START - 5e-9)
+    run_ngspice(folder, name, fill("kicks.sp", values), [f"{name}.txt"])
+    settings = {"band": band, "fine": fine, "kicks": kicks, "kick_current_a": KICK_CURRENT,
+                "kick_width_s": KICK_WIDTH, "kick_edge_s": KICK_EDGE, "kick_delay_s": KICK_START,
+                "kick_interval_s": interval}
+    (folder / f"{name}_setup.txt").write_text("".join(f"{key} = {value:.9g}\n" for key, value in settings.items()))
+
+
+def measure_kicks(folder, name="kicks", settle=CUT_SETTLE_EDGES, window=CUT_WINDOW_EDGES,
+                  harmonics=CUT_HARMONICS):
+    """Isf and charge scale of pairs 1, 2 and 3 from one run, pair 2 taking pair 1's, and the period."""
+    folder = Path(folder)
+    setup = read_settings(folder / f"{name}_setup.txt", KICK_SETTINGS)
+    data = read_wrdata(folder / f"{name}.txt", [f"v({node})" for node in RING_NODES])
+    t = data["time"]
+    edges = rising_edges(t, data["v(outp)"] - data["v(outn)"], 0.0)
+    times, stages = kick_schedule(int(setup["kicks"]), setup["kick_interval_s"], setup["kick_delay_s"])
+    charge = setup["kick_current_a"] * (setup["kick_width_s"] + setup["kick_edge_s"])
+    isfs, period = isf_by_pair(edges, times, stages, charge, settle, window, harmonics)
+    scales = {}
+    for stage in isfs:
+        hit = stages == stage
+        p, n = RING_PAIRS[stage]
+        scales[stage] = charge_scale(t, data[f"v({p})"] - data[f"v({n})"], times[hit], charge, period,
+                                     setup["kick_width_s"] + setup["kick_edge_s"])
+    return [isfs[0], isfs[0], isfs[2]], [scales[0], scales[0], scales[2]], period, setup
+
+
+def isf_by_pair(edges, times, stages, charge, settle=CUT_SETTLE_EDGES, window=CUT_WINDOW_EDGES,
+                harmonics=CUT_HARMONICS):
+    """{stage: Isf} from one run whose kicks hit different pairs, and the median period."""
+    if not charge > 0:
+        raise ValueError("charge must be positive")
+    stages = np.asarray(stages)
+    if stages.size != np.size(times):
+        raise ValueError("one stage a kick is needed")
+    phases, shifts, periods = kick_shifts(edges, times, settle, window)
+    per_charge = -2 * np.pi * shifts / periods / charge
+    isfs = {int(stage): Isf(phases[stages == stage], per_charge[stages == stage], harmonics)
+            for stage in np.unique(stages)}
+    return isfs, float(np.median(periods))
+
+
+def run_cycle(folder, header, netlist, band, fine, name="cycle"):
+    """The ring at the code without kicks, long enough to settle, for the freeze points."""
+    values = kick_values(header, netlist, band, fine, name, 0.0, 1, 1 / LOCK_HZ, KICK_START - 1e-9)
+    values["STOP"] = f"{KICK_START + 1e-9:.6g}"
+    run_ngspice(folder, name, fill("kicks.sp", values), [f"{name}.txt"])
+
+
+def read_cycle(folder, name="cycle"):
+    data = read_wrdata(Path(folder) / f"{name}.txt", [f"v({node})" for node in RING_NODES])
+    edges = rising_edges(data["time"], data["v(outp)"] - data["v(outn)"], 0.0)
+    return freeze_voltages(data["time"], data, edges)
+
+
+def sensitivity_schedule(count, start=SENSITIVITY_START, settle=SENSITIVITY_SETTLE,
+                         measure=SENSITIVITY_MEASURE):
+    """Begin and end of every segment: node k is driven up in segment 2k and down in 2k + 1.
+
+    The first segment holds its current from the operating point on, so it
+    needs only the ring's start-up before its window.
+    """
+    ends = start + measure + np.arange(2 * count) * (settle + measure)
+    begins = np.r_[0.0, ends[:-1]]
+    return begins, ends
+
+
+def injection_lines(nodes, currents, begins, ramp=SENSITIVITY_RAMP, prefix="istep"):
+    """PWL current sources into each node for the segments from sensitivity_schedule."""
+    lines = []
+    for number, (node, current) in enumerate(zip(nodes, currents)):
+        up, down = begins[2 * number], begins[2 * number + 1]
+        points = [(0.0, current)] if up == 0 else [(0.0, 0.0), (up, 0.0), (up + ramp, current)]
+        points += [(down, current), (down + ramp, -current)]
+        if 2 * number + 2 < len(begins):
+            after = begins[2 * number + 2]
+            points += [(after, -current), (after + ramp, 0.0)]
+        text = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+        lines.append(f"{prefix}{number} 0 {node} pwl({text})")
+    return "\n".join(lines)
+
+
+def operating_point_runs():
+    """Control lines that move each control node up and down and print where the ring's nodes go."""
+    lines = []
+    watched = " ".join(f"v({node})" for node in RING_CONTROLS)
+    for number, (_, node, current) in enumerate(CONTROL_NODES):
+        for sign, label in ((1, "up"), (-1, "down")):
+            lines += [f"alter iop{number} dc = {sign * current:g}", "op",
+                      f"print v({node}) {watched} > sensitivity_op{number}_{label}.txt"]
+        lines.append(f"alter iop{number} dc = 0")
+    return "\n".join(lines)
+
+
+def run_stepped_sensitivity(folder, header, netlist, band, fine):
+    currents = {node: current for _, node, current in CONTROL_NODES}
+    begins, ends = sensitivity_schedule(len(RING_CONTROLS))
+    values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CODES": code_lines(band, fine),
+              "OP_INJECTIONS": "\n".join(f"iop{number} 0 {node} dc 0"
+                                         for number, (_, node, _) in enumerate(CONTROL_NODES)),
+              "STEP_INJECTIONS": injection_lines(RING_CONTROLS, [currents[node] for node in RING_CONTROLS],
+                                                 begins),
+              "OP_RUNS": operating_point_runs(), "STOP": f"{ends[-1]:.6g}",
+              "START": f"{SENSITIVITY_START - 1e-9:.6g}", "NODES": " ".join(f"v({node})" for node in RING_CONTROLS)}
+    outputs = ["sensitivity_steps.txt"] + [f"sensitivity_op{number}_{label}.txt"
+                                           for number in range(len(CONTROL_NODES)) for label in ("up", "down")]
+    run_ngspice(folder, "sensitivity_steps", fill("sensitivity_steps.sp", values), outputs)
+
+
+def _window_frequency(edges, start, stop, minimum=8):
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < minimum:
+        raise ValueError(f"{inside.size} edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, "
+                         f"need {minimum}")
+    return (inside.size - 1) / (inside[-1] - inside[0]), inside[0], inside[-1]
+
+
+def _mean_between(t, v, start, stop):
+    inside = (t > start) & (t < stop)
+    times = np.r_[start, t[inside], stop]
+    values = np.r_[np.interp(start, t, v), v[inside], np.interp(stop, t, v)]
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+
+
+def ring_sensitivities(t, vd, voltages, ends, measure=SENSITIVITY_MEASURE):
+    """df/dV of the ring to each of its control nodes, and the fit's residual.
+
+    voltages holds one waveform a node, and the segments end at `ends`. Each
+    segment is measured over its last `measure` seconds: the frequency from
+    the rising crossings of vd and each node's voltage as its mean over the
+    same whole cycles. The frequency is fitted as a constant plus a slope a
+    node over every window, so a node that is still moving, or that follows
+    another's step, is read where it is. The residual is the fit's largest
+    error as a fraction of the smallest frequency step that a node made.
+    """
+    t = _finite("t", t, 3)
+    vd = _finite("vd", vd, t.size)
+    ends = _finite("ends", ends, 2)
+    if ends.size < len(voltages) + 1:
+        raise ValueError(f"{ends.size} segments for {len(voltages)} nodes")
+    voltages = [_finite(f"node {number}", v, t.size) for number, v in enumerate(voltages)]
+    edges = rising_edges(t, vd, 0.0)
+    frequency, levels = [], []
+    for end in ends:
+        found, first, last = _window_frequency(edges, end - measure, end)
+        frequency.append(found)
+        levels.append([_mean_between(t, v, first, last) for v in voltages])
+    frequency, levels = np.array(frequency), np.array(levels)
+    design = np.column_stack([np.ones(ends.size), levels])
+    if np.linalg.matrix_rank(levels - levels.mean(axis=0), tol=1e-7) < len(voltages):
+        raise ValueError("the steps did not move every node on its own")
+    solution, *_ = np.linalg.lstsq(design, frequency, rcond=None)
+    error = np.max(np.abs(design @ solution - frequency))
+    steps = [abs(frequency[2 * number] - frequency[2 * number + 1]) for number in range(len(voltages))
+             if 2 * number + 1 < ends.size]
+    return list(solution[1:]), error / min(steps) if min(steps) > 0 else math.inf
+
+
+def dc_transfers(values):
+    """DC transfer from each control node onto each ring control node.
+
+    values[k] is a pair of {vector: volts} from the operating points with the
+    node pushed up and down. Returns one row a control node.
+    """
+    rows = []
+    for number, (up, down) in enumerate(values):
+        node = CONTROL_NODES[number][1]
+        change = up[f"v({node})"] - down[f"v({node})"]
+        if abs(change) < 1e-7:
+            raise ValueError(f"{node}: the injected current moved nothing")
+        rows.append([(up[f"v({target})"] - down[f"v({target})"]) / change for target in RING_CONTROLS])
+    return np.array(rows)
+
+
+def read_stepped_sensitivity(folder):
+    """df/dV at every control node, the transient fit's residual and the DC transfers."""
+    folder = Path(folder)
+    columns = ["v(outp)", "v(outn)"] + [f"v({node})" for node in RING_CONTROLS]
+    data = read_wrdata(folder / "sensitivity_steps.txt", columns)
+    _, ends = sensitivity_schedule(len(RING_CONTROLS))
+    slopes, residual = ring_sensitivities(data["time"], data["v(outp)"] - data["v(outn)"],
+                                          [data[f"v({node})"] for node in RING_CONTROLS], ends)
+    values = []
+    for number in range(len(CONTROL_NODES)):
+        pair = []
+        for label in ("up", "down"):
+            printed = read_print(folder / f"sensitivity_op{number}_{label}.txt")
+            missing = [node for node in [CONTROL_NODES[number][1]] + RING_CONTROLS if f"v({node})" not in printed]
+            if missing:
+                raise ValueError(f"sensitivity_op{number}_{label}.txt: no v({missing[0]})")
+            pair.append(printed)
+        values.append(pair)
+    transfers = dc_transfers(values)
+    return list(transfers @ np.array(slopes)), residual, transfers
+
+
+# jobs in the model bench's pool, each called with (simulator, band, fine)
+
+def kick_job(simulator, band, fine):
+    run_kicks(Path(simulator.folder) / KICK_FOLDER, Path(simulator.header).resolve(),
+              Path(simulator.netlist).resolve(), band, fine)
+
+
+def noise_job(simulator, band, fine):
+    folder = Path(simulator.folder) / NOISE_FOLDER
+    header, netlist = Path(simulator.header).resolve(), Path(simulator.netlist).resolve()
+    run_cycle(folder, header, netlist, band, fine)
+    _, voltages = read_cycle(folder)
+    run_ring_noise(folder, header, netlist, band, fine, voltages)
+
+
+def sensitivity_job(simulator, band, fine):
+    run_stepped_sensitivity(Path(simulator.folder) / SENSITIVITY_FOLDER, Path(simulator.header).resolve(),
+                            Path(simulator.netlist).resolve(), band, fine)
+
+
+def pump_job(simulator, band, fine):
+    run_pump_noise(Path(simulator.folder) / PUMP_FOLDER, Path(simulator.header).resolve(),
+                   Path(simulator.netlist).resolve())
+
+
+
+def cut_estimate(folder, header, netlist, band, fine, fine_step, tdc_step, shortest_pulse, frequencies=None):
+    """The cut estimate from the runs of the four jobs in folder, at the given code."""
+    folder = Path(folder)
+    isfs, scales, period, setup = measure_kicks(folder / KICK_FOLDER)
+    if (int(setup["band"]), int(setup["fine"])) != (band, fine):
+        raise JitterError(f"the kick run is at band {setup['band']:.0f} fine {setup['fine']:.0f}, "
+                          f"not at {band}, {fine}")
+    points, voltages = read_cycle(folder / NOISE_FOLDER)
+    ring = RingRun(isfs, scales, period, points, voltages)
+    if abs(1 / period / LOCK_HZ - 1) > 0.05:
+        raise JitterError(f"the ring runs at {1e-9 / period:.3f} GHz at band {band}, fine {fine}")
+    spectra = read_ring_noise(folder / NOISE_FOLDER)
+    sensitivities, residual, _ = read_stepped_sensitivity(folder / SENSITIVITY_FOLDER)
+    pump = read_pump_noise(folder / PUMP_FOLDER)
+    corner = combine(ring, spectra, sensitivities, pump, Path(netlist).read_text(), header, band, fine,
+                     fine_step, tdc_step, shortest_pulse, frequencies)
+    corner.details["sensitivity_residual"] = residual
+    return corner
+
+
+def run_cut(folder, header, netlist, band, fine, fine_step, tdc_step, shortest_pulse, workers=1):
+    """The four jobs and the cut estimate at one code, outside the model bench."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    simulator = SimpleNamespace(folder=Path(folder), header=Path(header), netlist=Path(netlist))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = [pool.submit(job, simulator, band, fine)
+                for job in (kick_job, noise_job, sensitivity_job, pump_job)]
+        for run in runs:
+            run.result()
+    return cut_estimate(folder, header, netlist, band, fine, fine_step, tdc_step, shortest_pulse)
+
+
+def model_jitter(measured, model, folder):
+    """Jitter by source for the model bench, at its lock code and K_DCO and through its loop model."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if corner not in CORNER_INPUTS:
+        raise JitterError(f"no shortest pulse stored for corner {corner!r}")
+    if not header or not netlist:
+        raise JitterError("SIGNOFF_HEADER and SIGNOFF_NETLIST are needed")
+    estimate = cut_estimate(folder, header, netlist, int(measured["lock_band"]), int(measured["lock_fine"]),
+                            measured["kdco_local_mhz_per_code"] * 1e6, measured["tdc_step_ps"] * 1e-12,
+                            CORNER_INPUTS[corner][1] * 1e-12)
+    total, by_source = jitter_by_source(estimate.sources, model, estimate.f_dco, offsets())
+    figures = {"jitter_ps": total}
+    figures.update({figure_name(name): value for name, value in by_source.items()})
+    details = estimate.details
+    for label, stage in (("inner", 0), ("output", 2)):
+        figures[f"isf_gamma_rms_{label}"] = details["gamma_rms"][stage]
+        figures[f"isf_gamma_dc_{label}"] = details["gamma_dc"][stage]
+    for node, value in details["sensitivity_hz_per_v"].items():
+        figures[f"dfdv_{node.split('.')[-1]}_ghz_per_v"] = value / 1e9
+    return figures
 
 
 def loop_for(corner, tdc_step):
@@ -881,6 +1300,10 @@ def main(argv=None):
     parser.add_argument("--plot", help="PNG of the phase noise by source after the loop")
     parser.add_argument("--table", metavar="FOLDER",
                         help=f"write {TABLE_FILE} from the reports tt.log, slow.log and fast.log in FOLDER")
+    parser.add_argument("--cut", nargs=2, type=int, metavar=("BAND", "FINE"),
+                        help="run the model bench's cut estimate at this code instead of the full one")
+    parser.add_argument("--fine-step-mhz", type=float, help="fine step at that code, for --cut")
+    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, for --cut")
     arguments = parser.parse_args(argv)
     if arguments.table:
         try:
@@ -905,9 +1328,17 @@ def main(argv=None):
         arguments.shortest_pulse_ps = (arguments.shortest_pulse_ps if arguments.shortest_pulse_ps is not None
                                        else pulse)
     print(f"TDC step {arguments.tdc_step_ps:.2f} ps, shortest pulse {arguments.shortest_pulse_ps:.0f} ps")
+    if arguments.cut and not arguments.fine_step_mhz:
+        print("--cut needs --fine-step-mhz", file=sys.stderr)
+        return 2
     try:
-        corner = estimate_corner(arguments.folder, header, netlist, arguments.tdc_step_ps * 1e-12,
-                                 arguments.shortest_pulse_ps * 1e-12)
+        if arguments.cut:
+            corner = run_cut(arguments.folder, header, netlist, *arguments.cut, arguments.fine_step_mhz * 1e6,
+                             arguments.tdc_step_ps * 1e-12, arguments.shortest_pulse_ps * 1e-12,
+                             arguments.workers)
+        else:
+            corner = estimate_corner(arguments.folder, header, netlist, arguments.tdc_step_ps * 1e-12,
+                                     arguments.shortest_pulse_ps * 1e-12)
         loop = loop_for(corner, arguments.tdc_step_ps * 1e-12)
         f = offsets()
         total, by_source = jitter_by_source(corner.sources, loop, corner.f_dco, f)
@@ -920,6 +1351,11 @@ def main(argv=None):
         print(f"stage {stage}: Gamma_rms {rms:.3f}, Gamma_dc {dc:.4f}")
     for node, value in corner.details["sensitivity_hz_per_v"].items():
         print(f"df/dV at {node}: {value / 1e9:.3f} GHz/V")
+    if "sensitivity_residual" in corner.details:
+        print(f"stepped transient fit within {100 * corner.details['sensitivity_residual']:.1f} % of the "
+              f"smaller step")
+    if corner.details["unplaced"]:
+        print("reaching no control node, counted where they give the most:", ", ".join(corner.details["unplaced"]))
     report(total, by_source)
     if arguments.plot:
         plot_sources(corner.sources, loop, f, arguments.plot,

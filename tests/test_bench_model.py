@@ -243,6 +243,20 @@ def test_a_missing_hook_gives_no_figure():
     assert bench_model.hooked_figure("hull_chime.no_such_part:figure", {}, None, None) is None
 
 
+def test_a_hook_gives_its_figures(monkeypatch):
+    module = types.ModuleType("hull_chime_test_figures")
+    module.figures = lambda measured, model, folder: {"jitter_ps": 13.25, "jitter_dco_ring_ps": 8.5}
+    module.broken = lambda measured, model, folder: {"jitter_ps": 13.25, "jitter_dco_ring_ps": float("inf")}
+    module.failing = lambda measured, model, folder: np.asarray([])[0:0].item()
+    monkeypatch.setitem(sys.modules, "hull_chime_test_figures", module)
+    assert bench_model.hooked_figure("hull_chime_test_figures:figures", {}, None, None) == {
+        "jitter_ps": 13.25, "jitter_dco_ring_ps": 8.5}
+    with pytest.raises(BenchError, match="jitter_dco_ring_ps"):
+        bench_model.hooked_figure("hull_chime_test_figures:broken", {}, None, None)
+    with pytest.raises(BenchError):
+        bench_model.hooked_figure("hull_chime_test_figures:failing", {}, None, None)
+
+
 def test_a_hook_gives_its_figure(monkeypatch):
     module = types.ModuleType("hull_chime_test_hook")
     module.figure = lambda measured, model, folder: measured["value"] * 2
@@ -456,12 +470,55 @@ def test_dco_measurement_finds_the_lock_point(tmp_path):
     assert {"dco_b21_f0", "dco_b21_f255"} <= set(stand_in.runs)
 
 
-def test_whole_bench_on_stand_ins(tmp_path, monkeypatch):
+class LockCodeJobs:
+    """Stand-ins for the lock-code jobs and the jitter hook, recording what they were given."""
+
+    def __init__(self, failing=None):
+        self.calls = []
+        self.failing = failing
+
+    def module(self):
+        module = types.ModuleType("hull_chime_test_jobs")
+        for name in ("long", "short"):
+            module.__dict__[name] = self.job(name)
+        module.jitter = lambda measured, model, folder: {
+            "jitter_ps": 13.0 + 0 * measured["lock_fine"], "jitter_dco_ring_ps": model.bandwidth_hz() / 1e6}
+        return module
+
+    def job(self, name):
+        def run(simulator, band, fine):
+            self.calls.append((name, band, fine))
+            if name == self.failing:
+                raise RuntimeError(f"{name} failed")
+            return {f"{name}_figure": band + fine / 1000} if name == "short" else None
+        return run
+
+
+@pytest.fixture
+def lock_code_jobs(monkeypatch):
+    def install(failing=None):
+        jobs = LockCodeJobs(failing)
+        monkeypatch.setitem(sys.modules, "hull_chime_test_jobs", jobs.module())
+        monkeypatch.setattr(bench_model, "LOCK_CODE_JOBS", ["hull_chime_test_jobs:long", "hull_chime_test_jobs:short"])
+        monkeypatch.setattr(bench_model, "JITTER_HOOK", "hull_chime_test_jobs:jitter")
+        return jobs
+    return install
+
+
+def test_whole_bench_on_stand_ins(tmp_path, monkeypatch, lock_code_jobs):
     monkeypatch.setattr(bench_model, "Simulator", lambda folder, header, netlist: StandIn(Path(folder)))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    jobs = lock_code_jobs()
     out = io.StringIO()
     figures = bench_model.run(tmp_path, "header.spice", "cells.spice", out)
     printed = out.getvalue()
+    # every lock-code job ran once at the code that the DCO search found
+    code = (figures["lock_band"], figures["lock_fine"])
+    assert sorted(jobs.calls) == [("long", *code), ("short", *code)]
+    assert figures["short_figure"] == pytest.approx(code[0] + code[1] / 1000)
+    assert figures["jitter_ps"] == 13.0
+    assert figures["jitter_dco_ring_ps"] == pytest.approx(figures["bandwidth_mhz"])
+    assert "jitter_ps = 13" in printed and "jitter_dco_ring_ps = " in printed
     assert figures["bandwidth_mhz"] == pytest.approx(1.9, abs=0.05)
     assert figures["peaking_db"] < 1.2
     assert figures["tdc_gain_error_pct"] < 2
@@ -469,13 +526,34 @@ def test_whole_bench_on_stand_ins(tmp_path, monkeypatch):
     # the RTL's cold start around the stand-ins, in Icarus
     assert 7.5 < figures["lock_time_us"] < 9.5
     assert "lock_time_us = " in printed
-    assert "jitter_ps = " not in printed and bench_model.JITTER_NOTE in printed
     record = json.loads((tmp_path / bench_model.CODES_FILE).read_text())
     assert len(record["dco"]) == figures["dco_runs"]
     assert len(record["tdc"]) == figures["tdc_points"]
 
 
-def test_a_failed_cold_start_fails_the_bench(tmp_path, monkeypatch):
+def test_a_failed_lock_code_job_fails_the_bench(tmp_path, monkeypatch, lock_code_jobs):
+    monkeypatch.setattr(bench_model, "Simulator", lambda folder, header, netlist: StandIn(Path(folder)))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    lock_code_jobs(failing="long")
+    with pytest.raises(BenchError, match="long failed"):
+        bench_model.run(tmp_path, "header.spice", "cells.spice", io.StringIO())
+
+
+def test_a_missing_lock_code_job_fails_the_bench(tmp_path, monkeypatch, lock_code_jobs):
+    monkeypatch.setattr(bench_model, "Simulator", lambda folder, header, netlist: StandIn(Path(folder)))
+    lock_code_jobs()
+    monkeypatch.setattr(bench_model, "LOCK_CODE_JOBS", ["hull_chime_test_jobs:absent"])
+    with pytest.raises(BenchError, match="absent"):
+        bench_model.run(tmp_path, "header.spice", "cells.spice", io.StringIO())
+
+
+def test_the_project_jobs_and_hook_exist():
+    for job in bench_model.LOCK_CODE_JOBS + [bench_model.JITTER_HOOK]:
+        assert callable(bench_model._hook(job)), job
+
+
+def test_a_failed_cold_start_fails_the_bench(tmp_path, monkeypatch, lock_code_jobs):
+    lock_code_jobs()
     monkeypatch.setattr(bench_model, "Simulator", lambda folder, header, netlist: StandIn(Path(folder)))
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(BenchError, match="cold_start"):

@@ -339,15 +339,60 @@ def test_read_print(tmp_path):
         jitter.read_print(tmp_path / "missing.txt")
 
 
-def test_entry_node_is_the_first_that_carries_the_noise():
-    assert jitter.entry_node([0.4, 0.0, 0.4, 1.0]) == 0
-    assert jitter.entry_node([1e-6, 0.0, 0.4, 1.0]) == 2
-    assert jitter.entry_node([1.0, 0.0, 0.4, 1e-6]) == 0
-    assert jitter.entry_node([0.0, 0.0, 0.0, 1.0]) == 3
-    with pytest.raises(ValueError):
-        jitter.entry_node([])
-    with pytest.raises(ValueError):
-        jitter.entry_node([1.0, -1.0])
+# where a device's current enters
+
+FOLD = {
+    "xdco.xmu": (["xdco.ng", "xdco.ng", "0", "0"], "sg13_hv_nmos"),
+    "xdco.xmf7": (["xdco.df7", "xdco.ng", "0", "0"], "sg13_hv_nmos"),
+    "xdco.xsf7": (["xdco.fsum", "fine7", "xdco.df7", "0"], "sg13_hv_nmos"),
+    "xdco.xpf": (["xdco.fsum", "xdco.fsum", "vcml_dco", "vcml_dco"], "sg13_hv_pmos"),
+    "xdco.xpfm": (["xdco.nd", "xdco.fsum", "vcml_dco", "vcml_dco"], "sg13_hv_pmos"),
+    "xdco.xnd": (["xdco.nd", "xdco.nd", "0", "0"], "sg13_hv_nmos"),
+    "xdco.xmt1": (["xdco.t1", "xdco.nd", "0", "0"], "sg13_hv_nmos"),
+    "xdco.xmtb": (["xdco.ot", "ib_dco", "0", "0"], "sg13_hv_nmos"),
+    "xdco.xmo2": (["xdco.vg", "vsw", "xdco.ot", "0"], "sg13_hv_nmos"),
+    "xdco.xrr": (["xdco.tap", "xdco.sr", "0"], "rppd"),
+    "xdco.xmo1": (["xdco.o1", "xdco.tap", "xdco.ot", "0"], "sg13_hv_nmos"),
+    "xdco.xla0": (["xdco.g0", "band0", "0", "0"], "sg13_hv_nmos"),
+    "xdco.xsp10": (["xdco.p1s0", "xdco.g0", "vcml_dco", "vcml_dco"], "sg13_hv_pmos"),
+    "xdco.xrp10": (["xdco.p1", "xdco.p1s0", "0"], "rppd"),
+    "xdco.xc1": (["xdco.p1", "xdco.n1"], "cap_cmim"),
+}
+NODES = ["ib_dco", "vsw", "xdco.ng", "xdco.nd", "xdco.vg"]
+
+
+def test_a_dac_device_enters_where_its_drain_current_goes():
+    entries = jitter.entry_nodes(FOLD, NODES, stops=["xdco.p1", "xdco.t1"])
+    # the unit's drain is ng, the DAC device's current is folded onto nd
+    assert entries["xdco.xmu"] == 2
+    assert entries["xdco.xmf7"] == 3
+    assert entries["xdco.xsf7"] == 3
+    assert entries["xdco.xpfm"] == 3
+    # the servo's tail current reaches vg through the pair, and the tap through its gate
+    assert entries["xdco.xmtb"] == 4
+    assert entries["xdco.xrr"] == 4
+    # a load switch acts on the ring directly, and a capacitor carries no current
+    assert "xdco.xsp10" not in entries
+    assert "xdco.xla0" not in entries
+    assert "xdco.xc1" not in entries
+
+
+def test_entry_ties_go_to_the_earlier_node():
+    devices = {"xbias.xr": (["ib_dco", "vsw", "0"], "rppd")}
+    assert jitter.entry_nodes(devices, NODES) == {"xbias.xr": 0}
+    assert jitter.entry_nodes(devices, ["vsw", "ib_dco"]) == {"xbias.xr": 0}
+
+
+def test_assignment_does_not_follow_a_small_share():
+    f = np.ones(3)
+    # a DAC device shows 2 % of its nd contribution at ng, which the old 1 % rule took
+    candidates = {"xdco.xmf7": [0 * f, 0 * f, 0.02 * f, 1.0 * f, 0 * f],
+                  "xmota": [0 * f, 0.3 * f, 0 * f, 0 * f, 0.1 * f]}
+    assigned, unplaced = jitter.assign_devices(candidates, {"xdco.xmf7": 3})
+    assert assigned == {"xdco.xmf7": 3, "xmota": 1}
+    assert unplaced == ["xmota"]
+    reordered = {"xmota": [0 * f, 0.1 * f, 0 * f, 0 * f, 0.3 * f]}
+    assert jitter.assign_devices(reordered, {})[0] == {"xmota": 4}
 
 
 def test_plot_sources_writes_a_png(tmp_path):
@@ -400,3 +445,250 @@ def test_source_table_puts_each_corner_in_its_column(tmp_path):
     assert lines[-1].split() == ["total", "(rss)", "13.50", "15.25"]
     with pytest.raises(jitter.JitterError, match="fast.log"):
         jitter.write_source_table(tmp_path, ("tt", "slow", "fast"))
+
+
+# cut estimate
+
+def two_pair_run(inner, output, kicks=20, spacing=8.025):
+    """Edges of a ring whose pairs take turns at being kicked, each with its own ISF."""
+    times, stages = jitter.kick_schedule(kicks, spacing * PERIOD, 20e-9)
+    count = int(2 * kicks * spacing) + 80
+    edges = 20e-9 - 5 * PERIOD + 0.41 * PERIOD + np.arange(count) * PERIOD
+    for kick, stage in zip(times, stages):
+        last = edges[edges < kick][-1]
+        phase = ((kick - last) / PERIOD) % 1
+        sensitivity = inner if stage == 0 else output
+        edges = np.where(edges > kick, edges - sensitivity(phase) * CHARGE * PERIOD / (2 * np.pi), edges)
+    return edges, times, stages
+
+
+def cosine(phase):
+    return 1.5e13 * np.cos(2 * np.pi * phase) - 3e12
+
+
+def test_kick_schedule_alternates_the_pairs():
+    times, stages = jitter.kick_schedule(3, 2.5e-9, 20e-9)
+    assert list(stages) == [0, 2, 0, 2, 0, 2]
+    assert times[0] == pytest.approx(20e-9 + jitter.KICK_EDGE + 0.5 * jitter.KICK_WIDTH)
+    assert np.allclose(np.diff(times), 2.5e-9)
+    with pytest.raises(ValueError):
+        jitter.kick_schedule(0, 2.5e-9)
+
+
+def test_each_pair_gets_its_own_isf():
+    edges, times, stages = two_pair_run(sine, cosine)
+    isfs, period = jitter.isf_by_pair(edges, times, stages, CHARGE, harmonics=6)
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    grid = np.linspace(0, 1, 40, endpoint=False)
+    assert np.allclose(isfs[0](grid), sine(grid), atol=3e11)
+    assert np.allclose(isfs[2](grid), cosine(grid), atol=3e11)
+    assert isfs[0].mean() == pytest.approx(4e12, rel=0.05)
+    assert isfs[2].mean() == pytest.approx(-3e12, rel=0.05)
+    swapped, _ = jitter.isf_by_pair(edges, times, 2 - stages, CHARGE, harmonics=6)
+    assert np.allclose(swapped[2](grid), sine(grid), atol=3e11)
+
+
+def test_a_later_window_reads_the_same_step():
+    edges, times, stages = two_pair_run(sine, cosine, spacing=12.0125)
+    early, _ = jitter.isf_by_pair(edges, times, stages, CHARGE, settle=3, harmonics=6)
+    late, _ = jitter.isf_by_pair(edges, times, stages, CHARGE, settle=7, harmonics=6)
+    assert late[0].rms() == pytest.approx(early[0].rms(), rel=1e-3)
+    with pytest.raises(ValueError):
+        jitter.isf_by_pair(edges, times, stages, CHARGE, settle=9, harmonics=6)
+
+
+def test_isf_by_pair_bad_input():
+    edges, times, stages = two_pair_run(sine, cosine)
+    with pytest.raises(ValueError):
+        jitter.isf_by_pair(edges, times, stages[:-1], CHARGE)
+    with pytest.raises(ValueError):
+        jitter.isf_by_pair(edges, times, stages, 0.0)
+
+
+def test_injections_step_one_node_at_a_time():
+    begins, ends = jitter.sensitivity_schedule(2, start=14e-9, settle=6e-9, measure=5e-9)
+    assert np.allclose(ends, [19e-9, 30e-9, 41e-9, 52e-9])
+    assert np.allclose(begins, [0, 19e-9, 30e-9, 41e-9])
+    lines = jitter.injection_lines(["xdco.nd", "xdco.vg"], [1e-6, 2e-6], begins).splitlines()
+    assert lines[0].startswith("istep0 0 xdco.nd pwl(0 1e-06 ")
+    assert lines[1].startswith("istep1 0 xdco.vg pwl(0 0 ")
+
+    def level(line, time):
+        values = [float(value) for value in line[line.index("(") + 1:-1].split()]
+        return np.interp(time, values[0::2], values[1::2])
+
+    middles = 0.5 * (begins + ends) + 1e-9
+    assert [level(lines[0], time) for time in middles] == pytest.approx([1e-6, -1e-6, 0, 0])
+    assert [level(lines[1], time) for time in middles] == pytest.approx([0, 0, 2e-6, -2e-6])
+
+
+def stepped_run(slopes, ends, swings, coupling=0.0, lag=0.0):
+    """A ring whose frequency follows two nodes, each stepped in turn as scheduled.
+
+    The second node follows the first's steps by `coupling`, and with a lag
+    both approach their levels with that time constant.
+    """
+    t = np.arange(0, ends[-1], PERIOD / 40)
+    begins = np.r_[0.0, ends[:-1]]
+    targets = []
+    for number, swing in enumerate(swings):
+        target = np.zeros(t.size)
+        target[(t >= begins[2 * number]) & (t < ends[2 * number])] = swing
+        target[(t >= begins[2 * number + 1]) & (t < ends[2 * number + 1])] = -swing
+        targets.append(target)
+    targets[1] = targets[1] + coupling * targets[0]
+    voltages = []
+    for target in targets:
+        if lag:
+            v = np.zeros(t.size)
+            for index in range(1, t.size):
+                v[index] = v[index - 1] + (target[index] - v[index - 1]) * (t[index] - t[index - 1]) / lag
+        else:
+            v = target
+        voltages.append(0.8 + v)
+    frequency = 3.2e9 + sum(slope * (v - 0.8) for slope, v in zip(slopes, voltages))
+    phase = np.cumsum(np.r_[0.0, 0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t)])
+    return t, 0.3 * np.sin(2 * np.pi * phase), voltages
+
+
+def test_ring_sensitivities_recover_each_slope():
+    _, ends = jitter.sensitivity_schedule(2)
+    slopes = [1.26e9, -0.94e9]
+    t, vd, voltages = stepped_run(slopes, ends, [3e-3, 35e-3])
+    found, residual = jitter.ring_sensitivities(t, vd, voltages, ends)
+    assert found == pytest.approx(slopes, rel=0.01)
+    assert residual < 0.02
+    t, vd, voltages = stepped_run(slopes[::-1], ends, [35e-3, 3e-3])
+    assert jitter.ring_sensitivities(t, vd, voltages, ends)[0] == pytest.approx(slopes[::-1], rel=0.01)
+
+
+def test_a_node_that_follows_another_is_read_where_it_is():
+    _, ends = jitter.sensitivity_schedule(2)
+    slopes = [1.26e9, -0.94e9]
+    t, vd, voltages = stepped_run(slopes, ends, [3e-3, 35e-3], coupling=0.5, lag=1e-9)
+    found, _ = jitter.ring_sensitivities(t, vd, voltages, ends)
+    assert found == pytest.approx(slopes, rel=0.02)
+
+
+def test_ring_sensitivities_bad_input():
+    _, ends = jitter.sensitivity_schedule(2)
+    t, vd, voltages = stepped_run([1.26e9, -0.94e9], ends, [3e-3, 35e-3])
+    with pytest.raises(ValueError):
+        jitter.ring_sensitivities(t, vd, voltages, ends[:2])
+    with pytest.raises(ValueError):
+        jitter.ring_sensitivities(t, vd, [voltages[0], np.full(t.size, 0.8)], ends)
+    half = t.size // 2
+    with pytest.raises(ValueError):
+        jitter.ring_sensitivities(t[:half], vd[:half], [v[:half] for v in voltages], ends)
+
+
+def write_sensitivity_runs(folder, slopes, transfers, swings=(3e-3, 35e-3)):
+    _, ends = jitter.sensitivity_schedule(2)
+    t, vd, voltages = stepped_run(slopes, ends, list(swings))
+    outp, outn = 1.5 + 0.5 * vd, 1.5 - 0.5 * vd
+    rows = ["time v(outp) v(outn) v(xdco.nd) v(xdco.vg)"]
+    rows += [f"{a:.12e} {b:.9e} {c:.9e} {d:.9e} {e:.9e}" for a, b, c, d, e in zip(t, outp, outn, *voltages)]
+    (folder / "sensitivity_steps.txt").write_text("\n".join(rows) + "\n")
+    for number, (_, node, _) in enumerate(jitter.CONTROL_NODES):
+        for sign, label in ((1, "up"), (-1, "down")):
+            moved = {node: 0.8 + sign * 1e-3}
+            for target, transfer in zip(jitter.RING_CONTROLS, transfers[number]):
+                moved.setdefault(target, 0.8 + sign * 1e-3 * transfer)
+            text = "".join(f"v({name}) = {value:.9e}\n" for name, value in moved.items())
+            (folder / f"sensitivity_op{number}_{label}.txt").write_text(text)
+
+
+def test_every_control_node_reaches_the_ring_through_its_transfers(tmp_path):
+    transfers = [[-0.0055, 0.0135], [-0.40, 0.70], [0.82, -2.25], [1.0, 0.0], [0.0, 1.0]]
+    write_sensitivity_runs(tmp_path, [1.11e9, -0.95e9], transfers)
+    sensitivities, residual, found = jitter.read_stepped_sensitivity(tmp_path)
+    assert found == pytest.approx(np.array(transfers), rel=1e-6, abs=1e-9)
+    expected = [1.11e9 * nd - 0.95e9 * vg for nd, vg in transfers]
+    assert sensitivities == pytest.approx(expected, rel=0.01)
+    assert residual < 0.02
+
+
+def test_a_missing_or_garbled_sensitivity_run_fails(tmp_path):
+    transfers = [[0.0, 0.01], [-0.4, 0.7], [0.8, -2.2], [1.0, 0.0], [0.0, 1.0]]
+    write_sensitivity_runs(tmp_path, [1.11e9, -0.95e9], transfers)
+    (tmp_path / "sensitivity_op2_down.txt").write_text("v(xdco.ng) = 8.0e-01\nv(xdco.nd) = 8.0e-01\n")
+    with pytest.raises(ValueError, match="vg"):
+        jitter.read_stepped_sensitivity(tmp_path)
+    (tmp_path / "sensitivity_op2_down.txt").unlink()
+    with pytest.raises(ValueError):
+        jitter.read_stepped_sensitivity(tmp_path)
+    with pytest.raises(ValueError):
+        jitter.read_stepped_sensitivity(tmp_path / "nowhere")
+
+
+def test_operating_point_runs_print_the_ring_controls():
+    lines = jitter.operating_point_runs().splitlines()
+    assert lines[0] == "alter iop0 dc = 2e-07"
+    assert "print v(xdco.ng) v(xdco.nd) v(xdco.vg) > sensitivity_op2_up.txt" in lines
+    assert lines[-1] == "alter iop4 dc = 0"
+
+
+def test_model_jitter_needs_a_known_corner(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    with pytest.raises(jitter.JitterError):
+        jitter.model_jitter({"lock_band": 14, "lock_fine": 117}, None, tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(ValueError):
+        jitter.model_jitter({"lock_band": 14, "lock_fine": 117, "kdco_local_mhz_per_code": 0.9,
+                             "tdc_step_ps": 5.2}, None, tmp_path)
+
+
+def write_kick_run(folder, kicks=20, step=0.009, missing=None):
+    """The files of a kick run whose pairs have the ISFs sine and cosine.
+
+    Each kick also lifts its pair's differential voltage by `step`, gone half a period later.
+    """
+    edges, times, stages = two_pair_run(sine, cosine, kicks)
+    t = np.arange(edges[0] - PERIOD, edges[-1], PERIOD / 60)
+    phase = np.interp(t, edges, np.arange(edges.size))
+    columns = {}
+    for number, (p, n) in enumerate(jitter.RING_PAIRS):
+        jumps = np.zeros(t.size)
+        for kick in times[stages == number]:
+            jumps += step * np.clip(1 - (t - kick) / (0.5 * PERIOD), 0, 1) * (t > kick)
+        differential = 0.3 * np.sin(2 * np.pi * (phase + (2 - number) / 3)) + jumps
+        columns[p], columns[n] = 1.5 + 0.5 * differential, 1.5 - 0.5 * differential
+    names = [f"v({node})" for node in jitter.RING_NODES]
+    rows = ["time " + " ".join(names)]
+    rows += [" ".join(f"{value:.12e}" for value in row)
+             for row in zip(t, *[columns[node] for node in jitter.RING_NODES])]
+    (folder / "kicks.txt").write_text("\n".join(rows) + "\n")
+    settings = {"band": 14, "fine": 117, "kicks": kicks, "kick_current_a": 100e-6, "kick_width_s": 4e-12,
+                "kick_edge_s": 2e-12, "kick_delay_s": 20e-9, "kick_interval_s": 8.025 * PERIOD}
+    settings.pop(missing, None)
+    (folder / "kicks_setup.txt").write_text("".join(f"{key} = {value:.9g}\n" for key, value in settings.items()))
+
+
+def test_kick_run_files_give_each_pair(tmp_path):
+    write_kick_run(tmp_path)
+    isfs, scales, period, setup = jitter.measure_kicks(tmp_path)
+    grid = np.linspace(0, 1, 40, endpoint=False)
+    assert period == pytest.approx(PERIOD, rel=1e-4)
+    assert np.allclose(isfs[0](grid), sine(grid), atol=5e11)
+    assert isfs[1] is isfs[0]
+    assert np.allclose(isfs[2](grid), cosine(grid), atol=5e11)
+    assert scales[0] == scales[1] == pytest.approx(CHARGE * 0.3 / 0.009, rel=0.05)
+    assert scales[2] == pytest.approx(CHARGE * 0.3 / 0.009, rel=0.05)
+    assert (setup["band"], setup["fine"]) == (14, 117)
+
+
+@pytest.mark.parametrize("missing", ["kick_interval_s", "band"])
+def test_a_kick_run_without_its_settings_fails(tmp_path, missing):
+    write_kick_run(tmp_path, missing=missing)
+    with pytest.raises(ValueError):
+        jitter.measure_kicks(tmp_path)
+
+
+def test_a_kick_run_that_stopped_early_fails(tmp_path):
+    write_kick_run(tmp_path)
+    text = (tmp_path / "kicks.txt").read_text().splitlines()
+    (tmp_path / "kicks.txt").write_text("\n".join(text[: len(text) // 2]) + "\n")
+    with pytest.raises(ValueError):
+        jitter.measure_kicks(tmp_path)

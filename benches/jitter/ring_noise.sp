@@ -24,6 +24,10 @@ hs3n s3 d3 vz6 1
 vref ref 0 dc 0 ac 1
 rref ref 0 1k
 
+* The corner's header selects KLU, which stops .noise with an error, so this deck
+* goes back to the default sparse solver.
+.option sparse
+
 .control
 set num_threads=1
 set filetype=ascii
