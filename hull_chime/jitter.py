@@ -643,18 +643,18 @@ def freeze_voltages(t, data, edges, points=FREEZE_POINTS):
     return phases, voltages
 
 
-def run_ring_noise(folder, header, netlist, band, fine, freeze_voltages):
+def run_ring_noise(folder, header, netlist, band, fine, points):
     controls = []
     for number, (_, node, _) in enumerate(CONTROL_NODES):
         controls += [f"noise v({node}) vref dec 5 1k 1g 1", "setplot previous",
                      f"write @NAME@_c{number}.raw"]
-    for point, voltages in enumerate(freeze_voltages):
+    for point, voltages in enumerate(points):
         name = f"ring_noise_{point:02d}"
         values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CODES": code_lines(band, fine),
                   "CONTROL_NOISE": "\n".join(controls).replace("@NAME@", name), "NAME": name}
         values.update({f"V_{node.split('.')[-1].upper()}": f"{voltages[node]:.6f}" for node in RING_NODES})
         run_ngspice(folder, name, fill("ring_noise.sp", values), ring_noise_outputs(name))
-    return read_ring_noise(folder, len(freeze_voltages))
+    return read_ring_noise(folder, len(points))
 
 
 def ring_noise_outputs(name):

@@ -247,13 +247,17 @@ def test_a_hook_gives_its_figures(monkeypatch):
     module = types.ModuleType("hull_chime_test_figures")
     module.figures = lambda measured, model, folder: {"jitter_ps": 13.25, "jitter_dco_ring_ps": 8.5}
     module.broken = lambda measured, model, folder: {"jitter_ps": 13.25, "jitter_dco_ring_ps": float("inf")}
-    module.failing = lambda measured, model, folder: np.asarray([])[0:0].item()
+
+    def failing(measured, model, folder):
+        raise ValueError("kicks.txt: no such file")
+
+    module.failing = failing
     monkeypatch.setitem(sys.modules, "hull_chime_test_figures", module)
     assert bench_model.hooked_figure("hull_chime_test_figures:figures", {}, None, None) == {
         "jitter_ps": 13.25, "jitter_dco_ring_ps": 8.5}
     with pytest.raises(BenchError, match="jitter_dco_ring_ps"):
         bench_model.hooked_figure("hull_chime_test_figures:broken", {}, None, None)
-    with pytest.raises(BenchError):
+    with pytest.raises(BenchError, match="kicks.txt"):
         bench_model.hooked_figure("hull_chime_test_figures:failing", {}, None, None)
 
 
