@@ -13,7 +13,6 @@ import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 
@@ -1090,7 +1089,8 @@ def run_stepped_sensitivity(folder, header, netlist, band, fine):
               "STEP_INJECTIONS": injection_lines(RING_CONTROLS, [currents[node] for node in RING_CONTROLS],
                                                  begins),
               "OP_RUNS": operating_point_runs(), "STOP": f"{ends[-1]:.6g}",
-              "START": f"{SENSITIVITY_START - 1e-9:.6g}", "NODES": " ".join(f"v({node})" for node in RING_CONTROLS)}
+              "START": f"{SENSITIVITY_START - 1e-9:.6g}",
+              "NODES": " ".join(f"v({node})" for node in RING_CONTROLS)}
     outputs = ["sensitivity_steps.txt"] + [f"sensitivity_op{number}_{label}.txt"
                                            for number in range(len(CONTROL_NODES)) for label in ("up", "down")]
     run_ngspice(folder, "sensitivity_steps", fill("sensitivity_steps.sp", values), outputs)
@@ -1229,19 +1229,6 @@ def cut_estimate(folder, header, netlist, band, fine, fine_step, tdc_step, short
     return corner
 
 
-def run_cut(folder, header, netlist, band, fine, fine_step, tdc_step, shortest_pulse, workers=1):
-    """The four jobs and the cut estimate at one code, outside the model bench."""
-    from concurrent.futures import ThreadPoolExecutor
-
-    simulator = SimpleNamespace(folder=Path(folder), header=Path(header), netlist=Path(netlist))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = [pool.submit(job, simulator, band, fine)
-                for job in (kick_job, noise_job, sensitivity_job, pump_job)]
-        for run in runs:
-            run.result()
-    return cut_estimate(folder, header, netlist, band, fine, fine_step, tdc_step, shortest_pulse)
-
-
 def model_jitter(measured, model, folder):
     """Jitter by source for the model bench, at its lock code and K_DCO and through its loop model."""
     corner = os.environ.get("SIGNOFF_CORNER")
@@ -1262,6 +1249,7 @@ def model_jitter(measured, model, folder):
         figures[f"isf_gamma_dc_{label}"] = details["gamma_dc"][stage]
     for node, value in details["sensitivity_hz_per_v"].items():
         figures[f"dfdv_{node.split('.')[-1]}_ghz_per_v"] = value / 1e9
+    figures["dfdv_fit_residual"] = details["sensitivity_residual"]
     return figures
 
 
@@ -1300,10 +1288,6 @@ def main(argv=None):
     parser.add_argument("--plot", help="PNG of the phase noise by source after the loop")
     parser.add_argument("--table", metavar="FOLDER",
                         help=f"write {TABLE_FILE} from the reports tt.log, slow.log and fast.log in FOLDER")
-    parser.add_argument("--cut", nargs=2, type=int, metavar=("BAND", "FINE"),
-                        help="run the model bench's cut estimate at this code instead of the full one")
-    parser.add_argument("--fine-step-mhz", type=float, help="fine step at that code, for --cut")
-    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, for --cut")
     arguments = parser.parse_args(argv)
     if arguments.table:
         try:
@@ -1328,17 +1312,9 @@ def main(argv=None):
         arguments.shortest_pulse_ps = (arguments.shortest_pulse_ps if arguments.shortest_pulse_ps is not None
                                        else pulse)
     print(f"TDC step {arguments.tdc_step_ps:.2f} ps, shortest pulse {arguments.shortest_pulse_ps:.0f} ps")
-    if arguments.cut and not arguments.fine_step_mhz:
-        print("--cut needs --fine-step-mhz", file=sys.stderr)
-        return 2
     try:
-        if arguments.cut:
-            corner = run_cut(arguments.folder, header, netlist, *arguments.cut, arguments.fine_step_mhz * 1e6,
-                             arguments.tdc_step_ps * 1e-12, arguments.shortest_pulse_ps * 1e-12,
-                             arguments.workers)
-        else:
-            corner = estimate_corner(arguments.folder, header, netlist, arguments.tdc_step_ps * 1e-12,
-                                     arguments.shortest_pulse_ps * 1e-12)
+        corner = estimate_corner(arguments.folder, header, netlist, arguments.tdc_step_ps * 1e-12,
+                                 arguments.shortest_pulse_ps * 1e-12)
         loop = loop_for(corner, arguments.tdc_step_ps * 1e-12)
         f = offsets()
         total, by_source = jitter_by_source(corner.sources, loop, corner.f_dco, f)
@@ -1351,11 +1327,9 @@ def main(argv=None):
         print(f"stage {stage}: Gamma_rms {rms:.3f}, Gamma_dc {dc:.4f}")
     for node, value in corner.details["sensitivity_hz_per_v"].items():
         print(f"df/dV at {node}: {value / 1e9:.3f} GHz/V")
-    if "sensitivity_residual" in corner.details:
-        print(f"stepped transient fit within {100 * corner.details['sensitivity_residual']:.1f} % of the "
-              f"smaller step")
     if corner.details["unplaced"]:
-        print("reaching no control node, counted where they give the most:", ", ".join(corner.details["unplaced"]))
+        print("reaching no control node, counted where they give the most:",
+              ", ".join(corner.details["unplaced"]))
     report(total, by_source)
     if arguments.plot:
         plot_sources(corner.sources, loop, f, arguments.plot,

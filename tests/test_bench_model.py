@@ -503,7 +503,8 @@ def lock_code_jobs(monkeypatch):
     def install(failing=None):
         jobs = LockCodeJobs(failing)
         monkeypatch.setitem(sys.modules, "hull_chime_test_jobs", jobs.module())
-        monkeypatch.setattr(bench_model, "LOCK_CODE_JOBS", ["hull_chime_test_jobs:long", "hull_chime_test_jobs:short"])
+        monkeypatch.setattr(bench_model, "LOCK_CODE_JOBS",
+                            ["hull_chime_test_jobs:long", "hull_chime_test_jobs:short"])
         monkeypatch.setattr(bench_model, "JITTER_HOOK", "hull_chime_test_jobs:jitter")
         return jobs
     return install
