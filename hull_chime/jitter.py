@@ -990,7 +990,8 @@ def run_kicks(folder, header, netlist, band, fine, name="kicks", kicks=CUT_KICKS
     settings = {"band": band, "fine": fine, "kicks": kicks, "kick_current_a": KICK_CURRENT,
                 "kick_width_s": KICK_WIDTH, "kick_edge_s": KICK_EDGE, "kick_delay_s": KICK_START,
                 "kick_interval_s": interval}
-    (folder / f"{name}_setup.txt").write_text("".join(f"{key} = {value:.9g}\n" for key, value in settings.items()))
+    text = "".join(f"{key} = {value:.9g}\n" for key, value in settings.items())
+    (folder / f"{name}_setup.txt").write_text(text)
 
 
 def measure_kicks(folder, name="kicks", settle=CUT_SETTLE_EDGES, window=CUT_WINDOW_EDGES,
@@ -1112,37 +1113,41 @@ def _mean_between(t, v, start, stop):
 
 
 def ring_sensitivities(t, vd, voltages, ends, measure=SENSITIVITY_MEASURE):
-    """df/dV of the ring to each of its control nodes, and the fit's residual.
+    """df/dV of the ring to each of its control nodes, and how far the windows were from settled.
 
-    voltages holds one waveform a node, and the segments end at `ends`. Each
-    segment is measured over its last `measure` seconds: the frequency from
-    the rising crossings of vd and each node's voltage as its mean over the
-    same whole cycles. The frequency is fitted as a constant plus a slope a
-    node over every window, so a node that is still moving, or that follows
-    another's step, is read where it is. The residual is the fit's largest
-    error as a fraction of the smallest frequency step that a node made.
+    voltages holds one waveform a node, and node k is stepped up in segment 2k
+    and down in 2k + 1. Each segment is measured over its last `measure`
+    seconds: the frequency from the rising crossings of vd and each node's
+    voltage as its mean over the same whole cycles. The up-down differences of
+    every node's pair of windows give one equation each, so a node that
+    follows another's step is read where it is and a slow common drift
+    cancels. The drift figure is the largest change of frequency between the
+    two halves of a window, as a fraction of that node's step.
     """
     t = _finite("t", t, 3)
     vd = _finite("vd", vd, t.size)
     ends = _finite("ends", ends, 2)
-    if ends.size < len(voltages) + 1:
+    if ends.size != 2 * len(voltages):
         raise ValueError(f"{ends.size} segments for {len(voltages)} nodes")
     voltages = [_finite(f"node {number}", v, t.size) for number, v in enumerate(voltages)]
     edges = rising_edges(t, vd, 0.0)
-    frequency, levels = [], []
+    frequency, levels, halves = [], [], []
     for end in ends:
         found, first, last = _window_frequency(edges, end - measure, end)
         frequency.append(found)
         levels.append([_mean_between(t, v, first, last) for v in voltages])
-    frequency, levels = np.array(frequency), np.array(levels)
-    design = np.column_stack([np.ones(ends.size), levels])
-    if np.linalg.matrix_rank(levels - levels.mean(axis=0), tol=1e-7) < len(voltages):
+        middle = 0.5 * (first + last)
+        halves.append(_window_frequency(edges, first, middle, 4)[0]
+                      - _window_frequency(edges, middle, last, 4)[0])
+    frequency, levels, halves = np.array(frequency), np.array(levels), np.abs(halves)
+    steps = frequency[0::2] - frequency[1::2]
+    changes = levels[0::2] - levels[1::2]
+    if np.any(np.abs(np.diag(changes)) < 1e-7) or np.linalg.cond(changes) > 1e6:
         raise ValueError("the steps did not move every node on its own")
-    solution, *_ = np.linalg.lstsq(design, frequency, rcond=None)
-    error = np.max(np.abs(design @ solution - frequency))
-    steps = [abs(frequency[2 * number] - frequency[2 * number + 1]) for number in range(len(voltages))
-             if 2 * number + 1 < ends.size]
-    return list(solution[1:]), error / min(steps) if min(steps) > 0 else math.inf
+    slopes = np.linalg.solve(changes, steps)
+    drift = max(max(halves[2 * number], halves[2 * number + 1]) / abs(step) if step else math.inf
+                for number, step in enumerate(steps))
+    return list(slopes), drift
 
 
 def dc_transfers(values):
@@ -1162,25 +1167,26 @@ def dc_transfers(values):
 
 
 def read_stepped_sensitivity(folder):
-    """df/dV at every control node, the transient fit's residual and the DC transfers."""
+    """df/dV at every control node, the stepped windows' drift and the DC transfers."""
     folder = Path(folder)
     columns = ["v(outp)", "v(outn)"] + [f"v({node})" for node in RING_CONTROLS]
     data = read_wrdata(folder / "sensitivity_steps.txt", columns)
     _, ends = sensitivity_schedule(len(RING_CONTROLS))
-    slopes, residual = ring_sensitivities(data["time"], data["v(outp)"] - data["v(outn)"],
+    slopes, drift = ring_sensitivities(data["time"], data["v(outp)"] - data["v(outn)"],
                                           [data[f"v({node})"] for node in RING_CONTROLS], ends)
     values = []
     for number in range(len(CONTROL_NODES)):
         pair = []
         for label in ("up", "down"):
             printed = read_print(folder / f"sensitivity_op{number}_{label}.txt")
-            missing = [node for node in [CONTROL_NODES[number][1]] + RING_CONTROLS if f"v({node})" not in printed]
+            wanted = [CONTROL_NODES[number][1]] + RING_CONTROLS
+            missing = [node for node in wanted if f"v({node})" not in printed]
             if missing:
                 raise ValueError(f"sensitivity_op{number}_{label}.txt: no v({missing[0]})")
             pair.append(printed)
         values.append(pair)
     transfers = dc_transfers(values)
-    return list(transfers @ np.array(slopes)), residual, transfers
+    return list(transfers @ np.array(slopes)), drift, transfers
 
 
 # jobs in the model bench's pool, each called with (simulator, band, fine)
@@ -1221,11 +1227,11 @@ def cut_estimate(folder, header, netlist, band, fine, fine_step, tdc_step, short
     if abs(1 / period / LOCK_HZ - 1) > 0.05:
         raise JitterError(f"the ring runs at {1e-9 / period:.3f} GHz at band {band}, fine {fine}")
     spectra = read_ring_noise(folder / NOISE_FOLDER)
-    sensitivities, residual, _ = read_stepped_sensitivity(folder / SENSITIVITY_FOLDER)
+    sensitivities, drift, _ = read_stepped_sensitivity(folder / SENSITIVITY_FOLDER)
     pump = read_pump_noise(folder / PUMP_FOLDER)
     corner = combine(ring, spectra, sensitivities, pump, Path(netlist).read_text(), header, band, fine,
                      fine_step, tdc_step, shortest_pulse, frequencies)
-    corner.details["sensitivity_residual"] = residual
+    corner.details["sensitivity_drift"] = drift
     return corner
 
 
@@ -1249,7 +1255,7 @@ def model_jitter(measured, model, folder):
         figures[f"isf_gamma_dc_{label}"] = details["gamma_dc"][stage]
     for node, value in details["sensitivity_hz_per_v"].items():
         figures[f"dfdv_{node.split('.')[-1]}_ghz_per_v"] = value / 1e9
-    figures["dfdv_fit_residual"] = details["sensitivity_residual"]
+    figures["dfdv_window_drift"] = details["sensitivity_drift"]
     return figures
 
 

@@ -555,9 +555,9 @@ def test_ring_sensitivities_recover_each_slope():
     _, ends = jitter.sensitivity_schedule(2)
     slopes = [1.26e9, -0.94e9]
     t, vd, voltages = stepped_run(slopes, ends, [3e-3, 35e-3])
-    found, residual = jitter.ring_sensitivities(t, vd, voltages, ends)
+    found, drift = jitter.ring_sensitivities(t, vd, voltages, ends)
     assert found == pytest.approx(slopes, rel=0.01)
-    assert residual < 0.02
+    assert drift < 0.02
     t, vd, voltages = stepped_run(slopes[::-1], ends, [35e-3, 3e-3])
     assert jitter.ring_sensitivities(t, vd, voltages, ends)[0] == pytest.approx(slopes[::-1], rel=0.01)
 
@@ -570,11 +570,17 @@ def test_a_node_that_follows_another_is_read_where_it_is():
     assert found == pytest.approx(slopes, rel=0.02)
 
 
+def test_an_unsettled_window_shows_its_drift():
+    _, ends = jitter.sensitivity_schedule(2)
+    _, drift = jitter.ring_sensitivities(*stepped_run([1.26e9, -0.94e9], ends, [3e-3, 35e-3], lag=4e-9), ends)
+    assert drift > 0.1
+
+
 def test_ring_sensitivities_bad_input():
     _, ends = jitter.sensitivity_schedule(2)
     t, vd, voltages = stepped_run([1.26e9, -0.94e9], ends, [3e-3, 35e-3])
     with pytest.raises(ValueError):
-        jitter.ring_sensitivities(t, vd, voltages, ends[:2])
+        jitter.ring_sensitivities(t, vd, voltages, ends[:3])
     with pytest.raises(ValueError):
         jitter.ring_sensitivities(t, vd, [voltages[0], np.full(t.size, 0.8)], ends)
     half = t.size // 2
@@ -601,11 +607,11 @@ def write_sensitivity_runs(folder, slopes, transfers, swings=(3e-3, 35e-3)):
 def test_every_control_node_reaches_the_ring_through_its_transfers(tmp_path):
     transfers = [[-0.0055, 0.0135], [-0.40, 0.70], [0.82, -2.25], [1.0, 0.0], [0.0, 1.0]]
     write_sensitivity_runs(tmp_path, [1.11e9, -0.95e9], transfers)
-    sensitivities, residual, found = jitter.read_stepped_sensitivity(tmp_path)
+    sensitivities, drift, found = jitter.read_stepped_sensitivity(tmp_path)
     assert found == pytest.approx(np.array(transfers), rel=1e-6, abs=1e-9)
     expected = [1.11e9 * nd - 0.95e9 * vg for nd, vg in transfers]
     assert sensitivities == pytest.approx(expected, rel=0.01)
-    assert residual < 0.02
+    assert drift < 0.02
 
 
 def test_a_missing_or_garbled_sensitivity_run_fails(tmp_path):
