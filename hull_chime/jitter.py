@@ -424,8 +424,9 @@ def device_noise(path):
     if "frequency" not in names or "onoise_spectrum" not in names:
         raise ValueError(f"{path}: no noise spectrum")
     contributions = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    listed = set(contributions)
     totals = [name for name in contributions
-              if not any(name.startswith(other + "_") for other in contributions if other != name)]
+              if not any(char == "_" and name[:index] in listed for index, char in enumerate(name))]
     if not totals:
         raise ValueError(f"{path}: no device contributions (pts_per_summary missing)")
     frequency = data[:, names.index("frequency")]
@@ -653,7 +654,6 @@ def run_ring_noise(folder, header, netlist, band, fine, points):
                   "CONTROL_NOISE": "\n".join(controls).replace("@NAME@", name), "NAME": name}
         values.update({f"V_{node.split('.')[-1].upper()}": f"{voltages[node]:.6f}" for node in RING_NODES})
         run_ngspice(folder, name, fill("ring_noise.sp", values), ring_noise_outputs(name))
-    return read_ring_noise(folder, len(points))
 
 
 def ring_noise_outputs(name):
@@ -847,7 +847,8 @@ def estimate_after_isf(folder, header, netlist, tdc_step, shortest_pulse, freque
     if abs(f_dco / LOCK_HZ - 1) > 0.05:
         raise JitterError(f"the lock code search ended at {f_dco / 1e9:.3f} GHz (band {band}, fine {fine})")
 
-    spectra = run_ring_noise(folder, header, netlist, band, fine, ring.voltages)
+    run_ring_noise(folder, header, netlist, band, fine, ring.voltages)
+    spectra = read_ring_noise(folder, len(ring.voltages))
     sensitivities = run_sensitivity(folder, header, netlist, band, fine)
     pump = run_pump_noise(folder, header, netlist)
     return combine(ring, spectra, sensitivities, pump, Path(netlist).read_text(), header, band, fine,
@@ -946,10 +947,11 @@ KICK_START = 20e-9
 
 # The ring answers to the control nodes only through nd and vg. We step those two in one
 # transient and reach the others through DC transfers onto them, because VSW (25 ns) and the
-# servo (15 to 20 ns) settle too slowly to step every node in turn.
+# servo (15 to 20 ns) settle too slowly to step every node in turn. Each window still waits
+# 20 ns, four thermal time constants of the ring's HBTs (about 5 ns), which a step moves too.
 RING_CONTROLS = ["xdco.nd", "xdco.vg"]
-SENSITIVITY_START = 14e-9
-SENSITIVITY_SETTLE = 5e-9
+SENSITIVITY_START = 20e-9
+SENSITIVITY_SETTLE = 20e-9
 SENSITIVITY_MEASURE = 5e-9
 SENSITIVITY_RAMP = 0.1e-9
 
@@ -994,9 +996,51 @@ def run_kicks(folder, header, netlist, band, fine, name="kicks", kicks=CUT_KICKS
     (folder / f"{name}_setup.txt").write_text(text)
 
 
+class ShiftedIsf:
+    """A measured Isf read a fixed part of a cycle later, for a stage drawn like the measured one."""
+
+    def __init__(self, isf, delay):
+        self.isf = isf
+        self.delay = float(delay)
+
+    def __call__(self, phases):
+        return self.isf(np.asarray(phases, dtype=float) - self.delay)
+
+    def rms(self):
+        return self.isf.rms()
+
+    def mean(self):
+        return self.isf.mean()
+
+
+def stage_delay(t, first, second, before, cycles=4):
+    """Delay from the rising crossing of one pair's differential voltage to the next pair's, in cycles.
+
+    It is the median over the last `cycles` whole cycles before the time `before`.
+    """
+    early = rising_edges(t, first, 0.0)
+    late = rising_edges(t, second, 0.0)
+    early = early[early < before]
+    if early.size < cycles + 1:
+        raise ValueError(f"fewer than {cycles + 1} crossings before {before * 1e9:.1f} ns")
+    period = float(np.median(np.diff(early[-cycles - 1:])))
+    delays = []
+    for edge in early[-cycles - 1:-1]:
+        following = late[late > edge]
+        if following.size == 0:
+            raise ValueError("no crossing of the second pair after the first")
+        delays.append((following[0] - edge) / period)
+    return float(np.median(delays)) % 1.0
+
+
 def measure_kicks(folder, name="kicks", settle=CUT_SETTLE_EDGES, window=CUT_WINDOW_EDGES,
                   harmonics=CUT_HARMONICS):
-    """Isf and charge scale of pairs 1, 2 and 3 from one run, pair 2 taking pair 1's, and the period."""
+    """Isf and charge scale of pairs 1, 2 and 3 from one run, and the period.
+
+    Pair 2 takes pair 1's Isf, shifted by the delay from pair 1 to pair 2,
+    because the noise of each pair is taken at the same points of the cycle
+    and must meet its own stage's sensitivity.
+    """
     folder = Path(folder)
     setup = read_settings(folder / f"{name}_setup.txt", KICK_SETTINGS)
     data = read_wrdata(folder / f"{name}.txt", [f"v({node})" for node in RING_NODES])
@@ -1011,7 +1055,10 @@ def measure_kicks(folder, name="kicks", settle=CUT_SETTLE_EDGES, window=CUT_WIND
         p, n = RING_PAIRS[stage]
         scales[stage] = charge_scale(t, data[f"v({p})"] - data[f"v({n})"], times[hit], charge, period,
                                      setup["kick_width_s"] + setup["kick_edge_s"])
-    return [isfs[0], isfs[0], isfs[2]], [scales[0], scales[0], scales[2]], period, setup
+    (p1, n1), (p2, n2) = RING_PAIRS[0], RING_PAIRS[1]
+    delay = stage_delay(t, data[f"v({p1})"] - data[f"v({n1})"], data[f"v({p2})"] - data[f"v({n2})"],
+                        setup["kick_delay_s"])
+    return [isfs[0], ShiftedIsf(isfs[0], delay), isfs[2]], [scales[0], scales[0], scales[2]], period, setup
 
 
 def isf_by_pair(edges, times, stages, charge, settle=CUT_SETTLE_EDGES, window=CUT_WINDOW_EDGES,

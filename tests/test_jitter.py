@@ -678,7 +678,10 @@ def test_kick_run_files_give_each_pair(tmp_path):
     grid = np.linspace(0, 1, 40, endpoint=False)
     assert period == pytest.approx(PERIOD, rel=1e-4)
     assert np.allclose(isfs[0](grid), sine(grid), atol=5e11)
-    assert isfs[1] is isfs[0]
+    # pair 2 crosses a third of a cycle after pair 1 in the stand-in
+    assert np.allclose(isfs[1](grid + 1 / 3), isfs[0](grid), atol=2e10)
+    assert not np.allclose(isfs[1](grid), isfs[0](grid), atol=1e12)
+    assert isfs[1].rms() == isfs[0].rms() and isfs[1].mean() == isfs[0].mean()
     assert np.allclose(isfs[2](grid), cosine(grid), atol=5e11)
     assert scales[0] == scales[1] == pytest.approx(CHARGE * 0.3 / 0.009, rel=0.05)
     assert scales[2] == pytest.approx(CHARGE * 0.3 / 0.009, rel=0.05)
@@ -698,3 +701,22 @@ def test_a_kick_run_that_stopped_early_fails(tmp_path):
     (tmp_path / "kicks.txt").write_text("\n".join(text[: len(text) // 2]) + "\n")
     with pytest.raises(ValueError):
         jitter.measure_kicks(tmp_path)
+
+
+def test_stage_delay_of_a_lagging_pair():
+    t = np.arange(0, 10e-9, PERIOD / 200)
+    first = np.sin(2 * np.pi * t / PERIOD)
+    for delay in (0.17, 0.67):
+        second = np.sin(2 * np.pi * (t / PERIOD - delay))
+        assert jitter.stage_delay(t, first, second, 8e-9) == pytest.approx(delay, abs=2e-3)
+        assert jitter.stage_delay(t, second, first, 8e-9) == pytest.approx(1 - delay, abs=2e-3)
+    with pytest.raises(ValueError):
+        jitter.stage_delay(t, first, first, 1e-9)
+
+
+def test_a_shifted_isf_is_read_later():
+    edges, kicks = synthetic_run(sine)
+    isf, _ = jitter.isf_from_kicks(edges, kicks, CHARGE)
+    later = jitter.ShiftedIsf(isf, 0.25)
+    assert later(0.5)[0] == pytest.approx(isf(0.25)[0])
+    assert later(0.25)[0] == pytest.approx(isf(0.0)[0])
