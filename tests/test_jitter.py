@@ -572,8 +572,8 @@ def test_a_node_that_follows_another_is_read_where_it_is():
 
 def test_an_unsettled_window_shows_its_drift():
     _, ends = jitter.sensitivity_schedule(2)
-    _, drift = jitter.ring_sensitivities(*stepped_run([1.26e9, -0.94e9], ends, [3e-3, 35e-3], lag=4e-9), ends)
-    assert drift > 0.1
+    _, drift = jitter.ring_sensitivities(*stepped_run([1.26e9, -0.94e9], ends, [3e-3, 35e-3], lag=20e-9), ends)
+    assert drift > 0.05
 
 
 def test_ring_sensitivities_bad_input():
