@@ -648,6 +648,7 @@ def run_ring_noise(folder, header, netlist, band, fine, points):
     for number, (_, node, _) in enumerate(CONTROL_NODES):
         controls += [f"noise v({node}) vref dec 5 1k 1g 1", "setplot previous",
                      f"write @NAME@_c{number}.raw"]
+    controls += ["noise v(ring_sum) vref dec 5 1k 1g 1", "setplot previous", "write @NAME@_s.raw"]
     for point, voltages in enumerate(points):
         name = f"ring_noise_{point:02d}"
         values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CODES": code_lines(band, fine),
@@ -658,11 +659,11 @@ def run_ring_noise(folder, header, netlist, band, fine, points):
 
 def ring_noise_outputs(name):
     outputs = [f"{name}_d{stage}.raw" for stage in (1, 2, 3)]
-    return outputs + [f"{name}_c{number}.raw" for number in range(len(CONTROL_NODES))]
+    return outputs + [f"{name}_c{number}.raw" for number in range(len(CONTROL_NODES))] + [f"{name}_s.raw"]
 
 
 def read_ring_noise(folder, points=FREEZE_POINTS):
-    """Device noise of every freeze point: the three pairs, then each control node."""
+    """Device noise of every freeze point: the three pairs, each control node, then nd + vg."""
     return [[device_noise(Path(folder) / output) for output in ring_noise_outputs(f"ring_noise_{point:02d}")]
             for point in range(points)]
 
@@ -807,6 +808,18 @@ def assign_devices(candidates, entries):
     return assigned, unplaced
 
 
+def ring_frequency_noise(slopes, nd, vg, both):
+    """Frequency noise (Hz^2/Hz) of one device from its noise at nd, at vg and at their sum (V^2/Hz).
+
+    The two reach the ring together, so their cross-spectrum counts:
+    Re(S_nd,vg) = (S_sum - S_nd - S_vg) / 2.
+    """
+    slope_nd, slope_vg = slopes
+    nd, vg, both = (np.asarray(value, dtype=float) for value in (nd, vg, both))
+    cross = 0.5 * (both - nd - vg)
+    return np.maximum(slope_nd ** 2 * nd + slope_vg ** 2 * vg + 2 * slope_nd * slope_vg * cross, 0.0)
+
+
 def _on_offsets(frequency, psd, f):
     return np.exp(np.interp(np.log(f), np.log(frequency), np.log(np.maximum(psd, 1e-300))))
 
@@ -851,13 +864,19 @@ def estimate_after_isf(folder, header, netlist, tdc_step, shortest_pulse, freque
     spectra = read_ring_noise(folder, len(ring.voltages))
     sensitivities = run_sensitivity(folder, header, netlist, band, fine)
     pump = run_pump_noise(folder, header, netlist)
+    nodes = [node for _, node, _ in CONTROL_NODES]
+    slopes = [sensitivities[nodes.index(node)] for node in RING_CONTROLS]
     return combine(ring, spectra, sensitivities, pump, Path(netlist).read_text(), header, band, fine,
-                   fine_step, tdc_step, shortest_pulse, frequencies)
+                   fine_step, tdc_step, shortest_pulse, slopes, frequencies)
 
 
 def combine(ring, spectra, sensitivities, pump, netlist_text, header, band, fine, fine_step, tdc_step,
-            shortest_pulse, frequencies=None):
-    """Open-loop phase noise by source from the measured ring, noise runs and sensitivities."""
+            shortest_pulse, ring_slopes, frequencies=None):
+    """Open-loop phase noise by source from the measured ring, noise runs and sensitivities.
+
+    ring_slopes holds df/dV of the ring at nd and vg, through which every
+    other device reaches it.
+    """
     f = offsets() if frequencies is None else np.asarray(frequencies, dtype=float)
     f_dco = 1 / ring.period
     devices = flatten((DECKS / "dco_setup.inc").read_text(), parse_subcircuits(netlist_text))
@@ -880,27 +899,31 @@ def combine(ring, spectra, sensitivities, pump, netlist_text, header, band, fine
         by_device[path] = phi
         ring_phi += phi
 
-    # everything else through the control node where its current enters
+    # everything else through nd and vg, named by the control node where its current enters
     everything = set()
     for point in spectra:
         for _, noise in point[3:]:
             everything.update(noise)
-    candidates = {}
+    nodes = [node for _, node, _ in CONTROL_NODES]
+    candidates, through_ring = {}, {}
     for path in sorted(everything - set(local)):
-        phis = []
-        for number in range(len(CONTROL_NODES)):
-            frequency = spectra[0][3 + number][0]
-            psd = np.mean([point[3 + number][1].get(path, np.zeros(frequency.size)) for point in spectra],
-                          axis=0)
-            phis.append(control_path(sensitivities[number], _on_offsets(frequency, psd, f), f))
-        candidates[path] = phis
-    entries = entry_nodes({path: devices[path] for path in candidates if path in devices},
-                          [node for _, node, _ in CONTROL_NODES], stops=RING_NODES + RING_EMITTERS)
+        mean = []
+        for output in range(3, 4 + len(CONTROL_NODES)):
+            frequency = spectra[0][output][0]
+            mean.append(np.mean([point[output][1].get(path, np.zeros(frequency.size)) for point in spectra],
+                                axis=0))
+        candidates[path] = [control_path(sensitivity, _on_offsets(frequency, psd, f), f)
+                            for sensitivity, psd in zip(sensitivities, mean)]
+        nd, vg = (mean[nodes.index(node)] for node in RING_CONTROLS)
+        frequency_psd = ring_frequency_noise(ring_slopes, nd, vg, mean[-1])
+        through_ring[path] = _on_offsets(frequency, frequency_psd, f) / f ** 2
+    entries = entry_nodes({path: devices[path] for path in candidates if path in devices}, nodes,
+                          stops=RING_NODES + RING_EMITTERS)
     assigned, unplaced = assign_devices(candidates, entries)
     control_phi = [np.zeros(f.size) for _ in CONTROL_NODES]
     for path, entry in assigned.items():
-        control_phi[entry] += candidates[path][entry]
-        by_device[path] = candidates[path][entry]
+        control_phi[entry] += through_ring[path]
+        by_device[path] = through_ring[path]
 
     # TDC
     current, plate, frequency, pump_psd = pump
@@ -1214,7 +1237,7 @@ def dc_transfers(values):
 
 
 def read_stepped_sensitivity(folder):
-    """df/dV at every control node, the stepped windows' drift and the DC transfers."""
+    """df/dV at every control node, the stepped windows' drift, the DC transfers and the ring's slopes."""
     folder = Path(folder)
     columns = ["v(outp)", "v(outn)"] + [f"v({node})" for node in RING_CONTROLS]
     data = read_wrdata(folder / "sensitivity_steps.txt", columns)
@@ -1233,7 +1256,7 @@ def read_stepped_sensitivity(folder):
             pair.append(printed)
         values.append(pair)
     transfers = dc_transfers(values)
-    return list(transfers @ np.array(slopes)), drift, transfers
+    return list(transfers @ np.array(slopes)), drift, transfers, slopes
 
 
 # jobs in the model bench's pool, each called with (simulator, band, fine)
@@ -1274,10 +1297,10 @@ def cut_estimate(folder, header, netlist, band, fine, fine_step, tdc_step, short
     if abs(1 / period / LOCK_HZ - 1) > 0.05:
         raise JitterError(f"the ring runs at {1e-9 / period:.3f} GHz at band {band}, fine {fine}")
     spectra = read_ring_noise(folder / NOISE_FOLDER)
-    sensitivities, drift, _ = read_stepped_sensitivity(folder / SENSITIVITY_FOLDER)
+    sensitivities, drift, _, slopes = read_stepped_sensitivity(folder / SENSITIVITY_FOLDER)
     pump = read_pump_noise(folder / PUMP_FOLDER)
     corner = combine(ring, spectra, sensitivities, pump, Path(netlist).read_text(), header, band, fine,
-                     fine_step, tdc_step, shortest_pulse, frequencies)
+                     fine_step, tdc_step, shortest_pulse, slopes, frequencies)
     corner.details["sensitivity_drift"] = drift
     return corner
 

@@ -607,7 +607,8 @@ def write_sensitivity_runs(folder, slopes, transfers, swings=(3e-3, 35e-3)):
 def test_every_control_node_reaches_the_ring_through_its_transfers(tmp_path):
     transfers = [[-0.0055, 0.0135], [-0.40, 0.70], [0.82, -2.25], [1.0, 0.0], [0.0, 1.0]]
     write_sensitivity_runs(tmp_path, [1.11e9, -0.95e9], transfers)
-    sensitivities, drift, found = jitter.read_stepped_sensitivity(tmp_path)
+    sensitivities, drift, found, slopes = jitter.read_stepped_sensitivity(tmp_path)
+    assert slopes == pytest.approx([1.11e9, -0.95e9], rel=0.01)
     assert found == pytest.approx(np.array(transfers), rel=1e-6, abs=1e-9)
     expected = [1.11e9 * nd - 0.95e9 * vg for nd, vg in transfers]
     assert sensitivities == pytest.approx(expected, rel=0.01)
@@ -720,3 +721,16 @@ def test_a_shifted_isf_is_read_later():
     later = jitter.ShiftedIsf(isf, 0.25)
     assert later(0.5)[0] == pytest.approx(isf(0.25)[0])
     assert later(0.25)[0] == pytest.approx(isf(0.0)[0])
+
+
+def test_a_device_reaching_nd_and_vg_counts_with_its_cross_spectrum():
+    slopes = (1.05e9, -0.96e9)
+    a = np.array([1e-14, 4e-16])
+    # noise at nd alone, then the same noise at both in phase, then in opposite phase
+    assert jitter.ring_frequency_noise(slopes, a, 0 * a, a) == pytest.approx(1.05e9 ** 2 * a)
+    assert jitter.ring_frequency_noise(slopes, a, a, 4 * a) == pytest.approx((1.05e9 - 0.96e9) ** 2 * a)
+    assert jitter.ring_frequency_noise(slopes, a, a, 0 * a) == pytest.approx((1.05e9 + 0.96e9) ** 2 * a)
+    # a fine DAC device: a quarter of its effect through nd, the rest through the servo, both raising f
+    nd, vg = 1e-14, (3 * 1.05 / 0.96) ** 2 * 1e-14
+    both = (np.sqrt(nd) - np.sqrt(vg)) ** 2
+    assert jitter.ring_frequency_noise(slopes, nd, vg, both) == pytest.approx(16 * 1.05e9 ** 2 * nd)

@@ -20,6 +20,10 @@ hs2n s2 d2 vz4 1
 hs3p s3 0 vz5 1
 hs3n s3 d3 vz6 1
 
+* sum of the two nodes that the ring answers to, for their cross-spectrum
+esum1 ring_sum1 0 xdco.nd 0 1
+esum2 ring_sum ring_sum1 xdco.vg 0 1
+
 * noise input reference, unused
 vref ref 0 dc 0 ac 1
 rref ref 0 1k
