@@ -7,17 +7,26 @@ each device's noise from ``.noise`` with the ring frozen at points of its cycle,
 Hajimiri's model of phase noise and the loop's own transfer functions. The code is ``hull_chime/jitter.py``
 and the decks are in ``benches/jitter/``.
 
+The estimate comes in two forms that share every formula below. The model bench runs a cut estimate at
+every corner, at the lock code, K_DCO and TDC step that it has just measured and through the loop model
+it has just built, and prints ``jitter_ps`` with one ``jitter_<source>_ps`` a source. ``make jitter``
+runs the full estimate, which finds its own code and takes about three times the simulation. The full
+estimate stays outside CI and serves as the reference for the cut.
+
 Impulse sensitivity of the ring
 -------------------------------
 
-``isf.sp`` first finds the lock code at the corner. It searches the band by successive approximation at mid
-fine code and then the fine code, reading the frequency over eight cycles between 2 and 8 ns, and measures the fine step from
-the codes 16 either side. It then runs the ring at that code for 20 ns, so that the swing servo has settled,
-and kicks one stage pair with a current source from its n node into its p node. Each kick carries 0.6 fC
-(100 uA for 4 ps with 2 ps edges), about 3 % of the charge that moves the pair by its peak, so the ring stays
-linear. A 1 Mohm resistor across the pair is the source's impedance. The kicks repeat every 8 + 1/40
-periods, so 40 of them step once through the cycle in one transient. There is one transient a stage pair,
-which covers both node types (the inner stages and the output stage with the CML-to-CMOS load).
+We kick a stage pair with a current source from its n node into its p node. Each kick carries 0.6 fC
+(100 uA for 4 ps with 2 ps edges), about 5 % of the charge that moves the pair by its peak, so the ring
+stays linear. A 1 Mohm resistor across the pair is the source's impedance. The first kick comes 20 ns
+after the start, once the swing servo has settled to about 0.1 %.
+
+In the cut estimate (``kicks.sp``) one transient kicks inner pair 1 and the output pair in turn, one
+kick every 8 + 1/40 periods, 20 kicks on each. A pair is then kicked every 16 + 1/20 periods, so its 20
+kicks step once through the cycle. The output pair carries the CML-to-CMOS load and is measured on its
+own. Pair 2 is drawn like pair 1 and takes its ISF, read later by the delay from pair 1's crossing to
+pair 2's (about 0.17 of a cycle), which the same run gives before the first kick. The full estimate
+(``isf.sp``) kicks each of the three pairs in a transient of its own, 40 kicks every 8 + 1/40 periods.
 
 For each kick we fit a line with a common period and a small quadratic drift to the four rising crossings of
 OUTP - OUTN before it and to four crossings starting three after it. The step between the two gives the edge
@@ -26,10 +35,43 @@ shift, and the phase per charge is
     g(theta) = -2 pi * shift / (T * q)
 
 A positive g means that a positive charge into the p node advances the edges. A Fourier series of eight
-harmonics is fitted to the 40 points. Gamma is g times q_max, the charge that moves the pair by its peak
-differential voltage, which we take from the voltage step that each kick causes against the same span one
-period earlier. Only g enters the phase noise, so the choice of q_max changes the quoted Gamma and nothing
-else.
+harmonics is fitted to the points of each pair. Every second kick of the full estimate's pair 1 run at
+tt gives Gamma_rms within 0.5 % of all 40 kicks and Gamma_dc within 4 % with eight harmonics, where six
+or four are up to 47 % off in Gamma_dc. Gamma is g times q_max, the charge that moves the pair by its
+peak differential voltage, which we take from the voltage step that each kick causes against the same
+span one period earlier. Only g enters the phase noise, so the choice of
+q_max changes the quoted Gamma and nothing else.
+
+Where the fit window starts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A kick leaves the ring's amplitude and possibly the servo off their settled state, and the edges go on
+moving until both recover. If the fit read the edges too early it would miss part of the phase that the
+kick leaves. ``kicks.sp`` was run once at tt (band 14, fine 117) with the kicks 64 + 1/10 periods apart,
+10 kicks alternating between pair 1 and the output pair, and every kick was fitted with the window
+starting 1 to 48 crossings after it. The table gives the change of the shift against a start three crossings after
+the kick. The shifts themselves are 2.55 ps rms.
+
+=================================== ====================== ======================
+Crossings between kick and window   rms change (fs)        largest change (%)
+=================================== ====================== ======================
+1                                   19.7                   2.3
+2                                   2.3                    0.24
+3                                   0 (reference)          0
+4                                   0.6                    0.05
+6                                   1.1                    0.22
+8                                   1.3                    0.17
+12                                  2.1                    0.19
+16                                  2.7                    0.21
+24                                  2.9                    0.48
+48                                  12.4                   2.6
+=================================== ====================== ======================
+
+The shift is complete from the second crossing after a kick and holds to about 0.2 % for another 14
+cycles, so the servo adds no slow tail that this window misses. From about 24 crossings on, the read
+wanders with the ring's own drift, which is largest for the first kick at 20 ns. The window therefore
+stays at four crossings starting three after the kick, which leaves one crossing of margin and lets the
+kicks come 8 + 1/40 periods apart.
 
 Device noise with the ring frozen
 ---------------------------------
@@ -40,7 +82,11 @@ short-circuit current (i_p - i_n) into the output. A kick from n into p is the s
 half that difference, so the floating current's spectrum is a quarter of the output. The same deck also
 runs ``.noise`` at the DCO's control nodes. We hold the nodes with sources rather than through large
 resistors, because a held node gives the short-circuit current directly, which is what the ISF asks for,
-and the ring's own gain can't pull it away from the chosen point.
+and the ring's own gain can't pull it away from the chosen point. The cycle comes from the run before the
+first kick in the full estimate, and from a kick-free run of the same length in the cut estimate.
+
+The corner's header selects KLU for every run, and KLU stops ``.noise`` with an error, so the two noise
+decks set ``.option sparse``. The transients keep KLU.
 
 The devices are split by the netlist. A device that touches a ring node, a pair's emitter node, or a node
 that hangs from a ring node through an rppd is a ring device. Its white level W and flicker coefficient F
@@ -52,14 +98,44 @@ summed over the three pairs. The averages run over the cycle. The sign s is fixe
 a collector. For a tail it follows the pair's input, because the tail's current leaves from whichever side is
 on. Without it the tail's flicker would not convert at all.
 
-Every other device reaches the ring through a control node: the bias current IB_DCO, the swing reference
-VSW, the tail line (``nd``) and the swing servo's output (``vg``). ``sensitivity.sp`` injects a small DC
-current into each node in turn, in both directions, and measures df/dV from the change in frequency and in
-the node's voltage. A device is counted once, at the first of these nodes that carries at least 1 % of its
-largest contribution, because a sensitivity measured at a node already includes everything downstream of it.
-Counting a bias device at ``vg`` as well would add the servo's partial correction as a source of its own.
-Its phase noise is (df/dV)^2 S_v / f^2 with S_v averaged over the 12 points. The node names are the one part
-of the method that follows the DCO's netlist, and they sit in ``CONTROL_NODES``.
+Control nodes
+-------------
+
+Every other device reaches the ring through the DCO's control nodes: the bias current IB_DCO, the swing
+reference VSW, the unit current line (``ng``), the tail line (``nd``) and the swing servo's output
+(``vg``). Of these the ring itself answers only to ``nd`` (the tails) and ``vg`` (the fine shares), so a
+device's frequency noise is
+
+    S_f = k_nd^2 S_nd + k_vg^2 S_vg + 2 k_nd k_vg Re(S_nd,vg)
+
+with k the ring's df/dV at each of the two and S the device's noise voltage there, averaged over the 12
+points. ``ring_noise.sp`` gives the cross-spectrum from one more ``.noise`` output, the sum of the two
+nodes, as Re(S_nd,vg) = (S_sum - S_nd - S_vg) / 2. The cross term matters for the fine DAC, whose current
+is folded onto ``nd`` and, through the replica's feed, onto ``vg`` as well, both raising the frequency.
+Its phase noise is then S_f / f^2.
+
+Each device is reported under one control node, the one where its current enters. We follow its current
+from drain and source (collector and emitter, a resistor's two ends) through the channels it can flow in,
+and where it turns into a gate voltage on to the channels that gate drives, and stop at the first control
+node. For example, a fine DAC device (``xmf7``) has its gate on ``ng``, but its drain current goes to
+``fsum`` and is folded onto ``nd``, so it is reported under "tail and fine DAC". The former rule took the
+first node that carried 1 % of a device's largest contribution, and counted only what that node's
+sensitivity gave. It put three DAC devices on ``ng``, where they show almost nothing, and counted the
+other fine DAC devices at ``vg`` alone. A device whose walk reaches no control node (the CML-to-CMOS stage
+and its bias outputs) is reported where its voltage noise times that node's df/dV is largest. The node
+names are the one part of the method that follows the DCO's netlist, and they sit in ``CONTROL_NODES``.
+
+df/dV at a node is the change of frequency per change of the node's voltage when a small DC current is
+injected there, with everything downstream free to follow. The full estimate (``sensitivity.sp``) runs
+ten transients, each from an operating point with the current in one direction at one node, and takes
+k_nd and k_vg from its own df/dV at those two. The cut estimate (``sensitivity_steps.sp``) runs one
+transient that steps a current into ``nd`` and then into ``vg``, up and down, each held for 25 ns, and
+reads k_nd and k_vg from the four windows, the frequency over the last 5 ns against each node's mean
+voltage over the same cycles. Each window waits 20 ns, four thermal time constants of the ring's HBTs
+(about 5 ns), because a step moves their temperature as well. The same deck runs an operating point with
+every node pushed up and down, which gives each node's DC transfer onto ``nd`` and ``vg``, and so its
+df/dV for the report. Stepping every node in turn would not work in a short run, because VSW settles
+with 25 ns and the servo with 15 to 20 ns.
 
 TDC, fine step and reference
 ----------------------------
@@ -88,34 +164,109 @@ Loop shaping and integration
 ----------------------------
 
 DCO sources are shaped by ``LoopModel.dco_noise_transfer`` and the TDC and reference by
-``LoopModel.closed_loop``, both from the sampled loop model with the gains that ``design_model`` gives for
-the measured fine step and TDC step. The jitter is sqrt(integral of S_phi) / (2 pi f0) from 10 kHz to
-50 MHz, by source and as the root sum of squares.
+``LoopModel.closed_loop``. The jitter is sqrt(integral of S_phi) / (2 pi f0) from 10 kHz to 50 MHz, by
+source and as the root sum of squares. In the model bench the loop is the model that the bench has just
+built, the fine step is its local K_DCO over 16 codes and the TDC step is its own measured step. The full
+estimate builds its loop with ``design_model`` from the fine step of its own search and the TDC step in
+``CORNER_INPUTS``. Both take the shortest pulse from ``CORNER_INPUTS`` (136, 189 and 103 ps at tt, slow and
+fast, from the capture bench).
 
 Running the estimate
 --------------------
 
-``python3 -m hull_chime.jitter`` is a command bench. It runs the decks through ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST`` and prints ``jitter_ps`` and one ``jitter_<source>_ps`` line a source. The TDC step
-and the shortest pulse come from ``--tdc-step-ps`` and ``--shortest-pulse-ps``, or else from the tdc and
-capture benches' figures for the corner in ``CORNER_INPUTS`` (5.19, 6.70 and 4.86 ps, 136, 189 and
-103 ps at tt, slow and fast). Every deck runs through ``hull_chime/spice.py``, which fails a run on a
-non-zero exit, an error line in the log or a missing output, and sets no time limit.
+In the model bench the estimate is four jobs in the bench's pool (``LOCK_CODE_JOBS`` in
+``hull_chime/bench_model.py``), each called with the bench's simulator, band and fine code:
 
-One corner takes 46 to 51 minutes of one core, which is more than the model bench may take, so the
-estimate is kept out of CI and the row jitter has no figure there. ``make jitter`` runs it at tt, slow
-and fast with the configuration ``benches/jitter/jitter.toml``, which adds this one bench to the
-project's configuration and is not among those that CI signs off. ``make -j2 jitter`` runs two corners at
-once. Each corner's report is copied to ``build/jitter/CORNER.log``, and ``python3 -m hull_chime.jitter
---table build/jitter`` writes the table by source and corner to ``build/jitter/by_source.txt``.
+=================== ======================================================================= ======================
+Job                 Runs                                                                    Folder
+=================== ======================================================================= ======================
+``kick_job``        one transient of 40 kicks, 123 ns at 1.5 ps steps                       ``jitter_kicks``
+``noise_job``       a kick-free transient to 21 ns for the cycle, then 12 ``.noise`` points ``jitter_noise``
+``sensitivity_job`` ten operating points and one stepped transient of 100 ns at 3 ps steps  ``jitter_sensitivity``
+``pump_job``        the pump's operating point, ``.noise`` and a small-signal run           ``jitter_pump``
+=================== ======================================================================= ======================
+
+The pool runs two ngspice processes at once, one thread each, beside the bench's own DCO runs. The TDC
+sweep starts first, and the jobs are queued as soon as the DCO search has the lock code, while the bench
+goes on to K_DCO and the band ends. The kick run is the longest job and starts first, so it sets the
+bench's wall time. When every run is done, the hook ``hull_chime.jitter:model_jitter`` reads the four
+folders and gives ``jitter_ps``, one ``jitter_<source>_ps`` a source, Gamma_rms and Gamma_dc of the inner
+and output pairs (``isf_gamma_*``), df/dV at every control node (``dfdv_*_ghz_per_v``) and the largest
+frequency drift within a stepped window as a fraction of its step (``dfdv_window_drift``). A run that
+fails, or a file that is missing or can't be read, fails the bench. Another lock-code run is added by
+one more entry in ``LOCK_CODE_JOBS``, and a job that returns a dict adds those figures to the bench's.
+
+``make jitter`` runs the full estimate at tt, slow and fast with the configuration
+``benches/jitter/jitter.toml``, which adds this one bench to the project's configuration and is not among
+those that CI signs off. It took 46 to 51 minutes of one core a corner with the default solver, and 36
+minutes at tt with KLU for its transients. ``make -j2 jitter`` runs two corners at once. Each corner's
+report is copied to ``build/jitter/CORNER.log``, and ``python3 -m hull_chime.jitter --table build/jitter``
+writes the table by source and corner to ``build/jitter/by_source.txt``. Every deck runs through
+``hull_chime/spice.py``, which fails a run on a non-zero exit, an error line in the log or a missing
+output, and sets no time limit.
 
 Results
 -------
 
-All figures here are estimates on the schematic, made by ``python3 -m hull_chime.jitter`` as a command bench
-at one corner. The present netlists were run at tt, slow and fast with ``make jitter``'s runs (``signoff sim
-benches/jitter/jitter.toml jitter --corner CORNER --out build/jitter/CORNER``), with the TDC steps and shortest
-pulses of ``CORNER_INPUTS``. The jitter lines are those of ``build/jitter/by_source.txt``.
+Every figure here is an estimate on the schematic.
+
+The cut against the full estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The full estimate was run once at tt on the present netlists (``signoff sim benches/jitter/jitter.toml
+jitter --corner tt``, before the cross-spectrum and the new naming rule were added, so its own report
+still uses the 1 % rule). Its search ended at band 13, fine 239, where the model bench locks at band 14,
+fine 117. The cut's four jobs were then run at band 13, fine 239 with the same header and cells, and both
+were combined through the same loop (fine step 0.863 MHz from the full's search, TDC step 5.19 ps).
+
+======================================== ===================== =====================
+Figure                                   full                  cut
+======================================== ===================== =====================
+frequency at the code (GHz)              3.2026                3.2009
+Gamma_rms, pairs 1, 2, 3                 0.991, 0.965, 0.939   0.991, 0.991, 0.937
+Gamma_dc, pairs 1, 2, 3                  -0.0108, -0.0086,     -0.0098, -0.0098,
+                                         -0.0170               -0.0085
+df/dV at IB_DCO (GHz/V)                  -0.021                -0.019
+df/dV at VSW (GHz/V)                     -1.094                -1.092
+df/dV at ng (GHz/V)                      3.034                 3.019
+df/dV at nd (GHz/V)                      1.055                 1.052
+df/dV at vg (GHz/V)                      -1.060                -0.959
+jitter, DCO ring (ps)                    9.03                  9.13
+jitter, DCO bias current (ps)            0.12                  0.15
+jitter, DCO swing reference (ps)         1.69                  1.52
+jitter, DCO unit current line (ps)       4.27                  4.27
+jitter, DCO tail and fine DAC (ps)       1.44                  1.86
+jitter, DCO swing servo (ps)             12.14                 10.93
+jitter, DCO fine step (ps)               0.64                  0.64
+jitter, TDC quantisation (ps)            0.36                  0.36
+jitter, TDC pump and sampling (ps)       0.15                  0.15
+jitter, reference (ps)                   0.12                  0.12
+jitter, total (ps)                       15.89                 15.08
+time of one core (minutes)               36                    13.4
+======================================== ===================== =====================
+
+Gamma_rms agrees within 2.7 % (pair 2, which the cut takes from pair 1) and the ring term within 0.10 ps.
+Taking pair 1's ISF for pair 2 without the stage delay gave a ring term 0.74 ps high, because the noise of
+each pair is taken at the same points of the cycle and must meet its own stage's sensitivity. Gamma_dc
+differs by up to a factor of two on the output pair, but it hardly moves the ring term, which follows the
+correlation of the ISF with the cyclostationary noise rather than its mean.
+
+The control terms differ for two reasons. The fine DAC now counts through ``nd`` and ``vg`` together
+(1.86 against 1.44 ps), and the cut reads the ring's df/dV at ``vg`` as -0.959 GHz/V against the full's
+-1.060, which takes the servo term from 12.1 to 10.9 ps. In the cut's transient the local slope stays
+between -0.93 and -0.96 GHz/V over the whole excursion of about 30 mV either way, while the full pairs
+the operating point's voltage with the running ring's frequency. With the full's slopes at ``nd`` and
+``vg`` the cut gives 12.08 ps for the servo and 16.04 ps in all, so the difference in the total is the
+slope at ``vg``. The times are for a machine that was shared with other runs. The full estimate took 46
+to 51 minutes a corner on the default solver before the header chose KLU for its transients.
+
+@CORNERS@
+
+Earlier full estimates
+~~~~~~~~~~~~~~~~~~~~~~
+
+The full estimate was run at every corner on the netlists before the pump reference change, with the
+1 % rule and the TDC steps and shortest pulses of ``CORNER_INPUTS`` (``make jitter``, default solver).
 
 ======================================= ========= ========= =========
 Figure                                  tt        slow      fast
@@ -197,9 +348,12 @@ Limits of the estimate
 ----------------------
 
 - A device that injects into two stage pairs is added in power, not in amplitude.
-- The entry-node rule places each control-path device at one node. It is exact for a device whose noise
-  enters at that node and an approximation for one that enters between two of them.
+- Noise that reaches the ring outside ``nd`` and ``vg`` is not counted: the level shifters acting on the
+  load switches' gates, and IB_CML acting on the CML-to-CMOS stage's input.
+- The cut takes pair 2's ISF from pair 1. At tt this put its Gamma_rms 2.7 % above the full estimate's.
+- The stepped windows of the cut wait four thermal time constants, so about 2 % of the HBTs' self-heating
+  is still missing from df/dV at ``nd`` and ``vg``.
 - Kicks are 3 to 5 % of the pair's peak charge and were not repeated at another size to check linearity.
-- The lock code is found from a window that can still read about 1 % fast, so the kicks may run a little
-  below 3.2 GHz (3.178 GHz on the first cut at tt).
+- The full estimate finds its code from a window that can still read about 1 % fast, so its kicks may
+  run a little below 3.2 GHz (3.178 GHz on the first cut at tt).
 - Comparator noise and the pump reference's switched noise are not included.
