@@ -55,10 +55,10 @@ LOCK_CODE_JOBS = [
     "hull_chime.jitter:pump_job",
 ]
 
-# ngspice runs of the pool at once, one thread each, beside the bench's own DCO runs: the TDC
-# sweep, then the lock-code jobs. A wider pool would not end sooner, because the kick run
-# starts at the lock code and sets the bench's wall time.
-WORKERS = 2
+# ngspice runs at once, one thread each: the TDC sweep beside the DCO search, then the lock-code
+# jobs beside the rest of the DCO runs. The kick run starts at the lock code and sets the
+# bench's wall time, so a wider pool would not end sooner.
+WORKERS = 3
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation interrupted", re.IGNORECASE)
 
@@ -468,10 +468,12 @@ def run(folder, header, netlist, out=sys.stdout):
         sweep = pool.submit(measure_tdc, simulator)
         band = find_band(lambda trial: oscillator.frequency_hz(trial, MID_CODE))
         fine = find_lock_code(lambda code: oscillator.frequency_hz(band, code))
-        runs = [(job, pool.submit(function, simulator, band, fine)) for job, function in jobs]
-
-        # The search is repeated from the runs already made, then K_DCO and the band ends are run.
-        dco = measure_dco(oscillator)
+        # The first job and the rest of the DCO runs start at once, and the others as workers free up.
+        # measure_dco repeats the search from the runs already made, then runs K_DCO and the band ends.
+        runs = [(job, pool.submit(function, simulator, band, fine)) for job, function in jobs[:1]]
+        rest = pool.submit(measure_dco, oscillator)
+        runs += [(job, pool.submit(function, simulator, band, fine)) for job, function in jobs[1:]]
+        dco = rest.result()
         if (dco["lock_band"], dco["lock_fine"]) != (band, fine):
             raise BenchError(f"the DCO search gave band {dco['lock_band']} fine {dco['lock_fine']}, "
                              f"the lock-code runs were started at {band}, {fine}")
@@ -498,22 +500,37 @@ def run(folder, header, netlist, out=sys.stdout):
         else:
             figures["lock_time_us"] = value
 
+        # A failed lock-code run leaves its own figures out, so only its rows go without a figure.
+        failed = []
         for job, future in runs:
             try:
                 result = future.result()
             except (RuntimeError, ValueError) as error:
-                raise BenchError(f"{job}: {error}") from None
+                failed.append(job)
+                print(f"error: {job}: {error}", file=out)
+                print(f"bench_model: {job}: {error}", file=sys.stderr)
+                continue
             if isinstance(result, dict):
                 figures.update(result)
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
 
-    jitter = hooked_figure(JITTER_HOOK, measured, model, Path(folder))
-    if jitter is None:
-        print(f"note: jitter_ps is not printed, {JITTER_HOOK} is not built yet", file=out)
+    jitter_runs = [job for job in failed if job.partition(":")[0] == JITTER_HOOK.partition(":")[0]]
+    if jitter_runs:
+        print(f"error: jitter_ps is not printed, {', '.join(jitter_runs)} failed", file=out)
     else:
-        print("jitter figures are an estimate from the ring's ISF and device noise, 10 kHz to 50 MHz", file=out)
-        figures.update(jitter)
+        try:
+            jitter = hooked_figure(JITTER_HOOK, measured, model, Path(folder))
+        except BenchError as error:
+            print(f"error: jitter_ps is not printed: {error}", file=out)
+            print(f"bench_model: {error}", file=sys.stderr)
+            jitter = {}
+        if jitter is None:
+            print(f"note: jitter_ps is not printed, {JITTER_HOOK} is not built yet", file=out)
+        elif jitter:
+            print("jitter figures are an estimate from the ring's ISF and device noise, 10 kHz to 50 MHz",
+                  file=out)
+            figures.update(jitter)
 
     # presets of the locked run, N = 32 at 3.2 GHz
     presets = locked_presets.model_presets(dco, intervals, codes, tdc, fraction_bits)
