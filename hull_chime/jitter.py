@@ -33,8 +33,8 @@ RING_PAIRS = [("xdco.p1", "xdco.n1"), ("xdco.p2", "xdco.n2"), ("outp", "outn")]
 
 # Control nodes of the DCO's frequency path, with the DC current injected to
 # measure the frequency's sensitivity to each. Names follow the DCO's netlist.
-# Keep the order from the bias ports to the servo, because a device is counted
-# at the first node that carries its noise.
+# Keep the order from the bias ports to the servo, because a device that the
+# netlist walk reaches at two nodes at once is named after the earlier one.
 CONTROL_NODES = [
     ("bias current", "ib_dco", 0.2e-6),
     ("swing reference", "vsw", 0.05e-6),
