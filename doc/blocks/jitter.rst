@@ -267,44 +267,46 @@ Each corner was run once with ``signoff sim signoff/hull_chime.toml model --corn
 (schematic, one corner at a time on a machine shared with other runs). The figures are the bench's own,
 at the lock code, K_DCO and TDC step it measured and through the loop model it built.
 
-================================== ================= =================
-Figure                             tt                slow
-================================== ================= =================
-lock code (band, fine)             14, 117           29, 183
-frequency at the lock code (GHz)   3.1996            3.2000
-K_DCO over 16 codes (MHz per code) 0.895             0.551
-TDC step (ps)                      5.18              5.14
-loop bandwidth (MHz)               1.90              1.78
-Gamma_rms, inner and output pair   0.998, 0.942      0.893, 0.865
-Gamma_dc, inner and output pair    -0.0090, -0.0092  -0.0067, -0.0061
-df/dV at IB_DCO (GHz/V)            -0.017            -0.025
-df/dV at VSW (GHz/V)               -1.038            -1.258
-df/dV at ng (GHz/V)                2.754             2.762
-df/dV at nd (GHz/V)                1.465             1.655
-df/dV at vg (GHz/V)                -0.822            -0.562
-drift within a stepped window (%)  1.1               1.7
-jitter, DCO ring (ps)              8.69              8.49
-jitter, DCO bias current (ps)      0.13              0.20
-jitter, DCO swing reference (ps)   1.44              2.01
-jitter, DCO unit current line (ps) 3.91              5.41
-jitter, DCO tail and fine DAC (ps) 2.26              3.04
-jitter, DCO swing servo (ps)       8.26              7.08
-jitter, DCO fine step (ps)         0.67              0.41
-jitter, TDC quantisation (ps)      0.36              0.35
-jitter, TDC pump and sampling (ps) 0.15              0.14
-jitter, reference (ps)             0.12              0.12
-jitter, total (ps)                 12.92             12.85
-wall time of the bench (minutes)   14.8              13.6
-time of all cores (minutes)        30.3              31.2
-================================== ================= =================
+================================== ================= ================= =================
+Figure                             tt                slow              fast
+================================== ================= ================= =================
+lock code (band, fine)             14, 117           29, 183           5, 82
+frequency at the lock code (GHz)   3.1996            3.2000            3.2004
+K_DCO over 16 codes (MHz per code) 0.895             0.551             1.348
+TDC step (ps)                      5.18              5.14              5.36
+loop bandwidth (MHz)               1.90              1.78              1.83
+Gamma_rms, inner and output pair   0.998, 0.942      0.893, 0.865      1.130, 1.043
+Gamma_dc, inner and output pair    -0.0090, -0.0092  -0.0067, -0.0061  -0.0192, -0.0093
+df/dV at IB_DCO (GHz/V)            -0.017            -0.025            -0.008
+df/dV at VSW (GHz/V)               -1.038            -1.258            -0.550
+df/dV at ng (GHz/V)                2.754             2.762             2.187
+df/dV at nd (GHz/V)                1.465             1.655             -0.114
+df/dV at vg (GHz/V)                -0.822            -0.562            -1.204
+drift within a stepped window (%)  1.1               1.7               2.2
+jitter, DCO ring (ps)              8.69              8.49              9.76
+jitter, DCO bias current (ps)      0.13              0.20              0.09
+jitter, DCO swing reference (ps)   1.44              2.01              0.74
+jitter, DCO unit current line (ps) 3.91              5.41              2.38
+jitter, DCO tail and fine DAC (ps) 2.26              3.04              1.15
+jitter, DCO swing servo (ps)       8.26              7.08              10.25
+jitter, DCO fine step (ps)         0.67              0.41              1.00
+jitter, TDC quantisation (ps)      0.36              0.35              0.37
+jitter, TDC pump and sampling (ps) 0.15              0.14              0.15
+jitter, reference (ps)             0.12              0.12              0.12
+jitter, total (ps)                 12.92             12.85             14.46
+wall time of the bench (minutes)   14.8              13.6              16.6
+time of all cores (minutes)        30.3              31.2              34.9
+================================== ================= ================= =================
 
-The row stays unmet at every corner, as expected before the DCO's repair. The swing servo and the ring's
-own devices lead everywhere, and the unit current line and the tail and fine DAC come next. At tt the
+The row stays unmet at every corner, as expected before the DCO's repair, and fast is worst at 14.5 ps.
+The swing servo and the ring's own devices lead everywhere, and the unit current line and the tail and
+fine DAC come next. At fast the servo's share grows with df/dV at ``vg`` (-1.20 GHz/V), while the tails
+hardly move the ring (-0.11 GHz/V at ``nd``), so the lines upstream of ``nd`` weigh less than at tt. At tt the
 bench's lock code (band 14, fine 117) gives 12.9 ps where the full estimate's code (band 13, fine 239)
 gave 15.1 ps in the cut, largely because the ring's df/dV at ``vg`` falls from -0.96 to -0.82 GHz/V at the
 lower fine code. The wall times include the DCO search, the TDC sweep and the cold start in Icarus. They
 were taken with the machine shared with other runs (a load of about 7 on 8 cores), where the kick run
-alone took 9 to 12 minutes against 7.4 minutes in a quieter moment, so the bench took 14 to 15 minutes
+alone took 9 to 12 minutes against 7.4 minutes in a quieter moment, so the bench took 14 to 17 minutes
 there rather than about 10. The jitter runs took 13.4 minutes of one core at tt (band 13, fine 239) on
 their own (kicks 7.4, noise 2.5, stepped sensitivities 3.5 and the pump under 0.1), and 21 minutes
 inside the bench at tt.
