@@ -256,7 +256,9 @@ The control terms differ for two reasons. The fine DAC now counts through ``nd``
 -1.060, which takes the servo term from 12.1 to 10.9 ps. In the cut's transient the local slope stays
 between -0.93 and -0.96 GHz/V over the whole excursion of about 30 mV either way, while the full pairs
 the operating point's voltage with the running ring's frequency. With the full's slopes at ``nd`` and
-``vg`` the cut gives 12.08 ps for the servo and 16.04 ps in all, so the difference in the total is the
+``vg`` the cut gives 12.08 ps for the servo and 16.04 ps in all. The full estimate's 12 noise points
+were also rerun with the present ``ring_noise.sp`` and combined the present way, which gives 15.98 ps
+(servo 12.07, unit current line 4.59, tail and fine DAC 1.94 ps), so the difference in the total is the
 slope at ``vg``. The times are for a machine that was shared with other runs. The full estimate took 46
 to 51 minutes a corner on the default solver before the header chose KLU for its transients.
 
