@@ -186,10 +186,10 @@ Job                 Runs                                                        
 ``pump_job``        the pump's operating point, ``.noise`` and a small-signal run           ``jitter_pump``
 =================== ======================================================================= ======================
 
-The pool runs two ngspice processes at once, one thread each, beside the bench's own DCO runs. The TDC
-sweep starts first, and the jobs are queued as soon as the DCO search has the lock code, while the bench
-goes on to K_DCO and the band ends. The kick run is the longest job and starts first, so it sets the
-bench's wall time. When every run is done, the hook ``hull_chime.jitter:model_jitter`` reads the four
+The pool runs three ngspice processes at once, one thread each. The TDC sweep starts beside the DCO
+search. As soon as the search has the lock code, the kick run and the rest of the DCO runs (K_DCO and
+the band ends) start, and the other jobs follow as workers free up. The kick run is the longest job and
+sets the bench's wall time. When every run is done, the hook ``hull_chime.jitter:model_jitter`` reads the four
 folders and gives ``jitter_ps``, one ``jitter_<source>_ps`` a source, Gamma_rms and Gamma_dc of the inner
 and output pairs (``isf_gamma_*``), df/dV at every control node (``dfdv_*_ghz_per_v``) and the largest
 frequency drift within a stepped window as a fraction of its step (``dfdv_window_drift``). A run that
