@@ -189,11 +189,14 @@ Job                 Runs                                                        
 The pool runs three ngspice processes at once, one thread each. The TDC sweep starts beside the DCO
 search. As soon as the search has the lock code, the kick run and the rest of the DCO runs (K_DCO and
 the band ends) start, and the other jobs follow as workers free up. The kick run is the longest job and
-sets the bench's wall time. When every run is done, the hook ``hull_chime.jitter:model_jitter`` reads the four
+sets the bench's wall time.
+
+When every run is done, the hook ``hull_chime.jitter:model_jitter`` reads the four
 folders and gives ``jitter_ps``, one ``jitter_<source>_ps`` a source, Gamma_rms and Gamma_dc of the inner
 and output pairs (``isf_gamma_*``), df/dV at every control node (``dfdv_*_ghz_per_v``) and the largest
 frequency drift within a stepped window as a fraction of its step (``dfdv_window_drift``). A run that
-fails, or a file that is missing or can't be read, fails the bench. Another lock-code run is added by
+fails, or a file that is missing or can't be read, leaves every jitter figure out with an error line, so
+the row jitter fails while the bench's other rows keep their figures. Another lock-code run is added by
 one more entry in ``LOCK_CODE_JOBS``, and a job that returns a dict adds those figures to the bench's.
 
 ``make jitter`` runs the full estimate at tt, slow and fast with the configuration
