@@ -8,7 +8,8 @@
 
 * The logic leaves reset at close_at and loads its accumulator from the measurement of the
 * 9.6 ns REF edge. ref_fall puts the DCO edge about 0.25 cycle late of the target there, which
-* is the imposed phase error. Each corner's presets and ref_fall are in locked_presets.inc.
+* is the imposed phase error. The post-processing reads the error that the logic measured from
+* its phase log (loop_phase.txt). Each corner's presets and ref_fall are in locked_presets.inc.
 * The generator's open-loop runs hold the logic in reset to the end (close_at past stop_ns).
 .param close_at=12n stop_ns=122
 .csparam ref_fall_s={ref_fall}
@@ -30,7 +31,6 @@ wrdata locked_codes.txt v(ref) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fi
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 wrdata locked_supply.txt v(vcml) i(vcml) v(vdd) i(vdd)
 echo "divide_ratio = 32" > locked_setup.txt
-echo "imposed_phase_cycles = 0.25" >> locked_setup.txt
 echo "fine_gain_sign = 1" >> locked_setup.txt
 echo "ref_fall_s = $&ref_fall_s" >> locked_setup.txt
 echo "vdd_v = $&supply_v" >> locked_setup.txt

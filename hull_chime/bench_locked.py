@@ -1,16 +1,22 @@
 """Count, correction, spur and power of the run started in lock.
 
-The deck writes four files into its run folder:
+The deck writes four files into its run folder, and the logic a fifth:
 
-    locked_setup.txt    name = number lines: divide_ratio, imposed_phase_cycles
-                        (DCO cycles, positive when the DCO edges start late)
-                        and fine_gain_sign (+1 when a higher FINE raises the
-                        frequency), written with echo ... > locked_setup.txt
+    locked_setup.txt    name = number lines: divide_ratio and fine_gain_sign
+                        (+1 when a higher FINE raises the frequency), written
+                        with echo ... > locked_setup.txt
     locked_edges.txt    wrdata locked_edges.txt v(ckv) v(ref)
     locked_codes.txt    wrdata locked_codes.txt v(ref) v(fine0) .. v(fine7)
                         v(count0) .. v(count5)
     locked_supply.txt   wrdata locked_supply.txt v(node) i(source) for every
                         supply measured, voltage first, under set wr_vecnames
+    loop_phase.txt      the logic's phase log (+phase_log), one row a REF edge
+
+The imposed error is the first phase error that the running loop registered,
+in DCO cycles and positive when the DCO edges are late, as the logic's own
+phase detector saw it. The correction sign is judged against it, and an error
+smaller than MIN_IMPOSED_CYCLES fails the bench, because a FINE step of about
+one code is lost in the sigma-delta dither.
 
 Levels and edges are taken at 0.6 V. Figures are judged from the second
 REF rising edge to the last one. COUNT and FINE are read at every REF
@@ -27,13 +33,16 @@ from pathlib import Path
 import numpy as np
 
 from hull_chime import measure
+from hull_chime.agreement import LOOP_STATES, read_phase_log
 
 THRESHOLD = 0.6
 SETUP_FILE = "locked_setup.txt"
 EDGES_FILE = "locked_edges.txt"
 CODES_FILE = "locked_codes.txt"
 SUPPLY_FILE = "locked_supply.txt"
-SETUP_NAMES = ["divide_ratio", "imposed_phase_cycles", "fine_gain_sign"]
+PHASE_FILE = "loop_phase.txt"
+SETUP_NAMES = ["divide_ratio", "fine_gain_sign"]
+MIN_IMPOSED_CYCLES = 0.1
 CODE_NAMES = (["v(ref)"] + [f"v(fine{k})" for k in range(8)]
               + [f"v(count{k})" for k in range(6)])
 
@@ -50,9 +59,30 @@ def supply_pairs(waves):
     return pairs
 
 
+def imposed_error(log):
+    """First phase error of the running loop, in DCO cycles.
+
+    A row shows the registers from before its own REF edge, so the error
+    registered at the loop's first running edge is in the row after it.
+    """
+    running = (log["reset_n"] == 1) & np.isin(log["state"], LOOP_STATES)
+    rows = np.nonzero(running)[0]
+    if rows.size == 0:
+        raise ValueError(f"{PHASE_FILE}: the loop never runs")
+    first = int(rows[0]) + 1
+    if first >= running.size or not running[first]:
+        raise ValueError(f"{PHASE_FILE}: no error registered after the loop started")
+    error = float(log["phase_error"][first])
+    if abs(error) < MIN_IMPOSED_CYCLES:
+        raise ValueError(f"{PHASE_FILE}: imposed error {error:.4f} cycle is below {MIN_IMPOSED_CYCLES}, "
+                         "too small to judge the correction's sign")
+    return error
+
+
 def figures(folder):
     folder = Path(folder)
     setup = measure.read_settings(folder / SETUP_FILE, SETUP_NAMES)
+    imposed = imposed_error(read_phase_log(folder / PHASE_FILE))
     ratio = setup["divide_ratio"]
     gain_sign = setup["fine_gain_sign"]
     if gain_sign not in (1, -1):
@@ -98,8 +128,8 @@ def figures(folder):
 
     return {
         "count_error": measure.count_error(counts, ratio),
-        "correction_sign": measure.correction_sign(setup["imposed_phase_cycles"], fine_start,
-                                                   later, int(gain_sign)),
+        "correction_sign": measure.correction_sign(imposed, fine_start, later, int(gain_sign)),
+        "imposed_phase_cycles": imposed,
         "spur_dbc": spur,
         "power_mw": power,
     }

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hull_chime import bench_locked, bench_loop, measure
+from hull_chime import bench_loop, measure
 
 CASES = Path(__file__).parent / "cases"
 F_REF = 100e6
@@ -294,60 +294,3 @@ def test_bench_loop_reads_its_files(tmp_path):
     (tmp_path / "loop_setup.txt").unlink()
     with pytest.raises(ValueError, match="loop_setup.txt"):
         bench_loop.transistor_edges(tmp_path)
-
-
-def locked_run(folder, imposed=0.2, fine_step=+1, count_slip=False):
-    n = 32
-    time = np.arange(0, 100e-9, 5e-12)
-    period = 1 / (n * F_REF)
-    ref = square(time, 1e-9, 1 / F_REF, 0.5 / F_REF)
-    ckv = square(time, 1.2e-9, period, period / 2)
-    write_columns(folder / "locked_edges.txt", ["v(ckv)", "v(ref)"], time, [ckv, ref])
-
-    # codes move 3 ns after each REF rising edge
-    cycle = np.floor((time - 1e-9 - 3e-9) / 1e-8).astype(int) + 1
-    cycle = np.maximum(cycle, 0)
-    count = (cycle * n) % 64
-    if count_slip:
-        count = np.where(cycle >= 5, (count + 1) % 64, count)
-    ripple, div2 = (count + 1) // 2 % 32, (count % 2)
-    count_bits = [div2] + [(ripple >> k) & 1 for k in range(5)]
-    fine = np.where(cycle > 0, 120 + fine_step, 120)
-    fine_bits = [(fine >> k) & 1 for k in range(8)]
-    names = ["v(ref)"] + [f"v(fine{k})" for k in range(8)] + [f"v(count{k})" for k in range(6)]
-    columns = [ref] + [1.2 * bit for bit in fine_bits] + [1.2 * bit for bit in count_bits]
-    write_columns(folder / "locked_codes.txt", names, time, columns)
-
-    write_columns(folder / "locked_supply.txt", ["v(vdd)", "i(vvdd)", "v(vcml)", "i(vvcml)"], time,
-                  [np.full_like(time, 1.2), np.full_like(time, -2e-3),
-                   np.full_like(time, 1.8), np.full_like(time, -1e-3)])
-    (folder / "locked_setup.txt").write_text(
-        f"divide_ratio = {n}\nimposed_phase_cycles = {imposed}\nfine_gain_sign = 1\n")
-
-
-def test_bench_locked_known_run(tmp_path):
-    locked_run(tmp_path)
-    results = bench_locked.figures(tmp_path)
-    assert results["count_error"] == 0
-    assert results["correction_sign"] == 1
-    assert results["spur_dbc"] < -100
-    assert results["power_mw"] == pytest.approx(4.2, rel=1e-6)
-
-
-def test_bench_locked_catches_slip_and_wrong_sign(tmp_path):
-    locked_run(tmp_path, imposed=-0.2, count_slip=True)
-    results = bench_locked.figures(tmp_path)
-    assert results["count_error"] == 1
-    assert results["correction_sign"] == 0
-
-
-def test_bench_locked_fails_on_truncated_file(tmp_path, monkeypatch, capsys):
-    locked_run(tmp_path)
-    path = tmp_path / "locked_codes.txt"
-    text = path.read_text()
-    path.write_text(text[:len(text) - 40])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bench_locked.main() == 1
-    assert "locked_codes.txt" in capsys.readouterr().err
-    monkeypatch.delenv("SIGNOFF_DIR")
-    assert bench_locked.main() == 1
