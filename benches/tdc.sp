@@ -33,49 +33,41 @@ xpref VDDR 0 REF IB_OTA VB_PUMP pump_ref
 * Start the reference loop at its settled point, which moves with the corner (vg is
 * 0.633, 0.554 and 0.485 V at slow, typical and fast, from runs of the reference
 * alone). REF starts low, so the first discharge of C_ref comes at 15 ns and sum
-* starts 0.12 V below its usual level to make up for it, which keeps the first swing
-* small at every corner. At fast 0.16 V stopped the run with "timestep too small" at
-* 21 ns. The post script checks that VB_PUMP does not move during the sweep.
+* starts 0.11 V below its usual level to make up for it, which puts VB_PUMP near its
+* settled point after the four settling cycles. At fast sum starts 0.12 V low,
+* because 0.11 V stopped the run with "timestep too small" at 14 ns there, as 0.16 V
+* did at 21 ns. The post script checks that VB_PUMP does not move during the sweep.
 .param vg0 = {0.5538 - 1.2308 * (vdd - 1.2) + 1.486 * (vdd - 1.2) * (vdd - 1.2)}
-.ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - 0.12}
+.param sum_offset = {vdd > 1.23 ? 0.12 : 0.11}
+.ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - sum_offset}
 
 * DCO edge
 * One rising edge a REF cycle, 280 ps wide, through 100 ohm: 300 ps after REF in the
-* 10 settling cycles, then 50 ps + k * 27 ps in the 31 measured ones (k = 0 to 30, up
-* to 860 ps). The settling cycles convert like the measured ones, because the pump's
-* steering kicks VB_PUMP and the reference loop settles to a slightly different point
-* when the pump runs. The low end lies below the shortest pulse that the gate passes,
-* so the bench finds that pulse. A running clock would toggle the count capture on every
+* 4 settling cycles, then 20 measured ones at 45 to 145 ps in 20 ps steps, 195 to 525 ps
+* in 55 ps steps and 580 to 700 ps in 20 ps steps. The settling cycles convert like the
+* measured ones, because the pump's steering kicks VB_PUMP and the reference loop settles
+* to a slightly different point when the pump runs. The dense ends hold the shortest pulse
+* that the gate passes and the top code at every corner, and set the resolution of the
+* range. The post script weights each point by the interval it stands for, so the sparse
+* middle does not tilt the fit. A running clock would toggle the count capture on every
 * edge and cost more time than the whole TDC.
 vckv ckv_src 0 pwl(
 + 0 0 10.3000n 0 10.3200n {vdd} 10.6000n {vdd} 10.6200n 0 20.3000n 0 20.3200n {vdd}
-+ 20.6000n {vdd} 20.6200n 0 30.3000n 0 30.3200n {vdd} 30.6000n {vdd} 30.6200n 0
-+ 40.3000n 0 40.3200n {vdd} 40.6000n {vdd} 40.6200n 0 50.3000n 0 50.3200n {vdd}
-+ 50.6000n {vdd} 50.6200n 0 60.3000n 0 60.3200n {vdd} 60.6000n {vdd} 60.6200n 0
-+ 70.3000n 0 70.3200n {vdd} 70.6000n {vdd} 70.6200n 0 80.3000n 0 80.3200n {vdd}
-+ 80.6000n {vdd} 80.6200n 0 90.3000n 0 90.3200n {vdd} 90.6000n {vdd} 90.6200n 0
-+ 100.3000n 0 100.3200n {vdd} 100.6000n {vdd} 100.6200n 0 110.0500n 0 110.0700n {vdd}
-+ 110.3500n {vdd} 110.3700n 0 120.0770n 0 120.0970n {vdd} 120.3770n {vdd} 120.3970n 0
-+ 130.1040n 0 130.1240n {vdd} 130.4040n {vdd} 130.4240n 0 140.1310n 0 140.1510n {vdd}
-+ 140.4310n {vdd} 140.4510n 0 150.1580n 0 150.1780n {vdd} 150.4580n {vdd} 150.4780n 0
-+ 160.1850n 0 160.2050n {vdd} 160.4850n {vdd} 160.5050n 0 170.2120n 0 170.2320n {vdd}
-+ 170.5120n {vdd} 170.5320n 0 180.2390n 0 180.2590n {vdd} 180.5390n {vdd} 180.5590n 0
-+ 190.2660n 0 190.2860n {vdd} 190.5660n {vdd} 190.5860n 0 200.2930n 0 200.3130n {vdd}
-+ 200.5930n {vdd} 200.6130n 0 210.3200n 0 210.3400n {vdd} 210.6200n {vdd} 210.6400n 0
-+ 220.3470n 0 220.3670n {vdd} 220.6470n {vdd} 220.6670n 0 230.3740n 0 230.3940n {vdd}
-+ 230.6740n {vdd} 230.6940n 0 240.4010n 0 240.4210n {vdd} 240.7010n {vdd} 240.7210n 0
-+ 250.4280n 0 250.4480n {vdd} 250.7280n {vdd} 250.7480n 0 260.4550n 0 260.4750n {vdd}
-+ 260.7550n {vdd} 260.7750n 0 270.4820n 0 270.5020n {vdd} 270.7820n {vdd} 270.8020n 0
-+ 280.5090n 0 280.5290n {vdd} 280.8090n {vdd} 280.8290n 0 290.5360n 0 290.5560n {vdd}
-+ 290.8360n {vdd} 290.8560n 0 300.5630n 0 300.5830n {vdd} 300.8630n {vdd} 300.8830n 0
-+ 310.5900n 0 310.6100n {vdd} 310.8900n {vdd} 310.9100n 0 320.6170n 0 320.6370n {vdd}
-+ 320.9170n {vdd} 320.9370n 0 330.6440n 0 330.6640n {vdd} 330.9440n {vdd} 330.9640n 0
-+ 340.6710n 0 340.6910n {vdd} 340.9710n {vdd} 340.9910n 0 350.6980n 0 350.7180n {vdd}
-+ 350.9980n {vdd} 351.0180n 0 360.7250n 0 360.7450n {vdd} 361.0250n {vdd} 361.0450n 0
-+ 370.7520n 0 370.7720n {vdd} 371.0520n {vdd} 371.0720n 0 380.7790n 0 380.7990n {vdd}
-+ 381.0790n {vdd} 381.0990n 0 390.8060n 0 390.8260n {vdd} 391.1060n {vdd} 391.1260n 0
-+ 400.8330n 0 400.8530n {vdd} 401.1330n {vdd} 401.1530n 0 410.8600n 0 410.8800n {vdd}
-+ 411.1600n {vdd} 411.1800n 0
++ 20.6000n {vdd} 20.6200n 0 30.3000n 0 30.3200n {vdd} 30.6000n {vdd} 30.6200n 0 40.3000n 0
++ 40.3200n {vdd} 40.6000n {vdd} 40.6200n 0 50.0450n 0 50.0650n {vdd} 50.3450n {vdd} 50.3650n 0
++ 60.0650n 0 60.0850n {vdd} 60.3650n {vdd} 60.3850n 0 70.0850n 0 70.1050n {vdd} 70.3850n {vdd}
++ 70.4050n 0 80.1050n 0 80.1250n {vdd} 80.4050n {vdd} 80.4250n 0 90.1250n 0 90.1450n {vdd}
++ 90.4250n {vdd} 90.4450n 0 100.1450n 0 100.1650n {vdd} 100.4450n {vdd} 100.4650n 0 110.1950n 0
++ 110.2150n {vdd} 110.4950n {vdd} 110.5150n 0 120.2500n 0 120.2700n {vdd} 120.5500n {vdd}
++ 120.5700n 0 130.3050n 0 130.3250n {vdd} 130.6050n {vdd} 130.6250n 0 140.3600n 0
++ 140.3800n {vdd} 140.6600n {vdd} 140.6800n 0 150.4150n 0 150.4350n {vdd} 150.7150n {vdd}
++ 150.7350n 0 160.4700n 0 160.4900n {vdd} 160.7700n {vdd} 160.7900n 0 170.5250n 0
++ 170.5450n {vdd} 170.8250n {vdd} 170.8450n 0 180.5800n 0 180.6000n {vdd} 180.8800n {vdd}
++ 180.9000n 0 190.6000n 0 190.6200n {vdd} 190.9000n {vdd} 190.9200n 0 200.6200n 0
++ 200.6400n {vdd} 200.9200n {vdd} 200.9400n 0 210.6400n 0 210.6600n {vdd} 210.9400n {vdd}
++ 210.9600n 0 220.6600n 0 220.6800n {vdd} 220.9600n {vdd} 220.9800n 0 230.6800n 0
++ 230.7000n {vdd} 230.9800n {vdd} 231.0000n 0 240.7000n 0 240.7200n {vdd} 241.0000n {vdd}
++ 241.0200n 0
 + )
 rckv ckv_src CKV 100
 
@@ -109,14 +101,14 @@ ccount5 COUNT5 0 3f
 .control
 set num_threads=1
 option method=trap
-tran 100p 421n
+tran 100p 251n
 set wr_singlescale
 set wr_vecnames
 wrdata tdc_codes.txt v(ref) v(ckv) v(xtdc.xfe.pulse) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vb_pump) v(xtdc.rst) v(xtdc.topp) v(xtdc.topn)
-meas tran vdd_v avg v(VDD) from=110n to=420n
-meas tran i_tdc avg i(vddt) from=110n to=420n
-meas tran i_ref avg i(vddr) from=110n to=420n
-echo "settle_cycles = 10" > tdc_setup.txt
+meas tran vdd_v avg v(VDD) from=50n to=250n
+meas tran i_tdc avg i(vddt) from=50n to=250n
+meas tran i_ref avg i(vddr) from=50n to=250n
+echo "settle_cycles = 4" > tdc_setup.txt
 echo "vdd_v = $&vdd_v" >> tdc_setup.txt
 let power_tdc_mw = -i_tdc * vdd_v * 1e3
 let power_ref_mw = -i_ref * vdd_v * 1e3

@@ -183,8 +183,27 @@ def window_codes(intervals, codes, step, intercept):
 
 # transfer
 
-def fit(intervals, codes):
-    """Slope and intercept of interval = intercept + step * code, unsaturated points only."""
+def spacing_weights(intervals):
+    """Weight of each point in a least-squares fit: the mean of the gaps to its neighbours.
+
+    A sweep that is dense at its ends and sparse in the middle then fits like a
+    uniform one, and a uniform sweep gets equal weights.
+    """
+    intervals = np.asarray(intervals, dtype=float)
+    if intervals.size < 2:
+        return np.ones(intervals.size)
+    order = np.argsort(intervals, kind="stable")
+    gaps = np.diff(intervals[order])
+    weights = np.empty(intervals.size)
+    weights[order] = np.concatenate([gaps[:1], (gaps[:-1] + gaps[1:]) / 2, gaps[-1:]])
+    return weights
+
+
+def fit(intervals, codes, weighted=False):
+    """Slope and intercept of interval = intercept + step * code, unsaturated points only.
+
+    With weighted set, each point counts by the interval it stands for (spacing_weights).
+    """
     intervals = np.asarray(intervals, dtype=float)
     codes = np.asarray(codes, dtype=int)
     if intervals.shape != codes.shape or intervals.ndim != 1:
@@ -194,7 +213,8 @@ def fit(intervals, codes):
     keep = (codes > 0) & (codes < FULL)
     if np.unique(codes[keep]).size < 3:
         raise TdcError("fewer than three distinct unsaturated codes, no transfer to fit")
-    step, intercept = np.polyfit(codes[keep], intervals[keep], 1)
+    weights = np.sqrt(spacing_weights(intervals[keep])) if weighted else None
+    step, intercept = np.polyfit(codes[keep], intervals[keep], 1, w=weights)
     if step <= 0:
         raise TdcError(f"code falls as the interval grows (slope {step * 1e12:.3g} ps)")
     return step, intercept
@@ -220,13 +240,15 @@ def transfer(intervals, codes):
 
     The figures come from the longest run of points, in interval order, that is
     unsaturated and never falls. range_ps is the interval it spans. step_ps is the
-    least-squares slope of interval against code over it, and offset_lsb the code that
+    least-squares slope of interval against code over it, each point weighted by the
+    interval it stands for (spacing_weights), and offset_lsb the code that
     the fit gives at zero interval (negative when the TDC loses time at the start of a
     pulse). A point outside the run, such as a runt at the shortest pulse, moves
     neither. dnl_lsb is the largest |width / step - 1| in the run, where a width is the
     distance between two code transitions (each halfway between the points that
-    straddle it) over the codes crossed, so at 30 to 40 points it is the DNL averaged
-    over about five codes. inl_lsb is the largest distance of a code in the run from
+    straddle it) over the codes crossed, so it is the DNL averaged over the codes
+    between two points (three to four at the bench's dense ends, about ten in its
+    middle). inl_lsb is the largest distance of a code in the run from
     the fit beyond the half LSB that quantisation alone gives.
     """
     intervals = np.asarray(intervals, dtype=float)
@@ -235,7 +257,7 @@ def transfer(intervals, codes):
     run = monotonic_run(intervals, codes)
     if run.size < 3:
         raise TdcError("no monotonic, unsaturated run of three points")
-    step, intercept = fit(intervals[run], codes[run])
+    step, intercept = fit(intervals[run], codes[run], weighted=True)
     span = intervals[run[-1]] - intervals[run[0]]
 
     # Code transitions are placed halfway between the points that straddle them. The

@@ -48,6 +48,55 @@ def test_offset_sign_follows_a_late_reading_tdc():
     assert late["offset_lsb"] == pytest.approx(-20.5, abs=0.4)
 
 
+def bench_points():
+    """The deck's measured intervals: dense at both ends, sparse in the middle."""
+    return np.concatenate([np.arange(45, 146, 20), np.arange(195, 526, 55), np.arange(580, 701, 20)]) * 1e-12
+
+
+def bent_codes(intervals):
+    """4 ps a code below 300 ps and 6 ps above, so every fit slope depends on where the points lie."""
+    intervals = np.asarray(intervals)
+    below = np.minimum(intervals, 300e-12) / 4e-12
+    above = np.maximum(intervals - 300e-12, 0) / 6e-12
+    return np.clip(np.floor(below + above), 0, bench_tdc.FULL).astype(int)
+
+
+def test_uniform_sweep_gets_equal_weights_in_either_order():
+    intervals = sweep(10)
+    assert bench_tdc.spacing_weights(intervals) == pytest.approx(np.full(10, intervals[1] - intervals[0]))
+    assert bench_tdc.spacing_weights(intervals[::-1]) == pytest.approx(np.full(10, intervals[1] - intervals[0]))
+
+
+def test_weights_follow_the_gaps_to_the_neighbours():
+    intervals = np.array([0.0, 10.0, 30.0, 90.0])
+    assert bench_tdc.spacing_weights(intervals) == pytest.approx([10.0, 15.0, 40.0, 60.0])
+    shuffled = intervals[[2, 0, 3, 1]]
+    assert bench_tdc.spacing_weights(shuffled) == pytest.approx([40.0, 10.0, 60.0, 15.0])
+
+
+def test_sparse_middle_fits_like_a_uniform_sweep():
+    uniform = np.arange(45, 711, 5) * 1e-12
+    reference = bench_tdc.transfer(uniform, bent_codes(uniform))
+    sparse = bench_points()
+    figures = bench_tdc.transfer(sparse, bent_codes(sparse))
+    assert figures["step_ps"] == pytest.approx(reference["step_ps"], rel=0.01)
+    assert figures["offset_lsb"] == pytest.approx(reference["offset_lsb"], abs=0.5)
+
+    # unweighted, the dense ends would pull the slope towards the end-to-end secant
+    keep = (bent_codes(sparse) > 0) & (bent_codes(sparse) < bench_tdc.FULL)
+    plain, _ = np.polyfit(bent_codes(sparse)[keep], sparse[keep], 1)
+    assert abs(plain * 1e12 / reference["step_ps"] - 1) > 0.012
+
+
+def test_bench_points_resolve_the_range_within_their_end_spacing():
+    intervals = bench_points()
+    codes = ideal_codes(intervals, step=5.2e-12, offset_s=-40e-12)
+    figures = bench_tdc.transfer(intervals, codes)
+    # unsaturated from 45.2 to 700.4 ps, end spacing 20 ps
+    assert 655.2 - 40 < figures["range_ps"] <= 655.2
+    assert figures["step_ps"] == pytest.approx(5.2, rel=0.02)
+
+
 def test_falling_code_is_refused():
     intervals = sweep()
     with pytest.raises(bench_tdc.TdcError):
