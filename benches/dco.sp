@@ -124,9 +124,12 @@ wrdata dco_op.txt v(xdco.ng) v(xdco.x) v(xdco.sx) v(xdco.xu) v(xdco.oa) v(xdco.t
 * fine code 255 of the band below plus 5 %, so every corner gets 50 points a
 * cycle. One step for the whole band matters because the trapezoidal error of
 * about 0.1 % at 50 points a cycle moves with the step and would bend K_DCO.
-* The first guess is above band 0 at the fast corner. Each band's window holds
-* at least 6.5 periods of the guess, and no less than 2.4 ns. Band 0 has no
-* guess below it and gets 4.5 ns, enough for 1 GHz at slow.
+* The first guess is above band 0 at the fast corner. The window of a band's end
+* codes holds 4.5 periods of the guess, so at least four whole cycles, because the
+* run time goes with the cycles simulated. Band 0 has no guess below it and gets
+* 4.5 ns, enough for 1 GHz at slow. The fine sweep and the runs at the lock code
+* keep a 2.4 ns window, since K_DCO and the sensitivities are differences of a few
+* MHz between runs.
 set start = 0.4e-9
 set stop = 2.8e-9
 set guess = 2.4e9
@@ -144,10 +147,7 @@ while $b < 32
   end
   let step = 1 / (50 * $guess)
   set step = $&step
-  let span = 6.5 / $guess
-  if span < 2.4e-9
-    let span = 2.4e-9
-  end
+  let span = 4.5 / $guess
   if $b = 0
     let span = 4.5e-9
   end
@@ -246,7 +246,11 @@ if $lock < 0
   set lock = 255
 end
 
-* runs at the lock code: nominal, swing reference +10 mV, VCML +10 mV, +5 K
+* runs at the lock code: nominal, swing reference +10 mV, VCML +10 mV, 5 K colder
+* The drift is taken 5 K below the corner's temperature, because 5 K above it the
+* operating point failed at slow and -40 C (singular matrix in the cascode xmo1 after
+* every stepping method), where -45 C converged, as did 5 K below at every corner
+* and crossing.
 set bit = 0
 while $bit < 8
   let level = $high * (floor($lock / 2^$bit) % 2)
@@ -270,9 +274,9 @@ wrdata dco_vcml10m_b{$center}_f{$lock}.txt v(outp) v(outn) i(vcmld) v(vcml_dco) 
 alter vcml dc = $cml
 alter vcmld dc = $cml
 
-let warmer = $ambient + 5
-option temp = $&warmer
+let colder = $ambient - 5
+option temp = $&colder
 tran $sweepstep $stop $start $sweepstep
-wrdata dco_temp5k_b{$center}_f{$lock}.txt v(outp) v(outn) i(vcmld) v(vcml_dco) v(xdco.p1) v(xdco.n2)
+wrdata dco_cold5k_b{$center}_f{$lock}.txt v(outp) v(outn) i(vcmld) v(vcml_dco) v(xdco.p1) v(xdco.n2)
 .endc
 .end

@@ -18,7 +18,7 @@ COLUMNS = ["v(outp)", "v(outn)", "i(vcmld)", "v(vcml_dco)", "v(xdco.p1)", "v(xdc
 OPERATING_POINT = "dco_op.txt"
 
 # steps of the perturbed runs at the lock code, in V or K
-PERTURBATIONS = {"vsw10m": 0.01, "vcml10m": 0.01, "temp5k": 5.0}
+PERTURBATIONS = {"vsw10m": 0.01, "vcml10m": 0.01, "cold5k": -5.0}
 
 
 # waveform measurements
@@ -355,8 +355,8 @@ def report(folder, out=sys.stdout):
         "fine_step_max_mhz": max(spans) / (FINE_CODES - 1) / 1e6,
         "power_mw": lock["power"] * 1e3,
         "current_ma": lock["power"] / lock["vcml"] * 1e3,
-        "drift_mhz_per_k": slopes["temp5k"] / 1e6,
-        "drift_ppm_per_k": slopes["temp5k"] / lock["f"] * 1e6,
+        "drift_mhz_per_k": slopes["cold5k"] / 1e6,
+        "drift_ppm_per_k": slopes["cold5k"] / lock["f"] * 1e6,
         "dfdvsw_mhz_per_mv": slopes["vsw10m"] / 1e9,
         "dfdvcml_mhz_per_mv": slopes["vcml10m"] / 1e9,
     }

@@ -163,10 +163,10 @@ def write_operating_point(folder, text=None):
     (folder / "dco_op.txt").write_text(text)
 
 
-def write_lock_runs(folder, band, fine, f, shifts=(5.0e6, -2.0e6, -1.0e6)):
+def write_lock_runs(folder, band, fine, f, shifts=(5.0e6, -2.0e6, 1.0e6)):
     """Nominal run at the lock code and the three perturbed runs."""
     write_run(folder, band, fine, f)
-    for name, shift in zip(("vsw10m", "vcml10m", "temp5k"), shifts):
+    for name, shift in zip(("vsw10m", "vcml10m", "cold5k"), shifts):
         write_run(folder, band, fine, f + shift, prefix=f"dco_{name}")
 
 
@@ -193,7 +193,7 @@ def test_report_on_synthetic_runs(tmp_path):
     # spans 127.5 MHz over steps of 80 MHz
     assert figures["fine_range_steps_min"] == pytest.approx(127.5 / 80, rel=1e-3)
     assert figures["fine_step_mhz"] == pytest.approx(0.5, rel=1e-3)
-    # +5 MHz for +10 mV of VSW, -2 MHz for +10 mV of VCML, -1 MHz for +5 K
+    # +5 MHz for +10 mV of VSW, -2 MHz for +10 mV of VCML, +1 MHz for 5 K colder
     assert figures["dfdvsw_mhz_per_mv"] == pytest.approx(0.5, rel=1e-3)
     assert figures["dfdvcml_mhz_per_mv"] == pytest.approx(-0.2, rel=1e-3)
     assert figures["drift_mhz_per_k"] == pytest.approx(-0.2, rel=1e-3)
@@ -247,7 +247,7 @@ def test_report_fails_without_a_perturbed_run(tmp_path):
         write_run(tmp_path, 2, fine, 3.16e9 + fine * 0.5e6)
     write_lock_runs(tmp_path, 2, 80, 3.2e9)
     write_operating_point(tmp_path)
-    (tmp_path / "dco_temp5k_b2_f80.txt").unlink()
+    (tmp_path / "dco_cold5k_b2_f80.txt").unlink()
     with pytest.raises(ValueError):
         bench_dco.report(tmp_path, io.StringIO())
 
@@ -267,11 +267,12 @@ def test_report_fails_without_the_operating_point(tmp_path):
 
 def test_sensitivity_sign_and_scale():
     results = {(4, 100): {"f": 3.2e9}}
-    perturbed = {"vsw10m": ((4, 100), 3.203e9), "vcml10m": ((4, 100), 3.199e9), "temp5k": ((4, 100), 3.1995e9)}
+    perturbed = {"vsw10m": ((4, 100), 3.203e9), "vcml10m": ((4, 100), 3.199e9), "cold5k": ((4, 100), 3.2025e9)}
     slopes = bench_dco.sensitivities(results, perturbed)
     assert slopes["vsw10m"] == pytest.approx(3e6 / 0.01)
     assert slopes["vcml10m"] == pytest.approx(-1e6 / 0.01)
-    assert slopes["temp5k"] == pytest.approx(-0.5e6 / 5)
+    # faster when colder is a negative drift
+    assert slopes["cold5k"] == pytest.approx(-2.5e6 / 5)
 
 
 def test_sensitivity_needs_the_nominal_run():
@@ -281,11 +282,11 @@ def test_sensitivity_needs_the_nominal_run():
 
 def test_perturbed_runs_unknown_or_doubled_fail(tmp_path):
     write_lock_runs(tmp_path, 2, 80, 3.2e9)
-    assert set(bench_dco.read_perturbed(tmp_path)) == {"vsw10m", "vcml10m", "temp5k"}
-    write_run(tmp_path, 2, 81, 3.2e9, prefix="dco_temp5k")
+    assert set(bench_dco.read_perturbed(tmp_path)) == {"vsw10m", "vcml10m", "cold5k"}
+    write_run(tmp_path, 2, 81, 3.2e9, prefix="dco_cold5k")
     with pytest.raises(ValueError):
         bench_dco.read_perturbed(tmp_path)
-    (tmp_path / "dco_temp5k_b2_f81.txt").unlink()
+    (tmp_path / "dco_cold5k_b2_f81.txt").unlink()
     write_run(tmp_path, 2, 80, 3.2e9, prefix="dco_vdd10m")
     with pytest.raises(ValueError):
         bench_dco.read_perturbed(tmp_path)
