@@ -248,9 +248,9 @@ end
 
 * runs at the lock code: nominal, swing reference +10 mV, VCML +10 mV, 5 K colder
 * The drift is taken 5 K below the corner's temperature, because 5 K above it the
-* operating point failed at slow and -40 C (singular matrix in the cascode xmo1 after
-* every stepping method), where -45 C converged, as did 5 K below at every corner
-* and crossing.
+* operating point failed at slow and -40 C (singular matrix at the fine servo's input
+* device xmo1 after every stepping method), where -45 C converged, as did 5 K below
+* at every corner and crossing.
 set bit = 0
 while $bit < 8
   let level = $high * (floor($lock / 2^$bit) % 2)

@@ -97,14 +97,63 @@ converter as load, run by ``signoff sim signoff/hull_chime.toml dco --corner COR
 with ``--at``). The bench sets every band at fine codes 0 and 255, then sweeps codes 64, 128 and 192 in
 the band whose middle is nearest 3.2 GHz and runs the code nearest 3.2 GHz four times: as it is, with
 VSW 10 mV higher (through a 0 V source in the bench's VSW line), with VCML 10 mV higher, and 5 K
-warmer. Each run starts from its operating point, is kicked by a 100 ps current pulse into OUTP and is
-measured over at least 2.4 ns at 50 points a cycle. Frequency is the mean period of the rising zero
-crossings of OUTP - OUTN, swing the peak-to-peak of OUTP, and the base-collector voltage is v(p1) -
-v(n2), the largest forward bias of a ring device. K_DCO is the secant over 64 codes around the lock
-code. The band and code for 2.4 GHz are read off a straight line through the band's end codes.
+colder. Each run starts from its operating point, is kicked by a 100 ps current pulse into OUTP and is
+saved from 0.4 ns at 50 points a cycle. A band's end codes are measured over 4.5 periods of the band's
+frequency guess (the band below at code 255, plus 5 %), which holds at least four whole cycles, and band
+0 over 4.5 ns. The fine sweep and the four runs at the lock code are measured over 2.4 ns, because K_DCO
+and the sensitivities are differences of a few MHz between runs. Frequency is the mean period of the
+rising zero crossings of OUTP - OUTN, swing the peak-to-peak of OUTP, and the base-collector voltage is
+v(p1) - v(n2), the largest forward bias of a ring device. K_DCO is the secant over 64 codes around the
+lock code. The band and code for 2.4 GHz are read off a straight line through the band's end codes.
 
-The figures below are from the fine fold of 16:1 (1.77 band units), from the dco runs of a ``signoff run`` of
-the whole configuration on a clean clone.
+The run time goes with the number of cycles simulated and with the 71 operating points. The band-end
+windows hold 4.5 cycles where they held 6.5 and at least 2.4 ns, which took 7 to 14 cycles a run above
+2.7 GHz. The ring's period settles within about three cycles of the kick, so a window of 4.5 cycles from
+0.4 ns reads a band up to about 0.1 % low (0.03 % with the earlier window, tt, band 14), and both end codes
+of a band see the same start.
+
+The drift is taken 5 K below the corner's temperature. At slow and -40 C the operating point at -35 C
+failed after dynamic gmin, true gmin and source stepping, with a singular matrix at the gate of xmo1,
+an input device of the fine servo's OTA, while every band and fine run and the operating point at -45 C
+converged. Operating points
+at the 3.2 GHz code 5 K below the corner converged at tt, slow, fast and both crossings.
+
+The table below is from the present netlists and this bench, one ``signoff sim`` run a corner. The
+column "tt, earlier" is the bench with its earlier windows and the drift taken 5 K warmer, on the same
+netlists and under the same machine load, for comparison. Run times are of one core with all eight cores
+of the machine busy.
+
+================================================== ========= ========= ========= ========= =========
+Figure                                             tt        tt,       slow      fast      slow,
+                                                             earlier                       -40 C
+================================================== ========= ========= ========= ========= =========
+lowest frequency, band 0, fine 0 (GHz)             1.506     1.506     0.997     2.208     1.306
+highest frequency, band 31, fine 255 (GHz)         5.099     5.100     3.381     7.454     4.386
+smallest overlap of adjacent bands (%)             36.1      36.4      42.5      17.5      38.2
+smallest fine range in band steps                  1.56      1.57      1.70      1.21      1.62
+lock band and fine code (fine sweep)               14, 118   14, 118   29, 182   5, 86     19, 93
+K_DCO at that code, fine step (MHz per code)       0.886     0.886     0.542     1.336     0.743
+band and fine code for 2.4 GHz                     7, 90     7, 87     18, 144   0, 134    10, 147
+K_DCO there (MHz per code, end-code line)          0.941     0.933     0.572     1.432     0.854
+swing at the lock code (V)                         0.272     0.273     0.253     0.298     0.258
+swing over every run (V)                           0.26-0.30 0.26-0.30 0.23-0.26 0.27-0.34 0.24-0.27
+largest base-collector forward voltage (V)         0.323     0.324     0.285     0.375     0.299
+VCML current at the lock code (mA)                 1.51      1.51      1.67      1.44      1.46
+DCO power at the lock code (mW)                    2.72      2.72      2.85      2.72      2.50
+drift at the lock code (MHz per K)                 -6.08     -6.07     -5.97     -5.40     -5.51
+df/dVSW at the lock code (MHz per mV)              0.92      0.92      1.15      0.43      0.47
+df/dVCML at the lock code (MHz per mV)             1.53      1.53      1.89      1.11      1.66
+run time (s)                                       223       298       311       268       421
+================================================== ========= ========= ========= ========= =========
+
+The shorter windows move no figure at tt by more than 1 % of its value. The 2.4 GHz code, read off the
+end codes of band 7, moves from 87 to 90. The drift taken 5 K below tt agrees with the one taken 5 K
+above within 0.2 %. At slow and -40 C the bench now prints
+every figure, and both crossing rows are met (1.306 GHz against at most 2.4, 4.386 GHz against at least
+3.2).
+
+The table below is from the fine fold of 16:1 (1.77 band units), from the dco runs of a ``signoff run`` of
+the whole configuration on a clean clone, made with earlier netlists and the earlier bench.
 
 ================================================== ========= ========= ========= ========= =========
 Figure                                             tt        slow      fast      slow,     fast,
@@ -143,7 +192,7 @@ at high frequency.
 Open points
 -----------
 
-* The fine step at 3.2 GHz is 0.89 MHz at tt and 1.29 MHz at fast (16:1 fold), over the 0.7 MHz of
+* The fine step at 3.2 GHz is 0.89 MHz at tt and 1.34 MHz at fast (16:1 fold), over the 0.7 MHz of
   the jitter budget. The band steps and the fine range scale together with the corner spread, and a fine range
   small enough for 0.7 MHz at fast leaves the overlap under 10 %. A smaller corner spread needs larger
   switches, which keep more of an off segment's conductance.
@@ -155,7 +204,9 @@ Open points
   about 35 K, so a band step must follow.
 * The base-collector junction of an on device is forward biased by up to 0.32 V at tt and 0.38 V at
   fast (swing 0.27 to 0.35 V). It does not conduct there, but it is not zero.
-* A bench run takes 340 to 520 s of one core, over the 3 minutes allowed, because the DCO has 127
-  MOSFETs and 39 rppd and every band needs two transients.
+* A bench run takes 223 s at tt, 268 s at fast, 311 s at slow and 421 s at slow and -40 C of one
+  core on a busy machine, over the 3 minutes allowed. Each of the 71 runs solves its own operating
+  point, and at the slow process corner every one of them needs dynamic gmin stepping (about 1.4 s,
+  against 0.25 s at tt), which a full node set taken from a slow operating point did not avoid.
 * Start-up from EN, supply steps, band and fine step settling and mismatch have not been run on this
   design.

@@ -145,16 +145,35 @@ Testbench
 ---------
 
 ``benches/tdc.sp`` runs bias, pump_ref and ``tdc`` on transistors. REF (100 MHz, 30 ps edges) comes
-through 100 ohm, and so does CKV, which has one rising edge each REF cycle (280 ps high). Its period is 27
-ps longer than REF's, so after 10 settling cycles the edge walks from 50 to 860 ps after REF in 31 cycles.
-The low end lies below the shortest pulse that the gate passes, so the bench finds that pulse. DIV2 and Q0
-to Q4 are held low through 200 ohm. The post script fails a run whose VB_PUMP moves more than 2 mV during
-the sweep.
+through 100 ohm, and so does CKV, which has one rising edge each REF cycle (280 ps high). The same deck
+serves the corner runs and the mismatch samples, so it is kept short, because every REF cycle costs about
+5 s of one core whatever it measures. After four settling cycles with the edge 300 ps after REF, the bench
+measures 20 cycles with the edge placed at these delays after REF:
+
+============== ============= ===============================================================
+Delays (ps)    Spacing (ps)  Purpose
+============== ============= ===============================================================
+45 to 145      20            shortest pulse that the gate passes, at every corner
+195 to 525     55            middle of the transfer, and a point within 30 ps of the shortest
+                             pulse plus one 2.4 GHz period
+580 to 700     20            top code, at every corner and under mismatch
+============== ============= ===============================================================
+
+The measured intervals come out about 8 ps shorter than these delays, through the edge ramps and the
+100 ohm. The range is the span of the points in the monotonic, unsaturated run, so it reads low by at
+most one spacing at each end, 20 ps with this sweep against 27 ps with the earlier uniform one (31
+points from 50 to 860 ps after 10 settling cycles). A coarse sweep can only make the range read lower.
+The fit weights each point by the mean of its gaps to its neighbours, so the sparse middle counts as
+much as it would in a uniform sweep. DIV2 and Q0 to Q4 are held low through 200 ohm. The post script
+fails a run whose VB_PUMP moves more than 2 mV during the sweep.
 
 The reference loop is preset to its settled vg at each corner (0.633, 0.554 and 0.485 V at slow, tt and
 fast, from runs of pump_ref and bias alone), and the deck fits vg against the supply. REF starts low, so
 the first discharge of C_ref comes at 15 ns and sum starts 0.12 V below VDD/2 at every corner. At fast an
-offset of 0.16 V stopped the run with "timestep too small" at 21 ns.
+offset of 0.16 V stopped the run with "timestep too small" at 21 ns, and 0.11 V stopped it at 14 ns,
+although 0.11 V left VB_PUMP nearer its settled value at tt. VB_PUMP then settles with a time constant
+of about five REF cycles, and the four settling cycles keep its drift over the sweep under 1 mV at the
+corners.
 
 ``python3 -m hull_chime.bench_tdc`` takes as the interval of each cycle the time from the REF rising edge
 to the CKV edge that ended PULSE, reads CODE at the next rising REF edge, as the logic does, and fits the
@@ -167,8 +186,9 @@ Figure             Meaning
 step_ps            slope of interval against code over that run
 range_ps           interval span of that run
 offset_lsb         code that the fit gives at zero interval
-dnl_lsb, inl_lsb   code widths between transitions (averaged over about five codes), distance from the
-                   fit beyond half an LSB
+dnl_lsb, inl_lsb   code widths between transitions (averaged over the three to four codes between two
+                   points at the ends, about ten in the middle), distance from the fit beyond half an
+                   LSB
 shortest_ps        shortest interval that was converted
 code_shortest      code at that interval
 code_longest       code at the converted point nearest one 2.4 GHz period later
@@ -189,106 +209,147 @@ Results
 -------
 
 Every figure here is from the schematic. The tdc runs are ``signoff sim signoff/hull_chime.toml tdc
---corner CORNER --samples 0`` on the netlists of this page, which took about 5 minutes of one core each.
-The slow run was made with sum preset 0.12002 V below VDD/2 (the earlier fit), against 0.12 V in the deck.
-Power is the average over the sweep at 100 MHz, the TDC (front end, comparator and SAR) from its own
-supply and pump_ref from its own.
+--corner CORNER --samples 0`` with the sweep described above. Power is the average over the sweep at 100
+MHz, the TDC (front end, comparator and SAR) from its own supply and pump_ref from its own. The last
+column of each pair is the earlier sweep (31 uniform points after 10 settling cycles) on the same
+netlists, for comparison.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - tt, earlier
      - fast
+     - fast, earlier
      - slow
+     - slow, earlier
    * - step (ps)
+     - 5.15
      - 5.17
+     - 5.43
      - 5.36
+     - 5.15
      - 5.14
    * - monotonic, unsaturated range (ps)
+     - 555
      - 540
+     - 555
      - 567
+     - 575
      - 567
    * - untrimmed offset (LSB)
+     - 1.2
      - 1.8
+     - 8.3
      - 7.2
+     - -6.8
      - -7.1
-   * - DNL, averaged over about five codes (LSB)
+   * - DNL (LSB)
+     - 0.82
      - 0.34
+     - 0.73
      - 0.28
+     - 1.43
      - 0.42
    * - INL beyond the half LSB of quantisation (LSB)
+     - 6.5
      - 6.9
+     - 4.9
      - 5.5
+     - 5.3
      - 7.7
    * - shortest converted interval (ps) and its code
+     - 77, 26
      - 96, 13
+     - 57, 21
      - 69, 14
+     - 117, 14
      - 123, 14
    * - code one 2.4 GHz period after the shortest pulse
+     - 101
      - 98
+     - 93
      - 96
+     - 94
      - 96
    * - code at mid-window at 3.2 GHz (loop target)
+     - 46.5
      - 50.6
+     - 47.5
      - 49.2
+     - 46.3
      - 47.3
    * - DONE after REF, margin to the next REF edge (ns)
+     - 5.45, 4.55
      - 5.49, 4.51
+     - 4.01, 5.99
      - 4.00, 6.00
+     - 7.53, 2.47
      - 7.72, 2.28
    * - end of the reset after REF, margin (ns)
+     - 6.25, 3.75
      - 6.23, 3.77
+     - 5.50, 4.50
      - 5.51, 4.50
+     - 8.69, 1.31
      - 8.88, 1.12
    * - VB_PUMP drift over the sweep (mV)
+     - -0.34
      - -0.84
+     - -0.48
      - -0.31
+     - -0.44
      - -1.12
    * - TDC power, pump_ref power (mW)
+     - 1.01, 0.097
      - 1.02, 0.097
+     - 1.09, 0.101
      - 1.10, 0.101
+     - 0.89, 0.091
      - 0.94, 0.092
 
-The step now stays within 4 % over the corners, because the pump reference completes its transfer at
-every corner and the step follows T_ref * Cu / (3 * M * C_ref). Before that fix it was 5.19, 4.86 and 6.70 ps
-at tt, fast and slow. The INL comes mostly from the low end of the transfer, where the first 50 ps of
-interval give about 2.7 ps a code at tt and the pump is still turning on. At slow the low end has a dead
-zone (14 at 123 and 150 ps, 25 at 177 ps), whose cause is in the failure notes.
+A run now takes 146 s (tt), 172 s (fast) and 124 s (slow) of one core, measured with all eight cores
+of the machine busy. The earlier sweep took 192 s at tt under the same load. The earlier slow run was
+made with sum preset 0.12002 V below VDD/2.
 
-The reset at slow ends 8.88 ns after REF in its worst cycle, 120 ps inside the 9 ns of CP-4. It takes
+The step agrees with the earlier sweep within 1.3 % at every corner and stays within 6 % over the
+corners, because the pump reference completes its transfer at every corner and the step follows T_ref *
+Cu / (3 * M * C_ref). Before that fix it was 5.19, 4.86 and 6.70 ps at tt, fast and slow. The range now
+reads higher at tt and slow because the ends are sampled every 20 ps, and lower at fast because of the
+runt described below. The DNL is larger because the dense ends resolve the low end of the transfer in
+steps of three to four codes, where the earlier sweep averaged over about five. The INL comes mostly
+from that low end, where the first 50 ps of interval give about 2.7 ps a code at tt and the pump is
+still turning on. At slow the low end has a dead zone (14 at 117 and 137 ps, 29 at 187 ps), whose cause
+is in the failure notes.
+
+The shortest pulse that the gate passes reads high at tt and fast: 26 at 77 ps against 13 at 97 ps (tt),
+and 21 at 57 ps against 17 at 77 ps (fast). The earlier sweep had no point in the 20 ps just above the
+blanking, where this runt sits, and at slow the first converted point (117 ps) shows none. The runt lies
+outside the monotonic run, so it moves neither the step nor the offset, but code_shortest and
+end_margin_lsb report it as the code at the shortest pulse.
+
+The reset at slow ends 8.69 ns after REF in its worst cycle, 0.31 ns inside the 9 ns of CP-4. It takes
 about 1.2 ns after DONE at slow. DONE itself varies by about 0.6 ns with the code, because the comparator
 needs up to 0.6 ns to resolve a small input there.
 
-The runt that the earlier tt run gave at the shortest pulse is gone. GATED now rises faster, so every
-PULSE is shorter by about 20 ps for the same interval, and the codes at the shortest pulse moved down by
-about 5 (offset from 5.8 to 1.9 LSB at tt).
+The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 4 -j 1`` took 144 s of
+one core a run, the nominal run included, and gives a step sigma/mean of 0.0154 and a 3-sigma offset of
+8.8 LSB over its four samples. Every sample passed the bench's own checks.
 
-The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 20 -j 2`` was stopped
-after 13 of its 20 samples, so signoff printed no spread. Every finished sample converted and passed the
-bench's own checks (VB_PUMP drift at most 1.20 mV). Their steps lie between 4.83 and 5.29 ps, ranges
-between 513 and 567 ps, offsets between -6.6 and 4.7 LSB, and the reset ends at most 6.32 ns after REF.
+====== ========= ========== ============ ========= ============== ================= =============
+Sample step (ps) range (ps) offset (LSB) DNL (LSB) reset end (ns) VB_PUMP drift (mV) shortest pulse
+                                                                                    (ps, code)
+====== ========= ========== ============ ========= ============== ================= =============
+1      5.204     555        1.7          0.80      6.29           -0.69             77, 30
+2      5.282     555        2.3          0.78      6.26           -0.87             77, 31
+3      5.148     575        -3.7         0.82      6.27           -0.64             77, 22
+4      5.095     535        1.6          0.84      6.27           0.43              77, 21
+====== ========= ========== ============ ========= ============== ================= =============
 
-====== ========= ========== ============ ========= ==============
-Sample step (ps) range (ps) offset (LSB) DNL (LSB) reset end (ns)
-====== ========= ========== ============ ========= ==============
-1      5.161     540        1.2          0.52      6.28
-2      5.289     567        2.3          0.28      6.28
-3      5.156     567        -3.4         0.48      6.32
-4      5.099     540        2.0          0.34      6.25
-5      5.168     567        -0.2         1.61      6.19
-6      5.012     513        1.7          0.35      6.09
-7      5.190     540        4.7          0.42      6.17
-8      5.176     540        2.3          0.74      6.31
-9      5.023     513        4.5          0.34      6.18
-10     5.136     567        -0.5         0.47      6.21
-11     4.825     540        -6.6         0.44      6.11
-12     5.180     567        0.5          0.42      6.25
-13     4.895     513        3.5          0.38      6.25
-====== ========= ========== ============ ========= ==============
-
-Each pair of samples took about 6 minutes on two cores. The step spread and the 3-sigma offset under
-mismatch are therefore still to be printed by a full run.
+The earlier sweep's run of 20 samples gave a step sigma/mean of 0.0251. Its first 13 samples, run on
+their own before that, gave steps between 4.83 and 5.29 ps, ranges between 513 and 567 ps and offsets
+between -6.6 and 4.7 LSB, with VB_PUMP drift at most 1.20 mV.
 
 The front-end run ``signoff sim signoff/tdc_front_end.toml front_end --corner tt`` (168 s of one core, made
 before the pump reference was changed and not repeated since) gives a linear range of 594 ps, from 231 to
@@ -320,8 +381,10 @@ model. Wire loads of 1 to 6 fF sit on every net between blocks.
 Open points
 -----------
 
-* At slow the low end has a dead zone (14 at 123 and 150 ps, 25 at 177 ps), which the LMS trim sees.
-* The reset at slow ends 120 ps inside the 9 ns of CP-4.
+* At slow the low end has a dead zone (14 at 117 and 137 ps, 29 at 187 ps), which the LMS trim sees.
+* At tt and fast the first DCO edge that the gate passes reads 13 and 4 codes above the edge 20 ps later
+  (a runt within about 20 ps of the blanking). Its cause has not been traced.
+* The reset at slow ends 0.31 ns inside the 9 ns of CP-4.
 * Against the first cut's 3-sigma offset of 10.7 LSB each end needs 22 LSB. The low end keeps 13 or 14 LSB
   at every corner, and the high end 29 (tt), 31 (fast) and 31 (slow). One 2.4 GHz period now takes 85 (tt)
   and 82 (fast and slow) codes, so 22 LSB at both ends does not fit either.
