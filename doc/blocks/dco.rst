@@ -123,28 +123,29 @@ column "tt, earlier" is the bench with its earlier windows and the drift taken 5
 netlists and under the same machine load, for comparison. Run times are of one core with all eight cores
 of the machine busy.
 
-================================================== ========= ========= ========= ========= =========
-Figure                                             tt        tt,       slow      fast      slow,
-                                                             earlier                       -40 C
-================================================== ========= ========= ========= ========= =========
-lowest frequency, band 0, fine 0 (GHz)             1.506     1.506     0.997     2.208     1.306
-highest frequency, band 31, fine 255 (GHz)         5.099     5.100     3.381     7.454     4.386
-smallest overlap of adjacent bands (%)             36.1      36.4      42.5      17.5      38.2
-smallest fine range in band steps                  1.56      1.57      1.70      1.21      1.62
-lock band and fine code (fine sweep)               14, 118   14, 118   29, 182   5, 86     19, 93
-K_DCO at that code, fine step (MHz per code)       0.886     0.886     0.542     1.336     0.743
-band and fine code for 2.4 GHz                     7, 90     7, 87     18, 144   0, 134    10, 147
-K_DCO there (MHz per code, end-code line)          0.941     0.933     0.572     1.432     0.854
-swing at the lock code (V)                         0.272     0.273     0.253     0.298     0.258
-swing over every run (V)                           0.26-0.30 0.26-0.30 0.23-0.26 0.27-0.34 0.24-0.27
-largest base-collector forward voltage (V)         0.323     0.324     0.285     0.375     0.299
-VCML current at the lock code (mA)                 1.51      1.51      1.67      1.44      1.46
-DCO power at the lock code (mW)                    2.72      2.72      2.85      2.72      2.50
-drift at the lock code (MHz per K)                 -6.08     -6.07     -5.97     -5.40     -5.51
-df/dVSW at the lock code (MHz per mV)              0.92      0.92      1.15      0.43      0.47
-df/dVCML at the lock code (MHz per mV)             1.53      1.53      1.89      1.11      1.66
-run time (s)                                       223       298       311       268       421
-================================================== ========= ========= ========= ========= =========
+================================================== ========= ========= ========= ========= ========= =========
+Figure                                             tt        tt,       slow      fast      slow,     fast,
+                                                             earlier                       -40 C     105 C, low
+                                                                                                     supplies
+================================================== ========= ========= ========= ========= ========= =========
+lowest frequency, band 0, fine 0 (GHz)             1.506     1.506     0.997     2.208     1.306     1.537
+highest frequency, band 31, fine 255 (GHz)         5.099     5.100     3.381     7.454     4.386     5.330
+smallest overlap of adjacent bands (%)             36.1      36.4      42.5      17.5      38.2      42.0
+smallest fine range in band steps                  1.56      1.57      1.70      1.21      1.62      1.72
+lock band and fine code (fine sweep)               14, 118   14, 118   29, 182   5, 86     19, 93    13, 139
+K_DCO at that code, fine step (MHz per code)       0.886     0.886     0.542     1.336     0.743     0.930
+band and fine code for 2.4 GHz                     7, 90     7, 87     18, 144   0, 134    10, 147   6, 155
+K_DCO there (MHz per code, end-code line)          0.941     0.933     0.572     1.432     0.854     0.987
+swing at the lock code (V)                         0.272     0.273     0.253     0.298     0.258     0.261
+swing over every run (V)                           0.26-0.30 0.26-0.30 0.23-0.26 0.27-0.34 0.24-0.27 0.25-0.28
+largest base-collector forward voltage (V)         0.323     0.324     0.285     0.375     0.299     0.316
+VCML current at the lock code (mA)                 1.51      1.51      1.67      1.44      1.46      1.46
+DCO power at the lock code (mW)                    2.72      2.72      2.85      2.72      2.50      2.49
+drift at the lock code (MHz per K)                 -6.08     -6.07     -5.97     -5.40     -5.51     -6.29
+df/dVSW at the lock code (MHz per mV)              0.92      0.92      1.15      0.43      0.47      1.12
+df/dVCML at the lock code (MHz per mV)             1.53      1.53      1.89      1.11      1.66      1.86
+run time (s)                                       223       298       311       268       421       231
+================================================== ========= ========= ========= ========= ========= =========
 
 The shorter windows move no figure at tt by more than 1 % of its value. The 2.4 GHz code, read off the
 end codes of band 7, moves from 87 to 90. The drift taken 5 K below tt agrees with the one taken 5 K
