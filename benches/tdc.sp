@@ -34,7 +34,7 @@ xpref VDDR 0 REF IB_OTA VB_PUMP pump_ref
 * 0.633, 0.554 and 0.485 V at slow, typical and fast, from runs of the reference
 * alone). REF starts low, so the first discharge of C_ref comes at 15 ns and sum
 * starts 0.11 V below its usual level to make up for it, which puts VB_PUMP near its
-* settled point after the four settling cycles. At fast sum starts 0.12 V low,
+* settled point after the six settling cycles. At fast sum starts 0.12 V low,
 * because 0.11 V stopped the run with "timestep too small" at 14 ns there, as 0.16 V
 * did at 21 ns. The post script checks that VB_PUMP does not move during the sweep.
 .param vg0 = {0.5538 - 1.2308 * (vdd - 1.2) + 1.486 * (vdd - 1.2) * (vdd - 1.2)}
@@ -43,7 +43,7 @@ xpref VDDR 0 REF IB_OTA VB_PUMP pump_ref
 
 * DCO edge
 * One rising edge a REF cycle, 280 ps wide, through 100 ohm: 300 ps after REF in the
-* 4 settling cycles, then 20 measured ones at 45 to 145 ps in 20 ps steps, 195 to 525 ps
+* 6 settling cycles, then 20 measured ones at 45 to 145 ps in 20 ps steps, 195 to 525 ps
 * in 55 ps steps and 580 to 700 ps in 20 ps steps. The settling cycles convert like the
 * measured ones, because the pump's steering kicks VB_PUMP and the reference loop settles
 * to a slightly different point when the pump runs. The dense ends hold the shortest pulse
@@ -54,20 +54,21 @@ xpref VDDR 0 REF IB_OTA VB_PUMP pump_ref
 vckv ckv_src 0 pwl(
 + 0 0 10.3000n 0 10.3200n {vdd} 10.6000n {vdd} 10.6200n 0 20.3000n 0 20.3200n {vdd}
 + 20.6000n {vdd} 20.6200n 0 30.3000n 0 30.3200n {vdd} 30.6000n {vdd} 30.6200n 0 40.3000n 0
-+ 40.3200n {vdd} 40.6000n {vdd} 40.6200n 0 50.0450n 0 50.0650n {vdd} 50.3450n {vdd} 50.3650n 0
-+ 60.0650n 0 60.0850n {vdd} 60.3650n {vdd} 60.3850n 0 70.0850n 0 70.1050n {vdd} 70.3850n {vdd}
-+ 70.4050n 0 80.1050n 0 80.1250n {vdd} 80.4050n {vdd} 80.4250n 0 90.1250n 0 90.1450n {vdd}
-+ 90.4250n {vdd} 90.4450n 0 100.1450n 0 100.1650n {vdd} 100.4450n {vdd} 100.4650n 0 110.1950n 0
-+ 110.2150n {vdd} 110.4950n {vdd} 110.5150n 0 120.2500n 0 120.2700n {vdd} 120.5500n {vdd}
-+ 120.5700n 0 130.3050n 0 130.3250n {vdd} 130.6050n {vdd} 130.6250n 0 140.3600n 0
-+ 140.3800n {vdd} 140.6600n {vdd} 140.6800n 0 150.4150n 0 150.4350n {vdd} 150.7150n {vdd}
-+ 150.7350n 0 160.4700n 0 160.4900n {vdd} 160.7700n {vdd} 160.7900n 0 170.5250n 0
-+ 170.5450n {vdd} 170.8250n {vdd} 170.8450n 0 180.5800n 0 180.6000n {vdd} 180.8800n {vdd}
-+ 180.9000n 0 190.6000n 0 190.6200n {vdd} 190.9000n {vdd} 190.9200n 0 200.6200n 0
-+ 200.6400n {vdd} 200.9200n {vdd} 200.9400n 0 210.6400n 0 210.6600n {vdd} 210.9400n {vdd}
-+ 210.9600n 0 220.6600n 0 220.6800n {vdd} 220.9600n {vdd} 220.9800n 0 230.6800n 0
-+ 230.7000n {vdd} 230.9800n {vdd} 231.0000n 0 240.7000n 0 240.7200n {vdd} 241.0000n {vdd}
-+ 241.0200n 0
++ 40.3200n {vdd} 40.6000n {vdd} 40.6200n 0 50.3000n 0 50.3200n {vdd} 50.6000n {vdd} 50.6200n 0
++ 60.3000n 0 60.3200n {vdd} 60.6000n {vdd} 60.6200n 0 70.0450n 0 70.0650n {vdd} 70.3450n {vdd}
++ 70.3650n 0 80.0650n 0 80.0850n {vdd} 80.3650n {vdd} 80.3850n 0 90.0850n 0 90.1050n {vdd}
++ 90.3850n {vdd} 90.4050n 0 100.1050n 0 100.1250n {vdd} 100.4050n {vdd} 100.4250n 0 110.1250n 0
++ 110.1450n {vdd} 110.4250n {vdd} 110.4450n 0 120.1450n 0 120.1650n {vdd} 120.4450n {vdd}
++ 120.4650n 0 130.1950n 0 130.2150n {vdd} 130.4950n {vdd} 130.5150n 0 140.2500n 0
++ 140.2700n {vdd} 140.5500n {vdd} 140.5700n 0 150.3050n 0 150.3250n {vdd} 150.6050n {vdd}
++ 150.6250n 0 160.3600n 0 160.3800n {vdd} 160.6600n {vdd} 160.6800n 0 170.4150n 0
++ 170.4350n {vdd} 170.7150n {vdd} 170.7350n 0 180.4700n 0 180.4900n {vdd} 180.7700n {vdd}
++ 180.7900n 0 190.5250n 0 190.5450n {vdd} 190.8250n {vdd} 190.8450n 0 200.5800n 0
++ 200.6000n {vdd} 200.8800n {vdd} 200.9000n 0 210.6000n 0 210.6200n {vdd} 210.9000n {vdd}
++ 210.9200n 0 220.6200n 0 220.6400n {vdd} 220.9200n {vdd} 220.9400n 0 230.6400n 0
++ 230.6600n {vdd} 230.9400n {vdd} 230.9600n 0 240.6600n 0 240.6800n {vdd} 240.9600n {vdd}
++ 240.9800n 0 250.6800n 0 250.7000n {vdd} 250.9800n {vdd} 251.0000n 0 260.7000n 0
++ 260.7200n {vdd} 261.0000n {vdd} 261.0200n 0
 + )
 rckv ckv_src CKV 100
 
@@ -101,14 +102,14 @@ ccount5 COUNT5 0 3f
 .control
 set num_threads=1
 option method=trap
-tran 100p 251n
+tran 100p 271n
 set wr_singlescale
 set wr_vecnames
 wrdata tdc_codes.txt v(ref) v(ckv) v(xtdc.xfe.pulse) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vb_pump) v(xtdc.rst) v(xtdc.topp) v(xtdc.topn)
-meas tran vdd_v avg v(VDD) from=50n to=250n
-meas tran i_tdc avg i(vddt) from=50n to=250n
-meas tran i_ref avg i(vddr) from=50n to=250n
-echo "settle_cycles = 4" > tdc_setup.txt
+meas tran vdd_v avg v(VDD) from=70n to=270n
+meas tran i_tdc avg i(vddt) from=70n to=270n
+meas tran i_ref avg i(vddr) from=70n to=270n
+echo "settle_cycles = 6" > tdc_setup.txt
 echo "vdd_v = $&vdd_v" >> tdc_setup.txt
 let power_tdc_mw = -i_tdc * vdd_v * 1e3
 let power_ref_mw = -i_ref * vdd_v * 1e3

@@ -147,7 +147,7 @@ Testbench
 ``benches/tdc.sp`` runs bias, pump_ref and ``tdc`` on transistors. REF (100 MHz, 30 ps edges) comes
 through 100 ohm, and so does CKV, which has one rising edge each REF cycle (280 ps high). The same deck
 serves the corner runs and the mismatch samples, so it is kept short, because every REF cycle costs about
-5 s of one core whatever it measures. After four settling cycles with the edge 300 ps after REF, the bench
+5 s of one core whatever it measures. After six settling cycles with the edge 300 ps after REF, the bench
 measures 20 cycles with the edge placed at these delays after REF:
 
 ============== ============= ===============================================================
@@ -169,11 +169,14 @@ fails a run whose VB_PUMP moves more than 2 mV during the sweep.
 
 The reference loop is preset to its settled vg at each corner (0.633, 0.554 and 0.485 V at slow, tt and
 fast, from runs of pump_ref and bias alone), and the deck fits vg against the supply. REF starts low, so
-the first discharge of C_ref comes at 15 ns and sum starts 0.12 V below VDD/2 at every corner. At fast an
-offset of 0.16 V stopped the run with "timestep too small" at 21 ns, and 0.11 V stopped it at 14 ns,
-although 0.11 V left VB_PUMP nearer its settled value at tt. VB_PUMP then settles with a time constant
-of about five REF cycles, and the four settling cycles keep its drift over the sweep under 1 mV at the
-corners.
+the first discharge of C_ref comes at 15 ns, and sum starts 0.11 V below VDD/2 to make up for it. At fast
+it starts 0.12 V low, because 0.11 V stopped the run there with "timestep too small" at 14 ns, as 0.16 V
+did at 21 ns. At tt 0.11 V leaves VB_PUMP about 1 mV nearer its settled value than 0.12 V does.
+
+Mismatch moves the settled VB_PUMP by several mV from the preset, and VB_PUMP settles with a time
+constant of about five REF cycles. With four settling cycles the drift over the sweep reached 1.78 mV in
+one of ten mismatch samples and -2.30 mV at the fast_hot crossing, against the 2 mV that the post script
+allows, so the bench has six.
 
 ``python3 -m hull_chime.bench_tdc`` takes as the interval of each cycle the time from the REF rising edge
 to the CKV edge that ended PULSE, reads CODE at the next rising REF edge, as the logic does, and fits the
@@ -225,11 +228,11 @@ netlists, for comparison.
      - slow
      - slow, earlier
    * - step (ps)
-     - 5.15
+     - 5.16
      - 5.17
-     - 5.43
+     - 5.39
      - 5.36
-     - 5.15
+     - 5.17
      - 5.14
    * - monotonic, unsaturated range (ps)
      - 555
@@ -239,25 +242,25 @@ netlists, for comparison.
      - 575
      - 567
    * - untrimmed offset (LSB)
-     - 1.2
+     - 1.3
      - 1.8
-     - 8.3
+     - 7.9
      - 7.2
-     - -6.8
+     - -6.4
      - -7.1
    * - DNL (LSB)
      - 0.82
      - 0.34
-     - 0.73
+     - 0.74
      - 0.28
-     - 1.43
+     - 1.42
      - 0.42
    * - INL beyond the half LSB of quantisation (LSB)
-     - 6.5
+     - 6.7
      - 6.9
-     - 4.9
+     - 4.6
      - 5.5
-     - 5.3
+     - 5.7
      - 7.7
    * - shortest converted interval (ps) and its code
      - 77, 26
@@ -269,37 +272,37 @@ netlists, for comparison.
    * - code one 2.4 GHz period after the shortest pulse
      - 101
      - 98
-     - 93
+     - 94
      - 96
      - 94
      - 96
    * - code at mid-window at 3.2 GHz (loop target)
-     - 46.5
+     - 46.6
      - 50.6
-     - 47.5
+     - 47.4
      - 49.2
-     - 46.3
+     - 46.5
      - 47.3
    * - DONE after REF, margin to the next REF edge (ns)
-     - 5.45, 4.55
+     - 5.44, 4.56
      - 5.49, 4.51
-     - 4.01, 5.99
+     - 3.98, 6.02
      - 4.00, 6.00
-     - 7.53, 2.47
+     - 7.61, 2.39
      - 7.72, 2.28
    * - end of the reset after REF, margin (ns)
-     - 6.25, 3.75
+     - 6.24, 3.77
      - 6.23, 3.77
      - 5.50, 4.50
      - 5.51, 4.50
-     - 8.69, 1.31
+     - 8.78, 1.22
      - 8.88, 1.12
    * - VB_PUMP drift over the sweep (mV)
-     - -0.34
+     - -0.18
      - -0.84
-     - -0.48
+     - -0.27
      - -0.31
-     - -0.44
+     - -0.29
      - -1.12
    * - TDC power, pump_ref power (mW)
      - 1.01, 0.097
@@ -308,12 +311,20 @@ netlists, for comparison.
      - 1.10, 0.101
      - 0.89, 0.091
      - 0.94, 0.092
+   * - time points of the transient
+     - 4870
+     - 7708
+     - 5441
+     -
+     - 4284
+     -
 
-A run now takes 146 s (tt), 172 s (fast) and 124 s (slow) of one core, measured with all eight cores
-of the machine busy. The earlier sweep took 192 s at tt under the same load. The earlier slow run was
-made with sum preset 0.12002 V below VDD/2.
+A run now takes 189 s (tt), 212 s (fast) and 157 s (slow) of one core. These times were taken with the
+machine's eight cores busy, where they vary by about a third from run to run, so the number of time
+points is the steadier measure: 4870 at tt against 7708 for the earlier sweep (63 %), which took 192 s
+at tt on the same machine. The earlier slow run was made with sum preset 0.12002 V below VDD/2.
 
-The step agrees with the earlier sweep within 1.3 % at every corner and stays within 6 % over the
+The step agrees with the earlier sweep within 0.6 % at every corner and stays within 5 % over the
 corners, because the pump reference completes its transfer at every corner and the step follows T_ref *
 Cu / (3 * M * C_ref). Before that fix it was 5.19, 4.86 and 6.70 ps at tt, fast and slow. The range now
 reads higher at tt and slow because the ends are sampled every 20 ps, and lower at fast because of the
@@ -329,7 +340,7 @@ blanking, where this runt sits, and at slow the first converted point (117 ps) s
 outside the monotonic run, so it moves neither the step nor the offset, but code_shortest and
 end_margin_lsb report it as the code at the shortest pulse.
 
-The reset at slow ends 8.69 ns after REF in its worst cycle, 0.31 ns inside the 9 ns of CP-4. It takes
+The reset at slow ends 8.78 ns after REF in its worst cycle, 0.22 ns inside the 9 ns of CP-4. It takes
 about 1.2 ns after DONE at slow. DONE itself varies by about 0.6 ns with the code, because the comparator
 needs up to 0.6 ns to resolve a small input there.
 
@@ -384,7 +395,7 @@ Open points
 * At slow the low end has a dead zone (14 at 117 and 137 ps, 29 at 187 ps), which the LMS trim sees.
 * At tt and fast the first DCO edge that the gate passes reads 13 and 4 codes above the edge 20 ps later
   (a runt within about 20 ps of the blanking). Its cause has not been traced.
-* The reset at slow ends 0.31 ns inside the 9 ns of CP-4.
+* The reset at slow ends 0.22 ns inside the 9 ns of CP-4.
 * Against the first cut's 3-sigma offset of 10.7 LSB each end needs 22 LSB. The low end keeps 13 or 14 LSB
   at every corner, and the high end 29 (tt), 31 (fast) and 31 (slow). One 2.4 GHz period now takes 85 (tt)
   and 82 (fast and slow) codes, so 22 LSB at both ends does not fit either.
