@@ -344,23 +344,27 @@ The reset at slow ends 8.78 ns after REF in its worst cycle, 0.22 ns inside the 
 about 1.2 ns after DONE at slow. DONE itself varies by about 0.6 ns with the code, because the comparator
 needs up to 0.6 ns to resolve a small input there.
 
-The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 4 -j 1`` took 144 s of
-one core a run, the nominal run included, and gives a step sigma/mean of 0.0154 and a 3-sigma offset of
-8.8 LSB over its four samples. Every sample passed the bench's own checks.
+The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 4 -j 1`` gives a step
+sigma/mean of 0.0156 and a 3-sigma offset of 9.4 LSB over its four samples, and every sample passed the
+bench's own checks. Its five runs took 1026 s of one core in all, on the busy machine.
 
 ====== ========= ========== ============ ========= ============== ================= =============
 Sample step (ps) range (ps) offset (LSB) DNL (LSB) reset end (ns) VB_PUMP drift (mV) shortest pulse
                                                                                     (ps, code)
 ====== ========= ========== ============ ========= ============== ================= =============
-1      5.204     555        1.7          0.80      6.29           -0.69             77, 30
-2      5.282     555        2.3          0.78      6.26           -0.87             77, 31
-3      5.148     575        -3.7         0.82      6.27           -0.64             77, 22
-4      5.095     535        1.6          0.84      6.27           0.43              77, 21
+1      5.202     555        1.8          1.40      6.39           -0.41             77, 30
+2      5.284     555        2.4          0.77      6.37           -0.48             77, 31
+3      5.123     575        -3.8         0.95      6.29           -0.39             77, 21
+4      5.109     535        2.0          1.45      6.35           0.40              77, 20
 ====== ========= ========== ============ ========= ============== ================= =============
 
-The earlier sweep's run of 20 samples gave a step sigma/mean of 0.0251. Its first 13 samples, run on
-their own before that, gave steps between 4.83 and 5.29 ps, ranges between 513 and 567 ps and offsets
-between -6.6 and 4.7 LSB, with VB_PUMP drift at most 1.20 mV.
+With four settling cycles the first ten of the 20 samples all passed, with steps from 4.98 to 5.28 ps,
+ranges from 515 to 575 ps and VB_PUMP drift from -1.01 to 1.78 mV. That run was stopped there, and the
+20 samples have not been run with six settling cycles.
+
+With the earlier sweep the 20 samples of CI gave a step sigma/mean of 0.0251, and a run stopped after
+13 samples gave steps between 4.83 and 5.29 ps, ranges between 513 and 567 ps and offsets between -6.6
+and 4.7 LSB, with VB_PUMP drift at most 1.20 mV.
 
 The front-end run ``signoff sim signoff/tdc_front_end.toml front_end --corner tt`` (168 s of one core, made
 before the pump reference was changed and not repeated since) gives a linear range of 594 ps, from 231 to
