@@ -344,9 +344,10 @@ The reset at slow ends 8.78 ns after REF in its worst cycle, 0.22 ns inside the 
 about 1.2 ns after DONE at slow. DONE itself varies by about 0.6 ns with the code, because the comparator
 needs up to 0.6 ns to resolve a small input there.
 
-The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 4 -j 1`` gives a step
-sigma/mean of 0.0156 and a 3-sigma offset of 9.4 LSB over its four samples, and every sample passed the
-bench's own checks. Its five runs took 1026 s of one core in all, on the busy machine.
+The mismatch run ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 6 -j 1`` gives a step
+sigma/mean of 0.0217 and a 3-sigma offset of 7.5 LSB over its six samples, and every sample passed the
+bench's own checks. A run of the first four samples alone took 1026 s of one core for its five runs, on
+the busy machine.
 
 ====== ========= ========== ============ ========= ============== ================= =============
 Sample step (ps) range (ps) offset (LSB) DNL (LSB) reset end (ns) VB_PUMP drift (mV) shortest pulse
@@ -356,11 +357,13 @@ Sample step (ps) range (ps) offset (LSB) DNL (LSB) reset end (ns) VB_PUMP drift 
 2      5.284     555        2.4          0.77      6.37           -0.48             77, 31
 3      5.123     575        -3.8         0.95      6.29           -0.39             77, 21
 4      5.109     535        2.0          1.45      6.35           0.40              77, 20
+5      5.104     555        -1.2         1.45      6.19           0.21              77, 21
+6      4.951     515        0.6          0.51      6.17           1.35              77, 25
 ====== ========= ========== ============ ========= ============== ================= =============
 
 With four settling cycles the first ten of the 20 samples all passed, with steps from 4.98 to 5.28 ps,
-ranges from 515 to 575 ps and VB_PUMP drift from -1.01 to 1.78 mV. That run was stopped there, and the
-20 samples have not been run with six settling cycles.
+ranges from 515 to 575 ps and VB_PUMP drift from -1.01 to 1.78 mV (sample 6). That run was stopped
+there, and the 20 samples have not been run with six settling cycles.
 
 With the earlier sweep the 20 samples of CI gave a step sigma/mean of 0.0251, and a run stopped after
 13 samples gave steps between 4.83 and 5.29 ps, ranges between 513 and 567 ps and offsets between -6.6
