@@ -324,6 +324,19 @@ Dead zone at short pulses at slow (open)
    dump switch from NAND(PULSE, puld) would keep one switch on at each edge, and the offset plate would then have
    to lose about seven units to hold the offset. It was not tried for lack of time.
 
+Runt just above the blanking (open)
+   The shortened tdc bench places points 20 ps apart at the low end, and the first interval that the gate passes
+   reads high at tt and fast (26 at 77 ps against 13 at 97 ps at tt, 21 at 57 ps against 17 at 77 ps at fast),
+   in every mismatch sample at tt too. The old 27 ps sweep had no point in that window. The step and the offset
+   are fitted over the monotonic run and are not affected, but code_shortest and end_margin_lsb report the runt
+   code. The cause has not been traced and belongs with the front end's low end.
+
+Settling cycles of the shortened TDC sweep
+   With four settling cycles, one mismatch sample at tt moved VB_PUMP by 1.78 mV during the sweep (the bench
+   allows 2 mV) and the fast and hot crossing by 2.30 mV, which failed. Six settling cycles bring them to 1.35
+   and 1.85 mV. Presetting the reference loop's sum node 0.11 V low stopped the run at fast with "timestep too
+   small" at 14 ns, so fast keeps 0.12 V.
+
 Closed loop
 -----------
 
@@ -436,6 +449,13 @@ DCO bench at slow and -40 C under KLU
    inner nodes. The dco deck now solves with Sparse (``.option sparse``) and without those guesses. A run
    at slow and -40 C then passed every band and fine run, but its drift point at -35 C still failed
    its operating point at the replica HBT, as in the crossing runs, so the rows stay open.
+
+Drift point at slow and -40 C
+   With the shortened dco bench the -35 C operating point at slow still failed, now with a singular matrix at
+   xmo1 (an input device of the fine servo's OTA) after every stepping method, while -45 C converged. The drift
+   is now taken 5 K below the corner's temperature, which converged at tt, slow, fast, slow and -40 C and fast
+   and hot. At tt it gives -6.08 MHz/K against -6.07 taken 5 K above. Both crossing rows at slow and -40 C now
+   have figures (1.306 to 4.386 GHz, dco bench, schematic). The cause at -35 C was not traced.
 
 Loop model and its bench
 ------------------------
@@ -664,3 +684,28 @@ Count capture at the top band against light passives (open)
    (band 24 at mid-code, 3.65 GHz at slow_bcs and slow_cold), so the loop does not meet these frequencies.
    The capture_count row is still missed there, because it is held at the corner's top band. A faster GATED
    latch changes the pulse gate of the front end, which is kept as it is at tt.
+
+Jitter estimate
+---------------
+
+.noise under KLU
+   With the KLU option that every signoff run gets, ``.noise`` ended in an error. The ring and pump noise decks
+   set ``.option sparse``.
+
+Sensitivity runs at slow under KLU
+   KLU gave NaN operating points at slow after the injection currents were altered ("Transient op failed"). Both
+   sensitivity decks solve with the sparse solver.
+
+Second pair's ISF
+   Taking the inner pair's ISF unshifted for the second pair put the ring term 0.74 ps high. The cut estimate
+   shifts it by the measured stage delay (about 0.17 cycle).
+
+Stepping every control node
+   A stepped transient on every control node in turn can't settle in a short run, because VSW takes about 25 ns
+   and the servo 15 to 20 ns. Only nd and vg, the two nodes that the ring answers to, are stepped, and the other
+   nodes reach them through DC transfers from operating points.
+
+Devices assigned by a 1 % threshold
+   The threshold put three fine DAC devices on the unit current line and counted the other fine DAC devices at
+   vg alone. Each device is now named by the node where its current enters, found by a walk through the
+   netlist, and counted through nd and vg together with their cross-spectrum from one more noise output.
