@@ -42,6 +42,7 @@ START_PHASES = (0.1, 0.3, 0.5, 0.7)
 # beyond the figures from CODES_FILE in the folder.
 LOCK_TIME_HOOK = "hull_chime.cold_start:lock_time_us"
 CODES_FILE = "measured_codes.json"
+FIGURES_FILE = "model_figures.txt"
 
 JITTER_HOOK = "hull_chime.jitter:model_jitter"
 
@@ -500,7 +501,7 @@ def run(folder, header, netlist, out=sys.stdout):
         else:
             figures["lock_time_us"] = value
 
-        # A failed lock-code run leaves its own figures out, so only its rows go without a figure.
+        # A failed lock-code run leaves its own figures out and fails the bench at the end.
         failed = []
         for job, future in runs:
             try:
@@ -524,6 +525,7 @@ def run(folder, header, netlist, out=sys.stdout):
         except BenchError as error:
             print(f"error: jitter_ps is not printed: {error}", file=out)
             print(f"bench_model: {error}", file=sys.stderr)
+            failed.append(JITTER_HOOK)
             jitter = {}
         if jitter is None:
             print(f"note: jitter_ps is not printed, {JITTER_HOOK} is not built yet", file=out)
@@ -538,6 +540,11 @@ def run(folder, header, netlist, out=sys.stdout):
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=out)
+    Path(folder, FIGURES_FILE).write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+
+    # A failed simulation fails the bench, as the sign-off asks, after the other figures are printed.
+    if failed:
+        raise BenchError(f"{', '.join(failed)} failed")
     return figures
 
 

@@ -531,45 +531,51 @@ def test_whole_bench_on_stand_ins(tmp_path, monkeypatch, lock_code_jobs):
     # the RTL's cold start around the stand-ins, in Icarus
     assert 7.5 < figures["lock_time_us"] < 9.5
     assert "lock_time_us = " in printed
+    assert (tmp_path / bench_model.FIGURES_FILE).read_text().splitlines()[0].startswith("lock_band = ")
     record = json.loads((tmp_path / bench_model.CODES_FILE).read_text())
     assert len(record["dco"]) == figures["dco_runs"]
     assert len(record["tdc"]) == figures["tdc_points"]
 
 
-def test_a_failed_lock_code_job_leaves_only_its_figures_out(tmp_path, monkeypatch, lock_code_jobs):
+def test_a_failed_lock_code_job_fails_the_bench_after_the_other_figures(tmp_path, monkeypatch, lock_code_jobs):
     monkeypatch.setattr(bench_model, "Simulator", lambda folder, header, netlist: StandIn(Path(folder)))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     lock_code_jobs(failing="short")
     out = io.StringIO()
-    figures = bench_model.run(tmp_path, "header.spice", "cells.spice", out)
-    assert "error: hull_chime_test_jobs:short: short failed" in out.getvalue()
-    assert "short_figure" not in figures
-    assert "bandwidth_mhz" in figures and "lock_time_us" in figures
+    with pytest.raises(BenchError, match="short"):
+        bench_model.run(tmp_path, "header.spice", "cells.spice", out)
+    printed = out.getvalue()
+    assert "error: hull_chime_test_jobs:short: short failed" in printed
+    assert "short_figure" not in printed
+    assert "bandwidth_mhz = " in printed and "lock_time_us = " in printed
 
 
-def test_a_failed_jitter_run_leaves_the_jitter_out(tmp_path, monkeypatch, lock_code_jobs):
+def test_a_failed_jitter_run_fails_the_bench_without_jitter(tmp_path, monkeypatch, lock_code_jobs):
     monkeypatch.setattr(bench_model, "Simulator", lambda folder, header, netlist: StandIn(Path(folder)))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     lock_code_jobs(failing="long")
     monkeypatch.setattr(bench_model, "JITTER_HOOK", "hull_chime_test_jobs:jitter")
     out = io.StringIO()
-    figures = bench_model.run(tmp_path, "header.spice", "cells.spice", out)
+    with pytest.raises(BenchError, match="long"):
+        bench_model.run(tmp_path, "header.spice", "cells.spice", out)
     printed = out.getvalue()
     assert "error: jitter_ps is not printed, hull_chime_test_jobs:long failed" in printed
-    assert "jitter_ps" not in figures and "jitter_ps = " not in printed
-    assert figures["short_figure"] == pytest.approx(figures["lock_band"] + figures["lock_fine"] / 1000)
+    assert "jitter_ps = " not in printed
+    assert "short_figure = " in printed
 
 
-def test_a_jitter_hook_that_fails_leaves_the_jitter_out(tmp_path, monkeypatch, lock_code_jobs):
+def test_a_jitter_hook_that_fails_fails_the_bench(tmp_path, monkeypatch, lock_code_jobs):
     monkeypatch.setattr(bench_model, "Simulator", lambda folder, header, netlist: StandIn(Path(folder)))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     lock_code_jobs()
     monkeypatch.setattr(bench_model, "JITTER_HOOK", "hull_chime.jitter:model_jitter")
     out = io.StringIO()
-    figures = bench_model.run(tmp_path, "header.spice", "cells.spice", out)
-    assert "error: jitter_ps is not printed" in out.getvalue()
-    assert not any(name.startswith("jitter") for name in figures)
-    assert "lock_time_us" in figures
+    with pytest.raises(BenchError, match="jitter"):
+        bench_model.run(tmp_path, "header.spice", "cells.spice", out)
+    printed = out.getvalue()
+    assert "error: jitter_ps is not printed" in printed
+    assert "jitter_ps = " not in printed
+    assert "lock_time_us = " in printed
 
 
 def test_a_missing_lock_code_job_fails_the_bench(tmp_path, monkeypatch, lock_code_jobs):
