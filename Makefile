@@ -5,7 +5,7 @@ VENV := build/venv
 BIN := $(abspath $(VENV))/bin
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all setup logic tables test model loop loop-full settle-slow settle-fast locked jitter crossings crossing-runs signoff pending clean
+.PHONY: all setup logic tables test model loop loop-full settle-tt settle-slow settle-fast step-open locked jitter crossings crossing-runs signoff pending clean
 
 all: setup logic
 
@@ -28,20 +28,22 @@ test: setup logic
 model: setup logic
 	signoff sim signoff/hull_chime.toml model --corner tt --samples 0
 
-# the settling run of the closed loop on transistors at tt, 80 reference cycles as in CI
-loop: setup logic
-	signoff sim signoff/hull_chime.toml loop --corner tt
+# the settling run of the closed loop on transistors at tt for the model's whole settling time
+# (145 cycles, over two hours of one core), outside CI
+SETTLING_CONFIG := benches/settling/settling.toml
 
-# the same run for the model's whole settling time (145 cycles, over two hours of one core)
-loop-full: setup logic
-	signoff sim signoff/hull_chime.toml loop --corner tt --at run_cycles=145 --out build/signoff/loop_full
+loop loop-full: setup logic
+	signoff sim $(SETTLING_CONFIG) settling --corner tt --out build/signoff/loop_full
 
-# the settling runs at slow and fast, on the blocks measured and fitted at the corner
-settle-slow: setup logic
-	signoff sim signoff/hull_chime.toml loop --corner slow --out build/signoff/settle_slow
+# the CI loop bench at one corner: the phase-step run on transistors beside the block runs
+# and the behavioural settling run
+settle-tt settle-slow settle-fast: settle-%: setup logic
+	signoff sim signoff/hull_chime.toml loop --corner $* --out build/signoff/settle_$*
 
-settle-fast: setup logic
-	signoff sim signoff/hull_chime.toml loop --corner fast --out build/signoff/settle_fast
+# the open-loop run of the step deck from its presets, for python3 -m hull_chime.step_presets
+step-open: setup logic
+	signoff sim $(SETTLING_CONFIG) step_open --corner $(CORNER) --samples 0 --at close_at=1 --at stop_ns=62 \
+	  --out build/signoff/step_open_$(CORNER)
 
 locked: setup logic
 	signoff sim signoff/hull_chime.toml locked --corner tt

@@ -33,11 +33,10 @@
 + "+preset_band=7" "+preset_fine=79" "+phase_log"])
 
 * Length in reference cycles. The model's settling time for this loop is 1.11 us to 5 %,
-* and with the 32 judged cycles the run should last 145 cycles (make loop-full), but that
-* costs over two hours of one core with the loop's 820 MOSFETs, so CI runs 80 cycles.
-* The presets and the REF timing are the typical corner's, and the loop bench runs this
-* deck at tt alone (benches/settle.sp serves slow and fast).
-.param run_cycles=80
+* and with the 32 judged cycles the run lasts 145 cycles. That costs over two hours of one
+* core with the loop's 820 MOSFETs, so the run is kept out of CI (make loop). The presets
+* and the REF timing are the typical corner's, and the bench runs this deck at tt alone.
+.param run_cycles=145
 .param run_length={run_cycles}
 .param tstop={run_length * 10n}
 .tran 8.333p {tstop} 0 8.333p

@@ -1,4 +1,4 @@
-* hull-chime settling run at slow and fast: behavioural DCO, dividers and TDC around the loop logic
+* hull-chime settling run: behavioural DCO, dividers and TDC around the loop logic
 * The loop bench puts the corner's header ahead of this deck with settle_fit.inc, which it
 * writes into the run folder. That file holds the fits to the blocks measured at the corner
 * (bdf, the DCO's frequency offset against the fine code, and bcodereal, the TDC's code

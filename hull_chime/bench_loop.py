@@ -1,22 +1,22 @@
-"""Loop bench: the settling run at the corner, its lock error and its agreement with the model."""
+"""Loop bench: the behavioural settling run and the transistor phase-step run at the corner."""
 
 import math
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-from hull_chime import agreement, bench_model, bench_tdc, loop_model, measure
+from hull_chime import agreement, bench_model, bench_tdc, fine_step, loop_model, measure, step_run
 
 ROOT = Path(__file__).resolve().parent.parent
 TRANSISTOR_DECK = ROOT / "benches" / "loop.sp"
 BEHAVIOURAL_DECK = ROOT / "benches" / "settle.sp"
 COSIM_IMAGE = ROOT / "build" / "logic" / "loop_cosim.vvp"
 COSIM_LINK = "cosim_image"
-TRANSISTOR_CORNERS = ("tt",)
 
 THRESHOLD = 0.6
 EDGES_FILE = "loop_edges.txt"
@@ -102,14 +102,23 @@ def start_run(simulator, name, text):
 
 
 def finish_run(name, process, folder, log):
-    status = process.wait()
+    """Wait for a run and return its folder and its CPU time in seconds."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    status = process.returncode
     log.close()
     text = (folder / "run.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if bench_model.ERROR_LINE.search(line)]
     if status != 0 or errors:
         detail = errors[0].strip() if errors else f"exit status {status}"
         raise LoopBenchError(f"{name}: the simulation failed: {detail} (see {folder / 'run.log'})")
-    return folder
+    return folder, usage.ru_utime + usage.ru_stime
+
+
+def stop_run(process, log):
+    process.kill()
+    process.wait()
+    log.close()
 
 
 # fits of the blocks
@@ -266,7 +275,7 @@ def comparison_model(kdco_hz_per_code, tdc_step_s, settings):
 # runs
 
 def run_transistors(simulator, run_cycles, out, problems):
-    """tt: the whole loop on transistors, with K_DCO and the TDC measured alongside it."""
+    """tt, outside CI: the whole loop on transistors settling, with K_DCO and the TDC measured alongside it."""
     settings = logic_settings(TRANSISTOR_DECK.read_text())
     band, fine = settings["preset_band"], settings["preset_fine"]
     loop = start_run(simulator, "loop", transistor_text(simulator, run_cycles))
@@ -276,25 +285,24 @@ def run_transistors(simulator, run_cycles, out, problems):
         kdco = (dco.frequency_hz(band, high) - dco.frequency_hz(band, low)) / (high - low)
         intervals, codes, transfer = bench_model.measure_tdc(simulator)
     except BaseException:
-        loop[0].kill()
-        loop[0].wait()
-        loop[2].close()
+        stop_run(loop[0], loop[2])
         raise
     window = tdc_window(intervals, codes, settings["divide_ratio"] * REFERENCE_HZ)
     print(f"blocks at the preset: K_DCO {kdco / 1e6:.4f} MHz per code over codes {low} to {high} of band {band}, "
           f"TDC step {window['step_s'] * 1e12:.3f} ps over the window (whole sweep {transfer['step_ps']:.3f} ps)",
           file=out, flush=True)
-    folder = finish_run("loop", *loop)
+    folder, seconds = finish_run("loop", *loop)
     dco_edges, ref_edges, n = transistor_edges(folder)
     model = comparison_model(kdco, window["step_s"], settings)
     figures = run_figures(dco_edges, ref_edges, n, folder / PHASE_FILE, model, problems)
     figures.update({"kdco_mhz_per_code": kdco / 1e6, "tdc_step_ps": window["step_s"] * 1e12,
-                    "preset_band": band, "preset_fine": fine, "transistor_run": 1})
+                    "preset_band": band, "preset_fine": fine, "transistor_run": 1,
+                    "settling_cpu_min": seconds / 60})
     return figures
 
 
-def run_behavioural(simulator, vdd, run_cycles, out, problems):
-    """slow and fast: DCO, dividers and TDC fitted to their runs at the corner, the logic in d_cosim."""
+def run_behavioural(simulator, vdd, run_cycles, out, problems, sweep):
+    """DCO, dividers and TDC fitted to their runs at the corner, the logic in d_cosim."""
     target_hz = DIVIDE_RATIO * REFERENCE_HZ
     dco = bench_model.Dco(simulator)
     found = bench_model.measure_dco(dco, target_hz)
@@ -306,7 +314,7 @@ def run_behavioural(simulator, vdd, run_cycles, out, problems):
           f"K_DCO {kdco / 1e6:.4f} MHz per code over 64 codes, {local / 1e6:.4f} over 16, "
           f"{len(codes)} codes of the band measured", file=out, flush=True)
 
-    intervals, codes_swept, transfer = bench_model.measure_tdc(simulator)
+    intervals, codes_swept, transfer = sweep
     window = tdc_window(intervals, codes_swept, target_hz)
     print(f"TDC over the window: step {window['step_s'] * 1e12:.3f} ps, codes {window['code_shortest']:.0f} "
           f"to {window['code_longest']:.0f}, blanking {window['blanking_s'] * 1e12:.0f} ps "
@@ -341,10 +349,58 @@ def run_behavioural(simulator, vdd, run_cycles, out, problems):
     folder = simulator.run("settle", BEHAVIOURAL_DECK, includes=[fit])
     dco_edges, ref_edges = behavioural_edges(folder, vdd, band)
     figures = run_figures(dco_edges, ref_edges, DIVIDE_RATIO, folder / PHASE_FILE, model, problems)
-    figures.update({"kdco_mhz_per_code": local / 1e6, "tdc_step_ps": window["step_s"] * 1e12,
-                    "preset_band": band, "preset_fine": fine, "settling_run_cycles": run_cycles,
-                    "transistor_run": 0})
+    figures = {name if name == "lock_error_ps" else f"settle_{name}": value for name, value in figures.items()}
+    figures.update({"settle_kdco_mhz_per_code": local / 1e6, "settle_tdc_step_ps": window["step_s"] * 1e12,
+                    "settle_preset_band": band, "settle_preset_fine": fine, "settling_run_cycles": run_cycles})
     return figures
+
+
+# phase-step run
+
+def step_blocks(simulator, settings, sweep, out):
+    """K_DCO over 16 codes, the TDC step where the loop locks and the fine step, at the step run's preset."""
+    band, fine = settings["preset_band"], settings["preset_fine"]
+    lock_hz = settings["divide_ratio"] * REFERENCE_HZ
+    dco = bench_model.Dco(simulator)
+    low, high = fine - LOCAL_SPAN // 2, fine + LOCAL_SPAN // 2
+    kdco = (dco.frequency_hz(band, high) - dco.frequency_hz(band, low)) / (high - low)
+    if not kdco > 0:
+        raise LoopBenchError(f"K_DCO around fine code {fine} is not positive")
+    gain = settings["tdc_step"] / 2 ** TDC_GAIN_BITS
+    intervals, codes, _ = sweep
+    step_s = bench_model.lock_step_s(intervals, codes, gain, {"lock_ghz": lock_hz / 1e9},
+                                     target_cycles=settings["target_fraction"] / 2 ** TARGET_BITS)
+    response = fine_step.measure_step(simulator, band, fine)
+    print(f"blocks at the step run's preset, band {band} fine {fine}: K_DCO {kdco / 1e6:.4f} MHz per code "
+          f"over codes {low} to {high}, TDC step {step_s * 1e12:.3f} ps where the loop locks, fine step "
+          f"{response['final_hz'] / 1e6:+.3f} MHz settling in {response['settle_s'] * 1e9:.1f} ns, "
+          f"taps {', '.join(f'{tap:+.3f}' for tap in response['taps'])}", file=out, flush=True)
+    return kdco, step_s, response
+
+
+def step_figures(folder, settings, blocks, out):
+    kdco, step_s, response = blocks
+    alpha_bits, rho_bits = bench_model.rtl_fraction_bits()
+    model = step_run.comparison_model(kdco, step_s, settings, response["taps"], alpha_bits, rho_bits)
+    run = step_run.read_run(folder)
+    step = -step_run.STEP_PERIODS
+    result = step_run.compare(run, model, step)
+    print("cycle  edges  model  (phase error in DCO cycles, from the loading edge)", file=out)
+    for cycle, (measured, modelled) in enumerate(zip(result.pop("edge_errors"), result.pop("model_errors"))):
+        print(f"{cycle:5d} {measured:+.4f} {modelled:+.4f}", file=out)
+    ideal = step_run.comparison_model(kdco, step_s, settings, None, alpha_bits, rho_bits)
+    ideal_result = step_run.compare(run, ideal, step)
+    cases = step_run.model_cases(model, step)
+    print(f"model cases on this set-up: a 1.5-cycle lag moves the response by {cases['lag_1p5_cycles_pct']:.1f} % "
+          f"of the step, a loop gain 20 % high by {cases['gain_high_20_pct']:.1f} % and 20 % low by "
+          f"{cases['gain_low_20_pct']:.1f} %", file=out)
+    result.update({
+        "ideal_dco_agreement_pct": ideal_result["model_agreement_pct"],
+        "step_kdco_mhz_per_code": kdco / 1e6, "step_tdc_lock_step_ps": step_s * 1e12,
+        "step_preset_band": settings["preset_band"], "step_preset_fine": settings["preset_fine"],
+        "step_fine_settle_ns": response["settle_s"] * 1e9, "step_fine_wrong_way_pct": response["wrong_way"] * 100,
+        "step_fine_lag_cycles": model.lag_cycles(), **cases})
+    return result
 
 
 def environment():
@@ -359,15 +415,33 @@ def environment():
 
 
 def run(folder, header, netlist, corner, vdd, run_cycles=None, out=sys.stdout):
+    """The CI bench: lock error from the behavioural run, model agreement from the transistor step run.
+
+    The step run starts first and the block runs and the behavioural run go on
+    beside it, one ngspice process each.
+    """
     simulator = bench_model.Simulator(folder, header, netlist)
     problems = []
-    if corner in TRANSISTOR_CORNERS:
-        print("settling run: every analog block on transistors", file=out, flush=True)
-        figures = run_transistors(simulator, run_cycles, out, problems)
-    else:
+    settings = step_run.preset_settings(vdd)
+    print(f"phase-step run at {corner}: every analog block on transistors, logic in d_cosim, started in lock "
+          f"in the wide gear, REF one DCO period late from the edge after loading", file=out, flush=True)
+    step = start_run(simulator, "step", step_run.deck_text(simulator, COSIM_LINK))
+    started = time.monotonic()
+    try:
+        sweep = bench_model.measure_tdc(simulator)
+        blocks = step_blocks(simulator, settings, sweep, out)
         print("settling run: behavioural DCO, dividers, pulse gate and TDC fitted at the corner, "
               "logic in d_cosim", file=out, flush=True)
-        figures = run_behavioural(simulator, vdd, run_cycles, out, problems)
+        figures = run_behavioural(simulator, vdd, run_cycles, out, problems, sweep)
+    except BaseException:
+        stop_run(step[0], step[2])
+        raise
+    print(f"lock_error_ps comes from the behavioural settling run, model_agreement_pct from the "
+          f"transistor step run", file=out, flush=True)
+    step_folder, seconds = finish_run("step", *step)
+    figures.update(step_figures(step_folder, settings, blocks, out))
+    figures.update({"step_run_cpu_min": seconds / 60,
+                    "step_run_wall_min": (time.monotonic() - started) / 60})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=out)
     if problems:
@@ -375,11 +449,31 @@ def run(folder, header, netlist, corner, vdd, run_cycles=None, out=sys.stdout):
     return figures
 
 
-def main():
+def run_settling(folder, header, netlist, corner, vdd, run_cycles=None, out=sys.stdout):
+    """The transistor settling run, kept out of CI (make loop)."""
+    if corner != "tt":
+        raise LoopBenchError(f"the transistor settling run's presets are the typical corner's, not {corner}")
+    simulator = bench_model.Simulator(folder, header, netlist)
+    problems = []
+    print("settling run: every analog block on transistors", file=out, flush=True)
+    figures = run_transistors(simulator, run_cycles, out, problems)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", file=out)
+    if problems:
+        raise LoopBenchError("; ".join(problems))
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["settling"]):
+        print("usage: python3 -m hull_chime.bench_loop [settling]", file=sys.stderr)
+        return 2
+    bench = run_settling if argv else run
     try:
-        run(*environment())
+        bench(*environment())
     except (LoopBenchError, bench_model.BenchError, agreement.AgreementError, loop_model.LoopError,
-            ValueError) as error:
+            fine_step.FineStepError, step_run.StepRunError, ValueError) as error:
         print(f"bench_loop: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hull_chime import bench_dco, bench_tdc, lms, locked_presets, loop_model, measure
+from hull_chime import bench_dco, bench_tdc, fine_step, lms, locked_presets, loop_model, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -433,16 +433,20 @@ def run(folder, header, netlist, out=sys.stdout):
     oscillator = Dco(simulator)
     # The TDC sweep needs nothing from the DCO runs, so it runs beside them, one ngspice
     # process each: the bench takes about half the time on two cores.
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         sweep = pool.submit(measure_tdc, simulator)
         dco = measure_dco(oscillator)
+        step = pool.submit(fine_step.measure_step, simulator, dco["lock_band"], dco["lock_fine"])
         print(f"DCO locks at band {dco['lock_band']}, fine {dco['lock_fine']} ({dco['lock_ghz']:.4f} GHz), "
               f"K_DCO {dco['kdco_mhz_per_code']:.4f} MHz per code over 64 codes, "
               f"{dco['kdco_local_mhz_per_code']:.4f} over 16", file=out, flush=True)
         intervals, codes, tdc = sweep.result()
+        response = step.result()
     write_codes(Path(folder) / CODES_FILE, oscillator.measured, intervals, codes)
     learnt = trimmed_gain(intervals, codes, dco)
     model, figures = loop_figures(dco, lock_step_s(intervals, codes, learnt, dco), fraction_bits, learnt)
+    # bandwidth_mhz and peaking_db carry the DCO's measured fine step from here on
+    figures.update(fine_step.loop_figures(response, model))
     largest, errors = trimmed_gain_error_pct(intervals, codes, dco)
 
     measured = {**dco, "tdc_step_ps": tdc["step_ps"], "tdc_offset_lsb": tdc["offset_lsb"],

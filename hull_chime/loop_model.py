@@ -111,10 +111,20 @@ class LoopModel:
     g / tdc_step_cycles. The open loop is then
 
         G(z) = (g / step) * K_DCO * T_ref * ((alpha + rho) z - alpha) / ((z - 1)^2 z^L)
+
+    A DCO that does not answer a code at once is carried by dco_taps d_j, the
+    share of a code's frequency change that first counts j reference periods
+    after it reaches the DCO (fine_step.taps makes them from the measured fine
+    step, and they add up to 1). The last line of the recursion becomes
+
+        phi[k + 1] = phi[k] + K_DCO * T_ref * sum_j d_j FINE[k - L - j]
+
+    and G(z) takes the factor D(z) = sum_j d_j z^-j. A negative d_0 is a start
+    the wrong way, and sum_j j d_j is the lag in reference cycles.
     """
 
     def __init__(self, kdco_hz_per_code, tdc_step_cycles, alpha, rho, latency_cycles=2,
-                 reference_hz=REFERENCE_HZ, tdc_gain_cycles=None):
+                 reference_hz=REFERENCE_HZ, tdc_gain_cycles=None, dco_taps=None):
         self.kdco_hz_per_code = _number("kdco_hz_per_code", kdco_hz_per_code)
         if self.kdco_hz_per_code == 0:
             raise LoopError("kdco_hz_per_code is zero")
@@ -129,12 +139,13 @@ class LoopModel:
         self.reference_hz = _positive("reference_hz", reference_hz)
         self.period_s = 1 / self.reference_hz
 
+        self.dco_taps = _taps(dco_taps)
         self.detector_gain = self.tdc_gain_cycles / self.tdc_step_cycles
         self.dco_gain = self.kdco_hz_per_code * self.period_s
 
         gain = self.detector_gain * self.dco_gain
-        numerator = [gain * (self.alpha + self.rho), -gain * self.alpha]
-        denominator = np.polymul([1.0, -2.0, 1.0], [1.0] + [0.0] * self.latency_cycles)
+        numerator = np.polymul([gain * (self.alpha + self.rho), -gain * self.alpha], self.dco_taps)
+        denominator = np.polymul([1.0, -2.0, 1.0], [1.0] + [0.0] * (self.latency_cycles + self.dco_taps.size - 1))
         self.open_tf = control.tf(numerator, denominator, self.period_s)
         # With rho = 0 the integrator's pole at z = 1 cancels against the
         # proportional zero, and it would read as a marginal pole if kept.
@@ -210,6 +221,10 @@ class LoopModel:
 
     # time responses
 
+    def lag_cycles(self):
+        """Mean delay of the DCO's answer beyond the latency, in reference cycles."""
+        return float(np.dot(np.arange(self.dco_taps.size), self.dco_taps))
+
     def phase_step_response(self, cycles, step_cycles=START_STEP_CYCLES, quantised=False, drift_cycles=0.0):
         """Phase error e[k] that the logic sees after a phase step at edge 0, in DCO cycles.
 
@@ -226,17 +241,34 @@ class LoopModel:
         step = _number("step_cycles", step_cycles)
         if step == 0:
             raise LoopError("step_cycles is zero")
+        return self.response(np.full(int(cycles), step), quantised=quantised, drift_cycles=drift_cycles)
+
+    def response(self, reference_cycles, quantised=False, drift_cycles=0.0, with_phase=False):
+        """Phase error e[k] for a reference phase r[k] given at every edge, in DCO cycles.
+
+        The DCO starts at phase 0 with its code at the preset, so e[0] = r[0],
+        and drift_cycles is added to its phase every period from edge 0 on.
+        with_phase=True also returns the DCO phase phi[k] at each edge.
+        """
+        reference = np.asarray(reference_cycles, dtype=float)
+        if reference.ndim != 1 or reference.size == 0:
+            raise LoopError("the reference phase must be a 1-D array of one or more edges")
+        if not np.all(np.isfinite(reference)):
+            raise LoopError("the reference phase holds NaN or infinity")
         drift = _number("drift_cycles", drift_cycles)
 
         phase = 0.0
         integrator = 0.0
         residue = 0.0
         in_flight = [0.0] * self.latency_cycles
-        errors = np.empty(int(cycles))
-        for k in range(int(cycles)):
+        applied = [0.0] * self.dco_taps.size
+        errors = np.empty(reference.size)
+        phases = np.empty(reference.size)
+        for k, target in enumerate(reference):
+            phases[k] = phase
             if quantised:
                 codes = math.floor(phase / self.tdc_step_cycles + 0.5)
-                error = step - self.tdc_gain_cycles * codes
+                error = target - self.tdc_gain_cycles * codes
                 error = _floor_to(min(max(error, -FILTER_ERROR_LIMIT), FILTER_ERROR_LIMIT), FILTER_FRACTION_BITS)
                 integrator += _floor_to(self.rho * error, INTEGRATOR_FRACTION_BITS)
                 fine = _floor_to(integrator + self.alpha * error, FINE_FRACTION_BITS)
@@ -246,16 +278,19 @@ class LoopModel:
                 residue -= carry
                 fine = whole + carry
             else:
-                error = step - self.detector_gain * phase
+                error = target - self.detector_gain * phase
                 integrator += self.rho * error
                 fine = integrator + self.alpha * error
             errors[k] = error
             in_flight.append(fine)
-            phase += self.dco_gain * in_flight.pop(0) + drift
+            applied.insert(0, in_flight.pop(0))
+            applied.pop()
+            phase += self.dco_gain * float(np.dot(self.dco_taps, applied)) + drift
             if not math.isfinite(phase) or abs(phase) > 1e6:
                 errors[k + 1:] = np.inf
+                phases[k + 1:] = np.inf
                 break
-        return errors
+        return (errors, phases) if with_phase else errors
 
     def settling_time_s(self, tolerance=0.02, step_cycles=START_STEP_CYCLES, longest_cycles=20000):
         """Time after which the phase error stays within tolerance of the step."""
@@ -273,6 +308,20 @@ class LoopModel:
         return (last + 1) * self.period_s
 
 
+def _taps(taps):
+    if taps is None:
+        return np.array([1.0])
+    try:
+        values = np.asarray(taps, dtype=float)
+    except (TypeError, ValueError):
+        raise LoopError(f"dco_taps must be numbers, got {taps!r}") from None
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise LoopError("dco_taps must be a 1-D list of finite numbers")
+    if abs(values.sum() - 1) > 1e-6:
+        raise LoopError(f"dco_taps add up to {values.sum():.6f}, not 1")
+    return values
+
+
 def _floor_to(value, fraction_bits):
     scale = 2 ** fraction_bits
     return math.floor(value * scale) / scale
@@ -280,7 +329,7 @@ def _floor_to(value, fraction_bits):
 
 def design_model(kdco_hz_per_code, tdc_step_cycles, latency_cycles=2, reference_hz=REFERENCE_HZ,
                  measured_kdco_hz_per_code=None, alpha_fraction_bits=None, rho_fraction_bits=None,
-                 tdc_gain_cycles=None):
+                 tdc_gain_cycles=None, dco_taps=None):
     """The loop after calibration.
 
     The gains follow the design natural frequency and damping, scaled by the
@@ -295,4 +344,4 @@ def design_model(kdco_hz_per_code, tdc_step_cycles, latency_cycles=2, reference_
     if rho_fraction_bits is not None:
         rho = quantise_gain(rho, rho_fraction_bits)
     return LoopModel(kdco_hz_per_code, tdc_step_cycles, alpha, rho, latency_cycles, reference_hz,
-                     tdc_gain_cycles=tdc_gain_cycles)
+                     tdc_gain_cycles=tdc_gain_cycles, dco_taps=dco_taps)

@@ -9,6 +9,7 @@ import pytest
 
 from hull_chime import bench_model, lms
 from hull_chime.bench_model import BenchError
+import fine_step_waves
 
 KDCO = 0.461e6
 
@@ -413,6 +414,8 @@ class StandIn:
             band = sum(parameters[f"band{bit}"] << bit for bit in range(5))
             fine = sum(parameters[f"fine{bit}"] << bit for bit in range(8))
             write_dco_run(folder, 1.8e9 * 1.028 ** band + self.kdco * (fine - 128))
+        elif deck.name == "fine_step.sp":
+            fine_step_waves.write(folder, step_hz=-self.kdco, tau=2e-9)
         else:
             assert [Path(path).name for path in includes] == ["tdc_front_end.spice", "tdc.spice"]
             codes = np.clip(np.floor((TDC_INTERVALS - 50e-12) / self.step), 0, 127)
@@ -466,6 +469,10 @@ def test_whole_bench_on_stand_ins(tmp_path, monkeypatch):
     assert figures["peaking_db"] < 1.2
     assert figures["tdc_gain_error_pct"] < 2
     assert "bandwidth_mhz = " in printed and "tdc_gain_error_pct = " in printed
+    # a stand-in DCO that settles in a few ns moves the bandwidth a little
+    assert figures["fine_settle_ns"] == pytest.approx(2 * np.log(20), abs=0.5)
+    assert figures["bandwidth_ideal_dco_mhz"] < figures["bandwidth_mhz"] < figures["bandwidth_ideal_dco_mhz"] + 0.1
+    assert "fine_wrong_way_pct = 0" in printed
     # the RTL's cold start around the stand-ins, in Icarus
     assert 7.5 < figures["lock_time_us"] < 9.5
     assert "lock_time_us = " in printed

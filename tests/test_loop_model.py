@@ -206,3 +206,44 @@ def test_frequencies_outside_the_sampled_band_fail():
         model.phase_step_response(0)
     with pytest.raises(LoopError):
         model.settling_time_s(tolerance=1.5)
+
+
+# DCO taps
+
+def two_cycle_model(**options):
+    alpha, rho = loop_model.gains_for(None, 1.2, 0.9e6, 2)
+    return loop_model.LoopModel(0.9e6, 0.015, alpha, rho, 2, **options)
+
+
+def test_a_tap_one_period_late_is_one_more_cycle_of_latency():
+    late = two_cycle_model(dco_taps=[0.0, 1.0])
+    alpha, rho = loop_model.gains_for(None, 1.2, 0.9e6, 2)
+    three = loop_model.LoopModel(0.9e6, 0.015, alpha, rho, 3)
+    assert late.phase_step_response(40, 0.2) == pytest.approx(three.phase_step_response(40, 0.2), abs=1e-12)
+    assert late.bandwidth_hz() == pytest.approx(three.bandwidth_hz(), rel=1e-6)
+    assert late.lag_cycles() == 1.0
+
+
+def test_a_wrong_way_start_widens_the_loop():
+    prompt = two_cycle_model()
+    wrong = two_cycle_model(dco_taps=[-0.12, 0.96, 0.14, 0.02])
+    assert wrong.lag_cycles() == pytest.approx(1.3)
+    assert wrong.bandwidth_hz() > prompt.bandwidth_hz() + 0.2e6
+    assert wrong.peaking_db() > prompt.peaking_db()
+
+
+@pytest.mark.parametrize("taps", [[0.5, 0.4], [], [1.0, float("nan")], [[1.0]], "one"])
+def test_taps_that_do_not_add_up_to_one_fail(taps):
+    with pytest.raises(LoopError):
+        two_cycle_model(dco_taps=taps)
+
+
+def test_response_takes_a_reference_at_every_edge():
+    model = two_cycle_model()
+    reference = np.full(30, 0.2)
+    assert model.response(reference) == pytest.approx(model.phase_step_response(30, 0.2))
+    errors, phase = model.response(reference, drift_cycles=0.01, with_phase=True)
+    assert phase[0] == 0 and phase[1] == pytest.approx(0.01)
+    assert errors == pytest.approx(reference - model.detector_gain * phase)
+    with pytest.raises(LoopError):
+        model.response([])

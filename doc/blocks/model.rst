@@ -102,6 +102,56 @@ those steps a 0.2-cycle phase step ends in a limit cycle of about one TDC step.
 preset code. The loop bench compares its settling runs with the exact recursion from the
 run's own step and drift (see the settling run's note).
 
+DCO fine step
+-------------
+
+The equations above assume that a new fine code moves the DCO's frequency at once. The present DCO
+does not do that, because most of the fine gain reaches the ring through the swing servo. After a
+one-code step down at tt the ring first runs about 0.3 MHz faster for 8 ns and reaches its new
+frequency only after about 20 ns, two reference cycles. The model therefore carries the step
+response that the model bench measures.
+
+Let H[j] be the mean frequency change over reference period j after a code step, as a share of
+the final change. The DCO line of the recursion becomes
+
+.. code-block:: text
+
+   phi[k+1] = phi[k] + K_DCO * T_ref * sum_j d_j FINE[k - L - j]      d_j = H[j] - H[j-1]
+
+and G(z) gains the factor D(z) = sum_j d_j z^-j. The taps d_j add up to 1, a prompt DCO has
+d = (1), and a negative d_0 is a start the wrong way. sum_j j d_j is the extra lag in reference
+cycles. ``LoopModel(..., dco_taps=...)`` takes them, and ``hull_chime/fine_step.py`` makes them
+from the run below, so the model follows whatever the DCO does after its next change.
+
+The deck ``benches/model/fine_step.sp`` holds two copies of the DCO, each with its own bias and
+its CML-to-CMOS load, at the lock band and fine code. One copy steps one code down at 20 ns, and
+the run lasts 60 ns at 50 points a 3.2 GHz cycle (about 2 minutes of one core). Both copies share
+one time grid, so their phase difference is the step's own answer and the trapezoidal error of
+the ring drops out. The bench reads that difference at every DCO edge and takes its slope over a
+sliding 1 ns. The final change is the slope over the last 10 ns, and the run fails if it still
+moves by more than 2.5 % across that window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - fine_step_mhz
+     - final frequency change for one code
+   * - fine_settle_ns
+     - time from the step until the frequency stays within 5 % of its final change
+   * - fine_wrong_way_pct, fine_wrong_way_ns
+     - largest change against the step's direction as a share of the final change, and when it
+       ends
+   * - fine_lag_cycles
+     - sum_j j d_j
+   * - bandwidth_mhz, peaking_db
+     - the calibrated loop with the measured taps (rows loop_bandwidth and loop_peaking)
+   * - bandwidth_ideal_dco_mhz, peaking_ideal_dco_db
+     - the same loop with a prompt DCO, the rows' reading before the fine step was measured
+
+FINE_STEP_RESULTS
+
 LMS of the TDC gain
 -------------------
 
@@ -168,6 +218,8 @@ timing check reads (the gated pulse, RST and the two top plates).
 8. The model runs on the local gain with alpha and rho scaled by the measured K_DCO, rounded to
    the fractional bits that ``rtl/loop_filter.sv`` declares (ALPHA_FRAC, RHO_FRAC), and with the
    g learnt at 1.0 against the step of item 7 in periods of the locked DCO.
+9. The fine-step run (see DCO fine step above) runs at the lock code beside the TDC sweep, and its
+   taps enter the model for bandwidth_mhz and peaking_db.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +241,7 @@ timing check reads (the gated pulse, RST and the two top plates).
    * - alpha, rho, detector_gain
      - the calibrated gains, and g over the step where the loop locks
    * - bandwidth_mhz, peaking_db
-     - the calibrated loop (rows loop_bandwidth and loop_peaking)
+     - the calibrated loop with the DCO's measured fine step (rows loop_bandwidth and loop_peaking)
    * - settling_us, settling_5pct_us
      - time for a 0.2-cycle phase step to settle within 2 % and 5 %
    * - settling_run_ns

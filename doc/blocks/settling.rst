@@ -1,44 +1,109 @@
-Settling run and model agreement
-================================
+Settling run, phase-step run and model agreement
+================================================
 
-The loop bench (``python3 -m hull_chime.bench_loop``) closes the loop from preset codes with a phase
-error of about 0.2 cycle, lets it settle, and prints two figures at every corner: ``lock_error_ps``, the rms
-edge error over the last 32 reference cycles (rows lock_tt and lock), and ``model_agreement_pct``, the
-largest difference between the loop model and the phase error that the logic logged, as a share of the
-first error (row model_agreement). It is a command bench with every block in its cells, so it measures the
-blocks it needs at its own corner through the corner's header and netlist, and shares no result with the
-other benches.
-
-The whole loop on transistors takes about 43 ms of one core a time point, or about 70 minutes for the 80
-reference cycles that CI runs at tt. That is over the 30 minutes a corner that the specification allows for
-a transistor settling run, so at slow and fast the settling run uses behavioural blocks fitted at the corner,
-and the ten locked cycles on transistors at each corner belong to the locked bench.
+The loop bench (``python3 -m hull_chime.bench_loop``) runs two closed loops at every corner, each
+with the product logic in Icarus through d_cosim. A settling run with a behavioural DCO, dividers
+and TDC fitted to their own block runs at the corner gives ``lock_error_ps``, the rms edge error
+over the last 32 reference cycles (rows lock_tt and lock). A short phase-step run with every analog
+block on transistors gives ``model_agreement_pct``, the largest difference between that run and
+the loop model over the step and the 15 cycles after it, as a share of the step (row
+model_agreement). The bench is a command bench with every block in its cells, so it measures what
+it needs at its own corner and shares no result with the other benches.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Settling run
-     - Blocks measured alongside
-     - Length
-   * - tt
-     - ``benches/loop.sp``: every analog block on transistors, logic in d_cosim
-     - K_DCO at the preset band from codes 8 above and below the preset, and the TDC sweep
-     - 80 cycles (``make loop-full`` runs 145)
-   * - slow, fast
-     - ``benches/settle.sp``: behavioural DCO, dividers, pulse gate and TDC, logic in d_cosim
-     - band and fine code for 2.4 GHz, K_DCO around that code, and the TDC sweep
-     - the model's settling time to 5 % plus 40 cycles
+   * - Run
+     - Deck
+     - On transistors
+     - Figures
+     - Length, CPU time
+   * - phase step
+     - ``benches/step.sp`` with ``benches/step_presets.inc``
+     - ``hull_chime_analog``, ``tdc_front_end``, ``tdc`` and ``benches/closed_loop.inc``, as the
+       locked run has them
+     - model_agreement_pct
+     - 192 ns at 50 points a DCO cycle, STEP_CPU
+   * - settling
+     - ``benches/settle.sp`` with ``settle_fit.inc``, which the bench writes
+     - none
+     - lock_error_ps
+     - the model's settling time to 5 % plus 40 cycles, SETTLE_CPU
+   * - block runs
+     - ``benches/model/``: TDC sweep, DCO codes, fine step
+     - each block alone
+     - inputs of both runs
+     - BLOCK_CPU
 
-At tt the transistor run starts first and the block runs go on beside it, so they add about six minutes of
-a second core and no wall time.
+The step run starts first, and the block runs and the settling run go on beside it in a second
+ngspice process, so the bench takes about the step run's time on two cores. The settling run on
+transistors at tt over the model's whole settling time (145 cycles, over two hours of one core) is
+kept out of CI. ``make loop`` (or ``make loop-full``) runs it from ``benches/settling/settling.toml``
+with the deck ``benches/loop.sp``.
 
-Behavioural run
----------------
+Phase-step run
+--------------
 
-The block runs are those of the model bench (``benches/model/``) with the target set to N f_ref = 2.4 GHz.
-The bench turns them into ``settle_fit.inc`` in the run folder, and the deck runs the product logic in
-Icarus through d_cosim with the same bridges as the transistor deck.
+The loop starts in lock at N = 32 (3.2 GHz) and in the wide gear, and REF then moves late by one
+DCO period. The logic is held in reset until 42 ns, so the ring, its bias and the pump reference
+run for 40 ns at the preset code first. It loads its accumulator from the REF edge just after
+40 ns (edge 0), where the DCO edge sits at the mid-window target, so the first error is near zero.
+The bench swaps the REF pulse of ``closed_loop.inc`` for a PWL source whose rising edge 1 and every
+edge after it come 312.5 ps late. The logic sees this as a phase step of -1 cycle at edge 1.
+
+Each corner's presets are in ``benches/step_presets.inc``, written by ``python3 -m
+hull_chime.step_presets`` from the model bench's output at that corner and a 62 ns open-loop run of
+the step deck (``make step-open CORNER=X``). The band and fine code are the model bench's lock
+code, moved by the frequency error of the open-loop run from 40 ns on. alpha, rho, g and the target
+are those of the locked run. REF is placed so that the logic's first REF edge lies the target's
+interval before a DCO edge, which is the locked run's interval less a quarter of a period.
+
+The set-up is chosen so that the run can decide the row:
+
+* In the normal gear the response is slow (fn 0.53 MHz, zeta 1.2), and 15 cycles cover only the
+  start of it. There a 1.5-cycle lag in the DCO moves the response by 12 % of the step and a 20 %
+  loop-gain error by 9 to 11 %, so neither fails a 20 % row. The sequencer runs ACQUIRE in the wide
+  gear (alpha times 2, rho times 4, about 5.4 MHz of bandwidth) for its first 64 cycles, and with
+  ``+wide_gear`` the whole run stays there. In that gear the same lag moves the response by 26 %
+  and the gain error by 14 to 15 %.
+* The step is one DCO cycle, so the TDC's quantisation (about 0.015 cycle) is small against it.
+  In TRACK a step over a quarter cycle would drop lock. ACQUIRE never declares or loses lock in
+  the wide gear (lock_qualify stays low), so the run needs no extra override.
+* The DCO runs at the preset code from before edge 0 until edge 2, where the first new code
+  reaches it. Its drift against N f_ref is read from the DCO edges end to end over those two
+  reference periods, from just after 40 ns, and enters the model as a frequency step at edge 0.
+  The run fails if FINE moved earlier or BAND at all.
+
+The comparison reads the phase error at each REF edge from the DCO edges, as N k less the DCO's
+phase since edge 0, plus the first error that the logic logged. The model is ``LoopModel`` with the
+logic's own g, wide-gear alpha and rho, two cycles of latency and three inputs measured by the
+bench at the step run's preset: K_DCO over codes 8 above and below it, the TDC step where the loop
+locks (the swept points within a quarter period of the target interval), and the DCO's fine-step
+taps (see the loop model page). The bench also prints the agreement with the error that the logic
+logged (``loop_phase.txt``), which reaches 12 cycles after the step in the same run, the agreement
+with a prompt DCO, and the model cases below on the corner's own loop.
+
+.. list-table:: Largest change of the response over the step and 15 cycles, as a share of the step
+   :header-rows: 1
+
+   * - Case
+     - normal gear
+     - wide gear
+   * - DCO answering 1.5 cycles late
+     - 12 %
+     - 26 % (fails the row)
+   * - loop gain 20 % high or low
+     - 9 to 11 %
+     - 14 to 15 %
+
+These come from a plain sampled loop at fn 0.53 MHz, zeta 1.2 and two cycles of latency
+(``tests/test_step_run.py``).
+
+Settling run
+------------
+
+The block runs are those of the model bench (``benches/model/``) with the target set to N f_ref =
+2.4 GHz. The bench turns them into ``settle_fit.inc`` in the run folder.
 
 .. list-table::
    :header-rows: 1
@@ -47,128 +112,38 @@ Icarus through d_cosim with the same bridges as the transistor deck.
      - Model in the deck
      - Fitted from
    * - DCO
-     - excess phase x in cycles against N f_ref, integrating a frequency offset that is piecewise linear in
-       the fine code
-     - the DCO runs in the lock band (seven codes, from the band search, the lock-code search and the
-       two gain spans)
+     - excess phase x in cycles against N f_ref, integrating a frequency offset that is piecewise
+       linear in the fine code
+     - the DCO runs in the lock band (seven codes, from the band search, the lock-code search and
+       the two gain spans)
    * - CML-to-CMOS, divide-by-2, counter and capture
-     - an exact count of the DCO's whole cycles at the gated edge, C = 2R - D as the capture presents it
-     - none, because their delays move every interval alike, and the capture bench shows the count exact at each
-       corner (row capture_count)
+     - an exact count of the DCO's whole cycles at the gated edge, C = 2R - D as the capture
+       presents it
+     - none, because their delays move every interval alike, and the capture bench shows the count
+       exact at each corner (row capture_count)
    * - pulse gate
      - the first DCO edge later than the blanking after REF ends PULSE
-     - the blanking, halfway between the shortest converted interval of the TDC sweep and the point before it
+     - the blanking, halfway between the shortest converted interval of the TDC sweep and the point
+       before it
    * - TDC
      - CODE from the swept transfer, linear between the points of its monotonic run and rounded
      - the TDC sweep (31 intervals from 50 to 860 ps)
 
-The pulse gate and TDC stay behavioural as well. On transistors they would bring the bias and the pump
-reference with them, about 470 MOSFETs, and at the project's 50 points a DCO cycle a 151-cycle run holds
-about 181,000 time points. At 16 us a MOSFET and point that is about 23 minutes of one core, an estimate
-that has not been run, and with the 8 to 10 minutes of block runs it would pass the 30 minutes allowed.
+The phase that the pulse gate and the counter see is taken at the nominal REF edge from the
+present time and frequency, so it does not depend on where in its time step the input bridge sees
+REF cross. CODE and COUNT are held from each rising REF edge, and the logic samples them on the
+next. The run voids itself if BAND leaves the preset band, because only that band is fitted.
 
-The phase that the pulse gate and the counter see is taken at the nominal REF edge from the present time
-and frequency, so it does not depend on where in its time step the input bridge sees REF cross. CODE and
-COUNT are held from each rising REF edge, and the logic samples them on the next, as it samples the SAR.
-The run voids itself if BAND leaves the preset band, because only that band is fitted.
-
-The logic's settings follow the way the tt deck's were made. alpha and rho come from the design natural
-frequency at two cycles of latency (0.53 MHz, damping 1.2) and K_DCO over 64 codes, rounded to the filter's
-fractional bits. g is the TDC step fitted over the loop's window (from the shortest converted interval to
-one 2.4 GHz period later) in DCO periods, and the target is the middle of that window. The preset is the
-lock code, and the start phase is set so that the logic measures 0.2 cycle at the 40 ns REF edge, which
-loads its accumulator.
-
-What the behavioural run leaves out: the DNL of the TDC within the 27 ps between swept points, its runt at
-the shortest pulse, any lag in the DCO's answer to a fine step, supply and bias coupling between blocks, and the
-trapezoidal error of the ring.
-
-Model agreement
----------------
-
-The model is ``LoopModel`` in ``hull_chime/loop_model.py`` with the logic's own alpha, rho and g, two cycles
-of latency, K_DCO over 16 codes around the preset, and the TDC step fitted over the loop's window at the
-corner. It runs from the same start as the simulated loop:
-
-* the phase step is the first error that the logic logged after it closed,
-* the DCO's drift at the preset code is read from the run itself, from the DCO edges of the two reference
-  cycles before FINE first moves, and enters the model as a frequency step at the same edge.
-
-The logged error (``loop_phase.txt``, 12 fractional bits) is compared cycle by cycle with the model's exact
-recursion, over every cycle from the first error to the end of the run, and the figure is the largest
-difference as a share of the first error (``hull_chime/agreement.py``). The logged error moves in whole TDC
-steps, so quantisation alone can give up to half a step (about 3 % of a 0.2-cycle step). At tt the start
-drift matters: the ring runs about 0.65 MHz slow at code 88, which the integrator must take up over the
-response.
-
-With the current-biased converter the tt deck starts at code 79 (benches/loop.sp). In the CI run of commit
-57e2c10 the error fell from 0.155 cycle to within 0.02 cycle in 44 cycles and the lock error was 2.39 ps, but
-the comparison gave 28.6 %. The drift read from the first 50 ns was -0.0054 cycle a period, against about
--0.0036 at the code where the loop settled, so the model keeps a tail that the run does not have. This is open
-(doc/failures.rst).
+alpha and rho come from the two-cycle design (0.53 MHz, damping 1.2) and K_DCO over 64 codes. g is
+the TDC step fitted over the loop's window (from the shortest converted interval to one 2.4 GHz
+period later), and the target is the middle of that window. The preset is the lock code, and the
+start phase is set so that the logic measures 0.2 cycle at the 40 ns REF edge. The run leaves out
+the TDC's DNL between swept points, its runt at the shortest pulse, the DCO's answer to a fine step,
+coupling through supplies and bias, and the trapezoidal error of the ring. For that reason the
+comparison with the model that this run also prints (``settle_model_agreement_pct``) decides
+nothing.
 
 Results
 -------
 
-The runs below are ``make settle-slow`` and ``make settle-fast`` (``signoff sim signoff/hull_chime.toml loop
---corner CORNER``) on the netlists of this commit. Both runs are behavioural, with the block figures from the
-schematic. The tt column is a 20-cycle check of the transistor run (``--at run_cycles=20``), too short for
-the lock error, so the bench printed the agreement over its 13 cycles of response and then failed on the
-lock error, as it must. The 80-cycle tt run is made in CI and was not run here.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt (transistors, 20 cycles)
-     - slow (behavioural)
-     - fast (behavioural)
-   * - preset band and fine code
-     - 7, 88
-     - 18, 163
-     - 0, 101
-   * - K_DCO over 16 codes (MHz per code)
-     - 0.9035
-     - 0.5826
-     - 1.3488
-   * - TDC step over the window (ps), whole sweep
-     - 4.988, 5.185
-     - 5.970, 6.704
-     - 4.742, 4.856
-   * - logic's g, alpha, rho, target (register values)
-     - 815, 2258, 31, 2827
-     - 939, 3516, 49, 2729
-     - 746, 1520, 21, 2728
-   * - first logged error (cycles), drift at the preset (cycles per period)
-     - 0.155, -0.0065
-     - 0.208, -0.0014
-     - 0.210, +0.0019
-   * - run length (reference cycles)
-     - 20
-     - 151
-     - 151
-   * - lock error, last 32 cycles (ps, at most 10)
-     - not measured
-     - 1.17
-     - 1.71
-   * - model agreement (%, at most 20)
-     - 14.2 over 13 cycles
-     - 7.8 over 144 cycles
-     - 10.3 over 144 cycles
-   * - CPU time of the bench (min)
-     - 24.7 (20.6 of wall time)
-     - 8.0
-     - 10.4
-
-At slow and fast the largest difference comes in the fifth or sixth cycle of the response, where the
-logged error lags the model's by 0.016 cycle at slow and 0.022 cycle at fast (1.1 and 1.9 TDC steps). The
-logged error and the first error, which starts the model, are each quantised to a TDC step, which accounts
-for up to one step of that. Later the two stay within a step, with the logged error resting on one or two
-codes while the model creeps back from its small undershoot.
-
-At tt the transistor loop lags the model over its first cycles. FINE moved from 88 to 89 at 60 ns, but the
-DCO's frequency over the next 20 ns was still 0.54 MHz low, where the K_DCO measured beside the run gives
-about 0.25 MHz high, so the logged error first rose by one step and then fell more slowly than the model's.
-From 80 to 100 ns, at codes 90 and 89, the ring ran 0.64 MHz high, close to what K_DCO gives. A lag in the
-DCO's answer to its first fine step, which the behavioural DCO does not have, would explain the difference,
-but it is not traced yet. The 80-cycle CI run will show whether the difference stays under 20 %.
+RESULTS
