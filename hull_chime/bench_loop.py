@@ -381,8 +381,13 @@ def step_blocks(simulator, settings, sweep, out):
 def step_figures(folder, settings, blocks, out):
     kdco, step_s, response = blocks
     alpha_bits, rho_bits = bench_model.rtl_fraction_bits()
-    model = step_run.comparison_model(kdco, step_s, settings, response["taps"], alpha_bits, rho_bits)
     run = step_run.read_run(folder)
+    # The d_cosim model puts its outputs out about 1 ns after REF, so the taps start that late.
+    taps = fine_step.taps(response["edges"], response["phase"], response["final_hz"],
+                          code_delay_s=run["code_delay_s"])
+    print(f"FINE reaches the DCO {run['code_delay_s'] * 1e9:.2f} ns after REF in the step run, "
+          f"taps {', '.join(f'{tap:+.3f}' for tap in taps)}", file=out)
+    model = step_run.comparison_model(kdco, step_s, settings, taps, alpha_bits, rho_bits)
     step = -step_run.STEP_PERIODS
     result = step_run.compare(run, model, step)
     print("cycle  edges  model  (phase error in DCO cycles, from the loading edge)", file=out)
@@ -399,7 +404,8 @@ def step_figures(folder, settings, blocks, out):
         "step_kdco_mhz_per_code": kdco / 1e6, "step_tdc_lock_step_ps": step_s * 1e12,
         "step_preset_band": settings["preset_band"], "step_preset_fine": settings["preset_fine"],
         "step_fine_settle_ns": response["settle_s"] * 1e9, "step_fine_wrong_way_pct": response["wrong_way"] * 100,
-        "step_fine_lag_cycles": model.lag_cycles(), **cases})
+        "step_fine_lag_cycles": model.lag_cycles(), "step_code_delay_ns": run["code_delay_s"] * 1e9,
+        "step_drift_hz": run["drift"] * REFERENCE_HZ, **cases})
     return result
 
 
@@ -439,9 +445,12 @@ def run(folder, header, netlist, corner, vdd, run_cycles=None, out=sys.stdout):
     print(f"lock_error_ps comes from the behavioural settling run, model_agreement_pct from the "
           f"transistor step run", file=out, flush=True)
     step_folder, seconds = finish_run("step", *step)
-    figures.update(step_figures(step_folder, settings, blocks, out))
-    figures.update({"step_run_cpu_min": seconds / 60,
-                    "step_run_wall_min": (time.monotonic() - started) / 60})
+    figures.update({"step_run_cpu_min": seconds / 60, "step_run_wall_min": (time.monotonic() - started) / 60})
+    try:
+        figures.update(step_figures(step_folder, settings, blocks, out))
+    except (step_run.StepRunError, fine_step.FineStepError, agreement.AgreementError, loop_model.LoopError,
+            ValueError) as error:
+        problems.append(f"step run: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=out)
     if problems:

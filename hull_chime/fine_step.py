@@ -123,21 +123,25 @@ def response(edges, phase, step_at_s=STEP_AT_S, final_window_s=FINAL_WINDOW_S):
             "wrong_way_s": wrong_s, "times_s": times, "share": share}
 
 
-def taps(edges, phase, final_hz, step_at_s=STEP_AT_S, reference_hz=REFERENCE_HZ):
+def taps(edges, phase, final_hz, step_at_s=STEP_AT_S, reference_hz=REFERENCE_HZ, code_delay_s=0.0):
     """The DCO taps of LoopModel from the measured step.
 
-    H[j] is the mean frequency change over reference period j after the code
-    moves, as a share of the final change, read from the phase difference at
-    whole periods. The taps are H[j] - H[j - 1], and the last one takes the
-    rest to 1, so a DCO that answers at once gives (1, 0, ...).
+    H[j] is the mean frequency change over reference period j after the REF
+    edge at which the code is registered, as a share of the final change, read
+    from the phase difference at whole periods. The code reaches the DCO
+    code_delay_s after that edge. The taps are H[j] - H[j - 1], and the last
+    one takes the rest to 1, so a DCO that answers at once gives (1, 0, ...).
     """
     period = 1 / reference_hz
     edges = np.asarray(edges, dtype=float)
     phase = np.asarray(phase, dtype=float)
-    periods = int(math.floor((edges[-1] - step_at_s) / period + 1e-9))
+    if not 0 <= code_delay_s < period:
+        raise FineStepError(f"a code delay of {code_delay_s * 1e9:.2f} ns is not within one reference period")
+    start = step_at_s - code_delay_s
+    periods = int(math.floor((edges[-1] - start) / period + 1e-9))
     if periods < 1:
         raise FineStepError("the record after the step is shorter than one reference period")
-    marks = step_at_s + period * np.arange(periods + 1)
+    marks = start + period * np.arange(periods + 1)
     at_marks = np.interp(marks, np.concatenate([[step_at_s], edges[edges > step_at_s]]),
                          np.concatenate([[0.0], phase[edges > step_at_s]]))
     shares = np.diff(at_marks) / (final_hz * period)
@@ -158,7 +162,7 @@ def analyse(folder, codes, step_at_s=STEP_AT_S, reference_hz=REFERENCE_HZ):
         raise FineStepError(f"a fine step of {codes:+d} codes moved the frequency the wrong way "
                             f"({result['final_hz'] / 1e6:+.3f} MHz)")
     result["taps"] = taps(edges, phase, result["final_hz"], step_at_s, reference_hz)
-    result["frequency_hz"] = frequency
+    result.update({"frequency_hz": frequency, "edges": edges, "phase": phase})
     return result
 
 

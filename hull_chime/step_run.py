@@ -147,11 +147,30 @@ def drift_cycles(dco_edges, start_s, n, periods=DRIFT_PERIODS):
     return float((phase[1] - phase[0] - n * periods) / periods)
 
 
-def fine_held(time, fine_bits, until_s):
-    """True if FINE kept its first code from the start to until_s."""
-    codes = measure.code_from_bits(measure.bits_from_voltages(fine_bits))
-    inside = np.asarray(time) <= until_s
-    return bool(np.all(codes[inside] == codes[0]))
+# The output bridges give code 0 while the operating point is solved and return to the preset
+# within about 1 ns, so the codes are checked from here on.
+CODES_FROM_S = 2e-9
+
+
+def held_codes(time, bits, threshold, until_s=None):
+    """The code from CODES_FROM_S on, or None if it changed before until_s (the end if None)."""
+    time = np.asarray(time)
+    codes = measure.code_from_bits(measure.bits_from_voltages(bits, threshold))
+    inside = (time >= CODES_FROM_S) & (time <= (time[-1] if until_s is None else until_s))
+    if not inside.any():
+        raise StepRunError("no code samples in the window")
+    codes = codes[inside]
+    return int(codes[0]) if np.all(codes == codes[0]) else None
+
+
+def first_change_s(time, bits, threshold, after_s):
+    """Time of the first code change after after_s."""
+    time = np.asarray(time)
+    codes = measure.code_from_bits(measure.bits_from_voltages(bits, threshold))
+    later = np.nonzero((time[1:] > after_s) & (np.diff(codes) != 0))[0]
+    if later.size == 0:
+        raise StepRunError(f"FINE never moved after {after_s * 1e9:.1f} ns")
+    return float(time[later[0] + 1])
 
 
 def edge_errors(dco_edges, ref_edges, n, first_error):
@@ -171,13 +190,15 @@ def read_run(folder, close_at_s=CLOSE_AT_S, shift_s=STEP_PERIODS / LOCK_HZ):
     names = [f"v(fine{bit})" for bit in range(8)] + [f"v(band{bit})" for bit in range(5)]
     codes = measure.read_wrdata(folder / CODES_FILE, names)
     fine = np.array([codes[f"v(fine{bit})"] for bit in range(8)]).T
-    band = measure.code_from_bits(measure.bits_from_voltages(
-        np.array([codes[f"v(band{bit})"] for bit in range(5)]).T, threshold))
-    if np.any(band != band[0]):
+    band = np.array([codes[f"v(band{bit})"] for bit in range(5)]).T
+    if held_codes(codes["time"], band, threshold) is None:
         raise StepRunError("BAND moved during the run")
     drift_end = ref[0] + DRIFT_PERIODS / REFERENCE_HZ
-    if not fine_held(codes["time"], fine, drift_end - 0.1e-9):
+    preset = held_codes(codes["time"], fine, threshold, drift_end)
+    if preset is None:
         raise StepRunError("FINE moved before the end of the drift window")
+    # the first new code reaches the DCO this long after its REF edge
+    code_delay = first_change_s(codes["time"], fine, threshold, drift_end) - ref[DRIFT_PERIODS]
     log = agreement.read_phase_log(folder / PHASE_FILE)
     running = (log["reset_n"] == 1) & (log["time_s"] > close_at_s)
     states = set(log["state"][running].tolist())
@@ -185,8 +206,8 @@ def read_run(folder, close_at_s=CLOSE_AT_S, shift_s=STEP_PERIODS / LOCK_HZ):
         raise StepRunError(f"the sequencer left ACQUIRE (states {sorted(states)})")
     logged, _ = agreement.logged_response(log)
     return {"dco": dco, "ref": ref, "n": int(setup["divide_ratio"]), "logged": logged,
-            "drift": drift_cycles(dco, ref[0], int(setup["divide_ratio"])),
-            "fine": int(measure.code_from_bits(measure.bits_from_voltages(fine[:1], threshold))[0])}
+            "drift": drift_cycles(dco, ref[0], int(setup["divide_ratio"])), "fine": preset,
+            "code_delay_s": code_delay}
 
 
 # comparison

@@ -92,3 +92,11 @@ def test_measured_taps_move_the_loop(tmp_path):
     assert figures["bandwidth_ideal_dco_mhz"] == pytest.approx(model.bandwidth_hz() / 1e6)
     assert figures["bandwidth_mhz"] > figures["bandwidth_ideal_dco_mhz"] + 0.1
     assert figures["peaking_db"] > figures["peaking_ideal_dco_db"]
+
+
+def test_a_late_code_shifts_the_taps(tmp_path):
+    result = fine_step.analyse(write(tmp_path, tau=0.05e-9), codes=-1)
+    late = fine_step.taps(result["edges"], result["phase"], result["final_hz"], code_delay_s=1e-9)
+    assert late[0] == pytest.approx(0.9, abs=0.01) and late[1] == pytest.approx(0.1, abs=0.01)
+    with pytest.raises(FineStepError):
+        fine_step.taps(result["edges"], result["phase"], result["final_hz"], code_delay_s=-1e-9)

@@ -162,3 +162,19 @@ def test_the_normal_gear_could_not_decide_the_row():
     alpha, rho = loop_model.gains_for(None, 1.2, KDCO, 2)
     cases = step_run.model_cases(loop_model.LoopModel(KDCO, 0.015, alpha, rho, 2))
     assert cases["lag_1p5_cycles_pct"] < 20
+
+
+def code_bits(codes, width=8):
+    codes = np.asarray(codes)
+    return np.array([(codes >> bit) & 1 for bit in range(width)]).T * 1.2
+
+
+def test_codes_are_judged_after_the_bridges_settle():
+    time = np.arange(0, 80e-9, 0.5e-9)
+    codes = np.where(time < 1e-9, 0, np.where(time < 61.4e-9, 117, 118))
+    assert step_run.held_codes(time, code_bits(codes), 0.6, 60.4e-9) == 117
+    assert step_run.held_codes(time, code_bits(codes), 0.6, 62e-9) is None
+    assert step_run.held_codes(time, code_bits(codes), 0.6) is None
+    assert step_run.first_change_s(time, code_bits(codes), 0.6, 60.4e-9) == pytest.approx(61.5e-9)
+    with pytest.raises(StepRunError, match="never moved"):
+        step_run.first_change_s(time, code_bits(np.full(time.size, 117)), 0.6, 60.4e-9)
