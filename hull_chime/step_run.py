@@ -197,8 +197,9 @@ def read_run(folder, close_at_s=CLOSE_AT_S, shift_s=STEP_PERIODS / LOCK_HZ):
     preset = held_codes(codes["time"], fine, threshold, drift_end)
     if preset is None:
         raise StepRunError("FINE moved before the end of the drift window")
-    # the first new code reaches the DCO this long after its REF edge
-    code_delay = first_change_s(codes["time"], fine, threshold, drift_end) - ref[DRIFT_PERIODS]
+    # the first new code reaches the DCO this long after the REF edge that registered it
+    changed = first_change_s(codes["time"], fine, threshold, drift_end)
+    code_delay = changed - ref[ref <= changed][-1]
     log = agreement.read_phase_log(folder / PHASE_FILE)
     running = (log["reset_n"] == 1) & (log["time_s"] > close_at_s)
     states = set(log["state"][running].tolist())
