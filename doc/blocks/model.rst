@@ -150,7 +150,48 @@ moves by more than 2.5 % across that window.
    * - bandwidth_ideal_dco_mhz, peaking_ideal_dco_db
      - the same loop with a prompt DCO, the rows' reading before the fine step was measured
 
-FINE_STEP_RESULTS
+The model bench's runs on the schematic netlists of this commit
+(``signoff sim signoff/hull_chime.toml model --corner X --samples 0``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - lock code, band and fine
+     - 14, 117
+     - MS_CODE
+     - MF_CODE
+   * - fine_step_mhz
+     - 0.894
+     - MS_STEP
+     - MF_STEP
+   * - fine_settle_ns
+     - 20.9
+     - MS_SETTLE
+     - MF_SETTLE
+   * - fine_wrong_way_pct, fine_wrong_way_ns
+     - 32.0, 7.8
+     - MS_WRONG
+     - MF_WRONG
+   * - fine_lag_cycles
+     - 1.30
+     - MS_LAG
+     - MF_LAG
+   * - bandwidth_mhz (prompt DCO)
+     - 2.24 (1.90)
+     - MS_BW
+     - MF_BW
+   * - peaking_db (prompt DCO)
+     - 1.18 (1.08)
+     - MS_PK
+     - MF_PK
+
+At tt the one-code answer matches the open-loop step on the settling deck (code 79 to 78), a wrong-way
+start of about 0.2 to 0.3 MHz for 8 ns and the new frequency after 15 to 20 ns. The lag adds about
+0.35 MHz of bandwidth, so the rows now read about 2.2 MHz against the 2.4 MHz limit.
 
 LMS of the TDC gain
 -------------------

@@ -23,7 +23,7 @@ it needs at its own corner and shares no result with the other benches.
      - ``hull_chime_analog``, ``tdc_front_end``, ``tdc`` and ``benches/closed_loop.inc``, as the
        locked run has them
      - model_agreement_pct
-     - 192 ns at 50 points a DCO cycle, 19 to 24 minutes of one core
+     - 192 ns at 50 points a DCO cycle, 18 to 29 minutes of one core
    * - settling
      - ``benches/settle.sp`` with ``settle_fit.inc``, which the bench writes
      - none
@@ -185,28 +185,31 @@ it.
      - 0.048, -0.792
    * - model agreement, DCO edges, step and 15 cycles (%, at most 20)
      - 9.69
-     - SLOW_AGREE
-     - FAST_AGREE
+     - 10.12
+     - 9.60
    * - the same from the logic's log, 12 cycles (%)
      - 9.10
-     - SLOW_LOGGED
-     - FAST_LOGGED
+     - 8.72
+     - 6.54
    * - the same with a prompt DCO (%)
      - 13.78
-     - SLOW_IDEAL
-     - FAST_IDEAL
+     - 20.98
+     - 14.02
    * - model cases: 1.5-cycle lag; loop gain 20 % high and low (%)
      - 26.8; 19.1, 20.5
      - 27.4; 17.5, 18.8
      - 27.2; 18.7, 19.8
    * - lock error, last 32 cycles of the behavioural run (ps, at most 10)
      - 1.53
-     - SLOW_LOCK
-     - FAST_LOCK
+     - 0.68
+     - 1.56
    * - CPU time of the step run (min)
      - 19.1
-     - SLOW_CPU
-     - FAST_CPU
+     - 18.4
+     - 28.9
+
+The CPU times were taken with seven or eight runs on the machine, and the same fast run took
+23.3 minutes in an earlier bench run.
 
 FINE leaves the logic's d_cosim model about 1 ns after REF, which the bench measures in the run
 and puts ahead of the taps. A product flip-flop would be far quicker, so the model bench leaves
