@@ -178,3 +178,10 @@ def test_codes_are_judged_after_the_bridges_settle():
     assert step_run.first_change_s(time, code_bits(codes), 0.6, 60.4e-9) == pytest.approx(61.5e-9)
     with pytest.raises(StepRunError, match="never moved"):
         step_run.first_change_s(time, code_bits(np.full(time.size, 117)), 0.6, 60.4e-9)
+
+
+def test_the_loop_bench_takes_the_settling_run_as_its_one_argument(tmp_path):
+    from hull_chime import bench_loop
+    assert bench_loop.main(["bogus"]) == 2
+    with pytest.raises(bench_loop.LoopBenchError, match="typical corner"):
+        bench_loop.run_settling(tmp_path, "h.spice", "c.spice", "slow", 1.14)
