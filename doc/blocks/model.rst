@@ -162,36 +162,42 @@ The model bench's runs on the schematic netlists of this commit
      - fast
    * - lock code, band and fine
      - 14, 117
-     - MS_CODE
-     - MF_CODE
+     - 29, 183
+     - 5, 82
    * - fine_step_mhz
      - 0.894
-     - MS_STEP
-     - MF_STEP
+     - 0.581
+     - 1.353
    * - fine_settle_ns
      - 20.9
-     - MS_SETTLE
-     - MF_SETTLE
+     - 20.0
+     - 8.1
    * - fine_wrong_way_pct, fine_wrong_way_ns
      - 32.0, 7.8
-     - MS_WRONG
-     - MF_WRONG
+     - 41.9, 9.3
+     - 0, 0
    * - fine_lag_cycles
      - 1.30
-     - MS_LAG
-     - MF_LAG
+     - 1.55
+     - 0.52
    * - bandwidth_mhz (prompt DCO)
      - 2.24 (1.90)
-     - MS_BW
-     - MF_BW
+     - 2.15 (1.78)
+     - 1.94 (1.83)
    * - peaking_db (prompt DCO)
      - 1.18 (1.08)
-     - MS_PK
-     - MF_PK
+     - 1.25 (1.12)
+     - 1.13 (1.09)
 
 At tt the one-code answer matches the open-loop step on the settling deck (code 79 to 78), a wrong-way
 start of about 0.2 to 0.3 MHz for 8 ns and the new frequency after 15 to 20 ns. The lag adds about
 0.35 MHz of bandwidth, so the rows now read about 2.2 MHz against the 2.4 MHz limit.
+
+The answer depends on the code. At slow the step from 183 to 182 starts the wrong way by 42 % for
+9 ns, while the loop bench's step from 182 to 181 at the same corner starts the wrong way by only
+2 % and lags 0.9 cycle (see the settling page). At fast the step from 82 to 81 settles in 8 ns
+without a wrong-way start, and the step from 81 to 80 in the loop bench starts the wrong way by
+39 %. The model bench measures at the lock code alone.
 
 LMS of the TDC gain
 -------------------
