@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hull_chime import bench_dco, bench_tdc, lms, locked_presets, loop_model, measure
+from hull_chime import bench_dco, bench_tdc, fine_step, lms, locked_presets, loop_model, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -473,6 +473,7 @@ def run(folder, header, netlist, out=sys.stdout):
         # measure_dco repeats the search from the runs already made, then runs K_DCO and the band ends.
         runs = [(job, pool.submit(function, simulator, band, fine)) for job, function in jobs[:1]]
         rest = pool.submit(measure_dco, oscillator)
+        step = pool.submit(fine_step.measure_step, simulator, band, fine)
         runs += [(job, pool.submit(function, simulator, band, fine)) for job, function in jobs[1:]]
         dco = rest.result()
         if (dco["lock_band"], dco["lock_fine"]) != (band, fine):
@@ -482,9 +483,13 @@ def run(folder, header, netlist, out=sys.stdout):
               f"K_DCO {dco['kdco_mhz_per_code']:.4f} MHz per code over 64 codes, "
               f"{dco['kdco_local_mhz_per_code']:.4f} over 16", file=out, flush=True)
         intervals, codes, tdc = sweep.result()
+        response = step.result()
         write_codes(Path(folder) / CODES_FILE, oscillator.measured, intervals, codes)
         learnt = trimmed_gain(intervals, codes, dco)
         model, figures = loop_figures(dco, lock_step_s(intervals, codes, learnt, dco), fraction_bits, learnt)
+        # bandwidth_mhz and peaking_db carry the DCO's measured fine step from here on
+        figures.update(fine_step.loop_figures(response, model))
+        measured_loop = fine_step.with_taps(model, response["taps"])
         largest, errors = trimmed_gain_error_pct(intervals, codes, dco)
 
         measured = {**dco, "tdc_step_ps": tdc["step_ps"], "tdc_offset_lsb": tdc["offset_lsb"],
@@ -521,7 +526,7 @@ def run(folder, header, netlist, out=sys.stdout):
         print(f"error: jitter_ps is not printed, {', '.join(jitter_runs)} failed", file=out)
     else:
         try:
-            jitter = hooked_figure(JITTER_HOOK, measured, model, Path(folder))
+            jitter = hooked_figure(JITTER_HOOK, measured, measured_loop, Path(folder))
         except BenchError as error:
             print(f"error: jitter_ps is not printed: {error}", file=out)
             print(f"bench_model: {error}", file=sys.stderr)
