@@ -210,8 +210,8 @@ fix belongs to a part that is not built yet, the row says so, and signoff/pendin
      - The circuit fix (a fine path that moves the frequency directly, with any servo left as a slow trim) is
        not built yet and is listed in signoff/pending. Built now: the model bench and the loop bench measure the
        DCO's one-code fine-step response at the corner, and the loop model carries it.
-     - Fine-step settling time and wrong-way excursion printed by the model bench at every corner; row
-       model_agreement from the transistor step run at every corner.
+     - Fine-step settling time and wrong-way excursion printed by the model bench at every corner
+       (tests/test_fine_step.py); row model_agreement from the transistor step run at every corner.
    * - CL-2
      - Jitter misses at every corner (13.6, 13.3 and 19.0 ps estimated), led by the replica's minimum-size
        fine-share pMOS copied onto all six ring shares, and by the ring devices at 146 dB figure of merit.
@@ -314,11 +314,11 @@ fix belongs to a part that is not built yet, the row says so, and signoff/pendin
      - Ten cycles of the normal-gear response can't decide model_agreement, because a 1.5-cycle lag and a 20 %
        gain error each move it by less than 20 % of the step.
      - high
-     - The transistor step run uses the acquisition gear, a step of about one DCO cycle with loss of lock
-       masked by a register override, and the preset's own drift removed, so that most of the response falls
-       within the run.
-     - Row model_agreement at every corner; model cases for the lag (failing) and the gain error (printed) in
-       the tests of the comparison.
+     - The transistor step run uses the acquisition (wide) gear, a step of one DCO cycle and the preset's own
+       drift removed, so that most of the response falls within the run. No register override was needed,
+       because in the wide gear the lock detector is never qualified and the sequencer ignores loss of lock.
+     - Row model_agreement at every corner; tests/test_step_run.py (a 1.5-cycle lag fails the row, a 20 %
+       loop-gain error is printed, and the normal gear could not decide the row).
    * - CQ-2
      - Band tail units switched off during acquisition or tracking kick the unit current line, which can cost
        lock and a new calibration.

@@ -545,11 +545,11 @@ def run(folder, header, netlist, out=sys.stdout):
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=out)
-    Path(folder, FIGURES_FILE).write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
 
     # A failed simulation fails the bench, as the sign-off asks, after the other figures are printed.
     if failed:
         raise BenchError(f"{', '.join(failed)} failed")
+    Path(folder, FIGURES_FILE).write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     return figures
 
 

@@ -552,6 +552,7 @@ def test_a_failed_lock_code_job_fails_the_bench_after_the_other_figures(tmp_path
     with pytest.raises(BenchError, match="short"):
         bench_model.run(tmp_path, "header.spice", "cells.spice", out)
     printed = out.getvalue()
+    assert not (tmp_path / bench_model.FIGURES_FILE).exists()
     assert "error: hull_chime_test_jobs:short: short failed" in printed
     assert "short_figure" not in printed
     assert "bandwidth_mhz = " in printed and "lock_time_us = " in printed
