@@ -3,8 +3,8 @@ Loop model
 
 The loop model describes the loop at the reference edges, one step per REF cycle, with the
 logic's arithmetic and latency. The model bench feeds it with K_DCO and the TDC transfer that it
-measures on transistors at each corner, and prints the loop rows from it. The jitter estimate and
-the logic bench use the same model (``hull_chime/loop_model.py``). The LMS of the TDC gain is in
+measures on transistors at each corner, and prints the loop rows from it, the jitter estimate
+among them. The logic bench uses the same model (``hull_chime/loop_model.py``). The LMS of the TDC gain is in
 ``hull_chime/lms.py``.
 
 Equations
@@ -307,10 +307,15 @@ The rows lock_time and jitter are meant to be filled by other parts of the proje
 each called with the measured figures, the model and the run folder. For them the bench writes every
 DCO code that it ran, with its frequency, and the converted points of the TDC sweep to
 ``measured_codes.json`` in the run folder. lock_time_us comes from ``hull_chime.cold_start:lock_time_us``
-(see Cold start below), and a hook that fails fails the bench. The jitter estimate takes 46 to 51
-minutes of one core a corner, which is more than this bench may take, so it is not hooked in. The
-bench prints a note in place of jitter_ps, and ``make jitter`` runs the estimate at every corner
-(see the jitter page).
+(see Cold start below), and a hook that fails fails the bench. jitter_ps and the jitter by source
+come from ``hull_chime.jitter:model_jitter``, the cut estimate at the lock code (see the jitter
+page). Its kick, noise, sensitivity and pump runs, and the DCO's fine step, are lock-code jobs that
+start in the bench's pool as soon as the DCO search has the code, beside the TDC sweep and the rest
+of the DCO runs, three ngspice processes at once. The jitter is shaped by the loop with the measured
+fine step. A lock-code job that fails leaves its own figures out and fails the bench once the other
+figures are printed, and only a bench that succeeded writes ``model_figures.txt``, which ``make
+model`` checks. At tt the whole bench took 13.3 minutes of wall time and 31 minutes of CPU on an
+otherwise quiet machine (``make model`` on the merged change, before CI).
 
 Presets of the locked run
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -527,8 +532,8 @@ FINE 11, 18 and 8 codes above the lock code at tt, slow and fast, from alpha.
 The LMS residual by step of the spread (0.9, 1.0 and 1.1 of the measured step) was -0.87, -1.16
 and +0.49 % at tt, -2.15, -2.74 and -2.86 % at slow and +0.92, +0.84 and -0.55 % at fast, each the
 worst of the four start phases. The CPU time is the user time of the whole signoff run, while other
-runs shared the machine. The jitter and lock-time rows are not measured, because their hooks are
-not built.
+runs shared the machine. The jitter and lock-time rows were not measured in those runs, because their
+hooks were not built then.
 
 The loop now locks at codes 44, 38 and 45 (tt, slow, fast), about 210, 250 and 180 ps after REF,
 and the TDC step there is 4.67, 5.63 and 4.68 ps. The step over the whole sweep (5.18, 6.70 and
@@ -608,4 +613,5 @@ What the bench does not cover yet:
   plus or minus 10 % allowed before trim. Each sample's own DNL is not seen.
 * The latency is a constant of two cycles, which is what the logic bench measures on the RTL.
   The bench does not read it from the RTL.
-* The jitter estimate runs outside the bench, so the row jitter has no figure here.
+* The jitter estimate in the bench is the cut one. The full estimate (``make jitter``) runs outside
+  CI and was compared with it once at tt (jitter page).
