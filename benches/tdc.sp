@@ -33,17 +33,16 @@ xpref VDDR 0 REF IB_OTA VB_PUMP pump_ref
 * Start the reference loop at its settled point, which moves with the corner (vg is
 * 0.633, 0.554 and 0.485 V at slow, typical and fast, from runs of the reference
 * alone). REF starts low, so the first discharge of C_ref comes at 15 ns and sum
-* starts 0.11 V below its usual level to make up for it, which puts VB_PUMP near its
-* settled point after the six settling cycles. At fast sum starts 0.12 V low,
-* because 0.11 V stopped the run with "timestep too small" at 14 ns there, as 0.16 V
-* did at 21 ns. The post script checks that VB_PUMP does not move during the sweep.
+* starts 0.12 V below its usual level to make up for it, which keeps the first swing
+* small at every corner. At fast 0.16 V stopped the run with "timestep too small" at
+* 21 ns, and 0.11 V at 14 ns. The post script checks that VB_PUMP does not move during
+* the sweep.
 .param vg0 = {0.5538 - 1.2308 * (vdd - 1.2) + 1.486 * (vdd - 1.2) * (vdd - 1.2)}
-.param sum_offset = {vdd > 1.23 ? 0.12 : 0.11}
-.ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - sum_offset}
+.ic v(xpref.vg)={vg0} v(xpref.vz)={vg0} v(VB_PUMP)={vg0} v(xpref.sum)={vdd / 2 - 0.12}
 
 * DCO edge
 * One rising edge a REF cycle, 280 ps wide, through 100 ohm: 300 ps after REF in the
-* 6 settling cycles, then 20 measured ones at 45 to 145 ps in 20 ps steps, 195 to 525 ps
+* 10 settling cycles, then 20 measured ones at 45 to 145 ps in 20 ps steps, 195 to 525 ps
 * in 55 ps steps and 580 to 700 ps in 20 ps steps. The settling cycles convert like the
 * measured ones, because the pump's steering kicks VB_PUMP and the reference loop settles
 * to a slightly different point when the pump runs. The dense ends hold the shortest pulse
@@ -55,20 +54,23 @@ vckv ckv_src 0 pwl(
 + 0 0 10.3000n 0 10.3200n {vdd} 10.6000n {vdd} 10.6200n 0 20.3000n 0 20.3200n {vdd}
 + 20.6000n {vdd} 20.6200n 0 30.3000n 0 30.3200n {vdd} 30.6000n {vdd} 30.6200n 0 40.3000n 0
 + 40.3200n {vdd} 40.6000n {vdd} 40.6200n 0 50.3000n 0 50.3200n {vdd} 50.6000n {vdd} 50.6200n 0
-+ 60.3000n 0 60.3200n {vdd} 60.6000n {vdd} 60.6200n 0 70.0450n 0 70.0650n {vdd} 70.3450n {vdd}
-+ 70.3650n 0 80.0650n 0 80.0850n {vdd} 80.3650n {vdd} 80.3850n 0 90.0850n 0 90.1050n {vdd}
-+ 90.3850n {vdd} 90.4050n 0 100.1050n 0 100.1250n {vdd} 100.4050n {vdd} 100.4250n 0 110.1250n 0
-+ 110.1450n {vdd} 110.4250n {vdd} 110.4450n 0 120.1450n 0 120.1650n {vdd} 120.4450n {vdd}
-+ 120.4650n 0 130.1950n 0 130.2150n {vdd} 130.4950n {vdd} 130.5150n 0 140.2500n 0
-+ 140.2700n {vdd} 140.5500n {vdd} 140.5700n 0 150.3050n 0 150.3250n {vdd} 150.6050n {vdd}
-+ 150.6250n 0 160.3600n 0 160.3800n {vdd} 160.6600n {vdd} 160.6800n 0 170.4150n 0
-+ 170.4350n {vdd} 170.7150n {vdd} 170.7350n 0 180.4700n 0 180.4900n {vdd} 180.7700n {vdd}
-+ 180.7900n 0 190.5250n 0 190.5450n {vdd} 190.8250n {vdd} 190.8450n 0 200.5800n 0
-+ 200.6000n {vdd} 200.8800n {vdd} 200.9000n 0 210.6000n 0 210.6200n {vdd} 210.9000n {vdd}
-+ 210.9200n 0 220.6200n 0 220.6400n {vdd} 220.9200n {vdd} 220.9400n 0 230.6400n 0
-+ 230.6600n {vdd} 230.9400n {vdd} 230.9600n 0 240.6600n 0 240.6800n {vdd} 240.9600n {vdd}
-+ 240.9800n 0 250.6800n 0 250.7000n {vdd} 250.9800n {vdd} 251.0000n 0 260.7000n 0
-+ 260.7200n {vdd} 261.0000n {vdd} 261.0200n 0
++ 60.3000n 0 60.3200n {vdd} 60.6000n {vdd} 60.6200n 0 70.3000n 0 70.3200n {vdd} 70.6000n {vdd}
++ 70.6200n 0 80.3000n 0 80.3200n {vdd} 80.6000n {vdd} 80.6200n 0 90.3000n 0 90.3200n {vdd}
++ 90.6000n {vdd} 90.6200n 0 100.3000n 0 100.3200n {vdd} 100.6000n {vdd} 100.6200n 0 110.0450n 0
++ 110.0650n {vdd} 110.3450n {vdd} 110.3650n 0 120.0650n 0 120.0850n {vdd} 120.3650n {vdd}
++ 120.3850n 0 130.0850n 0 130.1050n {vdd} 130.3850n {vdd} 130.4050n 0 140.1050n 0
++ 140.1250n {vdd} 140.4050n {vdd} 140.4250n 0 150.1250n 0 150.1450n {vdd} 150.4250n {vdd}
++ 150.4450n 0 160.1450n 0 160.1650n {vdd} 160.4450n {vdd} 160.4650n 0 170.1950n 0
++ 170.2150n {vdd} 170.4950n {vdd} 170.5150n 0 180.2500n 0 180.2700n {vdd} 180.5500n {vdd}
++ 180.5700n 0 190.3050n 0 190.3250n {vdd} 190.6050n {vdd} 190.6250n 0 200.3600n 0
++ 200.3800n {vdd} 200.6600n {vdd} 200.6800n 0 210.4150n 0 210.4350n {vdd} 210.7150n {vdd}
++ 210.7350n 0 220.4700n 0 220.4900n {vdd} 220.7700n {vdd} 220.7900n 0 230.5250n 0
++ 230.5450n {vdd} 230.8250n {vdd} 230.8450n 0 240.5800n 0 240.6000n {vdd} 240.8800n {vdd}
++ 240.9000n 0 250.6000n 0 250.6200n {vdd} 250.9000n {vdd} 250.9200n 0 260.6200n 0
++ 260.6400n {vdd} 260.9200n {vdd} 260.9400n 0 270.6400n 0 270.6600n {vdd} 270.9400n {vdd}
++ 270.9600n 0 280.6600n 0 280.6800n {vdd} 280.9600n {vdd} 280.9800n 0 290.6800n 0
++ 290.7000n {vdd} 290.9800n {vdd} 291.0000n 0 300.7000n 0 300.7200n {vdd} 301.0000n {vdd}
++ 301.0200n 0
 + )
 rckv ckv_src CKV 100
 
@@ -102,14 +104,14 @@ ccount5 COUNT5 0 3f
 .control
 set num_threads=1
 option method=trap
-tran 100p 271n
+tran 100p 311n
 set wr_singlescale
 set wr_vecnames
 wrdata tdc_codes.txt v(ref) v(ckv) v(xtdc.xfe.pulse) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vb_pump) v(xtdc.rst) v(xtdc.topp) v(xtdc.topn)
-meas tran vdd_v avg v(VDD) from=70n to=270n
-meas tran i_tdc avg i(vddt) from=70n to=270n
-meas tran i_ref avg i(vddr) from=70n to=270n
-echo "settle_cycles = 6" > tdc_setup.txt
+meas tran vdd_v avg v(VDD) from=110n to=310n
+meas tran i_tdc avg i(vddt) from=110n to=310n
+meas tran i_ref avg i(vddr) from=110n to=310n
+echo "settle_cycles = 10" > tdc_setup.txt
 echo "vdd_v = $&vdd_v" >> tdc_setup.txt
 let power_tdc_mw = -i_tdc * vdd_v * 1e3
 let power_ref_mw = -i_ref * vdd_v * 1e3

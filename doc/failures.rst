@@ -337,6 +337,13 @@ Settling cycles of the shortened TDC sweep
    and 1.85 mV. Presetting the reference loop's sum node 0.11 V low stopped the run at fast with "timestep too
    small" at 14 ns, so fast keeps 0.12 V.
 
+Mismatch samples unsettled with six settling cycles
+   In the CI run of commit 752bd11 two of the 20 mismatch samples at tt (11 and 13) moved VB_PUMP by 3.04 and
+   2.97 mV during the shortened sweep, and the bench failed them, so row tdc_gain_spread had 18 of its 20 values.
+   Six settling cycles had been checked on six samples only. The deck is back to the earlier start, ten settling
+   cycles with sum preset 0.12 V low at every corner, with the shortened 20-point sweep after them. The first 13
+   samples were run again on it (results on the tdc page); the whole CI was not.
+
 Closed loop
 -----------
 

@@ -147,7 +147,7 @@ Testbench
 ``benches/tdc.sp`` runs bias, pump_ref and ``tdc`` on transistors. REF (100 MHz, 30 ps edges) comes
 through 100 ohm, and so does CKV, which has one rising edge each REF cycle (280 ps high). The same deck
 serves the corner runs and the mismatch samples, so it is kept short, because every REF cycle costs about
-5 s of one core whatever it measures. After six settling cycles with the edge 300 ps after REF, the bench
+5 s of one core whatever it measures. After ten settling cycles with the edge 300 ps after REF, the bench
 measures 20 cycles with the edge placed at these delays after REF:
 
 ============== ============= ===============================================================
@@ -169,14 +169,16 @@ fails a run whose VB_PUMP moves more than 2 mV during the sweep.
 
 The reference loop is preset to its settled vg at each corner (0.633, 0.554 and 0.485 V at slow, tt and
 fast, from runs of pump_ref and bias alone), and the deck fits vg against the supply. REF starts low, so
-the first discharge of C_ref comes at 15 ns, and sum starts 0.11 V below VDD/2 to make up for it. At fast
-it starts 0.12 V low, because 0.11 V stopped the run there with "timestep too small" at 14 ns, as 0.16 V
-did at 21 ns. At tt 0.11 V leaves VB_PUMP about 1 mV nearer its settled value than 0.12 V does.
+the first discharge of C_ref comes at 15 ns, and sum starts 0.12 V below VDD/2 to make up for it. At fast
+0.11 V stopped the run with "timestep too small" at 14 ns, and 0.16 V at 21 ns.
 
 Mismatch moves the settled VB_PUMP by several mV from the preset, and VB_PUMP settles with a time
 constant of about five REF cycles. With four settling cycles the drift over the sweep reached 1.78 mV in
 one of ten mismatch samples and -2.30 mV at the fast_hot crossing, against the 2 mV that the post script
-allows, so the bench has six.
+allows. With six, two of the 20 samples in CI (11 and 13) still moved 3.04 and 2.97 mV, so the bench is back
+to the earlier start, ten settling cycles with sum 0.12 V low, which passed all 20 samples with the earlier
+sweep. The corner figures in the tables on this page were made with six settling cycles and were not run
+again.
 
 ``python3 -m hull_chime.bench_tdc`` takes as the interval of each cycle the time from the REF rising edge
 to the CKV edge that ended PULSE, reads CODE at the next rising REF edge, as the logic does, and fits the
