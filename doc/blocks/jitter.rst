@@ -270,7 +270,11 @@ The model bench at every corner
 
 Each corner was run once with ``signoff sim signoff/hull_chime.toml model --corner CORNER --samples 0``
 (schematic, one corner at a time on a machine shared with other runs). The figures are the bench's own,
-at the lock code, K_DCO and TDC step it measured and through the loop model it built.
+at the lock code, K_DCO and TDC step it measured and through the loop model it built. These runs were made
+before the model bench took the DCO's measured fine step into its loop. Since then the estimate is shaped by
+the loop with the measured fine step, which at tt gives 13.66 ps in place of 12.92 (``make model`` on the
+merged change, ring devices 9.26 ps and swing servo 8.66 ps); slow and fast were not run again that way
+outside CI.
 
 ================================== ================= ================= =================
 Figure                             tt                slow              fast
