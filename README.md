@@ -56,8 +56,8 @@ deck now has ten again (Sign-off, below), which was run at tt alone.
 | SAR offset, untrimmed (LSB) | | 1.34 | -6.37 | 7.87 | tdc, schematic, C |
 | DNL (LSB) | | 0.82 | 1.42 | 0.74 | tdc, schematic, C |
 | DONE and the end of the reset after REF (ns) | 9 at slow | 5.44, 6.24 | 7.61, 8.78 | 3.98, 5.50 | tdc, schematic, C |
-| TDC step spread under mismatch (sigma/mean) | at most 0.0333 | «SPREAD» | | | tdc, schematic |
-| SAR offset under mismatch (3 sigma, LSB) | 2 (stretch) | «OFFSET3» | | | tdc, schematic |
+| TDC step spread under mismatch (sigma/mean) | at most 0.0333 | 0.0240 (13 samples) | | | tdc, schematic, ten settling cycles at tt (below) |
+| SAR offset under mismatch (3 sigma, LSB) | 2 (stretch) | 8.9 (13 samples) | | | tdc, schematic, ten settling cycles at tt (below) |
 | sampled top-plate range of the front end (ps) | at least 500 | 594 | 486 | 621 | front_end, schematic, C |
 | K_DCO at the lock code over 16 codes (MHz per code) | | 0.895 | 0.551 | 1.348 | model bench, schematic, M and S |
 | one-code fine step: settling to 5 % (ns), wrong-way start (%) | | 20.9, 32 | 20.0, 42 | 8.1, none | model bench, schematic, M (tt) and the step-run branch (slow, fast) |
@@ -69,10 +69,10 @@ deck now has ten again (Sign-off, below), which was run at tt alone.
 | logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic, Icarus, C |
 | lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 1.53 | 0.68 | 1.56 | loop, behavioural fits of schematic block runs, C |
 | model against the transistor phase-step run (%) | at most 20 | 9.69 | 10.12 | 9.60 | loop, schematic step run and model, C |
-| count errors in lock, N = 32 | 0 | «LC_TT» | «LC_SLOW» | «LC_FAST» | locked, schematic |
-| correction opposes the error that the logic logged | 1 | «CS_TT» | «CS_SLOW» | «CS_FAST» | locked, schematic |
-| largest reference spur (dBc) | at most -35 | «SP_TT» | «SP_SLOW» | «SP_FAST» | locked, schematic |
-| power of the analog blocks, locked at 3.2 GHz (mW) | at most 14 (stretch 10) | «PW_TT» | «PW_SLOW» | «PW_FAST» | locked, schematic |
+| count errors in lock, N = 32 | 0 | 0 | 0 | 0 | locked, schematic, C |
+| correction opposes the error that the logic logged (logged error, cycles) | 1 | 1 (0.289) | 1 (0.323) | 1 (0.271) | locked, schematic, C |
+| largest reference spur (dBc) | at most -35 | -39.5 | -41.6 | -41.5 | locked, schematic, C |
+| power of the analog blocks, locked at 3.2 GHz (mW) | at most 14 (stretch 10) | 6.66 | 6.30 | 7.09 | locked, schematic, C |
 
 Every transient here is noiseless, so none of the closed-loop figures is random jitter. Power counts every analog
 block and the clock buffer into the 150 fF spine, and leaves out the logic.
@@ -129,7 +129,7 @@ larger replica and degenerated tails at about twice the current), which is not b
 
 | Run | CPU time, one core |
 |---|---|
-| locked run, 122 ns at 200 points a cycle, a corner | about 32 alone; «LOCKED_CI» in CI |
+| locked run, 122 ns at 200 points a cycle, a corner | about 32 alone; about 46 of CPU and 56 minutes of wall time in CI |
 | phase-step run, 192 ns at 50 points a cycle, a corner | 18 to 29 minutes (24, 22 and 30 in CI, 33 and 32 minutes of wall time at tt and slow) |
 | model bench with the jitter estimate, a corner | 13 minutes of wall time and 31 minutes of CPU at tt alone, three ngspice runs at once |
 | tdc bench, a run (the mismatch samples run it 20 times) | about 3 to 4 minutes with 10 settling cycles |
@@ -163,7 +163,7 @@ items in `signoff/pending`. `signoff/hull_chime.toml` is the configuration of th
 tdc bench's own check on VB_PUMP drift with six settling cycles, so row tdc_gain_spread could not be judged on
 all 20 and the configuration cannot end better than SIGNOFF FAIL. The tdc deck is now back to ten settling cycles
 (doc/failures.rst), and its first 13 samples were run again on it, but the whole CI was not. The run's three
-locked runs started about 13 minutes into signoff and took about 40 minutes, the model benches and the fault
+locked runs started about 13 minutes into signoff and took about 56 minutes of wall time, the model benches and the fault
 reruns came after them, and the run was still going when these figures were recorded, so its wall time and
 verdict are not given here (about 90 minutes projected, against the 75 aimed at, listed in `signoff/pending`).
 The critical path is the locked runs, which start behind the dco, tdc and mismatch runs, then the model benches,
