@@ -178,7 +178,10 @@ one of ten mismatch samples and -2.30 mV at the fast_hot crossing, against the 2
 allows. With six, two of the 20 samples in CI (11 and 13) still moved 3.04 and 2.97 mV, so the bench is back
 to the earlier start, ten settling cycles with sum 0.12 V low, which passed all 20 samples with the earlier
 sweep. The corner figures in the tables on this page were made with six settling cycles and were not run
-again.
+again. With ten, ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 13`` passed every sample
+(samples 11 and 13 moved VB_PUMP by 0.57 mV each, the largest of all was -1.17 mV), with a step sigma/mean of
+0.0240, steps from 4.84 to 5.27 ps, ranges from 515 to 575 ps and a 3-sigma offset of 8.9 LSB. The nominal tt
+run gave 5.135 ps, 555 ps and a reset end of 6.32 ns. Samples 14 to 20 were not run on it.
 
 ``python3 -m hull_chime.bench_tdc`` takes as the interval of each cycle the time from the REF rising edge
 to the CKV edge that ended PULSE, reads CODE at the next rising REF edge, as the logic does, and fits the
