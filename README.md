@@ -30,11 +30,8 @@ Every figure below is from the schematic (no block is drawn yet), from a behavio
 or from the model fed with schematic block figures, and names the bench that made it. Rows marked C come from
 `signoff run` in CI on a clean clone. The jitter figures are estimates.
 
-Sets: C, `signoff run` in CI on a clean clone of commit 752bd11; M, `make model` at tt on the merged change before
-CI; S, the helper branch's model bench runs at slow and fast before the merge (the jitter there is shaped by the
-loop with a prompt DCO). The loop bench's figures in CI repeated, to the digit, those of the step-run branch's
-runs at every corner. The tdc figures of set C were made with six settling cycles, and the
-deck now has ten again (Sign-off, below), which was run at tt alone.
+Set C is `signoff run` in CI on a clean clone of commit 752bd11. The tdc figures of set C were made with six
+settling cycles, and the deck now has ten again (Sign-off, below), which was run at tt alone.
 
 | Figure | Limit | tt | slow | fast | Bench, source, set |
 |---|---|---|---|---|---|
@@ -59,13 +56,13 @@ deck now has ten again (Sign-off, below), which was run at tt alone.
 | TDC step spread under mismatch (sigma/mean) | at most 0.0333 | 0.0240 (13 samples) | | | tdc, schematic, ten settling cycles at tt (below) |
 | SAR offset under mismatch (3 sigma, LSB) | 2 (stretch) | 8.9 (13 samples) | | | tdc, schematic, ten settling cycles at tt (below) |
 | sampled top-plate range of the front end (ps) | at least 500 | 594 | 486 | 621 | front_end, schematic, C |
-| K_DCO at the lock code over 16 codes (MHz per code) | | 0.895 | 0.551 | 1.348 | model bench, schematic, M and S |
-| one-code fine step: settling to 5 % (ns), wrong-way start (%) | | 20.9, 32 | 20.0, 42 | 8.1, none | model bench, schematic, M (tt) and the step-run branch (slow, fast) |
-| closed-loop bandwidth with the measured fine step (MHz) | 1.6 to 2.4 | 2.24 | 2.15 | 1.94 | model bench, model, M (tt) and the step-run branch (slow, fast) |
-| closed-loop peaking with the measured fine step (dB) | at most 1.5 | 1.18 | 1.25 | 1.13 | model bench, model, M (tt) and the step-run branch (slow, fast) |
-| TDC gain error after the LMS trim (%) | at most 2 | 1.69 | 1.21 | 1.41 | model bench, model, M and S |
-| cold start to lock, calibration included (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, RTL in Icarus around the measured blocks, M and S |
-| integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 13.66 | 12.85 | 14.46 | model bench, schematic and model, M (tt) and S |
+| K_DCO at the lock code over 16 codes (MHz per code) | | 0.895 | 0.551 | 1.348 | model bench, schematic, C |
+| one-code fine step: settling to 5 % (ns), wrong-way start (%) | | 20.9, 32 | 20.0, 42 | 8.1, none | model bench, schematic, C |
+| closed-loop bandwidth with the measured fine step (MHz) | 1.6 to 2.4 | 2.24 | 2.15 | 1.94 | model bench, model, C |
+| closed-loop peaking with the measured fine step (dB) | at most 1.5 | 1.18 | 1.25 | 1.13 | model bench, model, C |
+| TDC gain error after the LMS trim (%) | at most 2 | 1.69 | 1.21 | 1.41 | model bench, model, C |
+| cold start to lock, calibration included (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, RTL in Icarus around the measured blocks, C |
+| integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 13.66 | 13.70 | 14.76 | model bench, schematic and model, C |
 | logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic, Icarus, C |
 | lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 1.53 | 0.68 | 1.56 | loop, behavioural fits of schematic block runs, C |
 | model against the transistor phase-step run (%) | at most 20 | 9.69 | 10.12 | 9.60 | loop, schematic step run and model, C |
@@ -103,24 +100,24 @@ loop with the measured fine step (doc/blocks/jitter.rst). It kicks the inner and
 in one transient, steps the two control nodes that the ring answers to in one transient, and runs `.noise` at 12
 points of the cycle. Each device is counted at the node where its current enters. Against the full estimate
 (`make jitter`, outside CI) at the same code at tt, Gamma_rms agreed within 2.7 % and the ring term within 0.10 ps.
-By source, in ps rms (estimate, model bench; tt from set M with the loop's measured fine step, slow and fast from
-set S with a prompt DCO in the loop):
+By source, in ps rms (estimate, model bench, set C):
 
 | Source | tt | slow | fast |
 |---|---|---|---|
-| DCO ring devices | 9.26 | 8.49 | 9.76 |
-| DCO swing servo | 8.66 | 7.08 | 10.25 |
-| DCO unit current line | 4.14 | 5.41 | 2.38 |
-| DCO tail and fine DAC | 2.38 | 3.04 | 1.15 |
-| DCO swing reference | 1.53 | 2.01 | 0.74 |
-| DCO fine step | 0.67 | 0.41 | 1.00 |
-| TDC quantisation | 0.38 | 0.35 | 0.37 |
-| TDC pump and sampling | 0.16 | 0.14 | 0.15 |
-| DCO bias current | 0.14 | 0.20 | 0.09 |
-| reference, assumed floor of -150 dBc/Hz | 0.13 | 0.12 | 0.12 |
-| total | 13.66 | 12.85 | 14.46 |
+| DCO ring devices | 9.26 | 9.12 | 10.00 |
+| DCO swing servo | 8.66 | 7.47 | 10.43 |
+| DCO unit current line | 4.14 | 5.76 | 2.43 |
+| DCO tail and fine DAC | 2.38 | 3.23 | 1.18 |
+| DCO swing reference | 1.53 | 2.16 | 0.76 |
+| DCO fine step | 0.67 | 0.41 | 1.01 |
+| TDC quantisation | 0.38 | 0.37 | 0.37 |
+| TDC pump and sampling | 0.16 | 0.15 | 0.15 |
+| DCO bias current | 0.14 | 0.21 | 0.09 |
+| reference, assumed floor of -150 dBc/Hz | 0.13 | 0.13 | 0.12 |
+| total | 13.66 | 13.70 | 14.76 |
 
-With a prompt DCO in the loop the same tt runs give 12.92 ps, so the fine step's lag costs about 0.7 ps there.
+With a prompt DCO in the loop the same runs gave 12.92, 12.85 and 14.46 ps, so the fine step's lag costs up to
+about 0.9 ps.
 
 The ring devices and the swing servo lead at every corner. Both belong to the DCO's repair (a direct fine path, a
 larger replica and degenerated tails at about twice the current), which is not built yet.
