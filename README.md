@@ -28,10 +28,9 @@ the closed-loop benches, and a cocotb bench closes it around a per-cycle plant o
 
 Every figure below is from the schematic (no block is drawn yet), from a behavioural fit of schematic block runs,
 or from the model fed with schematic block figures, and names the bench that made it. Rows marked C come from
-`signoff run` in CI on a clean clone. The jitter figures are estimates.
-
-Set C is `signoff run` in CI on a clean clone of commit 752bd11. The tdc figures of set C were made with six
-settling cycles, and the deck now has ten again (Sign-off, below), which was run at tt alone.
+`signoff run` in CI on a clean clone of commit 752bd11. The tdc figures of set C were made with six settling
+cycles, and the deck now has ten again (Sign-off, below), which was run at tt alone. The jitter figures are
+estimates.
 
 | Figure | Limit | tt | slow | fast | Bench, source, set |
 |---|---|---|---|---|---|
