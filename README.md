@@ -157,7 +157,8 @@ items in `signoff/pending`. `signoff/hull_chime.toml` is the configuration of th
 `.ci/run` was run once on a clean clone of commit 752bd11 with an empty HOME. pytest passed (545 tests) and
 `tdc_front_end` ended in SIGNOFF OPEN. In `hull_chime`, two of the 20 TDC mismatch samples (11 and 13) failed the
 tdc bench's own check on VB_PUMP drift with six settling cycles, so row tdc_gain_spread could not be judged on
-all 20 and the configuration cannot end better than SIGNOFF FAIL. The tdc deck is now back to ten settling cycles
+all 20 and the configuration cannot end better than SIGNOFF FAIL. Its spec check passed 24 of 30 items in
+4459 s, and every other item that failed (jitter and the four flow rows) is listed. The tdc deck is now back to ten settling cycles
 (doc/failures.rst), and its first 13 samples were run again on it, but the whole CI was not. The run's three
 locked runs started about 13 minutes into signoff and took about 56 minutes of wall time, the model benches and the fault
 reruns came after them, and the run was still going when these figures were recorded, so its wall time and
