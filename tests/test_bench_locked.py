@@ -2,25 +2,13 @@ import numpy as np
 import pytest
 
 from hull_chime import bench_locked
+from test_measure import square, write_columns
 
 F_REF = 100e6
 N = 32
 ACQUIRE = 5
 TRACK = 6
 
-
-def write_columns(path, names, time, columns):
-    lines = [" ".join(["time"] + names)]
-    for row in zip(time, *columns):
-        lines.append(" ".join(f"{value:.9e}" for value in row))
-    path.write_text("\n".join(lines) + "\n")
-
-
-def square(time, edges, period, high, vdd=1.2, rise=20e-12):
-    phase = np.mod(time - edges, period)
-    up = np.clip(phase / rise, 0, 1)
-    down = np.clip((phase - high) / rise, 0, 1)
-    return vdd * (up - down)
 
 
 def write_phase_log(path, imposed, edges=10):
