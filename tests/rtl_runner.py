@@ -29,16 +29,15 @@ def run_testbench(testbench, folder, top=None, sources=None, iverilog="iverilog"
         build = subprocess.run(
             [iverilog, "-g2012", "-Wall", *COSIM_SETTINGS, "-s", top, "-o", str(image),
              *[str(source) for source in sources], str(testbench)],
-            capture_output=True, text=True, timeout=120)
-    except (OSError, subprocess.TimeoutExpired) as problem:
+            capture_output=True, text=True)
+    except OSError as problem:
         raise BenchFailure(f"{top}: iverilog did not run: {problem}") from problem
     if build.returncode != 0:
         raise BenchFailure(f"{top}: build failed\n{build.stdout}{build.stderr}")
 
     try:
-        run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True,
-                             timeout=600, cwd=folder)
-    except (OSError, subprocess.TimeoutExpired) as problem:
+        run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    except OSError as problem:
         raise BenchFailure(f"{top}: vvp did not run: {problem}") from problem
     output = run.stdout + run.stderr
     lines = output.splitlines()

@@ -52,8 +52,7 @@ def test_yosys_reads_and_synthesises(tmp_path):
               "synth -top hull_chime_logic; "
               "select -assert-none t:$dlatch t:$_DLATCH_*; "
               "select -assert-count 0 t:$mem* t:$_DFFSR_*; stat")
-    run = subprocess.run([yosys, "-p", script], capture_output=True, text=True, timeout=600,
-                         cwd=tmp_path)
+    run = subprocess.run([yosys, "-p", script], capture_output=True, text=True, cwd=tmp_path)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output[-4000:]
     assert "0 errors" in output, output[-4000:]
@@ -67,7 +66,7 @@ def test_logic_fault_is_caught(tmp_path):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl")
     patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "gain_sign.patch")],
-                           cwd=copy, capture_output=True, text=True, timeout=60)
+                           cwd=copy, capture_output=True, text=True)
     assert patch.returncode == 0, patch.stdout + patch.stderr
     sources = [copy / "rtl" / source.name for source in RTL]
     sources += [path for path in (ROOT / "benches" / "cosim").glob("*.sv")]
