@@ -42,35 +42,30 @@ xpref VDDR 0 REF IB_OTA VB_PUMP pump_ref
 
 * DCO edge
 * One rising edge a REF cycle, 280 ps wide, through 100 ohm: 300 ps after REF in the
-* 10 settling cycles, then 20 measured ones at 45 to 145 ps in 20 ps steps, 195 to 525 ps
-* in 55 ps steps and 580 to 700 ps in 20 ps steps. The settling cycles convert like the
+* 10 settling cycles, then 13 measured ones at 65 to 145 ps in 20 ps steps, 255, 365, 475
+* and 530 ps, and 580 to 700 ps in 40 ps steps. The settling cycles convert like the
 * measured ones, because the pump's steering kicks VB_PUMP and the reference loop settles
-* to a slightly different point when the pump runs. The dense ends hold the shortest pulse
-* that the gate passes and the top code at every corner, and set the resolution of the
-* range. The post script weights each point by the interval it stands for, so the sparse
-* middle does not tilt the fit. A running clock would toggle the count capture on every
-* edge and cost more time than the whole TDC.
+* to a slightly different point when the pump runs. The low end holds the shortest pulse
+* that the gate passes, and 475 and 530 ps lie within 30 ps of that pulse plus one 2.4 GHz
+* period at every corner. The post script weights each point by the interval it stands
+* for, so the sparse middle does not tilt the fit. A running clock would toggle the count
+* capture on every edge and cost more time than the whole TDC.
 vckv ckv_src 0 pwl(
 + 0 0 10.3000n 0 10.3200n {vdd} 10.6000n {vdd} 10.6200n 0 20.3000n 0 20.3200n {vdd}
 + 20.6000n {vdd} 20.6200n 0 30.3000n 0 30.3200n {vdd} 30.6000n {vdd} 30.6200n 0 40.3000n 0
-+ 40.3200n {vdd} 40.6000n {vdd} 40.6200n 0 50.3000n 0 50.3200n {vdd} 50.6000n {vdd} 50.6200n 0
-+ 60.3000n 0 60.3200n {vdd} 60.6000n {vdd} 60.6200n 0 70.3000n 0 70.3200n {vdd} 70.6000n {vdd}
-+ 70.6200n 0 80.3000n 0 80.3200n {vdd} 80.6000n {vdd} 80.6200n 0 90.3000n 0 90.3200n {vdd}
-+ 90.6000n {vdd} 90.6200n 0 100.3000n 0 100.3200n {vdd} 100.6000n {vdd} 100.6200n 0 110.0450n 0
-+ 110.0650n {vdd} 110.3450n {vdd} 110.3650n 0 120.0650n 0 120.0850n {vdd} 120.3650n {vdd}
-+ 120.3850n 0 130.0850n 0 130.1050n {vdd} 130.3850n {vdd} 130.4050n 0 140.1050n 0
-+ 140.1250n {vdd} 140.4050n {vdd} 140.4250n 0 150.1250n 0 150.1450n {vdd} 150.4250n {vdd}
-+ 150.4450n 0 160.1450n 0 160.1650n {vdd} 160.4450n {vdd} 160.4650n 0 170.1950n 0
-+ 170.2150n {vdd} 170.4950n {vdd} 170.5150n 0 180.2500n 0 180.2700n {vdd} 180.5500n {vdd}
-+ 180.5700n 0 190.3050n 0 190.3250n {vdd} 190.6050n {vdd} 190.6250n 0 200.3600n 0
-+ 200.3800n {vdd} 200.6600n {vdd} 200.6800n 0 210.4150n 0 210.4350n {vdd} 210.7150n {vdd}
-+ 210.7350n 0 220.4700n 0 220.4900n {vdd} 220.7700n {vdd} 220.7900n 0 230.5250n 0
-+ 230.5450n {vdd} 230.8250n {vdd} 230.8450n 0 240.5800n 0 240.6000n {vdd} 240.8800n {vdd}
-+ 240.9000n 0 250.6000n 0 250.6200n {vdd} 250.9000n {vdd} 250.9200n 0 260.6200n 0
-+ 260.6400n {vdd} 260.9200n {vdd} 260.9400n 0 270.6400n 0 270.6600n {vdd} 270.9400n {vdd}
-+ 270.9600n 0 280.6600n 0 280.6800n {vdd} 280.9600n {vdd} 280.9800n 0 290.6800n 0
-+ 290.7000n {vdd} 290.9800n {vdd} 291.0000n 0 300.7000n 0 300.7200n {vdd} 301.0000n {vdd}
-+ 301.0200n 0
++ 40.3200n {vdd} 40.6000n {vdd} 40.6200n 0 50.3000n 0 50.3200n {vdd} 50.6000n {vdd}
++ 50.6200n 0 60.3000n 0 60.3200n {vdd} 60.6000n {vdd} 60.6200n 0 70.3000n 0 70.3200n {vdd}
++ 70.6000n {vdd} 70.6200n 0 80.3000n 0 80.3200n {vdd} 80.6000n {vdd} 80.6200n 0 90.3000n 0
++ 90.3200n {vdd} 90.6000n {vdd} 90.6200n 0 100.3000n 0 100.3200n {vdd} 100.6000n {vdd}
++ 100.6200n 0 110.0650n 0 110.0850n {vdd} 110.3650n {vdd} 110.3850n 0 120.0850n 0
++ 120.1050n {vdd} 120.3850n {vdd} 120.4050n 0 130.1050n 0 130.1250n {vdd} 130.4050n {vdd}
++ 130.4250n 0 140.1250n 0 140.1450n {vdd} 140.4250n {vdd} 140.4450n 0 150.1450n 0
++ 150.1650n {vdd} 150.4450n {vdd} 150.4650n 0 160.2550n 0 160.2750n {vdd} 160.5550n {vdd}
++ 160.5750n 0 170.3650n 0 170.3850n {vdd} 170.6650n {vdd} 170.6850n 0 180.4750n 0
++ 180.4950n {vdd} 180.7750n {vdd} 180.7950n 0 190.5300n 0 190.5500n {vdd} 190.8300n {vdd}
++ 190.8500n 0 200.5800n 0 200.6000n {vdd} 200.8800n {vdd} 200.9000n 0 210.6200n 0
++ 210.6400n {vdd} 210.9200n {vdd} 210.9400n 0 220.6600n 0 220.6800n {vdd} 220.9600n {vdd}
++ 220.9800n 0 230.7000n 0 230.7200n {vdd} 231.0000n {vdd} 231.0200n 0
 + )
 rckv ckv_src CKV 100
 
@@ -104,13 +99,13 @@ ccount5 COUNT5 0 3f
 .control
 set num_threads=1
 option method=trap
-tran 100p 311n
+tran 100p 241n
 set wr_singlescale
 set wr_vecnames
 wrdata tdc_codes.txt v(ref) v(ckv) v(xtdc.xfe.pulse) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vb_pump) v(xtdc.rst) v(xtdc.topp) v(xtdc.topn)
-meas tran vdd_v avg v(VDD) from=110n to=310n
-meas tran i_tdc avg i(vddt) from=110n to=310n
-meas tran i_ref avg i(vddr) from=110n to=310n
+meas tran vdd_v avg v(VDD) from=110n to=240n
+meas tran i_tdc avg i(vddt) from=110n to=240n
+meas tran i_ref avg i(vddr) from=110n to=240n
 echo "settle_cycles = 10" > tdc_setup.txt
 echo "vdd_v = $&vdd_v" >> tdc_setup.txt
 let power_tdc_mw = -i_tdc * vdd_v * 1e3

@@ -147,25 +147,25 @@ Testbench
 ``benches/tdc.sp`` runs bias, pump_ref and ``tdc`` on transistors. REF (100 MHz, 30 ps edges) comes
 through 100 ohm, and so does CKV, which has one rising edge each REF cycle (280 ps high). The same deck
 serves the corner runs and the mismatch samples, so it is kept short, because every REF cycle costs about
-5 s of one core whatever it measures. After ten settling cycles with the edge 300 ps after REF, the bench
-measures 20 cycles with the edge placed at these delays after REF:
+6.5 s of one core whatever it measures. After ten settling cycles with the edge 300 ps after REF, the bench
+measures 13 cycles with the edge placed at these delays after REF:
 
 ============== ============= ===============================================================
 Delays (ps)    Spacing (ps)  Purpose
 ============== ============= ===============================================================
-45 to 145      20            shortest pulse that the gate passes, at every corner
-195 to 525     55            middle of the transfer, and a point within 30 ps of the shortest
-                             pulse plus one 2.4 GHz period
-580 to 700     20            top code, at every corner and under mismatch
+65 to 145      20            shortest pulse that the gate passes, at every corner
+255, 365       110           middle of the transfer
+475, 530       55            within 30 ps of the shortest pulse plus one 2.4 GHz period, at
+                             every corner
+580 to 700     40            top code, at every corner and under mismatch
 ============== ============= ===============================================================
 
 The measured intervals come out about 8 ps shorter than these delays, through the edge ramps and the
 100 ohm. The range is the span of the points in the monotonic, unsaturated run, so it reads low by at
-most one spacing at each end, 20 ps with this sweep against 27 ps with the earlier uniform one (31
-points from 50 to 860 ps after 10 settling cycles). A coarse sweep can only make the range read lower.
-The fit weights each point by the mean of its gaps to its neighbours, so the sparse middle counts as
-much as it would in a uniform sweep. DIV2 and Q0 to Q4 are held low through 200 ohm. The post script
-fails a run whose VB_PUMP moves more than 2 mV during the sweep.
+most one spacing at each end, 20 ps at the low end and 40 ps at the top with this sweep. A coarse sweep
+can only make the range read lower. The fit weights each point by the mean of its gaps to its neighbours,
+so the sparse middle counts as much as it would in a uniform sweep. DIV2 and Q0 to Q4 are held low through
+200 ohm. The post script fails a run whose VB_PUMP moves more than 2 mV during the sweep.
 
 The reference loop is preset to its settled vg at each corner (0.633, 0.554 and 0.485 V at slow, tt and
 fast, from runs of pump_ref and bias alone), and the deck fits vg against the supply. REF starts low, so
@@ -176,12 +176,28 @@ Mismatch moves the settled VB_PUMP by several mV from the preset, and VB_PUMP se
 constant of about five REF cycles. With four settling cycles the drift over the sweep reached 1.78 mV in
 one of ten mismatch samples and -2.30 mV at the fast_hot crossing, against the 2 mV that the post script
 allows. With six, two of the 20 samples in CI (11 and 13) still moved 3.04 and 2.97 mV, so the bench is back
-to the earlier start, ten settling cycles with sum 0.12 V low, which passed all 20 samples with the earlier
-sweep. The corner figures in the tables on this page were made with six settling cycles and were not run
-again. With ten, ``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 13`` passed every sample
-(samples 11 and 13 moved VB_PUMP by 0.57 mV each, the largest of all was -1.17 mV), with a step sigma/mean of
-0.0240, steps from 4.84 to 5.27 ps, ranges from 515 to 575 ps and a 3-sigma offset of 8.9 LSB. The nominal tt
-run gave 5.135 ps, 555 ps and a reset end of 6.32 ns. Samples 14 to 20 were not run on it.
+to the earlier start, ten settling cycles with sum 0.12 V low. With ten and the 20-point sweep of that time,
+``signoff sim signoff/hull_chime.toml tdc --corner tt --samples 13`` passed every sample (the largest drift
+was -1.17 mV), with a step sigma/mean of 0.0240.
+
+The sweep then went from 20 measured points to the 13 above, which cuts a run from 31 to 24 REF cycles (about
+2.5 minutes of one core), so the 20 samples take about 50 core-minutes. ``signoff sim signoff/hull_chime.toml
+tdc --corner tt --samples 20`` passed every sample with the largest drift 1.47 mV (samples 11 and 13 again), a
+step sigma/mean of 0.0248, steps from 4.84 to 5.30 ps, ranges from 515 to 555 ps and a 3-sigma offset of 9.8
+LSB. The 13-point sweep against the 20-point one at each corner:
+
+============== ================ ================ ================
+Figure         tt               slow             fast
+============== ================ ================ ================
+step (ps)      5.137 (5.135)    5.090 (5.172*)   5.402 (5.387*)
+range (ps)     555 (555)        575 (575*)       535 (555*)
+offset (LSB)   1.21 (1.11)      -7.94 (-6.37*)   7.85 (7.87*)
+============== ================ ================ ================
+
+The figures in brackets are the 20-point sweep with ten settling cycles, those marked * with six (CI run of
+commit 752bd11). The range at fast reads 20 ps lower because the top points are now 40 ps apart. At slow the
+three shortest points are blanked, so the fit runs over ten points and the step moves by 1.6 %. The tables
+below were made with six settling cycles and the 20-point sweep, and were not run again.
 
 ``python3 -m hull_chime.bench_tdc`` takes as the interval of each cycle the time from the REF rising edge
 to the CKV edge that ended PULSE, reads CODE at the next rising REF edge, as the logic does, and fits the
