@@ -345,5 +345,7 @@ fix belongs to a part that is not built yet, the row says so, and signoff/pendin
        after everything else.
      - medium
      - The step run at 50 points a cycle, the model bench's own runs side by side (one ngspice thread each),
-       and the TDC mismatch samples within about 40 core-minutes.
+       and the TDC mismatch samples within about 40 core-minutes. The tdc bench now sweeps 13 points after ten
+       settling cycles, so the samples take about 50 core-minutes (listed in signoff/pending), and CI runs the
+       tests beside the sign-off runs.
      - .ci/run's printed wall time on a clean clone, with its critical path in the README.

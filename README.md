@@ -128,7 +128,7 @@ larger replica and degenerated tails at about twice the current), which is not b
 | locked run, 122 ns at 200 points a cycle, a corner | about 32 alone; about 46 of CPU and 56 minutes of wall time in CI |
 | phase-step run, 192 ns at 50 points a cycle, a corner | 18 to 29 minutes (24, 22 and 30 in CI, 33 and 32 minutes of wall time at tt and slow) |
 | model bench with the jitter estimate, a corner | 13 minutes of wall time and 31 minutes of CPU at tt alone, three ngspice runs at once |
-| tdc bench, a run (the mismatch samples run it 20 times) | about 3 to 4 minutes with 10 settling cycles |
+| tdc bench, a run (the mismatch samples run it 20 times) | about 2.5 minutes (10 settling cycles and 13 points) |
 | dco bench, a run | 4 to 7 minutes |
 | settling run on transistors at tt, 145 cycles (`make loop`) | 118 minutes of wall time, 120 of CPU with its block runs (commit 1f43b76) |
 | full jitter estimate, a corner (`make jitter`) | 36 minutes at tt |
@@ -194,8 +194,8 @@ make step-open CORNER=tt  # the open-loop run of the step deck, for python3 -m h
 
 `make model` takes about 13 minutes at tt on three cores. `signoff sim` exits 1 while the jitter row is missed, so
 the job goes on and checks that the bench wrote `model_figures.txt`, which it does only when every run of it
-succeeded. `.ci/run` calls `make test`, then `signoff run` on each configuration in `signoff/`, and prints the open
-items and its wall time. `make tables` writes the sizing tables into `build/tables`.
+succeeded. `.ci/run` starts `signoff run` on each configuration in `signoff/`, runs `make test` beside them, and prints the
+open items, the wall time of every run, longest first (`python3 -m hull_chime.run_times`), and its own wall time. `make tables` writes the sizing tables into `build/tables`.
 
 ## Layout of the repository
 
