@@ -80,13 +80,17 @@ rtemp tsense 0 1k
 * operating-point guess
 * Without it every operating point falls back to gmin stepping, which costs
 * more than the transient itself. The values are fitted to the operating points
-* at tt, slow and fast against VCML, and are only a start.
+* at tt, slow and fast against VCML, and are only a start. The replica emitter
+* and the two fold diodes also follow the temperature, which the control section
+* sets in guess_temperature after its first operating point, because at slow and
+* -40 C they sit 0.17 V below the 27 C guess and Newton then fails.
+.param guess_temperature=27
 .nodeset v(xdco.ng)={0.895+0.43*(vcml-1.8)} v(xdco.xu)={0.417+0.9*(vcml-1.8)}
 + v(xdco.xru)={0.407+0.9*(vcml-1.8)} v(xdco.ta)={0.587+0.9*(vcml-1.8)} v(xdco.ot)={0.634+0.84*(vcml-1.8)}
 + v(xdco.x)={vcml-0.30} v(xdco.sx)={vcml-0.135} v(xdco.tap)={vcml-0.30} v(xdco.sr)={vcml-0.135}
-+ v(xdco.xr)={1.184+0.18*(vcml-1.8)} v(xdco.er)=1.055 v(xdco.oa)={1.12+1.72*(vcml-1.8)}
-+ v(xdco.o1)={1.222+1.5*(vcml-1.8)} v(xdco.vg)={vcml-0.726} v(xdco.sum)=0.985
-+ v(xdco.fsum)={1.07+0.5*(vcml-1.8)} v(xdco.nd)=0.80 v(xdco.nr)=0.80
++ v(xdco.xr)={1.184+0.18*(vcml-1.8)} v(xdco.er)={vcml-0.749+0.00113*(guess_temperature-27)} v(xdco.oa)={1.12+1.72*(vcml-1.8)}
++ v(xdco.o1)={1.222+1.5*(vcml-1.8)} v(xdco.vg)={vcml-0.726} v(xdco.sum)={vcml-0.794+0.00107*(guess_temperature-27)}
++ v(xdco.fsum)={vcml-0.737+0.00117*(guess_temperature-27)} v(xdco.nd)=0.80 v(xdco.nr)=0.80
 + v(xdco.t1)=0.70 v(xdco.t2)=0.70 v(xdco.t3)=0.70
 + v(xdco.p1)={vcml-0.30} v(xdco.n1)={vcml-0.30} v(xdco.p2)={vcml-0.30} v(xdco.n2)={vcml-0.30}
 + v(OUTP)={vcml-0.30} v(OUTN)={vcml-0.30} v(IB_DCO)={0.918-0.48*(vcml-1.8)} v(VSW)={vcml*5/6} v(VSW_DCO)={vcml*5/6}
@@ -94,9 +98,18 @@ rtemp tsense 0 1k
 + v(xbias.dhv)={0.80+1.43*(vcml-1.8)} v(xbias.src)={0.119-0.3*(vdd-1.2)}
 + v(IB_CML)={0.536-1.05*(vdd-1.2)} v(IB_OTA)={0.421-0.7*(vdd-1.2)}
 
-* KLU failed every operating point at slow and -40 C at the ring's replica HBT, where Sparse
-* solves every band and fine run.
-.option sparse
+* level shifters, as with every band bit low
+* Their latches start undecided otherwise, and at slow and -40 C Newton never
+* settles them. A high bit flips its latch from this guess in a few iterations.
+.nodeset v(xdco.g0)={vcml} v(xdco.g1)={vcml} v(xdco.g2)={vcml} v(xdco.g3)={vcml} v(xdco.g4)={vcml}
++ v(xdco.h0)=0 v(xdco.h1)=0 v(xdco.h2)=0 v(xdco.h3)=0 v(xdco.h4)=0
+
+* solver
+* At slow every operating point still needs gmin stepping, because the kit's HBT
+* temperature limiting receives a NaN in the first Newton steps at ss and 105 C
+* whatever the guess. KLU failed those with the default gmin factor and solves
+* them with a factor of 100, and it runs the transients 5 to 15 % faster than Sparse.
+.option klu gminfactor=100
 
 * HBT self-heating nodes, in kelvin above ambient
 * At 105 C the first Newton step otherwise sends the kit's temperature limiting a NaN.
@@ -119,6 +132,11 @@ set ambient = $&ambient
 wrdata dco_op.txt v(xdco.ng) v(xdco.x) v(xdco.sx) v(xdco.xu) v(xdco.oa) v(xdco.ta)
 + v(xdco.sum) v(xdco.fsum) v(xdco.nd) v(xdco.nr) v(xdco.xr) v(xdco.tap) v(xdco.sr) v(xdco.er) v(xdco.xru)
 + v(xdco.vg) v(xdco.ot) v(xdco.o1) v(xdco.t1) v(xdco.p1) v(xdco.g0) v(xdco.h0) v(ib_dco) v(vsw)
+
+* guesses at the corner's temperature
+* The reload keeps the shell variables, and every source is set again below.
+alterparam guess_temperature = $ambient
+reset
 
 * Every run of a band, the fine sweep included, steps at 1/50 of the period at
 * fine code 255 of the band below plus 5 %, so every corner gets 50 points a

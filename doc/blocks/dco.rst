@@ -112,6 +112,17 @@ windows hold 4.5 cycles where they held 6.5 and at least 2.4 ns, which took 7 to
 0.4 ns reads a band up to about 0.1 % low (0.03 % with the earlier window, tt, band 14), and both end codes
 of a band see the same start.
 
+Each of the 71 runs solves its own operating point from the bench's guesses. The level shifters' latches
+are guessed with every band bit low, and the replica emitter and the two fold diodes follow the corner's
+temperature, which the bench reads at its first operating point and passes back to the guesses with
+``alterparam`` and a reset. With these guesses Newton converges in about 30 iterations at tt, fast, slow
+and -40 C, and fast and 105 C. Without the latch guesses, and with the emitter and diodes guessed at
+27 C, every operating point at slow and -40 C fell back to gmin stepping (about 700 iterations). At slow
+(ss and 105 C) every operating point still needs dynamic gmin stepping, because the HBT temperature
+limiting receives a NaN in the first Newton steps even from a guess of every node at its solution. The
+bench solves with KLU and a gmin factor of 100. KLU failed that gmin stepping with the default factor,
+and it runs the transients 5 to 15 % faster than Sparse.
+
 The drift is taken 5 K below the corner's temperature. At slow and -40 C the operating point at -35 C
 failed after dynamic gmin, true gmin and source stepping, with a singular matrix at the gate of xmo1,
 an input device of the fine servo's OTA, while every band and fine run and the operating point at -45 C
@@ -121,7 +132,8 @@ at the 3.2 GHz code 5 K below the corner converged at tt, slow, fast and both cr
 The table below is from the present netlists and this bench, one ``signoff sim`` run a corner. The
 column "tt, earlier" is the bench with its earlier windows and the drift taken 5 K warmer, on the same
 netlists and under the same machine load, for comparison. Run times are of one core with all eight cores
-of the machine busy.
+of the machine busy, from the bench with its present operating-point guesses and solver, whose figures
+agree with the table within 0.01 %.
 
 ================================================== ========= ========= ========= ========= ========= =========
 Figure                                             tt        tt,       slow      fast      slow,     fast,
@@ -144,7 +156,7 @@ DCO power at the lock code (mW)                    2.72      2.72      2.85     
 drift at the lock code (MHz per K)                 -6.08     -6.07     -5.97     -5.40     -5.51     -6.29
 df/dVSW at the lock code (MHz per mV)              0.92      0.92      1.15      0.43      0.47      1.12
 df/dVCML at the lock code (MHz per mV)             1.53      1.53      1.89      1.11      1.66      1.86
-run time (s)                                       223       298       311       268       421       231
+run time (s)                                       209       298       273       260       238       206
 ================================================== ========= ========= ========= ========= ========= =========
 
 The shorter windows move no figure at tt by more than 1 % of its value. The 2.4 GHz code, read off the
@@ -205,9 +217,10 @@ Open points
   about 35 K, so a band step must follow.
 * The base-collector junction of an on device is forward biased by up to 0.32 V at tt and 0.38 V at
   fast (swing 0.27 to 0.35 V). It does not conduct there, but it is not zero.
-* A bench run takes 223 s at tt, 268 s at fast, 311 s at slow and 421 s at slow and -40 C of one
-  core on a busy machine, over the 3 minutes allowed. Each of the 71 runs solves its own operating
-  point, and at the slow process corner every one of them needs dynamic gmin stepping (about 1.4 s,
-  against 0.25 s at tt), which a full node set taken from a slow operating point did not avoid.
+* A bench run takes 209 s at tt, 260 s at fast, 273 s at slow, 238 s at slow and -40 C and 206 s at
+  fast and 105 C of one core on a busy machine, over the 3 minutes allowed. Nearly all of it is the
+  transients at 50 points a cycle, and at slow the gmin stepping of every operating point adds about
+  80 s. A window starting earlier than 0.4 ns would read the band ends 0.1 to 0.7 % differently,
+  because the period is still settling there (estimate from the model bench's runs at the lock band).
 * Start-up from EN, supply steps, band and fine step settling and mismatch have not been run on this
   design.
