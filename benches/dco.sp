@@ -111,6 +111,14 @@ rtemp tsense 0 1k
 * them with a factor of 100, and it runs the transients 5 to 15 % faster than Sparse.
 .option klu gminfactor=100
 
+* saved vectors
+* Only what the control section and the post script read. Every node of the 71 runs
+* took about 390 MB and 20 to 30 s of each bench run.
+.save v(vdd) v(vcml_dco) v(tsense) v(outp) v(outn) i(vcmld) v(xdco.p1) v(xdco.n2)
++ v(xdco.ng) v(xdco.x) v(xdco.sx) v(xdco.xu) v(xdco.oa) v(xdco.ta) v(xdco.sum) v(xdco.fsum)
++ v(xdco.nd) v(xdco.nr) v(xdco.xr) v(xdco.tap) v(xdco.sr) v(xdco.er) v(xdco.xru) v(xdco.vg)
++ v(xdco.ot) v(xdco.o1) v(xdco.t1) v(xdco.g0) v(xdco.h0) v(ib_dco) v(vsw)
+
 * HBT self-heating nodes, in kelvin above ambient
 * At 105 C the first Newton step otherwise sends the kit's temperature limiting a NaN.
 .nodeset v(xdco.xq1a.t)=2 v(xdco.xq1b.t)=2 v(xdco.xq2a.t)=2 v(xdco.xq2b.t)=2

@@ -116,12 +116,15 @@ Each of the 71 runs solves its own operating point from the bench's guesses. The
 are guessed with every band bit low, and the replica emitter and the two fold diodes follow the corner's
 temperature, which the bench reads at its first operating point and passes back to the guesses with
 ``alterparam`` and a reset. With these guesses Newton converges in about 30 iterations at tt, fast, slow
-and -40 C, and fast and 105 C. Without the latch guesses, and with the emitter and diodes guessed at
-27 C, every operating point at slow and -40 C fell back to gmin stepping (about 700 iterations). At slow
-(ss and 105 C) every operating point still needs dynamic gmin stepping, because the HBT temperature
-limiting receives a NaN in the first Newton steps even from a guess of every node at its solution. The
-bench solves with KLU and a gmin factor of 100. KLU failed that gmin stepping with the default factor,
-and it runs the transients 5 to 15 % faster than Sparse.
+and -40 C, and fast and 105 C. Only the first operating point, solved before the temperature is known,
+still steps gmin at fast and at slow and -40 C. Without the latch guesses, and with the emitter and
+diodes guessed at 27 C, every operating point at slow and -40 C fell back to gmin stepping (about 700
+iterations). At slow (ss and 105 C), and at tt and 105 C, every operating point still needs dynamic gmin
+stepping, because the HBT temperature limiting receives a NaN in the first Newton steps (at slow even
+from a guess of every node at its solution). The bench solves with KLU and a gmin factor of 100. KLU
+failed that gmin stepping with the default factor, and it runs the transients 5 to 15 % faster than
+Sparse. The bench saves only the vectors that it writes or reads, which takes it from about 390 MB to
+40 MB and saves 20 to 30 s a run.
 
 The drift is taken 5 K below the corner's temperature. At slow and -40 C the operating point at -35 C
 failed after dynamic gmin, true gmin and source stepping, with a singular matrix at the gate of xmo1,
@@ -132,7 +135,8 @@ at the 3.2 GHz code 5 K below the corner converged at tt, slow, fast and both cr
 The table below is from the present netlists and this bench, one ``signoff sim`` run a corner. The
 column "tt, earlier" is the bench with its earlier windows and the drift taken 5 K warmer, on the same
 netlists and under the same machine load, for comparison. Run times are of one core with all eight cores
-of the machine busy, from the bench with its present operating-point guesses and solver, whose figures
+of the machine busy, from the bench with its present operating-point guesses, solver and saved vectors,
+whose figures
 agree with the table within 0.01 %.
 
 ================================================== ========= ========= ========= ========= ========= =========
@@ -156,7 +160,7 @@ DCO power at the lock code (mW)                    2.72      2.72      2.85     
 drift at the lock code (MHz per K)                 -6.08     -6.07     -5.97     -5.40     -5.51     -6.29
 df/dVSW at the lock code (MHz per mV)              0.92      0.92      1.15      0.43      0.47      1.12
 df/dVCML at the lock code (MHz per mV)             1.53      1.53      1.89      1.11      1.66      1.86
-run time (s)                                       209       298       273       260       238       206
+run time (s)                                       163       298       227       210       210       195
 ================================================== ========= ========= ========= ========= ========= =========
 
 The shorter windows move no figure at tt by more than 1 % of its value. The 2.4 GHz code, read off the
@@ -217,10 +221,10 @@ Open points
   about 35 K, so a band step must follow.
 * The base-collector junction of an on device is forward biased by up to 0.32 V at tt and 0.38 V at
   fast (swing 0.27 to 0.35 V). It does not conduct there, but it is not zero.
-* A bench run takes 209 s at tt, 260 s at fast, 273 s at slow, 238 s at slow and -40 C and 206 s at
-  fast and 105 C of one core on a busy machine, over the 3 minutes allowed. Nearly all of it is the
-  transients at 50 points a cycle, and at slow the gmin stepping of every operating point adds about
-  80 s. A window starting earlier than 0.4 ns would read the band ends 0.1 to 0.7 % differently,
+* A bench run takes 163 s at tt, 210 s at fast, 227 s at slow, 210 s at slow and -40 C and 195 s at
+  fast and 105 C of one core on a busy machine, so all but tt are over the 3 minutes allowed. Nearly
+  all of it is the transients at 50 points a cycle, and at slow the gmin stepping of every operating
+  point adds about 80 s. A window starting earlier than 0.4 ns would read the band ends 0.1 to 0.7 % differently,
   because the period is still settling there (estimate from the model bench's runs at the lock band).
 * Start-up from EN, supply steps, band and fine step settling and mismatch have not been run on this
   design.
