@@ -176,6 +176,14 @@ Operating point of the new DCO
    Every operating point of the bench fell back to gmin stepping until ``.nodeset`` values for the reference,
    replica, servo and tail nodes were added.
 
+Operating points of the dco bench at slow and -40 C
+   Every one of the 71 operating points fell back to gmin stepping there, which took about a third of the run.
+   The band level shifters' latches had no guess and started undecided, and the replica emitter and the two
+   fold diodes were guessed 0.17 V off at -40 C. The latches now get a guess with every band bit low, and those
+   three nodes a guess that follows the temperature read at the first operating point (``alterparam`` and
+   ``reset``). At slow (ss, 105 C) the kit's HBT temperature limiting still receives a NaN in the first Newton
+   steps whatever the guess, so those operating points keep gmin stepping. The cause is not traced.
+
 Divider, counter and pulse gate
 -------------------------------
 

@@ -105,7 +105,9 @@ set wr_singlescale
 set wr_vecnames
 * 50 points a cycle at 3.2 GHz for every code, so that the trapezoidal error
 * is common to the two codes of a gain measurement
-tran 6.25p 16n 6n 6.25p
+* The swing servo still pulls the frequency by up to 80 ppm after 6 ns, so the
+* window is no shorter than 7 ns, which reads within 14 ppm of 6 to 16 ns.
+tran 6.25p 13n 6n 6.25p
 wrdata dco_run.txt v(outp) v(outn)
 .endc
 .end

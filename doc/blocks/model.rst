@@ -243,8 +243,12 @@ guess and the pump reference, see below) and for the four TDC waveforms that the
 timing check reads (the gated pulse, RST and the two top plates).
 
 1. The DCO is run at fine code 128 in a binary search over the bands, and the band whose
-   mid-code frequency is nearest 3.2 GHz is kept. Each run is 16 ns at 50 points a cycle of
-   3.2 GHz and reads the frequency over its last 10 ns.
+   mid-code frequency is nearest 3.2 GHz is kept. Each run is 13 ns at 50 points a cycle of
+   3.2 GHz and reads the frequency over its last 7 ns. The swing servo still moves the
+   frequency after 6 ns, so a shorter window was tried against 6 to 16 ns on 11 codes around
+   the lock code at each corner (schematic): 6 to 13 ns stays within 10.6, 9.6 and 13.3 ppm
+   at tt, slow and fast and gives K_DCO over 64 and 16 codes within 0.14 %, where 6 to 12 ns
+   reads 20.6 ppm off at fast and 4 to 14 ns 50 ppm.
 2. Secant steps find the fine code nearest 3.2 GHz (the lock code), kept 32 codes inside the
    range.
 3. K_DCO is measured as the gain calibration measures it, from two codes 64 apart around the lock
