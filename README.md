@@ -129,7 +129,7 @@ larger replica and degenerated tails at about twice the current), which is not b
 | phase-step run, 192 ns at 50 points a cycle, a corner | 18 to 29 minutes (24, 22 and 30 in CI, 33 and 32 minutes of wall time at tt and slow) |
 | model bench with the jitter estimate, a corner | 13 minutes of wall time and 31 minutes of CPU at tt alone, three ngspice runs at once |
 | tdc bench, a run (the mismatch samples run it 20 times) | about 2.5 minutes (10 settling cycles and 13 points) |
-| dco bench, a run | 4 to 7 minutes |
+| dco bench, a run | 163 s at tt to 227 s at slow, alone (the operating points at slow still need gmin stepping) |
 | settling run on transistors at tt, 145 cycles (`make loop`) | 118 minutes of wall time, 120 of CPU with its block runs (commit 1f43b76) |
 | full jitter estimate, a corner (`make jitter`) | 36 minutes at tt |
 
