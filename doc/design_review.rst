@@ -211,7 +211,11 @@ fix belongs to a part that is not built yet, the row says so, and signoff/pendin
        not built yet and is listed in signoff/pending. Built now: the model bench and the loop bench measure the
        DCO's one-code fine-step response at the corner, and the loop model carries it.
      - Fine-step settling time and wrong-way excursion printed by the model bench at every corner
-       (tests/test_fine_step.py); row model_agreement from the transistor step run at every corner.
+       (tests/test_fine_step.py); row model_agreement from the transistor step run at every corner. The
+       transistor settling run at tt (``make loop``, commit c1b00be) gave 28.6 % with a prompt DCO in the model
+       and 27.5 % with the fine-step response measured at its code (band 7, fine 79, 1.37 cycles of lag) in an
+       offline comparison of the same run, so in that run the lag is not the main cause. Open in
+       signoff/pending (loop_settling_agreement).
    * - CL-2
      - Jitter misses at every corner (13.6, 13.3 and 19.0 ps estimated), led by the replica's minimum-size
        fine-share pMOS copied onto all six ring shares, and by the ring devices at 146 dB figure of merit.
