@@ -246,7 +246,8 @@ fix belongs to a part that is not built yet, the row says so, and signoff/pendin
      - The tt transistor settling run leaves CI and stays a make target with its results and commit recorded.
        CI runs the behavioural settling run, the transistor step run and the locked run at every corner, and
        the TDC mismatch samples and the dco bench are shortened.
-     - .ci/run's printed wall time on a clean clone (README); ``make loop`` recorded in the README.
+     - .ci/run's printed wall time on a clean clone (README): 4121 s on commit e171831, set by the locked runs
+       and then the fault's rerun of the model bench. ``make loop`` recorded in the README (commit c1b00be).
    * - CL-6
      - The locked run judged its correction sign against a typed-in imposed error.
      - medium
@@ -352,4 +353,6 @@ fix belongs to a part that is not built yet, the row says so, and signoff/pendin
        and the TDC mismatch samples within about 40 core-minutes. The tdc bench now sweeps 13 points after ten
        settling cycles, so the samples take about 50 core-minutes (listed in signoff/pending), and CI runs the
        tests beside the sign-off runs.
-     - .ci/run's printed wall time on a clean clone, with its critical path in the README.
+     - .ci/run's printed wall time on a clean clone, with its critical path in the README: 4121 s on commit
+       e171831, not 60 minutes, with the fault's rerun of the model bench at every corner taking 9.7 to 10.7
+       minutes.

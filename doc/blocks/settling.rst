@@ -39,7 +39,11 @@ The step run starts first, and the block runs and the settling run go on beside 
 ngspice process, so the bench takes about the step run's time on two cores. The settling run on
 transistors at tt over the model's whole settling time (145 cycles, over two hours of one core) is
 kept out of CI. ``make loop`` (or ``make loop-full``) runs it from ``benches/settling/settling.toml``
-with the deck ``benches/loop.sp``.
+with the deck ``benches/loop.sp``. Its last run, on commit c1b00be from fine code 79 at N = 24, locked to
+2.38 ps over the last 32 cycles and agreed with its model of a prompt DCO to 28.6 %, in 120 minutes of
+CPU for the loop run. An offline comparison of the same run with the fine-step response measured at
+band 7, fine 79 (1.37 cycles of lag) in the model gave 27.5 %, so that lag is not what separates this
+run from the model. The cause is open.
 
 Phase-step run
 --------------

@@ -28,9 +28,7 @@ the closed-loop benches, and a cocotb bench closes it around a per-cycle plant o
 
 Every figure below is from the schematic (no block is drawn yet), from a behavioural fit of schematic block runs,
 or from the model fed with schematic block figures, and names the bench that made it. Rows marked C come from
-`signoff run` in CI on a clean clone of commit 752bd11. The tdc figures of set C were made with six settling
-cycles, and the deck now has ten again (Sign-off, below), which was run at tt alone. The jitter figures are
-estimates.
+`signoff run` in CI on a clean clone of commit e171831 (Sign-off, below). The jitter figures are estimates.
 
 | Figure | Limit | tt | slow | fast | Bench, source, set |
 |---|---|---|---|---|---|
@@ -47,24 +45,24 @@ estimates.
 | lowest and highest frequency, slow at -40 C; fast at 105 C and low supply (GHz) | 2.4, 3.2 | | 1.306, 4.386 | 1.537, 5.330 | dco, schematic, C |
 | count errors, top band and 2.4 GHz | 0 | 0 | 0 | 0 | capture, schematic, C |
 | PULSE, shortest to longest (ps) | at most 600 | 136 to 479 | 189 to 530 | 103 to 475 | capture, schematic, C |
-| TDC step (ps) | at most 6 | 5.16 | 5.17 | 5.39 | tdc, schematic, C |
-| TDC range, monotonic and unsaturated (ps) | at least 500 | 555 | 575 | 555 | tdc, schematic, C |
-| SAR offset, untrimmed (LSB) | | 1.34 | -6.37 | 7.87 | tdc, schematic, C |
-| DNL (LSB) | | 0.82 | 1.42 | 0.74 | tdc, schematic, C |
-| DONE and the end of the reset after REF (ns) | 9 at slow | 5.44, 6.24 | 7.61, 8.78 | 3.98, 5.50 | tdc, schematic, C |
-| TDC step spread under mismatch (sigma/mean) | at most 0.0333 | 0.0240 (13 samples) | | | tdc, schematic, ten settling cycles at tt (below) |
-| SAR offset under mismatch (3 sigma, LSB) | 2 (stretch) | 8.9 (13 samples) | | | tdc, schematic, ten settling cycles at tt (below) |
+| TDC step (ps) | at most 6 | 5.14 | 5.09 | 5.40 | tdc, schematic, C |
+| TDC range, monotonic and unsaturated (ps) | at least 500 | 555 | 575 | 535 | tdc, schematic, C |
+| SAR offset, untrimmed (LSB) | | 1.21 | -7.94 | 7.85 | tdc, schematic, C |
+| DNL (LSB) | | 0.78 | 0.62 | 0.43 | tdc, schematic, C |
+| DONE and the end of the reset after REF (ns) | 9 at slow | 5.50, 6.23 | 7.76, 8.86 | 3.99, 5.50 | tdc, schematic, C |
+| TDC step spread under mismatch (sigma/mean) | at most 0.0333 | 0.0248 (20 samples) | | | tdc, schematic, C |
+| SAR offset under mismatch (3 sigma, LSB) | 2 (stretch) | 9.8 (20 samples) | | | tdc, schematic, C |
 | sampled top-plate range of the front end (ps) | at least 500 | 594 | 486 | 621 | front_end, schematic, C |
-| K_DCO at the lock code over 16 codes (MHz per code) | | 0.895 | 0.551 | 1.348 | model bench, schematic, C |
+| K_DCO at the lock code over 16 codes (MHz per code) | | 0.895 | 0.550 | 1.348 | model bench, schematic, C |
 | one-code fine step: settling to 5 % (ns), wrong-way start (%) | | 20.9, 32 | 20.0, 42 | 8.1, none | model bench, schematic, C |
-| closed-loop bandwidth with the measured fine step (MHz) | 1.6 to 2.4 | 2.24 | 2.15 | 1.94 | model bench, model, C |
-| closed-loop peaking with the measured fine step (dB) | at most 1.5 | 1.18 | 1.25 | 1.13 | model bench, model, C |
-| TDC gain error after the LMS trim (%) | at most 2 | 1.69 | 1.21 | 1.41 | model bench, model, C |
+| closed-loop bandwidth with the measured fine step (MHz) | 1.6 to 2.4 | 2.24 | 2.14 | 1.94 | model bench, model, C |
+| closed-loop peaking with the measured fine step (dB) | at most 1.5 | 1.19 | 1.25 | 1.13 | model bench, model, C |
+| TDC gain error after the LMS trim (%) | at most 2 | 1.47 | 1.33 | 1.77 | model bench, model, C |
 | cold start to lock, calibration included (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, RTL in Icarus around the measured blocks, C |
-| integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 13.66 | 13.70 | 14.76 | model bench, schematic and model, C |
+| integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 13.67 | 13.73 | 14.78 | model bench, schematic and model, C |
 | logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic, Icarus, C |
-| lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 1.53 | 0.68 | 1.56 | loop, behavioural fits of schematic block runs, C |
-| model against the transistor phase-step run (%) | at most 20 | 9.69 | 10.12 | 9.60 | loop, schematic step run and model, C |
+| lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 1.08 | 0.65 | 1.83 | loop, behavioural fits of schematic block runs, C |
+| model against the transistor phase-step run (%) | at most 20 | 9.69 | 10.11 | 9.61 | loop, schematic step run and model, C |
 | count errors in lock, N = 32 | 0 | 0 | 0 | 0 | locked, schematic, C |
 | correction opposes the error that the logic logged (logged error, cycles) | 1 | 1 (0.289) | 1 (0.323) | 1 (0.271) | locked, schematic, C |
 | largest reference spur (dBc) | at most -35 | -39.5 | -41.6 | -41.5 | locked, schematic, C |
@@ -87,10 +85,13 @@ correction sign against the error that the logic logged, the spur and the power 
 200 points a cycle.
 
 The settling run on transistors at tt over the model's whole settling time is `make loop`, outside CI. It ran
-once on commit 1f43b76 (the same netlists as now, with the comparison of that commit): 145 cycles from fine code
-79 at N = 24, lock error 2.38 ps over the last 32 cycles, model agreement 28.6 % against 20 (the comparison of
-that commit read the ring's start-up drift as a steady frequency error and had no fine-step lag), 118 minutes of
-wall time and 120 minutes of CPU with its block runs. The present bench behind `make loop` was not run.
+once at the end of this work, on commit c1b00be (the netlists, logic and settling bench of commit e171831; the
+commits between change the run time of the tdc, dco and model decks and CI). From fine code 79 at N = 24 over 145
+cycles it locks to 2.38 ps over the last 32 cycles, and it agrees with the settling bench's model, which has a
+prompt DCO, to 28.6 % against 20. The loop run took 120 minutes of CPU and 123 minutes of wall time. With the
+one-code fine-step response measured at that code (band 7, fine 79, 1.37 cycles of lag) put into the model, an
+offline comparison of the same run gives 27.5 %, so the fine step's lag explains little of this miss, and its
+cause is not traced (listed in `signoff/pending`). The phase-step runs in CI meet the row at every corner.
 
 ### Jitter by source
 
@@ -103,20 +104,20 @@ By source, in ps rms (estimate, model bench, set C):
 
 | Source | tt | slow | fast |
 |---|---|---|---|
-| DCO ring devices | 9.26 | 9.12 | 10.00 |
-| DCO swing servo | 8.66 | 7.47 | 10.43 |
-| DCO unit current line | 4.14 | 5.76 | 2.43 |
-| DCO tail and fine DAC | 2.38 | 3.23 | 1.18 |
+| DCO ring devices | 9.26 | 9.14 | 10.01 |
+| DCO swing servo | 8.67 | 7.49 | 10.45 |
+| DCO unit current line | 4.14 | 5.78 | 2.44 |
+| DCO tail and fine DAC | 2.39 | 3.24 | 1.18 |
 | DCO swing reference | 1.53 | 2.16 | 0.76 |
 | DCO fine step | 0.67 | 0.41 | 1.01 |
 | TDC quantisation | 0.38 | 0.37 | 0.37 |
 | TDC pump and sampling | 0.16 | 0.15 | 0.15 |
 | DCO bias current | 0.14 | 0.21 | 0.09 |
-| reference, assumed floor of -150 dBc/Hz | 0.13 | 0.13 | 0.12 |
-| total | 13.66 | 13.70 | 14.76 |
+| reference, assumed floor of -150 dBc/Hz | 0.13 | 0.12 | 0.12 |
+| total | 13.67 | 13.73 | 14.78 |
 
-With a prompt DCO in the loop the same runs gave 12.92, 12.85 and 14.46 ps, so the fine step's lag costs up to
-about 0.9 ps.
+With a prompt DCO in the loop the runs of commit 752bd11 gave 12.92, 12.85 and 14.46 ps, so the fine step's lag
+costs up to about 0.9 ps.
 
 The ring devices and the swing servo lead at every corner. Both belong to the DCO's repair (a direct fine path, a
 larger replica and degenerated tails at about twice the current), which is not built yet.
@@ -125,12 +126,12 @@ larger replica and degenerated tails at about twice the current), which is not b
 
 | Run | CPU time, one core |
 |---|---|
-| locked run, 122 ns at 200 points a cycle, a corner | about 32 alone; about 46 of CPU and 56 minutes of wall time in CI |
-| phase-step run, 192 ns at 50 points a cycle, a corner | 18 to 29 minutes (24, 22 and 30 in CI, 33 and 32 minutes of wall time at tt and slow) |
-| model bench with the jitter estimate, a corner | 13 minutes of wall time and 31 minutes of CPU at tt alone, three ngspice runs at once |
+| locked run, 122 ns at 200 points a cycle, a corner | about 32 alone; 45.5 to 46.8 minutes of wall time in CI |
+| phase-step run, 192 ns at 50 points a cycle, a corner | 20.9, 19.5 and 25.2 minutes at tt, slow and fast in CI (28.7, 27.0 and 33.2 of wall time) |
+| model bench with the jitter estimate, a corner | about 29 minutes at tt (13 minutes of wall time alone, three ngspice runs at once); 41 to 43 minutes of wall time in CI at a lower priority, and 9.7 to 10.7 for its rerun under the pump fault |
 | tdc bench, a run (the mismatch samples run it 20 times) | about 2.5 minutes (10 settling cycles and 13 points) |
 | dco bench, a run | 163 s at tt to 227 s at slow, alone (the operating points at slow still need gmin stepping) |
-| settling run on transistors at tt, 145 cycles (`make loop`) | 118 minutes of wall time, 120 of CPU with its block runs (commit 1f43b76) |
+| settling run on transistors at tt, 145 cycles (`make loop`) | 120 minutes for the loop run, 123 of wall time (commit c1b00be) |
 | full jitter estimate, a corner (`make jitter`) | 36 minutes at tt |
 
 
@@ -154,25 +155,25 @@ items in `signoff/pending`. `signoff/hull_chime.toml` is the configuration of th
 `signoff/hull_chime.limits.toml`, the locked corners and limits, which the project copies unchanged.
 `signoff/tdc_front_end.toml` holds the TDC front end, the one block that will be drawn, with its own locked row.
 
-`.ci/run` was run once on a clean clone of commit 752bd11 with an empty HOME. pytest passed (545 tests) and
-`tdc_front_end` ended in SIGNOFF OPEN. In `hull_chime`, two of the 20 TDC mismatch samples (11 and 13) failed the
-tdc bench's own check on VB_PUMP drift with six settling cycles, so row tdc_gain_spread could not be judged on
-all 20 and the configuration cannot end better than SIGNOFF FAIL. Its spec check passed 24 of 30 items in
-4459 s, and every other item that failed (jitter and the four flow rows) is listed. The tdc deck is now back to ten settling cycles
-(doc/failures.rst), and its first 13 samples were run again on it, but the whole CI was not. The run's three
-locked runs started about 13 minutes into signoff and took about 56 minutes of wall time, the model benches and the fault
-reruns came after them. Both planted faults were caught (892 s), `hull_chime` ended in SIGNOFF FAIL for
-tdc_gain_spread alone, and CI took 5558 s against the 75 minutes aimed at (listed in `signoff/pending`).
-The critical path is the locked runs, which start behind the dco, tdc and mismatch runs, then the model benches,
-which wait for cores, then the fault's rerun of the model bench at every corner.
+`.ci/run` was run once on a clean clone of commit e171831 with an empty HOME, on the 8 cores of the design
+machine, where the `make loop` run went on on one core for the first 14 minutes. It took 4121 s (69 minutes),
+under the 75 minutes aimed at but not the 60 hoped for. pytest passed (548 tests) beside the sign-off runs. `hull_chime` ended in SIGNOFF OPEN: its spec check
+passed 25 of 30 items in 3428 s, and the five that failed (jitter and the four flow rows) and the goal
+total_power_mw are listed. Both planted faults were caught (644 s). `tdc_front_end` ended in SIGNOFF OPEN on its
+listed row. The commits after e171831 change only documents and `signoff/pending` (reasons, and the project's own rows).
+
+The locked runs set the critical path. signoff starts them behind the dco, tdc and 20 mismatch runs, 10 to 11.5
+minutes in, and they take 45.5 to 46.8 minutes of wall time beside the step runs and the niced model benches, so
+the last ends 57 minutes in. The model benches end 51 minutes in. The fault's rerun of the model bench at every
+corner then takes 9.7 to 10.7 minutes. `.ci/run` prints the wall time of every run, longest first.
 
 Two planted faults check that the benches catch a designer's slip. Each is a patch that signoff applies to a copy
 of the project (`tests/faults/`). In `gain_sign.patch` the logic's gain measurement has its sign swapped, so a
 cold start ends in the gain error and the logic bench fails. In `pump_topp_leg.patch` the TDC pump's TOPP
 reference leg is drawn as one unit instead of two, so TOPP gets about half the current that TOPN sinks. The step
 grows by about a third, which the LMS accepts, but the LMS residual over the step spread misses row
-tdc_gain_trimmed (2.75 % at tt, 1.85 % at slow and 4.18 % at fast against 2 %, model bench, schematic, before
-this change).
+tdc_gain_trimmed (2.60 % at tt, 2.01 % at slow and 4.38 % at fast against 2 %, model bench, schematic, the
+fault's run in CI of commit e171831).
 
 ## Getting started
 
