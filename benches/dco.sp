@@ -151,7 +151,8 @@ reset
 * cycle. One step for the whole band matters because the trapezoidal error of
 * about 0.1 % at 50 points a cycle moves with the step and would bend K_DCO.
 * The first guess is above band 0 at the fast corner. The window of a band's end
-* codes holds 4.5 periods of the guess, so at least four whole cycles, because the
+* codes holds 4.5 periods of the guess, so three or four whole periods between its
+* first and last rising crossing (three in 46 of the 64 at tt), because the
 * run time goes with the cycles simulated. Band 0 has no guess below it and gets
 * 4.5 ns, enough for 1 GHz at slow. The fine sweep and the runs at the lock code
 * keep a 2.4 ns window, since K_DCO and the sensitivities are differences of a few

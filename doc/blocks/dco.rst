@@ -99,7 +99,8 @@ the band whose middle is nearest 3.2 GHz and runs the code nearest 3.2 GHz four 
 VSW 10 mV higher (through a 0 V source in the bench's VSW line), with VCML 10 mV higher, and 5 K
 colder. Each run starts from its operating point, is kicked by a 100 ps current pulse into OUTP and is
 saved from 0.4 ns at 50 points a cycle. A band's end codes are measured over 4.5 periods of the band's
-frequency guess (the band below at code 255, plus 5 %), which holds at least four whole cycles, and band
+frequency guess (the band below at code 255, plus 5 %), which holds three or four whole periods between
+the first and last rising crossing (three in 46 of the 64 band-end runs at tt in CI), and band
 0 over 4.5 ns. The fine sweep and the four runs at the lock code are measured over 2.4 ns, because K_DCO
 and the sensitivities are differences of a few MHz between runs. Frequency is the mean period of the
 rising zero crossings of OUTP - OUTN, swing the peak-to-peak of OUTP, and the base-collector voltage is
