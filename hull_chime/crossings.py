@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from hull_chime import run_times
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings/crossings.toml"
 ROW_FILES = ("signoff/hull_chime.limits.toml", "signoff/hull_chime.toml", "signoff/tdc_front_end.limits.toml")
@@ -135,8 +137,8 @@ def read_run(folder, bench, crossing):
         result["error"] = str(error)
     result["setting"] = setting(run.name[len(crossing):])
     if (run / "run.sp").exists():
-        last = max(path.stat().st_mtime for path in run.iterdir())
-        result["minutes"] = (last - (run / "run.sp").stat().st_mtime) / 60
+        seconds, _ = run_times.span(run)
+        result["minutes"] = seconds / 60
     if result["exit"] != 0 and not result["error"]:
         result["error"] = "signoff sim ended with exit " + str(result["exit"])
     return result

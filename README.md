@@ -160,7 +160,7 @@ machine, where the `make loop` run went on on one core for the first 14 minutes.
 under the 75 minutes aimed at but not the 60 hoped for. pytest passed (548 tests) beside the sign-off runs. `hull_chime` ended in SIGNOFF OPEN: its spec check
 passed 25 of 30 items in 3428 s, and the five that failed (jitter and the four flow rows) and the goal
 total_power_mw are listed. Both planted faults were caught (644 s). `tdc_front_end` ended in SIGNOFF OPEN on its
-listed row. The commits after e171831 change only documents, one comment in the dco deck and `signoff/pending` (reasons, and the project's own rows).
+listed row. The commits after e171831 change documents, one comment in the dco deck, `signoff/pending` (reasons, and the project's own rows), and the crossings table, which now takes its run times from `hull_chime/run_times.py` (pytest passed on it, CI was not run again).
 
 The locked runs set the critical path. signoff starts them behind the dco, tdc and 20 mismatch runs, 10 to 11.5
 minutes in, and they take 45.5 to 46.8 minutes of wall time beside the step runs and the niced model benches, so
