@@ -82,13 +82,12 @@ cincount5 COUNT5 0 3f
 
 * operating-point guess, fitted to the block benches at tt, slow and fast
 .nodeset v(xcore.xdco.ng)={0.895+0.43*(vcml-1.8)} v(xcore.xdco.xu)={0.417+0.9*(vcml-1.8)}
-+ v(xcore.xdco.xru)={0.407+0.9*(vcml-1.8)} v(xcore.xdco.ta)={0.587+0.9*(vcml-1.8)}
-+ v(xcore.xdco.ot)={0.634+0.84*(vcml-1.8)} v(xcore.xdco.x)={vcml-0.30} v(xcore.xdco.sx)={vcml-0.135}
-+ v(xcore.xdco.tap)={vcml-0.30} v(xcore.xdco.sr)={vcml-0.135} v(xcore.xdco.xr)={1.184+0.18*(vcml-1.8)}
-+ v(xcore.xdco.er)=1.055 v(xcore.xdco.oa)={1.12+1.72*(vcml-1.8)} v(xcore.xdco.o1)={1.222+1.5*(vcml-1.8)}
-+ v(xcore.xdco.vg)={vcml-0.726} v(xcore.xdco.sum)=0.985 v(xcore.xdco.fsum)={1.07+0.5*(vcml-1.8)}
-+ v(xcore.xdco.nd)=0.80 v(xcore.xdco.nr)=0.80
-+ v(xcore.xdco.t1)=0.70 v(xcore.xdco.t2)=0.70 v(xcore.xdco.t3)=0.70
++ v(xcore.xdco.ta)={0.587+0.9*(vcml-1.8)}
++ v(xcore.xdco.x)={vcml-0.30} v(xcore.xdco.sx)={vcml-0.135}
++ v(xcore.xdco.oa)={1.12+1.72*(vcml-1.8)}
++ v(xcore.xdco.vg)={vcml-0.96} v(xcore.xdco.sum)=0.92
++ v(xcore.xdco.nd)=1.09 v(xcore.xdco.fa)={vcml-0.53} v(xcore.xdco.snd)=0.18
++ v(xcore.xdco.t1)=0.70 v(xcore.xdco.t2)=0.70 v(xcore.xdco.t3)=0.70 v(xcore.xdco.s1)=0.18 v(xcore.xdco.s2)=0.18 v(xcore.xdco.s3)=0.18
 + v(xcore.xdco.p1)={vcml-0.30} v(xcore.xdco.n1)={vcml-0.30}
 + v(xcore.xdco.p2)={vcml-0.30} v(xcore.xdco.n2)={vcml-0.30}
 + v(xcore.ib_dco)={0.918-0.48*(vcml-1.8)} v(xcore.vsw)={vcml*5/6}
@@ -104,7 +103,7 @@ cincount5 COUNT5 0 3f
 * HBT self-heating nodes, in kelvin above ambient
 * At 105 C the first Newton step otherwise sends the kit's temperature limiting a NaN.
 .nodeset v(xcore.xdco.xq1a.t)=2 v(xcore.xdco.xq1b.t)=2 v(xcore.xdco.xq2a.t)=2
-+ v(xcore.xdco.xq2b.t)=2 v(xcore.xdco.xq3a.t)=2 v(xcore.xdco.xq3b.t)=2 v(xcore.xdco.xqr.t)=2
++ v(xcore.xdco.xq2b.t)=2 v(xcore.xdco.xq3a.t)=2 v(xcore.xdco.xq3b.t)=2
 
 * node set at fast
 * At fast the operating point failed from the guess above with every stepping method, after a

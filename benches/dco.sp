@@ -86,12 +86,12 @@ rtemp tsense 0 1k
 * -40 C they sit 0.17 V below the 27 C guess and Newton then fails.
 .param guess_temperature=27
 .nodeset v(xdco.ng)={0.895+0.43*(vcml-1.8)} v(xdco.xu)={0.417+0.9*(vcml-1.8)}
-+ v(xdco.xru)={0.407+0.9*(vcml-1.8)} v(xdco.ta)={0.587+0.9*(vcml-1.8)} v(xdco.ot)={0.634+0.84*(vcml-1.8)}
-+ v(xdco.x)={vcml-0.30} v(xdco.sx)={vcml-0.135} v(xdco.tap)={vcml-0.30} v(xdco.sr)={vcml-0.135}
-+ v(xdco.xr)={1.184+0.18*(vcml-1.8)} v(xdco.er)={vcml-0.749+0.00113*(guess_temperature-27)} v(xdco.oa)={1.12+1.72*(vcml-1.8)}
-+ v(xdco.o1)={1.222+1.5*(vcml-1.8)} v(xdco.vg)={vcml-0.726} v(xdco.sum)={vcml-0.794+0.00107*(guess_temperature-27)}
-+ v(xdco.fsum)={vcml-0.737+0.00117*(guess_temperature-27)} v(xdco.nd)=0.80 v(xdco.nr)=0.80
-+ v(xdco.t1)=0.70 v(xdco.t2)=0.70 v(xdco.t3)=0.70
++ v(xdco.ta)={0.587+0.9*(vcml-1.8)}
++ v(xdco.x)={vcml-0.30} v(xdco.sx)={vcml-0.135}
++ v(xdco.oa)={1.12+1.72*(vcml-1.8)}
++ v(xdco.vg)={vcml-0.96} v(xdco.sum)={vcml-0.794+0.00107*(guess_temperature-27)}
++ v(xdco.nd)=1.09 v(xdco.fa)={vcml-0.53} v(xdco.snd)=0.18
++ v(xdco.t1)=0.70 v(xdco.t2)=0.70 v(xdco.t3)=0.70 v(xdco.s1)=0.18 v(xdco.s2)=0.18 v(xdco.s3)=0.18
 + v(xdco.p1)={vcml-0.30} v(xdco.n1)={vcml-0.30} v(xdco.p2)={vcml-0.30} v(xdco.n2)={vcml-0.30}
 + v(OUTP)={vcml-0.30} v(OUTN)={vcml-0.30} v(IB_DCO)={0.918-0.48*(vcml-1.8)} v(VSW)={vcml*5/6} v(VSW_DCO)={vcml*5/6}
 + v(xbias.vp)={0.583+2.0*(vdd-1.2)} v(xbias.vn)={0.467-0.96*(vdd-1.2)}
@@ -115,14 +115,14 @@ rtemp tsense 0 1k
 * Only what the control section and the post script read. Every node of the 71 runs
 * took about 390 MB and 20 to 30 s of each bench run.
 .save v(vdd) v(vcml_dco) v(tsense) v(outp) v(outn) i(vcmld) v(xdco.p1) v(xdco.n2)
-+ v(xdco.ng) v(xdco.x) v(xdco.sx) v(xdco.xu) v(xdco.oa) v(xdco.ta) v(xdco.sum) v(xdco.fsum)
-+ v(xdco.nd) v(xdco.nr) v(xdco.xr) v(xdco.tap) v(xdco.sr) v(xdco.er) v(xdco.xru) v(xdco.vg)
-+ v(xdco.ot) v(xdco.o1) v(xdco.t1) v(xdco.g0) v(xdco.h0) v(ib_dco) v(vsw)
++ v(xdco.ng) v(xdco.x) v(xdco.sx) v(xdco.xu) v(xdco.oa) v(xdco.ta) v(xdco.sum) v(xdco.fa)
++ v(xdco.nd) v(xdco.vg)
++ v(xdco.t1) v(xdco.g0) v(xdco.h0) v(ib_dco) v(vsw)
 
 * HBT self-heating nodes, in kelvin above ambient
 * At 105 C the first Newton step otherwise sends the kit's temperature limiting a NaN.
 .nodeset v(xdco.xq1a.t)=2 v(xdco.xq1b.t)=2 v(xdco.xq2a.t)=2 v(xdco.xq2b.t)=2
-+ v(xdco.xq3a.t)=2 v(xdco.xq3b.t)=2 v(xdco.xqr.t)=2
++ v(xdco.xq3a.t)=2 v(xdco.xq3b.t)=2
 
 .control
 set num_threads=1
@@ -138,8 +138,8 @@ set cml = $&v(vcml_dco)
 let ambient = v(tsense)
 set ambient = $&ambient
 wrdata dco_op.txt v(xdco.ng) v(xdco.x) v(xdco.sx) v(xdco.xu) v(xdco.oa) v(xdco.ta)
-+ v(xdco.sum) v(xdco.fsum) v(xdco.nd) v(xdco.nr) v(xdco.xr) v(xdco.tap) v(xdco.sr) v(xdco.er) v(xdco.xru)
-+ v(xdco.vg) v(xdco.ot) v(xdco.o1) v(xdco.t1) v(xdco.p1) v(xdco.g0) v(xdco.h0) v(ib_dco) v(vsw)
++ v(xdco.sum) v(xdco.fa) v(xdco.nd)
++ v(xdco.vg) v(xdco.t1) v(xdco.p1) v(xdco.g0) v(xdco.h0) v(ib_dco) v(vsw)
 
 * guesses at the corner's temperature
 * The reload keeps the shell variables, and every source is set again below.

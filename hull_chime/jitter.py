@@ -40,7 +40,7 @@ CONTROL_NODES = [
     ("swing reference", "vsw", 0.05e-6),
     ("unit current line", "xdco.ng", 0.2e-6),
     ("tail and fine DAC", "xdco.nd", 1e-6),
-    ("swing servo", "xdco.vg", 2e-6),
+    ("fine share drive", "xdco.vg", 2e-6),
 ]
 
 FREEZE_POINTS = 12
@@ -538,6 +538,11 @@ def ring_devices(devices):
             stage, side = sides[nodes[0]]
             emitters[nodes[2]] = stage
             bases.setdefault(stage, {})[side] = nodes[1]
+    # A degenerated tail's source node carries the tail current too, so its
+    # resistor counts with the pair's emitters.
+    for path, (nodes, model) in devices.items():
+        if "mos" in model and len(nodes) >= 3 and nodes[0] in emitters and nodes[2] not in SUPPLY_NODES:
+            emitters.setdefault(nodes[2], emitters[nodes[0]])
     result = {}
     for path, (nodes, model) in devices.items():
         touched = {}

@@ -65,12 +65,12 @@ cw_fine7 FINE7 0 5f
 
 * operating-point guess, copied from the dco bench
 .nodeset v(xdco.ng)={0.895+0.43*(vcml-1.8)} v(xdco.xu)={0.417+0.9*(vcml-1.8)}
-+ v(xdco.xru)={0.407+0.9*(vcml-1.8)} v(xdco.ta)={0.587+0.9*(vcml-1.8)} v(xdco.ot)={0.634+0.84*(vcml-1.8)}
-+ v(xdco.x)={vcml-0.30} v(xdco.sx)={vcml-0.135} v(xdco.tap)={vcml-0.30} v(xdco.sr)={vcml-0.135}
-+ v(xdco.xr)={1.184+0.18*(vcml-1.8)} v(xdco.er)=1.055 v(xdco.oa)={1.12+1.72*(vcml-1.8)}
-+ v(xdco.o1)={1.222+1.5*(vcml-1.8)} v(xdco.vg)={vcml-0.726} v(xdco.sum)=0.985
-+ v(xdco.fsum)={1.07+0.5*(vcml-1.8)} v(xdco.nd)=0.80 v(xdco.nr)=0.80
-+ v(xdco.t1)=0.70 v(xdco.t2)=0.70 v(xdco.t3)=0.70
++ v(xdco.ta)={0.587+0.9*(vcml-1.8)}
++ v(xdco.x)={vcml-0.30} v(xdco.sx)={vcml-0.135}
++ v(xdco.oa)={1.12+1.72*(vcml-1.8)}
++ v(xdco.vg)={vcml-0.96} v(xdco.sum)=0.92
++ v(xdco.nd)=1.09 v(xdco.fa)={vcml-0.53} v(xdco.snd)=0.18
++ v(xdco.t1)=0.70 v(xdco.t2)=0.70 v(xdco.t3)=0.70 v(xdco.s1)=0.18 v(xdco.s2)=0.18 v(xdco.s3)=0.18
 + v(xdco.p1)={vcml-0.30} v(xdco.n1)={vcml-0.30} v(xdco.p2)={vcml-0.30} v(xdco.n2)={vcml-0.30}
 + v(OUTP)={vcml-0.30} v(OUTN)={vcml-0.30} v(IB_DCO)={0.918-0.48*(vcml-1.8)} v(VSW)={vcml*5/6}
 + v(xbias.vp)={0.583+2.0*(vdd-1.2)} v(xbias.vn)={0.467-0.96*(vdd-1.2)}
@@ -81,4 +81,4 @@ cw_fine7 FINE7 0 5f
 + v(xc2c.s2p)={0.617+0.59*(vdd-1.2)} v(xc2c.s2n)={0.617+0.59*(vdd-1.2)}
 + v(xc2c.s3p)={0.617+0.59*(vdd-1.2)} v(xc2c.s3n)={0.617+0.59*(vdd-1.2)}
 .nodeset v(xdco.xq1a.t)=2 v(xdco.xq1b.t)=2 v(xdco.xq2a.t)=2 v(xdco.xq2b.t)=2
-+ v(xdco.xq3a.t)=2 v(xdco.xq3b.t)=2 v(xdco.xqr.t)=2
++ v(xdco.xq3a.t)=2 v(xdco.xq3b.t)=2

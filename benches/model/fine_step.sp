@@ -86,14 +86,13 @@ xheld VCML VDD h0 h1 h2 h3 h4 h5 h6 h7 HOUTP HOUTN HCKV fine_step_dco
 
 * operating-point guess of the model bench's DCO deck, for both copies
 .nodeset v(xstep.xdco.ng)={0.895+0.43*(vcml-1.8)} v(xstep.xdco.xu)={0.417+0.9*(vcml-1.8)}
-+ v(xstep.xdco.xru)={0.407+0.9*(vcml-1.8)} v(xstep.xdco.ta)={0.587+0.9*(vcml-1.8)}
-+ v(xstep.xdco.ot)={0.634+0.84*(vcml-1.8)} v(xstep.xdco.x)={vcml-0.30} v(xstep.xdco.sx)={vcml-0.135}
-+ v(xstep.xdco.tap)={vcml-0.30} v(xstep.xdco.sr)={vcml-0.135}
-+ v(xstep.xdco.xr)={1.184+0.18*(vcml-1.8)} v(xstep.xdco.er)=1.055
-+ v(xstep.xdco.oa)={1.12+1.72*(vcml-1.8)} v(xstep.xdco.o1)={1.222+1.5*(vcml-1.8)}
-+ v(xstep.xdco.vg)={vcml-0.726} v(xstep.xdco.sum)=0.985 v(xstep.xdco.fsum)={1.07+0.5*(vcml-1.8)}
-+ v(xstep.xdco.nd)=0.80 v(xstep.xdco.nr)=0.80 v(xstep.xdco.t1)=0.70 v(xstep.xdco.t2)=0.70
-+ v(xstep.xdco.t3)=0.70 v(xstep.xdco.p1)={vcml-0.30} v(xstep.xdco.n1)={vcml-0.30}
++ v(xstep.xdco.ta)={0.587+0.9*(vcml-1.8)}
++ v(xstep.xdco.x)={vcml-0.30} v(xstep.xdco.sx)={vcml-0.135}
++
++ v(xstep.xdco.oa)={1.12+1.72*(vcml-1.8)}
++ v(xstep.xdco.vg)={vcml-0.96} v(xstep.xdco.sum)=0.92
++ v(xstep.xdco.nd)=1.09 v(xstep.xdco.fa)={vcml-0.53} v(xstep.xdco.snd)=0.18 v(xstep.xdco.t1)=0.70 v(xstep.xdco.t2)=0.70
++ v(xstep.xdco.t3)=0.70 v(xstep.xdco.s1)=0.18 v(xstep.xdco.s2)=0.18 v(xstep.xdco.s3)=0.18 v(xstep.xdco.p1)={vcml-0.30} v(xstep.xdco.n1)={vcml-0.30}
 + v(xstep.xdco.p2)={vcml-0.30} v(xstep.xdco.n2)={vcml-0.30} v(SOUTP)={vcml-0.30}
 + v(SOUTN)={vcml-0.30} v(xstep.IB_DCO)={0.918-0.48*(vcml-1.8)} v(xstep.VSW)={vcml*5/6}
 + v(xstep.xbias.vp)={0.583+2.0*(vdd-1.2)} v(xstep.xbias.vn)={0.467-0.96*(vdd-1.2)}
@@ -104,14 +103,13 @@ xheld VCML VDD h0 h1 h2 h3 h4 h5 h6 h7 HOUTP HOUTN HCKV fine_step_dco
 + v(xstep.xc2c.s2p)={0.617+0.59*(vdd-1.2)} v(xstep.xc2c.s2n)={0.617+0.59*(vdd-1.2)}
 + v(xstep.xc2c.s3p)={0.617+0.59*(vdd-1.2)} v(xstep.xc2c.s3n)={0.617+0.59*(vdd-1.2)}
 + v(xheld.xdco.ng)={0.895+0.43*(vcml-1.8)} v(xheld.xdco.xu)={0.417+0.9*(vcml-1.8)}
-+ v(xheld.xdco.xru)={0.407+0.9*(vcml-1.8)} v(xheld.xdco.ta)={0.587+0.9*(vcml-1.8)}
-+ v(xheld.xdco.ot)={0.634+0.84*(vcml-1.8)} v(xheld.xdco.x)={vcml-0.30} v(xheld.xdco.sx)={vcml-0.135}
-+ v(xheld.xdco.tap)={vcml-0.30} v(xheld.xdco.sr)={vcml-0.135}
-+ v(xheld.xdco.xr)={1.184+0.18*(vcml-1.8)} v(xheld.xdco.er)=1.055
-+ v(xheld.xdco.oa)={1.12+1.72*(vcml-1.8)} v(xheld.xdco.o1)={1.222+1.5*(vcml-1.8)}
-+ v(xheld.xdco.vg)={vcml-0.726} v(xheld.xdco.sum)=0.985 v(xheld.xdco.fsum)={1.07+0.5*(vcml-1.8)}
-+ v(xheld.xdco.nd)=0.80 v(xheld.xdco.nr)=0.80 v(xheld.xdco.t1)=0.70 v(xheld.xdco.t2)=0.70
-+ v(xheld.xdco.t3)=0.70 v(xheld.xdco.p1)={vcml-0.30} v(xheld.xdco.n1)={vcml-0.30}
++ v(xheld.xdco.ta)={0.587+0.9*(vcml-1.8)}
++ v(xheld.xdco.x)={vcml-0.30} v(xheld.xdco.sx)={vcml-0.135}
++
++ v(xheld.xdco.oa)={1.12+1.72*(vcml-1.8)}
++ v(xheld.xdco.vg)={vcml-0.96} v(xheld.xdco.sum)=0.92
++ v(xheld.xdco.nd)=1.09 v(xheld.xdco.fa)={vcml-0.53} v(xheld.xdco.snd)=0.18 v(xheld.xdco.t1)=0.70 v(xheld.xdco.t2)=0.70
++ v(xheld.xdco.t3)=0.70 v(xheld.xdco.s1)=0.18 v(xheld.xdco.s2)=0.18 v(xheld.xdco.s3)=0.18 v(xheld.xdco.p1)={vcml-0.30} v(xheld.xdco.n1)={vcml-0.30}
 + v(xheld.xdco.p2)={vcml-0.30} v(xheld.xdco.n2)={vcml-0.30} v(HOUTP)={vcml-0.30}
 + v(HOUTN)={vcml-0.30} v(xheld.IB_DCO)={0.918-0.48*(vcml-1.8)} v(xheld.VSW)={vcml*5/6}
 + v(xheld.xbias.vp)={0.583+2.0*(vdd-1.2)} v(xheld.xbias.vn)={0.467-0.96*(vdd-1.2)}
@@ -124,9 +122,9 @@ xheld VCML VDD h0 h1 h2 h3 h4 h5 h6 h7 HOUTP HOUTN HCKV fine_step_dco
 
 * HBT self-heating nodes, in kelvin above ambient
 .nodeset v(xstep.xdco.xq1a.t)=2 v(xstep.xdco.xq1b.t)=2 v(xstep.xdco.xq2a.t)=2
-+ v(xstep.xdco.xq2b.t)=2 v(xstep.xdco.xq3a.t)=2 v(xstep.xdco.xq3b.t)=2 v(xstep.xdco.xqr.t)=2
++ v(xstep.xdco.xq2b.t)=2 v(xstep.xdco.xq3a.t)=2 v(xstep.xdco.xq3b.t)=2
 + v(xheld.xdco.xq1a.t)=2 v(xheld.xdco.xq1b.t)=2 v(xheld.xdco.xq2a.t)=2
-+ v(xheld.xdco.xq2b.t)=2 v(xheld.xdco.xq3a.t)=2 v(xheld.xdco.xq3b.t)=2 v(xheld.xdco.xqr.t)=2
++ v(xheld.xdco.xq2b.t)=2 v(xheld.xdco.xq3a.t)=2 v(xheld.xdco.xq3b.t)=2
 
 .tran 6.25p {t_stop} 6n 6.25p
 
