@@ -46,8 +46,9 @@ xdb4 VCML ng db4 VSS sg13_hv_nmos w=0.3u l=0.45u m=32
 * fine dac
 * Each bit's current is steered between vg and VCML by a pair of equal switches on
 * FINE and its complement, so the units' drain node does not move with the code and
-* draws no charge from vg. Each switch is sized to its bit, because its gate overlap
-* is what a code step still injects into vg.
+* draws no charge from vg. A switch's gate overlap still injects charge into vg, a
+* glitch several times a one-code step, so a half-width dummy on vg with both ends
+* shorted is driven by the complement to take it back.
 xmfk vg ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=170         ; offset that holds the shares 0.15 V over threshold at code 0, clear of the square law
 xmf0 df0 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=1           ; one unit device a code
 xmf1 df1 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=2
@@ -57,22 +58,30 @@ xmf4 df4 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=16
 xmf5 df5 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=32
 xmf6 df6 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=64
 xmf7 df7 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=128
-xsf0 vg FINE0 df0 VSS sg13_hv_nmos w=0.3u l=0.45u m=1     ; smallest switch for the LSB's 0.14 uA
-xdf0 VCML fb0 df0 VSS sg13_hv_nmos w=0.3u l=0.45u m=1
-xsf1 vg FINE1 df1 VSS sg13_hv_nmos w=0.3u l=0.45u m=1
-xdf1 VCML fb1 df1 VSS sg13_hv_nmos w=0.3u l=0.45u m=1
-xsf2 vg FINE2 df2 VSS sg13_hv_nmos w=0.3u l=0.45u m=1
-xdf2 VCML fb2 df2 VSS sg13_hv_nmos w=0.3u l=0.45u m=1
-xsf3 vg FINE3 df3 VSS sg13_hv_nmos w=0.3u l=0.45u m=1
-xdf3 VCML fb3 df3 VSS sg13_hv_nmos w=0.3u l=0.45u m=1
+xsf0 vg FINE0 df0 VSS sg13_hv_nmos w=0.6u l=0.45u m=1         ; twice the narrowest device, so that its dummy can be half
+xdf0 VCML fb0 df0 VSS sg13_hv_nmos w=0.6u l=0.45u m=1
+xcf0 vg fb0 vg VSS sg13_hv_nmos w=0.3u l=0.45u m=1
+xsf1 vg FINE1 df1 VSS sg13_hv_nmos w=0.6u l=0.45u m=1
+xdf1 VCML fb1 df1 VSS sg13_hv_nmos w=0.6u l=0.45u m=1
+xcf1 vg fb1 vg VSS sg13_hv_nmos w=0.3u l=0.45u m=1
+xsf2 vg FINE2 df2 VSS sg13_hv_nmos w=0.6u l=0.45u m=1
+xdf2 VCML fb2 df2 VSS sg13_hv_nmos w=0.6u l=0.45u m=1
+xcf2 vg fb2 vg VSS sg13_hv_nmos w=0.3u l=0.45u m=1
+xsf3 vg FINE3 df3 VSS sg13_hv_nmos w=0.6u l=0.45u m=1
+xdf3 VCML fb3 df3 VSS sg13_hv_nmos w=0.6u l=0.45u m=1
+xcf3 vg fb3 vg VSS sg13_hv_nmos w=0.3u l=0.45u m=1
 xsf4 vg FINE4 df4 VSS sg13_hv_nmos w=0.6u l=0.45u m=1
 xdf4 VCML fb4 df4 VSS sg13_hv_nmos w=0.6u l=0.45u m=1
+xcf4 vg fb4 vg VSS sg13_hv_nmos w=0.3u l=0.45u m=1
 xsf5 vg FINE5 df5 VSS sg13_hv_nmos w=1u l=0.45u m=1
 xdf5 VCML fb5 df5 VSS sg13_hv_nmos w=1u l=0.45u m=1
+xcf5 vg fb5 vg VSS sg13_hv_nmos w=0.5u l=0.45u m=1
 xsf6 vg FINE6 df6 VSS sg13_hv_nmos w=1u l=0.45u m=2
 xdf6 VCML fb6 df6 VSS sg13_hv_nmos w=1u l=0.45u m=2
+xcf6 vg fb6 vg VSS sg13_hv_nmos w=1u l=0.45u m=1
 xsf7 vg FINE7 df7 VSS sg13_hv_nmos w=1u l=0.45u m=4
 xdf7 VCML fb7 df7 VSS sg13_hv_nmos w=1u l=0.45u m=4
+xcf7 vg fb7 vg VSS sg13_hv_nmos w=2u l=0.45u m=1
 
 * code complements at VDD
 xif0 fb0 FINE0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -4,8 +4,10 @@ import math
 
 import numpy as np
 
+from hull_chime import fine_step
+
 F0 = 3.2e9
-STEP_AT = 20e-9
+STEP_AT = fine_step.STEP_AT_S
 
 
 def answer(t, tau, wrong):

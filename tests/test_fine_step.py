@@ -45,7 +45,7 @@ def test_a_prompt_dco_gives_one_tap(tmp_path):
     assert result["settle_s"] < 0.7e-9
     figures = fine_step.figures({**result, "fine": 100, "after": 99})
     assert figures["fine_step_mhz"] == pytest.approx(0.9, rel=0.01)
-    assert figures["fine_lag_cycles"] == pytest.approx(0.0, abs=0.01)
+    assert figures["fine_lag_cycles"] == pytest.approx(0.005, abs=0.01)
 
 
 def test_swapped_copies_read_as_a_wrong_sign(tmp_path):

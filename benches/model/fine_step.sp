@@ -126,7 +126,9 @@ xheld VCML VDD h0 h1 h2 h3 h4 h5 h6 h7 HOUTP HOUTN HCKV fine_step_dco
 + v(xheld.xdco.xq1a.t)=2 v(xheld.xdco.xq1b.t)=2 v(xheld.xdco.xq2a.t)=2
 + v(xheld.xdco.xq2b.t)=2 v(xheld.xdco.xq3a.t)=2 v(xheld.xdco.xq3b.t)=2
 
-.tran 6.25p {t_stop} 6n 6.25p
+* 200 points a cycle at 3.2 GHz. At 50 the edges of the two copies wander apart
+* by 10 to 20 fs, which is 15 % of a one-code step read over 1 ns.
+.tran 1.5625p {t_stop} 6n 1.5625p
 
 .control
 set num_threads=1
