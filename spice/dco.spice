@@ -49,15 +49,16 @@ xdb4 VCML ng db4 VSS sg13_hv_nmos w=0.3u l=0.45u m=32
 * draws no charge from vg. A switch's gate overlap still injects charge into vg, a
 * glitch several times a one-code step, so a half-width dummy on vg with both ends
 * shorted is driven by the complement to take it back.
-xmfk vg ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=170         ; offset that holds the shares 0.15 V over threshold at code 0, clear of the square law
-xmf0 df0 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=1           ; one unit device a code
-xmf1 df1 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=2
-xmf2 df2 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=4
-xmf3 df3 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=8
-xmf4 df4 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=16
-xmf5 df5 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=32
-xmf6 df6 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=64
-xmf7 df7 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=128
+xmfk fk ng VSS VSS sg13_hv_nmos w=0.6u l=8.3u m=150         ; offset that holds the shares 0.15 V over threshold at code 0, clear of the square law
+xcfk vg VDD fk VSS sg13_hv_nmos w=2u l=0.45u m=2            ; cascode, so the offset's drain capacitance stays off vg
+xmf0 df0 ng VSS VSS sg13_hv_nmos w=0.6u l=8.3u m=1           ; two unit currents a code, so vg needs half the rppd and settles in half the time
+xmf1 df1 ng VSS VSS sg13_hv_nmos w=0.6u l=8.3u m=2
+xmf2 df2 ng VSS VSS sg13_hv_nmos w=0.6u l=8.3u m=4
+xmf3 df3 ng VSS VSS sg13_hv_nmos w=0.6u l=8.3u m=8
+xmf4 df4 ng VSS VSS sg13_hv_nmos w=0.6u l=8.3u m=16
+xmf5 df5 ng VSS VSS sg13_hv_nmos w=0.6u l=8.3u m=32
+xmf6 df6 ng VSS VSS sg13_hv_nmos w=0.6u l=8.3u m=64
+xmf7 df7 ng VSS VSS sg13_hv_nmos w=0.6u l=8.3u m=128
 xsf0 vg FINE0 df0 VSS sg13_hv_nmos w=0.6u l=0.45u m=1         ; twice the narrowest device, so that its dummy can be half
 xdf0 VCML fb0 df0 VSS sg13_hv_nmos w=0.6u l=0.45u m=1
 xcf0 vg fb0 vg VSS sg13_hv_nmos w=0.3u l=0.45u m=1
@@ -105,9 +106,9 @@ xjf7 fb7 FINE7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * The DAC current drops across the diode and an rppd, so the shares' gate voltage,
 * and with it their conductance, moves nearly in proportion to the code with no loop
 * in the way. The rppd matches the loads, so the drive follows (VCML - VSW) alone.
-xpfd fa fa VCML VCML sg13_lv_pmos w=16u l=0.35u m=1           ; ten shares wide, so its own overdrive stays small
-xrvg fa vg VSS rppd w=0.5u l=19u b=0                          ; about 8.3 kohm, 0.3 V over the code range
-xpft nd fa VCML VCML sg13_lv_pmos w=2.4u l=0.35u m=1          ; 0.15 of the fine current onto the tail line, so the swing holds
+xpfd fa fa VCML VCML sg13_lv_pmos w=32u l=0.35u m=1           ; 25 shares wide, so its own overdrive stays small
+xrvg fa vg VSS rppd w=0.5u l=8u b=0                           ; about 4.2 kohm, 0.3 V over the code range
+xpft nd fa VCML VCML sg13_lv_pmos w=1.2u l=0.35u m=1          ; 0.075 of the fine current onto the tail line, so the swing holds
 
 * fold to the tail line
 * A ring unit is twice the reference's, so the tail line carries three times the band sum.
@@ -175,7 +176,7 @@ xrp13 p1 p1s3 VSS rppd w=1u l=4.33u b=0                     ; 8 units, 3 % kept 
 xsp13 p1s3 g3 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=16
 xrp14 p1 p1s4 VSS rppd w=1u l=2.03u b=0                     ; 16 units
 xsp14 p1s4 g4 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=32
-xfp1 p1 vg VCML VCML sg13_lv_pmos w=1u l=0.35u m=1         ; fine share in triode, 4.7 times the area of the first cut for its flicker
+xfp1 p1 vg VCML VCML sg13_lv_pmos w=1.6u l=0.35u m=1         ; fine share in triode, 7.5 times the area of the first cut for its flicker
 xrn1b n1 n1sb VSS rppd w=1u l=2.79u b=0
 xsn1b n1sb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=24
 xrn10 n1 n1s0 VSS rppd w=1u l=31.3u b=0
@@ -188,7 +189,7 @@ xrn13 n1 n1s3 VSS rppd w=1u l=4.33u b=0
 xsn13 n1s3 g3 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=16
 xrn14 n1 n1s4 VSS rppd w=1u l=2.03u b=0
 xsn14 n1s4 g4 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=32
-xfn1 n1 vg VCML VCML sg13_lv_pmos w=1u l=0.35u m=1
+xfn1 n1 vg VCML VCML sg13_lv_pmos w=1.6u l=0.35u m=1
 xrp2b p2 p2sb VSS rppd w=1u l=2.79u b=0
 xsp2b p2sb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=24
 xrp20 p2 p2s0 VSS rppd w=1u l=31.3u b=0
@@ -201,7 +202,7 @@ xrp23 p2 p2s3 VSS rppd w=1u l=4.33u b=0
 xsp23 p2s3 g3 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=16
 xrp24 p2 p2s4 VSS rppd w=1u l=2.03u b=0
 xsp24 p2s4 g4 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=32
-xfp2 p2 vg VCML VCML sg13_lv_pmos w=1u l=0.35u m=1
+xfp2 p2 vg VCML VCML sg13_lv_pmos w=1.6u l=0.35u m=1
 xrn2b n2 n2sb VSS rppd w=1u l=2.79u b=0
 xsn2b n2sb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=24
 xrn20 n2 n2s0 VSS rppd w=1u l=31.3u b=0
@@ -214,7 +215,7 @@ xrn23 n2 n2s3 VSS rppd w=1u l=4.33u b=0
 xsn23 n2s3 g3 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=16
 xrn24 n2 n2s4 VSS rppd w=1u l=2.03u b=0
 xsn24 n2s4 g4 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=32
-xfn2 n2 vg VCML VCML sg13_lv_pmos w=1u l=0.35u m=1
+xfn2 n2 vg VCML VCML sg13_lv_pmos w=1.6u l=0.35u m=1
 xropb OUTP opsb VSS rppd w=1u l=2.79u b=0
 xsopb opsb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=24
 xrop0 OUTP ops0 VSS rppd w=1u l=31.3u b=0
@@ -227,7 +228,7 @@ xrop3 OUTP ops3 VSS rppd w=1u l=4.33u b=0
 xsop3 ops3 g3 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=16
 xrop4 OUTP ops4 VSS rppd w=1u l=2.03u b=0
 xsop4 ops4 g4 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=32
-xfop OUTP vg VCML VCML sg13_lv_pmos w=1u l=0.35u m=1
+xfop OUTP vg VCML VCML sg13_lv_pmos w=1.6u l=0.35u m=1
 xronb OUTN onsb VSS rppd w=1u l=2.79u b=0
 xsonb onsb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=24
 xron0 OUTN ons0 VSS rppd w=1u l=31.3u b=0
@@ -240,7 +241,7 @@ xron3 OUTN ons3 VSS rppd w=1u l=4.33u b=0
 xson3 ons3 g3 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=16
 xron4 OUTN ons4 VSS rppd w=1u l=2.03u b=0
 xson4 ons4 g4 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=32
-xfon OUTN vg VCML VCML sg13_lv_pmos w=1u l=0.35u m=1
+xfon OUTN vg VCML VCML sg13_lv_pmos w=1.6u l=0.35u m=1
 
 * timing capacitors
 xc1 p1 n1 cap_cmim w=7.3u l=7.3u                             ; 80 fF across the stage sets the band scale
