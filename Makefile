@@ -5,7 +5,7 @@ VENV := build/venv
 BIN := $(abspath $(VENV))/bin
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all setup logic tables test model loop loop-full settle-tt settle-slow settle-fast step-open locked jitter crossings crossing-runs signoff pending clean
+.PHONY: all setup logic tables test model loop loop-full settle-tt settle-slow settle-fast step-open locked dco-steps jitter crossings crossing-runs signoff pending clean
 
 all: setup logic
 
@@ -53,6 +53,10 @@ step-open: setup logic
 
 locked: setup logic
 	signoff sim signoff/hull_chime.toml locked --corner tt
+
+# the fine DAC's steps around the lock code at tt under mismatch, 20 samples, outside CI
+dco-steps: setup
+	signoff sim benches/dco_steps.toml dco_steps --corner tt --out build/signoff/dco_steps
 
 # each block's shortest bench where the specification's ranges cross, two runs at a time, outside CI
 CROSSING_CONFIG := benches/crossings/crossings.toml

@@ -1,4 +1,4 @@
-"""DCO bench figures: band coverage, overlap, fine range, swing, power, K_DCO and sensitivities."""
+"""DCO bench figures: band coverage, overlap, fine range, swing, power, K_DCO, sensitivities and band-step kick."""
 
 import os
 import re
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hull_chime.measure import read_wrdata, rising_edges
+from hull_chime.measure import falling_edges, read_wrdata, rising_edges
 
 LOCK_HZ = 3.2e9
 LOW_HZ = 2.4e9
@@ -16,6 +16,14 @@ RUN_NAME = re.compile(r"^dco_b(\d+)_f(\d+)\.txt$")
 PERTURBED_NAME = re.compile(r"^dco_([a-z0-9]+)_b(\d+)_f(\d+)\.txt$")
 COLUMNS = ["v(outp)", "v(outn)", "i(vcmld)", "v(vcml_dco)", "v(xdco.p1)", "v(xdco.n2)"]
 OPERATING_POINT = "dco_op.txt"
+BAND_STEP_NAME = re.compile(r"^band_step_b(\d+)_b(\d+)_f(\d+)\.txt$")
+BAND_HELD_NAME = re.compile(r"^band_held_b(\d+)_f(\d+)\.txt$")
+BAND_LINES = [f"v(band{bit})" for bit in range(5)]
+STEP_COLUMNS = ["v(outp)", "v(outn)", "v(xdco.ng)"]
+
+# band step: windows of whole cycles, read from this long after the step
+KICK_WINDOW_CYCLES = 4
+KICK_SETTLE_S = 2e-9
 
 # steps of the perturbed runs at the lock code, in V or K
 PERTURBATIONS = {"vsw10m": 0.01, "vcml10m": 0.01, "cold5k": -5.0}
@@ -193,6 +201,91 @@ def kdco_at(codes, frequencies, code, half_width=32):
     return (np.interp(high, codes, frequencies) - np.interp(low, codes, frequencies)) / (high - low)
 
 
+# band step
+
+def windowed_frequency(t, outp, outn, cycles=KICK_WINDOW_CYCLES):
+    """(window start, window end, Hz) over every run of `cycles` whole periods.
+
+    Each window spans `cycles` periods between differential rising edges, and
+    slides by one period.
+    """
+    edges = differential_edges(t, outp, outn)
+    if edges.size < cycles + 1:
+        raise ValueError(f"{edges.size} differential edges, need at least {cycles + 1}")
+    starts = edges[:-cycles]
+    ends = edges[cycles:]
+    return starts, ends, cycles / (ends - starts)
+
+
+def band_step_time(t, lines, least_swing=0.3):
+    """Time at which the band lines step, from their waveforms.
+
+    A line that ends at least least_swing volts from where it starts has
+    stepped, and the earliest crossing of its midpoint among those is the step.
+    """
+    t = np.asarray(t, dtype=float)
+    times = []
+    for line in lines:
+        v = np.asarray(line, dtype=float)
+        if abs(v[-1] - v[0]) < least_swing:
+            continue
+        middle = 0.5 * (v[0] + v[-1])
+        crossings = rising_edges(t, v, middle) if v[-1] > v[0] else falling_edges(t, v, middle)
+        times.append(crossings[0])
+    if not times:
+        raise ValueError("no band line steps")
+    return float(min(times))
+
+
+def band_step_kick(stepped, held, step_time, settle=KICK_SETTLE_S):
+    """Largest frequency and unit-current-line change of a band step against a held run.
+
+    stepped and held are {"time", "v(outp)", "v(outn)", "v(xdco.ng)"} of two runs that
+    end at the same band and code. The frequency difference is taken over windows of
+    whole cycles that start settle after the step, and the ng difference from the
+    step on. Returns (kick in Hz, signed; ng change in V, signed), each the value of
+    largest magnitude.
+    """
+    start, end, f_step = windowed_frequency(stepped["time"], stepped["v(outp)"], stepped["v(outn)"])
+    held_start, held_end, f_held = windowed_frequency(held["time"], held["v(outp)"], held["v(outn)"])
+    middle = 0.5 * (start + end)
+    held_middle = 0.5 * (held_start + held_end)
+    use = (start >= step_time + settle) & (middle >= held_middle[0]) & (middle <= held_middle[-1])
+    if np.count_nonzero(use) < 2:
+        raise ValueError("fewer than two windows after the step")
+    difference = f_step[use] - np.interp(middle[use], held_middle, f_held)
+    kick = float(difference[np.argmax(np.abs(difference))])
+
+    t = np.asarray(stepped["time"], dtype=float)
+    held_t = np.asarray(held["time"], dtype=float)
+    after = (t >= step_time) & (t <= held_t[-1])
+    if np.count_nonzero(after) < 2 or held_t[0] > step_time:
+        raise ValueError("the held run does not cover the step")
+    change = np.asarray(stepped["v(xdco.ng)"], dtype=float)[after] - np.interp(t[after], held_t, held["v(xdco.ng)"])
+    return kick, float(change[np.argmax(np.abs(change))])
+
+
+def read_band_step(folder):
+    """(from band, to band, code, kick Hz, ng change V, step time s) from the two band-step runs."""
+    folder = Path(folder)
+    steps = [(path, BAND_STEP_NAME.match(path.name)) for path in sorted(folder.iterdir())]
+    steps = [(path, match) for path, match in steps if match]
+    helds = [(path, BAND_HELD_NAME.match(path.name)) for path in sorted(folder.iterdir())]
+    helds = [(path, match) for path, match in helds if match]
+    if len(steps) != 1 or len(helds) != 1:
+        raise ValueError(f"expected one band step run and one held run, found {len(steps)} and {len(helds)}")
+    step_path, step_match = steps[0]
+    held_path, held_match = helds[0]
+    lower, upper, code = (int(group) for group in step_match.groups())
+    if (int(held_match.group(1)), int(held_match.group(2))) != (upper, code):
+        raise ValueError(f"{held_path.name} is not held at band {upper} and code {code}")
+    stepped = read_wrdata(step_path, STEP_COLUMNS + BAND_LINES)
+    held = read_wrdata(held_path, STEP_COLUMNS)
+    step_time = band_step_time(stepped["time"], [stepped[line] for line in BAND_LINES])
+    kick, change = band_step_kick(stepped, held, step_time)
+    return lower, upper, code, kick, change, step_time
+
+
 # run folder
 
 def read_runs(folder):
@@ -332,6 +425,11 @@ def report(folder, out=sys.stdout):
     if low_point is None:
         print("note: no band holds 2.4 GHz, so no band and code are given for it", file=out)
 
+    # band step
+    lower, upper, step_code, kick, change, step_time = read_band_step(folder)
+    print(f"band step {lower} to {upper} at code {step_code}, {step_time * 1e9:.3f} ns: "
+          f"kick {kick / 1e6:+.3f} MHz, ng {change * 1e3:+.3f} mV against the held run", file=out)
+
     # operating point
     print("operating point (V)", file=out)
     for node, volts in read_operating_point(folder).items():
@@ -359,6 +457,8 @@ def report(folder, out=sys.stdout):
         "drift_ppm_per_k": slopes["cold5k"] / lock["f"] * 1e6,
         "dfdvsw_mhz_per_mv": slopes["vsw10m"] / 1e9,
         "dfdvcml_mhz_per_mv": slopes["vcml10m"] / 1e9,
+        "band_step_kick_mhz": abs(kick) / 1e6,
+        "band_step_ng_mv": abs(change) * 1e3,
     }
     if low_point is not None:
         figures["band_2g4"], figures["fine_2g4"], gain = low_point

@@ -178,6 +178,7 @@ def test_report_on_synthetic_runs(tmp_path):
         write_run(tmp_path, 2, fine, 3.16e9 + fine * 0.5e6)
     write_lock_runs(tmp_path, 2, 80, 3.2e9)
     write_operating_point(tmp_path)
+    write_band_step(tmp_path, kick=-1.5e6, ng_kick=2.5e-3)
     out = io.StringIO()
     figures = bench_dco.report(tmp_path, out)
     assert figures["fmin_ghz"] == pytest.approx(3.0, rel=1e-4)
@@ -203,6 +204,8 @@ def test_report_on_synthetic_runs(tmp_path):
     assert "no band holds 2.4 GHz" in out.getvalue()
     assert "kdco_mhz_per_code = " in out.getvalue()
     assert "vg" in out.getvalue()
+    assert figures["band_step_kick_mhz"] == pytest.approx(1.5, rel=2e-2)
+    assert figures["band_step_ng_mv"] == pytest.approx(2.5, rel=1e-2)
 
 
 def test_garbled_run_file_fails(tmp_path):
@@ -247,6 +250,7 @@ def test_report_fails_without_a_perturbed_run(tmp_path):
         write_run(tmp_path, 2, fine, 3.16e9 + fine * 0.5e6)
     write_lock_runs(tmp_path, 2, 80, 3.2e9)
     write_operating_point(tmp_path)
+    write_band_step(tmp_path)
     (tmp_path / "dco_cold5k_b2_f80.txt").unlink()
     with pytest.raises(ValueError):
         bench_dco.report(tmp_path, io.StringIO())
@@ -259,6 +263,21 @@ def test_report_fails_without_the_operating_point(tmp_path):
     for fine in (64, 128, 192):
         write_run(tmp_path, 2, fine, 3.16e9 + fine * 0.5e6)
     write_lock_runs(tmp_path, 2, 80, 3.2e9)
+    write_band_step(tmp_path)
+    with pytest.raises(ValueError):
+        bench_dco.report(tmp_path, io.StringIO())
+
+
+def test_report_fails_without_the_band_step(tmp_path):
+    for band in range(4):
+        for fine in (0, 255):
+            write_run(tmp_path, band, fine, 3.0e9 + band * 80e6 + fine * 0.5e6)
+    for fine in (64, 128, 192):
+        write_run(tmp_path, 2, fine, 3.16e9 + fine * 0.5e6)
+    write_lock_runs(tmp_path, 2, 80, 3.2e9)
+    write_operating_point(tmp_path)
+    write_band_step(tmp_path)
+    (tmp_path / "band_step_b2_b3_f80.txt").unlink()
     with pytest.raises(ValueError):
         bench_dco.report(tmp_path, io.StringIO())
 
@@ -352,3 +371,127 @@ def test_a_sweep_far_from_the_lock_band_fails(tmp_path):
         write_run(tmp_path, 5, fine, 3.4e9 + fine * 0.5e6)
     with pytest.raises(ValueError):
         bench_dco.report(tmp_path, io.StringIO())
+
+
+# band step
+
+def stepped_ring(f_before, f_after, step, stop, points=50, ng_before=0.9, ng_kick=0.0, settle=1e-9,
+                 late=None):
+    """Ring whose frequency moves from f_before to f_after at step, phase-continuous.
+
+    late = (time, Hz) moves it once more. The unit current line steps by ng_kick
+    at the step and decays with time constant settle.
+    """
+    dt = 1.0 / (points * max(f_before, f_after))
+    t = np.arange(0.0, stop, dt)
+    f = np.where(t < step, f_before, f_after)
+    if late is not None:
+        f = np.where(t < late[0], f, late[1])
+    phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(f[:-1]) * dt])
+    outp = 1.65 + 0.15 * np.sin(phase)
+    outn = 1.65 - 0.15 * np.sin(phase)
+    ng = ng_before + np.where(t < step, 0.0, ng_kick * np.exp(-(t - step) / settle))
+    return {"time": t, "v(outp)": outp, "v(outn)": outn, "v(xdco.ng)": ng}
+
+
+def test_windowed_frequency_of_a_known_sine():
+    t, outp, outn = ring(3.2e9, cycles=20)
+    start, end, f = bench_dco.windowed_frequency(t, outp, outn, cycles=4)
+    assert f == pytest.approx(np.full(f.size, 3.2e9), rel=1e-4)
+    assert end - start == pytest.approx(np.full(f.size, 4 / 3.2e9), rel=1e-4)
+
+
+def test_kick_of_a_known_offset():
+    # 3 MHz above the held run from the step on, and ng 5 mV up
+    held = stepped_ring(3.3e9, 3.3e9, 4e-9, 20e-9)
+    stepped = stepped_ring(3.2e9, 3.303e9, 4e-9, 20e-9, ng_kick=5e-3, settle=1.0)
+    kick, change = bench_dco.band_step_kick(stepped, held, 4e-9)
+    assert kick == pytest.approx(3e6, rel=2e-2)
+    assert change == pytest.approx(5e-3, rel=1e-2)
+
+
+def test_kick_keeps_its_sign_and_skips_the_settling_time():
+    held = stepped_ring(3.3e9, 3.3e9, 4e-9, 20e-9)
+    # 50 MHz low for 1.5 ns after the step is inside the settling time
+    stepped = stepped_ring(3.2e9, 3.25e9, 4e-9, 20e-9, late=(5.5e-9, 3.298e9))
+    kick, change = bench_dco.band_step_kick(stepped, held, 4e-9)
+    assert kick == pytest.approx(-2e6, rel=5e-2)
+    assert change == pytest.approx(0.0, abs=1e-12)
+    # the same dip read from 1 ns after the step
+    kick, _ = bench_dco.band_step_kick(stepped, held, 4e-9, settle=0.2e-9)
+    assert kick < -20e6
+
+
+def test_ng_change_is_the_larger_of_either_sign():
+    held = stepped_ring(3.3e9, 3.3e9, 4e-9, 20e-9)
+    up = stepped_ring(3.2e9, 3.3e9, 4e-9, 20e-9, ng_kick=2e-3)
+    down = stepped_ring(3.2e9, 3.3e9, 4e-9, 20e-9, ng_kick=-3e-3)
+    assert bench_dco.band_step_kick(up, held, 4e-9)[1] == pytest.approx(2e-3, rel=1e-2)
+    assert bench_dco.band_step_kick(down, held, 4e-9)[1] == pytest.approx(-3e-3, rel=1e-2)
+
+
+def test_band_step_time_from_the_lines():
+    t = np.linspace(0, 10e-9, 1001)
+    rising = np.where(t < 4e-9, 0.0, 1.2)
+    falling = np.where(t < 4.02e-9, 1.2, 0.0)
+    held = np.full_like(t, 1.2)
+    assert bench_dco.band_step_time(t, [held, falling, rising]) == pytest.approx(4e-9, abs=11e-12)
+    assert bench_dco.band_step_time(t, [falling, held]) == pytest.approx(4.02e-9, abs=11e-12)
+    with pytest.raises(ValueError):
+        bench_dco.band_step_time(t, [held, np.zeros_like(t)])
+
+
+def write_band_step(folder, lower=2, upper=3, code=80, kick=1e6, ng_kick=4e-3, held_band=None, step=4e-9):
+    stepped = stepped_ring(3.2e9, 3.3e9 + kick, step, 20e-9, ng_kick=ng_kick, settle=1.0)
+    held = stepped_ring(3.3e9, 3.3e9, step, 20e-9)
+    t = stepped["time"]
+    lines = []
+    for bit in range(5):
+        old, new = (lower >> bit) & 1, (upper >> bit) & 1
+        lines.append(1.2 * np.where(t < step, old, new).astype(float))
+    columns = [stepped[name] for name in ("time", "v(outp)", "v(outn)", "v(xdco.ng)")] + lines
+    header = " time v(outp) v(outn) v(xdco.ng) " + " ".join(f"v(band{bit})" for bit in range(5))
+    text = [header] + [" ".join(f"{x:.12e}" for x in row) for row in zip(*columns)]
+    (folder / f"band_step_b{lower}_b{upper}_f{code}.txt").write_text("\n".join(text) + "\n")
+    columns = [held[name] for name in ("time", "v(outp)", "v(outn)", "v(xdco.ng)")]
+    text = [" time v(outp) v(outn) v(xdco.ng)"] + [" ".join(f"{x:.12e}" for x in row) for row in zip(*columns)]
+    band = upper if held_band is None else held_band
+    (folder / f"band_held_b{band}_f{code}.txt").write_text("\n".join(text) + "\n")
+
+
+def test_band_step_runs_read_back(tmp_path):
+    write_band_step(tmp_path, lower=15, upper=16, kick=-2e6, ng_kick=-6e-3)
+    lower, upper, code, kick, change, step_time = bench_dco.read_band_step(tmp_path)
+    assert (lower, upper, code) == (15, 16, 80)
+    assert step_time == pytest.approx(4e-9, abs=10e-12)
+    assert kick == pytest.approx(-2e6, rel=2e-2)
+    assert change == pytest.approx(-6e-3, rel=1e-2)
+
+
+def test_band_step_swapped_or_missing_runs_fail(tmp_path):
+    write_band_step(tmp_path, held_band=2)
+    with pytest.raises(ValueError):
+        bench_dco.read_band_step(tmp_path)
+    for path in tmp_path.iterdir():
+        path.unlink()
+    write_band_step(tmp_path)
+    (tmp_path / "band_held_b3_f80.txt").unlink()
+    with pytest.raises(ValueError):
+        bench_dco.read_band_step(tmp_path)
+
+
+def test_band_step_with_a_garbled_row_fails(tmp_path):
+    write_band_step(tmp_path)
+    path = tmp_path / "band_step_b2_b3_f80.txt"
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].rsplit(" ", 3)[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        bench_dco.read_band_step(tmp_path)
+
+
+def test_a_held_run_without_the_step_as_the_stepped_run_fails():
+    held = stepped_ring(3.3e9, 3.3e9, 4e-9, 20e-9)
+    t = held["time"]
+    with pytest.raises(ValueError):
+        bench_dco.band_step_time(t, [np.full_like(t, 1.2)] * 5)
