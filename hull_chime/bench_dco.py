@@ -277,6 +277,8 @@ def read_band_step(folder):
     step_path, step_match = steps[0]
     held_path, held_match = helds[0]
     lower, upper, code = (int(group) for group in step_match.groups())
+    if upper != lower + 1:
+        raise ValueError(f"{step_path.name} does not step one band up")
     if (int(held_match.group(1)), int(held_match.group(2))) != (upper, code):
         raise ValueError(f"{held_path.name} is not held at band {upper} and code {code}")
     stepped = read_wrdata(step_path, STEP_COLUMNS + BAND_LINES)
@@ -427,6 +429,9 @@ def report(folder, out=sys.stdout):
 
     # band step
     lower, upper, step_code, kick, change, step_time = read_band_step(folder)
+    if step_code != lock_run[1] or lower != min(band, 30):
+        raise ValueError(f"band step from band {lower} code {step_code}, not from the lock run's "
+                         f"band {band} code {lock_run[1]}")
     print(f"band step {lower} to {upper} at code {step_code}, {step_time * 1e9:.3f} ns: "
           f"kick {kick / 1e6:+.3f} MHz, ng {change * 1e3:+.3f} mV against the held run", file=out)
 

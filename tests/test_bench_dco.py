@@ -282,6 +282,30 @@ def test_report_fails_without_the_band_step(tmp_path):
         bench_dco.report(tmp_path, io.StringIO())
 
 
+def test_report_fails_for_a_band_step_away_from_the_lock_run(tmp_path):
+    for band in range(4):
+        for fine in (0, 255):
+            write_run(tmp_path, band, fine, 3.0e9 + band * 80e6 + fine * 0.5e6)
+    for fine in (64, 128, 192):
+        write_run(tmp_path, 2, fine, 3.16e9 + fine * 0.5e6)
+    write_lock_runs(tmp_path, 2, 80, 3.2e9)
+    write_operating_point(tmp_path)
+    write_band_step(tmp_path, lower=1, upper=2)
+    with pytest.raises(ValueError):
+        bench_dco.report(tmp_path, io.StringIO())
+    for path in tmp_path.glob("band_*"):
+        path.unlink()
+    write_band_step(tmp_path, code=81)
+    with pytest.raises(ValueError):
+        bench_dco.report(tmp_path, io.StringIO())
+
+
+def test_a_band_step_of_two_bands_fails(tmp_path):
+    write_band_step(tmp_path, lower=2, upper=4)
+    with pytest.raises(ValueError):
+        bench_dco.read_band_step(tmp_path)
+
+
 # sensitivities and operating point
 
 def test_sensitivity_sign_and_scale():
