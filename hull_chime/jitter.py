@@ -33,7 +33,7 @@ RING_PAIRS = [("xdco.p1", "xdco.n1"), ("xdco.p2", "xdco.n2"), ("outp", "outn")]
 
 # Control nodes of the DCO's frequency path, with the DC current injected to
 # measure the frequency's sensitivity to each. Names follow the DCO's netlist.
-# Keep the order from the bias ports to the servo, because a device that the
+# Keep the order from the bias ports to the fine drive, because a device that the
 # netlist walk reaches at two nodes at once is named after the earlier one.
 CONTROL_NODES = [
     ("bias current", "ib_dco", 0.2e-6),
@@ -974,8 +974,8 @@ CUT_HARMONICS = 8
 KICK_START = 20e-9
 
 # The ring answers to the control nodes only through nd and vg. We step those two in one
-# transient and reach the others through DC transfers onto them, because VSW (25 ns) and the
-# servo (15 to 20 ns) settle too slowly to step every node in turn. Each window still waits
+# transient and reach the others through DC transfers onto them, because VSW (25 ns) settles
+# too slowly to step every node in turn. Each window still waits
 # 20 ns, four thermal time constants of the ring's HBTs (about 5 ns), which a step moves too.
 RING_CONTROLS = ["xdco.nd", "xdco.vg"]
 SENSITIVITY_START = 20e-9

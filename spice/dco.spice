@@ -49,7 +49,7 @@ xdb4 VCML ng db4 VSS sg13_hv_nmos w=0.3u l=0.45u m=32
 * draws no charge from vg. A switch's gate overlap still injects charge into vg, a
 * glitch several times a one-code step, so a half-width dummy on vg with both ends
 * shorted is driven by the complement to take it back.
-xmfk fk ng VSS VSS sg13_hv_nmos w=0.6u l=8.3u m=150         ; offset that holds the shares 0.15 V over threshold at code 0, clear of the square law
+xmfk fk ng VSS VSS sg13_hv_nmos w=0.6u l=8.3u m=150         ; offset that holds the shares past their square law at code 0, so the code steps evenly
 xcfk vg VDD fk VSS sg13_hv_nmos w=2u l=0.45u m=2            ; cascode, so the offset's drain capacitance stays off vg
 xmf0 df0 ng VSS VSS sg13_hv_nmos w=0.6u l=8.3u m=1           ; two unit currents a code, so vg needs half the rppd and settles in half the time
 xmf1 df1 ng VSS VSS sg13_hv_nmos w=0.6u l=8.3u m=2

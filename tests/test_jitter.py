@@ -295,6 +295,9 @@ def test_ring_devices_and_signs():
     assert local["xdco.xr1n"].stage_sides == {0: -1}
     assert local["xdco.xsp10"].stage_sides == {0: 1}
     assert local["xdco.xmt1"].stage_sides == {0: 0}
+    # a degenerated tail's resistor counts with its pair, the tail line's does not
+    assert local["xdco.xrt2"].stage_sides == {1: 0}
+    assert "xdco.xrnd" not in local and "xdco.xnd2" not in local
     # the tail's current goes to the side whose base is higher, out of that node
     high_p = {"outp": 1.7, "outn": 1.5}
     high_n = {"outp": 1.5, "outn": 1.7}

@@ -146,7 +146,7 @@ echo "period_s = $period" >> isf_setup.txt
 
 * kick runs
 * Kicks come every 8 + 1/40 periods, so 40 kicks step once through the cycle,
-* and start after 20 ns, when the swing servo has settled to about 0.1 %.
+* and start after 20 ns, once the bias and the ring's swing have settled.
 set kick = 100e-6
 set width = 4e-12
 set edge = 2e-12

@@ -19,7 +19,8 @@ Impulse sensitivity of the ring
 We kick a stage pair with a current source from its n node into its p node. Each kick carries 0.6 fC
 (100 uA for 4 ps with 2 ps edges), about 5 % of the charge that moves the pair by its peak, so the ring
 stays linear. A 1 Mohm resistor across the pair is the source's impedance. The first kick comes 20 ns
-after the start, once the swing servo has settled to about 0.1 %.
+after the start. The first DCO's swing servo needed that long to settle to about 0.1 %, and the start
+stays there for the present DCO, whose bias settles well within it.
 
 In the cut estimate (``kicks.sp``) one transient kicks inner pair 1 and the output pair in turn, one
 kick every 8 + 1/40 periods, 20 kicks on each. A pair is then kicked every 16 + 1/20 periods, so its 20
@@ -45,8 +46,8 @@ q_max changes the quoted Gamma and nothing else.
 Where the fit window starts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A kick leaves the ring's amplitude and possibly the servo off their settled state, and the edges go on
-moving until both recover. If the fit read the edges too early it would miss part of the phase that the
+A kick leaves the ring's amplitude (and, on the first DCO, its swing servo) off the settled state, and the
+edges go on moving until it recovers. If the fit read the edges too early it would miss part of the phase that the
 kick leaves. ``kicks.sp`` was run once at tt (band 14, fine 117) with the kicks 64 + 1/10 periods apart,
 10 kicks alternating between pair 1 and the output pair, and every kick was fitted with the window
 starting 1 to 48 crossings after it. The table gives the change of the shift against a start three crossings after
@@ -68,7 +69,7 @@ Crossings between kick and window   rms change (fs)        largest change (%)
 =================================== ====================== ======================
 
 The shift is complete from the second crossing after a kick and holds to about 0.2 % for another 14
-cycles, so the servo adds no slow tail that this window misses. From about 24 crossings on, the read
+cycles, so the servo of that DCO added no slow tail that this window misses. From about 24 crossings on, the read
 wanders with the ring's own drift, which is largest for the first kick at 20 ns. The window therefore
 stays at four crossings starting three after the kick, which leaves one crossing of margin and lets the
 kicks come 8 + 1/40 periods apart.
@@ -102,7 +103,7 @@ Control nodes
 -------------
 
 Every other device reaches the ring through the DCO's control nodes: the bias current IB_DCO, the swing
-reference VSW, the unit current line (``ng``), the tail line (``nd``) and the swing servo's output
+reference VSW, the unit current line (``ng``), the tail line (``nd``) and the fine shares' gate drive
 (``vg``). Of these the ring itself answers only to ``nd`` (the tails) and ``vg`` (the fine shares), so a
 device's frequency noise is
 
@@ -111,14 +112,16 @@ device's frequency noise is
 with k the ring's df/dV at each of the two and S the device's noise voltage there, averaged over the 12
 points. ``ring_noise.sp`` gives the cross-spectrum from one more ``.noise`` output, the sum of the two
 nodes, as Re(S_nd,vg) = (S_sum - S_nd - S_vg) / 2. The cross term matters for the fine DAC, whose current
-is folded onto ``nd`` and, through the replica's feed, onto ``vg`` as well, both raising the frequency.
+drives ``vg`` through the diode and rppd and reaches ``nd`` through the tail trim, both raising the
+frequency.
 Its phase noise is then S_f / f^2.
 
 Each device is reported under one control node, the one where its current enters. We follow its current
 from drain and source (collector and emitter, a resistor's two ends) through the channels it can flow in,
 and where it turns into a gate voltage on to the channels that gate drives, and stop at the first control
-node. For example, a fine DAC device (``xmf7``) has its gate on ``ng``, but its drain current goes to
-``fsum`` and is folded onto ``nd``, so it is reported under "tail and fine DAC". The former rule took the
+node. For example, a band DAC device (``xmb4``) has its gate on ``ng``, but its drain current goes to
+``sum`` and is folded onto ``nd``, so it is reported under "tail and fine DAC", while a fine DAC device
+(``xmf7``) sinks its current from ``vg`` and is reported under "fine share drive". The former rule took the
 first node that carried 1 % of a device's largest contribution, and counted only what that node's
 sensitivity gave. It put three DAC devices on ``ng``, where they show almost nothing, and counted the
 other fine DAC devices at ``vg`` alone. A device whose walk reaches no control node (the CML-to-CMOS stage
@@ -135,7 +138,7 @@ voltage over the same cycles. Each window waits 20 ns, four thermal time constan
 (about 5 ns), because a step moves their temperature as well. The same deck runs an operating point with
 every node pushed up and down, which gives each node's DC transfer onto ``nd`` and ``vg``, and so its
 df/dV for the report. Stepping every node in turn would not work in a short run, because VSW settles
-with 25 ns and the servo with 15 to 20 ns.
+with 25 ns (and the first DCO's servo took 15 to 20 ns).
 
 TDC, fine step and reference
 ----------------------------
