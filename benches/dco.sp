@@ -165,15 +165,18 @@ reset
 * cycle. One step for the whole band matters because the trapezoidal error of
 * about 0.1 % at 50 points a cycle moves with the step and would bend K_DCO.
 * The first guess is above band 0 at the fast corner. The window of a band's end
-* codes holds 4.5 periods of the guess, so three or four whole periods between its
-* first and last rising crossing (three in 46 of the 64 at tt), because the
-* run time goes with the cycles simulated. Band 0 has no guess below it and gets
-* 4.5 ns, enough for 1 GHz at slow. The fine sweep and the runs at the lock code
+* codes holds 4.5 periods of the band below at fine code 0, so at least three whole
+* periods between its first and last rising crossing, because the run time goes
+* with the cycles simulated. The fine range is up to a fifth of the frequency in
+* the low bands, so a window taken from code 255 of the band below held only two
+* at slow and -40 C. Band 0 has nothing below it and gets 4.5 ns, enough for 1 GHz
+* at slow. The fine sweep and the runs at the lock code
 * keep a 2.4 ns window, since K_DCO and the sensitivities are differences of a few
 * MHz between runs.
 set start = 0.4e-9
 set stop = 2.8e-9
 set guess = 2.4e9
+set below = 1e9
 set center = 0
 set distance = 1e12
 
@@ -188,7 +191,7 @@ while $b < 32
   end
   let step = 1 / (50 * $guess)
   set step = $&step
-  let span = 4.5 / $guess
+  let span = 4.5 / $below
   if $b = 0
     let span = 4.5e-9
   end
@@ -226,6 +229,7 @@ while $b < 32
     let next = $fc + 255
     set fc = $&next
   end
+  set below = $low
 
   * nearest band so far for the fine sweep
   let gap = abs($sum - 3.2e9)
