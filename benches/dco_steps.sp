@@ -1,7 +1,7 @@
 * hull-chime DCO fine DAC steps: the drop across the share drive's rppd at every code around the lock code
 
 * lock band and code of the dco bench at tt
-.param lock_band=13 lock_code=171
+.param lock_band=13 lock_code=90
 
 * supplies
 vcml VCML 0 {vcml}

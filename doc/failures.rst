@@ -184,6 +184,51 @@ Operating points of the dco bench at slow and -40 C
    ``reset``). At slow (ss, 105 C) the kit's HBT temperature limiting still receives a NaN in the first Newton
    steps whatever the guess, so those operating points keep gmin stepping. The cause is not traced.
 
+Fine code through the swing servo
+   The first rebuilt DCO set the shares' gate from a servo around a replica half-stage, so a one-code step
+   ran about 0.2 MHz the wrong way for 8 ns and settled after 15 to 20 ns (tt), and the replica's
+   minimum-size share, copied onto all six ring shares, gave 8 to 15 ps of jitter. The shares' gate is now
+   driven straight from the fine DAC's current through a pMOS diode and an rppd (design review CL-1, CL-2).
+
+Fine gain steeper at the top of the code
+   The first feed-forward drive brought the shares only to their threshold at code 0. The ring then moved
+   8.6 MHz over the first 64 codes and 27 MHz over the last 64 (tt, band 14), because the shares sat in
+   their square law. A larger offset current holds them past it at code 0, and the four 64-code segments now
+   step within 0.8 to 1.03 of each other.
+
+Glitch of the fine DAC's switches
+   With dump devices on ng, an off bit's drain node sat 0.24 V below its on level, and a bit that turned on
+   drew that charge from vg. A step from 128 to 127 first moved the ring 24 MHz the wrong way, 26 times the
+   step, for about 3 ns (tt). Each bit is now steered by two equal switches on FINE and its complement. The
+   switches' gate overlap still put about 0.1 fC a bit into vg, several one-code steps over the node's 1 ns,
+   so a half-width dummy driven by the complement takes it back. Steps across a carry still overshoot in the
+   right direction for a few ns, because the bits switch a few tens of ps apart (open).
+
+One-code step below the deck's resolution
+   At 50 points a cycle the stepped and held copies' edges wandered apart by 10 to 20 fs, 15 % of a one-code
+   step read over 1 ns, and the measurement stopped with the answer "still moving" at the end of the record.
+   The fine-step deck runs at 200 points a cycle, with the step at 12 ns and the record to 40 ns.
+
+Fine drive slow at slow
+   With one unit current a code into about 10 kohm and the offset's 170 drains on vg, a one-code step settled
+   in about 6 ns at slow. The DAC now sinks two unit currents a code into half the rppd, and the offset
+   reaches vg through a cascode, which took tt from 2.8 to about 1 ns.
+
+Thin oxide at fast
+   Raising the offset and the drive took the shares' gate-source voltage to 1.40 V at code 255 at fast
+   (VCML 1.89 V). A wider diode, a smaller offset and a shorter rppd bring it to 1.29 V.
+
+Band overlap at slow with the feed-forward drive
+   The first feed-forward DCO overlapped adjacent bands by only 7.8 % at slow (band 8) against 10 %, with a
+   fine range of 1.08 band steps (dco bench, schematic). The shares' conductance follows the MOS corner and
+   the temperature, while the band steps follow rppd, so the fine range in band steps is smallest at slow.
+   Wider shares (1.6 um) give 1.45 band steps and 31 % at slow, at the cost of a larger fine step at fast.
+
+Band windows of the dco bench at slow and -40 C
+   With the wider fine range, a window of 4.5 periods taken from code 255 of the band below held only two
+   whole periods at code 0 in the low bands, and the post script stopped. The window now comes from code 0 of
+   the band below.
+
 Divider, counter and pulse gate
 -------------------------------
 
