@@ -207,7 +207,7 @@ Glitch of the fine DAC's switches
 One-code step below the deck's resolution
    At 50 points a cycle the stepped and held copies' edges wandered apart by 10 to 20 fs, 15 % of a one-code
    step read over 1 ns, and the measurement stopped with the answer "still moving" at the end of the record.
-   The fine-step deck runs at 200 points a cycle, with the step at 12 ns and the record to 40 ns.
+   The fine-step deck runs at 200 points a cycle, with the step at 10 ns and the record to 30 ns.
 
 Fine drive slow at slow
    With one unit current a code into about 10 kohm and the offset's 170 drains on vg, a one-code step settled

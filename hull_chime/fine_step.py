@@ -13,8 +13,8 @@ WAVE_FILE = "fine_step_run.txt"
 WAVE_NAMES = ["v(soutp)", "v(soutn)", "v(houtp)", "v(houtn)"]
 
 REFERENCE_HZ = 100e6
-STEP_AT_S = 12e-9
-STOP_S = 40e-9
+STEP_AT_S = 10e-9
+STOP_S = 30e-9
 RECORD_FROM_S = 6e-9
 
 # Frequency is read from the phase difference over a sliding 1 ns, three DCO cycles at
