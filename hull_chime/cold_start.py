@@ -338,7 +338,7 @@ async def cold_start(dut):
         result["lock_cycle"] = sample.cycle
         values = await harness.read_registers(dut, [harness.MEASURED_KDCO, harness.MEASURED_TDC_GAIN,
                                                     harness.MEASURED_CODE])
-        result["measured_kdco_hz_per_code"] = values[harness.MEASURED_KDCO] / 2 ** 22 * REFERENCE_HZ
+        result["measured_kdco_hz_per_code"] = values[harness.MEASURED_KDCO] / 2 ** 21 * REFERENCE_HZ
         result["measured_tdc_gain"] = values[harness.MEASURED_TDC_GAIN] / 2 ** 16
         result["calibrated_band"] = values[harness.MEASURED_CODE] >> 8
         result["calibrated_fine"] = values[harness.MEASURED_CODE] & 0xFF

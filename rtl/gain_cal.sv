@@ -5,9 +5,9 @@
 // is then counted at two codes 64 apart around that code, which gives K_DCO where the loop will
 // lock, and the filter gains are the design's loop gains divided by it.
 module gain_cal #(
-    // Kp * 2^30 and Ki * 2^30 for fn = 0.53 MHz and zeta = 1.2 at T = 10 ns
-    parameter int ALPHA_NUMERATOR = 85815720,
-    parameter int RHO_NUMERATOR = 1190725
+    // Kp * 2^29 and Ki * 2^29 for fn = 0.53 MHz and zeta = 1.2 at T = 10 ns
+    parameter int ALPHA_NUMERATOR = 42907860,
+    parameter int RHO_NUMERATOR = 595363
 ) (
     input  logic               ref_clock,
     input  logic               reset_n,
@@ -150,13 +150,15 @@ module gain_cal #(
                 HIGH_CODE:
                     if (count_done) begin
                         fine <= locked_fine;
-                        if (difference < 24'(KDCO_MINIMUM) || difference > 24'(16'hFFFF)) begin
+                        // K_DCO is kept at half the count's resolution, so that the fast corner's
+                        // 1.9 MHz a code fits 16 bits
+                        if (difference < 24'(2 * KDCO_MINIMUM) || difference > 24'(17'h1FFFF)) begin
                             state      <= IDLE;
                             gain_error <= 1'b1;
                             done       <= 1'b1;
                         end else begin
                             state        <= ALPHA_DIVIDE;
-                            kdco         <= 16'(difference);
+                            kdco         <= 16'(difference >>> 1);
                             numerator    <= 32'(ALPHA_NUMERATOR);
                             divide_start <= 1'b1;
                         end

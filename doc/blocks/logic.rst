@@ -68,17 +68,19 @@ finds its FINE 0 count above the target and steps to band 19.
 The gain calibration first locks the frequency with a binary search on bits 7 to 2 of FINE and
 takes the code 2 above the result as the locked code. It then counts 16 periods at the two codes
 32 below and 32 above it, clamped into 0 to 255. The difference of the two counts, in 2^-12
-cycles, is K_DCO * T_ref in UQ0.22 with no scaling, because the two codes are 64 apart and the
-counts 16 periods long. A difference under 2620 (K_DCO of about 0.06 MHz per code, where alpha
-would overflow) or over 65535 is the gain error, and so is a K_DCO of the wrong sign. The gains
+cycles, is K_DCO * T_ref in UQ0.22, because the two codes are 64 apart and the counts 16 periods
+long. The logic keeps half of it, K_DCO * T_ref in UQ0.21, so that K_DCO up to 3.1 MHz per code
+fits 16 bits (the fast corner's DCO reaches 1.9). A difference under 5240 (K_DCO of about 0.06 MHz
+per code, where alpha would overflow) or over 131071 is the gain error, and so is a K_DCO of the
+wrong sign. The gains
 then come from a restoring divider, rounded to the nearest LSB:
 
 .. code-block:: text
 
-   alpha = round(Kp * 2^30 / K)     Kp = 2 * zeta * wn * T = 0.079922
-   rho   = round(Ki * 2^30 / K)     Ki = (wn * T)^2        = 0.0011089
+   alpha = round(Kp * 2^29 / K)     Kp = 2 * zeta * wn * T = 0.079922
+   rho   = round(Ki * 2^29 / K)     Ki = (wn * T)^2        = 0.0011089
 
-with fn = 0.53 MHz, zeta = 1.2 and T = 10 ns. At 0.43 MHz per code (K = 18036) this gives
+with fn = 0.53 MHz, zeta = 1.2 and T = 10 ns. At 0.43 MHz per code (K = 9018) this gives
 alpha = 4758 (18.59 codes per cycle) and rho = 66 (0.258). A frequency lock that ends at code 0
 or 252 is a saturation, which the sequencer handles as described below.
 
@@ -262,7 +264,7 @@ and n fractional bits).
      - read only
    * - 0x9
      - MEASURED_KDCO
-     - [15:0] K_DCO * T_ref, DCO cycles per reference period per code, UQ0.22
+     - [15:0] K_DCO * T_ref, DCO cycles per reference period per code, UQ0.21
      - 0
      - read only
    * - 0xA

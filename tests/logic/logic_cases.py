@@ -90,7 +90,7 @@ async def check_locked_loop(dut, loop, n, checks, label=""):
 
     # K_DCO: the secant over 64 codes around the frequency-locked code (DR-2, DR-3)
     secant = secant_hz_per_code(plant, band, locked_fine)
-    measured_kdco = values[h.MEASURED_KDCO] / 2 ** 22 * F_REF
+    measured_kdco = values[h.MEASURED_KDCO] / 2 ** 21 * F_REF
     kdco_error = measured_kdco / secant - 1
     checks.check(f"{label}K_DCO measured within 3 %", abs(kdco_error) < 0.03,
                  f"{measured_kdco / 1e6:.4f} MHz per code against {secant / 1e6:.4f} "

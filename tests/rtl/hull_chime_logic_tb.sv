@@ -227,26 +227,26 @@ module hull_chime_logic_tb;
                         cycles, cycles * 0.01, band, fine));
         check(cycles <= 1000, "cold_start_time", $sformatf("%0d cycles, 1000 allowed", cycles));
         expected_kdco = plant.gain_at(dut.control.band_current, dut.gain_locked_fine)
-                      * REF_PERIOD * 4194304.0;
+                      * REF_PERIOD * 2097152.0;
         read_register(MEASURED_KDCO, data);
         measured = real'(data);
         check($abs(measured / expected_kdco - 1.0) < 0.03, "kdco",
               $sformatf("measured %0d, plant %.0f at the frequency-locked code", data,
                         expected_kdco));
         read_register(MEASURED_ALPHA, data);
-        check($abs(real'(data) - KP * 256.0 * 4194304.0 / measured) <= 1.0, "alpha",
+        check($abs(real'(data) - KP * 256.0 * 2097152.0 / measured) <= 1.0, "alpha",
               $sformatf("%0d for K %.0f", data, measured));
         read_register(MEASURED_RHO, data);
-        check($abs(real'(data) - KI * 256.0 * 4194304.0 / measured) <= 1.0, "rho",
+        check($abs(real'(data) - KI * 256.0 * 2097152.0 / measured) <= 1.0, "rho",
               $sformatf("%0d for K %.0f", data, measured));
         read_register(MEASURED_ALPHA, data);
         lms_offset = (int'(data) * 5 + 512) / 1024;
         check(lms_fine_seen && int'(lms_fine) - int'(dut.gain_locked_fine) == lms_offset
-              && lms_offset * measured / 4194304.0 > 0.09
-              && lms_offset * measured / 4194304.0 < 0.11, "lms_offset",
+              && lms_offset * measured / 2097152.0 > 0.09
+              && lms_offset * measured / 2097152.0 < 0.11, "lms_offset",
               $sformatf("FINE %0d in the LMS, %0d locked, offset %0d codes for alpha %0d (%.3f cycle)",
                         lms_fine, dut.gain_locked_fine, lms_offset, data,
-                        lms_offset * measured / 4194304.0));
+                        lms_offset * measured / 2097152.0));
         expected_gain = TDC_STEP * 32.0 / REF_PERIOD * 65536.0;
         read_register(MEASURED_TDC_GAIN, data);
         check($abs(real'(data) / expected_gain - 1.0) < 0.02, "tdc_gain",
@@ -349,7 +349,7 @@ module hull_chime_logic_tb;
         write_register(CONTROL, 16'h0005);
         wait_lock(1500, cycles);
         expected_kdco = plant.gain_at(dut.control.band_current, dut.gain_locked_fine)
-                      * REF_PERIOD * 4194304.0;
+                      * REF_PERIOD * 2097152.0;
         read_register(MEASURED_KDCO, data);
         check(locked && !error && $abs(real'(data) / expected_kdco - 1.0) < 0.03, "kdco_bent",
               $sformatf("lock after %0d cycles at fine %0d, K measured %0d, local %.0f (%.2f of mid-scale)",
