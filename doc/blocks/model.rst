@@ -338,7 +338,10 @@ locked deck includes. The deck picks the corner's block by its supply (``.if`` o
   not from the fitted line, because the lower end of the TDC is steeper than the line and the
   logic's first error is g times the code that it reads.
 * The fine code is the lock code less 1.5 MHz of K_DCO, because at the locked run's 200 points a
-  cycle the ring runs about that much faster than at the bench's 50.
+  cycle the ring runs faster than at the bench's 50. That was 1.5 MHz on the first DCO. On the
+  rebuilt DCO it is about 2.6, 3.1 and 1.1 MHz at tt, slow and fast (the open-loop run of the
+  locked deck against that of the step deck at 50 points, taken to the same code with K_DCO), so
+  the open-loop run below still moves the code.
 
 The generator then takes a short open-loop run of the locked deck at the corner (logic held in
 reset, 16 ns), moves the fine code by the frequency error it measured from 9 ns on, and moves REF
@@ -356,8 +359,11 @@ Every corner, tt included, takes its presets this way.
               build/signoff/open_slow/spec/locked/slow_close_at_1e-06_stop_ns_16.0 \
        --tt ... --fast ...
 
-The present include came from these runs on the current-biased converter (model bench and open-loop
-run at each corner, schematic):
+The present include came from these runs on the rebuilt DCO (schematic). The model bench ran at
+each corner on commit 12b3147 (``signoff sim signoff/hull_chime.toml model --corner C --samples 0``),
+and the open-loop runs of the locked deck on commit 9084953, which adds the fine DAC's dummy
+switches. The open-loop runs measure the ring of the newer netlist, so they take up any change in
+frequency between the two.
 
 .. list-table::
    :header-rows: 1
@@ -367,17 +373,17 @@ run at each corner, schematic):
      - slow
      - fast
    * - band, lock code of the bench, first guess
-     - 14, 117, 115
-     - 29, 183, 180
-     - 5, 82, 81
+     - 13, 173, 171
+     - 29, 33, 28
+     - 4, 139, 138
    * - open loop at the first guess (GHz), fine code after it
-     - 3.1985, 117
-     - 3.2008, 178
-     - 3.1989, 82
+     - 3.2014, 169
+     - 3.2018, 22
+     - 3.2015, 137
    * - alpha, rho (eight fractional bits)
-     - 2289, 32
-     - 3715, 52
-     - 1521, 21
+     - 2592, 36
+     - 6979, 97
+     - 1435, 20
    * - g (16 fractional bits), target (12)
      - 1085, 3427
      - 1077, 3188
@@ -387,9 +393,14 @@ run at each corner, schematic):
      - 62.6, 342
      - 63.8, 297
    * - ref_fall (ns)
-     - 4.662
-     - 4.611
-     - 4.671
+     - 4.706
+     - 4.622
+     - 4.698
+
+The TDC is unchanged, so g, the target and the interval are those of the previous include. alpha and
+rho follow the new K_DCO (0.789, 0.293 and 1.426 MHz per code over 64 codes). At slow the code moved
+by 6, which shifts the DCO phase at the measured edge by about 0.017 cycle, still inside the 0.02
+cycle that the REF timing allows.
 
 The pump reference rings for a few hundred nanoseconds from its operating point, so the TDC deck
 starts it from the same preset as the tdc bench, fitted against the supply. A reference that has
