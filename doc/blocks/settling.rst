@@ -23,7 +23,7 @@ it needs at its own corner and shares no result with the other benches.
      - ``hull_chime_analog``, ``tdc_front_end``, ``tdc`` and ``benches/closed_loop.inc``, as the
        locked run has them
      - model_agreement_pct
-     - 192 ns at 50 points a DCO cycle, 18 to 29 minutes of one core
+     - 192 ns at 50 points a DCO cycle, 22 to 32 minutes of one core
    * - settling
      - ``benches/settle.sp`` with ``settle_fit.inc``, which the bench writes
      - none
@@ -33,7 +33,7 @@ it needs at its own corner and shares no result with the other benches.
      - ``benches/model/``: TDC sweep, DCO codes, fine step
      - each block alone
      - inputs of both runs
-     - with the settling run, about 12 minutes of a second core
+     - with the settling run, about 17 minutes of a second core
 
 The step run starts first, and the block runs and the settling run go on beside it in a second
 ngspice process, so the bench takes about the step run's time on two cores. The settling run on
@@ -61,6 +61,34 @@ the step deck (``make step-open CORNER=X``). The band and fine code are the mode
 code, moved by the frequency error of the open-loop run from 40 ns on. alpha, rho, g and the target
 are those of the locked run. REF is placed so that the logic's first REF edge lies the target's
 interval before a DCO edge, which is the locked run's interval less a quarter of a period.
+
+The present include came from the model bench runs on the rebuilt DCO that set the locked run's
+presets (commit 12b3147) and the open-loop runs of the step deck on commit 9084953 (``make step-open
+CORNER=X``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preset
+     - tt
+     - slow
+     - fast
+   * - band, lock code of the bench
+     - 13, 173
+     - 29, 33
+     - 4, 139
+   * - open loop at the lock code (GHz), fine code after it
+     - 3.2004, 172
+     - 3.2002, 32
+     - 3.2018, 138
+   * - alpha, rho, g, target
+     - 2592, 36, 1085, 3427
+     - 6979, 97, 1077, 3188
+     - 1435, 20, 1123, 3453
+   * - interval (ps), ref_fall (ns)
+     - 246, 5.1101
+     - 264, 5.3365
+     - 219, 5.0913
 
 The set-up is chosen so that the run can decide the row:
 
@@ -151,8 +179,8 @@ Results
 -------
 
 The figures below come from one loop bench run at each corner (``signoff sim
-signoff/hull_chime.toml loop --corner X --samples 0``) on the schematic netlists of this commit,
-with the presets of ``benches/step_presets.inc`` as committed. The lock error is from the
+signoff/hull_chime.toml loop --corner X``) on the schematic netlists of commit 9084953 (the rebuilt
+DCO), with the presets of ``benches/step_presets.inc`` as committed. The lock error is from the
 behavioural settling run, everything else from the transistor step run and the block runs beside
 it.
 
@@ -164,68 +192,76 @@ it.
      - slow
      - fast
    * - step run preset, band and fine code
-     - 14, 117
-     - 29, 182
-     - 5, 81
+     - 13, 172
+     - 29, 32
+     - 4, 138
    * - K_DCO over 16 codes (MHz per code)
-     - 0.895
-     - 0.551
-     - 1.347
+     - 0.793
+     - 0.292
+     - 1.432
    * - TDC step where the loop locks (ps)
      - 5.168
      - 4.757
      - 5.267
    * - one-code fine step: change (MHz), settling to 5 % (ns), wrong way (%)
-     - -0.894, 20.9, 32
-     - -0.573, 26.9, 2
-     - -1.371, 18.1, 39
+     - -0.783, 2.2, 0
+     - -0.183, 16.0, 0
+     - -1.430, 2.2, 0
    * - DCO taps with FINE 1.02 ns after REF, lag (cycles)
-     - -0.150, 0.923, 0.203, 0.022, 0.002; 1.40
-     - 0.243, 0.655, 0.061, 0.044, -0.002; 0.90
-     - -0.088, 0.972, 0.108, 0.013, -0.004; 1.21
+     - 0.833, 0.164, 0.002; 0.17
+     - 1.365, -0.370, 0.004; -0.36
+     - 0.825, 0.173, 0.001; 0.18
    * - first logged error (cycles), drift removed (MHz)
-     - 0.057, +0.001
-     - 0.076, -0.255
-     - 0.048, -0.792
+     - 0.057, -0.535
+     - 0.076, -0.240
+     - 0.048, +0.010
    * - model agreement, DCO edges, step and 15 cycles (%, at most 20)
-     - 9.69
-     - 10.12
-     - 9.60
+     - 2.63
+     - 33.69 (missed)
+     - 5.71
    * - the same from the logic's log, 12 cycles (%)
-     - 9.10
-     - 8.72
-     - 6.54
+     - 5.38
+     - 44.49
+     - 3.74
    * - the same with a prompt DCO (%)
-     - 13.78
-     - 20.98
-     - 14.02
+     - 4.25
+     - 32.29
+     - 7.48
    * - model cases: 1.5-cycle lag; loop gain 20 % high and low (%)
-     - 26.8; 19.1, 20.5
-     - 27.4; 17.5, 18.8
-     - 27.2; 18.7, 19.8
+     - 25.8; 14.3, 15.5
+     - 30.3; 13.6, 14.8
+     - 26.2; 14.5, 15.7
    * - lock error, last 32 cycles of the behavioural run (ps, at most 10)
-     - 1.53
-     - 0.68
-     - 1.56
+     - 0.91
+     - 1.01
+     - 2.05
    * - CPU time of the step run (min)
-     - 19.1
-     - 18.4
-     - 28.9
+     - 22.7
+     - 21.6
+     - 32.3
 
-The CPU times were taken with seven or eight runs on the machine, and the same fast run took
-23.3 minutes in an earlier bench run.
+The runs shared the machine with up to four other ngspice processes of ours and others' runs.
+The bench as a whole took 26, 27 and 39 minutes of wall time at tt, slow and fast.
 
 FINE leaves the logic's d_cosim model about 1 ns after REF, which the bench measures in the run
 and puts ahead of the taps. A product flip-flop would be far quicker, so the model bench leaves
 this delay out.
 
-At every corner the model with the measured taps stays within about 10 % of the step, where a
-prompt DCO would give 14 to 21 %. The largest difference comes in cycles 5 to 9, where the
-transistor loop moves ahead of the model by up to 0.10 cycle at tt and fast. The loop's first code
-move after the step is about 18 codes at tt, and the run shows no start the wrong way, so the
-wrong-way part of the one-code answer does not seem to scale with the step. This is not traced yet.
-At slow the run overshoots more than the model after cycle 10.
+At tt and fast the rebuilt DCO answers a code step almost at once (2.2 ns to 5 %, no start the
+wrong way), and the transistor loop stays within 2.6 and 5.7 % of the step of the model with the
+measured taps. At tt the largest difference comes in cycles 11 to 15, where the transistor loop
+runs up to 0.026 cycle ahead of the model.
 
-With the measured taps the corner's own loop is more sensitive to its gain than the plain loop
-above: a loop gain 20 % off moves the response by 17.5 to 20.5 %, so on this set-up a gain error
-of about 20 % would by itself reach the row.
+At slow the row is missed, and the cause is the set-up and not the loop. The lock code there is
+33, near the bottom of the fine range, and the wide gear's alpha is 54.5 codes per cycle, so the
+one-cycle step asks for about 50 codes below the preset of 32. The logic's log shows FINE held at
+0 from the third REF edge after the step to the ninth (phase error -0.92 cycle throughout), so the
+loop turns at the rate of code 0 and not at the rate that the linear model gives it. The prompt
+DCO in the model gives the same 32 %, which shows that the DCO's step response is not the cause.
+The one-code step from 32 to 31 crosses the carry of bit 5, so its change (0.183 MHz against
+0.292 MHz per code over 16 codes) and its overshoot (first tap 1.37) describe that carry and
+not the DAC as a whole. We ran the same bench at slow once more with REF one period early instead
+of late (the step's sign flipped in the bench for that run only, not committed). FINE then rose
+from 32 to 96 and stayed inside its range, and the agreement was 14.5 % with the measured taps and
+10.8 % with a prompt DCO (logic's log 9.96 %, 24.9 minutes of one core). The bench still steps REF
+late at every corner. Choosing the step's direction from the preset code is not made yet.
