@@ -517,6 +517,14 @@ Drift point at slow and -40 C
    and hot. At tt it gives -6.08 MHz/K against -6.07 taken 5 K above. Both crossing rows at slow and -40 C now
    have figures (1.306 to 4.386 GHz, dco bench, schematic). The cause at -35 C was not traced.
 
+Step run clipped at the bottom of the fine range at slow
+   On the first feed-forward DCO the slow corner locked at fine code 33 of band 29, and the wide gear's
+   alpha was 54.5 codes per cycle. The step run's REF step of one cycle late asked for about 50 codes below
+   the preset of 32, so FINE stayed at 0 for seven reference cycles and the model agreement was 33.7 %
+   against 20 % (loop bench, slow, schematic). The same run with REF one period early moved FINE up to 96
+   and agreed to 14.5 %. The wider fine share moved the slow corner's lock code to 155, so the step stays
+   inside the range at every corner. The step's direction is still fixed, not chosen from the preset code.
+
 Loop model and its bench
 ------------------------
 
