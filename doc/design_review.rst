@@ -207,23 +207,24 @@ fix belongs to a part that is not built yet, the row says so, and signoff/pendin
        reference cycles of latency that the model did not have. This was most of the 28.6 % model_agreement miss
        at tt.
      - high
-     - The circuit fix (a fine path that moves the frequency directly, with any servo left as a slow trim) is
-       not built yet and is listed in signoff/pending. Built now: the model bench and the loop bench measure the
-       DCO's one-code fine-step response at the corner, and the loop model carries it.
-     - Fine-step settling time and wrong-way excursion printed by the model bench at every corner
+     - The servo and its replica are gone. The fine DAC's current drops across a pMOS diode and an rppd, whose
+       voltage drives the fine shares' gates directly, and a copy of it trims the tails. The DAC's bits are
+       steered by complementary switch pairs with charge-cancelling dummies. A one-code step at the lock code
+       settles within 5 % in about 1 to 3 ns with no wrong-way start (doc/blocks/dco.rst). The model still
+       carries the measured step response.
+     - Rows dco_fine_settling and dco_fine_wrong_way from the model bench's one-code step at every corner
        (tests/test_fine_step.py); row model_agreement from the transistor step run at every corner. The
-       transistor settling run at tt (``make loop``, commit c1b00be) gave 28.6 % with a prompt DCO in the model
-       and 27.5 % with the fine-step response measured at its code (band 7, fine 79, 1.37 cycles of lag) in an
-       offline comparison of the same run, so in that run the lag is not the main cause. Open in
-       signoff/pending (loop_settling_agreement).
+       transistor settling run at tt (``make loop``, commit c1b00be, first rebuilt DCO) gave 28.6 %, and was not
+       made again on the present DCO (listed in signoff/pending, loop_settling_agreement).
    * - CL-2
      - Jitter misses at every corner (13.6, 13.3 and 19.0 ps estimated), led by the replica's minimum-size
        fine-share pMOS copied onto all six ring shares, and by the ring devices at 146 dB figure of merit.
      - high
-     - Not built yet: a larger fine path with a 1:1 replica feed, degenerated tails at about twice the
-       current, larger HBTs and filtered control nodes, against a budget of 6.6 ps. Listed in signoff/pending
-       with row jitter.
-     - Row jitter, by source, from the model bench at every corner in CI.
+     - The fine path has no replica or servo, and its shares are 7.5 times the old area. The ring carries twice
+       the current and capacitance, with two-emitter HBTs and degenerated tails. The control-node filters of
+       the budget are not built (signoff/pending, dco_control_filters); the estimate meets 12 ps and the stretch
+       9 ps at every corner without them.
+     - Row jitter, and jitter_stretch printed, by source from the model bench at every corner in CI.
    * - CL-3
      - The jitter row had no figure in CI, the estimate's own code search ended near the top of the fine range
        at slow and fast, and devices were assigned to control nodes by a 1 % threshold.
@@ -328,17 +329,22 @@ fix belongs to a part that is not built yet, the row says so, and signoff/pendin
      - Band tail units switched off during acquisition or tracking kick the unit current line, which can cost
        lock and a new calibration.
      - high
-     - Not built yet: band tail units steered into a dummy load, every control-node filter bypassed on each band
-       change and restart. Listed in signoff/pending.
-     - dco bench band-step kick at every corner and lock_time with a band step, not built yet.
+     - Band DAC units are steered into VCML by dump devices on ng, so a band step moves ng by under 0.2 mV. The
+       tail line still takes about 10 ns to follow a band step, with a frequency kick of up to 5 MHz. The
+       control-node filters and their bypass, and the lock-time case with a band step, are not built
+       (signoff/pending, dco_band_step_kick and dco_control_filters).
+     - Rows dco_band_step_kick and dco_band_step_ng (printed) from the dco bench at every corner; lock_time with
+       a band step not built yet.
    * - CQ-3
      - A binary fine DAC's local step at the lock code can differ from the 64-code secant by up to 24 % at 3
        sigma.
      - medium
-     - Not built yet: a segmented fine DAC sized from the kit's mismatch, or the gain measured around the lock
-       code, and the model using the local step. The model bench already runs the loop on the local step over
-       16 codes. Listed in signoff/pending.
-     - dco bench under mismatch, not built yet; loop_bandwidth at every corner.
+     - Not built: the fine DAC is still binary. The model runs the loop on the local step over 16 codes. A
+       fixed-seed mismatch run of the DAC's steps around the lock code prints every step, and shows the plain
+       LSB step within -5.3 to +7.9 % and the 8-bit carry at about 250 % at 3 sigma, so units sized from the
+       kit's mismatch can't meet it and the remedy is a gain measured around the lock code (signoff/pending,
+       dco_fine_dac_mismatch).
+     - ``make dco-steps`` (20 samples at tt, outside CI); loop_bandwidth at every corner.
    * - CQ-4
      - One 2.4 GHz period plus 11 LSB and a 6 LSB offset at each end needs a step of at least 4.48 ps.
      - medium
