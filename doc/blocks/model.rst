@@ -359,11 +359,11 @@ Every corner, tt included, takes its presets this way.
               build/signoff/open_slow/spec/locked/slow_close_at_1e-06_stop_ns_16.0 \
        --tt ... --fast ...
 
-The present include came from these runs on the rebuilt DCO (schematic). The model bench ran at
-each corner on commit 12b3147 (``signoff sim signoff/hull_chime.toml model --corner C --samples 0``),
-and the open-loop runs of the locked deck on commit 9084953, which adds the fine DAC's dummy
-switches. The open-loop runs measure the ring of the newer netlist, so they take up any change in
-frequency between the two.
+The present include came from these runs on the DCO with the feed-forward fine drive (schematic,
+netlist of commit de780a4): the model bench at tt and slow (``signoff sim signoff/hull_chime.toml model
+--corner C --samples 0``) and at fast after the gain calibration's K_DCO was halved in scale
+(commit efe1181), and the open-loop runs of the locked deck, whose fast run was solved with the node
+set of the previous DCO.
 
 .. list-table::
    :header-rows: 1
@@ -373,17 +373,17 @@ frequency between the two.
      - slow
      - fast
    * - band, lock code of the bench, first guess
-     - 13, 173, 171
-     - 29, 33, 28
-     - 4, 139, 138
+     - 13, 90, 89
+     - 28, 155, 152
+     - 3, 148, 147
    * - open loop at the first guess (GHz), fine code after it
-     - 3.2014, 169
-     - 3.2018, 22
-     - 3.2015, 137
+     - 3.2024, 87
+     - 3.2024, 147
+     - 3.2005, 147
    * - alpha, rho (eight fractional bits)
-     - 2592, 36
-     - 6979, 97
-     - 1435, 20
+     - 2002, 28
+     - 3965, 55
+     - 1088, 15
    * - g (16 fractional bits), target (12)
      - 1085, 3427
      - 1077, 3188
@@ -393,14 +393,14 @@ frequency between the two.
      - 62.6, 342
      - 63.8, 297
    * - ref_fall (ns)
-     - 4.706
-     - 4.622
-     - 4.698
+     - 4.683
+     - 4.630
+     - 4.748
 
 The TDC is unchanged, so g, the target and the interval are those of the previous include. alpha and
-rho follow the new K_DCO (0.789, 0.293 and 1.426 MHz per code over 64 codes). At slow the code moved
-by 6, which shifts the DCO phase at the measured edge by about 0.017 cycle, still inside the 0.02
-cycle that the REF timing allows.
+rho follow the new K_DCO (1.022, 0.516 and 1.881 MHz per code over 64 codes). The ring at 200 points a
+cycle ran 2.4 MHz above the bench's 50-point figure at tt and slow, about 1 MHz more than the 1.5 MHz
+that the first guess allows for, so the open-loop run moved the code by 2 to 5.
 
 The pump reference rings for a few hundred nanoseconds from its operating point, so the TDC deck
 starts it from the same preset as the tdc bench, fitted against the supply. A reference that has

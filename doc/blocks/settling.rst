@@ -62,9 +62,10 @@ code, moved by the frequency error of the open-loop run from 40 ns on. alpha, rh
 are those of the locked run. REF is placed so that the logic's first REF edge lies the target's
 interval before a DCO edge, which is the locked run's interval less a quarter of a period.
 
-The present include came from the model bench runs on the rebuilt DCO that set the locked run's
-presets (commit 12b3147) and the open-loop runs of the step deck on commit 9084953 (``make step-open
-CORNER=X``, schematic):
+The present include came from the model bench runs that set the locked run's presets (netlist of
+commit de780a4, the feed-forward fine drive) and the open-loop runs of the step deck on the same
+netlist (``make step-open CORNER=X``, schematic). The fast run was solved with the node set made from
+the locked deck's open-loop run at fast.
 
 .. list-table::
    :header-rows: 1
@@ -74,21 +75,21 @@ CORNER=X``, schematic):
      - slow
      - fast
    * - band, lock code of the bench
-     - 13, 173
-     - 29, 33
-     - 4, 139
+     - 13, 90
+     - 28, 155
+     - 3, 148
    * - open loop at the lock code (GHz), fine code after it
-     - 3.2004, 172
-     - 3.2002, 32
-     - 3.2018, 138
+     - 3.2004, 90
+     - 3.2003, 154
+     - 3.2004, 148
    * - alpha, rho, g, target
-     - 2592, 36, 1085, 3427
-     - 6979, 97, 1077, 3188
-     - 1435, 20, 1123, 3453
+     - 2002, 28, 1085, 3427
+     - 3965, 55, 1077, 3188
+     - 1088, 15, 1123, 3453
    * - interval (ps), ref_fall (ns)
-     - 246, 5.1101
-     - 264, 5.3365
-     - 219, 5.0913
+     - 246, 5.0772
+     - 264, 5.3441
+     - 219, 5.1317
 
 The set-up is chosen so that the run can decide the row:
 
@@ -179,8 +180,9 @@ Results
 -------
 
 The figures below come from one loop bench run at each corner (``signoff sim
-signoff/hull_chime.toml loop --corner X``) on the schematic netlists of commit 9084953 (the rebuilt
-DCO), with the presets of ``benches/step_presets.inc`` as committed. The lock error is from the
+signoff/hull_chime.toml loop --corner X``) on the schematic netlists of commit 9084953, the first DCO
+with the feed-forward fine drive, and its own step presets (slow locked at fine code 33 there). The
+present DCO's figures from CI are in the README. The lock error is from the
 behavioural settling run, everything else from the transistor step run and the block runs beside
 it.
 
