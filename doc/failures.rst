@@ -229,6 +229,19 @@ Band windows of the dco bench at slow and -40 C
    whole periods at code 0 in the low bands, and the post script stopped. The window now comes from code 0 of
    the band below.
 
+Operating point of the loop bench's DCO runs at slow
+   In CI on a clean clone of commit 4df2499 the loop bench's block run at band 20, code 128 at slow failed
+   dynamic gmin, true gmin and source stepping ("timestep too small" at a ring HBT), so rows lock and
+   model_agreement had no figure at slow. The model bench's DCO deck had no guess for the band level
+   shifters' latches, which the dco bench already carries. With that guess the same run converged after
+   dynamic gmin stepping (one scratch run).
+
+Lowest band at fast above the loop bench's reach (open)
+   The fine shares' offset conductance lifts band 0 at fast from 2.208 to 2.344 GHz, so 2.4 GHz sits near
+   fine code 30, inside the 32 codes that the loop bench keeps free at each end for the gain measurement.
+   In the same CI run the loop bench at fast stopped there, so rows lock and model_agreement had no figure
+   at fast. The lowest band must come down by about 3 % and the presets be made again.
+
 Divider, counter and pulse gate
 -------------------------------
 

@@ -106,9 +106,9 @@ xjf7 fb7 FINE7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * The DAC current drops across the diode and an rppd, so the shares' gate voltage,
 * and with it their conductance, moves nearly in proportion to the code with no loop
 * in the way. The rppd matches the loads, so the drive follows (VCML - VSW) alone.
-xpfd fa fa VCML VCML sg13_lv_pmos w=32u l=0.35u m=1           ; 25 shares wide, so its own overdrive stays small
+xpfd fa fa VCML VCML sg13_lv_pmos w=32u l=0.35u m=1           ; 20 shares wide, so its own overdrive stays small
 xrvg fa vg VSS rppd w=0.5u l=8u b=0                           ; about 4.2 kohm, 0.3 V over the code range
-xpft nd fa VCML VCML sg13_lv_pmos w=1.2u l=0.35u m=1          ; 0.075 of the fine current onto the tail line, so the swing holds
+xpft nd fa VCML VCML sg13_lv_pmos w=1.2u l=0.35u m=1          ; a 27th of the fine current onto the tail line, so the swing holds
 
 * fold to the tail line
 * A ring unit is twice the reference's, so the tail line carries three times the band sum.

@@ -28,21 +28,23 @@ the closed-loop benches, and a cocotb bench closes it around a per-cycle plant o
 
 Every figure below is from the schematic (no block is drawn yet), from a behavioural fit of schematic block runs,
 or from the model fed with schematic block figures, and names the bench that made it. Rows marked C come from
-`signoff run` in CI on a clean clone of commit e171831 (Sign-off, below). The jitter figures are estimates.
+`signoff run` in CI on a clean clone of commit 4df2499 (Sign-off, below). The jitter figures are estimates. In that
+run the loop bench gave no figure at slow and fast (Sign-off, below).
 
 | Figure | Limit | tt | slow | fast | Bench, source, set |
 |---|---|---|---|---|---|
-| lowest frequency (GHz) | at most 2.4 | 1.506 | 0.997 | 2.208 | dco, schematic, C |
-| highest frequency (GHz) | at least 3.2 | 5.099 | 3.381 | 7.454 | dco, schematic, C |
-| smallest band overlap (%) | at least 10 | 36.1 | 42.5 | 17.5 | dco, schematic, C |
-| fine range, smallest (band spacings) | 1.2 planned | 1.56 | 1.70 | 1.21 | dco, schematic, C |
-| band and fine code for 3.2 GHz; K_DCO there (MHz per code) | 0.7 planned | 14, 118; 0.886 | 29, 182; 0.542 | 5, 86; 1.336 | dco, schematic, C |
-| band and fine code for 2.4 GHz | | 7, 90 | 18, 144 | 0, 134 | dco, schematic, C |
-| single-ended swing at 3.2 GHz (V) | | 0.272 | 0.253 | 0.298 | dco, schematic, C |
-| drift at the 3.2 GHz code, taken 5 K colder (MHz/K) | | -6.08 | -5.97 | -5.40 | dco, schematic, C |
-| df/dVSW and df/dVCML (MHz/mV) | | 0.92, 1.53 | 1.15, 1.89 | 0.43, 1.11 | dco, schematic, C |
-| DCO power at 3.2 GHz (mW) | 3.2 planned | 2.72 | 2.85 | 2.72 | dco, schematic, C |
-| lowest and highest frequency, slow at -40 C; fast at 105 C and low supply (GHz) | 2.4, 3.2 | | 1.306, 4.386 | 1.537, 5.330 | dco, schematic, C |
+| lowest frequency (GHz) | at most 2.4 | 1.567 | 1.020 | 2.344 | dco, schematic, C |
+| highest frequency (GHz) | at least 3.2 | 5.262 | 3.474 | 7.622 | dco, schematic, C |
+| smallest band overlap (%) | at least 10 | 43.3 | 31.0 | 37.4 | dco, schematic, C |
+| fine range, smallest (band spacings) | 1.2 planned | 1.76 | 1.45 | 1.58 | dco, schematic, C |
+| band and fine code for 3.2 GHz; K_DCO there (MHz per code) | 0.7 planned | 13, 90; 1.010 | 28, 151; 0.511 | 3, 153; 1.869 | dco, schematic, C |
+| band and fine code for 2.4 GHz | | 6, 105 | 17, 139 | 0, 30 | dco, schematic, C |
+| single-ended swing at 3.2 GHz (V) | | 0.329 | 0.294 | 0.358 | dco, schematic, C |
+| drift at the 3.2 GHz code, taken 5 K colder (MHz/K) | | -6.76 | -6.46 | -7.26 | dco, schematic, C |
+| df/dVSW and df/dVCML (MHz/mV) | | 0.85, 1.57 | 0.87, 1.95 | 1.12, 1.26 | dco, schematic, C |
+| DCO power at 3.2 GHz (mW) | 5.0 planned | 5.53 | 5.66 | 5.54 | dco, schematic, C |
+| band step at the lock code: frequency kick (MHz), change of ng (mV) | | 0.43, 0.12 | 2.99, 0.18 | 3.34, 0.09 | dco, schematic, C |
+| lowest and highest frequency, slow at -40 C; fast at 105 C and low supply (GHz) | 2.4, 3.2 | | 1.383, 4.602 | 1.577, 5.394 | dco, schematic, C |
 | count errors, top band and 2.4 GHz | 0 | 0 | 0 | 0 | capture, schematic, C |
 | PULSE, shortest to longest (ps) | at most 600 | 136 to 479 | 189 to 530 | 103 to 475 | capture, schematic, C |
 | TDC step (ps) | at most 6 | 5.14 | 5.09 | 5.40 | tdc, schematic, C |
@@ -53,20 +55,20 @@ or from the model fed with schematic block figures, and names the bench that mad
 | TDC step spread under mismatch (sigma/mean) | at most 0.0333 | 0.0248 (20 samples) | | | tdc, schematic, C |
 | SAR offset under mismatch (3 sigma, LSB) | 2 (stretch) | 9.8 (20 samples) | | | tdc, schematic, C |
 | sampled top-plate range of the front end (ps) | at least 500 | 594 | 486 | 621 | front_end, schematic, C |
-| K_DCO at the lock code over 16 codes (MHz per code) | | 0.895 | 0.550 | 1.348 | model bench, schematic, C |
-| one-code fine step: settling to 5 % (ns), wrong-way start (%) | | 20.9, 32 | 20.0, 42 | 8.1, none | model bench, schematic, C |
-| closed-loop bandwidth with the measured fine step (MHz) | 1.6 to 2.4 | 2.24 | 2.14 | 1.94 | model bench, model, C |
-| closed-loop peaking with the measured fine step (dB) | at most 1.5 | 1.19 | 1.25 | 1.13 | model bench, model, C |
-| TDC gain error after the LMS trim (%) | at most 2 | 1.47 | 1.33 | 1.77 | model bench, model, C |
+| K_DCO at the lock code over 16 codes (MHz per code) | | 1.022 | 0.509 | 1.888 | model bench, schematic, C |
+| one-code fine step at the lock code: settling to 5 % (ns), wrong-way start (%) | at most 3, 5 | 1.07, 0 | 2.04, 0 | 0.40, 0 | model bench, schematic, C |
+| closed-loop bandwidth with the measured fine step (MHz) | 1.6 to 2.4 | 2.17 | 1.73 | 1.83 | model bench, model, C |
+| closed-loop peaking with the measured fine step (dB) | at most 1.5 | 1.00 | 1.15 | 1.09 | model bench, model, C |
+| TDC gain error after the LMS trim (%) | at most 2 | 1.60 | 0.88 | 1.55 | model bench, model, C |
 | cold start to lock, calibration included (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, RTL in Icarus around the measured blocks, C |
-| integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 13.67 | 13.73 | 14.78 | model bench, schematic and model, C |
+| integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 5.54 | 6.57 | 6.59 | model bench, schematic and model, C |
 | logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic, Icarus, C |
-| lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 1.08 | 0.65 | 1.83 | loop, behavioural fits of schematic block runs, C |
-| model against the transistor phase-step run (%) | at most 20 | 9.69 | 10.11 | 9.61 | loop, schematic step run and model, C |
+| lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 2.01 | no figure | no figure | loop, behavioural fits of schematic block runs, C |
+| model against the transistor phase-step run (%) | at most 20 | 2.34 | no figure | no figure | loop, schematic step run and model, C |
 | count errors in lock, N = 32 | 0 | 0 | 0 | 0 | locked, schematic, C |
-| correction opposes the error that the logic logged (logged error, cycles) | 1 | 1 (0.289) | 1 (0.323) | 1 (0.271) | locked, schematic, C |
-| largest reference spur (dBc) | at most -35 | -39.5 | -41.6 | -41.5 | locked, schematic, C |
-| power of the analog blocks, locked at 3.2 GHz (mW) | at most 14 (stretch 10) | 6.66 | 6.30 | 7.09 | locked, schematic, C |
+| correction opposes the error that the logic logged (logged error, cycles) | 1 | 1 (0.322) | 1 (0.339) | 1 (0.288) | locked, schematic, C |
+| largest reference spur (dBc) | at most -35 | -40.7 | -42.6 | -42.3 | locked, schematic, C |
+| power of the analog blocks, locked at 3.2 GHz (mW) | at most 14 (stretch 10) | 9.40 | 9.06 | 9.81 | locked, schematic, C |
 
 Every transient here is noiseless, so none of the closed-loop figures is random jitter. Power counts every analog
 block and the clock buffer into the 150 fF spine, and leaves out the logic.
@@ -78,9 +80,10 @@ At every corner the loop bench makes two closed-loop runs with the product logic
 runs at that corner and gives the lock error (rows lock_tt and lock). The phase-step run has every analog block on
 transistors. It starts in lock at 3.2 GHz in the wide gear, moves REF by one DCO period after a 40 ns lead-in, and
 gives the model agreement over the step and 15 cycles after it (row model_agreement). The model carries the DCO's
-one-code fine-step response, measured at the same corner, because a fine code still reaches the frequency through
-the swing servo (about 1.3 cycles of lag at tt). With a prompt DCO the model would miss by 14 to 21 %. In that set-up
-a 1.5-cycle lag fails the row (27 % in the model), so the row can decide it. The locked run gives the count, the
+one-code fine-step response, measured at the same corner. The DCO's fine shares are now driven straight from the
+fine DAC, so a one-code step settles within 5 % in 0.4 to 2.5 ns with no wrong-way start (model bench), where the
+first rebuilt DCO's swing servo added about 1.3 cycles of lag. In that set-up a 1.5-cycle lag fails the row (about
+26 % in the model), so the row can decide it. The locked run gives the count, the
 correction sign against the error that the logic logged, the spur and the power from ten cycles on transistors at
 200 points a cycle.
 
@@ -98,29 +101,31 @@ cause is not traced (listed in `signoff/pending`). The phase-step runs in CI mee
 The model bench runs a cut jitter estimate at the lock code and K_DCO that it has just measured, shaped by the
 loop with the measured fine step (doc/blocks/jitter.rst). It kicks the inner and output stage pairs 20 times each
 in one transient, steps the two control nodes that the ring answers to in one transient, and runs `.noise` at 12
-points of the cycle. Each device is counted at the node where its current enters. Against the full estimate
-(`make jitter`, outside CI) at the same code at tt, Gamma_rms agreed within 2.7 % and the ring term within 0.10 ps.
-By source, in ps rms (estimate, model bench, set C):
+points of the cycle. Each device is counted at the node where its current enters. By source, in ps rms
+(estimate, model bench, set C):
 
-| Source | tt | slow | fast |
-|---|---|---|---|
-| DCO ring devices | 9.26 | 9.14 | 10.01 |
-| DCO swing servo | 8.67 | 7.49 | 10.45 |
-| DCO unit current line | 4.14 | 5.78 | 2.44 |
-| DCO tail and fine DAC | 2.39 | 3.24 | 1.18 |
-| DCO swing reference | 1.53 | 2.16 | 0.76 |
-| DCO fine step | 0.67 | 0.41 | 1.01 |
-| TDC quantisation | 0.38 | 0.37 | 0.37 |
-| TDC pump and sampling | 0.16 | 0.15 | 0.15 |
-| DCO bias current | 0.14 | 0.21 | 0.09 |
-| reference, assumed floor of -150 dBc/Hz | 0.13 | 0.12 | 0.12 |
-| total | 13.67 | 13.73 | 14.78 |
+| Source | tt | slow | fast | budget at the worst corner |
+|---|---|---|---|---|
+| DCO ring devices | 4.66 | 5.05 | 5.42 | 5.0 |
+| DCO unit current line | 2.45 | 3.51 | 2.78 | 2.0 (filtered) |
+| DCO tail and fine DAC | 0.80 | 1.58 | 1.24 | 1.5 (filtered) |
+| DCO swing reference | 1.13 | 1.51 | 1.34 | 1.5 (filtered) |
+| DCO fine share drive | 0.59 | 0.48 | 0.96 | 3.0 |
+| DCO fine step | 0.77 | 0.38 | 1.41 | 0.7 |
+| TDC quantisation | 0.38 | 0.34 | 0.37 | 0.5 with the pump |
+| TDC pump and sampling | 0.16 | 0.14 | 0.15 | |
+| DCO bias current | 0.08 | 0.12 | 0.08 | |
+| reference, assumed floor of -150 dBc/Hz | 0.13 | 0.12 | 0.12 | 0.2 |
+| total | 5.54 | 6.57 | 6.59 | 6.6 |
 
-With a prompt DCO in the loop the runs of commit 752bd11 gave 12.92, 12.85 and 14.46 ps, so the fine step's lag
-costs up to about 0.9 ps.
-
-The ring devices and the swing servo lead at every corner. Both belong to the DCO's repair (a direct fine path, a
-larger replica and degenerated tails at about twice the current), which is not built yet.
+The estimate meets the specification's 12 ps and its stretch of 9 ps at every corner. The DCO's fine shares are
+driven straight from the fine DAC, its ring carries twice the first rebuilt ring's current and capacitance with
+two-emitter HBTs and degenerated tails, and the shares are 7.5 times the old area (doc/blocks/dco.rst). The first
+rebuilt DCO gave 13.67, 13.73 and 14.78 ps, led by its ring (9.3 to 10.0 ps) and its swing servo (7.5 to 10.5 ps).
+The unit current line, the tail line and VSW are not filtered below the loop bandwidth as the budget plans, and the
+fine step is over its 0.7 MHz at tt and fast, which the total absorbs (both listed in `signoff/pending`). The full
+estimate (`make jitter`) was not run on this DCO, so the cut's agreement with it (Gamma_rms within 2.7 %, ring term
+within 0.10 ps at tt) is that of the first rebuilt DCO.
 
 ### Run times
 
@@ -191,11 +196,12 @@ make locked     # ten reference cycles on transistors from lock at tt
 make jitter     # the full jitter estimate at tt, slow and fast, outside CI (make -j2 jitter runs two at once)
 make crossings  # every block's shortest bench at the crossings of the ranges, outside CI
 make step-open CORNER=tt  # the open-loop run of the step deck, for python3 -m hull_chime.step_presets
+make dco-steps  # the fine DAC's steps around the lock code under the kit's mismatch, 20 samples at tt, outside CI
 ```
 
-`make model` takes about 13 minutes at tt on three cores. `signoff sim` exits 1 while the jitter row is missed, so
-the job goes on and checks that the bench wrote `model_figures.txt`, which it does only when every run of it
-succeeded. `.ci/run` starts `signoff run` on each configuration in `signoff/`, runs `make test` beside them, and prints the
+`make model` takes about a quarter of an hour at tt on three cores (not timed on a quiet machine for the present DCO). `signoff sim` exits 1 for a missed row as well as for a
+failed run, so the job goes on and checks that the bench wrote `model_figures.txt`, which it does only when every
+run of it succeeded. `.ci/run` starts `signoff run` on each configuration in `signoff/`, runs `make test` beside them, and prints the
 open items, the wall time of every run, longest first (`python3 -m hull_chime.run_times`), and its own wall time. `make tables` writes the sizing tables into `build/tables`.
 
 ## Layout of the repository
