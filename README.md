@@ -131,11 +131,11 @@ within 0.10 ps at tt) is that of the first rebuilt DCO.
 
 | Run | CPU time, one core |
 |---|---|
-| locked run, 122 ns at 200 points a cycle, a corner | about 32 alone; 45.5 to 46.8 minutes of wall time in CI |
+| locked run, 122 ns at 200 points a cycle, a corner | about 41 at tt on a loaded machine (commit 9084953); 44.7 to 45.6 minutes of wall time in CI of commit 4df2499 |
 | phase-step run, 192 ns at 50 points a cycle, a corner | 20.9, 19.5 and 25.2 minutes at tt, slow and fast in CI (28.7, 27.0 and 33.2 of wall time) |
-| model bench with the jitter estimate, a corner | about 29 minutes at tt (13 minutes of wall time alone, three ngspice runs at once); 41 to 43 minutes of wall time in CI at a lower priority, and 9.7 to 10.7 for its rerun under the pump fault |
+| model bench with the jitter estimate, a corner | 38.4 to 39.3 minutes of wall time in CI at a lower priority, and 15.6 to 16.7 for its rerun under the pump fault (CI of commit 4df2499); the fine-step deck at 200 points a cycle and the kicks take about 8 to 10 minutes of one core each |
 | tdc bench, a run (the mismatch samples run it 20 times) | about 2.5 minutes (10 settling cycles and 13 points) |
-| dco bench, a run | 163 s at tt to 227 s at slow, alone (the operating points at slow still need gmin stepping) |
+| dco bench, a run | 10.3 to 10.4 minutes of wall time at slow and fast in CI of commit 4df2499, beside the other runs; the band step adds about 40 s of one core |
 | settling run on transistors at tt, 145 cycles (`make loop`) | 120 minutes for the loop run, 123 of wall time (commit c1b00be) |
 | full jitter estimate, a corner (`make jitter`) | 36 minutes at tt |
 
@@ -160,25 +160,30 @@ items in `signoff/pending`. `signoff/hull_chime.toml` is the configuration of th
 `signoff/hull_chime.limits.toml`, the locked corners and limits, which the project copies unchanged.
 `signoff/tdc_front_end.toml` holds the TDC front end, the one block that will be drawn, with its own locked row.
 
-`.ci/run` was run once on a clean clone of commit e171831 with an empty HOME, on the 8 cores of the design
-machine, where the `make loop` run went on on one core for the first 14 minutes. It took 4121 s (69 minutes),
-under the 75 minutes aimed at but not the 60 hoped for. pytest passed (548 tests) beside the sign-off runs. `hull_chime` ended in SIGNOFF OPEN: its spec check
-passed 25 of 30 items in 3428 s, and the five that failed (jitter and the four flow rows) and the goal
-total_power_mw are listed. Both planted faults were caught (644 s). `tdc_front_end` ended in SIGNOFF OPEN on its
-listed row. The commits after e171831 change documents, one comment in the dco deck, `signoff/pending` (reasons, and the project's own rows), and the crossings table, which now takes its run times from `hull_chime/run_times.py` (pytest passed on it, CI was not run again).
+`.ci/run` was run once on a clean clone of commit 4df2499 with an empty HOME, on the 8 cores of the design
+machine. It took 4538 s (76 minutes), over the 75 minutes allowed, and `hull_chime` ended in SIGNOFF FAIL. pytest
+passed (568 tests) beside the sign-off runs. The spec check passed 26 of 32 items in 3494 s. The four flow rows
+are listed, but rows lock and model_agreement had no figure at slow and fast, which fails the run. At slow the
+loop bench's DCO block run at band 20 failed its operating point (the model DCO deck now guesses the band level
+shifters' latches, which fixed that run outside CI). At fast 2.4 GHz sits near fine code 30 of band 0, inside the
+32 codes that the loop bench keeps free for the gain measurement, because the feed-forward fine shares lifted the
+fast corner's lowest band to 2.344 GHz (listed as dco_low_band_fast; the DCO's lowest band must come down). At tt
+both rows are met (2.01 ps and 2.34 %). Both planted faults were caught (1003 s). `tdc_front_end` ended in
+SIGNOFF OPEN on its listed row. The commits after 4df2499 change documents, comments in the DCO netlist, the open
+items and the latch guess of the model DCO deck. CI was not run on them.
 
-The locked runs set the critical path. signoff starts them behind the dco, tdc and 20 mismatch runs, 10 to 11.5
-minutes in, and they take 45.5 to 46.8 minutes of wall time beside the step runs and the niced model benches, so
-the last ends 57 minutes in. The model benches end 51 minutes in. The fault's rerun of the model bench at every
-corner then takes 9.7 to 10.7 minutes. `.ci/run` prints the wall time of every run, longest first.
+The locked runs start 10.4 to 12.9 minutes in and take 44.7 to 45.6 minutes of wall time, so the last ends 58.2
+minutes in. The model benches take 38.4 to 39.3 minutes beside them. The pump fault's rerun of the model bench at
+every corner then starts 58.3 minutes in and takes 15.6 to 16.7 minutes, which sets the end, because the
+fine-step deck now runs at 200 points a cycle. `.ci/run` prints the wall time of every run, longest first.
 
 Two planted faults check that the benches catch a designer's slip. Each is a patch that signoff applies to a copy
 of the project (`tests/faults/`). In `gain_sign.patch` the logic's gain measurement has its sign swapped, so a
 cold start ends in the gain error and the logic bench fails. In `pump_topp_leg.patch` the TDC pump's TOPP
 reference leg is drawn as one unit instead of two, so TOPP gets about half the current that TOPN sinks. The step
 grows by about a third, which the LMS accepts, but the LMS residual over the step spread misses row
-tdc_gain_trimmed (2.60 % at tt, 2.01 % at slow and 4.38 % at fast against 2 %, model bench, schematic, the
-fault's run in CI of commit e171831).
+tdc_gain_trimmed (2.26 % at tt, 2.80 % at slow and 4.69 % at fast against 2 %, model bench, schematic, the
+fault's run in CI of commit 4df2499).
 
 ## Getting started
 
