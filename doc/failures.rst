@@ -233,8 +233,8 @@ Operating point of the loop bench's DCO runs at slow
    In CI on a clean clone of commit 4df2499 the loop bench's block run at band 20, code 128 at slow failed
    dynamic gmin, true gmin and source stepping ("timestep too small" at a ring HBT), so rows lock and
    model_agreement had no figure at slow. The model bench's DCO deck had no guess for the band level
-   shifters' latches, which the dco bench already carries. With that guess the same run converged after
-   dynamic gmin stepping (one scratch run).
+   shifters' latches, which the dco bench already carries. With that guess the run converged after dynamic
+   gmin stepping, and the loop bench at slow met both rows (1.15 ps and 9.74 %, outside CI, commit da17bef).
 
 Lowest band at fast above the loop bench's reach (open)
    The fine shares' offset conductance lifts band 0 at fast from 2.208 to 2.344 GHz, so 2.4 GHz sits near

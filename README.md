@@ -164,8 +164,9 @@ items in `signoff/pending`. `signoff/hull_chime.toml` is the configuration of th
 machine. It took 4538 s (76 minutes), over the 75 minutes allowed, and `hull_chime` ended in SIGNOFF FAIL. pytest
 passed (568 tests) beside the sign-off runs. The spec check passed 26 of 32 items in 3494 s. The four flow rows
 are listed, but rows lock and model_agreement had no figure at slow and fast, which fails the run. At slow the
-loop bench's DCO block run at band 20 failed its operating point (the model DCO deck now guesses the band level
-shifters' latches, which fixed that run outside CI). At fast 2.4 GHz sits near fine code 30 of band 0, inside the
+loop bench's DCO block run at band 20 failed its operating point. The model DCO deck now guesses the band level
+shifters' latches, and a loop bench run at slow on commit da17bef, outside CI, then met both rows (lock error
+1.15 ps, model agreement 9.74 %). At fast 2.4 GHz sits near fine code 30 of band 0, inside the
 32 codes that the loop bench keeps free for the gain measurement, because the feed-forward fine shares lifted the
 fast corner's lowest band to 2.344 GHz (listed as dco_low_band_fast; the DCO's lowest band must come down). At tt
 both rows are met (2.01 ps and 2.34 %). Both planted faults were caught (1003 s). `tdc_front_end` ended in
