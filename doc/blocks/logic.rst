@@ -70,7 +70,7 @@ takes the code 2 above the result as the locked code. It then counts 16 periods 
 32 below and 32 above it, clamped into 0 to 255. The difference of the two counts, in 2^-12
 cycles, is K_DCO * T_ref in UQ0.22, because the two codes are 64 apart and the counts 16 periods
 long. The logic keeps half of it, K_DCO * T_ref in UQ0.21, so that K_DCO up to 3.1 MHz per code
-fits 16 bits (the fast corner's DCO reaches 1.9). A difference under 5240 (K_DCO of about 0.06 MHz
+fits 16 bits (the fast corner's DCO reaches 1.9). A difference under 2622 (K_DCO of about 0.06 MHz
 per code, where alpha would overflow) or over 131071 is the gain error, and so is a K_DCO of the
 wrong sign. The gains
 then come from a restoring divider, rounded to the nearest LSB:
