@@ -236,11 +236,14 @@ Operating point of the loop bench's DCO runs at slow
    shifters' latches, which the dco bench already carries. With that guess the run converged after dynamic
    gmin stepping, and the loop bench at slow met both rows (1.15 ps and 9.74 %, outside CI, commit da17bef).
 
-Lowest band at fast above the loop bench's reach (open)
+Lowest band at fast above the loop bench's reach
    The fine shares' offset conductance lifts band 0 at fast from 2.208 to 2.344 GHz, so 2.4 GHz sits near
    fine code 30, inside the 32 codes that the loop bench keeps free at each end for the gain measurement.
    In the same CI run the loop bench at fast stopped there, so rows lock and model_agreement had no figure
-   at fast. The lowest band must come down by about 3 % and the presets be made again.
+   at fast. The always-on load base is now 11 units instead of 12, with the band DAC's base tail cut to
+   match: band 0 at fast starts at 2.170 GHz and reaches 2.423 GHz at code 128, and the highest frequency at
+   slow falls from 3.474 to 3.413 GHz (quick runs of the ring, schematic). The presets and the fast node set
+   were made again on this netlist.
 
 Divider, counter and pulse gate
 -------------------------------
@@ -513,6 +516,14 @@ Node set under KLU
    include now solves with Sparse (``.option sparse``). The node set itself, made on the old converter,
    then failed the operating point with the current-biased converter (NaN at the ring's replica HBT), so
    it was made again from an operating point of the new netlist without it.
+
+Node set at fast after the smaller load base
+   With the 11-unit load base the fast lock code moved from band 3 to band 4, and the open-loop locked run at
+   fast failed its operating point from the node set of the 12-unit DCO (gmin and source stepping failed,
+   "timestep too small"). ``python3 -m hull_chime.node_set`` on that run's folder also failed, because the
+   folder's deck still carried the old node set. With the old node set's lines taken out of that build copy of
+   the deck, the operating point with the self-heating off converged from the general guess, and the node set
+   written from it let the open-loop run converge (schematic, this netlist).
 
 DCO bench at slow and -40 C under KLU
    In the CI run of commit 57e2c10 the dco bench at slow and -40 C (rows dco_fmin_slow_cold and

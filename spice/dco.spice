@@ -26,7 +26,7 @@ xma4 ng oa VCML VCML sg13_lv_pmos w=2u l=2u
 * band dac
 * An off bit's units are steered into VCML through a dump device on ng, so they stay
 * saturated and a band step does not kick the unit current line.
-xmb sum ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=72           ; 12 band units of 6 unit devices, band 0
+xmb sum ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=66           ; 11 band units of 6 unit devices, band 0: 2.17 GHz at fast, so 2.4 GHz sits mid-band
 xmb0 db0 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=7           ; 1.17 band units, see the note at the loads
 xmb1 db1 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=12
 xmb2 db2 ng VSS VSS sg13_hv_nmos w=0.3u l=8.3u m=24
@@ -164,8 +164,8 @@ xrt3 s3 VSS VSS rppd w=2.5u l=1.6u b=0
 * own capacitance, so every switch is small (R_on about 0.47 of the segment). The
 * rppd's own capacitance alone keeps bits 0 and 1 above 10 % of their conductance
 * at 3.2 GHz. Bit 0 keeps the most, so it is 1.17 units, which evens the band steps.
-xrp1b p1 p1sb VSS rppd w=1u l=2.79u b=0                      ; 12 units, always on
-xsp1b p1sb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=24  ; gate at VSS, so the base carries the same switch resistance as the reference
+xrp1b p1 p1sb VSS rppd w=1u l=3.08u b=0                      ; 11 units, always on
+xsp1b p1sb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=22  ; gate at VSS, so the base carries the same switch resistance as the reference
 xrp10 p1 p1s0 VSS rppd w=1u l=31.3u b=0                      ; 1.17 units, 8 kohm
 xsp10 p1s0 g0 VCML VCML sg13_hv_pmos w=0.65u l=0.45u m=2     ; switch on the VCML side, gate from the level shifter
 xrp11 p1 p1s1 VSS rppd w=1u l=18.13u b=0                   ; 2 units, 14 % kept when off
@@ -177,8 +177,8 @@ xsp13 p1s3 g3 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=16
 xrp14 p1 p1s4 VSS rppd w=1u l=2.03u b=0                     ; 16 units
 xsp14 p1s4 g4 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=32
 xfp1 p1 vg VCML VCML sg13_lv_pmos w=1.6u l=0.35u m=1         ; fine share in triode, 7.5 times the area of the first cut for its flicker
-xrn1b n1 n1sb VSS rppd w=1u l=2.79u b=0
-xsn1b n1sb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=24
+xrn1b n1 n1sb VSS rppd w=1u l=3.08u b=0
+xsn1b n1sb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=22
 xrn10 n1 n1s0 VSS rppd w=1u l=31.3u b=0
 xsn10 n1s0 g0 VCML VCML sg13_hv_pmos w=0.65u l=0.45u m=2
 xrn11 n1 n1s1 VSS rppd w=1u l=18.13u b=0
@@ -190,8 +190,8 @@ xsn13 n1s3 g3 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=16
 xrn14 n1 n1s4 VSS rppd w=1u l=2.03u b=0
 xsn14 n1s4 g4 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=32
 xfn1 n1 vg VCML VCML sg13_lv_pmos w=1.6u l=0.35u m=1
-xrp2b p2 p2sb VSS rppd w=1u l=2.79u b=0
-xsp2b p2sb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=24
+xrp2b p2 p2sb VSS rppd w=1u l=3.08u b=0
+xsp2b p2sb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=22
 xrp20 p2 p2s0 VSS rppd w=1u l=31.3u b=0
 xsp20 p2s0 g0 VCML VCML sg13_hv_pmos w=0.65u l=0.45u m=2
 xrp21 p2 p2s1 VSS rppd w=1u l=18.13u b=0
@@ -203,8 +203,8 @@ xsp23 p2s3 g3 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=16
 xrp24 p2 p2s4 VSS rppd w=1u l=2.03u b=0
 xsp24 p2s4 g4 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=32
 xfp2 p2 vg VCML VCML sg13_lv_pmos w=1.6u l=0.35u m=1
-xrn2b n2 n2sb VSS rppd w=1u l=2.79u b=0
-xsn2b n2sb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=24
+xrn2b n2 n2sb VSS rppd w=1u l=3.08u b=0
+xsn2b n2sb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=22
 xrn20 n2 n2s0 VSS rppd w=1u l=31.3u b=0
 xsn20 n2s0 g0 VCML VCML sg13_hv_pmos w=0.65u l=0.45u m=2
 xrn21 n2 n2s1 VSS rppd w=1u l=18.13u b=0
@@ -216,8 +216,8 @@ xsn23 n2s3 g3 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=16
 xrn24 n2 n2s4 VSS rppd w=1u l=2.03u b=0
 xsn24 n2s4 g4 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=32
 xfn2 n2 vg VCML VCML sg13_lv_pmos w=1.6u l=0.35u m=1
-xropb OUTP opsb VSS rppd w=1u l=2.79u b=0
-xsopb opsb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=24
+xropb OUTP opsb VSS rppd w=1u l=3.08u b=0
+xsopb opsb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=22
 xrop0 OUTP ops0 VSS rppd w=1u l=31.3u b=0
 xsop0 ops0 g0 VCML VCML sg13_hv_pmos w=0.65u l=0.45u m=2
 xrop1 OUTP ops1 VSS rppd w=1u l=18.13u b=0
@@ -229,8 +229,8 @@ xsop3 ops3 g3 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=16
 xrop4 OUTP ops4 VSS rppd w=1u l=2.03u b=0
 xsop4 ops4 g4 VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=32
 xfop OUTP vg VCML VCML sg13_lv_pmos w=1.6u l=0.35u m=1
-xronb OUTN onsb VSS rppd w=1u l=2.79u b=0
-xsonb onsb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=24
+xronb OUTN onsb VSS rppd w=1u l=3.08u b=0
+xsonb onsb VSS VCML VCML sg13_hv_pmos w=0.56u l=0.45u m=22
 xron0 OUTN ons0 VSS rppd w=1u l=31.3u b=0
 xson0 ons0 g0 VCML VCML sg13_hv_pmos w=0.65u l=0.45u m=2
 xron1 OUTN ons1 VSS rppd w=1u l=18.13u b=0

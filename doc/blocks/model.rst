@@ -359,11 +359,11 @@ Every corner, tt included, takes its presets this way.
               build/signoff/open_slow/spec/locked/slow_close_at_1e-06_stop_ns_16.0 \
        --tt ... --fast ...
 
-The present include came from these runs on the DCO with the feed-forward fine drive (schematic,
-netlist of commit de780a4): the model bench at tt and slow (``signoff sim signoff/hull_chime.toml model
---corner C --samples 0``) and at fast after the gain calibration's K_DCO was halved in scale
-(commit efe1181), and the open-loop runs of the locked deck, whose fast run was solved with the node
-set of the previous DCO.
+The present include came from these runs on the DCO with the 11-unit load base (schematic, the
+netlist of the commit that brought it in): the model bench at each corner (``signoff sim
+signoff/hull_chime.toml model --corner C --samples 0``) and the open-loop runs of the locked deck. The
+fast open-loop run was solved with the node set written from that run's own folder (see the failure
+notes, node set at fast after the smaller load base).
 
 .. list-table::
    :header-rows: 1
@@ -373,17 +373,17 @@ set of the previous DCO.
      - slow
      - fast
    * - band, lock code of the bench, first guess
-     - 13, 90, 89
-     - 28, 155, 152
-     - 3, 148, 147
+     - 14, 84, 83
+     - 29, 123, 120
+     - 4, 150, 149
    * - open loop at the first guess (GHz), fine code after it
-     - 3.2024, 87
-     - 3.2024, 147
-     - 3.2005, 147
+     - 3.2019, 81
+     - 3.2024, 115
+     - 3.2011, 148
    * - alpha, rho (eight fractional bits)
-     - 2002, 28
-     - 3965, 55
-     - 1088, 15
+     - 1993, 28
+     - 4081, 57
+     - 1066, 15
    * - g (16 fractional bits), target (12)
      - 1085, 3427
      - 1077, 3188
@@ -393,14 +393,15 @@ set of the previous DCO.
      - 62.6, 342
      - 63.8, 297
    * - ref_fall (ns)
-     - 4.683
-     - 4.630
-     - 4.748
+     - 4.700
+     - 4.633
+     - 4.719
 
 The TDC is unchanged, so g, the target and the interval are those of the previous include. alpha and
-rho follow the new K_DCO (1.022, 0.516 and 1.881 MHz per code over 64 codes). The ring at 200 points a
-cycle ran 2.4 MHz above the bench's 50-point figure at tt and slow, about 1 MHz more than the 1.5 MHz
-that the first guess allows for, so the open-loop run moved the code by 2 to 5.
+rho follow the new K_DCO (1.027, 0.501 and 1.919 MHz per code over 64 codes). The ring at 200 points a
+cycle ran 3.1, 3.8 and 2.9 MHz above the bench's 50-point figure at tt, slow and fast (the open-loop
+run against the bench's lock code, taken to the same code with K_DCO), more than the 1.5 MHz that the
+first guess allows for, so the open-loop run moved the code by 2, 5 and 1.
 
 The pump reference rings for a few hundred nanoseconds from its operating point, so the TDC deck
 starts it from the same preset as the tdc bench, fitted against the supply. A reference that has

@@ -62,10 +62,11 @@ code, moved by the frequency error of the open-loop run from 40 ns on. alpha, rh
 are those of the locked run. REF is placed so that the logic's first REF edge lies the target's
 interval before a DCO edge, which is the locked run's interval less a quarter of a period.
 
-The present include came from the model bench runs that set the locked run's presets (netlist of
-commit de780a4, the feed-forward fine drive) and the open-loop runs of the step deck on the same
-netlist (``make step-open CORNER=X``, schematic). The fast run was solved with the node set made from
-the locked deck's open-loop run at fast.
+The present include came from the model bench runs that set the locked run's presets (the DCO with
+the 11-unit load base) and the open-loop runs of the step deck on the same netlist (``make step-open
+CORNER=X``, schematic). The fast open-loop run of the step deck was solved with the node set of the
+12-unit DCO, which still converged there; the closed-loop decks now carry the node set written from
+the locked deck's open-loop run at fast on the new netlist.
 
 .. list-table::
    :header-rows: 1
@@ -75,21 +76,21 @@ the locked deck's open-loop run at fast.
      - slow
      - fast
    * - band, lock code of the bench
-     - 13, 90
-     - 28, 155
-     - 3, 148
+     - 14, 84
+     - 29, 123
+     - 4, 150
    * - open loop at the lock code (GHz), fine code after it
-     - 3.2004, 90
-     - 3.2003, 154
-     - 3.2004, 148
+     - 3.2000, 84
+     - 3.2003, 122
+     - 3.2014, 149
    * - alpha, rho, g, target
-     - 2002, 28, 1085, 3427
-     - 3965, 55, 1077, 3188
-     - 1088, 15, 1123, 3453
+     - 1993, 28, 1085, 3427
+     - 4081, 57, 1077, 3188
+     - 1066, 15, 1123, 3453
    * - interval (ps), ref_fall (ns)
-     - 246, 5.0772
-     - 264, 5.3441
-     - 219, 5.1317
+     - 246, 5.0989
+     - 264, 5.3480
+     - 219, 5.1186
 
 The set-up is chosen so that the run can decide the row:
 
