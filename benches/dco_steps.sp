@@ -1,7 +1,7 @@
 * hull-chime DCO fine DAC steps: the drop across the share drive's rppd at every code around the lock code
 
 * lock band and code of the dco bench at tt
-.param lock_band=13 lock_code=90
+.param lock_band=14 lock_code=84
 
 * supplies
 vcml VCML 0 {vcml}

@@ -330,7 +330,8 @@ fix belongs to a part that is not built yet, the row says so, and signoff/pendin
        lock and a new calibration.
      - high
      - Band DAC units are steered into VCML by dump devices on ng, so a band step moves ng by under 0.2 mV. The
-       tail line still takes about 10 ns to follow a band step, with a frequency kick of up to 5 MHz. The
+       tail line still takes about 10 ns to follow a band step, with a frequency kick of up to 5.9 MHz (fast,
+       CI run on a clean clone of commit 5c37b22). The
        control-node filters and their bypass, and the lock-time case with a band step, are not built
        (signoff/pending, dco_band_step_kick and dco_control_filters).
      - Rows dco_band_step_kick and dco_band_step_ng (printed) from the dco bench at every corner; lock_time with
@@ -341,8 +342,9 @@ fix belongs to a part that is not built yet, the row says so, and signoff/pendin
      - medium
      - Not built: the fine DAC is still binary. The model runs the loop on the local step over 16 codes. A
        fixed-seed mismatch run of the DAC's steps around the lock code prints every step, and shows the plain
-       LSB step within -5.3 to +7.9 % and the 8-bit carry at about 250 % at 3 sigma, so units sized from the
-       kit's mismatch can't meet it and the remedy is a gain measured around the lock code (signoff/pending,
+       LSB step within -5.3 to +7.8 % and the 7-bit carry nearest lock code 84 at -167 to +122 % at 3 sigma
+       (the 8-bit carry near the 12-unit DCO's lock code 90 was about 250 %), so units sized from the kit's
+       mismatch can't meet it and the remedy is a gain measured around the lock code (signoff/pending,
        dco_fine_dac_mismatch).
      - ``make dco-steps`` (20 samples at tt, outside CI); loop_bandwidth at every corner.
    * - CQ-4

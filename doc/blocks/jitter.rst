@@ -219,39 +219,39 @@ Every figure here is an estimate on the schematic.
 The DCO with the feed-forward fine drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench in CI on a clean clone of commit 4df2499 (``signoff run``, schematic) gave the figures
-below. The DCO's fine shares are driven straight from the fine DAC, so ``vg`` is the shares' gate drive
+The model bench in CI on a clean clone of commit 5c37b22 (``signoff run``, schematic, the 11-unit load
+base) gave the figures below. The DCO's fine shares are driven straight from the fine DAC, so ``vg`` is the shares' gate drive
 and no longer a servo's output. The subsections after this one are of the first rebuilt DCO, with its
 swing servo, and are kept for comparison. The full estimate was not run on the present DCO.
 
 ================================== ================= ================= =================
 Figure                             tt                slow              fast
 ================================== ================= ================= =================
-lock code (band, fine)             13, 90            28, 155           3, 148
-K_DCO over 16 codes (MHz per code) 1.022             0.509             1.888
+lock code (band, fine)             14, 84            29, 123           4, 150
+K_DCO over 16 codes (MHz per code) 1.033             0.495             1.925
 TDC step (ps)                      5.17              5.14              5.36
-loop bandwidth (MHz)               2.17              1.73              1.83
-Gamma_rms, inner and output pair   0.946, 0.909      0.871, 0.854      1.040, 0.997
-df/dV at IB_DCO (GHz/V)            -0.014            -0.019            -0.014
-df/dV at VSW (GHz/V)               -0.995            -1.055            -1.221
-df/dV at ng (GHz/V)                2.032             1.962             2.701
-df/dV at nd (GHz/V)                0.306             0.515             -0.571
-df/dV at vg (GHz/V)                -0.672            -0.436            -1.065
-drift within a stepped window (%)  0.16              0.13              0.15
-jitter, DCO ring (ps)              4.66              5.05              5.42
-jitter, DCO bias current (ps)      0.08              0.12              0.08
-jitter, DCO swing reference (ps)   1.13              1.51              1.34
-jitter, DCO unit current line (ps) 2.45              3.51              2.78
-jitter, DCO tail and fine DAC (ps) 0.80              1.58              1.24
-jitter, DCO fine share drive (ps)  0.59              0.48              0.96
-jitter, DCO fine step (ps)         0.77              0.38              1.41
-jitter, TDC quantisation (ps)      0.38              0.34              0.37
+loop bandwidth (MHz)               2.18              1.76              1.83
+Gamma_rms, inner and output pair   0.943, 0.914      0.857, 0.840      1.092, 1.025
+df/dV at IB_DCO (GHz/V)            -0.014            -0.018            -0.015
+df/dV at VSW (GHz/V)               -1.009            -0.970            -1.310
+df/dV at ng (GHz/V)                2.060             1.803             2.899
+df/dV at nd (GHz/V)                0.338             0.487             -0.500
+df/dV at vg (GHz/V)                -0.673            -0.415            -1.087
+drift within a stepped window (%)  0.05              0.09              0.23
+jitter, DCO ring (ps)              4.67              4.89              5.75
+jitter, DCO bias current (ps)      0.08              0.11              0.09
+jitter, DCO swing reference (ps)   1.14              1.37              1.44
+jitter, DCO unit current line (ps) 2.48              3.20              2.99
+jitter, DCO tail and fine DAC (ps) 0.86              1.48              1.12
+jitter, DCO fine share drive (ps)  0.59              0.45              0.98
+jitter, DCO fine step (ps)         0.78              0.37              1.44
+jitter, TDC quantisation (ps)      0.38              0.34              0.36
 jitter, TDC pump and sampling (ps) 0.16              0.14              0.15
 jitter, reference (ps)             0.13              0.12              0.12
-jitter, total (ps)                 5.54              6.57              6.59
+jitter, total (ps)                 5.58              6.23              6.97
 ================================== ================= ================= =================
 
-Against the first rebuilt DCO the ring term fell from 9.3 to 10.0 ps to 4.7 to 5.4 ps, with twice the
+Against the first rebuilt DCO the ring term fell from 9.3 to 10.0 ps to 4.7 to 5.8 ps, with twice the
 charge swung, two-emitter HBTs, degenerated tails and shares of 7.5 times the area. The servo's 7.5 to
 10.5 ps is gone: the shares' drive gives 0.5 to 1.0 ps, because a wide diode and an rppd set ``vg`` at
 low impedance and nothing multiplies a small device's noise onto it. The unit current line now leads

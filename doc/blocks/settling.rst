@@ -180,12 +180,9 @@ nothing.
 Results
 -------
 
-The figures below come from one loop bench run at each corner (``signoff sim
-signoff/hull_chime.toml loop --corner X``) on the schematic netlists of commit 9084953, the first DCO
-with the feed-forward fine drive, and its own step presets (slow locked at fine code 33 there). The
-present DCO's figures from CI are in the README. The lock error is from the
-behavioural settling run, everything else from the transistor step run and the block runs beside
-it.
+The figures below come from the loop bench in CI on a clean clone of commit 5c37b22 (the DCO with the
+11-unit load base and its own step presets, schematic). The lock error is from the behavioural
+settling run, everything else from the transistor step run and the block runs beside it.
 
 .. list-table::
    :header-rows: 1
@@ -195,67 +192,67 @@ it.
      - slow
      - fast
    * - step run preset, band and fine code
-     - 13, 172
-     - 29, 32
-     - 4, 138
+     - 14, 84
+     - 29, 122
+     - 4, 149
    * - K_DCO over 16 codes (MHz per code)
-     - 0.793
-     - 0.292
-     - 1.432
+     - 1.033
+     - 0.496
+     - 1.927
    * - TDC step where the loop locks (ps)
      - 5.168
      - 4.757
      - 5.267
    * - one-code fine step: change (MHz), settling to 5 % (ns), wrong way (%)
-     - -0.783, 2.2, 0
-     - -0.183, 16.0, 0
-     - -1.430, 2.2, 0
+     - -1.036, 0.4, 0
+     - -0.523, 2.0, 0
+     - -1.942, 0.7, 0
    * - DCO taps with FINE 1.02 ns after REF, lag (cycles)
-     - 0.833, 0.164, 0.002; 0.17
-     - 1.365, -0.370, 0.004; -0.36
-     - 0.825, 0.173, 0.001; 0.18
+     - 0.878, 0.122, 0.000; 0.12
+     - 0.843, 0.157, 0.000; 0.16
+     - 0.865, 0.135, 0.000; 0.13
    * - first logged error (cycles), drift removed (MHz)
-     - 0.057, -0.535
-     - 0.076, -0.240
-     - 0.048, +0.010
+     - 0.057, -0.135
+     - 0.076, -0.348
+     - 0.031, -0.728
    * - model agreement, DCO edges, step and 15 cycles (%, at most 20)
-     - 2.63
-     - 33.69 (missed)
-     - 5.71
+     - 1.86
+     - 9.68
+     - 3.56
    * - the same from the logic's log, 12 cycles (%)
-     - 5.38
-     - 44.49
-     - 3.74
+     - 5.63
+     - 11.25
+     - 2.88
    * - the same with a prompt DCO (%)
-     - 4.25
-     - 32.29
-     - 7.48
+     - 3.01
+     - 11.16
+     - 4.88
    * - model cases: 1.5-cycle lag; loop gain 20 % high and low (%)
-     - 25.8; 14.3, 15.5
-     - 30.3; 13.6, 14.8
-     - 26.2; 14.5, 15.7
+     - 25.9; 14.2, 15.4
+     - 27.4; 14.7, 16.0
+     - 26.2; 14.3, 15.5
    * - lock error, last 32 cycles of the behavioural run (ps, at most 10)
-     - 0.91
-     - 1.01
-     - 2.05
+     - 1.67
+     - 1.66
+     - 1.91
    * - CPU time of the step run (min)
-     - 22.7
-     - 21.6
-     - 32.3
+     - 19.1
+     - 18.0
+     - 22.5
 
-The runs shared the machine with up to four other ngspice processes of ours and others' runs.
-The bench as a whole took 26, 27 and 39 minutes of wall time at tt, slow and fast.
+The bench as a whole took 25.6, 24.9 and 29.7 minutes of wall time at tt, slow and fast, beside the
+other runs of CI.
 
 FINE leaves the logic's d_cosim model about 1 ns after REF, which the bench measures in the run
 and puts ahead of the taps. A product flip-flop would be far quicker, so the model bench leaves
 this delay out.
 
-At tt and fast the rebuilt DCO answers a code step almost at once (2.2 ns to 5 %, no start the
-wrong way), and the transistor loop stays within 2.6 and 5.7 % of the step of the model with the
-measured taps. At tt the largest difference comes in cycles 11 to 15, where the transistor loop
-runs up to 0.026 cycle ahead of the model.
+At every corner the DCO answers a code step almost at once (0.4 to 2.0 ns to 5 %, no start the
+wrong way), and the transistor loop stays within 1.9 to 9.7 % of the step of the model with the
+measured taps.
 
-At slow the row is missed, and the cause is the set-up and not the loop. The lock code there is
+The first run of this bench on the feed-forward DCO (commit 9084953) missed the row at slow, and the
+cause was the set-up and not the loop. The lock code there was
 33, near the bottom of the fine range, and the wide gear's alpha is 54.5 codes per cycle, so the
 one-cycle step asks for about 50 codes below the preset of 32. The logic's log shows FINE held at
 0 from the third REF edge after the step to the ninth (phase error -0.92 cycle throughout), so the
