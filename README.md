@@ -138,7 +138,7 @@ within 0.10 ps at tt) is that of the first rebuilt DCO.
 | phase-step run, 192 ns at 50 points a cycle, a corner | 19.1, 18.0 and 22.5 minutes at tt, slow and fast in CI of commit 5c37b22 (25.6, 24.8 and 29.6 of wall time) |
 | model bench with the jitter estimate, a corner | 38.5 to 39.5 minutes of wall time in CI at a lower priority, and 12.3 to 13.5 for its rerun under the pump fault (CI of commit 5c37b22); the kicks took 7.3 minutes of one core at tt on a loaded machine (the 12-unit DCO's deck), and the fine-step deck at 200 points a cycle about 6 minutes of wall time beside the other runs |
 | tdc bench, a run (the mismatch samples run it 20 times) | about 2.5 minutes (10 settling cycles and 13 points) |
-| dco bench, a run | 6.8 to 9.9 minutes of wall time in CI of commit 5c37b22, beside the other runs; the band step adds about 40 s of one core |
+| dco bench, a run | 10.1 minutes at tt over its parallel ngspice runs (4.0 of wall time, commit ebac1ed); 6.8 to 9.9 minutes of wall time in CI of commit 5c37b22, beside the other runs; the band step adds about 40 s of one core |
 | settling run on transistors at tt, 145 cycles (`make loop`) | 120 minutes for the loop run, 123 of wall time (commit c1b00be) |
 | full jitter estimate, a corner (`make jitter`) | 36 minutes at tt |
 
