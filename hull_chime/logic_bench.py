@@ -26,6 +26,9 @@ CASES = (
     "band_beyond_top",
     "register_writes",
     "latency",
+    "restart_divide_ratio",
+    "restart_start",
+    "restart_enable",
     "reset_unknowns",
 )
 RESET_CASE = "reset_unknowns"

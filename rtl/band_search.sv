@@ -8,6 +8,7 @@
 module band_search (
     input  logic               ref_clock,
     input  logic               reset_n,
+    input  logic               abort,
     input  logic               start,
     output logic [4:0]         band,
     output logic [7:0]         fine,
@@ -66,7 +67,9 @@ module band_search (
         end else begin
             done        <= 1'b0;
             count_start <= 1'b0;
-            case (state)
+            if (abort)
+                state <= IDLE;
+            else case (state)
                 IDLE:
                     if (start) begin
                         state        <= TRIAL;

@@ -7,6 +7,7 @@ module divider #(
 ) (
     input  logic                      ref_clock,
     input  logic                      reset_n,
+    input  logic                      abort,
     input  logic                      start,
     input  logic [31:0]               numerator,
     input  logic [15:0]               denominator,
@@ -32,7 +33,9 @@ module divider #(
             done      <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (start) begin
+            if (abort) begin
+                running <= 1'b0;
+            end else if (start) begin
                 remainder <= WIDTH'(numerator) + WIDTH'(denominator >> 1);
                 quotient  <= '0;
                 bit_index <= 6'(QUOTIENT_WIDTH - 1);

@@ -6,6 +6,7 @@
 module frequency_counter (
     input  logic               ref_clock,
     input  logic               reset_n,
+    input  logic               abort,
     input  logic               start,
     input  logic               long_count,
     input  logic [5:0]         divide_ratio,
@@ -43,7 +44,9 @@ module frequency_counter (
             deviation      <= '0;
         end else begin
             done <= 1'b0;
-            if (start) begin
+            if (abort) begin
+                running <= 1'b0;
+            end else if (start) begin
                 running <= 1'b1;
                 step    <= '0;
                 sum     <= '0;

@@ -11,6 +11,7 @@ module gain_cal #(
 ) (
     input  logic               ref_clock,
     input  logic               reset_n,
+    input  logic               abort,
     input  logic               start,
     output logic [7:0]         fine,
     output logic               done,
@@ -49,7 +50,7 @@ module gain_cal #(
     logic        divide_done;
 
     divider #(.QUOTIENT_WIDTH(16)) gain_divider (
-        .ref_clock, .reset_n,
+        .ref_clock, .reset_n, .abort,
         .start       (divide_start),
         .numerator   (numerator),
         .denominator (kdco),
@@ -93,7 +94,9 @@ module gain_cal #(
             done         <= 1'b0;
             count_start  <= 1'b0;
             divide_start <= 1'b0;
-            case (state)
+            if (abort)
+                state <= IDLE;
+            else case (state)
                 IDLE:
                     if (start) begin
                         state          <= SEARCH;

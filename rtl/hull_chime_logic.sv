@@ -36,6 +36,9 @@ module hull_chime_logic (
     logic        saturation_seen;
     logic [4:0]  calibrated_band;
     logic [7:0]  calibrated_fine;
+    logic        calibration_abort;
+    logic        search_active;
+    logic        gain_active;
 
     // Samples
     logic [6:0]  code_sample;
@@ -116,10 +119,12 @@ module hull_chime_logic (
     // g_nom = N times the nominal step, UQ0.20 to UQ0.16
     assign nominal_gain = 16'((16'(divide_ratio) * 16'(nominal_step)) >> 4);
 
+    // A count starts only for the block that the sequencer is running
     frequency_counter counter (
         .ref_clock, .reset_n,
-        .start         (search_count_start || gain_count_start),
-        .long_count    (gain_long_count && state_code == 4'd3),
+        .abort         (calibration_abort),
+        .start         ((search_count_start && search_active) || (gain_count_start && gain_active)),
+        .long_count    (gain_long_count && gain_active),
         .divide_ratio,
         .tdc_gain      (nominal_gain),
         .code_sample, .cycles_sample,
@@ -129,6 +134,7 @@ module hull_chime_logic (
 
     band_search search (
         .ref_clock, .reset_n,
+        .abort       (calibration_abort),
         .start       (search_start),
         .band        (search_band),
         .fine        (search_fine),
@@ -141,6 +147,7 @@ module hull_chime_logic (
 
     gain_cal gain (
         .ref_clock, .reset_n,
+        .abort          (calibration_abort),
         .start          (gain_start),
         .fine           (gain_fine),
         .done           (gain_done),
@@ -159,6 +166,7 @@ module hull_chime_logic (
 
     lms_cal lms (
         .ref_clock, .reset_n,
+        .abort        (calibration_abort),
         .start        (lms_start),
         .initial_gain (lms_initial_gain),
         .nominal_gain,
@@ -202,6 +210,7 @@ module hull_chime_logic (
         .enable, .preset_mode, .wide_gear, .start, .divide_ratio_changed,
         .preset_band, .preset_fine, .preset_tdc_gain, .preset_alpha, .preset_rho,
         .nominal_gain,
+        .calibration_abort, .search_active, .gain_active,
         .search_start, .search_done, .search_band, .search_fine, .search_error,
         .gain_start, .gain_done, .gain_fine, .gain_saturated_high, .gain_saturated_low,
         .gain_error, .gain_locked_fine, .gain_alpha, .gain_rho,

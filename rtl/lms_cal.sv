@@ -10,6 +10,7 @@ module lms_cal #(
 ) (
     input  logic        ref_clock,
     input  logic        reset_n,
+    input  logic        abort,
     input  logic        start,
     input  logic [15:0] initial_gain,
     input  logic [15:0] nominal_gain,
@@ -60,7 +61,9 @@ module lms_cal #(
             lms_error        <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (start) begin
+            if (abort) begin
+                running <= 1'b0;
+            end else if (start) begin
                 running          <= 1'b1;
                 primed           <= 1'b0;
                 step             <= '0;

@@ -5,6 +5,8 @@
 // A code that saturates steps the band one toward that rail and repeats only the gain
 // measurement, a second saturation without lock in between is a band error, and a loss of lock
 // without saturation reruns the LMS. Every error state holds the codes and never reports lock.
+// A restart (start, a fresh enable or an accepted divide ratio) sends every calibration block
+// back to idle first, so nothing the old run counted or finished reaches the new one.
 module sequencer #(
     parameter int BIAS_CYCLES = 50,
     parameter int WIDE_GEAR_CYCLES = 64,
@@ -27,6 +29,11 @@ module sequencer #(
     input  logic [14:0] preset_alpha,
     input  logic [10:0] preset_rho,
     input  logic [15:0] nominal_gain,
+
+    // calibration blocks
+    output logic        calibration_abort,
+    output logic        search_active,
+    output logic        gain_active,
 
     // band search
     output logic        search_start,
@@ -116,6 +123,11 @@ module sequencer #(
                                                 && cycle_count >= 10'd2);
     assign locked          = lock_locked && state == TRACK;
     assign analog_enable   = state != IDLE;
+
+    // Restart of every calibration block, in the same cycle as the sequencer's own
+    assign calibration_abort = !enable || start || divide_ratio_changed || state == IDLE;
+    assign search_active     = state == BAND_SEARCH;
+    assign gain_active       = state == GAIN_CAL;
 
     // Codes to the DCO
     always_comb begin
@@ -209,7 +221,8 @@ module sequencer #(
                     state <= BIAS_WAIT;
                 end
 
-            end else if (divide_ratio_changed) begin
+            // The bias wait runs on, because the DCO may not oscillate yet
+            end else if (divide_ratio_changed && state != BIAS_WAIT) begin
                 band_error             <= 1'b0;
                 gain_calibration_error <= 1'b0;
                 lms_calibration_error  <= 1'b0;

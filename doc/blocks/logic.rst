@@ -138,6 +138,22 @@ Every error state holds BAND and FINE, keeps the analog blocks enabled and never
 The error bits stay readable in STATUS until a new sequence starts (start, a fresh enable or an
 accepted divide-ratio write).
 
+Restarts
+--------
+
+A start, a fresh enable or an accepted divide-ratio write can come in any state. In the cycle
+that the sequencer takes it, the band search, the gain calibration with its divider, the LMS and
+the frequency counter all return to idle and drop any count request or done pulse they hold, so
+the new sequence finds every block ready for its start. The frequency counter also takes a start
+only from the block that the sequencer is running. Without the abort a block that is still busy
+ignores the new start, and its next done pulse, counted with the old codes or the old N, is taken
+as the new run's. A write 15 cycles into the band search then ends in the band error, for example.
+
+A start or a fresh enable begins again with the bias wait. A divide-ratio write goes straight to
+the band search, except during the bias wait, which runs to its end first because the DCO may not
+oscillate yet. The loop filter needs no abort, because it starts again from its initial code
+every time the loop closes.
+
 Ports
 -----
 
@@ -310,7 +326,7 @@ writes those registers and then CONTROL = 0x0003 (preset mode, nominal gear only
 
 A write to DIVIDE_RATIO outside 24 to 32 is refused. It sets divide_ratio_refused and changes
 nothing else. The bit clears on the next accepted write or on start. An accepted write while
-enabled restarts the band search.
+enabled restarts the band search (Restarts above).
 
 Co-simulation
 -------------
@@ -462,6 +478,10 @@ plant, RTL in Icarus 13).
      - lock after 111 cycles
    * - code step with zero phase error
      - FINE unchanged one edge after the sample, moved two edges after
+
+The logic bench (its own note) closes the same RTL around the plant under cocotb. Its cases
+restart_divide_ratio, restart_start and restart_enable restart a cold start in every state from
+the bias wait to tracking and check that the run after it locks at the new N f_ref.
 
 ``tests/rtl/reset_tb.sv`` holds every input unknown before and during reset and checks every
 output, with each register read back, for x or z during reset, for 20 cycles after it and over a

@@ -141,9 +141,29 @@ Cases
      - two preset runs, one with a 0.1-cycle late DCO at cycle 200 (CP-5)
      - the first FINE that differs comes 2 cycles after the REF edge that sees the step, the latency that the
        loop model assumes, and a late DCO raises FINE
+   * - restart_divide_ratio
+     - a cold start cut short by a divide-ratio write in each state, at the offsets below, N 30 to 26 at tt,
+       26 to 31 at slow and 31 to 25 at fast
+     - the write taken in that state, lock within 1000 cycles of it, then as cold_start at the new N, the rms
+       edge error of the plant's DCO over the last 32 cycles within the lock row (10 ps), and no error state
+       from the restart on
+   * - restart_start
+     - the same with a start, N kept at 30, 26 and 31
+     - as restart_divide_ratio
+   * - restart_enable
+     - the same with enable cleared and set again 3 cycles later
+     - as restart_divide_ratio
    * - reset_unknowns
      - reset with every input known, 16 idle cycles, then a cold start for 400 cycles
      - counts every output bit that is ever X or Z, register_read_data at all 16 addresses
+
+The restart cases cut a cold start short 2, 15 or 45 cycles into the bias wait, 2, 15 or 80 into the band
+search, 2, 100 or 150 into the gain calibration, 2, 150 or 380 into the LMS, 2, 30 or 60 into the wide gear
+of the acquisition, and 2, 60 or 200 into tracking, which gives 18 runs a case. Each offset has its own corner
+(tt, slow and fast in that order). On the logic as it was before the calibration blocks took an abort and the
+bias wait ran on through a divide-ratio write, 7 of the 54 runs ended in the band or gain error instead of
+lock: the divide-ratio write 2 cycles into the bias wait, 15 and 80 into the band search and 2 into the gain
+calibration, the start 2 and 15 into the band search, and the enable 2 into the band search.
 
 A failed check counts one. A case that stops without a failing check (an exception or cocotb's time limit of
 3 ms of simulated time a case) also counts one. A case that did not run or was skipped, a reset test without its

@@ -1,6 +1,7 @@
 """Cases of the logic bench: hull_chime_logic in a closed loop around the plant."""
 
 import dataclasses
+import math
 import os
 import random
 
@@ -10,11 +11,13 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 import harness as h
 from hull_chime.logic_bench import (BenchError, gate_position, latency_cycles, loop_gain_factor,
                                     output_ports, secant_hz_per_code)
+from hull_chime.measure import lock_error_ps
 from hull_chime.plant import CornerParameters, LINEAR_GAIN
 
 F_REF = 100e6
 LOCK_LIMIT_CYCLES = 1000
 HOLD_CYCLES = 256
+LOCK_ERROR_MAX_PS = 10.0  # the specification's lock row
 TOP_RTL = os.path.join(os.environ.get("LOGIC_BENCH_ROOT", "."), "rtl", "hull_chime_logic.sv")
 
 
@@ -487,3 +490,175 @@ async def reset_unknowns(dut):
         checks.figure("unknown_names", sorted(unknown)[:40])
     finally:
         checks.write()
+
+
+# restarts
+
+def plant_edges(samples, ref_period_s=h.REF_PERIOD_PS * 1e-12):
+    """REF edges and rising DCO edges of consecutive samples, from the plant's phase and frequency.
+
+    The DCO runs at one frequency through each reference period, so its edges follow from the
+    phase at the REF edge. The last sample only closes the period before it.
+    """
+    if len(samples) < 2:
+        raise BenchError(f"{len(samples)} samples, need at least 2")
+    ref, edges = [], []
+    for sample, following in zip(samples, samples[1:]):
+        if following.cycle != sample.cycle + 1:
+            raise BenchError(f"samples {sample.cycle} and {following.cycle} are not consecutive")
+        phase, frequency = sample.phase_cycles, sample.frequency_hz
+        if phase is None or frequency is None or not frequency > 0:
+            raise BenchError(f"cycle {sample.cycle}: no DCO phase or frequency")
+        if following.phase_cycles is None \
+                or abs(following.phase_cycles - phase - frequency * ref_period_s) > 1e-6:
+            raise BenchError(f"cycle {following.cycle}: phase does not follow the frequency")
+        start = sample.cycle * ref_period_s
+        ref.append(start)
+        edge = math.ceil(phase)
+        while edge < following.phase_cycles:
+            edges.append(start + (edge - phase) / frequency)
+            edge += 1
+    return edges, ref
+
+
+def plant_lock_error_ps(samples, n, cycles=32):
+    """The lock row's figure on the plant: rms DCO edge error against N reference periods."""
+    edges, ref = plant_edges(samples)
+    try:
+        return lock_error_ps(edges, ref, n, cycles)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+
+RESTART_STATES = {
+    # name: (STATUS state, wide gear active, cycles into the state)
+    "bias wait": (1, None, (2, 15, 45)),
+    "band search": (2, None, (2, 15, 80)),
+    "gain calibration": (3, None, (2, 100, 150)),
+    "LMS": (4, None, (2, 150, 380)),
+    "wide gear": (5, True, (2, 30, 60)),
+    "tracking": (6, None, (2, 60, 200)),
+}
+
+# corner, divide ratio of the first run and the one written as a restart, one a cycle offset
+RESTART_RUNS = (("tt", 30, 26), ("slow", 26, 31), ("fast", 31, 25))
+
+
+def in_state(state, wide_gear):
+    def condition(sample):
+        status = sample.status
+        return status is not None and status.state == state \
+            and (wide_gear is None or status.wide_gear_active == wide_gear)
+    return condition
+
+
+async def restart_action(dut, loop, kind, n):
+    """Make the restart; returns the cycles of the REF edges that take its first and last write.
+
+    A write returns just after its edge, before the loop has sampled it, so the edge's cycle is
+    the length of the history at that moment.
+    """
+    if kind == "divide_ratio":
+        await h.write_register(dut, h.DIVIDE_RATIO, n)
+        taken = last = len(loop.history)
+    elif kind == "start":
+        await h.write_register(dut, h.CONTROL, h.ENABLE | h.WIDE_GEAR | h.START)
+        taken = last = len(loop.history)
+    elif kind == "enable":
+        await h.write_register(dut, h.CONTROL, h.WIDE_GEAR)
+        taken = len(loop.history)
+        await h.run_cycles(loop, 2)
+        await h.write_register(dut, h.CONTROL, h.ENABLE | h.WIDE_GEAR)
+        last = len(loop.history)
+    else:
+        raise BenchError(f"unknown restart {kind!r}")
+    await h.run_cycles(loop, 0)
+    return taken, last
+
+
+async def restart_run(dut, checks, kind, state_name, offset, run, seed):
+    """Restart a cold start in one state and judge the run that follows against the plant."""
+    corner, n_first, n_next = RESTART_RUNS[run]
+    if kind != "divide_ratio":
+        n_next = n_first
+    state, wide_gear, _ = RESTART_STATES[state_name]
+    label = f"{kind} in {state_name} +{offset} ({corner}, N {n_first} to {n_next}): "
+
+    await h.reset(dut)
+    rng = random.Random(seed)
+    loop = h.Loop(dut, CornerParameters.corner(corner), seed=seed,
+                  start_phase_cycles=rng.random() * 64)
+    loop.start()
+    try:
+        await h.write_register(dut, h.DIVIDE_RATIO, n_first)
+        await h.write_register(dut, h.CONTROL, h.ENABLE | h.WIDE_GEAR)
+        entered = await h.wait_for(loop, in_state(state, wide_gear), 2 * LOCK_LIMIT_CYCLES)
+        if entered is None:
+            checks.check(f"{label}state reached", False, f"last STATUS {loop.history[-1].status}")
+            return
+        await h.run_cycles(loop, offset - 1)
+
+        first, last = await restart_action(dut, loop, kind, n_next)
+        taken = loop.history[first]
+        checks.check(f"{label}restart taken in {state_name}",
+                     in_state(state, wide_gear)(taken) and taken.cycle - entered.cycle == offset,
+                     f"cycle {taken.cycle}, entered at {entered.cycle}, last write at {last}, "
+                     f"STATUS {taken.status.raw:04x}" if taken.status else "STATUS unknown")
+
+        locked = await h.wait_for(loop, lambda s: s.locked == 1 or s.error == 1, LOCK_LIMIT_CYCLES)
+        if locked is None or locked.locked != 1:
+            last = loop.history[-1].status
+            checks.check(f"{label}lock within {LOCK_LIMIT_CYCLES} cycles", False,
+                         f"no lock, STATUS {last.raw:04x}" if last else "STATUS unknown")
+        else:
+            checks.check(f"{label}lock within {LOCK_LIMIT_CYCLES} cycles", True,
+                         f"{locked.cycle - taken.cycle} cycles")
+            await check_locked_loop(dut, loop, n_next, checks, label)
+            try:
+                error_ps = plant_lock_error_ps(loop.history[-34:], n_next)
+            except BenchError as error:
+                error_ps = None
+                detail = str(error)
+            else:
+                detail = f"{error_ps:.2f} ps rms over the last 32 cycles"
+            checks.check(f"{label}edge error within the lock row",
+                         error_ps is not None and error_ps <= LOCK_ERROR_MAX_PS, detail)
+
+        # whatever the state when the old run was cut short
+        after = loop.history[first + 1:]
+        errors = [s.cycle for s in after if s.error != 0 or s.status is None
+                  or s.status.error_bits or s.status.state == 7]
+        checks.check(f"{label}no error state after the restart", not errors,
+                     f"error at cycles {errors[:5]}" if errors else "")
+    finally:
+        loop.stop()
+
+
+async def restart_case(dut, kind, seed):
+    checks = h.Checks(dut, f"restart_{kind}")
+    try:
+        h.start_clock(dut)
+        for state_index, (state_name, (_, _, offsets)) in enumerate(RESTART_STATES.items()):
+            for run, offset in enumerate(offsets):
+                await restart_run(dut, checks, kind, state_name, offset, run,
+                                  seed + 10 * state_index + run)
+    finally:
+        checks.finish()
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def restart_divide_ratio(dut):
+    """A divide ratio written in every calibration state ends locked at the new N f_ref."""
+    await restart_case(dut, "divide_ratio", seed=400)
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def restart_start(dut):
+    """A start in every calibration state ends in lock."""
+    await restart_case(dut, "start", seed=500)
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
+async def restart_enable(dut):
+    """Enable cleared and set again in every calibration state ends in lock."""
+    await restart_case(dut, "enable", seed=600)

@@ -20,8 +20,8 @@ module lms_cal_tb;
     logic [12:0] samples [0:SAMPLES-1];
 
     lms_cal dut (
-        .ref_clock, .reset_n, .start, .initial_gain, .nominal_gain, .code_sample, .cycles_sample,
-        .tdc_gain, .done, .lms_error
+        .ref_clock, .reset_n, .abort (1'b0), .start, .initial_gain, .nominal_gain, .code_sample,
+        .cycles_sample, .tdc_gain, .done, .lms_error
     );
 
     always #5000 ref_clock = ~ref_clock;
