@@ -489,5 +489,5 @@ output, with each register read back, for x or z during reset, for 20 cycles aft
 presets during reset, keeps them in its registers and locks in preset mode.
 
 The logic fault ``tests/faults/gain_sign.patch`` swaps the sign of the two-code difference. The
-gain calibration then ends in the gain error, no cold start locks, and 20 of the 31 checks of the
+gain calibration then ends in the gain error, no cold start locks, and 21 of the 32 checks of the
 top testbench fail.

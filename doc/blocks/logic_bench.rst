@@ -217,6 +217,10 @@ The table is the run made with the LMS offset set from alpha.
    * - band_beyond_top
      - band error at cycle 146, lock never reported
 
+The run that added the restart cases took 56 s of one core and again gave 0 failures and 0 unknown bits. Its
+54 restarted runs locked 788 to 841 cycles after the restart, with the plant's edge error at 0.41 to 0.84 ps
+rms, K_DCO within 1.6 % and g within 0.7 %.
+
 The first runs of the bench found two faults in the logic, a band search that kept a band unable to reach the
 target and an LMS skipped after an early band step. Both are described with their fixes in the design failures
 (Loop logic), and the figures above are from the mended logic.

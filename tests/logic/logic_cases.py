@@ -607,9 +607,9 @@ async def restart_run(dut, checks, kind, state_name, offset, run, seed):
 
         locked = await h.wait_for(loop, lambda s: s.locked == 1 or s.error == 1, LOCK_LIMIT_CYCLES)
         if locked is None or locked.locked != 1:
-            last = loop.history[-1].status
+            final = loop.history[-1].status
             checks.check(f"{label}lock within {LOCK_LIMIT_CYCLES} cycles", False,
-                         f"no lock, STATUS {last.raw:04x}" if last else "STATUS unknown")
+                         f"no lock, STATUS {final.raw:04x}" if final else "STATUS unknown")
         else:
             checks.check(f"{label}lock within {LOCK_LIMIT_CYCLES} cycles", True,
                          f"{locked.cycle - taken.cycle} cycles")
@@ -624,7 +624,7 @@ async def restart_run(dut, checks, kind, state_name, offset, run, seed):
             checks.check(f"{label}edge error within the lock row",
                          error_ps is not None and error_ps <= LOCK_ERROR_MAX_PS, detail)
 
-        # whatever the state when the old run was cut short
+        # from the edge after the write on, lock or not
         after = loop.history[first + 1:]
         errors = [s.cycle for s in after if s.error != 0 or s.status is None
                   or s.status.error_bits or s.status.state == 7]
