@@ -272,9 +272,12 @@ fix belongs to a part that is not built yet, the row says so, and signoff/pendin
      - A divide-ratio write, start or enable toggle while band_search or gain_cal runs is ignored by that block,
        so stale counts end the new run in band_error or gain_error.
      - high
-     - Not built yet: an abort that returns every calibration block to idle on a restart. Listed in
-       signoff/pending.
-     - Logic bench cases that write N, start and enable in every calibration state, not built yet.
+     - A restart aborts the band search, the gain calibration with its divider, the LMS and the frequency
+       counter in the cycle that the sequencer takes it, and counter starts are gated by the sequencer's
+       state. A divide-ratio write lets the bias wait finish, because the DCO may not oscillate yet.
+     - Logic bench cases restart_divide_ratio, restart_start and restart_enable (54 restarted runs over
+       every calibration state, the wide gear and tracking, each locking to the plant within the lock row);
+       on the RTL before the change 7 of the 54 runs ended in band_error or gain_error.
    * - CL-10
      - Cold start is a fixed schedule (8.41 us at every corner), lock is declared whatever the error, and the
        reset test stops inside the LMS.

@@ -65,6 +65,15 @@ MEASURED_CODE paired two bands
    next band. The sequencer now registers the band and the locked code together when a gain measurement
    succeeds.
 
+Restart taken from a stale run
+   The band search and the gain calibration took a start only when idle, so after a restart a busy block
+   ignored it, and its next done pulse, counted with the old codes or the old N, was taken as the new run's.
+   A divide-ratio write also cut the bias wait short, so the search counted a DCO that was not yet running.
+   In the logic bench 7 of 54 restarted runs ended in band_error or gain_error, for example a divide-ratio
+   write 15 cycles into the band search. Every calibration block and the frequency counter now go idle in the
+   cycle the sequencer takes a restart, counter starts are gated by the sequencer's state, and a divide-ratio
+   write lets the bias wait finish.
+
 Bias, CML-to-CMOS converter and clock buffer
 --------------------------------------------
 
