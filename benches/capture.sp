@@ -35,6 +35,12 @@ Xdiv vdd 0 ckv div2 div2
 Xcnt vdd 0 div2 q0 q1 q2 q3 q4 counter
 Xgate vdd 0 ref ckv div2 q0 q1 q2 q3 q4 done pulse conv rst count0 count1 count2 count3 count4 count5 pulse_gate
 
+* solver
+* The dynamic nodes of the divider, counter and capture float at the operating point, where
+* CKV sits still. At slow and -40 C Newton found no operating point for the widened divider
+* without a 1 Tohm shunt on every node.
+.option rshunt=1e12
+
 * loads: TDC and cml2cmos on CKV, pump input, SAR start, reset switches and SAR reset, logic inputs
 Cckv ckv 0 10f
 Cpulse pulse 0 5f
