@@ -18,6 +18,7 @@ CASES = (
     "cold_start_tt",
     "cold_start_slow",
     "cold_start_fast",
+    "cold_start_slow_cold",
     "random_starts",
     "band_sweep",
     "gear_change",

@@ -37,6 +37,18 @@ DCO_BANDS_TT = tuple((low * 1e9, high * 1e9) for low, high in (
     (3.9201, 4.0279), (3.9886, 4.0956), (4.0562, 4.1602), (4.1214, 4.2268)))
 DCO_FINE_SEGMENTS_TT = (0.4638, 0.4612, 0.4597, 0.4122)
 
+# dco bench at the slow corner at -40 C (signoff sim signoff/hull_chime.toml dco --corner slow
+# --at temp=-40, schematic): every band at fine codes 0 and 255 (GHz)
+DCO_BANDS_SLOW_COLD = tuple((low * 1e9, high * 1e9) for low, high in (
+    (1.2821, 1.5876), (1.4112, 1.7058), (1.5039, 1.7966), (1.6236, 1.9171),
+    (1.7060, 2.0003), (1.8289, 2.1184), (1.9214, 2.2114), (2.0417, 2.3260),
+    (2.1181, 2.4046), (2.2359, 2.5168), (2.3301, 2.6113), (2.4439, 2.7196),
+    (2.5318, 2.8093), (2.6428, 2.9147), (2.7388, 3.0106), (2.8456, 3.1117),
+    (2.9253, 3.1938), (3.0298, 3.2927), (3.1268, 3.3891), (3.2268, 3.4834),
+    (3.3225, 3.5809), (3.4193, 3.6726), (3.5170, 3.7690), (3.6099, 3.8552),
+    (3.7029, 3.9500), (3.7922, 4.0334), (3.8893, 4.1285), (3.9729, 4.2062),
+    (4.0755, 4.3089), (4.1552, 4.3823), (4.2499, 4.4741), (4.3233, 4.5410)))
+
 
 def _finite(name, value, low=None, high=None):
     try:
@@ -77,6 +89,7 @@ class CornerParameters:
     ref_period_s: float = 10e-9
     band_table: tuple = ()
     fine_segments: tuple = ()
+    count_limit_hz: float = None
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not self.name:
@@ -120,6 +133,8 @@ class CornerParameters:
                     raise ValueError(f"band_table: band {band} does not overlap the band below")
         for value in self.fine_segments:
             _finite("fine_segments", value, low=0)
+        if self.count_limit_hz is not None:
+            _finite("count_limit_hz", self.count_limit_hz, low=f_min)
 
     @property
     def band_step_hz(self):
@@ -217,8 +232,23 @@ class CornerParameters:
                    code_valid_s=3.26e-9)       # tdc, fast, DONE
 
     @classmethod
+    def slow_cold(cls, fine_gain=NONLINEAR_GAIN):
+        """The slow corner's process and supplies at -40 C, with every band as the dco bench measured it.
+
+        The count bench at the same crossing counts every code of the band search and follows the
+        ring up to band 28 at fine code 128 (4.200 GHz), but not at band 29 (4.277 GHz), where the
+        counter's first stage drops edges.
+        """
+        return dataclasses.replace(cls.slow(fine_gain), name="slow_cold",
+                                   f_min_hz=DCO_BANDS_SLOW_COLD[0][0],
+                                   f_max_hz=DCO_BANDS_SLOW_COLD[-1][1],
+                                   fine_range_steps=2.27,      # dco, slow at -40 C
+                                   band_table=DCO_BANDS_SLOW_COLD,
+                                   count_limit_hz=4.20e9)
+
+    @classmethod
     def corner(cls, name, **options):
-        if name not in ("tt", "slow", "fast", "tt_measured"):
+        if name not in ("tt", "slow", "fast", "tt_measured", "slow_cold"):
             raise ValueError(f"unknown corner {name!r}")
         return getattr(cls, name)(**options)
 
@@ -269,6 +299,8 @@ class Plant:
         self.drift_hz = 0.0
         self.cycle = 0
         self.last_pulse_s = None
+        self.lost_edges = 0
+        self.last_observed = (count_word(0), CODE_MAX)
 
     def frequency_hz(self, band, fine):
         band = _code("band", band, BANDS)
@@ -296,17 +328,33 @@ class Plant:
         value = math.floor((pulse - p.tdc_zero_s) / p.tdc_step_s + p.tdc_offset_lsb + noise)
         return min(max(value, 0), CODE_MAX)
 
+    def counts(self, frequency):
+        """Whether the converter still gives CKV edges at this DCO frequency."""
+        limit = self.parameters.count_limit_hz
+        return limit is None or frequency <= limit
+
     def observe(self, frequency):
-        """Count word and TDC code that the present REF edge gives."""
+        """Count word and TDC code that the present REF edge gives.
+
+        Above the count limit no CKV edge reaches the gate, so neither the capture nor the
+        SAR runs and both outputs keep the values of the last edge that was gated.
+        """
+        if not self.counts(frequency):
+            self.last_pulse_s = None
+            return self.last_observed
         pulse, gated_edge = self.pulse_s(frequency)
         self.last_pulse_s = pulse
-        return count_word(gated_edge), self.tdc_code(pulse)
+        self.last_observed = (count_word(gated_edge - self.lost_edges), self.tdc_code(pulse))
+        return self.last_observed
 
     def step(self, band, fine):
         """One reference period with these codes; returns (count_word, code) of the next REF edge."""
         frequency = self.frequency_hz(band, fine)
         if frequency <= 0:
             raise ValueError(f"drift leaves the DCO at {frequency} Hz")
+        start = self.phase_cycles
         self.phase_cycles += frequency * self.parameters.ref_period_s
+        if not self.counts(frequency):
+            self.lost_edges += math.floor(self.phase_cycles) - math.floor(start)
         self.cycle += 1
         return self.observe(frequency)

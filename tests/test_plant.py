@@ -257,3 +257,46 @@ def test_measured_dco_covers_the_range_with_overlap():
 def test_garbled_measured_dco_fails(changes):
     with pytest.raises(ValueError):
         dataclasses.replace(CornerParameters.tt_measured(), **changes)
+
+
+# count limit of the converter
+
+def test_count_stops_above_the_limit_and_resumes_below_it():
+    parameters = quiet(CornerParameters.slow_cold())
+    plant = Plant(parameters, start_phase_cycles=0.3)
+    fast_band, slow_band = 29, 17
+    assert plant.frequency_hz(fast_band, 128) > parameters.count_limit_hz > plant.frequency_hz(slow_band, 128)
+
+    before = plant.step(slow_band, 128)
+    held = [plant.step(fast_band, 128) for _ in range(3)]
+    assert held == [before] * 3
+    assert plant.last_pulse_s is None
+
+    # Back below the limit, the count goes on from where it stopped, not from the DCO's phase.
+    phase_before = plant.phase_cycles
+    word, _ = plant.step(slow_band, 128)
+    edges = math.floor(plant.phase_cycles) - math.floor(phase_before)
+    step = (count_from_word(word) - count_from_word(before[0])) % 64
+    assert step in (edges, edges + 1) and step < 40
+    assert plant.lost_edges > 3 * 40
+
+
+def test_no_limit_counts_every_edge():
+    parameters = quiet(CornerParameters.slow_cold(), count_limit_hz=None)
+    plant = locked_plant(parameters, 43, band=29, fine=128)
+    counts = [count_from_word(plant.step(29, 128)[0]) for _ in range(6)]
+    assert {(b - a) % 64 for a, b in zip(counts, counts[1:])} == {43}
+    assert plant.lost_edges == 0
+
+
+@pytest.mark.parametrize("limit", [-1.0, 1.0e9, float("nan"), "fast"])
+def test_garbled_count_limit_fails(limit):
+    with pytest.raises(ValueError):
+        dataclasses.replace(CornerParameters.slow_cold(), count_limit_hz=limit)
+
+
+def test_slow_cold_bands_are_the_dco_bench_figures():
+    plant = Plant(CornerParameters.slow_cold())
+    assert plant.frequency_hz(0, 0) == pytest.approx(1.2821e9)
+    assert plant.frequency_hz(24, 255) == pytest.approx(3.9500e9)
+    assert plant.frequency_hz(31, 255) == pytest.approx(4.5410e9)

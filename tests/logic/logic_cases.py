@@ -154,6 +154,12 @@ async def cold_start_fast(dut):
 
 
 @cocotb.test(timeout_time=3000, timeout_unit="us")
+async def cold_start_slow_cold(dut):
+    """The band search counts band 24 at mid code (3.8 GHz) here, so the count must follow it."""
+    await cold_start_case(dut, "slow_cold", 32, seed=4)
+
+
+@cocotb.test(timeout_time=3000, timeout_unit="us")
 async def random_starts(dut):
     """DR-5: random start phases, divide ratios and corners must all lock in time."""
     checks = h.Checks(dut, "random_starts")
