@@ -61,7 +61,7 @@ dco-steps: setup
 # each block's shortest bench where the specification's ranges cross, two runs at a time, outside CI
 CROSSING_CONFIG := benches/crossings/crossings.toml
 CROSSING_CORNERS := slow_cold fast_hot slow_bcs fast_wcs
-CROSSING_BENCHES := dco tdc front_end capture clock bias pump_ref
+CROSSING_BENCHES := dco count tdc front_end capture clock bias pump_ref
 crossing_logs = $(foreach bench,$(1),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 CROSSING_LOGS := $(call crossing_logs,$(CROSSING_BENCHES))
 PRESET_LOGS := $(call crossing_logs,tdc front_end)

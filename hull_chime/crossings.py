@@ -21,6 +21,7 @@ BLOCKS = {
     "tdc": "bias, pump_ref, pulse_gate, tdc_pump, tdc_cdac, sar_comparator, sar_control",
     "front_end": "pulse_gate, tdc_pump, tdc_cdac",
     "capture": "div2, counter, pulse_gate",
+    "count": "bias, dco, cml2cmos, clock_buffer, div2, counter, pulse_gate",
     "clock": "cml2cmos, clock_buffer",
     "bias": "bias",
 }
@@ -67,7 +68,7 @@ def checks(root=ROOT):
     rows = specification_rows(root)
     listed = [row_check(rows, name) for name in (
         "dco_fmin", "dco_fmax", "dco_band_overlap", "tdc_step", "tdc_range", "front_end_range",
-        "capture_count", "capture_pulse_range")]
+        "capture_count", "capture_pulse_range", "count_search")]
     listed += [
         Check("pump_ref", "vb_drift_mv", minimum=-0.5, maximum=0.5, source="VB_PUMP settled, change over 100 ns"),
         Check("pump_ref", "vb_settled_v", source="shown, preset of the tdc and front_end runs"),
@@ -130,7 +131,7 @@ def read_run(folder, bench, crossing):
         result["error"] = f"{len(found)} run folders for one crossing"
     run = found[0] if found else folder / f"{bench}.{crossing}" / "spec" / bench / crossing
     try:
-        for name in ("run.log", "post.log"):
+        for name in ("run.log", "post.log", "command.log"):
             if (run / name).exists():
                 result["figures"].update(read_figures((run / name).read_text(errors="replace")))
     except CrossingError as error:

@@ -97,6 +97,7 @@ def test_rows_come_from_the_configurations():
     assert listed[("tdc", "step_ps")].maximum == 6
     assert listed[("front_end", "range_ps")].minimum == 500
     assert listed[("capture", "count_error")].maximum == 0
+    assert listed[("count", "count_error")].maximum == 0
 
 
 def test_missing_row_fails(tmp_path):
@@ -115,6 +116,16 @@ def test_run_read_with_post_figures_and_time(tmp_path):
     assert run["exit"] == 0 and run["error"] == ""
     assert run["figures"] == {"power_tdc_mw": 0.81, "step_ps": 6.7}
     assert run["minutes"] == pytest.approx(1.5)
+
+
+def test_command_bench_figures_are_read_from_its_log(tmp_path):
+    write_run(tmp_path, "count", "slow_bcs", run_log="")
+    run_folder = tmp_path / "count.slow_bcs" / "spec" / "count" / "slow_bcs"
+    (run_folder / "command.log").write_text("band  fine  ring_ghz\ncount_error = 1\ntop_ghz = 3.9\n")
+    run = crossings.read_run(tmp_path, "count", "slow_bcs")
+    assert run["figures"] == {"count_error": 1, "top_ghz": 3.9}
+    _, failures = crossings.results(tmp_path)
+    assert [item[2] for item in failures if item[:2] == ("count", "slow_bcs")] == ["count_error"]
 
 
 def test_run_with_a_setting_is_found(tmp_path):
