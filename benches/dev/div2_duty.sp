@@ -58,5 +58,17 @@ while $i < 10
   let next = $i + 1
   set i = $&next
 end
+
+* toggle delays of the 50 %, 25 ps case, from the CKV rising edge that moves DIV2
+meas tran d_rise when v(d4)=$vmid rise=2 td=2n
+let from = d_rise - 1 / fck
+meas tran ck_rise when v(ck4)=$vmid rise=1 td=$&from
+meas tran d_fall when v(d4)=$vmid fall=2 td=2n
+let from = d_fall - 1 / fck
+meas tran ck_fall when v(ck4)=$vmid rise=1 td=$&from
+let rise_ps = (d_rise - ck_rise) * 1e12
+let fall_ps = (d_fall - ck_fall) * 1e12
+echo "div2_rise_ps = $&rise_ps"
+echo "div2_fall_ps = $&fall_ps"
 .endc
 .end
