@@ -91,6 +91,11 @@ the bias and the DCO at fast_hot, slow_bcs and fast_wcs hold. Four cases fail th
 * the SAR reset still ends late at slow_cold (9.83 ns) and the count is still wrong at 4.41 GHz at
   slow_bcs (4 of 8 cycles), as described below.
 
+Those runs drive the capture from a CKV source and the converter from sines. With the ring, the converter,
+the divider and the counter together (the count bench) the count stopped above about 3.35 GHz at the slow
+corner's process and supplies at -40 C, which is below the codes that the band search counts there. That
+case is mended and is now a row (below).
+
 **The converter stops at slow_cold.** At ss, -40 C and 1.14 V the CML-to-CMOS converter gives no CKV
 at 3.2 GHz, so neither the count nor the TDC gets a clock and the loop cannot lock there. The converter's
 stages are self-biased inverters, and their bias current collapses when the ss thresholds at -40 C
@@ -121,15 +126,24 @@ converter, and the crossing runs of the other blocks have not been made again wi
 9.93 ns after REF, against 9 ns in CP-4 of the design review, 67 ps before the next REF edge. At slow
 the same figures are 7.82 and 9.00 ns. The conversion is still right in the bench, with no margin left.
 
+**The count through the converter at slow and -40 C.** At ss, -40 C, 1.14 V and 1.71 V the band search
+counts up to band 24 at mid code, 3.83 GHz, for N = 31 and 32. The converter's bias current, then a copy
+of the beta multiplier, fell to 12 uA there, CKV peaked at 1.10 V at 3.26 GHz and DIV2 dropped edges from
+3.35 GHz, so a count that did not move read as a slow DCO and the cold start ended in the band error.
+IB_CML now follows VCML / R and the divider's precharge device is wider. The count bench counts every
+code of the search at tt, slow, fast and both temperature crossings (rows count_search,
+count_search_slow_cold and count_search_fast_hot), and at slow and -40 C the count follows the ring up to
+4.20 GHz (band 28 at mid code) and stops at 4.28 GHz, where the counter's first stage drops edges.
+
 **The count is wrong at the DCO's highest frequency against light passives.** With bcs passives the
 ring reaches 4.43 GHz on ss transistors, and the capture counts wrong in 4 of 8 cycles at 4.41 GHz
 (slow_bcs) and in 1 of 8 at 4.31 GHz (slow_cold). GATED is set by a CKGB pulse only one CKV high phase
-long there and takes up to 310 ps to reach 90 % of VDD, so tap 0 misses the DIV2 window. The band search
-counts no band above band 24 at mid-code (about 3.65 GHz at both crossings), and at 3.71 GHz both runs
-count without error:
+long there and takes up to 310 ps to reach 90 % of VDD, so tap 0 misses the DIV2 window. At slow_cold the
+capture counts without error at 3.83 GHz, the search's highest code there, and at slow_bcs at 3.71 GHz,
+where the search's highest code has not been measured:
 
-``signoff sim benches/crossings/crossings.toml capture --corner slow_bcs --at ftop=3.71e9 -j 1``
-(and ``--corner slow_cold``).
+``signoff sim benches/crossings/crossings.toml capture --corner slow_cold --at ftop=3.83e9 -j 1``
+(and ``--corner slow_bcs --at ftop=3.71e9``).
 
-The failure notes give the figures of each case. The three are open items, because each mend changes a
-block whose timing at tt the loop decks depend on.
+The failure notes give the figures of each case. The SAR's reset and the capture at the top band are
+open items, because each mend changes a block whose timing at tt the loop decks depend on.

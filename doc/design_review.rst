@@ -12,7 +12,8 @@ gave CR-1 to CR-7. The changed plan was reviewed again by arithmetic from the ki
 CP-1 to CP-5. The landing of the logic, the model and the corners was reviewed in four areas (the DCO's noise and
 the jitter estimate, the logic, the closed-loop verification and CI, and the TDC front end before it is drawn) from
 its netlists, RTL, benches and results, with short single-corner runs, which gave CL-1 to CL-15. The plan changed
-for them was read once more, by arithmetic alone, which gave CQ-1 to CQ-5. Every set is in the same table. Where a
+for them was read once more, by arithmetic alone, which gave CQ-1 to CQ-5. A count run at the crossings gave
+CX-1. Every set is in the same table. Where a
 fix belongs to a part that is not built yet, the row says so, and signoff/pending lists the part.
 
 .. list-table::
@@ -367,3 +368,9 @@ fix belongs to a part that is not built yet, the row says so, and signoff/pendin
      - .ci/run's printed wall time on a clean clone, with its critical path in the README: 4121 s on commit
        e171831, not 60 minutes, with the fault's rerun of the model bench at every corner taking 9.7 to 10.7
        minutes.
+   * - CX-1
+     - At ss and -40 C the count stops above 3.35 GHz, below the band search's 3.82 GHz code, so N = 32
+       never locks.
+     - high
+     - IB_CML follows VCML / R; divider precharge widened.
+     - count bench rows count_search*; logic case cold_start_slow_cold.

@@ -786,6 +786,46 @@ Count capture at the top band against light passives (open)
    The capture_count row is still missed there, because it is held at the corner's top band. A faster GATED
    latch changes the pulse gate of the front end, which is kept as it is at tt.
 
+Count stops above 3.35 GHz at slow and -40 C (fixed)
+   At ss, -40 C, 1.14 V and 1.71 V the count through the converter stopped above about 3.35 GHz. CKV peaked
+   at 1.10 V at 3.26 GHz, DIV2 dropped edges at 3.35 GHz and gave none from 3.45 GHz, while the band search
+   counts band 24 at mid code (3.82 GHz) for N = 31 and 32. A count that does not move reads as a slow DCO,
+   so the search climbed to band 31 and ended in the band error. The count bench (``benches/count.sp`` with
+   ``hull_chime.bench_count``: ring, converter, clock buffer, divider, counter and the idle pulse gate as
+   the top wires them, at every code that the search counts for N = 24 and 32) gave 2 wrong codes of 13
+   there (band 20 at 3.45 GHz and band 24 at 3.82 GHz), and the logic bench's cold start at N = 32 on the
+   crossing's plant with the count stopped above 3.35 GHz ended in the error state (state 7) after 1.5 us.
+
+   The cause is the converter's bias. IB_CML was a copy of the beta multiplier's current, which falls to
+   12.1 uA at ss and -40 C against 19.3 uA at tt and 21.8 uA at slow, so the converter's stages, which swing
+   hundreds of millivolts, ran at 0.68 mA instead of about 1 mA. With IB_CML raised to about 19 uA there by
+   an added source, a sine-driven converter gave full CKV to 4.6 GHz, and a second limit showed: the divider
+   divided by three whenever CKV's low phase was short, because its 0.3 um precharge pMOS could not restore
+   the evaluate node (``div2_duty`` from a CKV source: at ss and -40 C with 60 ps edges, 4.2 GHz at 50 %
+   duty or 3.4 GHz at 55 %).
+
+   Five attempts on the converter itself failed, each driven by sines of the ring's swing into the real
+   divider, counter and gate at slow_cold. Twice the current in every stage reached about 4.1 GHz for about
+   0.8 mW more at tt. An inverter between the mirror stage and the output lost the duty cycle and held CKV
+   high. The output inverter AC coupled and self-biased through an rppd gave CKV of only 0.22 to 0.88 V at
+   3.8 GHz, the rppd's own capacitance loading it. A push-pull third stage with its pMOS gate AC coupled sat
+   below the output inverter's trip point. An npn13G2 pair on VCML as the first stage gave 0.5 V of fast
+   swing, but the MOS stages behind it stayed the limit.
+
+   Fix: IB_CML is VCML/6 held across an rppd by an OTA in the bias block (23.2 uA at tt, 19.6 at slow, 27.4
+   at fast, 19.8 at ss and -40 C, 24.2 at ff, 105 C and low supply), and the divider's precharge pMOS is
+   0.6 um with its input latch at 0.5 um. The count bench then counts every code of the search at tt, slow,
+   fast and both temperature crossings, and at ss and -40 C the count follows to 4.20 GHz (band 28) and
+   stops at 4.28 GHz, where the counter's first stage drops edges. The converter draws 0.12 mA more at tt
+   and 3.2 GHz (1.19 mA), and the DCO's lock codes moved by up to two fine codes (dco bench, tt and fast).
+
+   The count deck's operating point first failed at tt, slow, fast and at ff, 105 C and low supply, with
+   the matrix singular at a band segment's rppd after a NaN in the HBTs' temperature limiting. The dynamic
+   nodes of the divider, counter and gate float while CKV sits still. Those blocks now come up from a
+   supply of their own in the first 300 ps, and the operating points converge without stepping. The
+   capture deck, which has no ring, needed a 1 Tohm shunt on every node for the widened divider at ss and
+   -40 C.
+
 Jitter estimate
 ---------------
 

@@ -15,6 +15,19 @@ and at ss, -40 C and 1.14 V the two thresholds add up to nearly the whole supply
 converter drew 31 uA there and gave no CKV at 3.2 GHz. The current sources hold 8 x IB_CML in each branch
 at every corner.
 
+Every stage swings hundreds of millivolts, so the converter's speed follows its current. IB_CML is VCML/6
+over an rppd in the bias block (doc/blocks/bias.rst), about 20 uA at ss and -40 C and 23 uA at tt. As a
+copy of the beta multiplier it fell to 12 uA at ss and -40 C, and there CKV peaked at 1.10 V at 3.26 GHz
+and the count stopped at 3.35 GHz, below the 3.83 GHz of band 24 at mid code that the band search counts.
+
+The count follows the ring through the converter, the divider and the counter at every code that the band
+search counts for N = 24 and 32, at tt, slow, fast and both temperature crossings (count bench, rows
+count_search, count_search_slow_cold and count_search_fast_hot). At the slow corner's process and supplies
+at -40 C it follows up to 4.20 GHz (band 28, fine code 128) and stops at 4.28 GHz (band 29), where the
+counter's first stage drops edges first. DIV2 itself stops at 4.44 GHz (band 31). That is 9.6 % above the
+highest code of the search there and 31 % above 3.2 GHz. These figures are from the count deck at the codes
+of bands 24 to 31 (``benches/count.sp``, run through ``hull_chime.bench_count``'s runner, schematic).
+
 The first two stages sit at the nMOS gate voltage for their current, which is not where an inverter trips,
 so a plain inverter after them set the duty cycle by the difference of the two (39 % at tt, 55 % at
 slow_cold with a 3 um pMOS). The third stage avoids that. Its input nMOS have the same current density as
@@ -52,7 +65,7 @@ VDD     supply    1.2 V
 VSS     supply    ground
 INP     input     DCO output, positive
 INN     input     DCO output, negative
-IB_CML  input     20 uA from bias, copied 8 times into each current source
+IB_CML  input     about 23 uA at tt from bias, copied 8 times into each current source
 CKV     output    divider and pulse gate clock, in phase with INP
 CKV_BUF output    clock buffer input
 ======= ========= ===============================================
@@ -74,48 +87,37 @@ peak over VDD, and values over 100 % include the overshoot of the edges.
 ========================= ====== ====== ====== ========= ========
 Figure at 3.2 GHz         tt     slow   fast   slow_cold fast_hot
 ========================= ====== ====== ====== ========= ========
-CKV swing (%)             107.5  108.4  105.8  108.5     106.3
-CKV duty cycle (%)        51.6   51.9   50.9   49.3      51.4
-delay INP to CKV (ps)     183    199    170    242       146
-current (mA)              1.07   1.02   1.14   0.68      1.42
-CLK_OUT swing (%)         104.8  99.7   104.9  102.5     103.7
+CKV swing (%)             108.1  107.9  107.4  112.4     105.8
+CKV duty cycle (%)        51.9   51.5   51.5   53.2      51.2
+delay INP to CKV (ps)     170    207    140    200       159
+current (mA)              1.19   0.95   1.49   0.94      1.25
+CLK_OUT swing (%)         104.7  100.0  104.9  102.2     103.7
 ========================= ====== ====== ====== ========= ========
 
 ========================= ====== ====== ====== ========= ========
 Figure at 2.4 GHz         tt     slow   fast   slow_cold fast_hot
 ========================= ====== ====== ====== ========= ========
-CKV swing (%)             107.6  109.0  105.9  110.8     106.4
-CKV duty cycle (%)        51.5   52.3   51.0   52.2      51.2
-delay INP to CKV (ps)     185    203    169    260       142
-current (mA)              1.02   0.96   1.11   0.66      1.34
+CKV swing (%)             108.2  108.7  107.4  112.6     106.0
+CKV duty cycle (%)        51.6   52.2   51.3   52.9      51.2
+delay INP to CKV (ps)     170    213    133    207       156
+current (mA)              1.13   0.90   1.42   0.89      1.19
 ========================= ====== ====== ====== ========= ========
 
-At rest, with both inputs at the same level, the converter draws 871 uA at tt, 889 at slow, 884 at fast,
-505 at slow_cold and 1340 at fast_hot (``conv_ac``). The first three stages are biased by current, so the
+At rest, with both inputs at the same level, the converter draws 1013 uA at tt, 809 at slow, 1272 at fast,
+777 at slow_cold and 1115 at fast_hot (``conv_ac``). The first three stages are biased by current, so the
 converter draws nearly as much at rest as when it runs.
 
 The load on each ring output, from an ac run at 3.2 GHz with differential drive (``conv_cin``,
-``benches/dev/cml2cmos_cin.sp``), is 9.7 fF in parallel with 6.1 kohm at tt, and 9.0 to 10.4 fF over the
-five corners. The all-inverter converter gave 6.5 fF and 9.2 kohm at tt. The 2 fF wire estimate is part of
-both.
+``benches/dev/cml2cmos_cin.sp``), is 10.0 fF in parallel with 5.9 kohm at tt, and 9.2 to 10.9 fF with
+5.1 to 7.1 kohm over the five corners. The 2 fF wire estimate is part of it.
 
-The extra conductance matters more to the ring than the extra capacitance. Each ring stage's frequency
-goes as its load conductance over its capacitance. In band 14 the loads are about 730 uS and, for a
-three-stage ring at 3.2 GHz, about 63 fF a node, so 3.2 fF alone would slow the ring by about 1.7 %
-(one node pair in three), and 55 uS more conductance alone would speed it up by about 2.5 %. That
-estimate gives +0.8 % (+26 MHz). The dco bench at tt measured +14.2 MHz in band 14 (fine code 128,
-3194.3 to 3208.5 MHz), which moves the 3.2 GHz code from 134 to 118 at 0.886 MHz a code. The 2.4 GHz
-code moves from 92 to 87 in band 7, and band 0 at fine code 0 falls by 24 MHz. The swing at the lock
-code falls from 0.284 to 0.273 V. These runs are ``signoff sim signoff/hull_chime.toml dco --corner tt``
-(schematic) with and without the mend. They were made before the output nMOS were widened, which moves
-the input load by less than 0.02 fF.
-
-The earlier all-inverter converter on the same bench gave 49.3 % duty, 200 ps delay and 0.37 mW at tt and
-3.2 GHz, and at slow and 3.2 GHz reached only 80 % of the rail on CKV and 63 % on CLK_OUT. The mend costs
-about 0.9 mW at tt and makes CKV 17 ps earlier at 3.2 GHz (26 ps at 2.4 GHz).
+The input's conductance matters more to the ring than its capacitance. Each ring stage's frequency goes
+as its load conductance over its capacitance. In band 14 the loads are about 730 uS and, for a three-stage
+ring at 3.2 GHz, about 63 fF a node, so 1 fF more on each output slows the ring by about 0.5 % and 10 uS
+more conductance speeds it up by about 0.5 %.
 
 The clock buffer needs CKV_BUF close to 50 % at slow. With 1/2 um output inverters CKV_BUF ran at 53 %
 there and CLK_OUT reached only 79 % of the rail at a high time of 31 %, so the output nMOS are 1.2 times
 wider. On the crossings' own clock bench (0.3 V square edges, ``signoff sim benches/crossings/crossings.toml
-clock --corner slow_cold,slow,tt -j 1``) the converter now gives CKV 108.6 % at 49.5 % duty and CLK_OUT
-103.6 % at slow_cold, and CLK_OUT 98.9 % at slow.
+clock --corner slow_cold,slow,tt -j 3``) the converter gives CKV 112.3 % at 53.3 % duty and CLK_OUT
+101.8 % at slow_cold, CLK_OUT 99.5 % at slow and 104.7 % at tt.

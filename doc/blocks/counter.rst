@@ -33,6 +33,12 @@ coupled the input latch node down by about 0.5 V through the gate-source capacit
 slow toggle came out 40 ps later at tt. The output inverter keeps the feedback node light and
 gives the next stage a sharp clock.
 
+The divider's evaluate node is precharged through a 0.6 um pMOS and its input latch is 0.5 um, twice
+and about twice the counter's. With 0.3 um each the divider divided by three whenever CKV's low phase
+was short: at ss, -40 C and 1.14 V from a 4.2 GHz clock with 50 % duty and 60 ps edges, or a 3.4 GHz
+clock with 55 %. The converter's CKV runs at 51 to 53 % duty, so the count stopped there just above
+3.8 GHz even with a clean clock.
+
 Stage k toggles on the rising edge of Q(k-1), with DIV2 in front of Q0, so DIV2 and Q4..Q0 read
 as a binary number count down. The capture inverts Q0..Q4 and keeps DIV2 as it is, so the
 count seen by the logic is
@@ -42,12 +48,14 @@ count seen by the logic is
 which rises by one on every rising CKV edge, up to a constant that the loop never sees
 (the counter has no reset).
 
-Measured toggle delays at tt (clock 50 % to output 50 %, 4.3 GHz, counter loaded):
+Measured toggle delays at tt (clock 50 % to output 50 %, 4.3 GHz, counter loaded). The divider's row
+is from the duty run below at tt and 4.3 GHz (its 50 % case with 25 ps edges, pulse gate on CKV and
+DIV2), the counter's from the earlier capture runs.
 
 ================ ============ ============
 Edge             rise (ps)    fall (ps)
 ================ ============ ============
-CKV to DIV2      55 to 62     109 to 111
+CKV to DIV2      77           110
 Qk-1 to Qk       80 to 93     121 to 123
 ================ ============ ============
 
@@ -114,7 +122,11 @@ and SAR.
 Results
 -------
 
-All figures come from the schematic, from the capture testbench (``benches/capture.sp``). The
+The duty runs clock the divider, the counter and an idle pulse gate from a 100 ohm source at 40, 45, 50, 55
+and 60 % duty, each with 25 and 60 ps edges, and read DIV2's and Q0's periods over 6 ns against CKV's
+(``signoff sim benches/crossings/crossings.toml div2_duty --corner tt,fast --at fck=4.3e9,6.5e9`` and
+``--corner slow,slow_cold --at fck=4.6e9``, schematic). The other figures come from the schematic, from the
+capture testbench (``benches/capture.sp``). The
 testbench drives CKV from a 100 ohm source with 25 ps edges and REF from a 100 ohm source with
 30 ps edges, loads CKV with 10 fF and RST with 20 fF, and runs ten REF cycles at the corner's
 top band and ten at 2.41 GHz. Both CKV frequencies sit 1/10 of a period per REF cycle off a
@@ -125,9 +137,14 @@ advance by the number of CKV rising edges between the two PULSE falling edges.
 =============================== ======== ========== ============================================
 Run                             Corner   Figure     Value
 =============================== ======== ========== ============================================
-div2 toggle, counter loaded     tt       max        6.0 GHz passes (4.3 GHz needed)
-div2 toggle, counter loaded     slow     max        4.5 GHz passes (3.5 GHz needed)
-div2 toggle, counter loaded     fast     max        7.0 GHz passes (5.2 GHz needed)
+div2 and Q0, duty run           tt       4.3 GHz    both divide exactly at every duty and edge
+div2 and Q0, duty run           tt       6.5 GHz    div2 exact but at 60 % with 60 ps edges; Q0
+                                                    drops edges
+div2 and Q0, duty run           fast     4.3, 6.5   both divide exactly at every duty and edge
+div2 and Q0, duty run           slow     4.6 GHz    div2 exact at every duty and edge; Q0 drops
+                                                    edges
+div2 and Q0, duty run           ss -40 C 4.6 GHz    div2 exact at every duty and edge; Q0 exact
+                                                    at 45 to 55 % and at 60 % with 25 ps edges
 div2 and counter, 200 cycles    slow     1.0 GHz    exact
 div2 and counter, 200 cycles    ff 105 C 1.5 GHz    exact (1.14 V)
 capture, both runs              tt       count      0 errors in 18 steps

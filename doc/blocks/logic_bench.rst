@@ -31,7 +31,13 @@ thermal line of the jitter budget at a 4.7 ps step. For example, at tt a DCO at 
 count by 32 every cycle and gives the same code every cycle, and a DCO that is half a step later gives a
 PULSE 2.5 ps longer.
 
+Above a corner's count limit the converter gives no CKV edge, so neither the capture nor the SAR runs. COUNT
+and CODE then keep the values of the last gated edge, and the DCO edges of those periods are lost to the count.
+
 Parameters come from the schematic benches in the README's results, each typed in with the run it came from.
+The corner slow_cold is the slow corner's timing and TDC with every band's two ends from the dco bench at the
+slow corner's process and supplies at -40 C, and a count limit of 4.20 GHz, the highest code at which the count
+deck followed the ring there. The other corners have no count limit.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +118,10 @@ Cases
        N f_ref, K_DCO within 3 % of the secant over 64 codes around the frequency-locked code, g within 2 %, the
        loop-gain factor within 0.88 to 1.14 (DR-9), alpha and rho within 3 % of the design at 0.53 MHz and a
        damping of 1.2
+   * - cold_start_slow_cold
+     - cold start from reset, N = 32, at slow_cold, where the search counts band 24 at mid code (3.81 GHz in
+       the plant) (CX-1)
+     - as cold_start
    * - random_starts
      - six cold starts at random corners, N and start phases (DR-5)
      - lock within 1000 cycles
