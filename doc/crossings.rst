@@ -91,10 +91,8 @@ the bias and the DCO at fast_hot, slow_bcs and fast_wcs hold. Four cases fail th
 * the SAR reset still ends late at slow_cold (9.83 ns) and the count is still wrong at 4.41 GHz at
   slow_bcs (4 of 8 cycles), as described below.
 
-Those runs drive the capture from a CKV source and the converter from sines. With the ring, the converter,
-the divider and the counter together (the count bench) the count stopped above about 3.35 GHz at the slow
-corner's process and supplies at -40 C, which is below the codes that the band search counts there. That
-case is mended and is now a row (below).
+Those runs drive the capture from a CKV source and the converter from sines. The count bench runs the
+ring, the converter, the divider and the counter together (below).
 
 **The converter stops at slow_cold.** At ss, -40 C and 1.14 V the CML-to-CMOS converter gives no CKV
 at 3.2 GHz, so neither the count nor the TDC gets a clock and the loop cannot lock there. The converter's
@@ -126,14 +124,14 @@ converter, and the crossing runs of the other blocks have not been made again wi
 9.93 ns after REF, against 9 ns in CP-4 of the design review, 67 ps before the next REF edge. At slow
 the same figures are 7.82 and 9.00 ns. The conversion is still right in the bench, with no margin left.
 
-**The count through the converter at slow and -40 C.** At ss, -40 C, 1.14 V and 1.71 V the band search
-counts up to band 24 at mid code, 3.83 GHz, for N = 31 and 32. The converter's bias current, then a copy
-of the beta multiplier, fell to 12 uA there, CKV peaked at 1.10 V at 3.26 GHz and DIV2 dropped edges from
-3.35 GHz, so a count that did not move read as a slow DCO and the cold start ended in the band error.
-IB_CML now follows VCML / R and the divider's precharge device is wider. The count bench counts every
-code of the search at tt, slow, fast and both temperature crossings (rows count_search,
-count_search_slow_cold and count_search_fast_hot), and at slow and -40 C the count follows the ring up to
-4.20 GHz (band 28 at mid code) and stops at 4.28 GHz, where the counter's first stage drops edges.
+**Where the count stops.** At ss, -40 C, 1.14 V and 1.71 V the band search counts up to band 24 at mid
+code, 3.83 GHz, for N = 31 and 32. There the count through the converter, the divider and the counter
+follows the ring up to 4.20 GHz (band 28 at mid code) and stops at 4.28 GHz, where the counter's first
+stage drops edges, and DIV2 stops at 4.44 GHz. The count bench counts every code of the search at tt,
+slow, fast, both temperature crossings (rows count_search, count_search_slow_cold and
+count_search_fast_hot, in CI) and both passives crossings (make crossings), where the search's highest
+codes are 3.66 GHz (slow_bcs) and 3.86 GHz (fast_wcs). A count that does not move would read as a slow
+DCO, so this margin is what keeps the search on course.
 
 **The count is wrong at the DCO's highest frequency against light passives.** With bcs passives the
 ring reaches 4.43 GHz on ss transistors, and the capture counts wrong in 4 of 8 cycles at 4.41 GHz

@@ -53,8 +53,8 @@ xmsw rbs EN VSS VSS sg13_hv_nmos w=2u l=0.45u       ; switch off the divider, ho
 xcsw VCML VSW cap_cmim w=20u l=20u                  ; 0.6 pF, 25 ns filter referenced to VCML
 
 * IB_CML, VCML/6 over rppd
-* The converter's stages carry large signals, so they need a current that holds at -40 C. The core
-* current falls to 12 uA at ss and -40 C, where the converter then lost CKV above 3.35 GHz. An OTA
+* The converter's stages carry large signals, so they need a current that holds at -40 C. A copy of
+* the core would give 12 uA at ss and -40 C, where the converter loses CKV above 3.35 GHz. An OTA
 * holds the divider's lowest tap (rb4, VCML/6) across xr1, so IB_CML goes as VCML / R.
 xmot ta vp VDD VDD sg13_lv_pmos w=3u l=2u m=1       ; 5 uA tail, 0.5x reference
 xmia da rb4 ta VDD sg13_lv_pmos w=4u l=1u           ; pMOS pair for inputs near 0.3 V

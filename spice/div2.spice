@@ -10,7 +10,7 @@ XN1 X1 FB  VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 * precharge and evaluate
 * The clocked device sits on top so that X1 does not couple down through N2's gate-source
 * capacitance during evaluation; that droop made the slow toggle 40 ps later at tt.
-XP3 X2 CKV VDD VDD sg13_lv_pmos w=0.6u l=0.13u     ; at 0.3u X2 stayed low after a short low phase, dividing by 3 at 4.2 GHz at ss, -40 C
+XP3 X2 CKV VDD VDD sg13_lv_pmos w=0.6u l=0.13u     ; 0.3u leaves X2 low after a short low phase and divides by 3 at 4.2 GHz at ss, -40 C
 XN3 X2 CKV B   VSS sg13_lv_nmos w=0.6u l=0.13u
 XN2 B  X1  VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 

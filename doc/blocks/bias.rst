@@ -28,8 +28,8 @@ IB_CML
 ------
 
 The CML-to-CMOS converter's stages swing hundreds of millivolts, so their speed is set by their current
-and not by their gm. With IB_CML as a copy of the core current the converter ran at 0.68 mA at ss and
--40 C, and the count stopped above 3.35 GHz there. IB_CML therefore follows VCML / R. An OTA (pMOS input
+and not by their gm, and a copy of the core current would leave the converter at 0.68 mA at ss and
+-40 C, too slow for the codes that the band search counts there. IB_CML therefore follows VCML / R. An OTA (pMOS input
 pair, because both inputs sit near 0.3 V) holds the lowest tap of the VSW divider, rb4 at VCML/6, across
 xr1 (rppd, 0.5 by 24 um) through the follower xm1, and a 1:1 pMOS mirror sources the follower's current
 as IB_CML. The OTA's tail is a 5 uA copy of the core. A 150 fF MIM cap on the OTA's output sets the

@@ -16,9 +16,8 @@ converter drew 31 uA there and gave no CKV at 3.2 GHz. The current sources hold 
 at every corner.
 
 Every stage swings hundreds of millivolts, so the converter's speed follows its current. IB_CML is VCML/6
-over an rppd in the bias block (doc/blocks/bias.rst), about 20 uA at ss and -40 C and 23 uA at tt. As a
-copy of the beta multiplier it fell to 12 uA at ss and -40 C, and there CKV peaked at 1.10 V at 3.26 GHz
-and the count stopped at 3.35 GHz, below the 3.83 GHz of band 24 at mid code that the band search counts.
+over an rppd in the bias block (doc/blocks/bias.rst), about 20 uA at ss and -40 C and 23 uA at tt, where a
+copy of the beta multiplier would give 12 uA at ss and -40 C.
 
 The count follows the ring through the converter, the divider and the counter at every code that the band
 search counts for N = 24 and 32, at tt, slow, fast and both temperature crossings (count bench, rows

@@ -33,11 +33,10 @@ coupled the input latch node down by about 0.5 V through the gate-source capacit
 slow toggle came out 40 ps later at tt. The output inverter keeps the feedback node light and
 gives the next stage a sharp clock.
 
-The divider's evaluate node is precharged through a 0.6 um pMOS and its input latch is 0.5 um, twice
-and about twice the counter's. With 0.3 um each the divider divided by three whenever CKV's low phase
-was short: at ss, -40 C and 1.14 V from a 4.2 GHz clock with 50 % duty and 60 ps edges, or a 3.4 GHz
-clock with 55 %. The converter's CKV runs at 51 to 53 % duty, so the count stopped there just above
-3.8 GHz even with a clean clock.
+The divider's evaluate node is precharged through a 0.6 um pMOS and its input latch is 0.5 um, wider than
+the counter's 0.22 um. At 0.3 um the divider divides by three when CKV's low phase is short, at ss, -40 C
+and 1.14 V from a 4.2 GHz clock with 50 % duty and 60 ps edges or from a 3.4 GHz clock with 55 %, and the
+converter's CKV runs at 51 to 53 % duty.
 
 Stage k toggles on the rising edge of Q(k-1), with DIV2 in front of Q0, so DIV2 and Q4..Q0 read
 as a binary number count down. The capture inverts Q0..Q4 and keeps DIV2 as it is, so the
