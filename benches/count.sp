@@ -49,7 +49,7 @@ rf7 cf7 FINE7 200
 * clock path, as hull_chime_analog wires it
 xdco VCML VDD 0 IB_DCO VSW BAND0 BAND1 BAND2 BAND3 BAND4
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 OUTP OUTN dco
-xc2c VCML VDD 0 OUTP OUTN IB_CML CKV CKV_BUF cml2cmos
+xc2c VCML VDD 0 EN OUTP OUTN IB_CML CKV CKV_BUF cml2cmos
 xbuf VDDD 0 CKV_BUF CLK_OUT clock_buffer
 cspine CLK_OUT 0 150f
 xdiv VDDD 0 CKV DIV2 div2

@@ -126,8 +126,8 @@ the same figures are 7.82 and 9.00 ns. The conversion is still right in the benc
 
 **Where the count stops.** At ss, -40 C, 1.14 V and 1.71 V the band search counts up to band 24 at mid
 code, 3.83 GHz, for N = 31 and 32. There the count through the converter, the divider and the counter
-follows the ring up to 4.20 GHz (band 28 at mid code) and stops at 4.28 GHz, where the counter's first
-stage drops edges, and DIV2 stops at 4.44 GHz. The count bench counts every code of the search at tt,
+follows the ring up to 4.01 GHz (band 26 at mid code) and stops at 4.10 GHz, where the counter's first
+stage drops edges, and DIV2 stops at 4.20 GHz. The count bench counts every code of the search at tt,
 slow, fast, both temperature crossings (rows count_search, count_search_slow_cold and
 count_search_fast_hot, in CI) and both passives crossings (make crossings), where the search's highest
 codes are 3.66 GHz (slow_bcs) and 3.86 GHz (fast_wcs). A count that does not move would read as a slow

@@ -372,5 +372,5 @@ fix belongs to a part that is not built yet, the row says so, and signoff/pendin
      - At ss and -40 C the count stops above 3.35 GHz, below the band search's 3.82 GHz code, so N = 32
        never locks.
      - high
-     - IB_CML follows VCML / R; divider precharge widened.
+     - Converter's stage current is VCML/6 over rppd; divider precharge widened.
      - count bench rows count_search*; logic case cold_start_slow_cold.

@@ -812,12 +812,23 @@ Count stops above 3.35 GHz at slow and -40 C (fixed)
    below the output inverter's trip point. An npn13G2 pair on VCML as the first stage gave 0.5 V of fast
    swing, but the MOS stages behind it stayed the limit.
 
-   Fix: IB_CML is VCML/6 held across an rppd by an OTA in the bias block (23.2 uA at tt, 19.6 at slow, 27.4
-   at fast, 19.8 at ss and -40 C, 24.2 at ff, 105 C and low supply), and the divider's precharge pMOS is
-   0.6 um with its input latch at 0.5 um. The count bench then counts every code of the search at tt, slow,
-   fast and both temperature crossings, and at ss and -40 C the count follows to 4.20 GHz (band 28) and
-   stops at 4.28 GHz, where the counter's first stage drops edges. The converter draws 0.12 mA more at tt
-   and 3.2 GHz (1.19 mA), and the DCO's lock codes moved by up to two fine codes (dco bench, tt and fast).
+   Fix: the converter makes its stage current itself, as VCML/6 held across an rppd by an OTA whose tail
+   IB_CML biases, sized to equal IB_CML at tt (19.3 uA), which gives 16.5 uA at ss and -40 C; and the
+   divider's precharge pMOS is 0.6 um with its input latch at 0.5 um. The count bench then counts every
+   code of the search at tt, slow, fast and both temperature crossings, and at ss and -40 C the count
+   follows to 4.01 GHz (band 26) and stops at 4.10 GHz, where the counter's first stage drops
+   edges.
+
+   A first version made IB_CML itself VCML / R in the bias block (23.2 uA at tt, 19.8 uA at ss and
+   -40 C). It met the count, but every TDC deck holds the bias block for IB_OTA, and with the bias block
+   changed the model bench's TDC sweep at tt read one or two codes apart at four of its 29 points and one
+   of the tdc bench's 20 mismatch samples stopped with "timestep too small" at REF. On that sweep, and with
+   K_DCO 0.5 % lower (1.0276 against about 1.03 MHz a code, the converter's larger current at tt), the LMS
+   residual at tt was 2.50 % against 2 %, where the previous sweep gave 1.48 % (CI of commit 902f8d9,
+   row tdc_gain_trimmed). The same residual, computed offline on one sweep, moves by 0.5 to 1.5 % when
+   K_DCO moves by 0.5 %, so the row follows small changes of the DCO or the sweep by more than the trim's
+   own error (signoff/pending, tdc_lms_sensitivity). Inside the converter the reference leaves the bias
+   block, every TDC deck and the converter's operating point at tt as they were.
 
    The count deck's operating point first failed at tt, slow, fast and at ff, 105 C and low supply, with
    the matrix singular at a band segment's rppd after a NaN in the HBTs' temperature limiting. The dynamic

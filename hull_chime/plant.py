@@ -236,7 +236,7 @@ class CornerParameters:
         """The slow corner's process and supplies at -40 C, with every band as the dco bench measured it.
 
         The count bench at the same crossing counts every code of the band search and follows the
-        ring up to band 28 at fine code 128 (4.200 GHz), but not at band 29 (4.277 GHz), where the
+        ring up to band 26 at fine code 128 (4.014 GHz), but not at band 27 (4.095 GHz), where the
         counter's first stage drops edges.
         """
         return dataclasses.replace(cls.slow(fine_gain), name="slow_cold",
@@ -244,7 +244,7 @@ class CornerParameters:
                                    f_max_hz=DCO_BANDS_SLOW_COLD[-1][1],
                                    fine_range_steps=2.27,      # dco, slow at -40 C
                                    band_table=DCO_BANDS_SLOW_COLD,
-                                   count_limit_hz=4.20e9)
+                                   count_limit_hz=4.01e9)
 
     @classmethod
     def corner(cls, name, **options):

@@ -28,7 +28,8 @@ xmeip enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmoffp vp EN VDD VDD sg13_lv_pmos w=1u l=0.13u     ; parks the mirrors off
 xmoffn vn enb VSS VSS sg13_lv_nmos w=1u l=0.13u    ; parks the nMOS gates off
 
-* IB_OTA, sourced from VDD
+* IB_CML and IB_OTA, sourced from VDD
+xmpc IB_CML vp VDD VDD sg13_lv_pmos w=3u l=2u m=4   ; 20 uA, 2x reference
 xmpo IB_OTA vp VDD VDD sg13_lv_pmos w=3u l=2u m=1   ; 5 uA, 0.5x reference
 
 * IB_DCO, sourced from VCML
@@ -51,22 +52,6 @@ xrb4 rb3 rb4 VSS rppd w=0.5u l=112u b=0
 xrb5 rb4 rbs VSS rppd w=0.5u l=112u b=0
 xmsw rbs EN VSS VSS sg13_hv_nmos w=2u l=0.45u       ; switch off the divider, holds VCML off-state
 xcsw VCML VSW cap_cmim w=20u l=20u                  ; 0.6 pF, 25 ns filter referenced to VCML
-
-* IB_CML, VCML/6 over rppd
-* The converter's stages carry large signals, so they need a current that holds at -40 C. A copy of
-* the core would give 12 uA at ss and -40 C, where the converter loses CKV above 3.35 GHz. An OTA
-* holds the divider's lowest tap (rb4, VCML/6) across xr1, so IB_CML goes as VCML / R.
-xmot ta vp VDD VDD sg13_lv_pmos w=3u l=2u m=1       ; 5 uA tail, 0.5x reference
-xmia da rb4 ta VDD sg13_lv_pmos w=4u l=1u           ; pMOS pair for inputs near 0.3 V
-xmib ob cx ta VDD sg13_lv_pmos w=4u l=1u
-xmla da da VSS VSS sg13_lv_nmos w=2u l=2u
-xmlb ob da VSS VSS sg13_lv_nmos w=2u l=2u
-xcc ob VSS cap_cmim w=10u l=10u                     ; 150 fF, dominant pole of the loop near 40 MHz
-xmof ob enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; holds the follower off while disabled
-xm1 dc ob cx VSS sg13_lv_nmos w=4u l=0.5u
-xr1 cx VSS VSS rppd w=0.5u l=24u b=0                ; about 23 uA at tt, 20 at ss and -40 C
-xmcd dc dc VDD VDD sg13_lv_pmos w=3u l=1u m=2
-xmpc IB_CML dc VDD VDD sg13_lv_pmos w=3u l=1u m=2   ; 1:1, drain near the diode's voltage in cml2cmos
 
 * wire
 cw1 IB_DCO VSS 5f

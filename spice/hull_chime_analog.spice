@@ -11,7 +11,7 @@ xpref VDD VSS REF IB_OTA VB_PUMP pump_ref
 * oscillator and clock path
 xdco VCML VDD VSS IB_DCO VSW BAND0 BAND1 BAND2 BAND3 BAND4
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 OUTP OUTN dco
-xc2c VCML VDD VSS OUTP OUTN IB_CML CKV CKV_BUF cml2cmos
+xc2c VCML VDD VSS EN OUTP OUTN IB_CML CKV CKV_BUF cml2cmos
 xbuf VDD VSS CKV_BUF CLK_OUT clock_buffer
 
 * integer phase

@@ -13,7 +13,7 @@ vvcml VCML 0 {vcml}
 xbias VCML VDD 0 VDD IB_DCO VSW IB_CML IB_OTA bias
 xdd IB_DCO IB_DCO 0 0 sg13_lv_nmos w=2u l=1u m=2
 xdo IB_OTA IB_OTA 0 0 sg13_lv_nmos w=1u l=1u
-xconv VCML VDDC 0 INP INN IB_CML CKV CKV_BUF cml2cmos
+xconv VCML VDDC 0 VDD INP INN IB_CML CKV CKV_BUF cml2cmos
 xln ckv_load CKV 0 0 sg13_lv_nmos w=1u l=0.13u
 xlp ckv_load CKV VDD VDD sg13_lv_pmos w=2u l=0.13u
 cwl CKV 0 4f

@@ -24,7 +24,7 @@ xbias VCML VDD 0 VDD IB_DCO VSW IB_CML IB_OTA bias
 xdd IB_DCO IB_DCO 0 0 sg13_lv_nmos w=2u l=1u m=2
 xdo IB_OTA IB_OTA 0 0 sg13_lv_nmos w=1u l=1u
 
-xconv VCML VDDC 0 INP INN IB_CML CKV CKV_BUF cml2cmos
+xconv VCML VDDC 0 VDD INP INN IB_CML CKV CKV_BUF cml2cmos
 
 * CKV load, a divider input copy (about 10 fF with wire)
 xln ckv_load CKV 0 0 sg13_lv_nmos w=1u l=0.13u

@@ -38,7 +38,7 @@ rf7 F7 FINE7 200
 
 xdco VCML_DCO VDD 0 IB_DCO VSW BAND0 BAND1 BAND2 BAND3 BAND4
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 OUTP OUTN dco
-xc2c VCML VDD 0 OUTP OUTN IB_CML CKV CKV_BUF cml2cmos
+xc2c VCML VDD 0 EN OUTP OUTN IB_CML CKV CKV_BUF cml2cmos
 cckv CKV 0 10f
 cbuf CKV_BUF 0 8f
 

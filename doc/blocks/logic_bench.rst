@@ -36,7 +36,7 @@ and CODE then keep the values of the last gated edge, and the DCO edges of those
 
 Parameters come from the schematic benches in the README's results, each typed in with the run it came from.
 The corner slow_cold is the slow corner's timing and TDC with every band's two ends from the dco bench at the
-slow corner's process and supplies at -40 C, and a count limit of 4.20 GHz, the highest code at which the count
+slow corner's process and supplies at -40 C, and a count limit of 4.01 GHz, the highest code at which the count
 deck followed the ring there. The other corners have no count limit.
 
 .. list-table::
