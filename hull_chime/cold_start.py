@@ -25,7 +25,8 @@ DIVIDE_RATIO = round(LOCK_HZ / REFERENCE_HZ)
 SEED = 1
 
 # The row allows 10 us. We wait three times as long, so that a slow lock still prints a figure
-# for the row to judge, and a start that never locks fails the bench.
+# for the row to judge. A start that never locks gives the time waited, which fails the row
+# while the bench's other rows are still judged.
 LOCK_LIMIT_CYCLES = 3000
 
 SETUP_FILE = "setup.json"
@@ -265,6 +266,10 @@ def lock_time_us(measured, model, folder, corner=None, seed=SEED):
     }
     result = simulate(folder / "cold_start", setup)
     time_us = lock_time_from_result(result)
+    if not result["locked"]:
+        print(f"cold start: no lock within {result['limit_cycles']} REF cycles: state {result.get('state')}, "
+              f"error bits {result.get('error_bits')}; lock_time_us is the {time_us:g} us waited", flush=True)
+        return time_us
     print(f"cold start: LOCKED {result['lock_cycle']} REF cycles after reset, calibrated at band "
           f"{result.get('calibrated_band')}, fine {result.get('calibrated_fine')}, with K_DCO "
           f"{result.get('measured_kdco_hz_per_code', math.nan) / 1e6:.4f} MHz per code and g "
@@ -276,8 +281,10 @@ def lock_time_from_result(result):
     if not isinstance(result, dict) or "locked" not in result:
         raise ColdStartError(f"unreadable cold-start result {result!r}")
     if not result["locked"]:
-        raise ColdStartError(f"no lock within {result.get('limit_cycles')} reference cycles: "
-                             f"state {result.get('state')}, error bits {result.get('error_bits')}")
+        limit = result.get("limit_cycles")
+        if isinstance(limit, bool) or not isinstance(limit, int) or limit <= 0:
+            raise ColdStartError(f"cold-start result without lock or a cycle limit: {result!r}")
+        return limit / REFERENCE_HZ * 1e6
     time_ps = result.get("lock_time_ps")
     if not isinstance(time_ps, (int, float)) or not time_ps > 0:
         raise ColdStartError(f"cold-start result without a lock time: {result!r}")

@@ -142,9 +142,13 @@ def test_missing_inputs_fail(tmp_path):
         cold_start.lock_time_us(measured_figures(band), None, tmp_path, corner="nokit")
 
 
-def test_a_start_that_never_locks_gives_no_figure():
-    with pytest.raises(ColdStartError, match="no lock"):
-        cold_start.lock_time_from_result({"locked": False, "limit_cycles": 3000, "state": "error"})
+def test_a_start_that_never_locks_gives_the_time_waited():
+    # 3000 cycles of 10 ns, three times the row's 10 us, so the row fails
+    assert cold_start.lock_time_from_result({"locked": False, "limit_cycles": 3000, "state": "error"}) \
+        == pytest.approx(30.0)
+    for garbled in ({"locked": False}, {"locked": False, "limit_cycles": "3000"}, {"locked": False, "limit_cycles": 0}):
+        with pytest.raises(ColdStartError):
+            cold_start.lock_time_from_result(garbled)
     with pytest.raises(ColdStartError):
         cold_start.lock_time_from_result({"locked": True})
     assert cold_start.lock_time_from_result({"locked": True, "lock_time_ps": 8.4e6}) == pytest.approx(8.4)
@@ -167,5 +171,7 @@ def test_cold_start_of_a_known_dco(tmp_path):
 def test_a_dco_below_the_target_fails_the_cold_start(tmp_path):
     points, band, _ = linear_dco(lowest=1.0e9, band_step=0.05e9)
     write_inputs(tmp_path, points, *linear_sweep())
-    with pytest.raises(ColdStartError, match="no lock"):
-        cold_start.lock_time_us(measured_figures(band), None, tmp_path, corner="tt")
+    time_us = cold_start.lock_time_us(measured_figures(band), None, tmp_path, corner="tt")
+    result = json.loads((tmp_path / "cold_start" / cold_start.RESULT_FILE).read_text())
+    assert time_us == pytest.approx(30.0)
+    assert not result["locked"] and result["state"] == "error"

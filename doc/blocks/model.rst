@@ -458,8 +458,9 @@ The test holds reset for four REF cycles, writes DIVIDE_RATIO = 32 and CONTROL =
 and waits for LOCKED. The DCO's start phase is drawn from seed 1. lock_time_us is the time from the
 release of reset to the first REF edge at which LOCKED reads 1, so it includes the two register
 writes. A start that ends in the error state, or has not locked after 3000 reference cycles (30 us,
-three times the row's limit), raises an error and fails the bench. A slow lock therefore still prints
-a figure for the row to judge, and no figure is printed without a lock. The run folder's
+three times the row's limit), gives lock_time_us as the 30 us waited, which fails the row, and the
+bench's other rows are still judged. A slow lock therefore still prints its own time, and a start that
+never locks is a failed row and not a missing figure. The run folder's
 ``cold_start/`` holds the build, the simulation log, the setup and ``result.json`` (state, codes, lock
 cycle and time).
 
