@@ -28,23 +28,26 @@ the closed-loop benches, and a cocotb bench closes it around a per-cycle plant o
 
 Every figure below is from the schematic (no block is drawn yet), from a behavioural fit of schematic block runs,
 or from the model fed with schematic block figures, and names the bench that made it. Rows marked C come from
-`signoff run` in CI on a clean clone of commit 5c37b22 (Sign-off, below). The jitter figures are estimates.
+`signoff run` in CI on a clean clone of commit 755a943 (Sign-off, below). The jitter figures are estimates.
 
 | Figure | Limit | tt | slow | fast | Bench, source, set |
 |---|---|---|---|---|---|
-| lowest frequency (GHz) | at most 2.4 | 1.449 | 0.944 | 2.166 | dco, schematic, C |
-| highest frequency (GHz) | at least 3.2 | 5.175 | 3.414 | 7.507 | dco, schematic, C |
+| lowest frequency (GHz) | at most 2.4 | 1.449 | 0.945 | 2.169 | dco, schematic, C |
+| highest frequency (GHz) | at least 3.2 | 5.175 | 3.413 | 7.514 | dco, schematic, C |
 | smallest band overlap (%) | at least 10 | 44.1 | 29.3 | 38.4 | dco, schematic, C |
 | fine range, smallest (band spacings) | 1.2 planned | 1.79 | 1.41 | 1.61 | dco, schematic, C |
-| band and fine code for 3.2 GHz; K_DCO there (MHz per code) | 0.7 planned | 14, 84; 1.010 | 29, 120; 0.492 | 4, 154; 1.910 | dco, schematic, C |
-| band and fine code for 2.4 GHz | | 7, 82 | 18, 137 | 0, 121 | dco, schematic, C |
-| single-ended swing at 3.2 GHz (V) | | 0.329 | 0.299 | 0.348 | dco, schematic, C |
-| drift at the 3.2 GHz code, taken 5 K colder (MHz/K) | | -6.81 | -6.34 | -7.50 | dco, schematic, C |
-| df/dVSW and df/dVCML (MHz/mV) | | 0.86, 1.58 | 0.78, 1.93 | 1.21, 1.28 | dco, schematic, C |
-| DCO power at 3.2 GHz (mW) | 5.0 planned | 5.49 | 5.64 | 5.50 | dco, schematic, C |
-| band step at the lock code: frequency kick (MHz), change of ng (mV) | | 2.40, 0.12 | 0.52, 0.21 | 5.87, 0.08 | dco, schematic, C |
-| lowest and highest frequency, slow at -40 C; fast at 105 C and low supply (GHz) | 2.4, 3.2 | | 1.280, 4.532 | 1.457, 5.301 | dco, schematic, C |
+| band and fine code for 3.2 GHz; K_DCO there (MHz per code) | 0.7 planned | 14, 84; 1.010 | 29, 122; 0.491 | 4, 153; 1.917 | dco, schematic, C |
+| band and fine code for 2.4 GHz | | 7, 82 | 18, 138 | 0, 120 | dco, schematic, C |
+| single-ended swing at 3.2 GHz (V) | | 0.329 | 0.300 | 0.348 | dco, schematic, C |
+| drift at the 3.2 GHz code, taken 5 K colder (MHz/K) | | -6.85 | -6.34 | -7.58 | dco, schematic, C |
+| df/dVSW and df/dVCML (MHz/mV) | | 0.86, 1.58 | 0.77, 1.93 | 1.20, 1.29 | dco, schematic, C |
+| DCO power at 3.2 GHz (mW) | 5.0 planned | 5.49 | 5.65 | 5.49 | dco, schematic, C |
+| band step at the lock code: frequency kick (MHz), change of ng (mV) | | 2.41, 0.12 | 0.50, 0.21 | 6.14, 0.08 | dco, schematic, C |
+| lowest and highest frequency, slow at -40 C; fast at 105 C and low supply (GHz) | 2.4, 3.2 | | 1.282, 4.539 | 1.459, 5.296 | dco, schematic, C |
 | count errors, top band and 2.4 GHz | 0 | 0 | 0 | 0 | capture, schematic, C |
+| codes of the band search (N = 24 and 32) that the count misses; highest code counted (GHz) | 0 | 0; 3.462 | 0; 3.275 | 0; 5.219 | count, schematic, C |
+| the same, slow at -40 C; fast at 105 C and low supply | 0 | | 0; 3.830 | 0; 3.495 | count, schematic, C |
+| highest frequency that the count follows, slow at -40 C (GHz) | | | 4.01 (stops at 4.10) | | count deck at bands 25 to 31, schematic |
 | PULSE, shortest to longest (ps) | at most 600 | 136 to 479 | 189 to 530 | 103 to 475 | capture, schematic, C |
 | TDC step (ps) | at most 6 | 5.14 | 5.09 | 5.40 | tdc, schematic, C |
 | TDC range, monotonic and unsaturated (ps) | at least 500 | 555 | 575 | 535 | tdc, schematic, C |
@@ -54,20 +57,20 @@ or from the model fed with schematic block figures, and names the bench that mad
 | TDC step spread under mismatch (sigma/mean) | at most 0.0333 | 0.0248 (20 samples) | | | tdc, schematic, C |
 | SAR offset under mismatch (3 sigma, LSB) | 2 (stretch) | 9.8 (20 samples) | | | tdc, schematic, C |
 | sampled top-plate range of the front end (ps) | at least 500 | 594 | 486 | 621 | front_end, schematic, C |
-| K_DCO at the lock code over 16 codes (MHz per code) | | 1.033 | 0.495 | 1.925 | model bench, schematic, C |
-| one-code fine step at the lock code: settling to 5 % (ns), wrong-way start (%) | at most 3, 5 | 0.44, 0 | 1.73, 0 | 0.71, 0 | model bench, schematic, C |
-| closed-loop bandwidth with the measured fine step (MHz) | 1.6 to 2.4 | 2.18 | 1.76 | 1.83 | model bench, model, C |
-| closed-loop peaking with the measured fine step (dB) | at most 1.5 | 1.00 | 1.14 | 1.12 | model bench, model, C |
-| TDC gain error after the LMS trim (%) | at most 2 | 1.48 | 1.91 | 1.58 | model bench, model, C |
+| K_DCO at the lock code over 16 codes (MHz per code) | | 1.033 | 0.495 | 1.934 | model bench, schematic, C |
+| one-code fine step at the lock code: settling to 5 % (ns), wrong-way start (%) | at most 3, 5 | 0.44, 0 | 2.35, 0 | 0.71, 0 | model bench, schematic, C |
+| closed-loop bandwidth with the measured fine step (MHz) | 1.6 to 2.4 | 2.18 | 1.74 | 1.84 | model bench, model, C |
+| closed-loop peaking with the measured fine step (dB) | at most 1.5 | 1.00 | 1.15 | 1.12 | model bench, model, C |
+| TDC gain error after the LMS trim (%) | at most 2 | 1.48 | 1.09 | 1.50 | model bench, model, C |
 | cold start to lock, calibration included (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, RTL in Icarus around the measured blocks, C |
-| integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 5.58 | 6.23 | 6.97 | model bench, schematic and model, C |
+| integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 5.59 | 6.26 | 6.92 | model bench, schematic and model, C |
 | logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic, Icarus, C |
-| lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 1.67 | 1.66 | 1.91 | loop, behavioural fits of schematic block runs, C |
-| model against the transistor phase-step run (%) | at most 20 | 1.86 | 9.68 | 3.56 | loop, schematic step run and model, C |
+| lock error, last 32 cycles of the settling run (ps rms) | at most 10 | 1.28 | 0.90 | 2.57 | loop, behavioural fits of schematic block runs, C |
+| model against the transistor phase-step run (%) | at most 20 | 3.82 | 8.92 | 2.45 | loop, schematic step run and model, C |
 | count errors in lock, N = 32 | 0 | 0 | 0 | 0 | locked, schematic, C |
-| correction opposes the error that the logic logged (logged error, cycles) | 1 | 1 (0.322) | 1 (0.339) | 1 (0.305) | locked, schematic, C |
-| largest reference spur (dBc) | at most -35 | -41.0 | -42.9 | -42.5 | locked, schematic, C |
-| power of the analog blocks, locked at 3.2 GHz (mW) | at most 14 (stretch 10) | 9.35 | 9.04 | 9.77 | locked, schematic, C |
+| correction opposes the error that the logic logged (logged error, cycles) | 1 | 1 (0.322) | 1 (0.405) | 1 (0.236) | locked, schematic, C |
+| largest reference spur (dBc) | at most -35 | -41.0 | -42.0 | -41.4 | locked, schematic, C |
+| power of the analog blocks, locked at 3.2 GHz (mW) | at most 14 (stretch 10) | 9.38 | 8.90 | 10.01 | locked, schematic, C |
 
 Every transient here is noiseless, so none of the closed-loop figures is random jitter. Power counts every analog
 block and the clock buffer into the 150 fF spine, and leaves out the logic.
@@ -80,7 +83,7 @@ runs at that corner and gives the lock error (rows lock_tt and lock). The phase-
 transistors. It starts in lock at 3.2 GHz in the wide gear, moves REF by one DCO period after a 40 ns lead-in, and
 gives the model agreement over the step and 15 cycles after it (row model_agreement). The model carries the DCO's
 one-code fine-step response, measured at the same corner. The DCO's fine shares are now driven straight from the
-fine DAC, so a one-code step settles within 5 % in 0.4 to 2.1 ns with no wrong-way start (model and loop benches), where the
+fine DAC, so a one-code step settles within 5 % in 0.4 to 2.4 ns with no wrong-way start (model and loop benches), where the
 first rebuilt DCO's swing servo added about 1.3 cycles of lag. In that set-up a 1.5-cycle lag fails the row (about
 26 % in the model), so the row can decide it. The locked run gives the count, the
 correction sign against the error that the logic logged, the spur and the power from ten cycles on transistors at
@@ -105,17 +108,17 @@ points of the cycle. Each device is counted at the node where its current enters
 
 | Source | tt | slow | fast | budget at the worst corner |
 |---|---|---|---|---|
-| DCO ring devices | 4.67 | 4.89 | 5.75 | 5.0 |
-| DCO unit current line | 2.48 | 3.20 | 2.99 | 2.0 (filtered) |
-| DCO tail and fine DAC | 0.86 | 1.48 | 1.12 | 1.5 (filtered) |
-| DCO swing reference | 1.14 | 1.37 | 1.44 | 1.5 (filtered) |
+| DCO ring devices | 4.68 | 4.92 | 5.70 | 5.0 |
+| DCO unit current line | 2.48 | 3.22 | 2.98 | 2.0 (filtered) |
+| DCO tail and fine DAC | 0.86 | 1.48 | 1.13 | 1.5 (filtered) |
+| DCO swing reference | 1.14 | 1.38 | 1.43 | 1.5 (filtered) |
 | DCO fine share drive | 0.59 | 0.45 | 0.98 | 3.0 |
 | DCO fine step | 0.78 | 0.37 | 1.44 | 0.7 |
-| TDC quantisation | 0.38 | 0.34 | 0.36 | 0.5 with the pump |
+| TDC quantisation | 0.38 | 0.34 | 0.37 | 0.5 with the pump |
 | TDC pump and sampling | 0.16 | 0.14 | 0.15 | |
 | DCO bias current | 0.08 | 0.11 | 0.09 | |
 | reference, assumed floor of -150 dBc/Hz | 0.13 | 0.12 | 0.12 | 0.2 |
-| total | 5.58 | 6.23 | 6.97 | 6.6 |
+| total | 5.59 | 6.26 | 6.92 | 6.6 |
 
 The estimate meets the specification's 12 ps and its stretch of 9 ps at every corner. The DCO's fine shares are
 driven straight from the fine DAC, its ring carries twice the first rebuilt ring's current and capacitance with
@@ -123,9 +126,9 @@ two-emitter HBTs and degenerated tails, and the shares are 7.5 times the old are
 rebuilt DCO gave 13.67, 13.73 and 14.78 ps, led by its ring (9.3 to 10.0 ps) and its swing servo (7.5 to 10.5 ps).
 The unit current line, the tail line and VSW are not filtered below the loop bandwidth as the budget plans, and the
 fine step is over its 0.7 MHz at tt and fast, which the total absorbs (both listed in `signoff/pending`). The ring
-term at fast (5.75 ps) is over its 5 ps share, and the total at fast (6.97 ps) is over the budget's 6.6 ps, though
+term at fast (5.70 ps) is over its 5 ps share, and the total at fast (6.92 ps) is over the budget's 6.6 ps, though
 well within the specification's 12 ps and the stretch 9 ps. With the 12-unit load base the ring term at fast was 5.42 ps
-(CI of commit 4df2499, lock code band 3, fine 148). The lock code at fast is now band 4, fine 150, and the cause of
+(CI of commit 4df2499, lock code band 3, fine 148). The lock code at fast is now band 4, fine 149, and the cause of
 the rise was not traced. The full
 estimate (`make jitter`) was not run on this DCO, so the cut's agreement with it (Gamma_rms within 2.7 %, ring term
 within 0.10 ps at tt) is that of the first rebuilt DCO.
@@ -134,20 +137,20 @@ within 0.10 ps at tt) is that of the first rebuilt DCO.
 
 | Run | CPU time, one core |
 |---|---|
-| locked run, 122 ns at 200 points a cycle, a corner | about 41 at tt on a loaded machine (commit 9084953); 40.4 to 41.5 minutes of wall time in CI of commit 5c37b22 |
-| phase-step run, 192 ns at 50 points a cycle, a corner | 19.1, 18.0 and 22.5 minutes at tt, slow and fast in CI of commit 5c37b22 (25.6, 24.8 and 29.6 of wall time) |
-| model bench with the jitter estimate, a corner | 38.5 to 39.5 minutes of wall time in CI at a lower priority, and 12.3 to 13.5 for its rerun under the pump fault (CI of commit 5c37b22); the kicks took 7.3 minutes of one core at tt on a loaded machine (the 12-unit DCO's deck), and the fine-step deck at 200 points a cycle about 6 minutes of wall time beside the other runs |
+| locked run, 122 ns at 200 points a cycle, a corner | 24.6 to 24.9 minutes of wall time in CI of commit 755a943 |
+| phase-step run, 192 ns at 50 points a cycle, a corner | 16.3 to 19.1 minutes of wall time in CI of commit 755a943 |
+| model bench with the jitter estimate, a corner | 25.3 to 25.9 minutes of wall time in CI of commit 755a943, and 5.3 to 6.0 for its rerun under the pump fault |
 | tdc bench, a run (the mismatch samples run it 20 times) | about 2.5 minutes (10 settling cycles and 13 points) |
-| dco bench, a run | 10.1 minutes at tt over its parallel ngspice runs (4.0 of wall time, commit ebac1ed); 6.8 to 9.9 minutes of wall time in CI of commit 5c37b22, beside the other runs; the band step adds about 40 s of one core |
+| dco bench, a run | 2.2 to 5.4 minutes of wall time in CI of commit 755a943, beside the other runs |
+| count bench, a corner (the band search's codes for N = 24 and 32, one ngspice run a code) | 5.3 to 7.2 minutes of wall time in CI of commit 755a943 |
 | settling run on transistors at tt, 145 cycles (`make loop`) | 120 minutes for the loop run, 123 of wall time (commit c1b00be) |
 | full jitter estimate, a corner (`make jitter`) | 36 minutes at tt |
 
 
 `make crossings` runs every block's shortest bench at slow and cold, at fast and hot with both supplies 5 % low,
-and at slow and fast with their passives swapped, outside CI, and writes `doc/crossings_results.rst`. It was last
-run before the shortened dco and tdc benches (doc/crossings.rst), and the open cases are listed in
-`signoff/pending`. The shortened dco bench gives 1.306 to 4.386 GHz at slow and -40 C, where the earlier bench's
-drift point failed.
+and at slow and fast with their passives swapped, outside CI, and writes `doc/crossings_results.rst`; the open
+cases are listed in `signoff/pending`. The count bench runs in CI at both temperature crossings (rows
+count_search_slow_cold and count_search_fast_hot), and the dco bench gives 1.282 to 4.539 GHz at slow and -40 C.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. The plots in
 `doc/plots/` are made by `python3 -m hull_chime.plots tuning|lock RUN_FOLDER OUT.png`. The tuning plot comes from a
@@ -163,17 +166,15 @@ items in `signoff/pending`. `signoff/hull_chime.toml` is the configuration of th
 `signoff/hull_chime.limits.toml`, the locked corners and limits, which the project copies unchanged.
 `signoff/tdc_front_end.toml` holds the TDC front end, the one block that will be drawn, with its own locked row.
 
-`.ci/run` was run once on a clean clone of commit 5c37b22 with an empty HOME, on the 8 cores of the design
-machine, with nothing else running. It took 4013 s (67 minutes) and ended green: pytest passed (568 tests) beside
-the sign-off runs, `hull_chime` ended in SIGNOFF OPEN (spec 28 of 32 items in 3165 s, the four listed flow rows
-open, and the goal total_power_mw open for the logic power), both planted faults were caught (814 s), and
-`tdc_front_end` ended in SIGNOFF OPEN on its listed row. The commits after 5c37b22 change documents, the open items
-the lock code of the fine DAC's mismatch deck (`make dco-steps`, outside CI) and the explanatory lines at the head of the pump fault's patch. CI was not run on them.
-
-The locked runs start 9.9 to 12.0 minutes in and take 40.4 to 41.5 minutes of wall time, so the last ends 52.8
-minutes in. The model benches take 38.5 to 39.5 minutes beside them. The pump fault's rerun of the model bench at
-every corner then starts 52.8 minutes in and takes 12.3 to 13.5 minutes, which sets the end. `.ci/run` prints the
-wall time of every run, longest first.
+`.ci/run` was run on a clean clone of commit 755a943 with an empty HOME, on the 8 cores of the design machine. It
+took 2236 s (37 minutes): pytest passed beside the sign-off runs, `hull_chime` ended in SIGNOFF OPEN (spec 31 of 35
+items, the four listed flow rows open), and `tdc_front_end` ended in SIGNOFF OPEN on its listed row, but the pump
+fault was not caught: under it the cold start at fast ended in the LMS error, and the model bench stopped before it
+judged its rows. Commit f043779 lets a start that never locks give the 30 us it waited, so the bench judges its
+other rows; CI on a clean clone of f043779 passed in 2010 s (34 minutes). The rows marked C above are those of the
+run of 755a943. The model benches and the locked runs take about 25 minutes of wall time each beside one another,
+and the pump fault's rerun of the model bench follows them. `.ci/run` prints the wall time of every run, longest
+first.
 
 Two planted faults check that the benches catch a designer's slip. Each is a patch that signoff applies to a copy
 of the project (`tests/faults/`). In `gain_sign.patch` the logic's gain measurement has its sign swapped, so a
