@@ -13,7 +13,7 @@ CP-1 to CP-5. The landing of the logic, the model and the corners was reviewed i
 the jitter estimate, the logic, the closed-loop verification and CI, and the TDC front end before it is drawn) from
 its netlists, RTL, benches and results, with short single-corner runs, which gave CL-1 to CL-15. The plan changed
 for them was read once more, by arithmetic alone, which gave CQ-1 to CQ-5. A count run at the crossings gave
-CX-1. Every set is in the same table. Where a
+CX-1, and a TDC run under a running DCO clock TR-1. Every set is in the same table. Where a
 fix belongs to a part that is not built yet, the row says so, and signoff/pending lists the part.
 
 .. list-table::
@@ -374,3 +374,9 @@ fix belongs to a part that is not built yet, the row says so, and signoff/pendin
      - high
      - Converter's stage current is VCML/6 over rppd; divider precharge widened.
      - count bench rows count_search*; logic case cold_start_slow_cold.
+   * - TR-1
+     - Under a running DCO clock the TDC's low end reads high, then flat; the LMS misses 2 %.
+     - high
+     - Not built: a gate sampling its arming on the CKV edge, a pump buffer with make-before-break
+       (failure notes).
+     - tdc_running rows.

@@ -399,15 +399,45 @@ Dead zone at short pulses at slow (open)
    turns xsna on, and in that gap xmns pulls yn from 0.35 V to about 0.05 V. When xsna then turns on, TOPN
    refills yn at once (the TOPN charge goes from 1.5 to 21 fC between 150 and 177 ps, about seven codes), and
    a pulse too short to raise puld gets none of it. The same step is at tt, from 96 to 123 ps. Driving the nMOS
-   dump switch from NAND(PULSE, puld) would keep one switch on at each edge, and the offset plate would then have
-   to lose about seven units to hold the offset. It was not tried for lack of time.
+   dump switch from NAND(PULSE, puld) keeps one switch on at each edge: tried with the running-clock deck, it held
+   yn at or above 0.30 V, but it is not in the design (the entry below, change 1).
 
-Runt just above the blanking (open)
-   The shortened tdc bench places points 20 ps apart at the low end, and the first interval that the gate passes
-   reads high at tt and fast (26 at 77 ps against 13 at 97 ps at tt, 21 at 57 ps against 17 at 77 ps at fast),
-   in every mismatch sample at tt too. The old 27 ps sweep had no point in that window. The step and the offset
-   are fitted over the monotonic run and are not affected, but code_shortest and end_margin_lsb report the runt
-   code. The cause has not been traced and belongs with the front end's low end.
+Runt and compression above the blanking under a running clock (open)
+   The tdc bench gives one DCO edge a REF cycle, and its first converted point reads high (26 at 77 ps
+   against 13 at 97 ps at tt). Under a running DCO clock (tdc_running bench) the whole low end shows it. In a
+   shortened run of that deck at tt (40 measured cycles, 4.5 ps apart, schematic) the codes were 38, 28, 21
+   and 18 at 83, 88, 93 and 100 ps, then 15 from 103 to 112 ps, and PULSE was 193 ps wide at 83 ps against
+   126 ps at 103 ps. A probed run (gate and pump nodes saved) traces it to the gate. ARM crosses mid-rail
+   about 80 ps after REF but reaches only 0.95 to 1.1 V before CKV rises at 82 to 110 ps, because the rising
+   CKV cuts off its three-high pull-up stack and the weak ARM latch then regenerates slowly. The NAND that
+   makes CKGB pulls down through the half-risen ARM, so CKV to CKGB grows from 41 ps at 146 ps to 46, 57 and
+   124 ps at 106, 91 and 82 ps, and GATED, PULSE and the code follow. Over the same span PULSE crosses
+   mid-rail 111 ps after REF and pulb 192 ps, and yn falls to 0.05 V at every pulse (the entry above), so
+   pulses near the blanking also lose charge. The LMS learns g from the wraps, which land on these codes.
+   Five changes were tried in shortened runs of the deck at the three corners (40 to 45 cycles) and none is
+   in the design:
+
+   1. Pump: PULSE into a buffer of its own, the nMOS dump switch on NAND(buffered PULSE, puld), steering
+      switches 1.5 times wider. yn then stays at or above 0.30 V, but the first buffer drove nine times its
+      input and slowed the stop path, the codes rose by about 18, and the runt stayed (54 at 77 ps against
+      33 at 100 ps at tt).
+   2. ARM's set stack, ARMB and the ARM latch twice and four times wider, REFB doubled, GATED's pull-up
+      1.5 times wider, with the pump of 1. At four times the runt shrank to one point (32 at 79 ps against
+      17 to 19 above at tt), but CKV to CKGB still grew from 44 ps at 152 ps to 56 ps at 86 ps, and the
+      stack adds up to 6 um of gate to CKV, which the converter drives; the count bench was not run on it.
+   3. ARM through two inverters into the NAND. Worse: the NAND then fires on the late buffered ARM, CKV to
+      CKGB was 59 to 138 ps over the lowest 70 ps, and the codes stayed at 40 to 42 from 94 to 148 ps at tt.
+   4. A local CKV buffer for the gate and a four times wider ARM device in the NAND. At slow an ARM stalled
+      at 0.8 V fired the NAND while CKV was high, with no CKV edge, and PULSE never rose (the bench stopped).
+   5. A master-slave latch on the buffered CKV in place of the ARM latch and the NAND. CKV to CKGB grew to
+      196 ps at tt and 272 ps at slow, the blanking moved to about 380 ps at tt, PULSE reached 619 ps at
+      fast and the capture bench counted two errors at fast.
+
+   The cause is a race between ARM and CKV that the gate resolves slowly, with a slow PULSE and a
+   break-before-make gap at the pump behind it. A mend needs a decision that samples the arming on the CKV
+   edge from a settled input with short delays, the stop and start paths and tap 0 timed again, the pump of
+   1 with a properly tapered buffer, and the offset plate set again, with every TDC, capture and count bench
+   run again; it was not reached in this change. The rows of the tdc_running bench stay open.
 
 Settling cycles of the shortened TDC sweep
    With four settling cycles, one mismatch sample at tt moved VB_PUMP by 1.78 mV during the sweep (the bench

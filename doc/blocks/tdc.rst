@@ -361,6 +361,42 @@ blanking, where this runt sits, and at slow the first converted point (117 ps) s
 outside the monotonic run, so it moves neither the step nor the offset, but code_shortest and
 end_margin_lsb report it as the code at the shortest pulse.
 
+Under a running clock
+---------------------
+
+The tdc_running bench (``benches/tdc_running.sp``, ``hull_chime/bench_tdc_running.py``) drives the TDC as
+the loop does: CKV runs without a break at 2.301 GHz, 23 periods a REF cycle less 4.5 ps, through a copy of
+the converter's output inverter, with the divider and counter running from it, and REF comes through a
+two-inverter buffer. The interval falls by 4.5 ps (about 0.9 LSB) a REF cycle and wraps from the shortest
+pulse to one period past it, so 100 measured cycles after ten settling ones convert the whole window once.
+The period, 434.6 ps, is longer than the LMS's 414.9 ps at N = 24 plus one slip, so the sweep always spans
+that window. On that transfer the logic's LMS (``learn_gain``, the RTL's arithmetic) runs at N = 24, 28 and
+32 with the DCO 0.1 cycle a reference period fast, from four start phases, and the worst g is held against
+the least-squares step from the shortest pulse to one period past it. The loop then locks where g * CODE
+equals TARGET; the local step there (least squares within a quarter period) and the learnt g give the
+bandwidth and peaking through the loop model. A run takes about 20 minutes of one core.
+
+The runs at the three corners (schematic, ``signoff sim signoff/hull_chime.toml tdc_running --corner
+CORNER`` on this netlist) give:
+
+=============================================== ================ ================ ================
+Figure                                          tt               slow             fast
+=============================================== ================ ================ ================
+shortest interval (ps) and its code             86, 29           124, 35          63, 27
+lowest codes above it (ps: code)                94: 19, 104: 15  138: 19, 149: 16 72: 19, 76: 18
+most a code reads above a longer one (LSB)      14               19               9
+LMS error at N = 24, 28, 32 (%)                 -2.7, -6.4, 8.2  18.3, 1.4, 20.0  -3.5, 0.2, -2.0
+lock interval at N = 32 (ps), local step (ps)   196, 4.36        232, 3.75        174, 5.11
+bandwidth at N = 24, 28, 32 (MHz)               1.83, 1.79, 2.39 2.76, 1.96, 3.18 1.78, 1.92, 1.94
+largest peaking (dB)                            1.10             1.04             1.10
+=============================================== ================ ================ ================
+
+The low end reads high and then flat, and the LMS learns g mostly from the wraps, which land there, so
+the trim misses its 2 % at every corner and the bandwidth at slow and N = 32 is over 2.4 MHz. The cause
+lies in the gate and the pump (failure notes, design review TR-1): the rising CKV cuts off ARM's pull-up
+while it is still rising, so CKGB comes late over about 40 ps of interval, and PULSE rises slowly while the
+pump's nMOS side drops yn to 0.05 V at each turn-on. The rows of the bench are open in signoff/pending.
+
 The reset at slow ends 8.78 ns after REF in its worst cycle, 0.22 ns inside the 9 ns of CP-4. It takes
 about 1.2 ns after DONE at slow. DONE itself varies by about 0.6 ns with the code, because the comparator
 needs up to 0.6 ns to resolve a small input there.
@@ -421,8 +457,9 @@ Open points
 -----------
 
 * At slow the low end has a dead zone (14 at 117 and 137 ps, 29 at 187 ps), which the LMS trim sees.
-* At tt and fast the first DCO edge that the gate passes reads 13 and 4 codes above the edge 20 ps later
-  (a runt within about 20 ps of the blanking). Its cause has not been traced.
+* Under a running clock the low end reads high and then flat at every corner, and the LMS trim misses 2 %
+  (Under a running clock, above). The first DCO edge that the gate passes comes late because ARM is still
+  rising when CKV rises.
 * The reset at slow ends 0.22 ns inside the 9 ns of CP-4.
 * Against the first cut's 3-sigma offset of 10.7 LSB each end needs 22 LSB. The low end keeps 13 or 14 LSB
   at every corner, and the high end 29 (tt), 31 (fast) and 31 (slow). One 2.4 GHz period now takes 85 (tt)

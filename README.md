@@ -29,6 +29,11 @@ the closed-loop benches, and a cocotb bench closes it around a per-cycle plant o
 Every figure below is from the schematic (no block is drawn yet), from a behavioural fit of schematic block runs,
 or from the model fed with schematic block figures, and names the bench that made it. Rows marked C come from
 `signoff run` in CI on a clean clone of commit 755a943 (Sign-off, below). The jitter figures are estimates.
+Rows marked R come from `signoff sim signoff/hull_chime.toml tdc_running --corner CORNER` on the present netlist.
+The TDC's low end under a running DCO clock reads high and then flat, so the LMS trim misses its 2 % at every
+corner and the bandwidth at slow and N = 32 is over its 2.4 MHz there (the TDC page, "Under a running
+clock", and the failure notes). Those rows are open in `signoff/pending`. The model bench's rows use the
+tdc bench's single-edge sweep at 3.2 GHz alone, where they are met.
 
 | Figure | Limit | tt | slow | fast | Bench, source, set |
 |---|---|---|---|---|---|
@@ -61,7 +66,10 @@ or from the model fed with schematic block figures, and names the bench that mad
 | one-code fine step at the lock code: settling to 5 % (ns), wrong-way start (%) | at most 3, 5 | 0.44, 0 | 2.35, 0 | 0.71, 0 | model bench, schematic, C |
 | closed-loop bandwidth with the measured fine step (MHz) | 1.6 to 2.4 | 2.18 | 1.74 | 1.84 | model bench, model, C |
 | closed-loop peaking with the measured fine step (dB) | at most 1.5 | 1.00 | 1.15 | 1.12 | model bench, model, C |
-| TDC gain error after the LMS trim (%) | at most 2 | 1.48 | 1.09 | 1.50 | model bench, model, C |
+| TDC gain error after the LMS trim, single-edge sweep at N = 32 (%) | at most 2 | 1.48 | 1.09 | 1.50 | model bench, model, C |
+| TDC gain error after the LMS trim, running DCO clock, worst of N = 24, 28, 32 (%) | at most 2 | 8.2 | 20.0 | 3.5 | tdc_running, schematic and the logic's LMS, R |
+| closed-loop bandwidth at N = 24, 28, 32 from the local step under a running clock (MHz) | 1.6 to 2.4 | 1.79 to 2.39 | 1.96 to 3.18 | 1.78 to 1.94 | tdc_running, schematic and model, R |
+| closed-loop peaking, the same (dB) | at most 1.5 | 1.10 | 1.04 | 1.10 | tdc_running, schematic and model, R |
 | cold start to lock, calibration included (us) | at most 10 | 8.41 | 8.41 | 8.41 | model bench, RTL in Icarus around the measured blocks, C |
 | integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | at most 12 (stretch 9) | 5.59 | 6.26 | 6.92 | model bench, schematic and model, C |
 | logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic, Icarus, C |
@@ -143,6 +151,7 @@ within 0.10 ps at tt) is that of the first rebuilt DCO.
 | tdc bench, a run (the mismatch samples run it 20 times) | about 2.5 minutes (10 settling cycles and 13 points) |
 | dco bench, a run | 2.2 to 5.4 minutes of wall time in CI of commit 755a943, beside the other runs |
 | count bench, a corner (the band search's codes for N = 24 and 32, one ngspice run a code) | 5.3 to 7.2 minutes of wall time in CI of commit 755a943 |
+| tdc_running bench, a corner (100 measured REF cycles under a running DCO clock) | 17 to 20 minutes of wall time, three corners at once beside other runs |
 | settling run on transistors at tt, 145 cycles (`make loop`) | 120 minutes for the loop run, 123 of wall time (commit c1b00be) |
 | full jitter estimate, a corner (`make jitter`) | 36 minutes at tt |
 
