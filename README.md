@@ -29,7 +29,8 @@ the closed-loop benches, and a cocotb bench closes it around a per-cycle plant o
 Every figure below is from the schematic (no block is drawn yet), from a behavioural fit of schematic block runs,
 or from the model fed with schematic block figures, and names the bench that made it. Rows marked C come from
 `signoff run` in CI on a clean clone of commit 755a943 (Sign-off, below). The jitter figures are estimates.
-Rows marked R come from `signoff sim signoff/hull_chime.toml tdc_running --corner CORNER` on the present netlist.
+Rows marked R come from `signoff sim signoff/hull_chime.toml tdc_running --corner CORNER` on the present netlist,
+and CI on a clean clone of commit 7b8803c gave the same figures.
 The TDC's low end under a running DCO clock reads high and then flat, so the LMS trim misses its 2 % at every
 corner and the bandwidth at slow and N = 32 is over its 2.4 MHz there (the TDC page, "Under a running
 clock", and the failure notes). Those rows are open in `signoff/pending`. The model bench's rows use the
@@ -180,7 +181,10 @@ took 2236 s (37 minutes): pytest passed beside the sign-off runs, `hull_chime` e
 items, the four listed flow rows open), and `tdc_front_end` ended in SIGNOFF OPEN on its listed row, but the pump
 fault was not caught: under it the cold start at fast ended in the LMS error, and the model bench stopped before it
 judged its rows. Commit f043779 lets a start that never locks give the 30 us it waited, so the bench judges its
-other rows; CI on a clean clone of f043779 passed in 2010 s (34 minutes). The rows marked C above are those of the
+other rows; CI on a clean clone of f043779 passed in 2010 s (34 minutes). CI on a clean clone of commit 7b8803c, which adds the tdc_running
+bench, took 3141 s (52 minutes) and ended green: pytest passed (608 tests), `hull_chime` ended in SIGNOFF OPEN
+(spec 33 of 39 items: the four flow rows and rows tdc_running_trim and tdc_running_bandwidth_high open, all
+listed), both planted faults were caught (474 s), and `tdc_front_end` ended in SIGNOFF OPEN on its listed rows. The rows marked C above are those of the
 run of 755a943. The model benches and the locked runs take about 25 minutes of wall time each beside one another,
 and the pump fault's rerun of the model bench follows them. `.ci/run` prints the wall time of every run, longest
 first.
