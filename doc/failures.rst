@@ -414,8 +414,7 @@ Runt and compression above the blanking under a running clock (open)
    124 ps at 106, 91 and 82 ps, and GATED, PULSE and the code follow. Over the same span PULSE crosses
    mid-rail 111 ps after REF and pulb 192 ps, and yn falls to 0.05 V at every pulse (the entry above), so
    pulses near the blanking also lose charge. The LMS learns g from the wraps, which land on these codes.
-   Five changes were tried in shortened runs of the deck at the three corners (40 to 45 cycles) and none is
-   in the design:
+   Five changes were tried in shortened runs of the deck at the three corners (40 to 45 cycles):
 
    1. Pump: PULSE into a buffer of its own, the nMOS dump switch on NAND(buffered PULSE, puld), steering
       switches 1.5 times wider. yn then stays at or above 0.30 V, but the first buffer drove nine times its
@@ -433,11 +432,48 @@ Runt and compression above the blanking under a running clock (open)
       196 ps at tt and 272 ps at slow, the blanking moved to about 380 ps at tt, PULSE reached 619 ps at
       fast and the capture bench counted two errors at fast.
 
+   Four more changes were tried on a shorter deck that is not in the repository: the gate, the divider and
+   the counter with the pump on a fixed VB_PUMP and 0.85 pF on each top plate, CKV running at 23 periods a
+   REF cycle less 2.5 ps, and 70 cycles from about 250 ps down past the blanking, at the three corners
+   (schematic, signoff sim of that deck, about 3 minutes a run). Its figures are the delay from the gated
+   CKV edge to GATED and the plates' charge 8 ns after REF against a line fitted above the lowest 60 ps. On
+   the design as it is, CKV to GATED is 85 to 87 ps at tt and grows to 118 ps at 89 ps, and at slow it is
+   120 to 126 ps and grows to 156 ps at 129 ps; at tt the shortest pulses carry 3 to 4.5 LSB less charge
+   than the line.
+
+   6. CKV delayed by two inverters (CKVD) as the gated edge, CKGB = NAND(CKVD, CKV, ARM), ARM's latch as it
+      is, tap 0 cut to two inverters. CKV to GATED was 158 to 160 ps at tt but 209 and 234 ps at the lowest
+      two points, and at slow 217 ps growing to 263 ps over the lowest 20 ps. With the ARM latch 2 to 2.5
+      times wider and ARM buffered into the NAND, the blanking rose to 105 ps at tt and 169 ps at slow and
+      CKV to GATED still grew from 166 to 230 ps over the lowest 25 ps at tt: ARMB took about 100 ps to fall
+      under its 4.6 um of gate.
+   7. ARM = NOR(REFB, GATED) sampled by a StrongARM latch clocked by CKV, its decision held by a NAND pair,
+      CKGB = NAND(CKVD, held decision) with CKVD four inverters after CKV. CKV to GATED was flat at tt (211
+      to 214 ps down to 77 ps, charge within 1.1 LSB of the line) and at fast (157 to 161 ps), but 313 to
+      316 ps at slow with 330 to 384 ps at the lowest three points. The latch alone took about 70 ps at tt
+      and 150 ps at slow from CKV to its output, because CKV rises in about 60 ps. The shortest PULSE was
+      about 330 ps at tt, so the longest at 2.4 GHz would pass the 600 ps of row capture_pulse_range.
+   8. A master-slave flip-flop of transmission gates on CKV in place of the latch of 7. The blanking was 118
+      to 128 ps at tt and 170 to 184 ps at slow, and CKV to GATED 217 to 237 ps at tt and 302 to 366 ps at
+      slow: the master's node lagged ARM by 25 to 40 ps through its gate and resolved slowly.
+   9. The gate of 7 with PULSE's start delayed by four inverters from REFB, so that the start and the stop
+      move together. The shortest pulses (about 100 ps at tt) then fell into the pump's dead zone, with 10
+      LSB less charge than the line at tt and none at all below 77 ps at slow. The capture bench at the three
+      corners (signoff sim of capture on that netlist) counted no error at tt, one at fast, and at slow
+      COUNT2 stood at 0.30 V at the sampling REF edge. GATED came about 190 ps later than now there; the
+      cause of the error was not traced.
+
    The cause is a race between ARM and CKV that the gate resolves slowly, with a slow PULSE and a
-   break-before-make gap at the pump behind it. A mend needs a decision that samples the arming on the CKV
-   edge from a settled input with short delays, the stop and start paths and tap 0 timed again, the pump of
-   1 with a properly tapered buffer, and the offset plate set again, with every TDC, capture and count bench
-   run again; it was not reached in this change. The rows of the tdc_running bench stay open.
+   break-before-make gap at the pump behind it. A sampler that decides on the CKV edge and passes a delayed
+   copy of it added 75 to 150 ps at tt and 95 to 190 ps at slow between CKV and GATED in these runs. Left as
+   it is, that delay takes the longest pulse at 2.4 GHz (530 ps at slow now) to or past the 600 ps of
+   capture_pulse_range;
+   taken out of the start of PULSE, it leaves the shortest pulses in the pump's dead zone and GATED too late
+   for tap 0 at slow. A mend therefore needs a faster decision than these (a CKV phase that leads the gated
+   edge, from the converter, or a sampler clocked from a sharper edge), the pump of 1 with a tapered buffer,
+   tap 0 and the SAR start timed again, and the offset plate set again, with every TDC, capture and count
+   bench run again. None of the nine changes is in the design, and the rows of the tdc_running bench stay
+   open.
 
 Settling cycles of the shortened TDC sweep
    With four settling cycles, one mismatch sample at tt moved VB_PUMP by 1.78 mV during the sweep (the bench
