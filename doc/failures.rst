@@ -438,7 +438,7 @@ Runt and compression above the blanking under a running clock (open)
    (schematic, signoff sim of that deck, about 3 minutes a run). Its figures are the delay from the gated
    CKV edge to GATED and the plates' charge 8 ns after REF against a line fitted above the lowest 60 ps. On
    the design as it is, CKV to GATED is 85 to 87 ps at tt and grows to 118 ps at 89 ps, and at slow it is
-   120 to 126 ps and grows to 156 ps at 129 ps; at tt the shortest pulses carry 3 to 4.5 LSB less charge
+   120 to 126 ps and grows to 156 ps at 129 ps; at tt the shortest pulses carry 2 to 4.5 LSB less charge
    than the line.
 
    6. CKV delayed by two inverters (CKVD) as the gated edge, CKGB = NAND(CKVD, CKV, ARM), ARM's latch as it
@@ -451,8 +451,9 @@ Runt and compression above the blanking under a running clock (open)
       CKGB = NAND(CKVD, held decision) with CKVD four inverters after CKV. CKV to GATED was flat at tt (211
       to 214 ps down to 77 ps, charge within 1.1 LSB of the line) and at fast (157 to 161 ps), but 313 to
       316 ps at slow with 330 to 384 ps at the lowest three points. The latch alone took about 70 ps at tt
-      and 150 ps at slow from CKV to its output, because CKV rises in about 60 ps. The shortest PULSE was
-      about 330 ps at tt, so the longest at 2.4 GHz would pass the 600 ps of row capture_pulse_range.
+      and 150 ps at slow from CKV to its output, because CKV rises in about 60 ps. At the shortest interval
+      PULSE ended about 100 ps later than now at tt and 125 ps later at slow, which would take the longest
+      pulse at 2.4 GHz at slow (530 ps now) past the 600 ps of row capture_pulse_range.
    8. A master-slave flip-flop of transmission gates on CKV in place of the latch of 7. The blanking was 118
       to 128 ps at tt and 170 to 184 ps at slow, and CKV to GATED 217 to 237 ps at tt and 302 to 366 ps at
       slow: the master's node lagged ARM by 25 to 40 ps through its gate and resolved slowly.
@@ -467,9 +468,8 @@ Runt and compression above the blanking under a running clock (open)
    break-before-make gap at the pump behind it. A sampler that decides on the CKV edge and passes a delayed
    copy of it added 75 to 150 ps at tt and 95 to 190 ps at slow between CKV and GATED in these runs. Left as
    it is, that delay takes the longest pulse at 2.4 GHz (530 ps at slow now) to or past the 600 ps of
-   capture_pulse_range;
-   taken out of the start of PULSE, it leaves the shortest pulses in the pump's dead zone and GATED too late
-   for tap 0 at slow. A mend therefore needs a faster decision than these (a CKV phase that leads the gated
+   capture_pulse_range; taken out of the start of PULSE, it leaves the shortest pulses in the pump's dead
+   zone, and the capture bench failed at fast and slow. A mend therefore needs a faster decision than these (a CKV phase that leads the gated
    edge, from the converter, or a sampler clocked from a sharper edge), the pump of 1 with a tapered buffer,
    tap 0 and the SAR start timed again, and the offset plate set again, with every TDC, capture and count
    bench run again. None of the nine changes is in the design, and the rows of the tdc_running bench stay
